@@ -1,0 +1,28 @@
+# badger-tile: per-tile all-digital PLL on ASAP7.
+# Targets: all (osdi, model, rtl), test (tcltest and the logic's tests), loop (the tt lock run),
+# signoff (every configuration in signoff/), clean.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+BUILD := build
+
+.PHONY: all osdi test clean signoff loop
+all: osdi
+
+osdi: $(BUILD)/osdi/bsimcmg.osdi
+
+# The kit's BSIM-CMG Verilog-A, compiled here so that every machine runs the same model.
+$(BUILD)/osdi/bsimcmg.osdi: $(PDK_ROOT)/asap7/bsimcmg/bsimcmg.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+test:
+	tclsh tests/all.tcl
+
+loop: all
+	signoff sim signoff/adpll.toml loop --corner tt
+
+signoff: all
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

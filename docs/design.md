@@ -1,0 +1,78 @@
+# badger-tile: design notes and block contracts
+
+The blocks, their ports, signal senses and timing, as the decks, the logic and the benches use
+them. Targets are at tt (ss / ff) unless a figure names its run; measured figures belong in
+`README.md`'s table with the run that made them.
+
+## Conventions (every netlist)
+- One block a file under `spice/`, a hand-written `.subckt` whose name is the file's name. Leaf
+  blocks are `[[cell]]` entries of `signoff/adpll.toml`; parents (`dco.sp`, `vernier.sp`, `tdc.sp`,
+  `dco_count.sp`, `clkout.sp`, `adpll.sp`) only instantiate leaves and are `.include`d by the decks.
+- Devices: `N<name> d g s b nmos_lvt|pmos_lvt l=20n nfin=<n>` (names start with N; bulk of a pmos at
+  vdd, of an nmos at vss). "Two gates in series" is the kit's longer-channel device (a stacked pair).
+  The reason for each size is a short comment beside the device.
+- Every local net carries a wire load `C<x> <net> vss {cw}`. Every resistor is written `{R0*rscale}`
+  and every capacitor `{C0*cscale}` (for example `Cb n vss {0.2f*cscale}`); the kit has no passives.
+- No ideal source, switch, delay or amplifier in or between blocks. No `m=` on an own subcircuit:
+  repeat the instance.
+- Kit cells (LVT, `asap7sc7p5t_28_L.sp`, names `*_ASAP7_75t_L`, ports `VSS VDD <inputs> <output>` in
+  the kit's order) may drive and load the blocks; a bench names the kit cells it uses in its `cell` list.
+
+## Corners
+From `signoff/adpll.limits.toml`: tt 0.70 V 25 °C; ss 0.665 V 125 °C (R ×1.2, C ×1.1); ff 0.735 V
+−40 °C (R ×0.8, C ×0.9); `cw` = 0.15 fF. A bench reads them through `tcl/spice.tcl`
+(`spice::corner`), which fails when signoff did not set them.
+
+## Benches
+A bench is a Tcl script `bench/<name>.tcl` run by signoff as a command bench. It builds plain
+ngspice decks with `spice::deck` (corner header, leaf cells, parents, body, control), runs them with
+`spice::run` in `$SIGNOFF_DIR` (one folder a run, one thread), reads `wrdata` output with
+`spice::read_wrdata`, measures with the project's Tcl library (`tcl/`, each procedure tested in
+`tests/`), and prints figures as `name = number` (`spice::figure`). It exits non-zero on any failure.
+Clocks enter through a source resistance with real edges (20 ps at 250 MHz into a kit buffer), each
+block is loaded by its next stage, and the transient uses trap.
+
+## Signal senses
+- Bank lines at the analog blocks (`band*`, `acq*`, `trk*`): high connects that capacitor (slower).
+  The logic drives the complement through a kit inverter, so a larger logic code is a faster DCO.
+- `en` high runs the bias and the DCO; `fine_en` high runs the Vernier (fine mode).
+- Bus order in every port list is MSB first.
+
+## Blocks and ports
+
+| block | `.subckt` ports | contract |
+|---|---|---|
+| bias | `bias vdd vss en vbp vbn` | light starving bias for the DCO and the duty amplifier; start-up that cannot rest at zero |
+| DCO | `dco vdd vss en vbp vbn band5..band0 acq4..acq0 trk31..trk0 ck ckb` | 5-stage starved ring; 6-bit binary band bank, 5-bit binary acquisition bank, 32-unit unary tracking bank; `ck`/`ckb` buffered taps that drive retimer, counter and output |
+| retimer | `retimer vdd vss ref ck rrd` | REF sampled on DCO rising edges by two flops; `rrd` rises one DCO period after the first DCO rising edge that follows the REF rising edge, and falls likewise after REF falls |
+| integer counter | `dco_count vdd vss ck rrd q4 q3 q2 q1 q0` | 5-bit synchronous TSPC count of DCO rising edges (leaf `tspc_dff`); the outputs are captured on the first DCO falling edge after `rrd` rises and held until the next |
+| TDC | `tdc vdd vss ref rrd fine_en m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 qr6 qr5 qr4 qr3 qr2 qr1 qr0` | phase-scaled Vernier (below); all outputs held from conversion end until the next `rrd` |
+| output | `clkout vdd vss vbn ck en out` | edge-adjust inverter, buffers to the 50 fF spine, RC duty detector and integrating amplifier |
+| analog top | `adpll vdd vss ref_in clk_out en fine_en band5..band0 acq4..acq0 trk31..trk0 m3..m0 qm5..qm1 qr7..qr0 q4..q0 rrd` | REF input buffer (kit cells), bias, DCO, retimer, counter, TDC, output |
+
+## TDC: code definition (the logic's decode follows this)
+REF's rising edge (START) opens the NAND of the phase-regulator ring; the edge passes a tap every
+`t_s`. Taps `p1` (NAND output) to `p5`; at rest (START low) `p1..p5` = 1 0 1 0 1.
+- Rotation counter: `m3..m0` is the Gray code of P, the number of `p5` toggles since START, captured
+  at `rrd`'s rising edge.
+- Coarse arbiters: `qm_k` is `p_k` sampled at `rrd`'s rising edge.
+- Parity: the count of `p5` toggles has the parity `NOT qm5`. When the parity of P differs, the
+  counter was captured before it had counted the last `p5` edge: P := P + 1.
+- Stage count in the current pass: `s_k = qm_k XOR rest_k XOR (P mod 2)` for k = 1..4, `rest` =
+  1 0 1 0; c = number of ones in `s_1..s_4` (a thermometer; counting ones makes it bubble tolerant).
+  The coarse code is C = 5P + c: the number of tap toggles since START.
+- Launch: the next toggle of tap c+2 (taps counted modulo 5, one rotation later: `T_nor + 2 t_s`
+  after tap c's) starts the slow line, inverted when it is a falling edge so that both lines carry a
+  rising edge; `rrd` through a 7-stage replica of the ring stage plus margin m starts the fast line.
+  The slow edge leads by `r + m`, r being the time from tap c's last toggle to `rrd`.
+- Vernier arbiters: `qr_i` = 1 when the slow edge still leads at stage i; f = number of ones.
+- Fine code: `D = C * K_cf + f - off(c, P mod 2)`, `K_cf = t_s / Δ`, in fine steps Δ. Coarse mode
+  (`fine_en` low) uses C alone. `K_cf`, the ten offsets and the first rotation's offset are
+  calibrated; the first loop uses the values that the TDC bench measures at the corner.
+
+## Frequency plan and phase error (logic, REF domain)
+Per REF cycle n: `R_R += N`; `R_V` = the held count `q`; `eps = D * Δ / T_DCO` with
+`T_DCO / Δ = (T_ref / Δ) / N`; `phi_E = R_R − R_V + eps − 1/2`, wrapped to ±16. The logic reads the
+held codes and updates the bank codes on the REF falling edge, one REF cycle of latency.
+Type-II PI in positional form: `I += k·rho·phi_E; fine = I + k·alpha·phi_E`, `k = fref / K_DCO`,
+alpha ≈ 2⁻⁴+2⁻⁵+2⁻⁸, rho ≈ 2⁻⁹+2⁻¹¹; acquisition gear alpha ×4, rho ×16; I clamped at rails.
