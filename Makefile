@@ -5,8 +5,10 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all osdi test clean signoff loop
-all: osdi
+.PHONY: all osdi test test-tcl clean signoff loop
+all: osdi rtl model
+
+-include mk/rtl.mk
 
 osdi: $(BUILD)/osdi/bsimcmg.osdi
 
@@ -15,7 +17,9 @@ $(BUILD)/osdi/bsimcmg.osdi: $(PDK_ROOT)/asap7/bsimcmg/bsimcmg.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-test:
+test: test-tcl test-rtl
+
+test-tcl:
 	tclsh tests/all.tcl
 
 loop: all

@@ -64,6 +64,27 @@ proc spice::deck {title parents body control {options ""}} {
     return [join $lines \n]\n
 }
 
+# CPU seconds that this bench's ngspice runs took (user + system of the children), summed.
+namespace eval spice { variable cpu 0.0 }
+proc spice::add_cpu {file} {
+    variable cpu
+    if {![file exists $file]} { error "spice::add_cpu: $file is missing" }
+    set fh [open $file r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    # `times` prints the shell's own times, then its children's: "0m1.020s 0m0.046s".
+    set child [lindex $lines end]
+    if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} $child -> um us sm ss]} {
+        error "spice::add_cpu: '$child' in $file is not a time"
+    }
+    set cpu [expr {$cpu + 60*$um + $us + 60*$sm + $ss}]
+    return $cpu
+}
+
+# Print the bench's CPU time as a figure, in minutes.
+proc spice::report_cpu {} {
+    variable cpu
+    spice::figure cpu_min [format %.2f [expr {$cpu / 60.0}]]
+}
+
 # Write `text` to DIR/NAME.sp, run ngspice on it in DIR, return the log. Errors when
 # ngspice exits non-zero, when its log shows an error or an aborted analysis, or when a
 # data file named in `expect` was not written.
@@ -73,7 +94,9 @@ proc spice::run {dir name text {expect {}}} {
     set log [file join $dir $name.log]
     set fh [open $deck w]; puts -nonewline $fh $text; close $fh
     foreach e $expect { file delete -force [file join $dir $e] }
-    set rc [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1"} msg]
+    set rc [catch {exec -ignorestderr sh -c \
+        "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1; r=\$?; times > '$name.cpu'; exit \$r"} msg]
+    spice::add_cpu [file join $dir $name.cpu]
     set fh [open $log r]; set out [read $fh]; close $fh
     if {$rc} { error "spice::run: ngspice failed on $deck ($msg); see $log" }
     foreach pat {

@@ -63,4 +63,18 @@ test figure-nan {a figure that is not a number fails} -body {
     spice::figure x nan
 } -returnCodes error -match glob -result {*is not a number*}
 
+test cpu-sum {children's times are summed in seconds} -setup {
+    set spice::cpu 0.0
+    set f [file join [makeDirectory cpu] a.cpu]
+    set fh [open $f w]; puts $fh "0m0.010s 0m0.002s\n1m2.500s 0m0.500s"; close $fh
+} -body {
+    spice::add_cpu $f
+} -cleanup { set spice::cpu 0.0 } -result 63.0
+test cpu-garbled {a times line that doesn't parse fails} -setup {
+    set f [file join [makeDirectory cpu] b.cpu]
+    set fh [open $f w]; puts $fh "0m0.010s 0m0.002s\nsoon"; close $fh
+} -body {
+    spice::add_cpu $f
+} -returnCodes error -match glob -result {*is not a time*}
+
 cleanupTests

@@ -76,3 +76,24 @@ Per REF cycle n: `R_R += N`; `R_V` = the held count `q`; `eps = D * Δ / T_DCO` 
 held codes and updates the bank codes on the REF falling edge, one REF cycle of latency.
 Type-II PI in positional form: `I += k·rho·phi_E; fine = I + k·alpha·phi_E`, `k = fref / K_DCO`,
 alpha ≈ 2⁻⁴+2⁻⁵+2⁻⁸, rho ≈ 2⁻⁹+2⁻¹¹; acquisition gear alpha ×4, rho ×16; I clamped at rails.
+
+## Rules for parts not built yet
+These bind the sequencer, the per-word table and the power-manager crossing when they are built
+(each case stands in `signoff/pending` until a test shows it).
+- Per-word table (R9, R10): the drift measured at the current word (tracking code's mean against
+  its centre, converted through `K_DCO`) is applied to every entry of the table, not only to the
+  current word's. During a word change, when the tracking code comes within 25% of a rail, the
+  acquisition code (or the band) steps and the tracking code moves by the measured step. A model
+  case starts up at 0.665 V, runs at word 16 while supply and temperature drift, then commands word 8.
+- Power-manager handshake: the tile returns an `ack` toggle that equals `req` only after the new
+  word has passed the 32-cycle lock test; `settled` falls on the cycle the new request is seen. The
+  manager holds the word and sends no new request until `ack` matches `req`.
+- Duty: the duty benches (`dcc`, `dcc_mc`) run at 2.0 and 4.0 GHz and report the least and greatest
+  duty over both; the edge-adjust range is at least ±50 ps plus margin at every corner.
+- TDC input range: RRD is the retimer's second flop, one DCO period after the first DCO edge that
+  follows REF. At word 8 the REF-to-RRD interval reaches 1000 ps plus the retimer's delay, so the
+  TDC's range, linearity and finish time are budgeted for that, and its sweep is extended beyond
+  the 550 ps of the rows, which stay.
+- Re-zeroing: the phase is re-zeroed by whole cycles only (`R_R` := the integer that brings
+  `phi_E` within ±1/2); the acquisition gear pulls in the fraction. After each word change the
+  logic bench checks that `eps` settles near 1/2.
