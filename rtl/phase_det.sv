@@ -1,0 +1,43 @@
+// phase_det -- phase accumulators and phase error, REF domain (one update a REF cycle).
+//
+//   eps   = D * delta / T_DCO,  delta / T_DCO = N * (delta / T_ref)       (design review R8)
+//   phi_E = R_R - R_V + eps - 1/2, wrapped to [-16, 16) UI;  R_R += N each cycle
+// R_V is the held 5-bit DCO count q (modulo 32), so R_R is kept modulo 32 as well.
+// Start (rezero = 1): R_R := the integer that brings phi_E into [-1/2, 1/2), so that whatever
+// phase error the DCO has against REF at the start is kept (whole cycles only are removed).
+// Formats: d signed Q10.6 fine steps; inv_tdco unsigned Q0.28 (delta / T_DCO); eps and phi
+// signed Q5.12 UI, 17 bits, two's-complement wrap = the +-16 UI wrap.
+module phase_det (
+  input  logic               clk,        // REF, falling edge
+  input  logic               rst_n,
+  input  logic               run,        // accumulate (after the start cycle)
+  input  logic               rezero,     // start cycle: re-zero R_R by whole cycles
+  input  logic [4:0]         n,          // frequency command word
+  input  logic [4:0]         q,          // held DCO count, modulo 32
+  input  logic signed [15:0] d,          // TDC code, Q10.6
+  input  logic [27:0]        inv_tdco,   // delta / T_DCO, Q0.28
+  output logic signed [16:0] phi,        // phase error, Q5.12
+  output logic signed [16:0] eps         // fractional phase, Q5.12 (for observation)
+);
+  localparam logic [16:0] HALF = 17'd2048;   // 1/2 UI in Q5.12
+
+  logic [4:0]  rr;          // R_R modulo 32
+  logic [4:0]  rr_eff;      // R_R used this cycle
+  logic signed [44:0] prod;
+  logic [16:0] x;           // eps - 1/2 - q, modulo 32 UI
+  logic [16:0] xr;          // x + 1/2
+
+  // Q10.6 * Q0.28 = Q.34; round to Q.12 (22 bits dropped).
+  assign prod   = 45'(d) * 45'(signed'({1'b0, inv_tdco}));
+  assign eps    = 17'((prod + 45'sd2097152) >>> 22);
+  assign x      = 17'(eps) - HALF - {q, 12'b0};
+  assign xr     = x + HALF;
+  // rezero: R_R = -floor(x + 1/2), so that phi = R_R + x lies in [-1/2, 1/2).
+  assign rr_eff = rezero ? 5'(-xr[16:12]) : rr;
+  assign phi    = signed'({rr_eff, 12'b0} + x);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)           rr <= '0;
+    else if (run || rezero) rr <= rr_eff + n;
+  end
+endmodule
