@@ -1,14 +1,19 @@
 # badger-tile: per-tile all-digital PLL on ASAP7.
-# Targets: all (osdi, model, rtl), test (tcltest and the logic's tests), loop (the tt lock run),
+# Targets: setup (packages), all (osdi, model, rtl), test (tcltest and the logic's tests), loop (the tt lock run),
 # signoff (every configuration in signoff/), clean.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all osdi test test-tcl clean signoff loop
+.PHONY: all setup osdi test test-tcl clean signoff loop
 all: osdi rtl model
 
 -include mk/rtl.mk
+
+# Packages the scripts use (Debian; run as root). The flow's tools are the machine's own.
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends tcl tcllib make imagemagick >/dev/null
 
 osdi: $(BUILD)/osdi/bsimcmg.osdi
 

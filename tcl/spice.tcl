@@ -87,8 +87,9 @@ proc spice::report_cpu {} {
 
 # Write `text` to DIR/NAME.sp, run ngspice on it in DIR, return the log. Errors when
 # ngspice exits non-zero, when its log shows an error or an aborted analysis, or when a
-# data file named in `expect` was not written.
-proc spice::run {dir name text {expect {}}} {
+# data file named in `expect` was not written. `allow` lists regular expressions of log lines
+# that the caller judges itself (it must count and report them); every other error line fails.
+proc spice::run {dir name text {expect {}} {allow {}}} {
     file mkdir $dir
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -104,8 +105,10 @@ proc spice::run {dir name text {expect {}}} {
         {[Ff]atal} {no such} {[Cc]ould not find} {unknown subckt} {[Uu]nable to find}
         {singular matrix} {[Mm]easure.*failed}
     } {
-        if {[regexp -line -- "^.*$pat.*\$" $out line]} {
-            error "spice::run: $deck: '$line'; see $log"
+        foreach line [regexp -all -line -inline -- "^.*$pat.*\$" $out] {
+            set ok 0
+            foreach a $allow { if {[regexp -- $a $line]} { set ok 1 } }
+            if {!$ok} { error "spice::run: $deck: '[string range $line 0 300]'; see $log" }
         }
     }
     foreach e $expect {

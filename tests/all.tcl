@@ -1,7 +1,9 @@
 # Runs every tcltest file under tests/ and exits 1 on any failed test or a file that errs.
 package require tcltest 2.5
 namespace import ::tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 \
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tcltest-[pid]]
+file mkdir $tmp
+configure -testdir [file dirname [file normalize [info script]]] -tmpdir $tmp -singleproc 1 \
     -file {*.test} {*}$argv
 set ::total {0 0 0}
 proc tcltest::cleanupTestsHook {} {

@@ -77,4 +77,22 @@ test cpu-garbled {a times line that doesn't parse fails} -setup {
     spice::add_cpu $f
 } -returnCodes error -match glob -result {*is not a time*}
 
+# A deck whose run prints an error line and goes on (a vector that doesn't exist).
+set baddeck "* bad deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = nosuchvec\nprint v(a)\n.endc\n.end\n"
+test run-error {an error line in ngspice's log fails the run} -setup {
+    set d [makeDirectory run-error]
+} -body {
+    spice::run $d bad $baddeck
+} -cleanup { removeDirectory run-error } -returnCodes error -match glob -result {*rror*}
+test run-allow {a line the caller allows (and must count itself) does not fail the run} -setup {
+    set d [makeDirectory run-allow]
+} -body {
+    string match {*v(a) = 1*} [spice::run $d bad $baddeck {} {RHS "nosuchvec" invalid}]
+} -cleanup { removeDirectory run-allow } -result 1
+test run-missing-output {a data file the deck does not write fails the run} -setup {
+    set d [makeDirectory run-out]
+} -body {
+    spice::run $d ok "* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n" {out.dat}
+} -cleanup { removeDirectory run-out } -returnCodes error -match glob -result {*wrote no out.dat*}
+
 cleanupTests
