@@ -1,0 +1,23 @@
+* bias -- light starving bias for the DCO ring (vbn, vbp) and the duty amplifier (vbn).
+* vbn is the gate voltage of a diode nmos fed by a pair of series pmos that en turns fully on: the
+* current comes from transistors (a triode pmos pair into a diode), not from a resistor, and the
+* branch has no zero-current state, so it cannot rest at zero: while en is high it starts
+* by itself. vbp is the diode voltage of a pmos that carries a mirror of the same current, so the
+* ring's header and footer are biased alike. en low pulls vbn to vss and vbp to vdd (ring off).
+.subckt bias vdd vss en vbp vbn
+Npi  enb en  vdd vdd pmos_lvt l=20n nfin=1 $ en inverter: static, minimum size
+Nni  enb en  vss vss nmos_lvt l=20n nfin=1 $ en inverter
+Npa1 a1  enb vdd vdd pmos_lvt l=20n nfin=2 $ current source of branch A: triode pair, ~25 uA at tt
+Npa2 vbn enb a1  vdd pmos_lvt l=20n nfin=2 $ second gate of the pair (long channel: less spread with Vds)
+Nna  vbn vbn vss vss nmos_lvt l=20n nfin=2 $ diode: vbn sits ~0.2 V above threshold (light starving)
+Nnb  vbp vbn vss vss nmos_lvt l=20n nfin=2 $ mirror of the diode into branch B
+Npb  vbp vbp vdd vdd pmos_lvt l=20n nfin=2 $ diode: vbp one pmos gate drop below vdd
+Nnof vbn enb vss vss nmos_lvt l=20n nfin=1 $ en low: vbn to vss (footers off)
+Npof vbp en  vdd vdd pmos_lvt l=20n nfin=1 $ en low: vbp to vdd (headers off)
+Cdn  vbn vss {20f*cscale} $ decoupling: holds vbn against the ring's gate kicks
+Cdp  vbp vdd {20f*cscale} $ decoupling: holds vbp against the ring's gate kicks
+Cenb enb vss {cw}
+Ca1  a1  vss {cw}
+Cwn  vbn vss {cw}
+Cwp  vbp vss {cw}
+.ends bias
