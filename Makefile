@@ -13,7 +13,7 @@ all: osdi rtl model
 # Packages the scripts use (Debian; run as root). The flow's tools are the machine's own.
 setup:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends tcl tcllib make imagemagick >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends tcl tcllib make >/dev/null
 
 osdi: $(BUILD)/osdi/bsimcmg.osdi
 

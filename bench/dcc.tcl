@@ -1,0 +1,89 @@
+# dcc.tcl -- duty-cycle corrector and output buffer (clkout) at one corner.
+#
+# The clock enters clkout's ck from a pulse source of the given duty with 20 ps edges, through
+# {R0*rscale} and a kit buffer, at 4.0 and 2.0 GHz and input duty 40, 50 and 60%. en rises
+# (through its own kit buffer) at 2.55 ns; the run goes on until the corrector has settled.
+# The output drives the 50 fF tile spine ({50f*cscale}). clkout's vbn comes from the IP's bias
+# block (spice/bias.sp), as in the top level; clkout has its own supply for power_mw.
+# Duty is taken at the spine's 50%-of-vdd crossings; a run whose mean duty over the last 2 ns
+# moved by 0.2% or more from the 2 ns before is not settled, and the bench fails. Each run is a
+# power-up: it starts from zero with the supplies up (uic), as the operating point of the bias
+# block with the kit buffers does not converge at ff.
+# Figures: duty_min_pct, duty_max_pct (over the three input duties and both frequencies),
+# settle_ns (worst run: from en's rise until every 2 ns window stays within 0.2% of the final
+# duty), power_mw (clkout's own supply at 4 GHz, 50% input, over the last 8 cycles).
+source [file join [file dirname [file normalize [info script]]] .. tcl duty.tcl]
+
+set c [spice::corner]
+set vdd [dict get $c vdd]
+set dir [file join [spice::env dir] dcc]
+set t_en 2.55e-9
+set win 2e-9
+
+proc deck_text {fghz duty tstop tstep} {
+    set tck [expr {1.0 / ($fghz * 1e9)}]
+    set body [string map [list @TCK@ $tck @DUTY@ $duty] {
+.param tck=@TCK@ duty=@DUTY@
+Vdd vdd 0 {vdd}
+Vdo vdo 0 {vdd}
+* clock: 20 ps edges, source resistance, kit buffer
+Vck cks 0 pulse(0 {vdd} 0.1n 20p 20p {tck*duty/100-20p} {tck})
+Rck cks cki {1k*rscale}
+Xbc 0 vdd cki ck BUFx2_ASAP7_75t_L
+* enable: rises at 2.55 ns through its own kit buffer
+Ven ens 0 pulse(0 {vdd} 2.54n 20p 20p 1 2)
+Ren ens eni {1k*rscale}
+Xbe 0 vdd eni en BUFx2_ASAP7_75t_L
+* amplifier bias: the IP's bias block, enabled from the start, on the bench supply
+Xbias vdd 0 vdd vbp vbn bias
+Xo vdo 0 vbn ck en out clkout
+Cspine out 0 {50f*cscale}
+Cw1 ck 0 {cw}
+Cw2 en 0 {cw}
+Cw3 cki 0 {cw}
+Cw4 eni 0 {cw}
+}]
+    set ctl [list "tran $tstep $tstop 0 $tstep uic" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata run.dat v(out) i(vdo)"]
+    return [spice::deck "clkout duty run, $fghz GHz, input duty $duty%" {clkout.sp} $body $ctl]
+}
+
+set duties {}
+set settle 0.0
+set power ""
+foreach fghz {4.0 2.0} tstop {48e-9 56e-9} {
+    set tck [expr {1.0 / ($fghz * 1e9)}]
+    # at most 2.5 ps a step: 5 ps (a hundredth of the 2 GHz period) stopped on "timestep too
+    # small" just after en rose (docs/failures.md)
+    set tstep [expr {min($tck / 100.0, 2.5e-12)}]
+    foreach din {40 50 60} {
+        set name dcc_[string map {. p} $fghz]g_$din
+        set rdir [file join $dir $name]
+        spice::run $rdir $name [deck_text $fghz $din $tstop $tstep] {run.dat}
+        set d [spice::read_wrdata [file join $rdir run.dat]]
+        set t [dict get $d time]
+        set cyc [duty::cycles $t [dict get $d v(out)] [expr {$vdd / 2.0}]]
+        set s [duty::settle $cyc $t_en $win 0.2]
+        set final [dict get $s final]
+        set change [dict get $s change]
+        puts [format "# %s: %.1f GHz, input %d%%: duty %.3f%%, change over the last %.0f ns %.3f%%, settled %.2f ns after en" \
+            [spice::env corner] $fghz $din $final [expr {$win * 1e9}] $change [expr {([dict get $s settle] - $t_en) * 1e9}]]
+        if {$change >= 0.2} {
+            error "dcc: $name did not settle: duty moved $change% over the last window"
+        }
+        lappend duties $final
+        set settle [expr {max($settle, [dict get $s settle] - $t_en)}]
+        if {$fghz == 4.0 && $din == 50} {
+            set n [llength $cyc]
+            set ta [lindex $cyc [expr {$n - 9}] 0]
+            set tb [lindex $cyc end 0]
+            set i [duty::average $t [dict get $d i(vdo)] $ta $tb]
+            set power [expr {-$i * $vdd * 1e3}]
+        }
+    }
+}
+spice::figure duty_min_pct [format %.3f [duty::extreme min $duties]]
+spice::figure duty_max_pct [format %.3f [duty::extreme max $duties]]
+spice::figure settle_ns [format %.2f [expr {$settle * 1e9}]]
+spice::figure power_mw [format %.4f $power]
+spice::report_cpu
