@@ -1,0 +1,76 @@
+* dcc_amp -- integrating amplifier of the duty corrector: a two-stage Miller integrator.
+* Stage 1: nmos pair (four in series a side) with a pmos mirror (four in series); stage 2: a pmos
+* common-source stage with a mirrored nmos load. The integrating capacitor Ci, with Rz in series,
+* is the Miller capacitor from vc back to stage 1's output: vc falls while inp > inn
+* (gain -gm1/sC), and Rz (less 1/gm2) puts a zero near 150 MHz for phase margin against the
+* detector's two poles. Stage 1's output sits at its mirror's gate voltage whatever vc is, so the
+* offset does not move with vc (the single-stage form moved 20 mV over vc = 0.22..0.45 V at ss).
+* Offset (sigma(Vt) = avt1/sqrt(nfin)): pair 4 x 64 fins a side (about 1.0 mV a side), mirror
+* 4 x 24 fins at higher inversion (enters times gm_p/gm_n, about 0.35): about 1.7 mV sigma in all,
+* 5 mV at 3 sigma; stage 2 enters divided by stage 1's gain.
+* Currents: the tails mirror the bias diode (2 fins) through four 1-fin devices in series,
+* about 4 uA at tt (2.3 uA at ss, 5.6 uA at ff) each.
+* en low: both tails open and vc rests at inn (the vdd/2 reference): a short start-up.
+* Ports: vdd vss vbn en inp inn vc.
+.subckt dcc_amp vdd vss vbn en inp inn vc
+* stage 1
+Nn1a d1  inp s1a vss nmos_lvt l=20n nfin=64  $ input pair: four in series, weak inversion
+Nn1b s1a inp s1b vss nmos_lvt l=20n nfin=64
+Nn1c s1b inp s1c vss nmos_lvt l=20n nfin=64
+Nn1d s1c inp t   vss nmos_lvt l=20n nfin=64
+Nn2a o1  inn s2a vss nmos_lvt l=20n nfin=64
+Nn2b s2a inn s2b vss nmos_lvt l=20n nfin=64
+Nn2c s2b inn s2c vss nmos_lvt l=20n nfin=64
+Nn2d s2c inn t   vss nmos_lvt l=20n nfin=64
+Np1a d1  d1 m1a vdd pmos_lvt l=20n nfin=24   $ mirror: four in series (output resistance, matching)
+Np1b m1a d1 m1b vdd pmos_lvt l=20n nfin=24
+Np1c m1b d1 m1c vdd pmos_lvt l=20n nfin=24
+Np1d m1c d1 vdd vdd pmos_lvt l=20n nfin=24
+Np2a o1  d1 m2a vdd pmos_lvt l=20n nfin=24
+Np2b m2a d1 m2b vdd pmos_lvt l=20n nfin=24
+Np2c m2b d1 m2c vdd pmos_lvt l=20n nfin=24
+Np2d m2c d1 vdd vdd pmos_lvt l=20n nfin=24
+Nt1a t   vbn ta  vss nmos_lvt l=20n nfin=1   $ tail: four 1-fin in series off the 2-fin bias diode
+Nt1b ta  vbn tb  vss nmos_lvt l=20n nfin=1
+Nt1c tb  vbn tc  vss nmos_lvt l=20n nfin=1
+Nt1d tc  vbn te  vss nmos_lvt l=20n nfin=1
+Ne1  te  en  vss vss nmos_lvt l=20n nfin=4   $ enable switch, wide: little drop
+* stage 2: pmos common source, 2 x the mirror's half-current device per pair of the stack, so that
+* it carries the load's current with o1 at the mirror's gate voltage (no systematic offset)
+Np3a vc  o1 m3a vdd pmos_lvt l=20n nfin=24
+Np3b m3a o1 vdd vdd pmos_lvt l=20n nfin=24
+Nl1a vc  vbn la  vss nmos_lvt l=20n nfin=1   $ load: same stack as the tail
+Nl1b la  vbn lb  vss nmos_lvt l=20n nfin=1
+Nl1c lb  vbn lc  vss nmos_lvt l=20n nfin=1
+Nl1d lc  vbn le  vss nmos_lvt l=20n nfin=1
+Ne2  le  en  vss vss nmos_lvt l=20n nfin=4   $ enable switch
+* Miller integrator
+Ci  vc  iz {150f*cscale}                     $ integrating capacitor: crossover near 60 MHz at 4 GHz
+Rz  iz  o1 {20k*rscale}                      $ zero: Rz - 1/gm2 (about 10k) with Ci, near 100 MHz
+Nps vc  en  inn vdd pmos_lvt l=20n nfin=1    $ while disabled, vc rests at inn (vdd/2)
+Cw1 d1 vss {cw}
+Cw2 s1a vss {cw}
+Cw3 s1b vss {cw}
+Cw4 s1c vss {cw}
+Cw5 s2a vss {cw}
+Cw6 s2b vss {cw}
+Cw7 s2c vss {cw}
+Cw8 o1 vss {cw}
+Cw9 m1a vss {cw}
+Cw10 m1b vss {cw}
+Cw11 m1c vss {cw}
+Cw12 m2a vss {cw}
+Cw13 m2b vss {cw}
+Cw14 m2c vss {cw}
+Cw15 t vss {cw}
+Cw16 ta vss {cw}
+Cw17 tb vss {cw}
+Cw18 tc vss {cw}
+Cw19 te vss {cw}
+Cw20 m3a vss {cw}
+Cw21 la vss {cw}
+Cw22 lb vss {cw}
+Cw23 lc vss {cw}
+Cw24 le vss {cw}
+Cw25 iz vss {cw}
+.ends dcc_amp

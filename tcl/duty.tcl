@@ -1,0 +1,142 @@
+# duty.tcl -- duty cycle, settling, worst case, mean power, and the counter's count check.
+#
+# Duty is measured at 50%-of-vdd crossings: each cycle runs from one rising crossing to the next,
+# and its duty is the time from the rising crossing to the following falling crossing over the
+# cycle's length. Every procedure errors on input it cannot judge (unequal lists, too few edges,
+# an empty window, a value that is not a number); none returns a default.
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+namespace eval duty {}
+
+# Per-cycle duty: a list of {t_rise duty_pct} for each whole cycle of (t, v) at `level`.
+proc duty::cycles {t v level} {
+    set r [spice::crossings $t $v $level rise]
+    set f [spice::crossings $t $v $level fall]
+    if {[llength $r] < 2} { error "duty::cycles: [llength $r] rising crossings at $level, need 2 or more" }
+    set out {}
+    set j 0
+    set nf [llength $f]
+    for {set i 0} {$i < [llength $r] - 1} {incr i} {
+        set r0 [lindex $r $i]; set r1 [lindex $r [expr {$i + 1}]]
+        while {$j < $nf && [lindex $f $j] <= $r0} { incr j }
+        if {$j >= $nf || [lindex $f $j] >= $r1} {
+            error "duty::cycles: no falling crossing between rises at $r0 and $r1"
+        }
+        lappend out [list $r0 [expr {100.0 * ([lindex $f $j] - $r0) / ($r1 - $r0)}]]
+    }
+    return $out
+}
+
+# Mean duty (%) of the cycles that start in [t0, t1). Errors when none does.
+proc duty::mean {cycles t0 t1} {
+    set s 0.0; set n 0
+    foreach c $cycles {
+        lassign $c tr d
+        if {$tr >= $t0 && $tr < $t1} { set s [expr {$s + $d}]; incr n }
+    }
+    if {$n == 0} { error "duty::mean: no cycle starts in \[$t0, $t1)" }
+    return [expr {$s / $n}]
+}
+
+# Settling of a corrected duty. `win` is a window length (s). The final duty is the mean over
+# the last window; the change is |final - mean of the window before|. Returns a dict:
+#   final (%), change (%), settle (s: the earliest cycle start after `t0` from which the mean
+#   over a window starting at every later cycle stays within `tol` (%) of final). Errors when the run is shorter than two windows
+#   after t0.
+proc duty::settle {cycles t0 win tol} {
+    if {[llength $cycles] == 0} { error "duty::settle: no cycles" }
+    set tend [lindex $cycles end 0]
+    set tlast [expr {$tend - $win}]
+    if {$tlast - $win < $t0} { error "duty::settle: run ends at $tend, too short for two windows of $win after $t0" }
+    set final [duty::mean $cycles $tlast [expr {$tend + 1e-15}]]
+    set prev [duty::mean $cycles [expr {$tlast - $win}] $tlast]
+    # A window starts at every cycle; walk them backwards from the last whole one: settle is the
+    # start of the earliest window of the unbroken run of windows within tol of final.
+    set settle $tlast
+    for {set i [expr {[llength $cycles] - 1}]} {$i >= 0} {incr i -1} {
+        set ta [lindex $cycles $i 0]
+        if {$ta < $t0} { break }
+        if {$ta > $tlast} { continue }
+        if {abs([duty::mean $cycles $ta [expr {$ta + $win}]] - $final) > $tol} { break }
+        set settle $ta
+    }
+    return [dict create final $final change [expr {abs($final - $prev)}] settle $settle]
+}
+
+# Least or greatest of a list of numbers. Errors on an empty list or a non-number.
+proc duty::extreme {which values} {
+    if {$which ni {min max}} { error "duty::extreme: '$which' is not min or max" }
+    if {[llength $values] == 0} { error "duty::extreme: no values" }
+    foreach x $values {
+        if {![spice::isnum $x]} { error "duty::extreme: '$x' is not a number" }
+    }
+    return [tcl::mathfunc::$which {*}$values]
+}
+
+# Mean of (t, y) over [t0, t1] by the trapezoid rule. Errors when fewer than two points lie inside.
+proc duty::average {t y t0 t1} {
+    if {[llength $t] != [llength $y]} { error "duty::average: [llength $t] times, [llength $y] values" }
+    if {$t1 <= $t0} { error "duty::average: empty window \[$t0, $t1\]" }
+    set s 0.0; set n 0; set tp {}; set yp {}
+    foreach ti $t yi $y {
+        if {$ti < $t0 || $ti > $t1} { continue }
+        if {$tp ne ""} { set s [expr {$s + 0.5 * ($yi + $yp) * ($ti - $tp)}] }
+        set tp $ti; set yp $yi; incr n
+    }
+    if {$n < 2} { error "duty::average: fewer than two points in \[$t0, $t1\]" }
+    return [expr {$s / ($t1 - $t0)}]
+}
+
+# Value of (t, v) at time x by linear interpolation. Errors outside the waveform.
+proc duty::at {t v x} {
+    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "duty::at: $x is outside the waveform" }
+    set lo 0; set hi [expr {[llength $t] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $x} { set lo $mid } else { set hi $mid }
+    }
+    set ta [lindex $t $lo]; set tb [lindex $t $hi]
+    set va [lindex $v $lo]; set vb [lindex $v $hi]
+    if {$tb == $ta} { return $va }
+    return [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}]
+}
+
+# Binary word at time x from a list of waveforms (MSB first), each bit 1 above `level`.
+proc duty::word {t waves level x} {
+    set w 0
+    foreach v $waves { set w [expr {2 * $w + ([duty::at $t $v $x] > $level)}] }
+    return $w
+}
+
+# Count check of a counter with a capture register. At every sample time (the clock's falling
+# edges) `cnt` is the running count and `cap` the captured word; `capt` are the capture times
+# (the first falling edge after each rrd rise), a subset of the sample times. Counts are modulo
+# 2^bits. Errors: (1) a running count that is not the previous one plus one, from the second
+# sample on; (2) a captured word that differs from the running count at the last capture before
+# that sample, from the first sample after the first capture on. Returns the number of errors.
+proc duty::count_errors {samples cnt cap capt bits} {
+    set n [llength $samples]
+    if {$n < 2} { error "duty::count_errors: $n samples" }
+    if {[llength $cnt] != $n || [llength $cap] != $n} {
+        error "duty::count_errors: $n samples, [llength $cnt] counts, [llength $cap] captured words"
+    }
+    if {[llength $capt] == 0} { error "duty::count_errors: no capture" }
+    set mod [expr {1 << $bits}]
+    set err 0
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $cnt $i] != ([lindex $cnt [expr {$i - 1}]] + 1) % $mod} { incr err }
+    }
+    set held ""
+    set k 0
+    for {set i 0} {$i < $n} {incr i} {
+        set ts [lindex $samples $i]
+        if {$held ne "" && [lindex $cap $i] != $held} { incr err }
+        if {$k < [llength $capt] && abs([lindex $capt $k] - $ts) < 1e-15} {
+            set held [lindex $cnt $i]; incr k
+        }
+    }
+    if {$k != [llength $capt]} { error "duty::count_errors: capture time [lindex $capt $k] is not a sample time" }
+    return $err
+}
+
+package provide duty 1.0
