@@ -79,10 +79,12 @@ proc loop::body {p vvp} {
     set ddig [lmap x $din {string cat d_ $x}]
     lappend L "aadc \[$din\] \[$ddig\] adc1" \
         ".model adc1 adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"
-    # The logic: one input vector, one output vector (first element = MSB).
+    # The logic: one input vector, one output vector (first element = MSB). The image is named
+    # relative to the run folder: ngspice lower-cases the string, which would break a path with
+    # capitals in it.
     set dout [concat [lmap x $banks {string cat o_ $x}] o_lock o_lol]
     lappend L "actl \[$ddig\] \[$dout\] ctl" \
-        ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12)"
+        ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1e-12)"
     # Each logic output drives a kit inverter, which drives the analog line. The banks' analog
     # lines are the complement of the logic's code (high connects a capacitor); en and fine_en
     # are wanted at their logic sense, so their bridges take the complement.

@@ -105,7 +105,7 @@ proc model_loop::deck {p vvp osdi} {
         "aadc \[ref ck rsts\] \[ref_d ck_d rst_d\] adc1" \
         ".model adc1 adc_bridge(in_low=[expr {$vdd/2}] in_high=[expr {$vdd/2}] rise_delay=1e-12 fall_delay=1e-12)" \
         "acos \[ref_d ck_d rst_d\] \[$dlog\] ctl" \
-        ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12)" \
+        ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1e-12)" \
         "adac \[$dac_in\] \[$alog\] dac1" \
         ".model dac1 dac_bridge(out_low=0 out_high=$vdd t_rise=1e-12 t_fall=1e-12)" \
         "N1 [lrange $alog 0 end-1] ck dcom" \

@@ -103,7 +103,7 @@ proc spice::run {dir name text {expect {}} {allow {}}} {
     foreach pat {
         {[Ee]rror[ :]} {[Tt]imestep too small} {aborted} {simulation\(s\) aborted}
         {[Ff]atal} {no such} {[Cc]ould not find} {unknown subckt} {[Uu]nable to find}
-        {singular matrix} {[Mm]easure.*failed}
+        {singular matrix} {[Mm]easure.*failed} {[Uu]nable to open} {mismatched XSPICE}
     } {
         foreach line [regexp -all -line -inline -- "^.*$pat.*\$" $out] {
             set ok 0

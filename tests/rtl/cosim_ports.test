@@ -25,7 +25,7 @@ foreach {n v} $lev { lappend L "V$n $n 0 [expr {$v ? 0.7 : 0}]" }
 lappend L "aadc \[$in_a\] \[[lmap n $in_a {set n ${n}_d}]\] adc1" \
     ".model adc1 adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)" \
     "acos \[[lmap n $in_a {set n ${n}_d}]\] \[[lmap n $out {set n ${n}_d}]\] ctl" \
-    ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12)" \
+    ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1e-12)" \
     "adac \[[lmap n $out {set n ${n}_d}]\] \[$out\] dac1" \
     ".model dac1 dac_bridge(out_low=0 out_high=0.7 t_rise=1e-12 t_fall=1e-12)" \
     ".control" "tran 5p 30n 0 5p" "set wr_singlescale" "set wr_vecnames" \
