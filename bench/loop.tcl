@@ -67,7 +67,8 @@ proc loop::body {p vvp} {
     # transient stopped ("timestep too small"; docs/failures.md).
     set ph [expr {-360.0 * $t0 / $tref}]
     set ph [expr {$ph - 360.0 * floor($ph / 360.0)}]
-    lappend L "Vdd vdd 0 {vdd}" \
+    # the supply comes up in 200 ps: the run is a power-up from zero (uic)
+    lappend L "Vdd vdd 0 PWL(0 0 200p {vdd})" \
         "Vref refs 0 SIN({vdd/2} {vdd/2} [dict get $p F_REF_HZ] 0 0 [format %.4f $ph])" \
         "Rref refs ref_in {100*rscale}" \
         "* the logic's reset: released after the supply and the bias have come up" \
@@ -129,7 +130,10 @@ proc loop::main {} {
     # says "time reversal (a->b) in Icarus Shim VPI". Each such backstep is counted and bounded
     # here (a figure), not ignored: the logic acts 2 ns after its inputs settle, so a backstep of
     # under 1 ps moves no decision.
-    set log [spice::run $dir loop [spice::deck "ADPLL loop on transistors" $parents [loop::body $p $vvp] $ctl] \
+    # gear (second order, which damps stiff nodes where trap does not): with trap the run
+    # stopped on "timestep too small" in the launch replica at 65 ns (docs/failures.md).
+    set log [spice::run $dir loop [spice::deck "ADPLL loop on transistors" $parents [loop::body $p $vvp] $ctl \
+        "method=gear maxord=2"] \
         {loop.dat} {{time reversal \([-0-9.e+]+->[-0-9.e+]+\) in Icarus Shim VPI}}]
     lassign [loop::backsteps $log] nback maxback
     if {$maxback > 1e-12} { error "loop: the logic stepped back [format %.3g $maxback] s, more than 1 ps" }

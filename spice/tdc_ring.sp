@@ -1,0 +1,72 @@
+* tdc_ring -- phase-regulator ring of the phase-scaled Vernier TDC: a NAND stage and four
+* inverting stages, taps p1 (NAND output) to p5, with the START buffer.
+* The ring cuts the REF-to-RRD interval into stage steps t_s (21.5 ps at tt); one pass of the
+* edge round the ring is T_nor = 5 t_s ("Design of a phase-scaled Vernier TDC", section 3.4).
+* START (REF buffered) high opens the NAND and the edge runs; START low forces p1 high and the ring
+* rests at p1..p5 = 1 0 1 0 1. It runs only from REF's rising edge to its falling edge.
+* Balanced NAND: every stage is the same two-input NAND-structured cell (section 5.2.1: equal delay
+* in odd and even rotations). In stages 2 to 5 the second input is tied high, so the only difference
+* between the NAND and the others is where its second input comes from. Pull-up: two series pmos of
+* two fins (the stacked pair, a longer channel) beside the second input's pmos; pull-down: the input
+* nmos of one fin over the second input's nmos of two fins: rise and fall equal within 1% at tt.
+.subckt tdc_ring vdd vss ref start p1 p2 p3 p4 p5
+* START buffer: two inverters; it drives the NAND's second input and the counter's reset.
+Nb1n rb ref vss vss nmos_lvt l=20n nfin=2
+Nb1p rb ref vdd vdd pmos_lvt l=20n nfin=2
+Nb2n start rb vss vss nmos_lvt l=20n nfin=4
+Nb2p start rb vdd vdd pmos_lvt l=20n nfin=4
+* stage 1: NAND(start, p5) -> p1
+N1e p1 start vdd vdd pmos_lvt l=20n nfin=1  $ second input's pmos: off while the ring runs
+N1a p1 p5 u1 vdd pmos_lvt l=20n nfin=2      $ stacked pull-up, two fins each
+N1b u1 p5 vdd vdd pmos_lvt l=20n nfin=2
+N1c p1 p5 d1 vss nmos_lvt l=20n nfin=1      $ input nmos, one fin
+N1d d1 start vss vss nmos_lvt l=20n nfin=2  $ second input's nmos, two fins
+* stage 2: p1 -> p2 (second input tied high)
+N2e p2 vdd vdd vdd pmos_lvt l=20n nfin=1
+N2a p2 p1 u2 vdd pmos_lvt l=20n nfin=2
+N2b u2 p1 vdd vdd pmos_lvt l=20n nfin=2
+N2c p2 p1 d2 vss nmos_lvt l=20n nfin=1
+N2d d2 vdd vss vss nmos_lvt l=20n nfin=2
+* stage 3: p2 -> p3
+N3e p3 vdd vdd vdd pmos_lvt l=20n nfin=1
+N3a p3 p2 u3 vdd pmos_lvt l=20n nfin=2
+N3b u3 p2 vdd vdd pmos_lvt l=20n nfin=2
+N3c p3 p2 d3 vss nmos_lvt l=20n nfin=1
+N3d d3 vdd vss vss nmos_lvt l=20n nfin=2
+* stage 4: p3 -> p4
+N4e p4 vdd vdd vdd pmos_lvt l=20n nfin=1
+N4a p4 p3 u4 vdd pmos_lvt l=20n nfin=2
+N4b u4 p3 vdd vdd pmos_lvt l=20n nfin=2
+N4c p4 p3 d4 vss nmos_lvt l=20n nfin=1
+N4d d4 vdd vss vss nmos_lvt l=20n nfin=2
+* stage 5: p4 -> p5
+N5e p5 vdd vdd vdd pmos_lvt l=20n nfin=1
+N5a p5 p4 u5 vdd pmos_lvt l=20n nfin=2
+N5b u5 p4 vdd vdd pmos_lvt l=20n nfin=2
+N5c p5 p4 d5 vss nmos_lvt l=20n nfin=1
+N5d d5 vdd vss vss nmos_lvt l=20n nfin=2
+* tap loads: each tap also drives its coarse arbiter and the launch's polarity mux (outside);
+* this capacitor sets t_s.
+Cl1 p1 vss {0.60f*cscale}
+Cl2 p2 vss {0.60f*cscale}
+Cl3 p3 vss {0.60f*cscale}
+Cl4 p4 vss {0.60f*cscale}
+Cl5 p5 vss {0.60f*cscale}
+Crb rb vss {cw}
+Cst start vss {cw}
+Cp1 p1 vss {cw}
+Cp2 p2 vss {cw}
+Cp3 p3 vss {cw}
+Cp4 p4 vss {cw}
+Cp5 p5 vss {cw}
+Cu1 u1 vss {cw}
+Cu2 u2 vss {cw}
+Cu3 u3 vss {cw}
+Cu4 u4 vss {cw}
+Cu5 u5 vss {cw}
+Cd1 d1 vss {cw}
+Cd2 d2 vss {cw}
+Cd3 d3 vss {cw}
+Cd4 d4 vss {cw}
+Cd5 d5 vss {cw}
+.ends tdc_ring

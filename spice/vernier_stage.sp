@@ -1,0 +1,20 @@
+* vernier_stage -- one Vernier stage: a slow and a fast inverter pair, both non-inverting.
+* delta = tau_slow - tau_fast, the fine step. Equal structure in both lines ("A Wide-Range,
+* High-Resolution, Compact, CMOS Time to Digital Converter", section 3.1, eq. 2: only the
+* differential delay counts), so supply and temperature move both lines alike.
+* si/so: slow line in/out (drives the arbiter's d); fi/fo: fast line in/out (drives its ck).
+.subckt vernier_stage vdd vss si so fi fo
+Ns1n sm si vss vss nmos_lvt l=20n nfin=1   $ slow: one fin each, plus the load below
+Ns1p sm si vdd vdd pmos_lvt l=20n nfin=1
+Ns2n so sm vss vss nmos_lvt l=20n nfin=1
+Ns2p so sm vdd vdd pmos_lvt l=20n nfin=1
+Nf1n fm fi vss vss nmos_lvt l=20n nfin=2   $ fast: two fins; its output drives the arbiter's clock
+Nf1p fm fi vdd vdd pmos_lvt l=20n nfin=2
+Nf2n fo fm vss vss nmos_lvt l=20n nfin=2
+Nf2p fo fm vdd vdd pmos_lvt l=20n nfin=2
+Csm sm vss {cw}
+Cso so vss {cw}
+Cfm fm vss {cw}
+Cfo fo vss {cw}
+Csl sm vss {0.10f*cscale}                  $ sets delta: slow minus fast pair delay, about 5.5 ps at tt (in the TDC)
+.ends vernier_stage

@@ -1,0 +1,289 @@
+# tdcmeas.tcl -- decode of the phase-scaled Vernier TDC's codes and measurement of its transfer.
+#
+# Decode as docs/design.md, "TDC: code definition" (and docs/tdc.md, "Code definition as built"):
+#   P  = Gray-to-binary of m3..m0, the count of p5 toggles captured at RRD;
+#   parity of the p5 toggles = NOT qm5; when P's parity differs, P := P + 1;
+#   s_k = qm_k XOR rest_k XOR (P mod 2), rest = 1 0 1 0, k = 1..4; c = number of ones (bubble
+#   tolerant thermometer count); C = 5P + c; f = number of ones in qr7..qr0;
+#   D = C*K_cf + f - off(c, P mod 2) - (P == 0 ? off_first : 0), in fine steps.
+# Transfer: least-squares calibration of K_cf, the ten (c, parity) offsets and the first
+# rotation's offset against the input interval (D = t/delta); code transitions; INL; fine step;
+# range. Every procedure errors on input it can't read; nothing returns a default.
+package require Tcl 8.6
+namespace eval tdcmeas {}
+
+# Check that `bits` is a list of n values each 0 or 1; `what` names it in the error.
+proc tdcmeas::bits {bits n what} {
+    if {[llength $bits] != $n} { error "tdcmeas: $what has [llength $bits] bits, not $n" }
+    foreach b $bits {
+        if {$b ne "0" && $b ne "1"} { error "tdcmeas: $what bit '$b' is not 0 or 1" }
+    }
+    return $bits
+}
+
+# Reflected Gray code, MSB first, to its binary value.
+proc tdcmeas::gray2bin {g} {
+    tdcmeas::bits $g [llength $g] gray
+    if {[llength $g] == 0} { error "tdcmeas: empty Gray code" }
+    set v 0; set b 0
+    foreach x $g { set b [expr {$b ^ $x}]; set v [expr {2*$v + $b}] }
+    return $v
+}
+
+# Number of ones in a list of bits (a thermometer count, so a bubble counts as a one).
+proc tdcmeas::ones {bits} {
+    set n 0
+    foreach b $bits { incr n $b }
+    return $n
+}
+
+# Decode one conversion. m = {m3 m2 m1 m0}, qm = {qm5 qm4 qm3 qm2 qm1}, qr = {qr7 .. qr0}.
+# Returns a dict: P (corrected rotation count), par (P mod 2), c, C (coarse), f (fine count).
+proc tdcmeas::decode {m qm qr} {
+    tdcmeas::bits $m 4 m; tdcmeas::bits $qm 5 qm; tdcmeas::bits $qr 8 qr
+    set P [tdcmeas::gray2bin $m]
+    lassign $qm q5 q4 q3 q2 q1
+    set par [expr {1 - $q5}]
+    if {($P % 2) != $par} { incr P }
+    set c 0
+    foreach q [list $q1 $q2 $q3 $q4] rest {1 0 1 0} {
+        incr c [expr {$q ^ $rest ^ ($P % 2)}]
+    }
+    return [dict create P $P par [expr {$P % 2}] c $c C [expr {5*$P + $c}] f [tdcmeas::ones $qr]]
+}
+
+# Fine code of a decoded conversion with the calibration `cal` (dict: kcf, off {c,par -> value}
+# with keys "c,par", first).
+proc tdcmeas::fine {dec cal} {
+    foreach k {kcf off first} {
+        if {![dict exists $cal $k]} { error "tdcmeas::fine: calibration has no $k" }
+    }
+    set key "[dict get $dec c],[dict get $dec par]"
+    if {![dict exists [dict get $cal off] $key]} { error "tdcmeas::fine: no offset for (c,parity) = ($key)" }
+    set D [expr {[dict get $dec C]*[dict get $cal kcf] + [dict get $dec f] - [dict get [dict get $cal off] $key]}]
+    if {[dict get $dec P] == 0} { set D [expr {$D - [dict get $cal first]}] }
+    return $D
+}
+
+# Solve the normal equations A x = b (Gaussian elimination with partial pivoting).
+# A is a list of rows. Errors on a singular system.
+proc tdcmeas::solve {A b} {
+    set n [llength $b]
+    for {set i 0} {$i < $n} {incr i} { set a($i) [concat [lindex $A $i] [lindex $b $i]] }
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k; set best [expr {abs([lindex $a($k) $k])}]
+        for {set i [expr {$k+1}]} {$i < $n} {incr i} {
+            if {abs([lindex $a($i) $k]) > $best} { set p $i; set best [expr {abs([lindex $a($i) $k])}] }
+        }
+        if {$best < 1e-12} { error "tdcmeas::solve: singular system (unknown $k is not determined)" }
+        if {$p != $k} { set t $a($k); set a($k) $a($p); set a($p) $t }
+        set piv [lindex $a($k) $k]
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i == $k} continue
+            set fct [expr {[lindex $a($i) $k] / $piv}]
+            if {$fct == 0} continue
+            set row {}
+            foreach x $a($i) y $a($k) { lappend row [expr {$x - $fct*$y}] }
+            set a($i) $row
+        }
+    }
+    set x {}
+    for {set i 0} {$i < $n} {incr i} { lappend x [expr {[lindex $a($i) $n] / double([lindex $a($i) $i])}] }
+    return $x
+}
+
+# Calibration over conversions `pts`, a list of {t dec} (t the input interval in ps, dec a decode
+# dict), from the fine code's transitions inside one coarse step, as a code-density calibration
+# would: where two conversions adjacent in t have the same P and c and f rises from f1 to f2,
+# the Vernier's edge crossed the level (f1 + f2 + 1)/2 at the midpoint t. Model of a transition:
+#   C*K_cf + level - off(c,par) - [P=0]*first = a*t.
+# 1. a (fine steps per ps) from the transitions of each coarse step, their level against t
+#    (least squares on pairs inside a step: C and the offset cancel).
+# 2. K_cf from each (c, par) met at two values of C (a rotation pair apart): K_cf = the mean of
+#    (a*(t2 - t1) - (level2 - level1)) / (C2 - C1) over the steps' mean transitions.
+# 3. off(c, par) = mean of C*K_cf + level - a*t over its transitions after the first rotation;
+#    first = the same mean over the P = 0 transitions less off(c, 0).
+# Errors when a (c, par) has no transition after the first rotation, when none is met at two
+# values of C, or when the first rotation has none. Returns a dict: kcf a delta_ps off first n.
+proc tdcmeas::calibrate {pts {nfine 8}} {
+    foreach p $pts {
+        if {[llength $p] != 2} { error "tdcmeas::calibrate: point '$p' is not {t decode}" }
+        if {![string is double -strict [lindex $p 0]]} { error "tdcmeas::calibrate: input '[lindex $p 0]' is not a number" }
+    }
+    set s [lsort -real -index 0 $pts]
+    set eqs {}
+    for {set i 1} {$i < [llength $s]} {incr i} {
+        lassign [lindex $s [expr {$i-1}]] ta da
+        lassign [lindex $s $i] tb db
+        if {[dict get $da P] != [dict get $db P] || [dict get $da c] != [dict get $db c]} continue
+        set f1 [dict get $da f]; set f2 [dict get $db f]
+        if {$f2 <= $f1 || $f1 < 0 || $f2 > $nfine} continue
+        lappend eqs [list [expr {0.5*($ta+$tb)}] [expr {0.5*($f1+$f2+1)}] $db]
+    }
+    # group by coarse step C
+    set byC [dict create]
+    foreach e $eqs { dict lappend byC [dict get [lindex $e 2] C] $e }
+    # 1. slope: pooled least squares of level on t with a mean per step removed
+    set sxx 0.0; set sxy 0.0
+    dict for {C es} $byC {
+        if {[llength $es] < 2} continue
+        set mt 0.0; set ml 0.0
+        foreach e $es { set mt [expr {$mt + [lindex $e 0]}]; set ml [expr {$ml + [lindex $e 1]}] }
+        set mt [expr {$mt / [llength $es]}]; set ml [expr {$ml / [llength $es]}]
+        foreach e $es {
+            set sxx [expr {$sxx + ([lindex $e 0]-$mt)**2}]
+            set sxy [expr {$sxy + ([lindex $e 0]-$mt)*([lindex $e 1]-$ml)}]
+        }
+    }
+    if {$sxx <= 0} { error "tdcmeas::calibrate: no coarse step with two fine-code transitions" }
+    set a [expr {$sxy / $sxx}]
+    if {$a <= 0} { error "tdcmeas::calibrate: the fitted slope $a is not positive (transfer reversed)" }
+    # step means: C -> {c par P mean_t mean_level}
+    set steps [dict create]
+    dict for {C es} $byC {
+        set mt 0.0; set ml 0.0
+        foreach e $es { set mt [expr {$mt + [lindex $e 0]}]; set ml [expr {$ml + [lindex $e 1]}] }
+        set dec [lindex $es 0 2]
+        dict set steps $C [list [dict get $dec c] [dict get $dec par] [dict get $dec P] \
+            [expr {$mt/[llength $es]}] [expr {$ml/[llength $es]}]]
+    }
+    # 2. K_cf from the same (c, par) at two values of C (first rotation left out)
+    set ks {}
+    dict for {C1 v1} $steps {
+        lassign $v1 c1 p1 P1 t1 l1
+        if {$P1 == 0} continue
+        dict for {C2 v2} $steps {
+            lassign $v2 c2 p2 P2 t2 l2
+            if {$C2 <= $C1 || $c2 != $c1 || $p2 != $p1} continue
+            lappend ks [expr {($a*($t2 - $t1) - ($l2 - $l1)) / double($C2 - $C1)}]
+        }
+    }
+    if {![llength $ks]} { error "tdcmeas::calibrate: no (c,parity) met at two coarse codes after the first rotation; the span is too short for K_cf" }
+    set kcf [expr {[tcl::mathop::+ {*}$ks] / [llength $ks]}]
+    # 3. offsets
+    set keys {}
+    foreach c {0 1 2 3 4} { foreach par {0 1} { lappend keys "$c,$par" } }
+    foreach k $keys { set sum($k) 0.0; set cnt($k) 0 }
+    set fsum 0.0; set fcnt 0
+    foreach e $eqs {
+        lassign $e t level dec
+        set v [expr {[dict get $dec C]*$kcf + $level - $a*$t}]
+        if {[dict get $dec P] == 0} continue
+        set k "[dict get $dec c],[dict get $dec par]"
+        set sum($k) [expr {$sum($k) + $v}]; incr cnt($k)
+    }
+    set off [dict create]
+    foreach k $keys {
+        if {$cnt($k) == 0} { error "tdcmeas::calibrate: no fine-code transition after the first rotation at (c,parity) = ($k)" }
+        dict set off $k [expr {$sum($k) / $cnt($k)}]
+    }
+    foreach e $eqs {
+        lassign $e t level dec
+        if {[dict get $dec P] != 0} continue
+        set fsum [expr {$fsum + [dict get $dec C]*$kcf + $level - $a*$t - [dict get $off "[dict get $dec c],0"]}]
+        incr fcnt
+    }
+    if {!$fcnt} { error "tdcmeas::calibrate: no fine-code transition in the first rotation" }
+    return [dict create kcf $kcf a $a delta_ps [expr {1.0/$a}] off $off first [expr {$fsum/$fcnt}] n [llength $eqs]]
+}
+
+# Least-squares line y = a + b*x; returns {a b}. Errors with fewer than 2 distinct x.
+proc tdcmeas::line {xs ys} {
+    set n [llength $xs]
+    if {$n != [llength $ys] || $n < 2} { error "tdcmeas::line: need two or more equal-length points" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx+$x}]; set sy [expr {$sy+$y}]
+        set sxx [expr {$sxx+$x*$x}]; set sxy [expr {$sxy+$x*$y}]
+    }
+    set den [expr {$n*$sxx - $sx*$sx}]
+    if {abs($den) < 1e-12} { error "tdcmeas::line: the inputs do not differ" }
+    set b [expr {($n*$sxy - $sx*$sy)/$den}]
+    return [list [expr {($sy - $b*$sx)/$n}] $b]
+}
+
+# Transfer figures from points {t D sat} (input in ps, fine code, 1 if saturated), any order.
+# range_ps: from the smallest input, the largest input up to which no code is saturated and
+# none falls more than a fine step (`tol`, 1) below the largest code before it. A fall of up to
+# one step is a transition seen twice at inputs closer than the run's timing noise, or the
+# quantisation at a coarse step's seam when K_cf is not a whole number; the INL keeps it.
+# Transitions (inside the range): between inputs adjacent in t whose codes differ, at the
+# midpoint; a change of up to one step has one level, midway; a larger jump has two, half a
+# step inside each end (the missing codes sit at one input).
+# fine_step_ps = input span / code span; inl_lsb = largest distance of a transition's level
+# from the least-squares line through the transitions' midway levels, in fine steps.
+# Returns a dict: range_ps fine_step_ps inl_lsb ntrans a b (line D = a + b*t).
+proc tdcmeas::transfer {pts {tol 1.0}} {
+    if {[llength $pts] < 3} { error "tdcmeas::transfer: fewer than 3 points" }
+    foreach p $pts {
+        if {[llength $p] != 3} { error "tdcmeas::transfer: point '$p' is not {t D sat}" }
+        foreach v [lrange $p 0 1] {
+            if {![string is double -strict $v]} { error "tdcmeas::transfer: '$v' is not a number" }
+        }
+    }
+    set s [lsort -real -index 0 $pts]
+    set last -1; set hi ""
+    set i 0
+    foreach p $s {
+        lassign $p t D sat
+        if {$sat} break
+        if {$hi ne "" && $D < $hi - $tol - 1e-9} break
+        if {$hi eq "" || $D > $hi} { set hi $D }
+        set last $i
+        incr i
+    }
+    if {$last < 1} { error "tdcmeas::transfer: the transfer is saturated or falling from its first input" }
+    set in [lrange $s 0 $last]
+    set t0 [lindex $in 0 0]; set t1 [lindex $in end 0]
+    set D0 [lindex $in 0 1]; set D1 [lindex $in end 1]
+    if {$D1 - $D0 <= 0} { error "tdcmeas::transfer: no code span in range" }
+    set xs {}; set ys {}; set lv {}
+    for {set k 1} {$k < [llength $in]} {incr k} {
+        lassign [lindex $in [expr {$k-1}]] ta Da
+        lassign [lindex $in $k] tb Db
+        if {abs($Db - $Da) < 1e-9} continue
+        set x [expr {0.5*($ta+$tb)}]
+        lappend xs $x; lappend ys [expr {0.5*($Da+$Db)}]
+        if {abs($Db - $Da) <= 1.0 + 1e-9} {
+            lappend lv [list $x [expr {0.5*($Da+$Db)}]]
+        } else {
+            set sg [expr {$Db > $Da ? 1 : -1}]
+            lappend lv [list $x [expr {$Da + 0.5*$sg}]] [list $x [expr {$Db - 0.5*$sg}]]
+        }
+    }
+    if {[llength $xs] < 2} { error "tdcmeas::transfer: fewer than two code transitions" }
+    lassign [tdcmeas::line $xs $ys] a b
+    set inl 0.0
+    foreach p $lv {
+        lassign $p x y
+        set e [expr {abs($y - ($a + $b*$x))}]
+        if {$e > $inl} { set inl $e }
+    }
+    return [dict create range_ps $t1 fine_step_ps [expr {($t1-$t0)/double($D1-$D0)}] \
+        inl_lsb $inl ntrans [llength $xs] a $a b $b]
+}
+
+# Read a conversions file: one conversion a line, "t_ps m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 .. qr0"
+# (18 fields; '#' starts a comment line). Returns a list of {t m qm qr}. Errors on a missing or
+# empty file and on any line that is not 18 fields of a number and 17 bits.
+proc tdcmeas::read_conversions {file} {
+    if {![file exists $file]} { error "tdcmeas::read_conversions: $file is missing" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set out {}
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 18} { error "tdcmeas::read_conversions: $file line $ln has [llength $f] fields, not 18" }
+        set t [lindex $f 0]
+        if {![string is double -strict $t]} { error "tdcmeas::read_conversions: $file line $ln: '$t' is not a number" }
+        if {[catch {tdcmeas::bits [lrange $f 1 end] 17 "line $ln"} msg]} { error "tdcmeas::read_conversions: $file: $msg" }
+        lappend out [list $t [lrange $f 1 4] [lrange $f 5 9] [lrange $f 10 17]]
+    }
+    if {![llength $out]} { error "tdcmeas::read_conversions: $file has no conversions" }
+    return $out
+}
+
+package provide tdcmeas 1.0

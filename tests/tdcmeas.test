@@ -1,0 +1,141 @@
+# Tests of tcl/tdcmeas.tcl: Gray decode, parity correction, bubble-tolerant counts, calibration,
+# transfer figures, and the conversions reader.
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. tcl tdcmeas.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test gray-known {Gray codes of 4, 5 and 15} -body {
+    list [tdcmeas::gray2bin {0 1 1 0}] [tdcmeas::gray2bin {0 1 1 1}] [tdcmeas::gray2bin {1 0 0 0}]
+} -result {4 5 15}
+test gray-swapped {a swapped bit order changes the value} -body {
+    expr {[tdcmeas::gray2bin {0 0 1 1}] != [tdcmeas::gray2bin {1 1 0 0}]}
+} -result 1
+test gray-garbled {a bit that is not 0 or 1 fails} -body {
+    tdcmeas::gray2bin {0 2 1 0}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+# P = 4 (Gray 0110); taps 1..3 toggled once more: qm5..qm1 = 1 0 0 1 0 -> c = 3, C = 23
+test decode-known {a conversion of known coarse and fine count} -body {
+    set d [tdcmeas::decode {0 1 1 0} {1 0 0 1 0} {0 0 0 1 1 1 1 1}]
+    list [dict get $d P] [dict get $d c] [dict get $d C] [dict get $d f]
+} -result {4 3 23 5}
+test decode-parity {counter one count late: qm5 says odd, P := P + 1, c = 0} -body {
+    set d [tdcmeas::decode {0 1 1 0} {0 1 0 1 0} {0 0 0 0 0 0 1 1}]
+    list [dict get $d P] [dict get $d c] [dict get $d C]
+} -result {5 0 25}
+test decode-parity-sign {the parity is NOT qm5: with qm5 = 1 an even count stays} -body {
+    dict get [tdcmeas::decode {0 1 1 0} {1 0 1 0 1} {0 0 0 0 0 0 1 1}] C
+} -result 20
+test decode-gray-swap {a swapped Gray bit changes the coarse code} -body {
+    set a [dict get [tdcmeas::decode {0 1 1 0} {1 0 0 1 0} {0 0 0 0 0 0 1 1}] C]
+    set b [dict get [tdcmeas::decode {0 1 0 1} {1 0 0 1 0} {0 0 0 0 0 0 1 1}] C]
+    expr {$a != $b}
+} -result 1
+test decode-bubble {a bubble counts as a one (thermometer count, not a priority encoder)} -body {
+    # P = 0, s1..s4 = 1 0 1 0 (a bubble): c = 2; qr with a bubble: f = 6
+    set d [tdcmeas::decode {0 0 0 0} {1 0 0 0 0} {0 1 0 1 1 1 1 1}]
+    list [dict get $d c] [dict get $d f]
+} -result {2 6}
+test decode-short {a missing bit fails} -body {
+    tdcmeas::decode {0 1 1} {1 1 0 1 0} {0 0 0 0 0 0 1 1}
+} -returnCodes error -match glob -result {*m has 3 bits, not 4*}
+
+# Synthetic transfers: D = floor(t/step), t every 1 ps from 0 to 200 ps.
+proc staircase {step {moves {}}} {
+    set pts {}
+    for {set t 0} {$t <= 200} {incr t} {
+        set D [expr {int(floor($t / double($step)))}]
+        foreach {lo hi val} $moves { if {$t >= $lo && $t < $hi} { set D $val } }
+        lappend pts [list $t $D 0]
+    }
+    return $pts
+}
+test transfer-step {fine step of a 5 ps staircase, and of a 10 ps one (a factor of 2)} -body {
+    list [format %.2f [dict get [tdcmeas::transfer [staircase 5]] fine_step_ps]] \
+         [format %.2f [dict get [tdcmeas::transfer [staircase 10]] fine_step_ps]]
+} -result {5.00 10.00}
+test transfer-inl-ideal {an ideal staircase has INL near zero} -body {
+    expr {[dict get [tdcmeas::transfer [staircase 5]] inl_lsb] < 0.15}
+} -result 1
+test transfer-inl-known {transition 20 moved 8 ps (1.6 LSB) late gives INL 1.6} -body {
+    format %.1f [dict get [tdcmeas::transfer [staircase 5 {100 108 19}]] inl_lsb]
+} -result 1.6
+test transfer-inl-worst-order {the larger of two deviations is taken, in either order} -body {
+    # one transition 10 ps (2 LSB) late, another 4 ps (0.8 LSB) late, in both orders
+    set a [dict get [tdcmeas::transfer [staircase 5 {50 54 9 150 160 29}]] inl_lsb]
+    set b [dict get [tdcmeas::transfer [staircase 5 {50 60 9 150 154 29}]] inl_lsb]
+    list [expr {abs($a - 2.0) < 0.15}] [expr {abs($b - 2.0) < 0.15}]
+} -result {1 1}
+test transfer-range-dip {a code that falls more than a step ends the range} -body {
+    dict get [tdcmeas::transfer [staircase 5 {125 128 22}]] range_ps
+} -result 124
+test transfer-range-flicker {a fall of one step (a transition seen twice) does not} -body {
+    dict get [tdcmeas::transfer [staircase 5 {125 128 24}]] range_ps
+} -result 200
+test transfer-range-seam {a fall of less than a step (a seam's quantisation) does not} -body {
+    set pts [lmap p [staircase 5] {lassign $p t D s; list $t [expr {$t >= 125 && $t < 128 ? 24.4 : $D}] 0}]
+    dict get [tdcmeas::transfer $pts] range_ps
+} -result 200
+test transfer-range-saturated {a saturated code ends the range} -body {
+    set pts [lmap p [staircase 5] {lassign $p t D s; list $t $D [expr {$t >= 150}]}]
+    dict get [tdcmeas::transfer $pts] range_ps
+} -result 149
+test transfer-garbled {a code that is not a number fails} -body {
+    tdcmeas::transfer {{0 0 0} {1 x 0} {2 1 0}}
+} -returnCodes error -match glob -result {*not a number*}
+
+# The ideal TDC of tests/cases/tdc_gen.tcl: t_s 22 ps, delta 5 ps.
+proc ideal_points {{swap 0}} {
+    set pts {}
+    foreach cv [tdcmeas::read_conversions [file join $::cases tdc_ideal.txt]] {
+        lassign $cv t m qm qr
+        if {$swap eq "gray"} { set m [list [lindex $m 0] [lindex $m 1] [lindex $m 3] [lindex $m 2]] }
+        if {$swap eq "parity"} { lset qm 0 [expr {1 - [lindex $qm 0]}] }
+        lappend pts [list $t [tdcmeas::decode $m $qm $qr]]
+    }
+    return $pts
+}
+proc ideal_figures {pts} {
+    if {[catch {tdcmeas::calibrate $pts} cal]} { return [list {} {range_ps -1 inl_lsb 99}] }
+    set tp [lmap p $pts {
+        lassign $p t dec
+        set f [dict get $dec f]
+        list $t [tdcmeas::fine $dec $cal] [expr {$f <= 0 || $f >= 8}]
+    }]
+    return [list $cal [tdcmeas::transfer $tp]]
+}
+test ideal-calibration {K_cf = t_s/delta = 4.4 and delta 5 ps are found} -body {
+    lassign [ideal_figures [ideal_points]] cal tr
+    list [expr {abs([dict get $cal kcf] - 4.4) < 0.1}] [expr {abs([dict get $cal delta_ps] - 5.0) < 0.1}] \
+         [format %.1f [dict get $tr fine_step_ps]] [dict get $tr range_ps] \
+         [expr {[dict get $tr inl_lsb] < 0.6}]
+} -result {1 1 5.0 550.00 1}
+test ideal-gray-swap {swapped Gray bits spoil the transfer} -body {
+    lassign [ideal_figures [ideal_points gray]] cal tr
+    expr {[dict get $tr range_ps] < 550 || [dict get $tr inl_lsb] > 2}
+} -result 1
+test ideal-parity-sign {a parity of the wrong sign spoils the transfer} -body {
+    lassign [ideal_figures [ideal_points parity]] cal tr
+    expr {[dict get $tr range_ps] < 550 || [dict get $tr inl_lsb] > 2}
+} -result 1
+test read-garbled {a conversions line with a bit that is not 0 or 1 fails} -body {
+    tdcmeas::read_conversions [file join $cases tdc_garbled.txt]
+} -returnCodes error -match glob -result {*not 0 or 1*}
+test read-short {a conversions line with a missing bit fails} -body {
+    tdcmeas::read_conversions [file join $cases tdc_short.txt]
+} -returnCodes error -match glob -result {*17 fields, not 18*}
+test read-missing {a missing conversions file fails} -body {
+    tdcmeas::read_conversions [file join $cases no_such_tdc.txt]
+} -returnCodes error -match glob -result {*is missing*}
+test calibrate-short {a span too short to meet a (c, parity) twice fails} -body {
+    tdcmeas::calibrate [lrange [ideal_points] 0 60]
+} -returnCodes error -match glob -result {*span is too short for K_cf*}
+test calibrate-uncovered {a (c, parity) never met after the first rotation fails} -body {
+    set pts [lmap p [ideal_points] {
+        set d [lindex $p 1]
+        expr {[dict get $d c] == 2 && [dict get $d par] == 1 ? [continue] : $p}
+    }]
+    tdcmeas::calibrate $pts
+} -returnCodes error -match glob -result {*after the first rotation at (c,parity) = (2,1)*}
+cleanupTests
