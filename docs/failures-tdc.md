@@ -75,3 +75,12 @@ its fix. Runs named are `signoff sim signoff/adpll.toml tdc` at the corner given
 - Fix: the master node drives gates only: a static inverter copy (an_k) feeds the slave gate and,
   inverted, the next flop's clock. Checked on the ring and counter alone: right to P = 12 at ss
   and P = 15 at ff in 2 ns.
+
+## ff pre-run stopped: timestep too small at the REF source node (open)
+- Seen: `signoff sim signoff/adpll.toml tdc --corner ss,ff` (final netlist): ff's pre-run ended
+  with "timestep too small ... trouble with node refr" at 0.89 ns; ss ran.
+- Cause (likely): the source resistor at ff is 80 ohm into a BUFx2 gate with 0.15 fF of wire, a
+  time constant of femtoseconds against a 3 ps step ceiling; the ring and counter alone failed
+  the same way at ff with 3 ps and ran with 1 ps.
+- Fix (not yet run): a larger R0 at the bench's sources (1 kohm: still a sub-ps time constant
+  against 20 ps edges) or a 1 ps step at ff.

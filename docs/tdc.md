@@ -71,23 +71,26 @@ Figures per corner from the bench `tdc` (schematic, final netlist): tt from
 boundary and p5-edge), ss and ff from `TDC_NCONV=110 ... --corner ss,ff`. t_s and its spread come
 from the pre-run (REF high 2 ns, RRD at 550 ps, stage delays after the first pass), the rest from
 the sweep. fine_min / fine_max: the smallest and largest f met (the window is f = 1..7).
+ff did not run: its pre-run stopped on "timestep too small" at the REF source resistor's node
+(80 ohm into the BUFx2 gate, 3 ps step); see docs/failures-tdc.md. The ring and counter alone ran
+at ff (T_nor 70 ps, t_s 14 ps, counter right to P = 15).
 
 | figure | target | tt | ss | ff |
 |---|---|---|---|---|
-| t_s (ps) | 24 (34 / 17) | 21.5 | SS_TS | FF_TS |
-| stage spread, (max - min)/mean (%) | <= 5 | 4.0 | SS_SP | FF_SP |
-| fine step delta (ps) | 5.5 (7.9 / 3.9), 3..9 | 5.59 | SS_FS | FF_FS |
-| K_cf | t_s/delta | 3.85 | SS_K | FF_K |
-| range (ps) | >= 550 | 550 | SS_R | FF_R |
-| INL (LSB) | <= 2 | 0.79 | SS_INL | FF_INL |
-| boundary errors (R5, R6, R7) | 0 | 0 (60 cases) | SS_BE | FF_BE |
-| done after REF (ns) | <= 1.4 at ss | 0.848 | SS_DONE | FF_DONE |
-| f met, smallest / largest | 1 .. 7 | 1 / 7 | SS_FM | FF_FM |
-| worst arbiter settling seen (ps) | | 107 | SS_ARB | FF_ARB |
-| select decode after the last qm (ps) | | 22 | SS_DEC | FF_DEC |
-| 6 t_s - t_arb - 20 (ps) | >= 2 x decode | 2 (fails: 2 x 22) | SS_BUD | FF_BUD |
-| power (mW, REF period 4 ns, ring running 2 ns) | <= 1.5 | 0.043 | SS_P | FF_P |
-| CPU minutes of the bench | <= 10 aimed | 20.4 (124 conv.) | SS_CPU | FF_CPU |
+| t_s (ps) | 24 (34 / 17) | 21.5 | 31.6 | not run |
+| stage spread, (max - min)/mean (%) | <= 5 | 4.0 | 0.9 | not run |
+| fine step delta (ps) | 5.5 (7.9 / 3.9), 3..9 | 5.59 | 8.09 | not run |
+| K_cf | t_s/delta | 3.85 | 3.90 | not run |
+| range (ps) | >= 550 | 550 | 550 | not run |
+| INL (LSB) | <= 2 | 0.79 | 0.54 | not run |
+| boundary errors (R5, R6, R7) | 0 | 0 (60 cases) | 0 (40 cases) | not run |
+| done after REF (ns) | <= 1.4 at ss | 0.848 | 0.955 | not run |
+| f met, smallest / largest | 1 .. 7 | 1 / 7 | 1 / 7 | not run |
+| worst arbiter settling seen (ps) | | 107 | 182 | not run |
+| select decode after the last qm (ps) | | 22 | 30 | not run |
+| 6 t_s - t_arb - 20 (ps) | >= 2 x decode | 2 (fails: 2 x 22) | -12 (fails) | not run |
+| power (mW, REF period 4 ns, ring running 2 ns) | <= 1.5 | 0.043 | 0.031 | not run |
+| CPU minutes of the bench | <= 10 aimed | 20.4 (124 conv.) | 21.5 (112 conv.) | not run |
 
 ## Bench `tdc` (bench/tdc.tcl)
 
