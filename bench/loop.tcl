@@ -25,25 +25,8 @@ namespace eval loop {
     variable run_keys {TREF0_NS RST_NS N_CYCLES}
 }
 
-# "NAME = number" lines, '#' comments. Errors on a missing file, a line that doesn't parse, a
-# name given twice or a required name missing.
-proc loop::read_presets {file keys} {
-    if {![file exists $file]} { error "loop::read_presets: $file is missing" }
-    set fh [open $file r]; set text [read $fh]; close $fh
-    set d [dict create]; set ln 0
-    foreach line [split $text \n] {
-        incr ln
-        regsub {#.*$} $line {} line
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v] || ![spice::isnum $v]} {
-            error "loop::read_presets: $file:$ln: not NAME = number: '[string trim $line]'"
-        }
-        if {[dict exists $d $k]} { error "loop::read_presets: $file:$ln: $k given twice" }
-        dict set d $k $v
-    }
-    foreach k $keys { if {![dict exists $d $k]} { error "loop::read_presets: $file has no $k" } }
-    return $d
-}
+# The presets: spice::read_params (tcl/spice.tcl) with the names this bench needs.
+proc loop::read_presets {file keys} { return [spice::read_params $file $keys] }
 
 # Bus names, MSB first.
 proc loop::bus {name hi} {

@@ -31,24 +31,7 @@ namespace eval model_loop {
 # parse, a repeated name or a missing required name. Returns a dict.
 proc model_loop::read_params {file} {
     variable logic_keys; variable tdc_keys; variable dco_keys; variable run_keys
-    if {![file exists $file]} { error "model_loop::read_params: $file is missing" }
-    set fh [open $file r]; set text [read $fh]; close $fh
-    set d [dict create]
-    set ln 0
-    foreach line [split $text \n] {
-        incr ln
-        regsub {#.*$} $line {} line
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v] || ![spice::isnum $v]} {
-            error "model_loop::read_params: $file:$ln: not NAME = number: '[string trim $line]'"
-        }
-        if {[dict exists $d $k]} { error "model_loop::read_params: $file:$ln: $k given twice" }
-        dict set d $k $v
-    }
-    foreach k [concat $logic_keys $tdc_keys $dco_keys $run_keys] {
-        if {![dict exists $d $k]} { error "model_loop::read_params: $file has no $k" }
-    }
-    return $d
+    return [spice::read_params $file [concat $logic_keys $tdc_keys $dco_keys $run_keys]]
 }
 
 # iverilog -P flags for top `top` from the names in `keys`.

@@ -168,6 +168,26 @@ proc spice::crossings {t v level {dir rise}} {
     return $out
 }
 
+# A parameter file: "NAME = number" lines, '#' comments. Returns a dict. Errors on a missing
+# file, a line that doesn't parse, a name given twice or a name of `keys` that is missing.
+proc spice::read_params {file keys} {
+    if {![file exists $file]} { error "spice::read_params: $file is missing" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set d [dict create]; set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        regsub {#.*$} $line {} line
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v] || ![spice::isnum $v]} {
+            error "spice::read_params: $file:$ln: not NAME = number: '[string trim $line]'"
+        }
+        if {[dict exists $d $k]} { error "spice::read_params: $file:$ln: $k given twice" }
+        dict set d $k $v
+    }
+    foreach k $keys { if {![dict exists $d $k]} { error "spice::read_params: $file has no $k" } }
+    return $d
+}
+
 # True for a finite number (Tcl reads "nan" and "inf" as doubles; these are not figures).
 proc spice::isnum {v} {
     if {![string is double -strict $v]} { return 0 }

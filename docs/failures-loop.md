@@ -39,3 +39,22 @@
 - Cause: the presets came from an earlier cut of the DCO than the one in the deck.
 - Fix: presets of `bench/loop_tt.txt` from the DCO bench of the DCO in the deck (band 52, acquisition
   13, tracking 17); the loop deck with fixed codes then ran at 3.995 GHz, within the tracking range.
+
+## The duty bench stopped at 2 GHz just after en rose
+- Seen: bench `dcc` at tt and ff, 2.0 GHz, 40% input: "timestep too small" at the clock input node
+  about 20 ps after en rose; the 4 GHz runs passed.
+- Cause: the bench capped the step at a hundredth of the clock period, 5 ps at 2 GHz, where the
+  loop deck had shown that 5 ps steps leave the compact model's convergence range.
+- Fix: the step is capped at 2.5 ps at both frequencies; the bench then ran at tt, ss and ff
+  (duty 50.05-50.18%, 50.24-50.56%, 49.95-50.04%).
+
+## The trap loop run stopped at 65 ns in the launch replica
+- Seen: bench `loop` at tt (first 40-cycle run, trap, 3 ps steps, sine REF): "singular matrix" at
+  the Vernier launch's replica node rd6, then "timestep too small" at 65.4 ns, on RRD's edge of
+  REF cycle 16; the loop was converging (phase error 0.37 UI at the re-zero, 0.06 UI by cycle 13).
+- Cause: not isolated. The node is an ordinary stack node with its wire load; the stop came with
+  the arbiters' and the replica's fast edges, where trapezoidal integration does not damp the
+  compact model's stiff internal nodes.
+- Fix tried: gear (second order) for the loop deck, which damps them, with the supply ramped up in
+  200 ps at power-up; a parallel run with trap and 1 TΩ shunts from every node was kept as the
+  alternative. The outcome of both is recorded in the README's results.

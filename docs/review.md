@@ -11,11 +11,11 @@ run; the figure it gave is in `README.md`'s table with the run that made it. "Pe
 |---|---|---|---|
 | R1 | PI filter in increment form makes a type-III loop | `tests/rtl/tb_pi_filter.sv` (a step in phi gives a step plus a ramp); `tests/loopgain.test` (the increment form has a pole outside the unit circle); bench `loop` at tt | built |
 | R2 | alpha is the crossover, not the bandwidth | `tcl/loopgain.tcl` z-domain check with a test of known answer (`tests/loopgain.test`), `bench/budget.tcl`; model rows `loop_bandwidth`, `loop_peaking` at every corner | z-domain check built; model rows pending (model not built) |
-| R3 | DCO span assumed too little corner spread; counter rating | bench `dco` at tt, ss, ff (rows `dco_low`, `dco_high`, `dco_band_overlap`); bench `clocking` counts at 7.7 GHz | built |
-| R4 | 1000 ppm fine step gives too much quantisation jitter | bench `dco` prints `trk_step_ppm` at each corner; jitter budget lists the quantisation term | DCO part built; jitter budget pending |
-| R5 | launch decode given too little time | bench `tdc`: inputs at every stage boundary ±3 ps, at ss and ff (`boundary_errors`) | built |
-| R6 | Vernier window has no room below zero; parity skew | bench `tdc` rows `tdc_inl_nominal` at every corner, `tdc_inl` in mismatch; boundary cases as R5 | nominal built; mismatch run pending |
-| R7 | binary both-edge rotation count | bench `tdc`: RRD held within ±3 ps of each p5 edge | built |
+| R3 | DCO span assumed too little corner spread; counter rating | bench `dco` at tt, ss, ff (rows `dco_low`, `dco_high`, `dco_band_overlap`; 1.28-6.26 GHz at tt, 0.80-4.49 at ss, 1.97-8.26 at ff); bench `clocking` counts at 7.7 GHz at tt and ff | DCO built and met; the counter misses 7.7 GHz at ss (bench runs ss at 5.5 GHz, above ss's top band): open, `counter_ss_top_band` |
+| R4 | 1000 ppm fine step gives too much quantisation jitter | bench `dco` prints `trk_step_ppm` at each corner (359, 171, 396 ppm at tt, ss, ff); jitter budget lists the quantisation term | DCO part built and met; jitter budget pending |
+| R5 | launch decode given too little time | bench `tdc`: inputs at every stage boundary ±3 ps (`boundary_errors`: 0 at tt and ss); the budget `6 t_s - t_arb - 20 ps` against the decode | boundary cases built and met at tt and ss; the budget is missed (open, `tdc_arbiter_budget`); ff does not run (`tdc_ff_numerics`) |
+| R6 | Vernier window has no room below zero; parity skew | bench `tdc` rows `tdc_inl_nominal` at every corner (0.79 LSB tt, 0.54 ss), `tdc_inl` in mismatch; boundary cases as R5; parity into the launch and ten (c, parity) offsets calibrated in the bench | nominal built; the window margin for 3 sigma is not met (open, `tdc_window_margin`); mismatch run pending |
+| R7 | binary both-edge rotation count | Gray rotation counter with the parity rule; bench `tdc`: RRD within ±1 ps of each p5 edge (0 wrong codes at tt and ss) | built |
 | R8 | `T_DCO/Δ` measured at one word | logic computes `(T_ref/Δ)/N` (`rtl/`); model rows `step_up`, `step_down`; logic bench case switching words | logic part built; model rows and logic bench pending |
 | R9 | word change runs before the preset acts | model rows `step_up`, `step_down`; logic bench cases | pending (word change not built) |
 | R10 | calibration runs once; drift | logic bench or model case with a ±10% slow drift while locked | pending (calibration not built) |
