@@ -34,7 +34,33 @@ shows each: `docs/review.md`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of this commit's design (`signoff run signoff/adpll.toml`, schematic,
+pre-layout, every local net carrying 0.15 fF), per corner tt / ss / ff, with the CPU-minutes each
+bench took (its ngspice runs' user + system time, printed by the bench as `cpu_min`). A dash is a
+corner at which the bench gave no figure; every unmet row stands in `signoff/pending` with its
+reason. Jitter, bandwidth, peaking and the frequency steps come from the loop model and the jitter
+budget, which are not built yet.
+
+| row | limit | tt | ss | ff | run (bench, schematic or model) | CPU-min tt / ss / ff |
+|---|---|---|---|---|---|---|
+| `dco_low`: lowest frequency | ≤ 2.0 GHz | 1.281 | 0.795 | 1.965 | `dco`, schematic | 8.5 / 8.3 / 10.8 |
+| `dco_high`: highest frequency | ≥ 4.0 GHz | 6.257 | 4.486 | 8.265 | `dco`, schematic | (same run) |
+| `dco_band_overlap`: least band overlap | ≥ 5% | 9.23 | 10.96 | 7.72 | `dco`, schematic (8 adjacent pairs of 63, `docs/dco.md`) | (same run) |
+| tracking step at 4 GHz (plan ≤ 500 ppm) | — | 359 | 171 | 396 | `dco`, schematic | (same run) |
+| `tdc_fine_step` | 3 to 9 ps | 5.70 | 8.17 | — | `tdc`, schematic, 150 conversions | 25.0 / 29.5 / stopped |
+| `tdc_range` | ≥ 550 ps | 550 | 406 | — | `tdc`, schematic | (same run) |
+| `tdc_inl_nominal` | ≤ 2 LSB | 0.77 | 2.65 | — | `tdc`, schematic | (same run) |
+| `duty_low_nominal` / `duty_high_nominal` (2.0 and 4.0 GHz, input 40/50/60%) | 48 to 52% | 50.05 / 50.18 | 50.24 / 50.56 | 49.95 / 50.04 | `dcc`, schematic | 3.4 / 3.5 / 3.4 |
+| `lock_typical`, `lock_settle`, `lock_frequency`, `power` (4 GHz) | locked; ≤ 32 cycles; ≤ 500 ppm; ≤ 32 mW | LOOP_TT | not locked | stopped | `loop`, schematic, 40 REF cycles | LOOP_CPU |
+| loop model, 4 GHz, 0.25 UI start | — | locked, |phi_E| < 1/16 UI from cycle 6, +48.9 ppm | | | `bench/model_loop.tcl`, model (interim parameters) | 0.4 |
+| z-domain loop, plan's alpha and rho, gain 0.8 / 1.0 / 1.2 | 4.2 to 7.8 MHz, ≤ 2 dB | 4.64 / 5.77 / 7.00 MHz; 1.65 / 1.41 / 1.24 dB | | | `bench/budget.tcl`, z-domain calculation | < 0.1 |
+
+Other block figures (the plan's targets, not locked rows), schematic: retimer clock-to-`rrd` 37.6 /
+53.3 / 27.8 ps and no count error of the counter at 7.7 and 4 GHz at tt and ff (5.5 GHz at ss;
+bench `clocking`, run by hand: `signoff sim signoff/adpll.toml clocking --corner tt`); DCO and
+bias power at 4 GHz 1.17 mW (tt); duty corrector 0.13 mW (tt); TDC 0.043 mW (tt).
+
+The CI run: WHOLE_CI.
 
 ## Set up and run
 

@@ -79,11 +79,11 @@ ss 50.46 to 50.50% (26 to 33 ns); ff 50.01 to 50.04% (8 to 9 ns).
 
 Open: in the final bench the 2 GHz, 40% run stops with "timestep too small" at the clock input
 node just after en rises (tt and ff); the cause is not found yet, so the final bench prints no
-figures at tt and ff. See `docs/failures-clk.md`.
+figures at tt and ff. See `docs/failures.md`.
 
 ## Not done yet
 - The mismatch run of the corrector (`dcc_mc`); the amplifier is sized for it, not yet run.
 - A retimer case with REF's edge placed within a few ps of a DCO edge (metastable resolution at
   ss); the bench's REF edges fall where the incommensurate clocks put them.
 - The counter at 7.7 GHz at ss fails (bit 0 stuck): the slow corner's top band is about 4.1 GHz,
-  so the bench runs ss at 5.5 GHz (see `docs/failures-clk.md`).
+  so the bench runs ss at 5.5 GHz (see `docs/failures.md`).

@@ -31,7 +31,7 @@ that preceded the bench, it says so.
 - Bank lines: high connects (slower); the logic drives each line and en through a kit INVx1, so a
   larger logic code is a faster DCO. Codes below are the logic's.
 - Bank switches sit on the ring side (node - nmos - capacitor - vss) and the tracking units are
-  varactors, so that nothing floats below vss (see `docs/failures-dco.md`).
+  varactors, so that nothing floats below vss (see `docs/failures.md`).
 
 ## Bench `dco`
 - Deck: bias and DCO on transistors; every bank line and en from an XSPICE `d_source` through a
@@ -44,7 +44,7 @@ that preceded the bench, it says so.
   (at least 8, about 9 in practice). Many code points share one transient; the windows are placed
   from a short calibration run (`ends`: both ends of bands 0, 32 and 63, 2 cycles each).
 - Transient: trap, largest step T/50 of the fastest point of a run, never above 8 ps (4 ps at ff),
-  where larger steps failed to converge (`docs/failures-dco.md`).
+  where larger steps failed to converge (`docs/failures.md`).
 - Bands measured (both ends of each band's own range: acquisition 0 / tracking 0 and acquisition
   31 / tracking 32): bands 0-4, 15, 16, 31, 32, 47, 48, 62, 63, which is 8 adjacent pairs: the
   slowest four, the carries into bits 4 and 5 (15/16, 31/32), 47/48 and the fastest pair. The
@@ -120,7 +120,7 @@ other benches while these ran.
 ## Open points
 - Band codes are not monotonic at the carries of bits 4 and 5 (band 16 below band 15, band 32
   below band 31: bench dco, every corner); the overlap keeps every pair covered, but a binary band
-  search can stop one carry off. Cause and fix in `docs/failures-dco.md`.
+  search can stop one carry off. Cause and fix in `docs/failures.md`.
 - The preset read from a cold start is low by ~0.2% at tt and 1.3% at ss, against the stepped
   run's points: off bank bits keep loading the ring until their inner plates settle through the
   switches' leakage (tens of ns, shortest when hot). The loop sees it as a slow drift after

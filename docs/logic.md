@@ -47,7 +47,7 @@ of the phase, half way through its transient; the integrator then held the x16 i
 phase step as a frequency offset, and the normal loop took ~100 cycles to remove it. Model run,
 start 0.25 UI early: `phi_E` rose to 0.22 UI and was still 0.18 UI at cycle 39. A fixed 24 cycles
 (the geared poles at |z| <= 0.89 have decayed to about 0.06 by then) removes this: the same run
-now holds `|phi_E| < 1/16` from cycle 5 (see "Runs"). `docs/failures-logic.md` has the note.
+now holds `|phi_E| < 1/16` from cycle 5 (see "Runs"). `docs/failures.md` has the note.
 
 ## Fixed-point formats
 

@@ -58,7 +58,7 @@ Why the launch is built so:
   glitches and the previous conversion's select are blocked; a late-resolving boundary arbiter has
   until about RRD + 6 t_s before the launch edge (R5).
 - **Tap buffers.** A first cut loaded the taps with the arbiters and the mux directly; t_s rose
-  10% after RRD (docs/failures-tdc.md). Each tap now drives one 1-fin inverter only; pb taps are
+  10% after RRD (docs/failures.md). Each tap now drives one 1-fin inverter only; pb taps are
   loaded equally (a dummy on pb1..pb4 stands for the counter on pb5).
 - **Margin m.** The replica's tap capacitors are 8% below the ring's, which puts the advance r + m
   inside the window [delta, 8 delta) for all ten (c, parity); m is a fraction of t_s and scales
@@ -72,7 +72,7 @@ boundary and p5-edge), ss and ff from `TDC_NCONV=110 ... --corner ss,ff`. t_s an
 from the pre-run (REF high 2 ns, RRD at 550 ps, stage delays after the first pass), the rest from
 the sweep. fine_min / fine_max: the smallest and largest f met (the window is f = 1..7).
 ff did not run: its pre-run stopped on "timestep too small" at the REF source resistor's node
-(80 ohm into the BUFx2 gate, 3 ps step); see docs/failures-tdc.md. The ring and counter alone ran
+(80 ohm into the BUFx2 gate, 3 ps step); see docs/failures.md. The ring and counter alone ran
 at ff (T_nor 70 ps, t_s 14 ps, counter right to P = 15).
 
 | figure | target | tt | ss | ff |
