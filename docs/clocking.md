@@ -68,22 +68,27 @@ Bench `clocking` (final bench; ss at 5.5 and 4.0 GHz, tt at 7.7 and 4.0 GHz):
 |---|---|---|---|---|---|
 | tt | 37.6 | 0 | 0 | 0.0325 | 2.36 |
 | ss | 53.3 (limit T/2 = 125 ps at 4 GHz) | 0 | 0 | 0.0282 | 1.44 |
-| ff | 7.7 GHz run: 0 count errors; the 4 GHz run stopped on "timestep too small" (see below) | | | | |
+| ff | 27.8 | 0 | 0 | 0.0392 | 2.47 |
 
-Bench `dcc`, earlier form of the bench (operating point instead of power-up, en at 1.05 ns,
-34/44 ns runs), with the two-stage amplifier and the bias block:
-tt: duty 50.04 to 50.18%, settle 19.2 ns (single-stage amplifier then; 0.12 mW);
-ss: duty_min_pct 50.147, duty_max_pct 50.528, settle_ns 33.64, power_mw 0.1156, cpu_min 2.48.
-Final bench (power-up from zero), 4 GHz runs: tt 50.15 to 50.18% (settled 17 to 19 ns after en);
-ss 50.46 to 50.50% (26 to 33 ns); ff 50.01 to 50.04% (8 to 9 ns).
+(ff: `signoff sim signoff/adpll.toml clocking --corner ff`, after the 4 GHz run's first stop.)
 
-Open: in the final bench the 2 GHz, 40% run stops with "timestep too small" at the clock input
-node just after en rises (tt and ff); the cause is not found yet, so the final bench prints no
-figures at tt and ff. See `docs/failures.md`.
+Bench `dcc`, final bench (power-up from zero, step at most 2.5 ps), from the CI run of
+`signoff run signoff/adpll.toml` (schematic), least and greatest duty over 40/50/60% input at 2.0
+and 4.0 GHz:
+
+| corner | duty_min_pct | duty_max_pct | settle_ns | power_mw | cpu_min |
+|---|---|---|---|---|---|
+| tt | 50.050 | 50.179 | 18.88 | 0.1286 | 3.42 |
+| ss | 50.236 | 50.557 | 46.19 | 0.1183 | 3.53 |
+| ff | 49.945 | 50.044 | 9.14 | 0.1408 | 3.42 |
+
+The 2 GHz runs first stopped on "timestep too small" just after en rose, with the step capped at a
+hundredth of the period (5 ps); capped at 2.5 ps they pass (`docs/failures.md`).
 
 ## Not done yet
 - The mismatch run of the corrector (`dcc_mc`); the amplifier is sized for it, not yet run.
 - A retimer case with REF's edge placed within a few ps of a DCO edge (metastable resolution at
   ss); the bench's REF edges fall where the incommensurate clocks put them.
 - The counter at 7.7 GHz at ss fails (bit 0 stuck): the slow corner's top band is about 4.1 GHz,
-  so the bench runs ss at 5.5 GHz (see `docs/failures.md`).
+  so the bench runs ss at 5.5 GHz (see `docs/failures.md`). The `clocking` bench is run by hand;
+  no row gates it yet.
