@@ -51,7 +51,7 @@ budget, which are not built yet.
 | `tdc_range` | ≥ 550 ps | 550 | 406 | — | `tdc`, schematic | (same run) |
 | `tdc_inl_nominal` | ≤ 2 LSB | 0.77 | 2.65 | — | `tdc`, schematic | (same run) |
 | `duty_low_nominal` / `duty_high_nominal` (2.0 and 4.0 GHz, input 40/50/60%) | 48 to 52% | 50.05 / 50.18 | 50.24 / 50.56 | 49.95 / 50.04 | `dcc`, schematic | 3.4 / 3.5 / 3.4 |
-| `lock_typical`, `lock_settle`, `lock_frequency`, `power` (4 GHz) | locked; ≤ 32 cycles; ≤ 500 ppm; ≤ 32 mW | LOOP_TT | not locked | stopped | `loop`, schematic, 40 REF cycles | LOOP_CPU |
+| `lock_typical`, `lock_settle`, `lock_frequency`, `power` (4 GHz) | locked; ≤ 32 cycles; ≤ 500 ppm; ≤ 32 mW | locked: settled by cycle 11, +17.1 ppm over the last 8 cycles, 1.36 mW; phase error at the start −0.295 UI | not locked (tracking on its rail) | stopped at 5 ns ("timestep too small") | `loop`, schematic, 40 REF cycles | 63.9 / 61.1 / stopped |
 | loop model, 4 GHz, 0.25 UI start | — | locked, |phi_E| < 1/16 UI from cycle 6, +48.9 ppm | | | `bench/model_loop.tcl`, model (interim parameters) | 0.4 |
 | z-domain loop, plan's alpha and rho, gain 0.8 / 1.0 / 1.2 | 4.2 to 7.8 MHz, ≤ 2 dB | 4.64 / 5.77 / 7.00 MHz; 1.65 / 1.41 / 1.24 dB | | | `bench/budget.tcl`, z-domain calculation | < 0.1 |
 
@@ -60,7 +60,17 @@ Other block figures (the plan's targets, not locked rows), schematic: retimer cl
 bench `clocking`, run by hand: `signoff sim signoff/adpll.toml clocking --corner tt`); DCO and
 bias power at 4 GHz 1.17 mW (tt); duty corrector 0.13 mW (tt); TDC 0.043 mW (tt).
 
-The CI run: WHOLE_CI.
+The lock transient at tt (`docs/lock_tt.png`, drawn by `bench/plot_loop.tcl` from the CI run's
+loop folder): the logic's phase error per REF cycle and dt_n − dt_final at the pins.
+
+![lock transient at tt](docs/lock_tt.png)
+
+The CI run (`.ci/run` on a clean clone, 8 cores): 71 minutes in all, `signoff run` 70.7 of them;
+the benches' CPU-minutes (from `tcl/cputime.tcl`): dco 8.5 / 8.3 / 10.8, tdc 25.0 / 29.5 / stopped,
+dcc 3.4 / 3.5 / 3.4, loop 63.9 / 61.1 / stopped (tt / ss / ff): 217 CPU-minutes for the benches
+that finished, against the plan's budget of 300 for every bench; the loop alone is about three
+times its planned 20 a corner (open row `cpu_budget`). That run's verdict was SIGNOFF FAIL only
+because the TDC rows at ss and ff were not yet on the open list; they are now, with their figures.
 
 ## Set up and run
 
