@@ -9,7 +9,7 @@ run; the figure it gave is in `README.md`'s table with the run that made it. "Pe
 
 | id | finding | test or run that shows it | status |
 |---|---|---|---|
-| R1 | PI filter in increment form makes a type-III loop | `tests/rtl/tb_pi_filter.sv` (a step in phi gives a step plus a ramp); `tests/loopgain.test` (the increment form has a pole outside the unit circle); bench `loop` at tt | built |
+| R1 | PI filter in increment form makes a type-III loop | `tests/rtl/tb_pi_filter.sv` (a step in phi gives a step plus a ramp); `tests/loopgain.test` (the increment form has a pole outside the unit circle); bench `loop` at tt (locked, settled by cycle 11) | built |
 | R2 | alpha is the crossover, not the bandwidth | `tcl/loopgain.tcl` z-domain check with a test of known answer (`tests/loopgain.test`), `bench/budget.tcl`; model rows `loop_bandwidth`, `loop_peaking` at every corner | z-domain check built; model rows pending (model not built) |
 | R3 | DCO span assumed too little corner spread; counter rating | bench `dco` at tt, ss, ff (rows `dco_low`, `dco_high`, `dco_band_overlap`; 1.28-6.26 GHz at tt, 0.80-4.49 at ss, 1.97-8.26 at ff); bench `clocking` counts at 7.7 GHz at tt and ff | DCO built and met; the counter misses 7.7 GHz at ss (bench runs ss at 5.5 GHz, above ss's top band): open, `counter_ss_top_band` |
 | R4 | 1000 ppm fine step gives too much quantisation jitter | bench `dco` prints `trk_step_ppm` at each corner (359, 171, 396 ppm at tt, ss, ff); jitter budget lists the quantisation term | DCO part built and met; jitter budget pending |
@@ -19,7 +19,7 @@ run; the figure it gave is in `README.md`'s table with the run that made it. "Pe
 | R8 | `T_DCO/Δ` measured at one word | logic computes `(T_ref/Δ)/N` (`rtl/`); model rows `step_up`, `step_down`; logic bench case switching words | logic part built; model rows and logic bench pending |
 | R9 | word change runs before the preset acts | model rows `step_up`, `step_down`; logic bench cases | pending (word change not built) |
 | R10 | calibration runs once; drift | logic bench or model case with a ±10% slow drift while locked | pending (calibration not built) |
-| R11 | CI time did not add up | CPU-minutes of each bench, printed by each bench as `cpu_min` and recorded in `README.md` | built |
+| R11 | CI time did not add up | CPU-minutes of each bench, printed by each bench as `cpu_min`, tabled by `tcl/cputime.tcl` at the end of `.ci/run` and recorded in `README.md` (CI run: 217 CPU-minutes for the benches that finished, 71 minutes on 8 cores) | built; the tdc and loop benches exceed their planned share (open row `cpu_budget`) |
 
 ## Second review of the plan (S1–S5)
 
