@@ -51,8 +51,8 @@ budget, which are not built yet.
 | `tdc_range` | ≥ 550 ps | 550 | 406 | — | `tdc`, schematic | (same run) |
 | `tdc_inl_nominal` | ≤ 2 LSB | 0.77 | 2.65 | — | `tdc`, schematic | (same run) |
 | `duty_low_nominal` / `duty_high_nominal` (2.0 and 4.0 GHz, input 40/50/60%) | 48 to 52% | 50.05 / 50.18 | 50.24 / 50.56 | 49.95 / 50.04 | `dcc`, schematic | 3.4 / 3.5 / 3.4 |
-| `lock_typical`, `lock_settle`, `lock_frequency`, `power` (4 GHz) | locked; ≤ 32 cycles; ≤ 500 ppm; ≤ 32 mW | locked: settled by cycle 11, +17.1 ppm over the last 8 cycles, 1.36 mW; phase error at the start −0.295 UI | not locked (tracking on its rail) | stopped at 5 ns ("timestep too small") | `loop`, schematic, 40 REF cycles | 63.9 / 61.1 / stopped |
-| loop model, 4 GHz, 0.25 UI start | — | locked, |phi_E| < 1/16 UI from cycle 6, +48.9 ppm | | | `bench/model_loop.tcl`, model (interim parameters) | 0.4 |
+| `lock_typical`, `lock_settle`, `lock_frequency`, `power` (4 GHz) | locked; ≤ 32 cycles; ≤ 500 ppm; ≤ 32 mW | locked: settled by cycle 11, +17.1 ppm over the last 8 cycles, 1.36 mW; phase error at the start −0.295 UI | not locked: +6657 ppm with the tracking code on its slow rail (the acquisition preset is too fast in the loop) | stopped at 5 ns ("timestep too small") | `loop`, schematic, 40 REF cycles | 63.9 / 61.1 / stopped |
+| loop model, 4 GHz, 0.25 UI start | — | locked, phase error within 1/16 UI from cycle 6, +48.9 ppm | | | `bench/model_loop.tcl`, model (interim parameters) | 0.4 |
 | z-domain loop, plan's alpha and rho, gain 0.8 / 1.0 / 1.2 | 4.2 to 7.8 MHz, ≤ 2 dB | 4.64 / 5.77 / 7.00 MHz; 1.65 / 1.41 / 1.24 dB | | | `bench/budget.tcl`, z-domain calculation | < 0.1 |
 
 Other block figures (the plan's targets, not locked rows), schematic: retimer clock-to-`rrd` 37.6 /
