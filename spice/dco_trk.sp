@@ -6,5 +6,5 @@
 * plate floats when off conducted backwards below vss and made its off load depend on its history.
 * Two fins give 359 ppm a unit at 4 GHz at tt (171 at ss, 396 at ff) with the 160-fin stage drive.
 .subckt dco_trk vdd n t
-Nv  t   n   t   vdd pmos_lvt l=20n nfin=2 $ varactor: 3 fins gave 426 ppm at tt; 2 keep every corner below 500
+Nv  t   n   t   vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ varactor: 3 fins gave 426 ppm at tt; 2 keep every corner below 500
 .ends dco_trk

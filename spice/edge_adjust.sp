@@ -6,12 +6,12 @@
 * en low opens the pull-down and pulls out high: the spine then rests low.
 * Ports: vdd vss in vc en out.
 .subckt edge_adjust vdd vss in vc en out
-Npc sp vc  vdd vdd pmos_lvt l=20n nfin=2  $ starving pmos: pull-up current set by vdd - vc
-Np1 out in sp  vdd pmos_lvt l=20n nfin=2  $ switching pmos, next to the output for a sharp start
-Npe out en vdd vdd pmos_lvt l=20n nfin=1  $ holds out high while disabled
-Nn1 out in sn  vss nmos_lvt l=20n nfin=2  $ switching nmos
-Nne sn  en se  vss nmos_lvt l=20n nfin=4  $ enable switch, wide so that it adds little to the stack
-Nnc se  vc vss vss nmos_lvt l=20n nfin=2  $ starving nmos: pull-down current set by vc
+Npc sp vc  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ starving pmos: pull-up current set by vdd - vc
+Np1 out in sp  vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ switching pmos, next to the output for a sharp start
+Npe out en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ holds out high while disabled
+Nn1 out in sn  vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ switching nmos
+Nne sn  en se  vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07  $ enable switch, wide so that it adds little to the stack
+Nnc se  vc vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ starving nmos: pull-down current set by vc
 Cw1 sp vss {cw}
 Cw2 sn vss {cw}
 Cw3 se vss {cw}

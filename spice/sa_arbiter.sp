@@ -6,28 +6,28 @@
 * local complement db and the cross-coupled pair regenerates; a sense node low sets the latch.
 * db lags d by one small inverter: a constant offset, the same in every arbiter, calibrated.
 .subckt sa_arbiter vdd vss d ck q qb
-Ndbn db d vss vss nmos_lvt l=20n nfin=2   $ local complement of d: two fins, so that db follows d
-Ndbp db d vdd vdd pmos_lvt l=20n nfin=2   $ closely and rising and falling d decide alike
-Nt x ck vss vss nmos_lvt l=20n nfin=2     $ tail: two fins, fast evaluation
-N1 a1 d x vss nmos_lvt l=20n nfin=2       $ input pair: two fins each, sigma(Vt) 10.6 mV
-N2 a2 db x vss nmos_lvt l=20n nfin=2
-N3 sn sp a1 vss nmos_lvt l=20n nfin=2     $ cross-coupled regeneration, two fins: fast resolution
-N4 sp sn a2 vss nmos_lvt l=20n nfin=2
-Np3 sn sp vdd vdd pmos_lvt l=20n nfin=2
-Np4 sp sn vdd vdd pmos_lvt l=20n nfin=2
-Np5 sn ck vdd vdd pmos_lvt l=20n nfin=1    $ precharge of the sense nodes while ck is low
-Np6 sp ck vdd vdd pmos_lvt l=20n nfin=1
-Np7 a1 ck vdd vdd pmos_lvt l=20n nfin=1    $ precharge of the pair's drains: no memory of the last decision
-Np8 a2 ck vdd vdd pmos_lvt l=20n nfin=1
+Ndbn db d vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ local complement of d: two fins, so that db follows d
+Ndbp db d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ closely and rising and falling d decide alike
+Nt x ck vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ tail: two fins, fast evaluation
+N1 a1 d x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07       $ input pair: two fins each, sigma(Vt) 10.6 mV
+N2 a2 db x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N3 sn sp a1 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ cross-coupled regeneration, two fins: fast resolution
+N4 sp sn a2 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np3 sn sp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np4 sp sn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np5 sn ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ precharge of the sense nodes while ck is low
+Np6 sp ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np7 a1 ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ precharge of the pair's drains: no memory of the last decision
+Np8 a2 ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * SR latch of two NANDs: sn low (d was high) sets q, sp low resets it; both high holds.
-Nq1p q sn vdd vdd pmos_lvt l=20n nfin=1
-Nq2p q qb vdd vdd pmos_lvt l=20n nfin=1
-Nq1n q sn xq vss nmos_lvt l=20n nfin=1
-Nq2n xq qb vss vss nmos_lvt l=20n nfin=1
-Nb1p qb sp vdd vdd pmos_lvt l=20n nfin=1
-Nb2p qb q vdd vdd pmos_lvt l=20n nfin=1
-Nb1n qb sp xb vss nmos_lvt l=20n nfin=1
-Nb2n xb q vss vss nmos_lvt l=20n nfin=1
+Nq1p q sn vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nq2p q qb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nq1n q sn xq vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nq2n xq qb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb1p qb sp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb2p qb q vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb1n qb sp xb vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb2n xb q vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cdb db vss {cw}
 Cx x vss {cw}
 Ca1 a1 vss {cw}

@@ -4,25 +4,25 @@
 * Ports: vdd vss ck d q qb.  q = d sampled at the rising edge of ck, qb its complement.
 .subckt tspc_dff vdd vss ck d q qb
 * stage 1, p-latch: x = !d while ck is low, held while ck is high
-Np1 a  d  vdd vdd pmos_lvt l=20n nfin=2  $ two pmos in series: 2 fins to match the 1-fin pull-down
-Np2 x  ck a   vdd pmos_lvt l=20n nfin=2
-Nn1 x  d  vss vss nmos_lvt l=20n nfin=1  $ x only has to discharge the stage-2 gate
+Np1 a  d  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ two pmos in series: 2 fins to match the 1-fin pull-down
+Np2 x  ck a   vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn1 x  d  vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ x only has to discharge the stage-2 gate
 * stage 2, precharged n-stage: y high while ck is low, y = d after the rising edge
-Np3 y  ck vdd vdd pmos_lvt l=20n nfin=2  $ precharge within half a 7.7 GHz period
-Nn2 y  x  b   vss nmos_lvt l=20n nfin=2  $ 2+2 in series: y falls before stage 3 can dip qb far
-Nn3 b  ck vss vss nmos_lvt l=20n nfin=2
+Np3 y  ck vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ precharge within half a 7.7 GHz period
+Nn2 y  x  b   vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ 2+2 in series: y falls before stage 3 can dip qb far
+Nn3 b  ck vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * stage 3, n-latch: qb = !y while ck is high, held while ck is low
-Np4 qb y  vdd vdd pmos_lvt l=20n nfin=2
-Nn4 qb ck c   vss nmos_lvt l=20n nfin=1  $ 1-fin pair: weaker than stage 2, keeps the glitch on a held 1 small
-Nn5 c  y  vss vss nmos_lvt l=20n nfin=1
+Np4 qb y  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn4 qb ck c   vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ 1-fin pair: weaker than stage 2, keeps the glitch on a held 1 small
+Nn5 c  y  vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * output inverter
-Np5 q  qb vdd vdd pmos_lvt l=20n nfin=2  $ drives one kit gate input and a wire
-Nn6 q  qb vss vss nmos_lvt l=20n nfin=2
+Np5 q  qb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ drives one kit gate input and a wire
+Nn6 q  qb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * keeper: weak inverter q -> qb, two 1-fin devices in series each way (overpowered by stage 3)
-Np6 k1 q  vdd vdd pmos_lvt l=20n nfin=1
-Np7 qb q  k1  vdd pmos_lvt l=20n nfin=1
-Nn7 qb q  k2  vss nmos_lvt l=20n nfin=1
-Nn8 k2 q  vss vss nmos_lvt l=20n nfin=1
+Np6 k1 q  vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Np7 qb q  k1  vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn7 qb q  k2  vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nn8 k2 q  vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw1 a  vss {cw}
 Cw2 x  vss {cw}
 Cw3 y  vss {cw}

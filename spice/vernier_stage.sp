@@ -4,14 +4,14 @@
 * differential delay counts), so supply and temperature move both lines alike.
 * si/so: slow line in/out (drives the arbiter's d); fi/fo: fast line in/out (drives its ck).
 .subckt vernier_stage vdd vss si so fi fo
-Ns1n sm si vss vss nmos_lvt l=20n nfin=1   $ slow: one fin each, plus the load below
-Ns1p sm si vdd vdd pmos_lvt l=20n nfin=1
-Ns2n so sm vss vss nmos_lvt l=20n nfin=1
-Ns2p so sm vdd vdd pmos_lvt l=20n nfin=1
-Nf1n fm fi vss vss nmos_lvt l=20n nfin=2   $ fast: two fins; its output drives the arbiter's clock
-Nf1p fm fi vdd vdd pmos_lvt l=20n nfin=2
-Nf2n fo fm vss vss nmos_lvt l=20n nfin=2
-Nf2p fo fm vdd vdd pmos_lvt l=20n nfin=2
+Ns1n sm si vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ slow: one fin each, plus the load below
+Ns1p sm si vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns2n so sm vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns2p so sm vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nf1n fm fi vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ fast: two fins; its output drives the arbiter's clock
+Nf1p fm fi vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nf2n fo fm vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nf2p fo fm vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Csm sm vss {cw}
 Cso so vss {cw}
 Cfm fm vss {cw}

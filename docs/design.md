@@ -11,6 +11,11 @@ them. Targets are at tt (ss / ff) unless a figure names its run; measured figure
 - Devices: `N<name> d g s b nmos_lvt|pmos_lvt l=20n nfin=<n>` (names start with N; bulk of a pmos at
   vdd, of an nmos at vss). "Two gates in series" is the kit's longer-channel device (a stacked pair).
   The reason for each size is a short comment beside the device.
+- Junctions: every device carries `asej adej psej pdej`, drawn from one fin's source/drain cell:
+  the fin pitch (27 nm) by the gap between gates (gate pitch 54 nm less the 20 nm gate, 34 nm), so
+  918 nm² a fin; the fins of a device share one merged diffusion, whose edge away from the gate is
+  27 nm a fin plus its two 34 nm ends: `A = nfin·918e-18 m²`, `P = nfin·27e-9 + 68e-9 m`. Without
+  them BSIM-CMG (bulkmod = 1) simulates no junction capacitance.
 - Every local net carries a wire load `C<x> <net> vss {cw}`. Every resistor is written `{R0*rscale}`
   and every capacitor `{C0*cscale}` (for example `Cb n vss {0.2f*cscale}`); the kit has no passives.
 - No ideal source, switch, delay or amplifier in or between blocks. No `m=` on an own subcircuit:
