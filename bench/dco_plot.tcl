@@ -1,8 +1,8 @@
 # dco_plot.tcl -- the DCO tuning curves as a small PNG: frequency against band at each corner,
-# both ends of every measured band's own range (acq 0 trk 0 and acq 31 trk 32), from the DCO
-# bench's per-band tables: each measured band is a bar from f_lo to f_hi, and lines join adjacent
-# measured bands only. No plotting tool is installed here, so this script rasterises the
-# lines itself and writes the PNG with Tcl's zlib.
+# from the DCO bench's tables of code points (band,acq,trk,f_ghz): a band measured at both ends
+# of its own range (acq 0 trk 0 and acq 31 trk 32) is a bar from f_lo to f_hi, lines join
+# adjacent such bands only, and every other point is a small cross. No plotting tool is installed
+# here, so this script rasterises the lines itself and writes the PNG with Tcl's zlib.
 #   tclsh bench/dco_plot.tcl OUT.png LABEL tt=FILE.csv ss=FILE.csv ff=FILE.csv
 package require Tcl 8.6
 lassign $argv out label
@@ -83,28 +83,38 @@ foreach s $series {
     if {![dict exists $colour $corner]} { error "dco_plot: unknown corner '$corner'" }
     set c [dict get $colour $corner]
     set fh [open $file r]; set rows [split [string trim [read $fh]] \n]; close $fh
-    set pts {}
+    set lo [dict create]; set hi [dict create]; set mid {}
     foreach r $rows {
         if {[string match #* $r] || [string match band* $r]} continue
         set f [split $r ,]
         if {[llength $f] != 4} { error "dco_plot: $file: bad row '$r'" }
-        lassign $f b lo hi
-        foreach x [list $b $lo $hi] {
+        foreach x $f {
             if {![string is double -strict $x]} { error "dco_plot: $file: '$x' is not a number" }
         }
-        lappend pts [list $b $lo $hi]
+        lassign $f b a t g
+        if {$a == 0 && $t == 0} { dict set lo $b $g } elseif {$a == 31 && $t == 32} { dict set hi $b $g } else { lappend mid [list $b $g] }
     }
-    if {[llength $pts] < 2} { error "dco_plot: $file has fewer than two bands" }
-    foreach p $pts {
-        lassign $p b lo hi
-        line [sx $b] [sy $lo] [sx $b] [sy $hi] $c
-        line [expr {[sx $b] - 2}] [sy $lo] [expr {[sx $b] + 2}] [sy $lo] $c
-        line [expr {[sx $b] - 2}] [sy $hi] [expr {[sx $b] + 2}] [sy $hi] $c
+    set bars {}
+    foreach b [lsort -integer [dict keys $lo]] {
+        if {[dict exists $hi $b]} { lappend bars [list $b [dict get $lo $b] [dict get $hi $b]] }
     }
-    foreach p1 [lrange $pts 0 end-1] p2 [lrange $pts 1 end] {
+    if {[llength $bars] < 2} { error "dco_plot: $file has fewer than two bands at both ends" }
+    foreach p $bars {
+        lassign $p b l h
+        line [sx $b] [sy $l] [sx $b] [sy $h] $c
+        line [expr {[sx $b] - 2}] [sy $l] [expr {[sx $b] + 2}] [sy $l] $c
+        line [expr {[sx $b] - 2}] [sy $h] [expr {[sx $b] + 2}] [sy $h] $c
+    }
+    foreach p1 [lrange $bars 0 end-1] p2 [lrange $bars 1 end] {
         if {[lindex $p2 0] != [lindex $p1 0] + 1} continue
         line [sx [lindex $p1 0]] [sy [lindex $p1 1]] [sx [lindex $p2 0]] [sy [lindex $p2 1]] $c
         line [sx [lindex $p1 0]] [sy [lindex $p1 2]] [sx [lindex $p2 0]] [sy [lindex $p2 2]] $c
+    }
+    # other code points (the carries at mid codes, the 4 GHz codes): small crosses
+    foreach p $mid {
+        lassign $p b g
+        line [expr {[sx $b] - 2}] [expr {[sy $g] - 2}] [expr {[sx $b] + 2}] [expr {[sy $g] + 2}] $c
+        line [expr {[sx $b] - 2}] [expr {[sy $g] + 2}] [expr {[sx $b] + 2}] [expr {[sy $g] - 2}] $c
     }
     line $lx [expr {$ly + 3}] [expr {$lx + 14}] [expr {$ly + 3}] $c
     text [expr {$lx + 18}] $ly $corner $c

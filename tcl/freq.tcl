@@ -98,4 +98,57 @@ proc freq::overlap {bands} {
     return $worst
 }
 
+# Word (MSB first) of the waveforms `waves` at time x: each bit is its waveform, linearly
+# interpolated, above `level`.
+proc freq::word {t waves level x} {
+    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "freq::word: time $x is outside the data" }
+    set i [lsearch -real -sorted -bisect $t $x]
+    set j [expr {min($i + 1, [llength $t] - 1)}]
+    set ta [lindex $t $i]; set tb [lindex $t $j]
+    set w 0
+    foreach v $waves {
+        if {[llength $v] != [llength $t]} { error "freq::word: [llength $v] values for [llength $t] times" }
+        set va [lindex $v $i]; set vb [lindex $v $j]
+        set y [expr {$tb > $ta ? $va + ($vb - $va) * ($x - $ta) / ($tb - $ta) : $va}]
+        set w [expr {2 * $w + ($y > $level)}]
+    }
+    return $w
+}
+
+# Captured counts of an integer counter against the true count of clock rising edges. The
+# counter captures on the first falling edge of ck after each rising edge of rrd; the captured
+# word q (waveforms MSB first) is read half way to the next capture (at most 1 ns after it).
+# From the first capture after t0 on, capture k must read the first capture's word plus the
+# rising edges of ck since then, modulo 2^bits. Returns {errors captures}: the captures that
+# differ, and the captures compared (the first one excluded). Fewer than two captures fail.
+proc freq::count_check {t ck q rrd level t0} {
+    set bits [llength $q]
+    if {$bits < 1} { error "freq::count_check: no counter outputs" }
+    set rises [lmap x [spice::crossings $t $ck $level rise] { if {$x < $t0} continue; set x }]
+    set falls [lmap x [spice::crossings $t $ck $level fall] { if {$x < $t0} continue; set x }]
+    set caps {}
+    foreach r [spice::crossings $t $rrd $level rise] {
+        if {$r < $t0} continue
+        foreach x $falls { if {$x > $r} { lappend caps $x; break } }
+    }
+    set tend [lindex $t end]
+    set words {}
+    foreach c $caps n [concat [lrange $caps 1 end] [list $tend]] {
+        set x [expr {$c + min(($n - $c) / 2.0, 1e-9)}]
+        if {$x - $c < 100e-12} break
+        lappend words [list $c [freq::word $t $q $level $x]]
+    }
+    if {[llength $words] < 2} { error "freq::count_check: [llength $words] captures after $t0, need 2" }
+    set mod [expr {1 << $bits}]
+    lassign [lindex $words 0] c0 w0
+    set err 0
+    foreach cw [lrange $words 1 end] {
+        lassign $cw c w
+        set n 0
+        foreach x $rises { if {$x > $c0 && $x <= $c} { incr n } }
+        if {$w != ($w0 + $n) % $mod} { incr err }
+    }
+    return [list $err [expr {[llength $words] - 1}]]
+}
+
 package provide freq 1.0

@@ -98,4 +98,66 @@ test overlap-nopair {no adjacent bands fails} -body {
     freq::overlap {{0 1.0e9 1.2e9} {2 1.1e9 1.3e9}}
 } -returnCodes error -match glob -result {*no pair*}
 
+# An ideal 5-bit counter on an 8 GHz clock (125 ps, 10 ps edges), rrd rising every 2 ns from
+# 1.0 ns; each capture on the first falling edge after rrd holds the count of rising edges (plus
+# 7). `fault` changes the captured words: {bad K} adds one to capture K only, {slip K} takes one
+# from capture K and every later one (a missed edge).
+proc counter_wave {{fault {}}} {
+    set T 125e-12; set e 10e-12; set v 0.7
+    set t {}; set ck {}; set rrd {}
+    set caps {}
+    for {set k 0} {$k < 5} {incr k} {
+        set r [expr {1.0e-9 + $k * 2e-9 + $e / 2}]
+        set n [expr {int(ceil(($r - $T / 2 - $e / 2) / $T))}]
+        lappend caps [expr {$n * $T + $T / 2 + $e / 2}]
+    }
+    set words {}
+    set i 0
+    foreach c $caps {
+        set w [expr {(int(floor(($c - $e / 2) / $T)) + 1 + 7) % 32}]
+        lassign $fault kind K
+        if {$kind eq "bad" && $i == $K} { set w [expr {($w + 1) % 32}] }
+        if {$kind eq "slip" && $i >= $K} { set w [expr {($w + 31) % 32}] }
+        lappend words $w
+        incr i
+    }
+    set q {{} {} {} {} {}}
+    for {set x 0.0} {$x <= 10.5e-9} {set x [expr {$x + 2.5e-12}]} {
+        lappend t $x
+        set ph [expr {fmod($x, $T)}]
+        lappend ck [expr {$ph < $e ? $v * $ph / $e : ($ph < $T / 2 ? $v : ($ph < $T / 2 + $e ? $v * (1 - ($ph - $T / 2) / $e) : 0.0))}]
+        set pr [expr {fmod($x - 1.0e-9, 2e-9)}]
+        lappend rrd [expr {$x < 1.0e-9 ? 0.0 : ($pr < $e ? $v * $pr / $e : ($pr < 1e-9 ? $v : 0.0))}]
+        set w 0
+        foreach c $caps ww $words { if {$x >= $c} { set w $ww } }
+        for {set b 0} {$b < 5} {incr b} { lset q $b end+1 [expr {(($w >> (4 - $b)) & 1) * $v}] }
+    }
+    list $t $ck $q $rrd
+}
+test count-ok {an ideal counter: 4 captures compared, no error} -body {
+    lassign [counter_wave] t ck q rrd
+    freq::count_check $t $ck $q $rrd 0.35 0.5e-9
+} -result {0 4}
+test count-bad {one captured word off by one is one error} -body {
+    lassign [counter_wave {bad 2}] t ck q rrd
+    freq::count_check $t $ck $q $rrd 0.35 0.5e-9
+} -result {1 4}
+test count-slip {a missed edge before capture 2: captures 2, 3 and 4 differ} -body {
+    lassign [counter_wave {slip 2}] t ck q rrd
+    freq::count_check $t $ck $q $rrd 0.35 0.5e-9
+} -result {3 4}
+test count-bitorder {bits read LSB first see errors: the word order matters} -body {
+    lassign [counter_wave] t ck q rrd
+    lindex [freq::count_check $t $ck [lreverse $q] $rrd 0.35 0.5e-9] 0
+} -match regexp -result {^[1-4]$}
+test count-few {one capture after t0 fails} -body {
+    lassign [counter_wave] t ck q rrd
+    freq::count_check $t $ck $q $rrd 0.35 8.5e-9
+} -returnCodes error -match glob -result {*1 captures after*need 2*}
+test count-garbled {a counter output of the wrong length fails} -body {
+    lassign [counter_wave] t ck q rrd
+    lset q 2 [lrange [lindex $q 2] 0 end-1]
+    freq::count_check $t $ck $q $rrd 0.35 0.5e-9
+} -returnCodes error -match glob -result {*values for*times*}
+
 cleanupTests

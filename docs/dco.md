@@ -1,132 +1,118 @@
 # DCO and bias: datasheet
 
-The tile's oscillator: a 5-stage lightly starved inverter ring with a 6-bit binary band bank, a
-5-bit binary acquisition bank and a 32-unit unary tracking bank, biased by `bias`, with buffered
-taps `ck`/`ckb`. Every figure here is from the DCO bench (`bench/dco.tcl`, bench `dco`) on the
-schematic (pre-layout, `cw` = 0.15 fF on every local net), run by
-`signoff sim signoff/adpll.toml dco --corner tt|ss|ff`; where a figure comes from a sizing deck
-that preceded the bench, it says so.
+The tile's oscillator: a 5-stage lightly starved inverter ring with a 6-bit binary band bank (a
+local driver per bit), a 5-bit binary acquisition bank and a 32-unit unary tracking bank, biased
+by `bias`, with buffered taps `ck`/`ckb`. Measured figures are in the README's results table
+(rows `dco_low`, `dco_high`, `dco_band_overlap` and the plan's DCO figures), from the DCO bench
+(`bench/dco.tcl`, bench `dco`) on the schematic (pre-layout, `cw` = 0.15 fF on every local net).
+This document gives the design and the methods.
 
 ## Circuit
 
 | block | file | devices | what sets its sizes |
 |---|---|---|---|
 | ring stage | `spice/dco_stage.sp` | 8 | stacked pairs (two gates in series, 160 fins each) for lower flicker; the stage drive sets Hz per fF on a node, so the tracking step; starving header/footer 240 fins, biased well on; series en nmos 320 fins; en keeper pmos 2 fins |
-| band bank (half) | `spice/dco_band.sp` | 6 | bit k = 2^k units of 24.5 fF behind 2^k x 12 fins (nmos on the ring side), plus a fixed 26 fF; two halves on n2 and n4 |
-| acquisition bank | `spice/dco_acq.sp` | 5 | bit k = 2^k units of 1.3 fF behind 2^k x 4 fins, on n3; LSB held to ~0.6-0.7 of the tracking range |
+| band bank | `spice/dco_band.sp` | 48 | both halves (n2 and n4): bit k = 2^k units of 24.5 fF behind 2^k x 12 fins a half (nmos on the ring side), a fixed 4 fF a half; a local driver per bit (one-fin inverter, then 2^k fins holding both halves' gates); a plate clamp per bit and half, on while the bit is off |
+| acquisition bank | `spice/dco_acq.sp` | 20 | bit k = 2^k units of 1.05 fF behind 2^k x 4 fins, on n3; a one-fin inverter and a plate clamp per bit; the LSB at most 0.7 of the tracking range at every corner |
 | tracking unit | `spice/dco_trk.sp` | 1 | 2-fin pmos varactor, gate on n3, source/drain on the line; 32 units |
-| DCO (parent) | `spice/dco.sp` | 97 | 5 stages (40) + band (12) + acquisition (5) + tracking (32) + taps (kit INVx1 -> INVx2 -> `ck`, `ck` -> INVx1 -> `ckb`: 8) |
+| DCO (parent) | `spice/dco.sp` | 148 | 5 stages (40) + band (48) + acquisition (20) + tracking (32) + taps (kit INVx1 -> INVx2 -> `ck`, `ck` -> INVx1 -> `ckb`: 8) |
 | bias | `spice/bias.sp` | 9 | a triode pmos pair (2 fins, gate at en-bar) into a 2-fin diode nmos gives vbn; a 2-fin mirror into a 2-fin diode pmos gives vbp; en low pulls vbn to vss and vbp to vdd; 20 fF decoupling on each |
 
 - Ring: n1 (the tap, stage 1 with en) -> n2 (band half) -> n3 (acquisition, tracking) -> n4 (band
   half) -> n5 -> n1. The tap node is driven from an unloaded node, so its edges stay sharp in
   every band. Stages 2-5 tie en to vdd, which keeps every stage's delay the same; en low holds n1
   high and the ring stopped in one state.
+- Junctions: every device carries the per-fin source/drain area and perimeter of
+  `docs/design.md` ("Junctions"). On the ring nodes they add the stage drains' and the band
+  switches' perimeter capacitance (about 4 fF and 10 fF a node); the fixed load of each band half
+  went from 26 fF to 4 fF to keep the top band where the slow corner needs it.
+- Band drivers: the logic's kit INVx1 line drives only the driver's one-fin input. The driver's
+  second inverter holds the switch gates at the rails against the ring swing coupled through the
+  switches' gate capacitance, so every bit switches its full weight and the band code is monotonic
+  at every carry (`docs/failures.md`, "Band codes not monotonic at the carries").
+- Plate clamps: an off bit's capacitor plate (between switch and capacitor) is tied to vss by a
+  clamp gated by the line's complement; no plate floats, so an off bit's load does not depend on
+  the code history.
 - Light starving: at tt the starved ring ran at 0.84 of the same ring with its header and footer
-  fully on (sizing deck, 128-fin stacks: 7.88 against 9.37 GHz); vbn = 0.44 V, vbp = 0.24 V
-  (0.41/0.24 V at ss, 0.46/0.25 V at ff; operating point of the bias alone).
+  fully on (sizing deck, before the junctions); the bias gives vbn ~0.44 V, vbp ~0.24 V at tt.
 - Bias start-up: branch A is a pmos pair that en turns fully on into a diode, so it has no
-  zero-current state: it cannot rest at zero, and needs no start-up circuit. Every bench run starts
-  from zero with en low for 100 ps; the ring runs from ~1.5 ns at tt.
+  zero-current state: it cannot rest at zero, and needs no start-up circuit. Every run starts
+  from zero with en low for 100 ps; at tt the ring runs from ~2.4 ns and the bias has settled by
+  ~4.5 ns.
 - Bank lines: high connects (slower); the logic drives each line and en through a kit INVx1, so a
   larger logic code is a faster DCO. Codes below are the logic's.
-- Bank switches sit on the ring side (node - nmos - capacitor - vss) and the tracking units are
-  varactors, so that nothing floats below vss (see `docs/failures.md`).
 
-## Bench `dco`
-- Deck: bias and DCO on transistors; every bank line and en from an XSPICE `d_source` through a
-  `dac_bridge` (1 ps edges) into a kit INVx1, as the logic drives them; `ck` loaded by 6 kit INVx2
-  inputs and 1 fF, which stand for the retimer (2 flops), the 5-bit TSPC counter with its capture
-  register and the output block's edge-adjust inverter. Supplies: DCO, bias, and drivers/loads
-  apart, so that the power figure is the DCO's and the bias's only.
-- Frequency (`tcl/freq.tcl`, tested in `tests/freq.test`): rising crossings of vdd/2 at `ck`,
-  3 settling cycles after each code step left out, mean period over every whole cycle after them
-  (at least 8, about 9 in practice). Many code points share one transient; the windows are placed
-  from a short calibration run (`ends`: both ends of bands 0, 32 and 63, 2 cycles each).
-- Transient: trap, largest step T/50 of the fastest point of a run, never above 8 ps (4 ps at ff),
-  where larger steps failed to converge (`docs/failures.md`).
-- Bands measured (both ends of each band's own range: acquisition 0 / tracking 0 and acquisition
-  31 / tracking 32): bands 0-4, 15, 16, 31, 32, 47, 48, 62, 63, which is 8 adjacent pairs: the
-  slowest four, the carries into bits 4 and 5 (15/16, 31/32), 47/48 and the fastest pair. The
-  overlap is the least over those pairs; it came out least at the fastest pair (62/63) at every
-  corner, and grows toward the slow bands (tt: 9.2% at 62/63, 15.8-16.0% at 0/1..3/4). Every band at both ends would take about four times the
-  bench's CPU budget.
-- 4 GHz: the band whose mid codes (15/16) the calibration puts nearest 4 GHz; that band's three
-  points (0/0, 15/16, 31/32) place the acquisition code a; the run `near4` measures acquisition
-  a-2..a+2 at tracking 16 and tracking 12 and 20 at a. acq_step_ppm = (f(a+1) - f(a-1)) / 2 / f(a);
-  K_DCO = (f(trk 20) - f(trk 12)) / 8; trk_step_ppm = K_DCO / f(trk 16). The preset is the
-  acquisition code nearest 4 GHz at tracking 16 and the tracking code nearest 4 GHz from K_DCO; the
-  run `preset` measures it from a cold start (3 ns after en), with the power.
-- The per-band table goes to `$SIGNOFF_DIR/dco_bands.csv` (not committed).
-
-## Results (bench dco, schematic)
-
-| figure | tt | ss | ff | target |
-|---|---|---|---|---|
-| f_min_ghz (band 0, all in) | 1.2811 | 0.7951 | 1.9652 | <= 1.3 at tt; row: <= 2.0 |
-| f_max_ghz (band 63, all out) | 6.2573 | 4.4861 | 8.2646 | >= 5.9 at tt; row: >= 4.0 |
-| band_overlap_min_pct (worst pair) | 9.234 (62/63) | 10.962 (62/63) | 7.716 (62/63) | >= 6 design; row: >= 5 |
-| trk_step_ppm at 4 GHz | 359.3 | 170.9 | 396.1 | <= 500 every corner; ~300-400 at tt |
-| acq_step_ppm at 4 GHz | 6510.7 | 4032 | 5168.6 | |
-| acquisition LSB / tracking range | 0.566 | 0.737 | 0.408 | about 0.7 or less |
-| kdco_mhz_per_trk at 4 GHz | 1.437 | 0.6834 | 1.584 | |
-| preset band / acq / trk | 52 / 13 / 17 | 63 / 5 / 18 | 40 / 10 / 17 | |
-| f_preset_ghz (cold start) | 3.9924 | 3.9472 | 4.0000 | |
-| power_mw at 4 GHz (DCO + bias) | 1.1678 | 0.6075 | 1.9088 | <= 4 |
-| bias_power_mw | 0.0378 | 0.0222 | 0.0615 | <= 0.3 |
-| cpu_min of the bench | 8.55 | 8.75 | 9.95 | ~8 |
-
-## Spread against tt (the project's own numbers)
-
-| ratio to tt | ss (0.665 V, 125 C, C x1.1) | ff (0.735 V, -40 C, C x0.9) |
-|---|---|---|
-| f_max (top band, all out) | 0.717 | 1.321 |
-| f_min (bottom band, all in) | 0.621 | 1.534 |
-| K_DCO at 4 GHz (Hz per tracking unit) | 0.476 | 1.10 |
-| acquisition step at 4 GHz (ppm) | 0.62 | 0.79 |
-| power at 4 GHz | 0.52 | 1.63 |
-
-The slow bands spread more than the fast ones (x0.62 and x1.53 against x0.72 and x1.32): there the
-ring's heavily loaded nodes ramp slowly, and the stage that follows switches on that ramp, where
-threshold and mobility count more. 2.0-4.0 GHz holds at both corners with all C spread included:
-ss reaches 4.49 GHz (12% above 4.0) and ff comes down to 1.965 GHz (1.7% below 2.0: the thin end).
-The tracking step at 4 GHz falls at ss (varactor units switch less when hot and slow, and 4 GHz
-sits in the top band, where n2 is least loaded) and rises slightly at ff: 171 to 396 ppm over
-the corners, all below 500 ppm.
+## Bench `dco` and `tcl/dcochar.tcl`
+- Deck (`dcochar::deck`): bias and DCO on transistors; every bank line and en from an XSPICE
+  `d_source` through a `dac_bridge` (1 ps edges) into a kit INVx1, as the logic drives them; `ck`
+  loaded by 6 kit INVx2 inputs and 1 fF, which stand for the retimer (2 flops), the counter with
+  its capture register and the output block's edge-adjust inverter, or (run `count`) by the real
+  retimer and integer counter with REF through its source resistance into a kit buffer, and one
+  INVx2. Supplies: DCO, bias, and drivers/loads apart, so that the power figure
+  is the DCO's and the bias's only; a supply step moves all three.
+- Settling: the first code of a run is held from en's rise for 10 ns, and its window is discarded.
+  Each later window leaves out its first 2 cycles after the code step (3 at 4 GHz) and measures
+  the mean period over the rest (at least 3 in runs `bands` and `char1`, 5 in `char2`;
+  `freq::period`). The bench prints the worst drift between the first and the second half of any
+  window's measured cycles (`settle_drift_ppm`).
+- Periods are read at the ring's tap node n1 (rising crossings of vdd/2): its edges span more
+  time steps than `ck`'s, so the interpolated crossings scatter less (0.1 ps against 0.4 ps a
+  cycle at 4 GHz, tt, 5 ps steps); `ck` has the same period.
+- Windows are placed from a period estimate (`dcochar::t_est`: a period model near this DCO's at
+  tt, times a corner factor that spans the fast and the slow bands' spread); a window may run 18%
+  short before it loses a cycle, and a window with too few cycles fails the run.
+- Transient: trap, largest step T/50 of the fastest point of a run (from the estimate less 12%),
+  never above 8 ps (4 ps at ff) (`docs/failures.md`).
+- Runs: `bands` (band 0 and bands 31/32 at both ends of their own range, acquisition 0 / tracking
+  0 and acquisition 31 / tracking 32; the carries 7/8, 15/16, 23/24, 39/40 at acquisition 15,
+  tracking 16); `count` (below); `char1` and `char2` (`dcochar::measure`, below, with bands 62/63
+  at both ends and the carries 47/48, 55/56 added to `char1`).
+- Band order: the step between adjacent band codes at equal acquisition and tracking codes, at
+  the carries 7/8 .. 55/56 and at 31/32 and 62/63 at both ends; the bench prints each and the
+  least (`band_step_min_pct`, which must be positive).
+- Overlap: (f_hi of the slower band - f_lo of the faster) / f_lo of the faster, over the pairs
+  measured at both ends (31/32 and 62/63); it is least at the fastest pair.
+- Count (run `count`): the retimer and the integer counter (`spice/dco_count.sp`) on `ck` at the
+  top band (all out), REF a 1 GHz sine through its source resistance into a kit buffer (a capture
+  a ns; the counter runs freely, so its carries see the same edges as at 250 MHz), 7.6 ns from
+  en's rise. Every capture after 3.5 ns must read the first capture's word plus the rising edges of `ck` since
+  (`freq::count_check`); the bench prints the captures that differ (`count_errors`, held to 0 by
+  a goal through the stretch row `dco_count_errors`) and the captures compared
+  (`count_captures`).
+- Period model (`dcochar::measure`, run `char1`): a ladder of bands 63, 62, 61, 57, 51, 45, 39, 31
+  at acquisition 15, tracking 16, and acquisition 0 and tracking 0 at band 63;
+  `T = t0 + sum_i wband_i (1 - b_i) + wacq (31 - acq) + wtrk (32 - trk)` is fitted by least squares
+  in relative error to these and the 4 GHz points, and `fit_ppm` is its worst misfit. The DCO is
+  not linear in its capacitance over its range (an acquisition step adds about 2.3 times more
+  period at 4 GHz than at the top band), so the model is a guide for the band search and the
+  4 GHz figures are measured.
+- 4 GHz (run `char2`): the band interpolated on the ladder, the acquisition and tracking codes
+  that close the rest (the top band's steps scaled by the period squared); then acquisition +-1
+  (acquisition step), tracking 12 and 20 (K_DCO = (f20 - f12) / 8, the tracking step K_DCO / f),
+  the first codes again after tracking 20 (memory: the same codes after another history), and the
+  supply at +10 and -10 mV (pushing, ppm per mV, all three supplies; each supply is held for one
+  window that is left out, since after a step the ring jumps and the bias then follows in about
+  0.7 ns). The preset is the acquisition code of the three nearest 4 GHz and the tracking code
+  from K_DCO; the power is the DCO's and the bias's at the first 4 GHz window.
+- Cost: the bench prints `cpu_min`, its ngspice runs' user + system time; `dcochar::measure`
+  alone (runs `char1`, `char2`) returns its own `cpu_min`.
 
 ## Tuning curves
 
 ![DCO tuning curves](dco_tuning.png)
 
-`docs/dco_tuning.png`: frequency against band at tt, ss and ff, both ends of every measured
-band's own range (bars), lines joining adjacent measured bands only. Bench dco at each corner,
-schematic; drawn by `tclsh bench/dco_plot.tcl docs/dco_tuning.png "DCO bench dco, schematic"
-tt=... ss=... ff=...` from the three `dco_bands.csv` tables (no plotting tool is installed here;
-the script rasterises the lines itself).
+`docs/dco_tuning.png`: frequency against band at tt, ss and ff, drawn by `tclsh bench/dco_plot.tcl
+docs/dco_tuning.png "DCO bench dco, schematic" tt=... ss=... ff=...` from the three
+`dco_bands.csv` tables that bench dco writes: bands 0, 31, 32, 62 and 63 at both ends of their own
+range as bars, every other code point (the carries and the ladder at acquisition 15, tracking 16,
+the 4 GHz codes) as a cross.
 
-## Preset codes and K_DCO
-At 4 GHz the logic's preset codes are band 52, acquisition 13, tracking 17 at tt; 63/5/18 at ss;
-40/10/17 at ff. K_DCO per tracking unit at 4 GHz: 1.44 MHz (tt), 0.68 MHz (ss), 1.58 MHz (ff).
-The acquisition step at 4 GHz is 26 MHz (tt), 16 MHz (ss), 21 MHz (ff).
-
-## CPU-minutes
-User + system time of the bench's ngspice runs (one thread each), as the bench prints it
-(`cpu_min`): tt 8.6, ss 8.8, ff 10.0 minutes, against a budget of ~8 a corner. By run (tt):
-ends 1.0, bands_slow 2.6, bands_mid 1.8, bands_fast 1.8, near4 1.1, preset 0.2; ff is dearer for its
-4 ps step cap. About half the
-time per step goes to the 45 kit inverters that drive the bank lines; the machine was shared by
-other benches while these ran.
-
-## Open points
-- Band codes are not monotonic at the carries of bits 4 and 5 (band 16 below band 15, band 32
-  below band 31: bench dco, every corner); the overlap keeps every pair covered, but a binary band
-  search can stop one carry off. Cause and fix in `docs/failures.md`.
-- The preset read from a cold start is low by ~0.2% at tt and 1.3% at ss, against the stepped
-  run's points: off bank bits keep loading the ring until their inner plates settle through the
-  switches' leakage (tens of ns, shortest when hot). The loop sees it as a slow drift after
-  start-up and after band or acquisition steps; the bench's steps at 4 GHz are taken on a run
-  that has been going for several windows, so they are little affected.
-- The acquisition LSB at ss is 0.74 of the tracking range (the varactor tracking units lose more
-  than the capacitors at ss); "about 0.7" holds at tt (0.57) and ff (0.41).
-- f_min at ff is 1.965 GHz against the 2.0 GHz row: a margin of 1.7%.
-- CPU: 8.6-10.0 minutes a corner, above the ~8-minute budget.
+## Supply pushing
+A ring's delay follows its supply: at 0.7 V a stage's current rises faster than its swing. The
+bench measures pushing at the 4 GHz codes (`kvdd_ppm_mv`, all three supplies moved together);
+the loop tracks it within the tracking range and steps acquisition near a rail. The bias already
+takes a part off: vbp sits one pmos diode drop below vdd, so the headers' gate drive holds while
+vdd moves (with the bias held at its nominal supply the pushing is larger). What is left is the
+ring's own and the footers' vbn, which rises with vdd because branch A is a triode pair from vdd;
+a supply-independent branch A would take the second part, a regulated ring supply the first.
+The split measured in sizing decks is in `docs/failures.md` ("Supply pushing").
