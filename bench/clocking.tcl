@@ -1,31 +1,38 @@
-# clocking.tcl -- retimer and integer counter (with its capture) at one corner.
+# Retimer and integer counter (with its capture) at one corner: counts at the corner's fastest
+# DCO band with margin and at 4.0 GHz, the retimer's clock-to-rrd, and the retimer's resolution of
+# a REF edge 1 ps from its balance point.
 #
 # A DCO-rate clock (pulse source, 20 ps edges, {R0*rscale}, kit buffer) drives the retimer and the
-# counter; REF at 250 MHz enters the same way. The retimer's rrd carries the TDC's load (13
-# sense-amplifier clock inputs and the rotation-counter capture, {8f*cscale}) and the counter's
-# capture. Each captured bit drives a kit inverter. Two runs, each 13.3 ns (three REF cycles): ck
-# at 4.0 GHz (53 cycles) and at the fastest rate the band search can visit at the corner: 7.7 GHz
-# at ff (the design review's figure), also run at tt (100 cycles); at ss 5.5 GHz (72 cycles), which
-# is the ff figure scaled by the plan's slow-corner factor (0.70) with margin above the slow
-# corner's top band (about 4.1 GHz). The counter and the ck buffer (which also clocks the retimer) have their own supply.
-# The dynamic flops have no DC state: the run starts
-# from zero (uic) with the supplies up, and nothing is read before 0.5 ns.
-# At every ck falling edge the running count (the count flops) and the captured word are read:
-# the running count must step by one each cycle (mod 32), and the captured word must equal the
-# running count at the last capture edge (the first ck falling edge after each rrd rise).
-# Figures: retimer_cq_ps (ck rising crossing to rrd crossing, worst of both edges and both runs),
-# retimer_errors (rrd edges not on the second ck rising edge after REF's edge, or missing),
-# count_errors (both runs), counter_power_mw (4 GHz, counter supply, one whole REF cycle).
+# counter; REF at 250 MHz enters the same way. rrd carries the TDC's load (13 sense-amplifier clock
+# inputs and the rotation-counter capture, {8f*cscale}) and the counter's capture; each captured
+# bit drives a kit inverter. The counter and the ck buffer (which also clocks the retimer) have
+# their own supply. The dynamic flops have no DC state: each run starts from zero (uic) with the
+# supplies up, and nothing is read before 0.5 ns.
+# Count runs: ck at 1.15 x the corner's top band (bench dco before the junction change: 6.26,
+# 4.49 and 8.27 GHz at tt, ss, ff), 6 ns (two captures, one wrap of the count), and at 4.0 GHz,
+# 9.5 ns (three captures). At every ck falling edge the running count must step by one (mod 32)
+# and the captured word must equal the running count at the last capture edge.
+# Resolution: the retimer alone at the fast rate; REF's source delay is bisected to 0.1 ps
+# around the ck edge at which the first flop's sample r1 flips, then REF is placed 1 ps early and
+# 1 ps late: r1 must end high and low, and the master's settling is read from the ck edge. The
+# master must resolve while ck is high (it opens again at the fall), so the plan holds it under
+# T/2.
+# Figures: f_count_ghz, retimer_cq_ps (ck rise to rrd, worst of both edges and both count runs),
+# retimer_errors (REF edges without exactly one rrd edge in the ck period that starts on the second
+# ck rise after the rise that took REF; duty::retimer_check), count_errors
+# (both runs), retimer_resolve_ps (worst of the two 1 ps cases), retimer_half_period_frac
+# (max(retimer_cq_ps, retimer_resolve_ps) over half the fast period), counter_power_mw (4 GHz,
+# counter supply, one REF cycle), cpu_min.
 source [file join [file dirname [file normalize [info script]]] .. tcl duty.tcl]
 
 set c [spice::corner]
 set vdd [dict get $c vdd]
 set half [expr {$vdd / 2.0}]
 set dir [file join [spice::env dir] clocking]
-set tstop 13.3e-9
-set t_ref 1.013e-9
+set f_top [dict get {tt 6.26 ss 4.49 ff 8.27} [dict get $c process]]
+set f_fast [format %.1f [expr {1.15 * $f_top}]]
 
-proc deck_text {fghz tstep tstop} {
+proc count_deck {fghz tstep tstop} {
     set tck [expr {1.0 / ($fghz * 1e9)}]
     set body [string map [list @TCK@ $tck] {
 .param tck=@TCK@
@@ -61,16 +68,41 @@ Cw9 rfi 0 {cw}
     return [spice::deck "retimer and counter, ck at $fghz GHz" {dco_count.sp} $body $ctl]
 }
 
+# retimer alone; REF's source rises at td (s), ck's k-th source rise is at 0.05 ns + k T
+proc resolve_deck {fghz td tstop} {
+    set tck [expr {1.0 / ($fghz * 1e9)}]
+    set body [string map [list @TCK@ $tck @TD@ [format %.5fp [expr {$td * 1e12}]]] {
+.param tck=@TCK@
+Vdd vdd 0 {vdd}
+Vck cks 0 pulse(0 {vdd} 0.05n 20p 20p {tck/2-20p} {tck})
+Rck cks cki {1k*rscale}
+Xbc 0 vdd cki ck BUFx2_ASAP7_75t_L
+Vrf rfs 0 pulse(0 {vdd} @TD@ 20p 20p 1.98n 4n)
+Rrf rfs rfi {1k*rscale}
+Xbr 0 vdd rfi ref BUFx2_ASAP7_75t_L
+Xrt vdd 0 ref ck rrd retimer
+Crrd rrd 0 {8f*cscale}
+Cw1 ck 0 {cw}
+Cw2 ref 0 {cw}
+Cw3 cki 0 {cw}
+Cw4 rfi 0 {cw}
+}]
+    # the step is held at 0.25 ps so that the balance point is not moved by the time grid
+    set ctl [list "tran 0.25p $tstop 0 0.25p uic" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata run.dat v(ck) v(xrt.r1) v(xrt.m2)"]
+    return [spice::deck "retimer resolution, ck at $fghz GHz, REF at $td s" {} $body $ctl]
+}
+
 set cq {}
 set errors 0
 set rt_errors 0
 set power ""
-set ffast [dict get {tt 7.7 ss 5.5 ff 7.7} [dict get $c process]]
-foreach fghz [list $ffast 4.0] {
+foreach fghz [list $f_fast 4.0] tstop {6.0e-9 9.5e-9} {
     set tck [expr {1.0 / ($fghz * 1e9)}]
     set name clk_[string map {. p} $fghz]g
     set rdir [file join $dir $name]
-    spice::run $rdir $name [deck_text $fghz [expr {$tck / 60.0}] $tstop] {run.dat}
+    # at most 2.5 ps a step: 4.2 ps (T/60 at 4 GHz) stopped at ff on "timestep too small" at cki
+    spice::run $rdir $name [count_deck $fghz [expr {min($tck / 60.0, 2.5e-12)}] $tstop] {run.dat}
     set d [spice::read_wrdata [file join $rdir run.dat]]
     set t [dict get $d time]
     set ckr [spice::crossings $t [dict get $d v(ck)] $half rise]
@@ -78,23 +110,21 @@ foreach fghz [list $ffast 4.0] {
     set refe [spice::crossings $t [dict get $d v(ref)] $half both]
     set rrdr [lmap x [spice::crossings $t [dict get $d v(rrd)] $half rise] { if {$x < 0.5e-9} continue; set x }]
     set rrde [lmap x [spice::crossings $t [dict get $d v(rrd)] $half both] { if {$x < 0.5e-9} continue; set x }]
-    # Retimer: each REF edge (after 0.5 ns) gives one rrd edge, on the second ck rise after it
-    # and before the third; one whose second ck rise comes later than T/2 before the end is not read.
+    # each REF edge (after 0.5 ns) gives one rrd edge, on the second ck rise after the one that
+    # took it and before the third; a REF edge within 5 ps of a ck rise may be taken at that rise
+    # or the next (the retimer's aperture: its balance point, measured below, sits a few ps after
+    # the ck crossing). One whose window ends later than T/2 before the end is not read.
     set refe [lmap x $refe { if {$x < 0.5e-9} continue; set x }]
-    foreach re $refe {
-        set after [lmap x $ckr { if {$x > $re} { set x } else continue }]
-        set k2 [lindex $after 1]; set k3 [lindex $after 2]
-        if {$k2 eq "" || $k2 > $tstop - $tck / 2.0} continue
-        set e [lmap x $rrde { if {$x > $re && ($k3 eq "" || $x < $k3)} { set x } else continue }]
-        if {[llength $e] != 1 || [lindex $e 0] < $k2} {
-            puts [format "# %s: REF edge at %.1f ps: rrd edges %s, expected one after the ck rise at %.1f ps" \
-                $name [expr {$re * 1e12}] [lmap x $e {format %.1f [expr {$x * 1e12}]}] [expr {$k2 * 1e12}]]
-            incr rt_errors
-            continue
-        }
-        lappend cq [expr {([lindex $e 0] - $k2) * 1e12}]
+    set rc [duty::retimer_check $refe $ckr $rrde 5e-12 [expr {$tstop - $tck / 2.0}]]
+    set nref [dict get $rc n]
+    foreach x [dict get $rc cq] { lappend cq [expr {$x * 1e12}] }
+    foreach x [dict get $rc errors] {
+        puts [format "# %s: REF edge at %.1f ps: rrd edges %s, not one in the expected DCO period" \
+            $name [expr {[lindex $x 0] * 1e12}] [lmap y [lindex $x 1] {format %.1f [expr {$y * 1e12}]}]]
+        incr rt_errors
     }
-    # Counter: running count and captured word at every ck falling edge.
+    if {$nref < 2} { error "clocking: $name: $nref REF edges were read, not 2 or more" }
+    # running count and captured word at every ck falling edge
     set cw [lmap n {c4 c3 c2 c1 c0} { dict get $d v(xcn.$n) }]
     set qw [lmap n {q4 q3 q2 q1 q0} { dict get $d v($n) }]
     set cnt [lmap x $ckf { duty::word $t $cw $half $x }]
@@ -103,6 +133,7 @@ foreach fghz [list $ffast 4.0] {
     foreach r $rrdr {
         foreach x $ckf { if {$x > $r} { lappend capt $x; break } }
     }
+    if {[llength $capt] < 2} { error "clocking: $name: [llength $capt] captures, not 2 or more" }
     set e [duty::count_errors $ckf $cnt $cap $capt 5]
     puts "# $name: [llength $ckf] cycles checked, [llength $capt] captures, $e count errors; captured words: [lsort -unique -integer $cap]"
     incr errors $e
@@ -111,9 +142,62 @@ foreach fghz [list $ffast 4.0] {
         set power [expr {-$i * $vdd * 1e3}]
     }
 }
+
+# Resolution: bisect REF's source delay around the first ck source rise after 0.3 ns (the
+# static flops have settled from the start by then).
+set tck [expr {1.0 / ($f_fast * 1e9)}]
+set k [expr {int(ceil((0.3e-9 - 0.05e-9) / $tck))}]
+set tsrc [expr {0.05e-9 + $k * $tck}]
+set tstop [expr {$tsrc + 1.5 * $tck}]
+# One run with REF's source edge at td: whether the first flop took REF's edge at this ck edge
+# (r1 high one period after it, when the second flop samples), and the master's settling: from
+# the ck edge until its output m2 stays within 10% of vdd of a rail, up to the ck fall (T/2),
+# when the master opens again; a master still between the rails then counts as T/2.
+proc resolve_run {name td} {
+    global dir f_fast tstop tsrc tck half vdd
+    set rdir [file join $dir resolve $name]
+    spice::run $rdir r [resolve_deck $f_fast $td $tstop] {run.dat}
+    set d [spice::read_wrdata [file join $rdir run.dat]]
+    set t [dict get $d time]
+    set edge [lmap x [spice::crossings $t [dict get $d v(ck)] $half rise] {
+        if {abs($x - $tsrc) < $tck / 2.0} { set x } else continue }]
+    if {[llength $edge] != 1} { error "clocking: resolve $name: [llength $edge] ck edges near [expr {$tsrc * 1e12}] ps" }
+    set edge [lindex $edge 0]
+    set taken [expr {[duty::at $t [dict get $d v(xrt.r1)] [expr {$edge + $tck}]] > $half}]
+    lassign [duty::settle_time $t [dict get $d v(xrt.m2)] $edge [expr {$edge + $tck / 2.0}] [expr {0.1 * $vdd}]] ts vf
+    if {$vf > 0.1 * $vdd && $vf < 0.9 * $vdd} { set ts [expr {$tck / 2.0}] }
+    return [list $taken $ts]
+}
+# the bracket's ends are not whole picoseconds, so that no REF source corner falls on a ck source
+# corner: two breakpoints together stopped a run on "timestep too small"
+set lo [expr {$tsrc - 23.3e-12}]
+set hi [expr {$tsrc + 13.7e-12}]
+if {[lindex [resolve_run early $lo] 0] != 1 || [lindex [resolve_run late $hi] 0] != 0} {
+    error "clocking: REF 23.3 ps before and 13.7 ps after the ck edge did not give r1 = 1 and 0"
+}
+set nb 0
+while {$hi - $lo > 0.1e-12} {
+    set mid [expr {($lo + $hi) / 2.0}]
+    if {[lindex [resolve_run b$nb $mid] 0]} { set lo $mid } else { set hi $mid }
+    incr nb
+}
+set bal [expr {($lo + $hi) / 2.0}]
+lassign [resolve_run m1ps [expr {$bal - 1e-12}]] v_early ts_early
+lassign [resolve_run p1ps [expr {$bal + 1e-12}]] v_late ts_late
+if {$v_early != 1 || $v_late != 0} {
+    error "clocking: REF 1 ps before and after the balance point gave r1 = $v_early and $v_late"
+}
+set resolve [expr {max($ts_early, $ts_late) * 1e12}]
+puts [format "# resolution at %s GHz: balance %.2f ps after the ck source edge (%d bisections); the master settles %.1f ps (REF 1 ps early) and %.1f ps (1 ps late) after the ck edge, against T/2 = %.1f ps" \
+    $f_fast [expr {($bal - $tsrc) * 1e12}] $nb [expr {$ts_early * 1e12}] [expr {$ts_late * 1e12}] [expr {$tck * 0.5e12}]]
+
 puts "# retimer ck-to-rrd delays (ps): [lmap x $cq {format %.1f $x}]"
-spice::figure retimer_cq_ps [format %.1f [duty::extreme max $cq]]
+set cqmax [duty::extreme max $cq]
+spice::figure f_count_ghz $f_fast
+spice::figure retimer_cq_ps [format %.1f $cqmax]
 spice::figure retimer_errors $rt_errors
 spice::figure count_errors $errors
+spice::figure retimer_resolve_ps [format %.1f $resolve]
+spice::figure retimer_half_period_frac [format %.3f [expr {max($cqmax, $resolve) / ($tck * 1e12 / 2.0)}]]
 spice::figure counter_power_mw [format %.4f $power]
 spice::report_cpu

@@ -2,16 +2,26 @@
 #
 # The clock enters clkout's ck from a pulse source of the given duty with 20 ps edges, through
 # {R0*rscale} and a kit buffer, at 4.0 and 2.0 GHz and input duty 40, 50 and 60%. en rises
-# (through its own kit buffer) at 2.55 ns; the run goes on until the corrector has settled.
+# (through its own kit buffer) at 2.55 ns; the run goes on until the corrector has settled:
+# 48 ns at 4 GHz and 56 ns at 2 GHz, 80 and 88 ns at ss.
 # The output drives the 50 fF tile spine ({50f*cscale}). clkout's vbn comes from the IP's bias
 # block (spice/bias.sp), as in the top level; clkout has its own supply for power_mw.
-# Duty is taken at the spine's 50%-of-vdd crossings; a run whose mean duty over the last 2 ns
-# moved by 0.2% or more from the 2 ns before is not settled, and the bench fails. Each run is a
-# power-up: it starts from zero with the supplies up (uic), as the operating point of the bias
-# block with the kit buffers does not converge at ff.
-# Figures: duty_min_pct, duty_max_pct (over the three input duties and both frequencies),
-# settle_ns (worst run: from en's rise until every 2 ns window stays within 0.2% of the final
-# duty), power_mw (clkout's own supply at 4 GHz, 50% input, over the last 8 cycles).
+# Duty is taken at the spine's 50%-of-vdd crossings. The corrector's last approach is first
+# order and at ss still moving at the end of a run, so the settled duty is read from three 2 ns
+# window means 5 ns apart at the end, extrapolated to their limit (duty::extrapolate); a run whose
+# windows neither agree within 0.05% nor shrink towards a limit, or whose limit lies more than
+# 0.2% from its last window, is not settled and the bench fails (at 48 ns, the ss 4 GHz 60% run
+# extrapolated from an undershoot's recovery to 0.6% above its settled duty). The windows are not 10 ns apart:
+# at ss the corrector first slews for about 15 ns after en rises (vc starts near 0.55 V), and the
+# first of three windows 10 ns apart then fell on that slew, not on the exponential tail.
+# Each run is a power-up: it starts from zero with the supplies up (uic), as the operating point
+# of the bias block with the kit buffers does not converge at ff.
+# Figures: duty_min_pct, duty_max_pct (settled duty, over the three input duties and both
+# frequencies), duty_tail_pct (the largest |last window - settled duty|), settle_ns (worst run:
+# from en's rise until every 2 ns window stays within 0.2% of the last), vc_min_v and vc_max_v
+# (the edge adjuster's settled control, mean over the last window: its room to the rails is the
+# margin of the edge adjustment), power_mw (clkout's own supply at 4 GHz, 50% input, over the
+# last 8 cycles).
 source [file join [file dirname [file normalize [info script]]] .. tcl duty.tcl]
 
 set c [spice::corner]
@@ -44,14 +54,19 @@ Cw3 cki 0 {cw}
 Cw4 eni 0 {cw}
 }]
     set ctl [list "tran $tstep $tstop 0 $tstep uic" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata run.dat v(out) i(vdo)"]
+        "wrdata run.dat v(out) i(vdo) v(xo.vc)"]
     return [spice::deck "clkout duty run, $fghz GHz, input duty $duty%" {clkout.sp} $body $ctl]
 }
 
 set duties {}
+set tail 0.0
 set settle 0.0
 set power ""
-foreach fghz {4.0 2.0} tstop {48e-9 56e-9} {
+set vcs {}
+# ss runs 32 ns longer: there the corrector slews for about 15 ns after en rises and its tail is
+# slow and undershoots (at 48 ns the 4 GHz, 60% run was still recovering)
+set tstops [expr {[dict get $c process] eq "ss" ? {80e-9 88e-9} : {48e-9 56e-9}}]
+foreach fghz {4.0 2.0} tstop $tstops {
     set tck [expr {1.0 / ($fghz * 1e9)}]
     # at most 2.5 ps a step: 5 ps (a hundredth of the 2 GHz period) stopped on "timestep too
     # small" just after en rose (docs/failures.md)
@@ -64,14 +79,20 @@ foreach fghz {4.0 2.0} tstop {48e-9 56e-9} {
         set t [dict get $d time]
         set cyc [duty::cycles $t [dict get $d v(out)] [expr {$vdd / 2.0}]]
         set s [duty::settle $cyc $t_en $win 0.2]
-        set final [dict get $s final]
-        set change [dict get $s change]
-        puts [format "# %s: %.1f GHz, input %d%%: duty %.3f%%, change over the last %.0f ns %.3f%%, settled %.2f ns after en" \
-            [spice::env corner] $fghz $din $final [expr {$win * 1e9}] $change [expr {([dict get $s settle] - $t_en) * 1e9}]]
-        if {$change >= 0.2} {
-            error "dcc: $name did not settle: duty moved $change% over the last window"
+        set x [duty::extrapolate $cyc $win 5e-9 0.05]
+        set final [dict get $x limit]
+        set off [expr {abs($final - [dict get $x c])}]
+        puts [format "# %s: %.1f GHz, input %d%%: settled duty %.3f%% (windows 5 ns apart %.3f %.3f %.3f%%), within 0.2%% of the last window %.2f ns after en" \
+            [spice::env corner] $fghz $din $final [dict get $x a] [dict get $x b] [dict get $x c] [expr {([dict get $s settle] - $t_en) * 1e9}]]
+        if {$off > 0.2} {
+            error "dcc: $name did not settle: its limit $final% lies $off% from its last window"
         }
+        set tail [expr {max($tail, $off)}]
         lappend duties $final
+        set tl [lindex $cyc end 0]
+        set vc [duty::average $t [dict get $d v(xo.vc)] [expr {$tl - $win}] $tl]
+        lappend vcs $vc
+        puts [format "#   control vc %.3f V" $vc]
         set settle [expr {max($settle, [dict get $s settle] - $t_en)}]
         if {$fghz == 4.0 && $din == 50} {
             set n [llength $cyc]
@@ -84,6 +105,9 @@ foreach fghz {4.0 2.0} tstop {48e-9 56e-9} {
 }
 spice::figure duty_min_pct [format %.3f [duty::extreme min $duties]]
 spice::figure duty_max_pct [format %.3f [duty::extreme max $duties]]
+spice::figure duty_tail_pct [format %.3f $tail]
+spice::figure vc_min_v [format %.3f [duty::extreme min $vcs]]
+spice::figure vc_max_v [format %.3f [duty::extreme max $vcs]]
 spice::figure settle_ns [format %.2f [expr {$settle * 1e9}]]
 spice::figure power_mw [format %.4f $power]
 spice::report_cpu

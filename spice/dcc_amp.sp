@@ -11,7 +11,6 @@
 * Currents: the tails mirror the bias diode (2 fins) through four 1-fin devices in series,
 * about 4 uA at tt (2.3 uA at ss, 5.6 uA at ff) each.
 * en low: both tails open and vc rests at inn (the vdd/2 reference): a short start-up.
-* Ports: vdd vss vbn en inp inn vc.
 .subckt dcc_amp vdd vss vbn en inp inn vc
 * stage 1
 Nn1a d1  inp s1a vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06  $ input pair: four in series, weak inversion

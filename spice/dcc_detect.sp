@@ -1,7 +1,6 @@
 * dcc_detect -- duty detector: two RC sections average the spine (0.5 ns each at tt; the second
 * takes the ripple at 2 GHz down to about 20 mV peak to peak), and a divider gives vdd/2 with the same RC
 * filtering so that supply steps reach both amplifier inputs alike.
-* Ports: vdd vss in avg ref.
 .subckt dcc_detect vdd vss in avg ref
 R1 in  a1  {10k*rscale}
 C1 a1  vss {50f*cscale}

@@ -2,7 +2,6 @@
 * Fan-out about 4 a stage: 2 -> 8/7 -> 36/28 fins. The last stage's pmos is wider so that the
 * spine's rise and fall have the same shape: then the RC average of the spine tracks its
 * 50%-crossing duty (0.2% apart at 4 GHz, tt; 0.7% with equal fins).
-* Ports: vdd vss in out.
 .subckt outbuf vdd vss in out
 Np1 o1 in vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ light load on the starved edge-adjust output
 Nn1 o1 in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07

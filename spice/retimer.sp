@@ -4,14 +4,13 @@
 * rrd clocks the TDC's 13 sense-amplifier arbiters (about 0.5 fF each) and the rotation-counter
 * capture: about 8 fF with wires, driven by a 6-fin output inverter.
 * Static transmission-gate flops (no dynamic node): rrd must not glitch while it is held.
-* Ports: vdd vss ref ck rrd.
 .subckt retimer vdd vss ref ck rrd
 * local clock phases: ckb = !ck, ckp = ck (one inverter load on the DCO tap)
 Np0 ckb ck  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ drives 4 transmission gates and 4 clocked keepers
 Nn0 ckb ck  vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Np1 ckp ckb vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nn1 ckp ckb vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-* ---- flop 1: ref -> s1 (inverted), r1 = ref sampled
+* flop 1: ref -> s1 (inverted), r1 = ref sampled
 * master: transparent while ck is low
 Nt1n ref ckb m1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nt1p ref ckp m1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -30,7 +29,7 @@ Np5 s3 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08
 Nn5 s3 r1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf2n s3 ckb s1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf2p s3 ckp s1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-* ---- flop 2: r1 -> u1 (inverted) -> rrd
+* flop 2: r1 -> u1 (inverted) -> rrd
 Nt3n r1 ckb n1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nt3p r1 ckp n1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Np6 n2 n1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07

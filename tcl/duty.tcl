@@ -139,4 +139,80 @@ proc duty::count_errors {samples cnt cap capt bits} {
     return $err
 }
 
+# Settling of a digital node after a clock edge: the time from `t0` until (t, v) last lies
+# outside `tol` (V) of its value at `t1`, within [t0, t1]; 0 when it never leaves. Also the value
+# at t1. Returns {t_settle v_final}. Errors when [t0, t1] holds fewer than two points.
+proc duty::settle_time {t v t0 t1 tol} {
+    if {[llength $t] != [llength $v]} { error "duty::settle_time: [llength $t] times, [llength $v] values" }
+    if {$t1 <= $t0} { error "duty::settle_time: empty window \[$t0, $t1\]" }
+    set vf [duty::at $t $v $t1]
+    set last $t0; set n 0
+    foreach ti $t vi $v {
+        if {$ti < $t0 || $ti > $t1} { continue }
+        incr n
+        if {abs($vi - $vf) > $tol} { set last $ti }
+    }
+    if {$n < 2} { error "duty::settle_time: fewer than two points in \[$t0, $t1\]" }
+    return [list [expr {$last - $t0}] $vf]
+}
+
+# Settled duty of a first-order approach, from three window means `gap` apart, the last window
+# ending at the last cycle start: a, b, c. When b - a and c - b have the same sign and shrink
+# (ratio r = (c - b)/(b - a) in (0, 1)), the limit is c + (c - b) r / (1 - r); when |c - b| is
+# below `flat` (%) the run is taken as settled and the limit is c. Otherwise the run is still
+# moving and this errors. Returns a dict: a b c ratio limit. Errors when the run is too short.
+proc duty::extrapolate {cycles win gap flat} {
+    if {[llength $cycles] == 0} { error "duty::extrapolate: no cycles" }
+    if {$gap < $win} { error "duty::extrapolate: windows $gap apart overlap ($win long)" }
+    set tend [expr {[lindex $cycles end 0] + 1e-15}]
+    set m {}
+    foreach k {2 1 0} {
+        set tb [expr {$tend - $k * $gap}]
+        set ta [expr {$tb - $win}]
+        if {$ta < [lindex $cycles 0 0]} { error "duty::extrapolate: the run is too short for three windows $gap apart" }
+        lappend m [duty::mean $cycles $ta $tb]
+    }
+    lassign $m a b c
+    set d1 [expr {$b - $a}]; set d2 [expr {$c - $b}]
+    set r [expr {$d1 == 0.0 ? 0.0 : $d2 / $d1}]
+    if {abs($d2) < $flat} {
+        set lim $c
+    } elseif {$r > 0.0 && $r < 1.0} {
+        set lim [expr {$c + $d2 * $r / (1.0 - $r)}]
+    } else {
+        error [format "duty::extrapolate: still moving and not a decay: windows %.3f %.3f %.3f %%" $a $b $c]
+    }
+    return [dict create a $a b $b c $c ratio $r limit $lim]
+}
+
+# Retimer check. Each REF edge (times `refe`) must give exactly one rrd edge (`rrde`) in the DCO
+# period that starts on the second DCO rise (`ckr`) after the rise that took REF. A REF edge
+# within `ap` (s) of a DCO rise may be taken at that rise or the next. REF edges whose last
+# allowed period ends after `tend` are not judged. Returns a dict: cq (clock-to-rrd of each good
+# edge, s), errors (list of {ref_edge rrd_edges}), n (REF edges judged).
+proc duty::retimer_check {refe ckr rrde ap tend} {
+    set cq {}; set bad {}; set n 0
+    foreach re $refe {
+        set after [lmap x $ckr { if {$x > $re - $ap} { set x } else continue }]
+        lassign $after r0 r1 r2 r3
+        set wins [list [list $r1 $r2]]
+        if {$r0 ne "" && $r0 < $re + $ap} { lappend wins [list $r2 $r3] }
+        set wend [lindex $wins end 1]
+        if {$wend eq "" || $wend > $tend} { continue }
+        incr n
+        set e [lmap x $rrde { if {$x > $re && $x < $wend} { set x } else continue }]
+        set k2 ""
+        foreach w $wins {
+            lassign $w wa wb
+            if {[llength $e] == 1 && [lindex $e 0] >= $wa && [lindex $e 0] < $wb} { set k2 $wa }
+        }
+        if {$k2 eq ""} {
+            lappend bad [list $re $e]
+        } else {
+            lappend cq [expr {[lindex $e 0] - $k2}]
+        }
+    }
+    return [dict create cq $cq errors $bad n $n]
+}
+
 package provide duty 1.0

@@ -94,4 +94,75 @@ test count-lengths {lists of unequal length fail} -body {
     duty::count_errors $smp {29 30} {7 7 7 31 31 31 31} {3} 5
 } -returnCodes error -match glob -result {*7 samples, 2 counts*}
 
+# Settling of a node: 0 until 3 ns, 1 from 4 ns; a second wave dips to 0.5 at 6 ns.
+set ts {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9}
+test settle-time-step {a step settles at its last sample outside the band, with its final value} -body {
+    lassign [duty::settle_time $ts {0 0 0 0 1 1 1 1 1 1 1} 0 10e-9 0.1] ts1 vf
+    list [format %.1f [expr {$ts1 * 1e9}]] $vf
+} -result {3.0 1.0}
+test settle-time-dip {a later dip moves the settling time to the dip} -body {
+    format %.1f [expr {1e9 * [lindex [duty::settle_time $ts {0 0 0 0 1 1 0.5 1 1 1 1} 0 10e-9 0.1] 0]}]
+} -result 6.0
+test settle-time-from {the time counts from t0, and a quiet node gives 0} -body {
+    list [format %.1f [expr {1e9 * [lindex [duty::settle_time $ts {0 0 0 0 1 1 1 1 1 1 1} 2e-9 10e-9 0.1] 0]}]] \
+         [lindex [duty::settle_time $ts {1 1 1 1 1 1 1 1 1 1 1} 0 10e-9 0.1] 0]
+} -result {1.0 0}
+test settle-time-bad {an empty or a too short window fails} -body {
+    list [catch {duty::settle_time $ts {0 0 0 0 1 1 1 1 1 1 1} 5e-9 5e-9 0.1}] \
+         [catch {duty::settle_time $ts {0 0 0 0 1 1 1 1 1 1 1} 4.2e-9 4.8e-9 0.1}]
+} -result {1 1}
+
+# Exponential approach: a cycle every 0.5 ns for 40 ns, 2% off at t = 0, time constant 14 ns
+# (the last window is still about 0.12% off).
+proc approach {final sign tau} {
+    set out {}
+    for {set i 0} {$i < 80} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        lappend out [list $t [expr {$final + $sign * 2.0 * exp(-$t / $tau)}]]
+    }
+    return $out
+}
+test extrapolate-down {a run still falling reads its limit, not its last window} -body {
+    set x [duty::extrapolate [approach 50.0 1 14e-9] 2e-9 10e-9 0.02]
+    list [format %.2f [dict get $x limit]] [expr {[dict get $x c] > 50.1}]
+} -result {50.00 1}
+test extrapolate-up {a run still rising reads its limit from below} -body {
+    set x [duty::extrapolate [approach 51.0 -1 14e-9] 2e-9 10e-9 0.02]
+    list [format %.2f [dict get $x limit]] [expr {[dict get $x c] < 50.9}]
+} -result {51.00 1}
+test extrapolate-flat {a settled run reads its last window} -body {
+    dict get [duty::extrapolate [approach 50.3 1 1e-9] 2e-9 10e-9 0.02] limit
+} -result 50.3
+test extrapolate-ramp {a run moving at a steady rate fails} -body {
+    set r {}
+    for {set i 0} {$i < 80} {incr i} { lappend r [list [expr {$i * 0.5e-9}] [expr {50.0 + 0.05 * $i}]] }
+    duty::extrapolate $r 2e-9 10e-9 0.02
+} -returnCodes error -match glob -result {*still moving*}
+test extrapolate-short {a run too short for three windows fails} -body {
+    duty::extrapolate [lrange [approach 50.0 1 14e-9] 0 40] 2e-9 10e-9 0.02
+} -returnCodes error -match glob -result {*too short*}
+
+# Retimer check: DCO rises every 100 ps from 0; REF edges at 250 ps and 1203 ps (3 ps after a rise).
+set ckr {0 100e-12 200e-12 300e-12 400e-12 500e-12 600e-12 700e-12 800e-12 900e-12 1000e-12 1100e-12 1200e-12 1300e-12 1400e-12 1500e-12 1600e-12}
+proc ps {l} { lmap x $l { format %.1f [expr {$x * 1e12}] } }
+test retimer-ok {rrd in the period after the second rise: clock-to-rrd from that rise} -body {
+    set r [duty::retimer_check {250e-12} $ckr {430e-12} 5e-12 2e-9]
+    list [ps [dict get $r cq]] [dict get $r errors] [dict get $r n]
+} -result {30.0 {} 1}
+test retimer-early {rrd one period early (after the first rise) is an error} -body {
+    llength [dict get [duty::retimer_check {250e-12} $ckr {330e-12} 5e-12 2e-9] errors]
+} -result 1
+test retimer-late {rrd one period late is an error, and two rrd edges are an error} -body {
+    list [llength [dict get [duty::retimer_check {250e-12} $ckr {530e-12} 5e-12 2e-9] errors]] \
+         [llength [dict get [duty::retimer_check {250e-12} $ckr {430e-12 450e-12} 5e-12 2e-9] errors]]
+} -result {1 1}
+test retimer-aperture {REF 3 ps after a rise may be taken at it or at the next rise; not 8 ps after} -body {
+    list [ps [dict get [duty::retimer_check {1203e-12} $ckr {1330e-12} 5e-12 2e-9] cq]] \
+         [ps [dict get [duty::retimer_check {1203e-12} $ckr {1430e-12} 5e-12 2e-9] cq]] \
+         [llength [dict get [duty::retimer_check {1208e-12} $ckr {1330e-12} 5e-12 2e-9] errors]]
+} -result {30.0 30.0 1}
+test retimer-end {a REF edge whose period ends after the run is not judged} -body {
+    dict get [duty::retimer_check {1450e-12} $ckr {} 5e-12 1.6e-9] n
+} -result 0
+
 cleanupTests

@@ -1,31 +1,47 @@
 # Retimer, integer counter and output with duty-cycle corrector
 
-Circuits as built (schematic, ASAP7 LVT, hand-written SPICE under `spice/`), the benches that
-judge them, and what those benches measured. Every figure names its run: bench, corner, schematic.
+Circuits as built (schematic, ASAP7 LVT, hand-written SPICE under `spice/`) and the benches that
+judge them. Measured figures stand once, in `README.md`'s results table, with the run that made
+them; this page gives the circuits and the methods.
 
-## Retimer (`retimer.sp`, leaf)
+| block (files) | ports | does |
+|---|---|---|
+| retimer (`retimer.sp`) | `vdd vss ref ck rrd` | REF sampled on DCO rising edges by two static flops; `rrd` one DCO period after the edge that took REF |
+| integer counter (`tspc_dff.sp` leaf, parent `dco_count.sp`) | `vdd vss ck rrd q4 q3 q2 q1 q0` | 5-bit synchronous count of DCO rising edges, captured on the first DCO falling edge after `rrd` rises |
+| output (`edge_adjust`, `outbuf`, `dcc_detect`, `dcc_amp` leaves, parent `clkout.sp`) | `vdd vss vbn ck en out` | edge-adjust inverter, buffers to the 50 fF spine, RC duty detector and integrating amplifier |
+
+## Retimer
 Two static transmission-gate master-slave flops clocked on DCO rising edges, with a local clock
-inverter pair (one inverter load on `ck`). The first flop samples REF and its master loop resolves
-an edge that falls near a DCO edge; the second gives it one more DCO period. `rrd` rises (falls) on
-the second DCO rising edge after REF's rise (fall). A 6-fin inverter drives `rrd` into the TDC's
-13 sense-amplifier clock inputs and the rotation-counter capture (about 8 fF). Static flops were
-chosen over TSPC here: a TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch.
-41 devices.
+inverter pair (one inverter load on `ck`). The first flop samples REF; its master closes into a
+latch while `ck` is high and must resolve an edge that fell near the DCO edge before `ck` falls,
+when it opens again: the plan holds that under half a DCO period at the slow corner. The second
+flop gives the sample one more DCO period, so `rrd` rises (falls) on the second DCO rising edge
+after REF's rise (fall). A 6-fin inverter drives `rrd` into the TDC's 13 sense-amplifier clock
+inputs and the rotation-counter capture (about 8 fF). Static flops were chosen over TSPC here: a
+TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch. 38 devices.
 
-## Integer counter (`tspc_dff.sp` leaf, parent `dco_count.sp`)
+## Integer counter
 - `tspc_dff`: nine-device true single-phase clocked flop (p-latch, precharged n-stage, n-latch),
   an output inverter and a weak keeper (two 1-fin devices in series each way) on the last stage,
-  so that it holds while its clock rests low. 15 devices.
+  so that it holds while its clock rests low. The n-latch pair is two fins: with one fin the
+  latch node of the bit-0 toggle fell in about 55 ps at ff, longer than the high phase at the
+  fast corner's top band, and bit 0 stuck. The precharged stage's pair is three fins so that its
+  node falls before the stronger latch dips a held 1 below three quarters of vdd. 15 devices.
 - `dco_count`: five count flops on `ck`; bit k toggles when bits k-1..0 are all 1
-  (`d_k = q_k xor and(q_k-1..q_0)`, one kit AND and one kit XOR between flops). A sixth flop
-  delays `rrd` by one DCO edge; `en = rrd and not(rrd delayed)` is high from `rrd`'s rise to the
-  next DCO rising edge, and the kit gate `gck = nor(ck, nand(rrd, not delayed))` is one clean
-  low-phase pulse: five capture flops take the count on the first DCO falling edge after `rrd`
-  rises and hold it (keepers) until the next capture. Next-state logic and the clock gate are kit
-  cells (`AND2x2`, `AND3x1`, `AND4x1`, `XOR2xp5`, `NAND2xp5`, `NOR2xp33`), listed in the
-  `clocking` bench's cells. A top-level deck that includes `dco_count.sp` needs them as well.
+  (`d_k = q_k xor and(q_k-1..q_0)`, one kit AND and one kit XOR between flops); bit 0 feeds its
+  own latch node back. A sixth flop delays `rrd` by one DCO edge; `en = rrd and not(rrd delayed)`
+  is high from `rrd`'s rise to the next DCO rising edge, and the kit gate
+  `gck = nor(ck, nand(rrd, not delayed))` is one clean low-phase pulse: five capture flops take the
+  count on the first DCO falling edge after `rrd` rises and hold it (keepers) until the next
+  capture. Next-state logic and the clock gate are kit cells (`AND2x2`, `AND3x1`, `AND4x1`,
+  `XOR2xp5`, `NAND2xp5`, `NOR2xp33`), listed in the `clocking` bench's cells; a top-level deck that
+  includes `dco_count.sp` needs them as well.
+- Rating: the counter must count the fastest band the band search can visit at every corner
+  (design review R3). The clocking bench runs it at 1.15 times each corner's top band, as the DCO
+  bench measured it before the junction capacitance was added (6.26, 4.49 and 8.27 GHz at tt, ss
+  and ff): 7.2, 5.2 and 9.5 GHz. The DCO bench also runs it from the real DCO at the top band.
 
-## Output (`edge_adjust`, `outbuf`, `dcc_detect`, `dcc_amp` leaves, parent `clkout.sp`)
+## Output
 - `edge_adjust`: an inverter whose pull-up is starved by a pmos and pull-down by an nmos, both on
   the one control `vc`: raising `vc` delays its rise and advances its fall. `en` low holds its
   output high (spine low).
@@ -39,56 +55,66 @@ chosen over TSPC here: a TSPC's last stage dips when it re-samples a 0, and `rrd
   series) with a mirrored nmos load; 150 fF Miller capacitor with 20 k in series (a zero for phase
   margin). Tails mirror the bias block's `vbn` through four 1-fin devices in series (about 4 uA at
   tt). Offset by sizing: about 1.7 mV sigma, 5 mV at 3 sigma (limit 7 mV); the mismatch run has
-  not been made. `en` low opens both tails and parks `vc` at vdd/2.
+  not been made. `en` low opens both tails and ties `vc` to vdd/2 through a 1-fin pmos (weakly:
+  see Open).
 - Loop: ck -> edge_adjust -> outbuf -> out (non-inverting); a spine duty above 50% lowers `vc`.
 
 ## Benches
-- `bench/dcc.tcl` (bench `dcc`): the clock enters `clkout`'s `ck` from a 20 ps-edge pulse source
-  of 40, 50 or 60% duty through {1k*rscale} and a kit `BUFx2`, at 4.0 and 2.0 GHz; `vbn` from the
-  bias block (`bias.sp`); `en` rises at 2.55 ns through its own kit buffer; 50 fF spine
-  ({50f*cscale}); each run a power-up from zero (uic), 48 ns at 4 GHz and 56 ns at 2 GHz, trap
-  with a step of T/100. Duty at the spine's 50%-of-vdd crossings; the duty over the last 2 ns must
-  differ from the 2 ns before by less than 0.2%, or the bench fails. Prints `duty_min_pct`,
-  `duty_max_pct`, `settle_ns`, `power_mw` (clkout's own supply, 4 GHz, 50% input), `cpu_min`.
-- `bench/clocking.tcl` (bench `clocking`): ck (20 ps edges, {1k*rscale}, kit `BUFx2`) at 4.0 GHz
-  and at the corner's fastest rate (7.7 GHz at tt and ff, 5.5 GHz at ss), REF at 250 MHz the same
-  way, retimer and counter together, `rrd` loaded with {8f*cscale}, each captured bit with a kit
-  inverter, 13.3 ns (three REF cycles), trap at T/60, from zero (uic). At every ck falling edge
-  the running count must step by one and the captured word must equal the count at the last
-  capture. Prints `retimer_cq_ps` (ck rise to `rrd`, worst), `retimer_errors`, `count_errors`,
-  `counter_power_mw` (counter and ck buffer, 4 GHz, one REF cycle), `cpu_min`.
+
+| bench | runs (each from zero, `uic`, supplies up) | figures |
+|---|---|---|
+| `clocking` (`bench/clocking.tcl`) | retimer and counter at 1.15 x top band (6 ns) and at 4.0 GHz (9.5 ns); the retimer alone for its resolution (13 short runs) | `f_count_ghz`, `retimer_cq_ps`, `retimer_errors`, `count_errors`, `retimer_resolve_ps`, `retimer_half_period_frac`, `counter_power_mw`, `cpu_min` |
+| `dcc` (`bench/dcc.tcl`) | clkout at 4.0 GHz (48 ns; 80 at ss) and 2.0 GHz (56 ns; 88 at ss), input duty 40, 50 and 60% | `duty_min_pct`, `duty_max_pct`, `duty_tail_pct`, `vc_min_v`, `vc_max_v`, `settle_ns`, `power_mw`, `cpu_min` |
+
+- Clocks enter from a pulse source with 20 ps edges through {1k*rscale} and a kit `BUFx2`; REF at
+  250 MHz the same way. `rrd` carries {8f*cscale} (the TDC's load); each captured bit drives a kit
+  inverter; the spine is {50f*cscale}. `clkout`'s `vbn` comes from the bias block. The largest step
+  is 2.5 ps (or T/60 in the clocking runs and T/100 in the duty runs where that is smaller): longer
+  steps stopped on "timestep too small" at the clock input at ff.
+- Count check: at every `ck` falling edge the running count must step by one (mod 32) and the
+  captured word must equal the running count at the last capture edge.
+- Retimer check: each REF edge gives one `rrd` edge, in the DCO period that starts on the second
+  DCO rise after the rise that took REF. A REF edge within 5 ps of a DCO rise may be taken at that
+  rise or the next (the aperture). `retimer_cq_ps` is the worst DCO-rise-to-`rrd` delay.
+- Resolution: with the retimer alone at the fast rate, REF's source delay is bisected to 0.1 ps
+  around the DCO edge at which the first flop's sample flips; REF is then placed 1 ps before and
+  1 ps after that balance point, the sample must end high and low, and `retimer_resolve_ps` is the
+  longer time from the DCO edge until the master's output stays within 10% of vdd of a rail (a
+  master still between the rails at the DCO fall counts as half a period).
+  `retimer_half_period_frac` is the larger of that and `retimer_cq_ps` over half the fast period.
+- Duty: per-cycle duty at the spine's 50%-of-vdd crossings. The corrector's last approach is
+  first order and at ss still moving at the end of a run, so the settled duty is the limit of
+  three 2 ns window means 5 ns apart at the end of the run (`duty::extrapolate`): their last value
+  when the last two agree within 0.05%, else `c + (c - b) r / (1 - r)` with `r = (c - b)/(b - a)`
+  in (0, 1). A run that does neither, or whose limit lies more than 0.2% from its last window
+  (`duty_tail_pct`), fails the bench: the limit is trusted only on a first-order tail (at 48 ns
+  the ss 4 GHz, 60% run, still recovering from an undershoot, extrapolated 0.6% high). The windows are 5 ns, not 10 ns, apart because at ss the
+  corrector first slews for about 15 ns after `en` rises (below), which three windows 10 ns apart
+  reached into. `settle_ns` is the worst time from `en`'s rise until every 2 ns window stays within
+  0.2% of the last. `vc_min_v` and `vc_max_v` are the edge adjuster's settled control over the
+  runs: its room to the rails is the margin of the edge adjustment (design review S3).
 - `tcl/duty.tcl` (tests in `tests/duty.test`, cases `tests/cases/duty_*`): per-cycle duty, window
-  means, settling, worst case, time average, word read-out and the count check.
+  means, settling, extrapolation, a node's settling time, worst case, time average, word read-out
+  and the count check.
 
-## Measured (schematic)
+## Gating
+The `clocking` bench's figures reach `signoff/adpll.toml`'s goals through stretch rows (a goal
+reads only figures that a check reports): count errors and retimer errors at most 0, clock-to-`rrd`
+at most 111 ps (half the period of the slow corner's top band), and `retimer_half_period_frac` at
+most 1, each the worst over the corners. The `dcc` bench's duty figures are the locked rows
+`duty_low_nominal` and `duty_high_nominal`.
 
-Bench `clocking` (final bench; ss at 5.5 and 4.0 GHz, tt at 7.7 and 4.0 GHz):
-
-| corner | retimer_cq_ps | retimer_errors | count_errors | counter_power_mw | cpu_min |
-|---|---|---|---|---|---|
-| tt | 37.6 | 0 | 0 | 0.0325 | 2.36 |
-| ss | 53.3 (limit T/2 = 125 ps at 4 GHz) | 0 | 0 | 0.0282 | 1.44 |
-| ff | 27.8 | 0 | 0 | 0.0392 | 2.47 |
-
-(ff: `signoff sim signoff/adpll.toml clocking --corner ff`, after the 4 GHz run's first stop.)
-
-Bench `dcc`, final bench (power-up from zero, step at most 2.5 ps), from the CI run of
-`signoff run signoff/adpll.toml` (schematic), least and greatest duty over 40/50/60% input at 2.0
-and 4.0 GHz:
-
-| corner | duty_min_pct | duty_max_pct | settle_ns | power_mw | cpu_min |
-|---|---|---|---|---|---|
-| tt | 50.050 | 50.179 | 18.88 | 0.1286 | 3.42 |
-| ss | 50.236 | 50.557 | 46.19 | 0.1183 | 3.53 |
-| ff | 49.945 | 50.044 | 9.14 | 0.1408 | 3.42 |
-
-The 2 GHz runs first stopped on "timestep too small" just after en rose, with the step capped at a
-hundredth of the period (5 ps); capped at 2.5 ps they pass (`docs/failures.md`).
-
-## Not done yet
-- The mismatch run of the corrector (`dcc_mc`); the amplifier is sized for it, not yet run.
-- A retimer case with REF's edge placed within a few ps of a DCO edge (metastable resolution at
-  ss); the bench's REF edges fall where the incommensurate clocks put them.
-- The counter at 7.7 GHz at ss fails (bit 0 stuck): the slow corner's top band is about 4.1 GHz,
-  so the bench runs ss at 5.5 GHz (see `docs/failures.md`). The `clocking` bench is run by hand;
-  no row gates it yet.
+## Open
+- The corrector's mismatch run (`dcc_mc`); the amplifier is sized for it.
+- Start-up at ss: while `en` is low, `vc` is held at vdd/2 only by a 1-fin pmos, and the first
+  stage's output, left below vdd with the tails off, keeps the second stage's wide pmos conducting:
+  `vc` rises to about 0.5 V before `en` rises and 0.55 V after; after
+  `en` rises the spine has no edge for about 12 ns while `vc` slews down, and the approach then
+  undershoots before its first-order tail, so the ss runs are 32 ns longer. Parking the
+  first stage's output at vdd as well only moved the kick (that node's rise couples `vc` up in its
+  turn) and left a slower ringing tail. A park of several fins on both sides of `vc`, and the
+  amplifier's phase margin at ss, are the next changes.
+- The counter's rating rests on the top bands measured before the junction change; the DCO
+  resized after it tops out below those at every corner, so the rates keep about 15% or more of
+  margin. The DCO bench's run of the counter from the real DCO at each corner's top band is the
+  direct check.
