@@ -9,6 +9,7 @@ BUILD := build
 all: osdi rtl model
 
 -include mk/rtl.mk
+-include mk/sta.mk
 
 # Packages the scripts use (Debian; run as root). The flow's tools are the machine's own.
 setup:
@@ -27,8 +28,9 @@ test: test-tcl test-rtl
 test-tcl:
 	tclsh tests/all.tcl
 
+# The 40-cycle loop run with every block on transistors, at tt (about an hour of CPU).
 loop: all
-	signoff sim signoff/adpll.toml loop --corner tt
+	signoff sim signoff/adpll.toml loop_full --corner tt --out $(BUILD)/sim_loop_full
 
 signoff: all
 	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done

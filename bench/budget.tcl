@@ -1,28 +1,36 @@
 #!/usr/bin/env tclsh
-# budget.tcl -- the loop's z-domain figures for the plan's filter: bandwidth, peaking and
+# budget.tcl -- the loop's z-domain figures for the logic's filter: bandwidth, peaking and
 # largest pole at loop gain 0.8, 1.0 and 1.2 (tracking) and the acquisition gear at 1.5.
-# Model: tcl/loopgain.tcl (phase-domain loop, positional PI, one REF cycle of latency,
-# f_ref = 250 MHz). Prints "name = number"; exits non-zero on any failure.
+# Model: tcl/loopgain.tcl (phase-domain loop, positional PI, whole REF cycles of latency,
+# f_ref = 250 MHz). The logic as built sets the bank codes 1.5 REF cycles after the sampling
+# edge (codes captured at REF's fall, codes registered at the next fall); the model takes whole
+# cycles, so the budget is read at 2 (the more delay) and the tracking rows again at 1 (the
+# less): the built loop lies between. Prints "name = number"; exits non-zero on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl loopgain.tcl]
 
 set fref 250e6
-set latency 1
-set alpha [expr {2.0**-4 + 2.0**-5 + 2.0**-8}]   ;# proportional, 0.09765625
-set rho [expr {2.0**-9 + 2.0**-11}]              ;# integral, 0.00244140625
+set latency 2
+set latency_low 1
+set alpha [expr {2.0**-4 + 2.0**-6 + 2.0**-7 + 2.0**-8}]   ;# proportional, 368/4096
+set rho [expr {2.0**-9 + 2.0**-12}]                         ;# integral, 9/4096
 set cases [list \
     track_g0.8 0.8 $alpha $rho \
     track_g1.0 1.0 $alpha $rho \
     track_g1.2 1.2 $alpha $rho \
-    gear_g1.5 1.5 [expr {4 * $alpha}] [expr {16 * $rho}]]
+    gear_g1.5 1.5 [expr {2 * $alpha}] [expr {8 * $rho}]]
 
-puts "# z-domain loop: alpha = $alpha, rho = $rho, latency $latency REF cycle, f_ref = [expr {$fref / 1e6}] MHz"
-puts "# gear: alpha x4, rho x16"
+puts "# z-domain loop: alpha = $alpha, rho = $rho, latency $latency REF cycles (built 1.5), f_ref = [expr {$fref / 1e6}] MHz"
+puts "# gear: alpha x2, rho x8; rows *_l1: tracking at latency $latency_low"
 if {[catch {
     foreach {name g a r} $cases {
         spice::figure ${name}_bw_mhz [format %.4f [loopgain::bw_mhz $g $a $r $latency positional $fref]]
         spice::figure ${name}_peaking_db [format %.4f [loopgain::peaking_db $g $a $r $latency positional $fref]]
         spice::figure ${name}_pole_max [format %.5f [loopgain::pole_max $g $a $r $latency positional $fref]]
+    }
+    foreach {name g a r} [lrange $cases 0 11] {
+        spice::figure ${name}_l1_bw_mhz [format %.4f [loopgain::bw_mhz $g $a $r $latency_low positional $fref]]
+        spice::figure ${name}_l1_peaking_db [format %.4f [loopgain::peaking_db $g $a $r $latency_low positional $fref]]
     }
     # the increment form of the filter (before R1), for comparison: unstable
     spice::figure increment_g1.0_pole_max [format %.5f [loopgain::pole_max 1.0 $alpha $rho $latency increment $fref]]

@@ -1,32 +1,45 @@
-# loop.tcl -- bench `loop`: the whole ADPLL loop on transistors at one corner.
-#
-# Every analog block is transistors (spice/adpll.sp and its blocks); the logic that acts during
-# the run (rtl/, top adpll_cosim) runs in Icarus through ngspice's d_cosim, behind XSPICE bridges
-# whose outputs drive kit inverters, which drive the analog bank lines. REF is a 250 MHz pulse
-# with 20 ps edges through a source resistance; clk_out drives the 50 fF spine; the held codes
-# carry a gate load each. The run starts from the preset codes of bench/loop_<corner>.txt with
-# the DCO's start phase set by the REF pin's delay (a phase error of about a quarter period at
-# the logic's re-zero) and runs 40 REF cycles after the re-zero.
-#
-# Prints (architecture, "Measurement definitions"; tcl/lock.tcl): locked, settle_cycles,
-# freq_err_ppm (magnitude), freq_err_signed_ppm, dt_final_ps, power_mw, phase_err0_ui (the
-# logic's phase error at the re-zero), cpu_min. Exits non-zero when anything fails.
+# loop.tcl -- bench loop at one corner: dcochar and tdcchar, then the settling run and the ten
+# transistor cycles in parallel, then the model; `tclsh bench/loop.tcl full` is bench loop_full.
+# figures: settle_* settling run, tr_* ten transistor cycles, rows' figures unprefixed
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl spice.tcl]
 source [file join $here .. tcl lock.tcl]
 
 namespace eval loop {
-    # Names the logic's wrapper (rtl/cosim/adpll_cosim.sv) takes as parameters.
-    variable logic_keys {FCW BAND ACQ TRK K_CF OFF_C0P0 OFF_C0P1 OFF_C1P0 OFF_C1P1 OFF_C2P0
-        OFF_C2P1 OFF_C3P0 OFF_C3P1 OFF_C4P0 OFF_C4P1 OFF_R0 T_REF_DELTA K_DCO_HZ F_REF_HZ ALPHA RHO
-        GEAR_MAX GEAR_THR_UI LOCK_THR_UI LOL_THR_UI START_CYC FINE_EN}
-    # Run settings: first REF edge (ns), reset release (ns), REF cycles after the re-zero.
-    variable run_keys {TREF0_NS RST_NS N_CYCLES}
+    variable here [file dirname [file normalize [info script]]]
+    variable fref 250e6
+    variable fcw 16
+    # logic: preset mode, re-zero at REF falling edge START_CYC
+    variable logic_fixed [dict create MODE 1 FCW 16 F_REF_HZ 250e6 ALPHA 0.08984375 \
+        RHO 0.002197265625 GEAR_MAX 24 GEAR_THR_UI 0.0 LOCK_THR_UI 0.0625 LOL_THR_UI 0.25 \
+        START_CYC 2 FINE_EN 1]
+    variable offs {C0P0 C0P1 C1P0 C1P1 C2P0 C2P1 C3P0 C3P1 C4P0 C4P1}
+    # runs: cycles after the re-zero; the settling run's start; the step
+    variable n_settle 40
+    variable n_tr 10
+    variable phase_err_ui 0.3
+    variable step_ui 0.35
+    variable step_after 3
+    # ten-cycle run: REF idle (low) until td_pre; the pre-run fits the ring's rising edges of
+    # the last fit_ns before it. The ring starts at ~2.4 ns at tt and its bias settles by ~4.5 ns:
+    # a fit in the start-up put the tt start 0.17 UI off its lock point.
+    variable td_pre 6.0e-9
+    variable fit_ns 2.0
+    variable settle_ppm 2000.0
+    # settling run: REF from td_settle; retimer delay (tap buffer and retimer, ck to rrd) taken
+    # for its lock point, which only sets where its phase error starts
+    variable td_settle 0.75e-9
+    variable t_rt_settle 50e-12
+    # logic reset release; largest time step: 5 ps stopped the transistor deck under trap
+    # (docs/failures.md); the settling run (no transistor DCO) ran clean at 5 ps under gear at
+    # tt with the same TDC codes as at 3 ps, in 43% less CPU
+    variable t_rst 0.2e-9
+    variable tmax 3e-12
+    variable tmax_settle 5e-12
+    # CPU seconds of this bench's ngspice runs
+    variable cpu_s 0.0
 }
-
-# The presets: spice::read_params (tcl/spice.tcl) with the names this bench needs.
-proc loop::read_presets {file keys} { return [spice::read_params $file $keys] }
 
 # Bus names, MSB first.
 proc loop::bus {name hi} {
@@ -35,115 +48,339 @@ proc loop::bus {name hi} {
     return $out
 }
 
-# The deck's body (everything but the control block).
-proc loop::body {p vvp} {
-    set tref [expr {1.0 / [dict get $p F_REF_HZ]}]
-    set t0 [expr {[dict get $p TREF0_NS] * 1e-9}]
-    set trst [expr {[dict get $p RST_NS] * 1e-9}]
-    set banks [concat en fine_en [loop::bus band 5] [loop::bus acq 4] [loop::bus trk 31]]
-    set codes [concat [loop::bus m 3] [loop::bus qm 5] [loop::bus qr 7] [loop::bus q 4]]
-    set codes [lsearch -all -inline -not -exact $codes qm0]
-    set L {}
-    # REF: a 250 MHz sine (a crystal oscillator's output) through a source resistance to the
-    # REF pin, whose kit buffer squares it; its rising crossing of vdd/2 is at t0 + k*Tref.
-    # A sine has no corners: a pulse source's corners are breakpoints at which this deck's
-    # transient stopped ("timestep too small"; docs/failures.md).
-    set ph [expr {-360.0 * $t0 / $tref}]
-    set ph [expr {$ph - 360.0 * floor($ph / 360.0)}]
-    # the supply comes up in 200 ps: the run is a power-up from zero (uic)
-    lappend L "Vdd vdd 0 PWL(0 0 200p {vdd})" \
-        "Vref refs 0 SIN({vdd/2} {vdd/2} [dict get $p F_REF_HZ] 0 0 [format %.4f $ph])" \
-        "Rref refs ref_in {100*rscale}" \
-        "* the logic's reset: released after the supply and the bias have come up" \
-        "Vrst rsts 0 PWL(0 0 $trst 0 [expr {$trst + 20e-12}] {vdd})" \
-        "Rrst rsts rst_a {1k*rscale}" "Crst rst_a 0 {0.5f*cscale}"
-    # Codes into the logic: a gate load each, read by an adc_bridge at vdd/2.
+# The logic's parameters (preset mode) from the two characterisations: dco (tcl/dcochar.tcl:
+# band4 acq4 trk4 kdco_hz) and tdc (tcl/tdcchar.tcl: kcf delta_ps off {10} off_r0). Errors on a
+# missing or non-numeric figure.
+proc loop::presets {dco tdc} {
+    variable logic_fixed; variable offs; variable fref
+    foreach k {band4 acq4 trk4 kdco_hz} { loop::need "the DCO figures" $dco $k }
+    foreach k {kcf delta_ps off_r0} { loop::need "the TDC figures" $tdc $k }
+    set ov [loop::offsets $tdc]
+    foreach k {band4 acq4 trk4} {
+        if {![string is integer -strict [dict get $dco $k]]} { error "loop::presets: $k '[dict get $dco $k]' is not a code" }
+    }
+    if {[dict get $tdc delta_ps] <= 0} { error "loop::presets: delta_ps '[dict get $tdc delta_ps]' is not above 0" }
+    set p [dict merge $logic_fixed [dict create BAND [dict get $dco band4] ACQ [dict get $dco acq4] \
+        TRK [dict get $dco trk4] K_DCO_HZ [dict get $dco kdco_hz] K_CF [dict get $tdc kcf] \
+        T_REF_DELTA [expr {1e12 / $fref / [dict get $tdc delta_ps]}] OFF_R0 [dict get $tdc off_r0]]]
+    foreach k $offs v $ov { dict set p OFF_$k $v }
+    return $p
+}
+
+# The ten (c, parity) offsets of the TDC figures in the order c0p0 c0p1 .. c4p1: `off` is that
+# list, or a dict keyed c0p0 .. c4p1. Errors on anything else.
+proc loop::offsets {tdc} {
+    variable offs
+    if {![dict exists $tdc off]} { error "loop: the TDC figures have no off" }
+    set o [dict get $tdc off]
+    set keys [lmap k $offs {string tolower $k}]
+    if {[llength $o] == 20 && [lsort [dict keys $o]] eq [lsort $keys]} {
+        set o [lmap k $keys {dict get $o $k}]
+    }
+    if {[llength $o] != 10} { error "loop: the TDC figures: off = '$o' is not 10 number(s)" }
+    foreach x $o { if {![spice::isnum $x]} { error "loop: the TDC figures: off = '$o' is not a number" } }
+    return $o
+}
+
+# Error unless dict d holds key k as n numbers.
+proc loop::need {what d k {n 1}} {
+    if {![dict exists $d $k]} { error "loop: $what have no $k" }
+    set v [dict get $d $k]
+    if {[llength $v] != $n} { error "loop: $what: $k = '$v' is not $n number(s)" }
+    foreach x $v { if {![spice::isnum $x]} { error "loop: $what: $k = '$v' is not a number" } }
+}
+
+# Period (s) of the DCO's fitted model at logic codes (tcl/dcochar.tcl, "Period model"):
+#   T = t0 + sum_i wband_i (1 - b_i) + wacq (31 - acq) + wtrk (32 - trk)
+proc loop::period {dco band acq trk} {
+    foreach k {t0_s wacq_s wtrk_s} { loop::need "the DCO figures" $dco $k }
+    loop::need "the DCO figures" $dco wband_s 6
+    set T [dict get $dco t0_s]
+    foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} { set T [expr {$T + $w * (1 - (($band >> $i) & 1))}] }
+    return [expr {$T + [dict get $dco wacq_s] * (31 - $acq) + [dict get $dco wtrk_s] * (32 - $trk)}]
+}
+
+# The DCO figures with the period model made to agree with the ring at the preset codes: T0 moved
+# so that T(preset) = 1 / f_preset_hz, and the tracking unit's weight from K_DCO measured there
+# (settled windows, tracking 12 and 20): wtrk = K_DCO / f^2. The fit over the whole code space
+# (fit_ppm) can miss the preset by thousands of ppm and the tracking step by a factor; the loop
+# runs at the preset, so the run's model holds the ring's frequency and gain there, and the
+# fit's band and acquisition weights elsewhere.
+proc loop::dco_local {dco} {
+    foreach k {band4 acq4 trk4 f_preset_hz kdco_hz} { loop::need "the DCO figures" $dco $k }
+    set f [dict get $dco f_preset_hz]
+    if {$f <= 0 || [dict get $dco kdco_hz] <= 0} { error "loop::dco_local: f_preset_hz or kdco_hz is not above 0" }
+    set d [dict replace $dco wtrk_s [expr {[dict get $dco kdco_hz] / ($f * $f)}]]
+    set T [loop::period $d [dict get $dco band4] [dict get $dco acq4] [dict get $dco trk4]]
+    return [dict replace $d t0_s [expr {[dict get $dco t0_s] + 1.0 / $f - $T}]]
+}
+
+# REF: a 250 MHz sine (a crystal oscillator's output), low until td, rising through vdd/2 at
+# td + Tref/4 + k Tref; from the REF peak at tc (a quarter period before a falling crossing) its
+# edges come tau later (a phase step, smooth over ~0.4 ns, where the sine is far above the
+# buffer's threshold). A sine has no corners: a pulse source's corners stopped this deck
+# (docs/failures.md). The source resistance leads to the REF pin ref_in.
+proc loop::ref_lines {td tau tc} {
+    variable fref
+    set w [expr {2.0 * acos(-1.0) * $fref}]
+    set ph [expr {$w * $tau}]
+    return [list "Bref refs 0 V = {vdd/2} - {vdd/2} * cos([format %.9g $w] * max(time - [format %.12g $td], 0)\
+ - [format %.9g $ph] * (0.5 + 0.5 * tanh((time - [format %.12g $tc]) / 100e-12)))" \
+        "Rref refs ref_in {100*rscale}"]
+}
+
+# REF pin's rising crossing k (s) for a REF that starts at td.
+proc loop::ref_edge {td k} {
+    variable fref
+    return [expr {$td + (0.25 + $k) / $fref}]
+}
+
+# Lines common to both decks: supply, the logic's reset, the codes' gate loads and adc_bridges,
+# the logic (d_cosim, image `vvp` in the run folder; ngspice lower-cases the string, so it is
+# named relative to the folder), the dac_bridges and kit inverters that drive en, fine_en and
+# (kit lines 1) the bank lines. `din` are the logic's input nets (digital nets d_<name> come from
+# adc_bridges on analog nets `codes`), `dout` its output names.
+proc loop::common_lines {vvp codes din kit_banks} {
+    variable t_rst
+    set banks [concat [loop::bus band 5] [loop::bus acq 4] [loop::bus trk 31]]
+    set L [list "Vdd vdd 0 PWL(0 0 200p {vdd})" \
+        "* the logic's reset: released after the supply has come up" \
+        "Vrst rsts 0 PWL(0 0 [format %.12g $t_rst] 0 [format %.12g [expr {$t_rst + 20e-12}]] {vdd})" \
+        "Rrst rsts rst_a {1k*rscale}" "Crst rst_a 0 {0.5f*cscale}"]
     foreach c $codes { lappend L "Cl_$c $c 0 {0.5f*cscale}" }
-    set din [concat ref_in rst_a $codes]
-    set ddig [lmap x $din {string cat d_ $x}]
-    lappend L "aadc \[$din\] \[$ddig\] adc1" \
+    set ain [concat ref_in rst_a $codes]
+    lappend L "aadc \[$ain\] \[[lmap x $ain {string cat d_ $x}]\] adc1" \
         ".model adc1 adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"
-    # The logic: one input vector, one output vector (first element = MSB). The image is named
-    # relative to the run folder: ngspice lower-cases the string, which would break a path with
-    # capitals in it.
-    set dout [concat [lmap x $banks {string cat o_ $x}] o_lock o_lol]
-    lappend L "actl \[$ddig\] \[$dout\] ctl" \
+    set dout [concat o_en o_fine_en [lmap x $banks {string cat o_ $x}] o_lock o_lol]
+    lappend L "actl \[$din\] \[$dout\] ctl" \
         ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\] delay=1e-12)"
-    # Each logic output drives a kit inverter, which drives the analog line. The banks' analog
-    # lines are the complement of the logic's code (high connects a capacitor); en and fine_en
-    # are wanted at their logic sense, so their bridges take the complement.
-    set dac_in {}; set lv {}
-    foreach b $banks {
-        lappend dac_in [expr {$b in {en fine_en} ? "~o_$b" : "o_$b"}]
-        lappend lv l_$b
+    # each analog line is the complement of the logic's bit (high connects a capacitor); en and
+    # fine_en are wanted at the logic's sense, so their bridges take the complement
+    set dac_in {~o_en ~o_fine_en}; set lv {l_en l_fine_en}
+    if {$kit_banks} {
+        foreach b $banks { lappend dac_in o_$b; lappend lv l_$b }
+    } else {
+        foreach b $banks { lappend dac_in ~o_$b; lappend lv $b }
     }
     lappend L "adac \[$dac_in\] \[$lv\] dac1" \
         ".model dac1 dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)"
-    foreach b $banks { lappend L "xd_$b 0 vdd l_$b $b INVx1_ASAP7_75t_L" "Cw_$b $b 0 {cw}" }
+    set drv {en fine_en}
+    if {$kit_banks} { set drv [concat $drv $banks] }
+    foreach b $drv { lappend L "xd_$b 0 vdd l_$b $b INVx1_ASAP7_75t_L" "Cw_$b $b 0 {cw}" }
+    return $L
+}
+
+# Body of the transistor deck (every block: spice/adpll.sp), REF from td with a step tau at tc.
+proc loop::body_tr {vvp td tau tc} {
+    set banks [concat en fine_en [loop::bus band 5] [loop::bus acq 4] [loop::bus trk 31]]
+    set codes [concat [loop::bus m 3] [loop::bus qm 5] [loop::bus qr 7] [loop::bus q 4]]
+    set codes [lsearch -all -inline -not -exact $codes qm0]
+    set din [lmap x [concat ref_in rst_a $codes] {string cat d_ $x}]
+    set L [concat [loop::ref_lines $td $tau $tc] [loop::common_lines $vvp $codes $din 1]]
     lappend L "xtop vdd 0 ref_in clk_out $banks $codes rrd adpll" \
         "* the tile's clock spine" "Cspine clk_out 0 {50f*cscale}"
     return [join $L \n]
 }
 
-proc loop::main {} {
-    variable logic_keys; variable run_keys
-    set c [spice::corner]
-    set dir [spice::env dir]
-    set root [spice::root]
-    set p [loop::read_presets [file join $root bench loop_[dict get $c corner].txt] [concat $logic_keys $run_keys]]
-    # The logic with this corner's presets, built into the run folder.
-    set vvp [file join $dir ctl.vvp]
-    set flags {}
-    foreach k $logic_keys { lappend flags "-Padpll_cosim.$k=[dict get $p $k]" }
-    set src [concat [lsort [glob [file join $root rtl *.sv]]] [file join $root rtl cosim adpll_cosim.sv]]
-    file delete -force [file join $dir logic_cycles.log]
-    exec iverilog -g2012 {*}$flags -Padpll_cosim.LOG=\"logic_cycles.log\" -s adpll_cosim -o $vvp {*}$src
-    set tref [expr {1.0 / [dict get $p F_REF_HZ]}]
-    set t0 [expr {[dict get $p TREF0_NS] * 1e-9}]
-    set ncyc [dict get $p N_CYCLES]
-    set start [dict get $p START_CYC]
-    set tstop [expr {$t0 + ($start + $ncyc + 0.5) * $tref}]
-    # trap, at most 3 ps a step (5 ps stopped on "timestep too small" in the Vernier's
-    # arbiters); the ordinary truncation-error tolerance (trtol 7), which XSPICE would cut to 1.
-    set ctl [list "set xtrtol=7" \
-        "tran 1p [format %.4gn [expr {$tstop * 1e9}]] 0 3p uic" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata loop.dat v(ref_in) v(clk_out) i(vdd)"]
-    set parents {dco.sp dco_count.sp vernier.sp tdc.sp clkout.sp adpll.sp}
-    # Icarus cannot step back when the analog solver rejects a step after a logic event: ngspice
-    # says "time reversal (a->b) in Icarus Shim VPI". Each such backstep is counted and bounded
-    # here (a figure), not ignored: the logic acts 2 ns after its inputs settle, so a backstep of
-    # under 1 ps moves no decision.
-    # gear (second order, which damps stiff nodes where trap does not): with trap the run
-    # stopped on "timestep too small" in the launch replica at 65 ns (docs/failures.md).
-    set log [spice::run $dir loop [spice::deck "ADPLL loop on transistors" $parents [loop::body $p $vvp] $ctl \
-        "method=gear maxord=2"] \
-        {loop.dat} {{time reversal \([-0-9.e+]+->[-0-9.e+]+\) in Icarus Shim VPI}}]
-    lassign [loop::backsteps $log] nback maxback
-    if {$maxback > 1e-12} { error "loop: the logic stepped back [format %.3g $maxback] s, more than 1 ps" }
-    set w [spice::read_wrdata [file join $dir loop.dat]]
-    set t [dict get $w time]
-    set vh [expr {[dict get $c vdd] / 2.0}]
-    set refe [spice::crossings $t [dict get $w v(ref_in)] $vh rise]
-    set clke [spice::crossings $t [dict get $w v(clk_out)] $vh rise]
-    # The run's cycles: from the REF edge of the re-zero, 40 cycles (41 edges).
-    if {[llength $refe] < $start + $ncyc + 1} {
-        error "loop: [llength $refe] REF edges, fewer than [expr {$start + $ncyc + 1}]"
+# Body of the settling run's deck: the DCO model (Verilog-A, .model dcom with parameters `va`)
+# behind the DCO's own tap buffers, the counter's behaviour inside the logic's d_cosim image, and
+# the REF buffer, bias, retimer, TDC and output path on transistors, wired as spice/adpll.sp.
+proc loop::body_settle {vvp va td} {
+    set codes [concat [loop::bus m 3] [loop::bus qm 5] [loop::bus qr 7]]
+    set codes [lsearch -all -inline -not -exact $codes qm0]
+    # the image's input vector: REF, reset, the DCO tap and rrd (for the counter), the TDC code
+    set din [concat d_ref_in d_rst_a d_ck d_rrd [lmap x $codes {string cat d_ $x}]]
+    set L [concat [loop::ref_lines $td 0.0 0.0] [loop::common_lines $vvp $codes $din 0]]
+    set lines [concat [loop::bus band 5] [loop::bus acq 4] [loop::bus trk 31]]
+    set pars {}
+    dict for {k v} $va { lappend pars "[string tolower $k]=$v" }
+    lappend L "aadc2 \[ck rrd\] \[d_ck d_rrd\] adc1" \
+        "* REF input buffer (as spice/adpll.sp)" \
+        "xrin1 0 vdd ref_in refn INVx2_ASAP7_75t_L" "xrin2 0 vdd refn ref INVx2_ASAP7_75t_L" \
+        "Cw_refn refn 0 {cw}" "Cw_ref ref 0 {cw}" \
+        "xbias vdd 0 en vbp vbn bias" \
+        "* the DCO's behaviour: the fitted period at this corner, phase integrated" \
+        "Ndco vdd 0 en $lines ckm ckbm ph per dcom" \
+        ".model dcom dco ([join $pars])" \
+        "* the DCO's tap buffers (spice/dco.sp): ck is driven as the ring's tap drives it" \
+        "xo1 0 vdd ckm m INVx1_ASAP7_75t_L" "xo2 0 vdd m ck INVx2_ASAP7_75t_L" \
+        "xo3 0 vdd ck ckb INVx1_ASAP7_75t_L" \
+        "Cw_m m 0 {cw}" "Cw_ck ck 0 {cw}" "Cw_ckb ckb 0 {cw}" \
+        "* the counter's clock and capture inputs: its TSPC flops' gate load" \
+        "Cl_cnt ck 0 {2f*cscale}" \
+        "xret vdd 0 ref ck rrd retimer" \
+        "xtdc vdd 0 ref rrd fine_en $codes tdc" \
+        "xout vdd 0 vbn ck en clk_out clkout" \
+        "Cw_rrd rrd 0 {cw}" "Cw_vbp vbp 0 {cw}" "Cw_vbn vbn 0 {cw}" \
+        "* the tile's clock spine" "Cspine clk_out 0 {50f*cscale}"
+    return [join $L \n]
+}
+
+# Control lines: gear order 2 (trap rings numerically in these decks at ff and stopped the
+# transistor loop at 65 ns at tt: design review L3, docs/failures.md), the ordinary truncation
+# tolerance (XSPICE would cut it to a seventh), the largest step (3 ps unless given).
+proc loop::control {tstop vecs {tmax ""}} {
+    if {$tmax eq ""} { set tmax $loop::tmax }
+    return [list "set xtrtol=7" \
+        "tran 1p [format %.6gn [expr {$tstop * 1e9}]] 0 [format %.3gp [expr {$tmax * 1e12}]] uic" \
+        "rusage traniter tranpoints trantime" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata loop.dat $vecs"]
+}
+proc loop::options {} { return "method=gear maxord=2" }
+
+# The ring's rising edges in (t1 - span, t1]: least-squares line through them, as {t_last T}
+# (the line's value at the last edge, its slope). Errors with fewer than 3 edges there.
+proc loop::edge_fit {edges t1 span} {
+    set e {}
+    foreach x $edges { if {$x > $t1 - $span && $x <= $t1} { lappend e $x } }
+    set n [llength $e]
+    if {$n < 3} { error "loop::edge_fit: $n DCO edges in the [format %.3g [expr {$span * 1e9}]] ns before [format %.4g [expr {$t1 * 1e9}]] ns, fewer than 3" }
+    set sk 0.0; set st 0.0; set skk 0.0; set skt 0.0
+    set k 0
+    foreach x $e {
+        set sk [expr {$sk + $k}]; set st [expr {$st + $x}]
+        set skk [expr {$skk + $k * $k}]; set skt [expr {$skt + $k * $x}]
+        incr k
     }
-    set refe [lrange $refe $start [expr {$start + $ncyc}]]
-    set d [lock::lock $refe $clke [dict get $p FCW]]
-    set isup [lmap x [dict get $w i(vdd)] {expr {-$x}}]
-    set pw [lock::power_mw $refe $t $isup [dict get $c vdd]]
-    set phi0 [loop::phase_at_rezero [file join $dir logic_cycles.log] $start]
-    spice::figure locked [dict get $d locked]
-    spice::figure settle_cycles [dict get $d settle_cycles]
-    spice::figure freq_err_ppm [format %.1f [dict get $d abs_ppm]]
-    spice::figure freq_err_signed_ppm [format %.1f [dict get $d ppm]]
-    spice::figure dt_final_ps [format %.2f [expr {[dict get $d dt_final] * 1e12}]]
-    spice::figure power_mw [format %.3f $pw]
-    spice::figure phase_err0_ui [format %.3f $phi0]
-    spice::figure cosim_backsteps $nback
-    spice::figure cosim_backstep_max_ps [format %.4f [expr {$maxback * 1e12}]]
-    spice::report_cpu
+    set T [expr {($n * $skt - $sk * $st) / ($n * $skk - $sk * $sk)}]
+    set a [expr {($st - $T * $sk) / $n}]
+    return [list [expr {$a + $T * ($n - 1)}] $T]
+}
+
+# Error unless the ring's period over the two halves of (t1 - span, t1] agrees within
+# settle_ppm: a ring still starting cannot be extrapolated to the lock point.
+proc loop::settled {edges t1 span} {
+    variable settle_ppm
+    lassign [loop::edge_fit $edges [expr {$t1 - $span / 2.0}] [expr {$span / 2.0}]] - Ta
+    lassign [loop::edge_fit $edges $t1 [expr {$span / 2.0}]] - Tb
+    set d [expr {1e6 * abs($Tb - $Ta) / $Tb}]
+    if {$d > $settle_ppm} {
+        error "loop: the ring's period moved [format %.0f $d] ppm within [format %.3g [expr {$span * 1e9}]] ns before [format %.4g [expr {$t1 * 1e9}]] ns: still starting"
+    }
+    return $d
+}
+
+# Retimer delay: the first rrd rising edge after `after`, less the last DCO rising edge before
+# it. Errors when either is missing.
+proc loop::retimer_delay {rrd ck after} {
+    set r ""
+    foreach x $rrd { if {$x > $after} { set r $x; break } }
+    if {$r eq ""} { error "loop::retimer_delay: no rrd edge after [format %.4g [expr {$after * 1e9}]] ns" }
+    set c ""
+    foreach x $ck { if {$x < $r} { set c $x } }
+    if {$c eq ""} { error "loop::retimer_delay: no DCO edge before the rrd edge at $r s" }
+    return [expr {$r - $c}]
+}
+
+# Lock point: time from the REF pin's edge to the DCO's rising edge at which the logic's phase
+# error is zero. The TDC's calibration makes D delta the interval from the REF pin to rrd
+# (docs/tdc.md), rrd comes one period plus the retimer's delay t_rt after that DCO edge, and
+# phi_E = 0 where D delta / T is 1/2 modulo 1: dt = (T/2 - t_rt) modulo T.
+proc loop::lock_dt {T t_rt} {
+    set x [expr {$T / 2.0 - $t_rt}]
+    return [expr {$x - $T * floor($x / $T)}]
+}
+
+# REF start td (s) of a transistor run that puts the ring's first rising edge after REF edge k0
+# dt after that edge: the ring's edges are t_a + j T (edge_fit of the pre-run, up to td_pre);
+# td is the first such start at or after td_pre (the runs are equal up to td_pre).
+proc loop::ref_start {t_a T dt k0 td_pre} {
+    set off [loop::ref_edge 0.0 $k0]
+    set j [expr {ceil(($td_pre + $dt + $off - $t_a) / $T)}]
+    return [expr {$t_a + $j * $T - $dt - $off}]
+}
+
+# REF-to-ring interval (s) for the logic's phase error to read `late` UI: the pre-run's first
+# conversion read eps0 (the logic's eps = D N / (T_ref/delta), whose fraction less 1/2 is its
+# phase error) with the ring's edge dt0 after the REF pin's edge; a later ring edge reads a larger
+# eps. Returned within one period [0, T).
+proc loop::lock_target {dt0 eps0 T late} {
+    set f [expr {$eps0 - 0.5 - floor($eps0)}]
+    set x [expr {$dt0 + ($late - $f) * $T}]
+    return [expr {$x - $T * floor($x / $T)}]
+}
+
+# Initial phase (cycles, in [0, 1)) of the DCO model that puts its edge `late` periods behind
+# the lock point at the REF pin's edge t_r, for a DCO of period T that starts at t_en.
+proc loop::ph0 {T t_r t_en t_rt late} {
+    set dt [expr {[loop::lock_dt $T $t_rt] + $late * $T}]
+    set p [expr {-($t_r + $dt - $t_en) / $T}]
+    return [expr {$p - floor($p)}]
+}
+
+# Count check: for each log cycle (lock::read_log dicts, t in ps), the change of q from the
+# previous cycle (modulo 32) against the DCO rising edges counted between the rrd rising edges
+# that precede the two log lines. Returns the number of cycles that disagree; errors when a log
+# line has no rrd edge before it or fewer than two cycles are given.
+proc loop::count_errors {cycles rrd ck} {
+    if {[llength $cycles] < 2} { error "loop::count_errors: [llength $cycles] cycles, fewer than 2" }
+    set prev ""; set nerr 0
+    foreach c $cycles {
+        set t [expr {[dict get $c t] * 1e-12}]
+        set r ""
+        foreach x $rrd { if {$x < $t} { set r $x } }
+        if {$r eq ""} { error "loop::count_errors: no rrd edge before the log line of cycle [dict get $c n]" }
+        if {$prev ne ""} {
+            lassign $prev r0 q0
+            set n 0
+            foreach x $ck { if {$x > $r0 && $x <= $r} { incr n } }
+            if {(([dict get $c q] - $q0) % 32) != ($n % 32)} { incr nerr }
+        }
+        set prev [list $r [dict get $c q]]
+    }
+    return $nerr
+}
+
+# Sign of the correction after a REF phase step of s UI (s > 0: REF later) seen first in log
+# cycle k: the phase error jumps against s (the TDC saw it with the right sign, by at least half
+# of it) and the tracking code set at that cycle moves with the phase error (a late DCO, phi_E
+# > 0, speeds up). Returns 1 or 0; errors when cycle k or k-1 is missing.
+proc loop::correction_ok {cycles k s} {
+    set byn [dict create]
+    foreach c $cycles { dict set byn [dict get $c n] $c }
+    foreach i [list [expr {$k - 1}] $k] {
+        if {![dict exists $byn $i]} { error "loop::correction_ok: cycle $i is not in the log" }
+    }
+    set a [dict get $byn [expr {$k - 1}]]; set b [dict get $byn $k]
+    set dphi [expr {[dict get $b phi] - [dict get $a phi]}]
+    set dfine [expr {[dict get $b fine] - [dict get $a fine]}]
+    return [expr {$dphi * $s < 0 && abs($dphi) >= 0.5 * abs($s) && $dphi * $dfine > 0}]
+}
+
+# Model agreement: max over cycles n0..n1 of |phi_tr(n) - phi_model(n)| in % of the step s.
+# Both are log lists (lock::read_log dicts). Errors when a cycle is missing from either.
+proc loop::model_err {tr mod n0 n1 s} {
+    if {![spice::isnum $s] || $s == 0} { error "loop::model_err: step '$s' is not a number other than 0" }
+    foreach which {tr mod} {
+        set by($which) [dict create]
+        foreach c [set $which] { dict set by($which) [dict get $c n] [dict get $c phi] }
+    }
+    set mx 0.0
+    for {set n $n0} {$n <= $n1} {incr n} {
+        foreach which {tr mod} {
+            if {![dict exists $by($which) $n]} { error "loop::model_err: cycle $n is not in the [expr {$which eq "tr" ? "transistor" : "model"}] log" }
+        }
+        set mx [expr {max($mx, abs([dict get $by(tr) $n] - [dict get $by(mod) $n]))}]
+    }
+    return [expr {100.0 * $mx / abs($s)}]
+}
+
+# Frequency offset (ppm) of clk_out against N fref over REF edges ref (first to last): whole
+# clk_out periods from the first clk_out edge at or after the first REF edge to the first at or
+# after the last. Errors with fewer than two REF edges or no clk_out edge after the last.
+proc loop::offset_ppm {ref clk N} {
+    variable fref
+    if {[llength $ref] < 2} { error "loop::offset_ppm: fewer than two REF edges" }
+    set ia -1; set ib -1; set k 0
+    foreach c $clk {
+        if {$ia < 0 && $c >= [lindex $ref 0]} { set ia $k }
+        if {$ib < 0 && $c >= [lindex $ref end]} { set ib $k }
+        incr k
+    }
+    if {$ib < 0 || $ib - $ia < 1} { error "loop::offset_ppm: no whole clk_out period within the REF edges" }
+    set f [expr {($ib - $ia) / ([lindex $clk $ib] - [lindex $clk $ia])}]
+    set fr [expr {([llength $ref] - 1) / ([lindex $ref end] - [lindex $ref 0])}]
+    return [expr {($f / ($N * $fr) - 1.0) * 1e6}]
 }
 
 # Count and largest size (s) of the logic's backsteps in an ngspice log.
@@ -156,21 +393,307 @@ proc loop::backsteps {log} {
     }
     return [list $n $mx]
 }
+proc loop::backstep_allow {} { return {{time reversal \([-0-9.e+]+->[-0-9.e+]+\) in Icarus Shim VPI}} }
 
-# The logic's phase error (UI) on the cycle after the re-zero, from its per-cycle log (lines
-# "cycle time_ps phi_E fine gear lock q D"). Errors on a missing, garbled or short log.
-proc loop::phase_at_rezero {file start} {
-    if {![file exists $file]} { error "loop: the logic's log $file is missing" }
-    set fh [open $file r]; set lines [split [string trim [read $fh]] \n]; close $fh
-    foreach line $lines {
-        set f [regexp -all -inline {\S+} $line]
-        if {[llength $f] != 8} { error "loop: $file: '$line' has [llength $f] fields, not 8" }
-        foreach v $f { if {![spice::isnum $v]} { error "loop: $file: '$v' is not a number" } }
-        if {[lindex $f 0] == $start} { return [lindex $f 2] }
+# The logic's d_cosim image for the transistor deck: the wrapper with parameters p.
+proc loop::build_logic {dir p} {
+    set root [spice::root]
+    set flags {}
+    dict for {k v} $p { lappend flags "-Padpll_cosim.$k=$v" }
+    set src [concat [lsort [glob [file join $root rtl *.sv]]] [file join $root rtl cosim adpll_cosim.sv]]
+    exec iverilog -g2012 {*}$flags -Padpll_cosim.LOG=\"logic_cycles.log\" -s adpll_cosim \
+        -o [file join $dir ctl.vvp] {*}$src
+    return [file join $dir ctl.vvp]
+}
+
+# The settling run's d_cosim image: the behavioural counter in front of the logic's wrapper, one
+# image (ngspice runs one Icarus simulation a process). Its top is written into the run folder
+# with this run's parameters, like the deck.
+proc loop::build_settle_logic {dir p} {
+    set root [spice::root]
+    set pl {}
+    dict for {k v} $p { lappend pl ".$k\($v\)" }
+    lappend pl ".LOG(\"logic_cycles.log\")"
+    set top [file join $dir settle_top.sv]
+    set fh [open $top w]
+    puts $fh "`timescale 1ps/1fs
+// the settling run's digital part: counter behaviour and the loop logic (written by bench/loop.tcl)
+// din: ref rst_n ck rrd m3..m0 qm5..qm1 qr7..qr0; dout: as adpll_cosim's
+module settle_top (input wire \[20:0\] din, output wire \[14:0\] dout_hi, output wire \[31:0\] dout_lo);
+  wire \[4:0\] q;
+  counter_behav u_cnt (.din(din\[18:17\]), .dout(q));
+  adpll_cosim #([join $pl {, }]) u_logic (.din({din\[20:19\], din\[16:0\], q}), .dout_hi(dout_hi), .dout_lo(dout_lo));
+endmodule"
+    close $fh
+    set src [concat [lsort [glob [file join $root rtl *.sv]]] [file join $root rtl cosim adpll_cosim.sv] \
+                 [file join $root model counter_behav.sv] $top]
+    exec iverilog -g2012 -s settle_top -o [file join $dir ctl.vvp] {*}$src
+    return [file join $dir ctl.vvp]
+}
+
+# Start a job (bench/loop_job.tcl) in its own process; returns its channel.
+proc loop::spawn {args} {
+    variable here
+    return [open "|[list [info nameofexecutable] [file join $here loop_job.tcl] {*}$args] 2>@1" r]
+}
+# Wait for a job; returns its result dict (the job's folder, result.txt). Errors with the job's
+# output when it fails.
+proc loop::collect {chan dir} {
+    set out [read $chan]
+    if {[catch {close $chan} msg]} { error "loop: job in $dir failed: [string trim $out] $msg" }
+    set f [file join $dir result.txt]
+    if {![file exists $f]} { error "loop: job in $dir wrote no result: [string trim $out]" }
+    set fh [open $f r]; set d [read $fh]; close $fh
+    return $d
+}
+
+# Characterise the DCO and the TDC at this corner (two jobs in parallel); returns {dco tdc cpu_s}.
+proc loop::characterise {dir} {
+    set a [loop::spawn dcochar [file join $dir dcochar]]
+    set b [loop::spawn tdcchar [file join $dir tdcchar]]
+    set ra [loop::collect $a [file join $dir dcochar]]
+    set rb [loop::collect $b [file join $dir tdcchar]]
+    return [list [dict get $ra result] [dict get $rb result] [expr {[dict get $ra cpu_s] + [dict get $rb cpu_s]}]]
+}
+
+# Edges of a run's wrdata file: dict of rising crossings of each named vector at vdd/2.
+proc loop::edges {file vdd names} {
+    set w [spice::read_wrdata $file]
+    set t [dict get $w time]
+    set out [dict create w $w]
+    foreach n $names { dict set out $n [spice::crossings $t [dict get $w $n] [expr {$vdd / 2.0}] rise] }
+    return $out
+}
+
+# Write a transistor deck (pre-run or main) into dir; returns its name.
+proc loop::write_tr {dir name p td tau tc tstop vecs} {
+    set parents {dco.sp dco_count.sp vernier.sp tdc.sp clkout.sp adpll.sp}
+    file mkdir $dir
+    loop::build_logic $dir $p
+    set fh [open [file join $dir $name.sp] w]
+    puts -nonewline $fh [spice::deck "ADPLL loop on transistors" $parents [loop::body_tr ctl.vvp $td $tau $tc] \
+        [loop::control $tstop $vecs] [loop::options]]
+    close $fh
+    return $name
+}
+
+# Pre-run of a transistor run: the deck up to the first REF falling edge after REF starts at
+# td_pre, where the logic logs its first conversion. Returns a dict: t_a T (ring edge fit before
+# td_pre), t_rt (retimer delay), dt0 (REF pin's first edge to the ring's next rising edge), d0
+# (the logic's TDC code of that edge, fine steps; its first phase error is not yet formed), cpu_s.
+proc loop::prerun {dir p vdd} {
+    variable td_pre; variable fit_ns; variable fref
+    set tstop [expr {[loop::ref_edge $td_pre 0] + 0.5 / $fref + 0.1e-9}]
+    loop::write_tr $dir pre $p $td_pre 0.0 0.0 $tstop {v(ref_in) v(xtop.ck) v(rrd)}
+    set r [loop::collect [loop::spawn spice $dir pre] $dir]
+    set e [loop::edges [file join $dir loop.dat] $vdd {v(ref_in) v(xtop.ck) v(rrd)}]
+    set ck [dict get $e v(xtop.ck)]
+    lassign [loop::edge_fit $ck $td_pre [expr {$fit_ns * 1e-9}]] t_a T
+    loop::settled $ck $td_pre [expr {$fit_ns * 1e-9}]
+    set t_rt [loop::retimer_delay [dict get $e v(rrd)] $ck $td_pre]
+    set r0 [lindex [lmap x [dict get $e v(ref_in)] {expr {$x > $td_pre ? $x : [continue]}}] 0]
+    if {$r0 eq ""} { error "loop: the pre-run in $dir has no REF edge after [format %.4g [expr {$td_pre * 1e9}]] ns" }
+    set c1 [lindex [lmap x $ck {expr {$x >= $r0 ? $x : [continue]}}] 0]
+    if {$c1 eq ""} { error "loop: the pre-run in $dir has no ring edge after its REF edge" }
+    set log [lock::read_log [file join $dir logic_cycles.log]]
+    set res [dict create t_a $t_a T $T t_rt $t_rt dt0 [expr {$c1 - $r0}] \
+        d0 [expr {[dict get [lindex $log 0] d] / 64.0}] cpu_s [dict get $r cpu_s]]
+    # record
+    set fh [open [file join $dir pre.txt] w]; puts $fh $res; close $fh
+    return $res
+}
+
+# Ten cycles on transistors, started in lock, with the phase step: writes and starts the main
+# run after its pre-run (both in dir); returns {chan info} where info holds what the caller needs.
+proc loop::start_tr {dir p vdd late step} {
+    variable fref; variable fcw; variable td_pre; variable n_tr; variable step_after
+    set p [dict merge $p [dict create GEAR_OFF [expr {$step != 0 ? 1 : 0}]]]
+    set pr [loop::prerun $dir $p $vdd]
+    dict with pr {}
+    set k0 [dict get $p START_CYC]
+    set eps0 [expr {$d0 * [dict get $p FCW] / [dict get $p T_REF_DELTA]}]
+    set dt [loop::lock_target $dt0 $eps0 $T $late]
+    set td [loop::ref_start $t_a $T $dt $k0 $td_pre]
+    set tau [expr {$step / ($fcw * $fref)}]
+    # the step: at the REF peak of edge k0 + step_after - 1, so that edge k0 + step_after is the
+    # first one later
+    set ks [expr {$k0 + $step_after - 1}]
+    set tc [expr {[loop::ref_edge $td $ks] + 0.25 / $fref}]
+    set ncyc [expr {$step != 0 ? $n_tr : 40}]
+    set tstop [expr {[loop::ref_edge $td [expr {$k0 + $ncyc}]] + 0.3e-9}]
+    loop::write_tr $dir main $p $td $tau $tc $tstop {v(ref_in) v(clk_out) i(vdd) v(xtop.ck) v(rrd)}
+    return [list [loop::spawn spice $dir main] [dict create td $td t_rt $t_rt T_pre $T cpu_pre $cpu_s \
+        k0 $k0 ncyc $ncyc kstep [expr {$k0 + $step_after}] p $p]]
+}
+
+# Settling run: writes and starts it in dir; returns {chan info}.
+proc loop::start_settle {dir p dco vdd} {
+    variable td_settle; variable t_rt_settle; variable phase_err_ui; variable n_settle; variable t_rst
+    variable tmax_settle
+    file mkdir $dir
+    set p [dict merge $p [dict create GEAR_OFF 0]]
+    loop::build_settle_logic $dir $p
+    set T [loop::period $dco [dict get $p BAND] [dict get $p ACQ] [dict get $p TRK]]
+    set k0 [dict get $p START_CYC]
+    # the model's phase runs from en's rise, a few ps after reset release (wrapper, bridge)
+    set t_en [expr {$t_rst + 15e-12}]
+    set ph0 [loop::ph0 $T [loop::ref_edge $td_settle $k0] $t_en $t_rt_settle $phase_err_ui]
+    set va [dict create T0 [dict get $dco t0_s] WACQ [dict get $dco wacq_s] WTRK [dict get $dco wtrk_s] \
+        KVDD [dict get $dco kvdd_ppm_mv] VNOM $vdd PH0 [format %.9f $ph0]]
+    foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} { dict set va WB$i $w }
+    set root [spice::root]
+    if {[catch {exec openvaf [file join $root model dco.va] -o [file join $dir dco.osdi]} msg]} {
+        if {![file exists [file join $dir dco.osdi]]} { error "loop: openvaf failed: $msg" }
     }
-    error "loop: $file has no line for cycle $start"
+    set tstop [expr {[loop::ref_edge $td_settle [expr {$k0 + $n_settle}]] + 0.3e-9}]
+    set ctl [concat [list "pre_osdi [file join $dir dco.osdi]"] \
+        [loop::control $tstop {v(ref_in) v(clk_out) i(vdd) v(ck) v(rrd)} $tmax_settle]]
+    set parents {vernier.sp tdc.sp clkout.sp}
+    set fh [open [file join $dir settle.sp] w]
+    puts -nonewline $fh [spice::deck "ADPLL settling run: DCO and counter behavioural, the rest on transistors" \
+        $parents [loop::body_settle ctl.vvp $va $td_settle] $ctl [loop::options]]
+    close $fh
+    return [list [loop::spawn spice $dir settle] [dict create td $td_settle k0 $k0 ncyc $n_settle T $T ph0 $ph0]]
+}
+
+# Lock figures of a run folder: edges from REF edge k0 for ncyc cycles, the verdict, the phase
+# error at the re-zero. Returns a dict (verdict keys, phi0, refe, clke, edges).
+proc loop::judge {dir td k0 ncyc vdd ckname} {
+    variable fcw
+    set e [loop::edges [file join $dir loop.dat] $vdd [list v(ref_in) v(clk_out) $ckname v(rrd)]]
+    set refe [dict get $e v(ref_in)]
+    # the run's REF edges: k0 .. k0 + ncyc (REF starts at td, edges after it only)
+    set refall [lmap x $refe {expr {$x > $td ? $x : [continue]}}]
+    if {[llength $refall] < $k0 + $ncyc + 1} { error "loop: [llength $refall] REF edges in $dir, fewer than [expr {$k0 + $ncyc + 1}]" }
+    set refe [lrange $refall $k0 [expr {$k0 + $ncyc}]]
+    set log [lock::read_log [file join $dir logic_cycles.log]]
+    set phi0 ""
+    foreach c $log { if {[dict get $c n] == $k0} { set phi0 [dict get $c phi] } }
+    if {$phi0 eq ""} { error "loop: the logic's log in $dir has no cycle $k0" }
+    return [dict create refe $refe refall $refall clke [dict get $e v(clk_out)] log $log phi0 $phi0 e $e]
+}
+
+# Bench loop: characterisation, then the two runs in parallel, then the model. Each run's
+# figures are printed when that run is judged; a run that fails is reported at the end (exit 1)
+# without holding back the other's figures.
+proc loop::main {} {
+    variable step_ui; variable cpu_s
+    set c [spice::corner]
+    set dir [spice::env dir]
+    set vdd [dict get $c vdd]
+    set cpu_s 0.0
+    lassign [loop::characterise $dir] dco tdc cpu_char
+    set cpu_s $cpu_char
+    spice::figure char_cpu_min [format %.2f [expr {$cpu_char / 60.0}]]
+    set p [loop::presets $dco $tdc]
+    set dco [loop::dco_local $dco]
+    set errs {}
+    set ca ""; set cb ""
+    if {[catch {lassign [loop::start_settle [file join $dir settle] $p $dco $vdd] ca ia} m]} {
+        lappend errs "settling run: $m"
+    }
+    if {[catch {lassign [loop::start_tr [file join $dir tr] $p $vdd 0.0 $step_ui] cb ib} m]} {
+        lappend errs "ten cycles: $m"
+    }
+    if {$cb ne "" && [catch {loop::report_tr $dir $cb $ib $dco $tdc $vdd} m]} { lappend errs "ten cycles: $m" }
+    if {$ca ne "" && [catch {loop::report_settle $dir $ca $ia $vdd} m]} { lappend errs "settling run: $m" }
+    spice::figure cpu_min [format %.2f [expr {$cpu_s / 60.0}]]
+    if {[llength $errs]} { error [join $errs "; "] }
+}
+
+# The ten transistor cycles: wait for the run, measure, run the model, print the figures.
+proc loop::report_tr {dir chan info dco tdc vdd} {
+    variable fcw; variable fref; variable step_ui; variable n_tr; variable cpu_s
+    set dtr [file join $dir tr]
+    set cpu_s [expr {$cpu_s + [dict get $info cpu_pre]}]
+    set rb [loop::collect $chan $dtr]
+    set cpu_s [expr {$cpu_s + [dict get $rb cpu_s]}]
+    spice::figure tr_cpu_min [format %.2f [expr {([dict get $rb cpu_s] + [dict get $info cpu_pre]) / 60.0}]]
+    set k0 [dict get $info k0]
+    set jb [loop::judge $dtr [dict get $info td] $k0 [dict get $info ncyc] $vdd v(xtop.ck)]
+    set refe [dict get $jb refe]; set clke [dict get $jb clke]; set log [dict get $jb log]
+    set e [dict get $jb e]
+    set w [dict get $e w]
+    set isup [lmap x [dict get $w i(vdd)] {expr {-$x}}]
+    set ks [dict get $info kstep]
+    # the DCO's offset at the preset codes: REF edges 0 .. k0, before the re-zero sets a code,
+    # at the ring's tap (clk_out's edges still move with the duty corrector's settling then)
+    set off [loop::offset_ppm [lrange [dict get $jb refall] 0 $k0] [dict get $e v(xtop.ck)] $fcw]
+    set run [lmap x $log {expr {[dict get $x n] >= $k0 ? $x : [continue]}}]
+    spice::figure power_mw [format %.3f [lock::power_mw $refe [dict get $w time] $isup $vdd]]
+    spice::figure tr_count_errors [loop::count_errors $run [dict get $e v(rrd)] [dict get $e v(xtop.ck)]]
+    spice::figure tr_correction_ok [loop::correction_ok $log $ks $step_ui]
+    spice::figure tr_step_ui [format %.4f [expr {([lindex $refe [expr {$ks - $k0}]] \
+        - [lindex $refe [expr {$ks - $k0 - 1}]] - 1.0 / $fref) * $fcw * $fref}]]
+    spice::figure tr_phase_err0_ui [format %.4f [dict get $jb phi0]]
+    spice::figure tr_offset_ppm [format %.1f $off]
+    spice::figure tr_retimer_ps [format %.2f [expr {[dict get $info t_rt] * 1e12}]]
+    spice::figure tr_backsteps [dict get $rb backsteps]
+    # the model from the same figures, at the transistors' offset and starting phase
+    set dm [file join $dir model]
+    file mkdir $dm
+    set opts [dict create dco $dco tdc $tdc n_cycles [expr {$k0 + $n_tr}] \
+        logic [dict get $info p] phase_step_ui $step_ui step_cycle $ks \
+        start_offset_ppm $off start_phase_ui [dict get $jb phi0] vdd $vdd]
+    set fh [open [file join $dm opts.txt] w]; puts $fh $opts; close $fh
+    set rm [loop::collect [loop::spawn model $dm] $dm]
+    set cpu_s [expr {$cpu_s + [dict get $rm cpu_s]}]
+    spice::figure model_cpu_min [format %.2f [expr {[dict get $rm cpu_s] / 60.0}]]
+    set mlog [lock::read_log [file join $dm logic_cycles.log]]
+    spice::figure model_err_pct [format %.1f [loop::model_err $log $mlog $k0 [expr {$k0 + $n_tr - 1}] $step_ui]]
+}
+
+# The settling run: wait for it, judge the lock, print the figures.
+proc loop::report_settle {dir chan info vdd} {
+    variable fcw; variable cpu_s
+    set da [file join $dir settle]
+    set ra [loop::collect $chan $da]
+    set cpu_s [expr {$cpu_s + [dict get $ra cpu_s]}]
+    spice::figure settle_cpu_min [format %.2f [expr {[dict get $ra cpu_s] / 60.0}]]
+    set ja [loop::judge $da [dict get $info td] [dict get $info k0] [dict get $info ncyc] $vdd v(ck)]
+    set v [lock::verdict [dict get $ja log] [dict get $ja refe] [dict get $ja clke] $fcw]
+    foreach k {locked settle_cycles} { spice::figure $k [dict get $v $k] }
+    spice::figure freq_err_ppm [format %.1f [dict get $v freq_err_ppm]]
+    spice::figure freq_err_signed_ppm [format %.1f [dict get $v freq_err_signed_ppm]]
+    spice::figure settle_dt_final_ps [format %.2f [dict get $v dt_final_ps]]
+    spice::figure settle_phi_max_ui [format %.4f [dict get $v phi_max_ui]]
+    spice::figure settle_rail [dict get $v rail]
+    spice::figure settle_phase_err0_ui [format %.4f [dict get $ja phi0]]
+    spice::figure settle_backsteps [dict get $ra backsteps]
+}
+
+# Bench loop_full (`make loop`): 40 cycles with every block on transistors, from the preset codes
+# with the ring PHASE_ERR_UI late at the re-zero.
+proc loop::full {} {
+    variable fcw; variable phase_err_ui
+    set c [spice::corner]
+    set dir [spice::env dir]
+    set vdd [dict get $c vdd]
+    lassign [loop::characterise $dir] dco tdc cpu_char
+    set p [loop::presets $dco $tdc]
+    set d [file join $dir full]
+    lassign [loop::start_tr $d $p $vdd $phase_err_ui 0.0] ch info
+    set r [loop::collect $ch $d]
+    set j [loop::judge $d [dict get $info td] [dict get $info k0] [dict get $info ncyc] $vdd v(xtop.ck)]
+    set v [lock::verdict [dict get $j log] [dict get $j refe] [dict get $j clke] $fcw]
+    set w [dict get [dict get $j e] w]
+    set isup [lmap x [dict get $w i(vdd)] {expr {-$x}}]
+    foreach k {locked settle_cycles rail} { spice::figure full_$k [dict get $v $k] }
+    spice::figure full_freq_err_ppm [format %.1f [dict get $v freq_err_ppm]]
+    spice::figure full_freq_err_signed_ppm [format %.1f [dict get $v freq_err_signed_ppm]]
+    spice::figure full_dt_final_ps [format %.2f [dict get $v dt_final_ps]]
+    spice::figure full_phi_max_ui [format %.4f [dict get $v phi_max_ui]]
+    spice::figure full_phase_err0_ui [format %.4f [dict get $j phi0]]
+    spice::figure full_power_mw [format %.3f [lock::power_mw [dict get $j refe] [dict get $w time] $isup $vdd]]
+    spice::figure full_backsteps [dict get $r backsteps]
+    spice::figure char_cpu_min [format %.2f [expr {$cpu_char / 60.0}]]
+    spice::figure cpu_min [format %.2f [expr {($cpu_char + [dict get $r cpu_s] + [dict get $info cpu_pre]) / 60.0}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {loop::main} msg]} { puts stderr "loop: $msg"; exit 1 }
+    set what [expr {[llength $::argv] ? [lindex $::argv 0] : "two"}]
+    if {$what ni {two full}} { puts stderr "usage: tclsh bench/loop.tcl ?full?"; exit 2 }
+    if {[catch {if {$what eq "full"} { loop::full } else { loop::main }} msg]} {
+        puts stderr "loop: $msg"; exit 1
+    }
 }

@@ -1,48 +1,56 @@
-// dco -- behavioural DCO of the loop model: phase integrated from the bank codes.
+// dco -- behavioural DCO of the loop model: its period is the DCO bench's fit at the corner, and
+// its phase is a state integrated from the bank codes (continuous-time only: no cross, timer,
+// transition, idtmod or absdelay).
 //
-// Bank lines are read as voltages against VTH with the analog blocks' sense: a line high
-// connects its capacitor (slower). The logic codes are their complements (larger = faster):
-//   band = 63 - sum 2^i [b_i high],  acq = 31 - sum 2^i [a_i high],  trk = 32 - sum [t_i high]
-// Frequency (geometric band and acquisition steps, linear tracking step around the preset):
-//   f = F_MID * (1 + BAND_STEP)^(band - BAND_MID) * (1 + ACQ_STEP)^(acq - ACQ_MID)
-//             * (1 + TRK_STEP * (trk - TRK_MID))          (f = 0 while en is low)
-//   phase  ph = PH0 + integral of f dt                       (cycles)
-//   output ck = VDD/2 * (1 + tanh(SHARP * sin(2 pi ph)))     (rises through VDD/2 at whole ph)
-// Continuous-time only: no cross, timer, transition, idtmod or absdelay.
+// Bank lines are read as voltages against vdd/2 with the analog blocks' sense: a line high
+// connects its capacitor (slower). The logic codes are their complements, so with nb_i = [b_i high],
+// na = sum 2^i [a_i high] = 31 - acq and nt = sum [t_i high] = 32 - trk, the bench's period model
+//   T  = T0 + sum_i WB_i nb_i + WACQ na + WTRK nt
+// and supply pushing (KVDD ppm a mV of V(vdd, vss) above VNOM) and a trim give
+//   f  = (1 + 1e-6 (KVDD (V(vdd, vss) - VNOM)/1 mV + FTRIM_PPM)) / T      (f = 0 while en is low)
+//   ph = PH0 + integral of f dt                              (cycles: ck rises through vdd/2 at whole ph)
+//   ck = vdd/2 (1 + tanh(S sin 2 pi ph)), ckb = vdd - ck     (S gives 10-90% edges of T_EDGE)
+//   per = 1e9 / f                                            (volts = ns, for the model's phase reader)
+// ck and ckb are smooth functions of the phase: a deck that drives transistor blocks from them
+// needs a time step of a few ps; the model's phase reader reads ph and per instead.
 `include "disciplines.vams"
 `include "constants.vams"
 
-`define LINE(n) ((V(n) > VTH) ? 1 : 0)
+`define LINE(n) ((V(n, vss) > 0.5 * V(vdd, vss)) ? 1 : 0)
 
-module dco(en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
+module dco(vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
            t31, t30, t29, t28, t27, t26, t25, t24, t23, t22, t21, t20, t19, t18, t17, t16,
-           t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0, ck);
+           t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0, ck, ckb, ph, per);
+  inout vdd, vss;
   input en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0;
   input t31, t30, t29, t28, t27, t26, t25, t24, t23, t22, t21, t20, t19, t18, t17, t16;
   input t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0;
-  output ck;
-  electrical en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0;
+  output ck, ckb, ph, per;
+  electrical vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0;
   electrical t31, t30, t29, t28, t27, t26, t25, t24, t23, t22, t21, t20, t19, t18, t17, t16;
   electrical t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0;
-  electrical ck, ph;
+  electrical ck, ckb, ph, per;
 
-  parameter real F_MID     = 4.0e9 from (0:inf);      // Hz at BAND_MID, ACQ_MID, TRK_MID
-  parameter real BAND_STEP = 0.03 from [0:1);         // relative frequency step of a band LSB
-  parameter real ACQ_STEP  = 0.006 from [0:1);        // ... of an acquisition LSB
-  parameter real TRK_STEP  = 350e-6 from [0:0.1);     // ... of a tracking unit (K_DCO / F_MID)
-  parameter integer BAND_MID = 32 from [0:63];
-  parameter integer ACQ_MID  = 16 from [0:31];
-  parameter integer TRK_MID  = 16 from [0:32];
-  parameter real PH0   = 0.0;                         // initial phase, cycles
-  parameter real VDD   = 0.7 from (0:inf);
-  parameter real VTH   = 0.35;
-  parameter real SHARP = 3.0 from (0:inf);
+  parameter real T0   = 160e-12 from (0:inf);   // period with every switched capacitor out, s
+  parameter real WB5  = 80e-12 from [0:inf);    // period added by band line 5 connected, s
+  parameter real WB4  = 40e-12 from [0:inf);
+  parameter real WB3  = 20e-12 from [0:inf);
+  parameter real WB2  = 10e-12 from [0:inf);
+  parameter real WB1  = 5e-12 from [0:inf);
+  parameter real WB0  = 2.5e-12 from [0:inf);
+  parameter real WACQ = 1.5e-12 from [0:inf);   // ... by one acquisition LSB connected
+  parameter real WTRK = 90e-15 from [0:inf);    // ... by one tracking unit connected
+  parameter real KVDD = 0.0;                    // supply pushing, ppm per mV
+  parameter real VNOM = 0.7 from (0:inf);       // supply at which T holds
+  parameter real FTRIM_PPM = 0.0;               // frequency trim (a run started at a measured offset)
+  parameter real PH0  = 0.0;                    // initial phase, cycles
+  parameter real T_EDGE = 18e-12 from (0:inf);  // 10-90% edge of ck and ckb, s
 
-  integer nb, na, nt, band, acq, trk;
-  real f;
+  integer na, nt;
+  real tp, f, s, vs, vck;
 
   analog begin
-    nb = 32*`LINE(b5) + 16*`LINE(b4) + 8*`LINE(b3) + 4*`LINE(b2) + 2*`LINE(b1) + `LINE(b0);
+    vs = V(vdd, vss);
     na = 16*`LINE(a4) + 8*`LINE(a3) + 4*`LINE(a2) + 2*`LINE(a1) + `LINE(a0);
     nt = `LINE(t31) + `LINE(t30) + `LINE(t29) + `LINE(t28) + `LINE(t27) + `LINE(t26)
        + `LINE(t25) + `LINE(t24) + `LINE(t23) + `LINE(t22) + `LINE(t21) + `LINE(t20)
@@ -50,13 +58,17 @@ module dco(en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
        + `LINE(t13) + `LINE(t12) + `LINE(t11) + `LINE(t10) + `LINE(t9) + `LINE(t8)
        + `LINE(t7) + `LINE(t6) + `LINE(t5) + `LINE(t4) + `LINE(t3) + `LINE(t2)
        + `LINE(t1) + `LINE(t0);
-    band = 63 - nb;
-    acq  = 31 - na;
-    trk  = 32 - nt;
-    f = F_MID * pow(1.0 + BAND_STEP, band - BAND_MID) * pow(1.0 + ACQ_STEP, acq - ACQ_MID)
-              * (1.0 + TRK_STEP * (trk - TRK_MID));
-    if (V(en) < VTH) f = 0.0;
+    tp = T0 + WB5*`LINE(b5) + WB4*`LINE(b4) + WB3*`LINE(b3) + WB2*`LINE(b2) + WB1*`LINE(b1)
+       + WB0*`LINE(b0) + WACQ*na + WTRK*nt;
+    f = (1.0 + 1e-6 * (KVDD * (vs - VNOM) * 1e3 + FTRIM_PPM)) / tp;
+    if (`LINE(en) == 0) f = 0.0;
+    // tanh(S sin x) crosses 10% and 90% at sin x = -+atanh(0.8)/S: T_EDGE apart when
+    // S = atanh(0.8)/sin(pi f T_EDGE); bounded where an edge would take half the period
+    s = 1.0986123 / sin(`M_PI * min(max(f, 1e6) * T_EDGE, 0.45));
     V(ph) <+ PH0 + idt(f, 0.0);
-    V(ck) <+ 0.5 * VDD * (1.0 + tanh(SHARP * sin(2.0 * `M_PI * V(ph))));
+    vck = 0.5 * vs * (1.0 + tanh(s * sin(2.0 * `M_PI * V(ph))));
+    V(ck, vss) <+ vck;
+    V(ckb, vss) <+ vs - vck;
+    V(per) <+ 1e9 * tp / (1.0 + 1e-6 * (KVDD * (vs - VNOM) * 1e3 + FTRIM_PPM));
   end
 endmodule

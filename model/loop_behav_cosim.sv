@@ -1,48 +1,147 @@
-// loop_behav_cosim -- the loop model's digital part for d_cosim: behavioural retimer, TDC and
-// DCO counter (tdc_behav) around the loop logic (adpll_cosim, the same block as in the
-// transistor loop). One input vector, one output vector; first element of a bracket list = MSB:
-//   din  (3):  ref ck rst_n
-//   dout (45): en band5 .. band0 acq4 .. acq0 trk31 .. trk0 rrd
-// (as two ports, dout_hi = dout[44:32] and dout_lo = dout[31:0]: a d_cosim port of Icarus
-// carries at most 32 bits; see rtl/cosim/adpll_cosim.sv)
-// Parameters: the logic's presets (as adpll_cosim) and the TDC's (as tdc_behav).
+// loop_behav_cosim -- the loop model's digital part for d_cosim: the REF clock (with its phase
+// step), the behavioural retimer, TDC and counter (tdc_behav) reading the Verilog-A DCO's phase,
+// and the loop logic (adpll_cosim, the same block as in the transistor loop).
+// Ports in declaration order; the first element of a deck's bracket list is a port's MSB:
+//   din_ph  (32): DCO phase, cycles modulo 256, Q8.24      din_per (24): DCO period, ns, Q2.22
+//   dout_hi (14): done ref en band5 .. band0 acq4 .. acq0  dout_lo (32): trk31 .. trk0
+// (a d_cosim port of Icarus carries at most 32 bits; see rtl/cosim/adpll_cosim.sv).
+// REF: rising edge n at T_REF0 + n/F_REF_HZ; STEP_N phase steps at edges k0 + i STEP_EVERY,
+// alternately STEP_UI DCO periods (1/(FCW F_REF_HZ)) later and back (STEP_N = 0: none); 50% duty.
+// k0 = STEP_CYC, or, when STEP_CYC is 0, the REF edge STEP_AFTER_LOCK after the logic's lock
+// flag first rises; then every step goes one way, later when the tracking code is at 16 or
+// above (the code moves down) and earlier below it, so that no step drives the code onto a
+// rail. STEP_LOG: a line "step i k sign" a step (sign +1: later), and (steps after lock)
+// "done n" STEP_EVERY edges after the last, when the output `done` rises.
+// MODEL_LOG: a line a REF rising edge while the DCO runs: "n t_ref_ps ph period_ps", ph being
+// the DCO's phase at that edge in cycles, unwrapped from the start.
+// Parameters: the logic's (passed to adpll_cosim), the TDC's (passed to tdc_behav) and the run's.
 `timescale 1ps/1fs
 module loop_behav_cosim #(
-  parameter int  FCW = 16, BAND = 32, ACQ = 16, TRK = 16,
+  parameter int  MODE = 1, FCW = 16, BAND = 32, ACQ = 16, TRK = 16,
   parameter real K_CF = 4.36,
   parameter real OFF_C0P0 = 1.0, OFF_C0P1 = 1.0, OFF_C1P0 = 1.0, OFF_C1P1 = 1.0,
   parameter real OFF_C2P0 = 1.0, OFF_C2P1 = 1.0, OFF_C3P0 = 1.0, OFF_C3P1 = 1.0,
   parameter real OFF_C4P0 = 1.0, OFF_C4P1 = 1.0, OFF_R0 = 0.0,
   parameter real T_REF_DELTA = 727.2727, K_DCO_HZ = 1.4e6, F_REF_HZ = 250.0e6,
-  parameter real ALPHA = 0.09765625, RHO = 0.00244140625,
-  parameter int  GEAR_MAX = 24,
+  parameter real ALPHA = 0.08984375, RHO = 0.002197265625,
+  parameter int  GEAR_MAX = 24, GEAR_OFF = 0,
   parameter real GEAR_THR_UI = 0.0, LOCK_THR_UI = 0.0625, LOL_THR_UI = 0.25,
-  parameter int  START_CYC = 2, FINE_EN = 1,
-  parameter real T_S = 24.0, DELTA = 5.5, M_FAST = 8.0, T_START = 20.0, T_RT = 15.0, T_LAG = 6.0,
-  parameter LOG = "loop_behav.log"
+  parameter int  START_CYC = 2, FINE_EN = 1, BIAS_CYC = 8, SETTLE_CYC = 2,
+  parameter real ACQ_RATIO = 17.14, K_MIN = 16.0, K_MAX = 4000.0, REACH_UI = 0.5,
+  parameter LOG = "",
+  parameter real T_S = 24.0, DELTA = 5.5, M_FAST = 8.0,
+  parameter real TDC_OFF_C0P0 = 0.95, TDC_OFF_C0P1 = 0.95, TDC_OFF_C1P0 = 0.95,
+  parameter real TDC_OFF_C1P1 = 0.95, TDC_OFF_C2P0 = 0.95, TDC_OFF_C2P1 = 0.95,
+  parameter real TDC_OFF_C3P0 = 0.95, TDC_OFF_C3P1 = 0.95, TDC_OFF_C4P0 = 0.95,
+  parameter real TDC_OFF_C4P1 = 0.95, TDC_OFF_R0 = 0.0,
+  parameter real T_START = 20.0, T_RT = 15.0, T_SU = 0.0, T_LAG = 6.0,
+  parameter real T_REF0 = 1000.0, RST_PS = 200.0,
+  parameter real STEP_UI = 0.0,
+  parameter int  STEP_CYC = 0, STEP_EVERY = 0, STEP_N = 0, STEP_AFTER_LOCK = 0,
+  parameter STEP_LOG = "",
+  parameter MODEL_LOG = ""
 ) (
-  input  wire [2:0]  din,
-  output wire [12:0] dout_hi,
+  input  wire [31:0] din_ph,
+  input  wire [23:0] din_per,
+  output wire [13:0] dout_hi,
   output wire [31:0] dout_lo
 );
-  wire ref_ck = din[2], ck = din[1], rst_n = din[0];
-  wire [3:0] m; wire [5:1] qm; wire [7:0] qr; wire [4:0] qc; wire rrd;
-  wire [46:0] lo;   // en fine_en band acq trk lock lol
+  localparam real T_REF = 1.0e12 / F_REF_HZ;
+  localparam real T_DCO = T_REF / FCW;
 
-  tdc_behav #(.T_S(T_S), .DELTA(DELTA), .M_FAST(M_FAST), .T_START(T_START), .T_RT(T_RT),
-              .T_LAG(T_LAG))
-    u_tdc (.ref_ck(ref_ck), .ck(ck), .fine_en(lo[45]), .m(m), .qm(qm), .qr(qr), .q(qc), .rrd(rrd));
+  wire [46:0] lo;   // the logic's outputs: en fine_en band acq trk lock lol
+
+  // REF and reset
+  reg ref_ck = 1'b0, rst_n;
+  integer n = 0, ns, k0 = -1, i_st, fs = 0, sgn = 1;
+  real t_next;
+  reg done = 1'b0;
+  function automatic integer steps_by(input integer e);   // phase steps at or before edge e
+    integer i, k;
+    k = 0;
+    if (k0 >= 0) for (i = 0; i < STEP_N; i = i + 1) if (e >= k0 + i * STEP_EVERY) k = k + 1;
+    return k;
+  endfunction
+  initial begin
+    if (STEP_LOG != "") fs = $fopen(STEP_LOG, "w");
+    if (STEP_N > 0 && STEP_CYC > 0) k0 = STEP_CYC;
+  end
+  initial begin rst_n = 1'b1; #2 rst_n = 1'b0; #(RST_PS - 2.0) rst_n = 1'b1; end   // high, then a falling edge: the reset acts
+  initial begin
+    #(T_REF0);
+    forever begin
+      ref_ck = 1'b1;
+      #(T_REF / 2.0) ref_ck = 1'b0;
+      n = n + 1;
+      // steps placed after lock: from the first REF fall with the lock flag up
+      if (k0 < 0 && STEP_N > 0 && STEP_AFTER_LOCK > 0 && lo[1] === 1'b1) begin
+        k0 = n + STEP_AFTER_LOCK;
+        sgn = (u_logic.fine >= 6'd16) ? 1 : -1;
+      end
+      if (k0 >= 0 && n == k0 && fs != 0)
+        for (i_st = 0; i_st < STEP_N; i_st = i_st + 1)
+          $fdisplay(fs, "step %0d %0d %0d", i_st, k0 + i_st * STEP_EVERY,
+                    (STEP_CYC > 0) ? ((i_st % 2 == 0) ? 1 : -1) : sgn);
+      if (k0 >= 0 && STEP_CYC == 0 && n == k0 + STEP_N * STEP_EVERY) begin
+        done = 1'b1;
+        if (fs != 0) begin $fdisplay(fs, "done %0d", n); $fflush(fs); end
+      end
+      ns = steps_by(n);
+      t_next = T_REF0 + n * T_REF
+             + ((STEP_CYC > 0) ? ((ns % 2 == 1) ? STEP_UI * T_DCO : 0.0) : sgn * ns * STEP_UI * T_DCO);
+      #(t_next - $realtime);
+    end
+  end
+
+  // the shim puts the inputs on the top's port nets, which a port connection may not pass on
+  logic [31:0] ph_in = '0;
+  logic [23:0] per_in = '0;
+  always @(din_ph or din_per) begin ph_in = din_ph; per_in = din_per; end
+
+  wire [3:0] m; wire [5:1] qm; wire [7:0] qr; wire [4:0] qc; wire rrd;
+
+  tdc_behav #(.T_S(T_S), .DELTA(DELTA), .M_FAST(M_FAST),
+              .OFF_C0P0(TDC_OFF_C0P0), .OFF_C0P1(TDC_OFF_C0P1), .OFF_C1P0(TDC_OFF_C1P0),
+              .OFF_C1P1(TDC_OFF_C1P1), .OFF_C2P0(TDC_OFF_C2P0), .OFF_C2P1(TDC_OFF_C2P1),
+              .OFF_C3P0(TDC_OFF_C3P0), .OFF_C3P1(TDC_OFF_C3P1), .OFF_C4P0(TDC_OFF_C4P0),
+              .OFF_C4P1(TDC_OFF_C4P1), .OFF_R0(TDC_OFF_R0),
+              .T_START(T_START), .T_RT(T_RT), .T_SU(T_SU), .T_LAG(T_LAG))
+    u_tdc (.ref_ck(ref_ck), .en(lo[46]), .fine_en(lo[45]), .din_ph(ph_in), .din_per(per_in),
+           .m(m), .qm(qm), .qr(qr), .q(qc), .rrd(rrd));
 
   adpll_cosim #(
-    .FCW(FCW), .BAND(BAND), .ACQ(ACQ), .TRK(TRK), .K_CF(K_CF),
+    .MODE(MODE), .FCW(FCW), .BAND(BAND), .ACQ(ACQ), .TRK(TRK), .K_CF(K_CF),
     .OFF_C0P0(OFF_C0P0), .OFF_C0P1(OFF_C0P1), .OFF_C1P0(OFF_C1P0), .OFF_C1P1(OFF_C1P1),
     .OFF_C2P0(OFF_C2P0), .OFF_C2P1(OFF_C2P1), .OFF_C3P0(OFF_C3P0), .OFF_C3P1(OFF_C3P1),
     .OFF_C4P0(OFF_C4P0), .OFF_C4P1(OFF_C4P1), .OFF_R0(OFF_R0),
     .T_REF_DELTA(T_REF_DELTA), .K_DCO_HZ(K_DCO_HZ), .F_REF_HZ(F_REF_HZ),
-    .ALPHA(ALPHA), .RHO(RHO), .GEAR_MAX(GEAR_MAX), .GEAR_THR_UI(GEAR_THR_UI),
-    .LOCK_THR_UI(LOCK_THR_UI), .LOL_THR_UI(LOL_THR_UI), .START_CYC(START_CYC),
-    .FINE_EN(FINE_EN), .LOG(LOG)
+    .ALPHA(ALPHA), .RHO(RHO), .GEAR_MAX(GEAR_MAX), .GEAR_OFF(GEAR_OFF),
+    .GEAR_THR_UI(GEAR_THR_UI), .LOCK_THR_UI(LOCK_THR_UI), .LOL_THR_UI(LOL_THR_UI),
+    .START_CYC(START_CYC), .FINE_EN(FINE_EN), .BIAS_CYC(BIAS_CYC), .SETTLE_CYC(SETTLE_CYC),
+    .ACQ_RATIO(ACQ_RATIO), .K_MIN(K_MIN), .K_MAX(K_MAX), .REACH_UI(REACH_UI), .LOG(LOG)
   ) u_logic (.din({ref_ck, rst_n, m, qm, qr, qc}), .dout_hi(lo[46:32]), .dout_lo(lo[31:0]));
 
-  assign {dout_hi, dout_lo} = {lo[46], lo[44:2], rrd};
+  assign dout_hi = {done, ref_ck, lo[46], lo[44:34]};
+  assign dout_lo = lo[33:2];
+
+  // model log: the DCO's phase at each REF rising edge, unwrapped
+`ifndef SYNTHESIS
+  integer fd = 0, nr = 0;
+  real ph_unw = 0.0, ph_last = 0.0, dph;
+  logic started = 1'b0;
+  initial if (MODEL_LOG != "") fd = $fopen(MODEL_LOG, "w");
+  always @(posedge ref_ck) begin
+    #(3.0);
+    if (fd != 0 && lo[46] === 1'b1 && u_tdc.tp > 0.0) begin
+      dph = u_tdc.ph_r - ph_last;
+      dph = dph - 256.0 * $floor(dph / 256.0);
+      ph_unw = started ? ph_unw + dph : u_tdc.ph_r;
+      ph_last = u_tdc.ph_r;
+      started = 1'b1;
+      $fdisplay(fd, "%0d %0.4f %0.9f %0.6f", nr, u_tdc.t_r, ph_unw, u_tdc.tp);
+      $fflush(fd);
+    end
+    nr = nr + 1;
+  end
+`endif
 endmodule

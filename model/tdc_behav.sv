@@ -1,71 +1,117 @@
-// tdc_behav -- behaviour of the retimer, the TDC and the DCO counter, for the loop model.
-//
-// Gives the same code fields as the transistor blocks (docs/design.md, "TDC: code definition"):
-//   rrd : REF sampled on DCO rising edges by two flops: rises T_RT after the second DCO rising
-//         edge that follows REF's rising edge (and falls likewise after REF falls);
-//   q   : 5-bit count of DCO rising edges, captured on the first DCO falling edge after rrd rises;
-//   TDC : t = rrd - REF - T_START is cut into C = floor(t / t_s) tap toggles (P = C div 5
-//         rotations, c = C mod 5) and r = t - C t_s; the Vernier gives f = floor((r + m) / delta)
-//         ones (0..8). Taps at rest p1..p5 = 1 0 1 0 1; tap k has toggled P + (k <= c) times.
-//         When rrd falls within T_LAG after a p5 toggle the Gray counter has not counted it yet
-//         (P - 1 is captured) and the decoder's parity fix restores it.
+// tdc_behav -- the retimer, the TDC and the DCO counter as behaviour, for the loop model. They
+// read the Verilog-A DCO's phase at the REF edge instead of timing its edges, so that the
+// analog time step can be coarse: the deck digitises the DCO's phase ph (cycles, modulo 256,
+// Q8.24) and period (ns, Q2.22) at every analog time point, and between two points the phase
+// advances at the constant rate 1/period (the bank codes change only on the logic's REF falling
+// edge). At REF's rising edge t_r, read T_READ later:
+//   ph_r  = ph_k + (t_r - t_k) / T                 phase at t_r from the latest sample (t_k, ph_k, T)
+//   e1    = first DCO rising edge (whole phase) at or after t_r + T_SU    (retimer, first flop)
+//   rrd   = e1 + T + T_RT                                                  (second flop)
+//   q     = rising edges counted up to the first DCO falling edge (phase k + 1/2) after rrd, mod 32
+//   TDC   t = rrd - t_r - T_START; C = floor(t / T_S) tap toggles (P = C div 5, c = C mod 5),
+//         r = t - C T_S; Vernier f = floor((r + m) / DELTA), 0..8, with the margin
+//         m = M_FAST + (OFF(c, P mod 2) - mean OFF + [P = 0] OFF_R0) DELTA
+// so that the decode of docs/design.md (D = C K_cf + f - off(c, P mod 2) - [P = 0] off_r0) with
+// the TDC's own offsets gives D = t / DELTA + M_FAST / DELTA - mean OFF - 1/2 on average: the
+// OFF_* and M_FAST here are the transfer the TDC bench measured, not the logic's calibration. Taps at rest p1..p5 = 1 0 1 0 1; tap k has toggled
+// P + [k <= c] times. When rrd comes within T_LAG after a p5 toggle the Gray counter has not
+// counted it yet (P - 1 is captured) and the decoder's parity fix restores it. Codes and count
+// change at rrd and hold until the next; nothing changes while the DCO is off (en low).
 // Times in ps (timescale 1ps/1fs).
 `timescale 1ps/1fs
 module tdc_behav #(
-  parameter real T_S     = 24.0,   // ring stage delay
-  parameter real DELTA   = 5.5,    // Vernier step
-  parameter real M_FAST  = 8.0,    // fast-line margin m
-  parameter real T_START = 20.0,   // REF edge to the ring's start (input buffer, NAND)
-  parameter real T_RT    = 15.0,   // retimer clock-to-output
-  parameter real T_LAG   = 6.0     // rotation counter's capture lag after a p5 toggle
+  parameter real T_S      = 24.0,   // ring stage delay
+  parameter real DELTA    = 5.5,    // Vernier step
+  parameter real M_FAST   = 8.0,    // fast-line margin m, mean over (c, parity)
+  parameter real OFF_C0P0 = 0.95,   // the TDC's offsets off(c, parity), fine steps
+  parameter real OFF_C0P1 = 0.95,
+  parameter real OFF_C1P0 = 0.95,
+  parameter real OFF_C1P1 = 0.95,
+  parameter real OFF_C2P0 = 0.95,
+  parameter real OFF_C2P1 = 0.95,
+  parameter real OFF_C3P0 = 0.95,
+  parameter real OFF_C3P1 = 0.95,
+  parameter real OFF_C4P0 = 0.95,
+  parameter real OFF_C4P1 = 0.95,
+  parameter real OFF_R0   = 0.0,    // first rotation's offset, fine steps
+  parameter real T_START  = 20.0,   // REF edge to the ring's start (input buffer, NAND)
+  parameter real T_RT     = 15.0,   // retimer clock to rrd
+  parameter real T_SU     = 0.0,    // REF edge to the retimer's decision point (buffer less setup)
+  parameter real T_LAG    = 6.0,    // rotation counter's capture lag after a p5 toggle
+  parameter real ADC_DLY  = 1.0,    // the deck's adc_bridge delay
+  parameter real T_READ   = 2.5     // REF edge to the read of the latest phase sample
 ) (
-  input  wire       ref_ck,
-  input  wire       ck,         // DCO
-  input  wire       fine_en,
-  output reg  [3:0] m,          // Gray rotation count
-  output reg  [5:1] qm,         // coarse taps
-  output reg  [7:0] qr,         // Vernier arbiters
-  output reg  [4:0] q,          // held DCO count
-  output reg        rrd
+  input  wire        ref_ck,
+  input  wire        en,          // DCO running
+  input  wire        fine_en,
+  input  wire [31:0] din_ph,      // DCO phase, cycles modulo 256, Q8.24
+  input  wire [23:0] din_per,     // DCO period, ns, Q2.22
+  output reg  [3:0]  m,           // Gray rotation count
+  output reg  [5:1]  qm,          // coarse taps
+  output reg  [7:0]  qr,          // Vernier arbiters
+  output reg  [4:0]  q,           // held DCO count
+  output reg         rrd
 );
-  real t_ref = 0.0;
-  reg  s1 = 1'b0;
-  reg  armed = 1'b0;
-  reg  [4:0] cnt = 5'd0;
+  function automatic real off_of(input integer i);   // word 2c + parity
+    case (i)
+      0: return OFF_C0P0;  1: return OFF_C0P1;  2: return OFF_C1P0;  3: return OFF_C1P1;
+      4: return OFF_C2P0;  5: return OFF_C2P1;  6: return OFF_C3P0;  7: return OFF_C3P1;
+      8: return OFF_C4P0;  default: return OFF_C4P1;
+    endcase
+  endfunction
+
+  localparam real off_mean = (OFF_C0P0 + OFF_C0P1 + OFF_C1P0 + OFF_C1P1 + OFF_C2P0 + OFF_C2P1
+                             + OFF_C3P0 + OFF_C3P1 + OFF_C4P0 + OFF_C4P1) / 10.0;
+
+  // latest sample of the phase (cycles), the period (ps) and its time
+  real ph_k = 0.0, tp_k = 0.0, t_k = 0.0;
+  always @(din_ph or din_per)
+    if ((^{din_ph, din_per}) !== 1'bx) begin
+      ph_k = real'(din_ph) / 16777216.0;
+      tp_k = 1000.0 * real'(din_per) / 4194304.0;
+      t_k  = $realtime - ADC_DLY;
+    end
 
   initial begin m = 4'd0; qm = 5'b10101; qr = 8'd0; q = 5'd0; rrd = 1'b0; end
 
-  always @(posedge ref_ck) t_ref = $realtime;
+  // results of the conversion at the last REF edge (observation)
+  real t_r = 0.0, ph_r = 0.0, tp = 0.0, t_rrd = 0.0;
+  real ph1, e1, ph_rrd, t, r, mg;
+  integer kf, cc, pp, c, f, k, pcap;
+  logic [3:0] m_n; logic [5:1] qm_n; logic [7:0] qr_n;
 
-  // Retimer: two flops on DCO rising edges.
-  always @(posedge ck) begin
-    s1  <= #(T_RT) ref_ck;
-    rrd <= #(T_RT) s1;
-  end
-
-  // Counter: every DCO rising edge; capture on the first falling edge after rrd rises.
-  always @(posedge ck) cnt <= cnt + 5'd1;
-  always @(posedge rrd) armed = 1'b1;
-  always @(negedge ck) if (armed) begin q <= cnt; armed = 1'b0; end
-
-  // TDC conversion at rrd's rising edge; the fields hold until the next.
-  integer cc, pp, c, f, k, pcap;
-  real t, r;
-  always @(posedge rrd) begin
-    t  = $realtime - t_ref - T_START;
-    if (t < 0.0) t = 0.0;
-    cc = $rtoi(t / T_S);
-    r  = t - cc * T_S;
-    pp = cc / 5;
-    c  = cc % 5;
-    if (pp > 15) pp = 15;
-    pcap = (c == 0 && pp > 0 && r < T_LAG) ? pp - 1 : pp;
-    m  = 4'(pcap) ^ (4'(pcap) >> 1);
-    for (k = 1; k <= 5; k = k + 1)
-      qm[k] = (k % 2) ^ ((pp + ((k <= c) ? 1 : 0)) % 2);
-    f  = $rtoi((r + M_FAST) / DELTA);
-    if (f > 8) f = 8;
-    if (f < 0) f = 0;
-    for (k = 0; k < 8; k = k + 1) qr[k] = fine_en && (k < f);
+  always @(posedge ref_ck) begin
+    t_r = $realtime;
+    #(T_READ);
+    if (en === 1'b1 && tp_k > 0.0) begin
+      tp     = tp_k;
+      ph_r   = ph_k + (t_r - t_k) / tp;
+      ph1    = ph_r + T_SU / tp;
+      e1     = t_r + T_SU + ($ceil(ph1) - ph1) * tp;
+      t_rrd  = e1 + tp + T_RT;
+      ph_rrd = ph_r + (t_rrd - t_r) / tp;
+      kf     = $rtoi($floor(ph_rrd - 0.5)) + 1;
+      t      = t_rrd - t_r - T_START;
+      if (t < 0.0) t = 0.0;
+      cc     = $rtoi($floor(t / T_S));
+      r      = t - cc * T_S;
+      pp     = cc / 5;
+      c      = cc % 5;
+      if (pp > 15) pp = 15;
+      mg     = M_FAST + (off_of(2 * c + pp % 2) - off_mean + ((pp == 0) ? OFF_R0 : 0.0)) * DELTA;
+      f      = $rtoi($floor((r + mg) / DELTA));
+      if (f > 8) f = 8;
+      if (f < 0) f = 0;
+      pcap   = (c == 0 && pp > 0 && r < T_LAG) ? pp - 1 : pp;
+      m_n    = 4'(pcap) ^ (4'(pcap) >> 1);
+      for (k = 1; k <= 5; k = k + 1) qm_n[k] = (k % 2) ^ ((pp + ((k <= c) ? 1 : 0)) % 2);
+      for (k = 0; k < 8; k = k + 1) qr_n[k] = (fine_en === 1'b1) && (k < f);
+      rrd <= #(t_rrd - $realtime) 1'b1;
+      rrd <= #(t_rrd - $realtime + 50.0) 1'b0;
+      m   <= #(t_rrd - $realtime) m_n;
+      qm  <= #(t_rrd - $realtime) qm_n;
+      qr  <= #(t_rrd - $realtime) qr_n;
+      q   <= #(t_rrd - $realtime) 5'(kf);
+    end
   end
 endmodule

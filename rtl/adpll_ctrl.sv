@@ -1,53 +1,31 @@
-// adpll_ctrl -- the loop logic that acts during a run, clocked by REF (250 MHz).
+// adpll_ctrl -- the loop logic, REF domain (250 MHz, falling edge), with its register block on
+// the tile's bus clock.
 //
-// Every REF falling edge it reads the held TDC code (m, qm, qr) and DCO count q, decodes the
-// TDC, forms the phase error, runs the PI filter and registers the bank codes: one REF cycle
-// of latency. Presets come in as parameters (fixed point, formats below); in silicon they are
-// the register block's reset values and calibration results.
-//
-// Sequence after reset: codes at their presets, en and fine_en at their preset levels;
-// REF cycles 0 .. START_CYC-1 wait (held codes settle); at cycle START_CYC the phase is
-// re-zeroed by whole cycles and the filter starts in the acquisition gear (alpha x4, rho x16),
-// which ends after GEAR_MAX cycles, or earlier once |phi_E| < GEAR_THR for two cycles in a row
-// (GEAR_THR = 0, the preset: by count only; docs/logic.md says why).
-// lock: |phi_E| < LOCK_THR for 32 cycles in a row; lol: |phi_E| > LOL_THR for 8 cycles in a
-// row (held until reset). settled follows lock; cal_fail is 0 (no calibration in this logic yet).
-//
-// Fixed-point formats
-//   P_KCF      K_cf = t_s/delta              unsigned Q3.8
-//   P_OFF      off(c, parity), 10 words      signed Q4.6 fine steps, word 2c + parity
-//   P_OFF_R0   first-rotation offset         signed Q4.6
-//   P_TREF_INV delta / T_ref                 unsigned Q0.28
-//   P_K        k = fref / K_DCO              unsigned Q8.8 tracking LSB per UI
-//   P_ALPHA, P_RHO                           unsigned Q0.12 (400 = 2^-4+2^-5+2^-8, 10 = 2^-9+2^-11)
-//   thresholds                               unsigned Q5.12 UI
-//   internal: D Q10.6; eps, phi_E Q5.12 (wrap +-16 UI); kp, ki Q10.16; I Q8.16
-module adpll_ctrl #(
-  parameter logic [5:0]       P_BAND     = 6'd32,
-  parameter logic [4:0]       P_ACQ      = 5'd16,
-  parameter logic [5:0]       P_TRK      = 6'd16,
-  parameter logic [10:0]      P_KCF      = 11'd1116,
-  parameter logic [99:0]      P_OFF      = {10{10'd64}},
-  parameter logic [9:0]       P_OFF_R0   = 10'd0,
-  parameter logic [27:0]      P_TREF_INV = 28'd369099,
-  parameter logic [15:0]      P_K        = 16'd45714,
-  parameter logic [11:0]      P_ALPHA    = 12'd400,
-  parameter logic [11:0]      P_RHO      = 12'd10,
-  parameter logic [7:0]       P_GEAR_MAX = 8'd24,
-  parameter logic [15:0]      P_GEAR_THR = 16'd0,
-  parameter logic [15:0]      P_LOCK_THR = 16'd256,
-  parameter logic [15:0]      P_LOL_THR  = 16'd1024,
-  parameter logic [7:0]       P_START_CYC = 8'd2,
-  parameter logic             P_FINE_EN  = 1'b1,
-  parameter logic             P_EN_RESET = 1'b1
-) (
+// Pipeline (design review L13, V5): REF's rising edge samples the phase; the held TDC code
+// (m, qm, qr) and DCO count q are captured at REF's fall; in the next cycle the decode and the
+// folded gains (one multiply from a code to the filter's sums, phase_fold) run the filter,
+// which registers the bank codes at the next fall: 1.5 REF cycles from the sampling edge to
+// the new code. phi_E itself, with the decoded code, is registered on that same edge for the
+// sequencer, the lock detector and observation. Constants and presets are registers
+// (adpll_regs); in a cold start the calibration's k, acquisition step ratio, delta/T_ref and
+// (c, parity) offsets replace the registers' seeds; their products with the loop gains are
+// registers too (they follow a register or the gear within three cycles).
+// Internal formats: D Q10.6; eps, phi_E Q5.12 (wrap +-16 UI); kp, ki Q16.16; I Q.16.
+module adpll_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
-  input  logic [4:0]  fcw,
-  input  logic [3:0]  m,          // TDC rotation count, Gray
-  input  logic [5:1]  qm,         // TDC coarse arbiters
-  input  logic [7:0]  qr,         // TDC Vernier arbiters
-  input  logic [4:0]  q,          // held DCO count
+  // register bus
+  input  logic        bus_clk,
+  input  logic        bus_we,
+  input  logic [5:0]  bus_addr,
+  input  logic [31:0] bus_wdata,
+  output logic [31:0] bus_rdata,
+  // held codes of the TDC and the counter
+  input  logic [3:0]  m,          // rotation count, Gray
+  input  logic [5:1]  qm,         // coarse arbiters
+  input  logic [7:0]  qr,         // Vernier arbiters
+  input  logic [4:0]  q,          // DCO count
+  // DCO, TDC mode, status
   output logic [5:0]  band,
   output logic [4:0]  acq,
   output logic [31:0] trk,
@@ -57,102 +35,185 @@ module adpll_ctrl #(
   output logic        lol,
   output logic        settled,
   output logic        cal_fail,
-  output logic signed [16:0] phi_e,   // observation: phase error, Q5.12
-  output logic [5:0]  fine            // observation: tracking code
+  // observation
+  output logic signed [16:0] phi_e,
+  output logic [5:0]  fine
 );
-  // ---- registers (reset to presets) ----------------------------------------------------
+  logic        cfg_start, cfg_preset, cfg_gear_off, cfg_hold, cfg_coarse, cfg_acq_off;
+  logic [4:0]  cfg_fcw;
+  logic [5:0]  cfg_band, cfg_trk;
+  logic [4:0]  cfg_acq;
+  logic [11:0] cfg_alpha, cfg_rho;
+  logic [7:0]  cfg_gear_cyc, cfg_bias_cyc, cfg_start_cyc, cfg_settle_cyc;
+  logic [3:0]  cfg_gear_ps, cfg_gear_is;
+  logic [15:0] cfg_lock_thr, cfg_lol_thr, cfg_k_min, cfg_k_max, cfg_reach, cfg_acq_ratio;
+  logic [10:0] cfg_kcf;
+  logic [27:0] cfg_tref_inv;
+  logic [19:0] cfg_k;
+  logic [9:0][9:0] cfg_off;
+  logic [9:0]  cfg_off_r0;
+
+  logic        start_s;
+  logic [3:0]  state, fail_cause;
+  logic        pd_run, pd_rezero, f_load, f_run, gear, f_adj_en, det_en, cal_done, lost, at_rail;
+  logic signed [31:0] f_adj, integ;
+  logic [19:0] k_act, k_cal;
+  logic [15:0] ratio_act, ratio_cal;
+  logic [27:0] tref_act, tref_cal;
+  logic [10:0] kcf_act;
+  logic [9:0][9:0] off_act;
+  logic [5:0]  trk_code;
   logic [27:0] inv_tdco;      // delta / T_DCO = N * delta / T_ref, Q0.28
-  logic [25:0] kp, ki;        // k*alpha, k*rho, Q10.16
-  logic [7:0]  cyc, gcnt;
-  logic        gear, small_d;
-  logic [5:0]  lock_cnt;
-  logic [3:0]  lol_cnt;
+  logic [30:0] inv_kcf;       // K_cf * delta / T_DCO, Q3.28
+  logic [31:0] kp, ki;        // k*alpha, k*rho, Q16.16
+  logic [31:0] kp_g, ki_g;    // geared
+  logic [31:0] kp_a, ki_a;    // geared, with their products below
+  logic [47:0] kp_c, ki_c;    // times K_cf delta/T_DCO, Q.28 LSB per coarse step
+  logic [47:0] kp_c5, ki_c5;  // five times that (a rotation)
+  logic [37:0] kp_f, ki_f;    // times delta/T_DCO, Q.28 LSB per 1/64 fine step
+  logic [31:0] ks_g, ks_a;    // kp + ki, geared, and its products
+  logic [47:0] ks_c, ks_c5;
+  logic [37:0] ks_f;
+  logic signed [55:0] base28, sx, sy, syh;   // the filter's sums, Q.28
+  logic [3:0]  m_r;           // codes captured at REF's fall
+  logic [5:1]  qm_r;
+  logic [7:0]  qr_r;
+  logic [4:0]  q_r;
+  logic        fine_en_r;     // TDC mode the captured code was taken in
+  logic [4:0]  rr;            // R_R of the captured code
+  logic signed [16:0] phi_c;  // phi_E of the captured code (the filter's sample this edge)
+  logic signed [15:0] d_q;    // registered with phi_E, for the sequencer
+  logic [4:0]  q_q;
+  logic [6:0]  cc_q;
+  logic [2:0]  c_q;
+  logic        par_q;
+  logic [3:0]  f_q;
   logic signed [15:0] d;
   logic signed [16:0] eps;
-  logic [4:0] p_unused;
-  logic [2:0] c_unused;
-  logic [6:0] cc_unused;
-  logic [3:0] f_unused;
-  logic [16:0] abs_phi;
+  logic [4:0]  p_dec;
+  logic [2:0]  c_dec;
+  logic [6:0]  cc_dec;
+  logic [3:0]  f_dec;
 
+  adpll_regs u_regs (
+    .bus_clk(bus_clk), .rst_n(rst_n), .bus_we(bus_we), .bus_addr(bus_addr),
+    .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+    .cfg_start(cfg_start), .cfg_preset(cfg_preset), .cfg_gear_off(cfg_gear_off),
+    .cfg_hold(cfg_hold), .cfg_coarse(cfg_coarse), .cfg_acq_off(cfg_acq_off), .cfg_fcw(cfg_fcw),
+    .cfg_band(cfg_band), .cfg_acq(cfg_acq), .cfg_trk(cfg_trk), .cfg_alpha(cfg_alpha),
+    .cfg_rho(cfg_rho), .cfg_gear_cyc(cfg_gear_cyc), .cfg_gear_ps(cfg_gear_ps),
+    .cfg_gear_is(cfg_gear_is), .cfg_lock_thr(cfg_lock_thr), .cfg_lol_thr(cfg_lol_thr),
+    .cfg_kcf(cfg_kcf), .cfg_tref_inv(cfg_tref_inv), .cfg_k(cfg_k), .cfg_off(cfg_off),
+    .cfg_off_r0(cfg_off_r0), .cfg_bias_cyc(cfg_bias_cyc), .cfg_start_cyc(cfg_start_cyc),
+    .cfg_settle_cyc(cfg_settle_cyc), .cfg_k_min(cfg_k_min), .cfg_k_max(cfg_k_max),
+    .cfg_reach(cfg_reach), .cfg_acq_ratio(cfg_acq_ratio),
+    .st_state(state), .st_lock(lock), .st_lol(lol), .st_cal_fail(cal_fail),
+    .st_cal_done(cal_done), .st_gear(gear), .st_fail_cause(fail_cause), .st_band(band),
+    .st_acq(acq), .st_fine(fine), .st_k(k_act), .st_acq_ratio(ratio_act), .st_tref(tref_act),
+    .st_kcf(kcf_act),
+    .st_phi(phi_e));
+
+  sync2 u_sync_start (.clk(clk_ref), .rst_n(rst_n), .d(cfg_start), .q(start_s));
+
+  // derived constants, registered: one multiply between registers
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      band     <= P_BAND;
-      acq      <= P_ACQ;
-      en       <= P_EN_RESET;
-      fine_en  <= P_FINE_EN;
-      inv_tdco <= '0;
-      kp       <= '0;
-      ki       <= '0;
+      inv_tdco <= '0; inv_kcf <= '0;
+      kp <= '0; ki <= '0; kp_g <= '0; ki_g <= '0; kp_a <= '0; ki_a <= '0;
+      kp_c <= '0; ki_c <= '0; kp_c5 <= '0; ki_c5 <= '0; kp_f <= '0; ki_f <= '0;
+      ks_g <= '0; ks_a <= '0; ks_c <= '0; ks_c5 <= '0; ks_f <= '0;
     end else begin
-      en       <= 1'b1;
-      fine_en  <= P_FINE_EN;
-      // Q0.28 * 5 bits; Q8.8 * Q0.12 = Q8.20 -> Q10.16.
-      inv_tdco <= 28'(P_TREF_INV * fcw);
-      kp       <= 26'((32'(P_K) * 32'(P_ALPHA)) >> 4);
-      ki       <= 26'((32'(P_K) * 32'(P_RHO)) >> 4);
+      inv_tdco <= 28'(tref_act * cfg_fcw);
+      // Q0.28 * Q3.8 = Q3.36 -> Q3.28
+      inv_kcf  <= 31'((64'(inv_tdco) * 64'(kcf_act) + 64'd128) >> 8);
+      // Q12.8 * Q0.12 = Q12.20 -> Q16.16
+      kp       <= 32'((k_act * cfg_alpha) >> 4);
+      ki       <= 32'((k_act * cfg_rho) >> 4);
+      kp_g     <= gear ? 32'(kp << cfg_gear_ps) : kp;
+      ki_g     <= gear ? 32'(ki << cfg_gear_is) : ki;
+      ks_g     <= (gear ? 32'(kp << cfg_gear_ps) : kp) + (gear ? 32'(ki << cfg_gear_is) : ki);
+      kp_a     <= kp_g;
+      ki_a     <= ki_g;
+      ks_a     <= ks_g;
+      ks_c     <= 48'((80'(ks_g) * 80'(inv_kcf) + 80'd32768) >> 16);
+      ks_c5    <= 48'((80'(ks_g) * 80'(inv_kcf) * 80'd5 + 80'd32768) >> 16);
+      ks_f     <= 38'((64'(ks_g) * 64'(inv_tdco) + 64'd2097152) >> 22);
+      // Q16.16 * Q3.28 = Q.44 per coarse step -> Q.28
+      kp_c     <= 48'((80'(kp_g) * 80'(inv_kcf) + 80'd32768) >> 16);
+      ki_c     <= 48'((80'(ki_g) * 80'(inv_kcf) + 80'd32768) >> 16);
+      kp_c5    <= 48'((80'(kp_g) * 80'(inv_kcf) * 80'd5 + 80'd32768) >> 16);
+      ki_c5    <= 48'((80'(ki_g) * 80'(inv_kcf) * 80'd5 + 80'd32768) >> 16);
+      // Q16.16 * Q0.28 = Q.44 per fine step = Q.50 per 1/64 step -> Q.28
+      kp_f     <= 38'((64'(kp_g) * 64'(inv_tdco) + 64'd2097152) >> 22);
+      ki_f     <= 38'((64'(ki_g) * 64'(inv_tdco) + 64'd2097152) >> 22);
     end
   end
 
-  // ---- sequencer ---------------------------------------------------------------------------
-  logic rezero, run;
-  assign rezero = (cyc == P_START_CYC);
-  assign run    = (cyc >  P_START_CYC);
-
+  // codes captured at REF's fall; phi_E and the decoded code registered a cycle later
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      cyc  <= '0;
-      gear <= 1'b1;
-      gcnt <= '0;
-      small_d <= 1'b0;
+      m_r <= '0; qm_r <= '0; qr_r <= '0; q_r <= '0; fine_en_r <= 1'b0;
+      phi_e <= '0; d_q <= '0; q_q <= '0; cc_q <= '0; c_q <= '0; par_q <= 1'b0; f_q <= '0;
     end else begin
-      if (cyc != 8'hff) cyc <= cyc + 8'd1;
-      if (rezero || run) begin
-        small_d <= (abs_phi < 17'(P_GEAR_THR));
-        if (gear) gcnt <= gcnt + 8'd1;
-        if (gear && (gcnt + 8'd1 >= P_GEAR_MAX || (small_d && abs_phi < 17'(P_GEAR_THR))))
-          gear <= 1'b0;
-      end
+      m_r <= m; qm_r <= qm; qr_r <= qr; q_r <= q; fine_en_r <= fine_en;
+      phi_e <= phi_c; d_q <= d; q_q <= q_r; cc_q <= cc_dec; c_q <= c_dec; par_q <= p_dec[0];
+      f_q <= f_dec;
     end
   end
 
-  // ---- datapath ------------------------------------------------------------------------------
+  adpll_seq u_seq (
+    .clk(clk_ref), .rst_n(rst_n), .start(start_s), .cfg_start(cfg_start),
+    .cfg_preset(cfg_preset), .cfg_gear_off(cfg_gear_off), .cfg_hold(cfg_hold),
+    .cfg_coarse(cfg_coarse), .cfg_acq_off(cfg_acq_off), .cfg_band(cfg_band),
+    .cfg_acq(cfg_acq), .cfg_trk(cfg_trk), .cfg_bias_cyc(cfg_bias_cyc),
+    .cfg_start_cyc(cfg_start_cyc), .cfg_settle_cyc(cfg_settle_cyc),
+    .cfg_gear_cyc(cfg_gear_cyc), .cfg_k(cfg_k), .cfg_k_min(cfg_k_min), .cfg_k_max(cfg_k_max),
+    .cfg_reach(cfg_reach), .cfg_acq_ratio(cfg_acq_ratio), .cfg_fcw(cfg_fcw),
+    .cfg_tref_inv(cfg_tref_inv), .d(d_q), .q(q_q), .cc(cc_q), .c_dec(c_q), .par(par_q),
+    .f_dec(f_q), .cfg_kcf(cfg_kcf), .cfg_off(cfg_off), .phi(phi_e), .fine(fine),
+    .integ(integ), .lost(lost), .state(state), .en(en), .fine_en(fine_en), .band(band),
+    .acq(acq), .trk_code(trk_code), .pd_run(pd_run), .pd_rezero(pd_rezero), .f_load(f_load),
+    .f_run(f_run), .gear(gear), .f_adj_en(f_adj_en), .f_adj(f_adj), .det_en(det_en),
+    .k_act(k_act), .ratio_act(ratio_act), .tref_act(tref_act), .kcf_act(kcf_act),
+    .off_act(off_act), .cal_fail(cal_fail),
+    .cal_done(cal_done), .fail_cause(fail_cause), .k_cal(k_cal), .ratio_cal(ratio_cal),
+    .tref_cal(tref_cal));
 
   tdc_decode u_dec (
-    .fine_en(fine_en), .m(m), .qm(qm), .qr(qr), .kcf(P_KCF), .off(P_OFF), .off_r0(P_OFF_R0),
-    .p(p_unused), .c(c_unused), .cc(cc_unused), .f(f_unused), .d(d));
+    .fine_en(fine_en_r), .m(m_r), .qm(qm_r), .qr(qr_r), .kcf(kcf_act), .off(off_act),
+    .off_r0(cfg_off_r0), .p(p_dec), .c(c_dec), .cc(cc_dec), .f(f_dec), .d(d));
 
   phase_det u_pd (
-    .clk(clk_ref), .rst_n(rst_n), .run(run), .rezero(rezero), .n(fcw), .q(q), .d(d),
-    .inv_tdco(inv_tdco), .phi(phi_e), .eps(eps));
+    .clk(clk_ref), .rst_n(rst_n), .run(pd_run), .rezero(pd_rezero), .n(cfg_fcw), .q(q_r), .d(d),
+    .inv_tdco(inv_tdco), .phi(phi_c), .eps(eps), .r_r(rr));
 
-  assign abs_phi = phi_e[16] ? 17'(-phi_e) : 17'(phi_e);
+  // the filter's three sums, each one carry-save tree with the integrator and rounding in it:
+  // I + ki*phi + 1/2 (Q.16); I + (kp + ki)*phi + 1/2 + 1/2 (Q.16); I + kp*phi + 1/2
+  phase_fold u_fold_x (
+    .fine_en(fine_en_r), .a(rr - q_r), .p(p_dec), .c(c_dec), .f(f_dec), .off(off_act),
+    .off_r0(cfg_off_r0), .ka(ki_a), .kc(ki_c), .kc5(ki_c5), .kf(ki_f),
+    .b(base28 + 56'sd2048), .s(sx));
+
+  phase_fold u_fold_y (
+    .fine_en(fine_en_r), .a(rr - q_r), .p(p_dec), .c(c_dec), .f(f_dec), .off(off_act),
+    .off_r0(cfg_off_r0), .ka(ks_a), .kc(ks_c), .kc5(ks_c5), .kf(ks_f),
+    .b(base28 + 56'sd134219776), .s(sy));
+
+  phase_fold u_fold_h (
+    .fine_en(fine_en_r), .a(rr - q_r), .p(p_dec), .c(c_dec), .f(f_dec), .off(off_act),
+    .off_r0(cfg_off_r0), .ka(kp_a), .kc(kp_c), .kc5(kp_c5), .kf(kp_f),
+    .b(base28 + 56'sd134217728), .s(syh));
 
   pi_filter #(.FINE_MAX(32)) u_pi (
-    .clk(clk_ref), .rst_n(rst_n), .load(1'b0), .run(rezero || run), .gear(gear), .phi(phi_e),
-    .kp(kp), .ki(ki), .i_preset(P_TRK), .fine(fine), .at_rail());
+    .clk(clk_ref), .rst_n(rst_n), .load(f_load), .i_load(32'(cfg_trk) <<< 16), .run(f_run),
+    .adj_en(f_adj_en), .adj(f_adj), .base28(base28), .x(sx), .y(sy), .yh(syh), .fine(fine),
+    .integ(integ), .at_rail(at_rail));
 
-  bank_enc #(.UNITS(32)) u_enc (.fine(fine), .trk(trk));
+  lock_det u_lock (
+    .clk(clk_ref), .rst_n(rst_n), .en(det_en), .rail_ok(1'b1), .phi(phi_e), .at_rail(at_rail),
+    .lock_thr(cfg_lock_thr), .lol_thr(cfg_lol_thr), .lock(lock), .lol(lol), .lost(lost));
 
-  // ---- lock and loss of lock ---------------------------------------------------------------
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      lock_cnt <= '0;
-      lol_cnt  <= '0;
-      lock     <= 1'b0;
-      lol      <= 1'b0;
-    end else if (run) begin
-      if (abs_phi < 17'(P_LOCK_THR)) begin
-        if (lock_cnt != 6'd32) lock_cnt <= lock_cnt + 6'd1;
-      end else lock_cnt <= '0;
-      lock <= (abs_phi < 17'(P_LOCK_THR)) && (lock_cnt >= 6'd31);
-      if (abs_phi > 17'(P_LOL_THR)) begin
-        if (lol_cnt != 4'd8) lol_cnt <= lol_cnt + 4'd1;
-      end else lol_cnt <= '0;
-      if (lol_cnt >= 4'd7 && abs_phi > 17'(P_LOL_THR)) lol <= 1'b1;
-    end
-  end
+  bank_enc #(.UNITS(32)) u_enc (.fine(trk_code), .trk(trk));
 
-  assign settled  = lock;
-  assign cal_fail = 1'b0;
+  assign settled = lock;
 endmodule

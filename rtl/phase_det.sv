@@ -17,7 +17,8 @@ module phase_det (
   input  logic signed [15:0] d,          // TDC code, Q10.6
   input  logic [27:0]        inv_tdco,   // delta / T_DCO, Q0.28
   output logic signed [16:0] phi,        // phase error, Q5.12
-  output logic signed [16:0] eps         // fractional phase, Q5.12 (for observation)
+  output logic signed [16:0] eps,        // fractional phase, Q5.12 (for observation)
+  output logic [4:0]         r_r         // R_R modulo 32 of this cycle (not re-zeroed)
 );
   localparam logic [16:0] HALF = 17'd2048;   // 1/2 UI in Q5.12
 
@@ -35,6 +36,7 @@ module phase_det (
   // rezero: R_R = -floor(x + 1/2), so that phi = R_R + x lies in [-1/2, 1/2).
   assign rr_eff = rezero ? 5'(-xr[16:12]) : rr;
   assign phi    = signed'({rr_eff, 12'b0} + x);
+  assign r_r    = rr;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)           rr <= '0;

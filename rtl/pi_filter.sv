@@ -1,64 +1,79 @@
-// pi_filter -- type-II proportional-integral loop filter in positional form (design review R1).
+// pi_filter -- type-II proportional-integral filter in positional form (design review R1).
 //
 //   I    += k*rho*phi_E          (held while the code sits at a rail and the step pushes past it)
-//   fine  = I + k*alpha*phi_E    (rounded to the tracking code 0..FINE_MAX)
-// k = fref / K_DCO (tracking LSB per UI a REF cycle) is folded into the gains by the caller:
-// kp = k*alpha, ki = k*rho. The acquisition gear multiplies kp by 4 and ki by 16.
-// Formats: phi signed Q5.12 UI; kp, ki unsigned Q10.16 LSB/UI; I signed Q8.16 LSB.
+//   fine  = I + k*alpha*phi_E    (rounded and bounded to 0..FINE_MAX)
+// The sums come in resolved (phase_fold, with base28 = I << 12 added in the same carry-save
+// tree): x = I + k*rho*phi (+ 1/2 of I's LSB), I's candidate; y = I + (k*rho + k*alpha)*phi
+// (+ 1/2 code LSB), the code's; yh = I + k*alpha*phi (+ 1/2 code LSB), the code's when I is
+// held at a rail. The acquisition gear is already in the gains. Clamping I to 0..FINE_MAX
+// changes no code: the step of I and k*alpha*phi share phi's sign, and the code is clamped too.
+// load sets I to i_load and the code to its integer part (no step on that edge); adj moves I by
+// a signed amount (an acquisition step) on a running edge.
+// Formats: x, y, yh Q.28 tracking LSB; I, i_load, adj Q.16 tracking LSB in 32 bits.
 module pi_filter #(
   parameter int FINE_MAX = 32
 ) (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,
-  input  logic               load,       // preload I with i_preset (reset and start)
-  input  logic               run,        // filter acts this cycle
-  input  logic               gear,       // acquisition gear
-  input  logic signed [16:0] phi,        // Q5.12
-  input  logic [25:0]        kp,         // k*alpha, Q10.16
-  input  logic [25:0]        ki,         // k*rho, Q10.16
-  input  logic [5:0]         i_preset,   // integer tracking code
-  output logic [5:0]         fine,       // tracking code, registered
+  input  logic               load,
+  input  logic signed [31:0] i_load,
+  input  logic               run,
+  input  logic               adj_en,
+  input  logic signed [31:0] adj,
+  output logic signed [55:0] base28,     // I (after adj) in Q.28, into the sums
+  input  logic signed [55:0] x,
+  input  logic signed [55:0] y,
+  input  logic signed [55:0] yh,
+  output logic [5:0]         fine,
+  output logic signed [31:0] integ,
   output logic               at_rail
 );
   localparam logic signed [31:0] TOP = 32'(FINE_MAX) <<< 16;
 
-  logic signed [31:0] integ;            // I, Q.16 (bits above Q8.16 are sign)
-  logic signed [44:0] pprod, iprod;
-  logic signed [31:0] prop, inc, inew, sum, code;
-  logic hi, lo;
+  logic signed [31:0] base;
+  logic signed [43:0] xi, xs;
+  logic inc_pos, inc_neg, hi, lo, hold;
+  logic signed [27:0] code_y, code_h, code_i;
+  logic signed [43:0] sum;    // the code before rounding, Q.16 (observation)
+
+  assign base    = adj_en ? integ + adj : integ;
+  assign base28  = 56'(base) <<< 12;
+  assign xs      = 44'(x >>> 12);                     // I + inc, inc rounded to Q.16
+  assign inc_pos = xs > 44'(base);
+  assign inc_neg = xs < 44'(base);
+  assign hi      = fine >= 6'(FINE_MAX);
+  assign lo      = fine == 6'd0;
+  assign hold    = (hi && inc_pos) || (lo && inc_neg);
+  assign sum     = 44'(((hold ? yh : y) - 56'sd134217728) >>> 12);
+
+  // both codes bounded, then the hold picks one
+  function automatic logic signed [27:0] bound(input logic signed [55:0] v);
+    logic signed [27:0] c;
+    c = 28'(v >>> 28);
+    if (c > 28'(FINE_MAX)) c = 28'(FINE_MAX);
+    if (c < 0)             c = '0;
+    return c;
+  endfunction
 
   always_comb begin
-    pprod = 45'(phi) * 45'(signed'({1'b0, kp}));    // Q.28
-    iprod = 45'(phi) * 45'(signed'({1'b0, ki}));
-    prop  = 32'((pprod + 45'sd2048) >>> 12);         // Q.16
-    inc   = 32'((iprod + 45'sd2048) >>> 12);
-    if (gear) begin
-      prop = prop <<< 2;
-      inc  = inc <<< 4;
-    end
-    // Rail test on the code the last cycle gave: hold I while it sits at a rail.
-    hi   = (fine >= 6'(FINE_MAX));
-    lo   = (fine == 6'd0);
-    inew = integ;
-    if (!((hi && inc > 0) || (lo && inc < 0))) inew = integ + inc;
-    if (inew > TOP) inew = TOP;
-    if (inew < 0)   inew = 0;
-    sum  = inew + prop;
-    code = (sum + 32'sd32768) >>> 16;
-    if (code > 32'(FINE_MAX)) code = 32'(FINE_MAX);
-    if (code < 0)             code = 0;
+    xi = hold ? 44'(base) : xs;
+    if (xi > 44'(TOP)) xi = 44'(TOP);
+    if (xi < 0)        xi = '0;
+    code_y = bound(y);
+    code_h = bound(yh);
+    code_i = hold ? code_h : code_y;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ <= 32'(i_preset) <<< 16;
-      fine  <= i_preset;
+      integ <= 32'(FINE_MAX / 2) <<< 16;
+      fine  <= 6'(FINE_MAX / 2);
     end else if (load) begin
-      integ <= 32'(i_preset) <<< 16;
-      fine  <= i_preset;
+      integ <= i_load;
+      fine  <= 6'(i_load >>> 16);
     end else if (run) begin
-      integ <= inew;
-      fine  <= 6'(code);
+      integ <= 32'(xi);
+      fine  <= 6'(code_i);
     end
   end
 

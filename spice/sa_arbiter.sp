@@ -5,9 +5,12 @@
 * ck low: both sense nodes precharged high, the latch holds. ck high: the pair compares d with its
 * local complement db and the cross-coupled pair regenerates; a sense node low sets the latch.
 * db lags d by one small inverter: a constant offset, the same in every arbiter, calibrated.
-.subckt sa_arbiter vdd vss d ck q qb
+* hold high freezes the latch whatever the sense nodes do: the coarse arbiters are frozen before
+* the launch decodes them, so that the reported code is the decision the launch used (a late
+* resolution cannot change it afterwards). The Vernier and counter arbiters tie hold low.
+.subckt sa_arbiter vdd vss d ck hold q qb
 Ndbn db d vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ local complement of d: two fins, so that db follows d
-Ndbp db d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ closely and rising and falling d decide alike
+Ndbp db d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ closely; a falling d still decides some ps later than a rising one (the (c, parity) offsets)
 Nt x ck vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07     $ tail: two fins, fast evaluation
 N1 a1 d x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07       $ input pair: two fins each, sigma(Vt) 10.6 mV
 N2 a2 db x vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -19,14 +22,19 @@ Np5 sn ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08
 Np6 sp ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Np7 a1 ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ precharge of the pair's drains: no memory of the last decision
 Np8 a2 ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-* SR latch of two NANDs: sn low (d was high) sets q, sp low resets it; both high holds.
-Nq1p q sn vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* SR latch of two OAI21 gates, q = NOT((sn OR hold) AND qb): with hold low a NAND latch (sn low,
+* d was high, sets q; sp low resets it; both high holds); with hold high two cross-coupled inverters.
+Nq1p q sn yq vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ set pull-up in series with hold's: two fins, sets as fast as one fin alone
+Nq3p yq hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nq2p q qb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nq1n q sn xq vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nq3n q hold xq vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08      $ hold: keeps the pull-down on whatever sn does
 Nq2n xq qb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nb1p qb sp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb1p qb sp yb vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb3p yb hold vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nb2p qb q vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nb1n qb sp xb vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nb3n qb hold xb vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nb2n xb q vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cdb db vss {cw}
 Cx x vss {cw}
@@ -36,4 +44,6 @@ Csn sn vss {cw}
 Csp sp vss {cw}
 Cxq xq vss {cw}
 Cxb xb vss {cw}
+Cyq yq vss {cw}
+Cyb yb vss {cw}
 .ends sa_arbiter

@@ -13,6 +13,12 @@
 * e_c = XNOR(qm_c, qm_(c+1)), c = 1..5 (qm_6 = qm_1; c = 5 is c = 0), selects tap c+2 (mod 5).
 * Polarity: the launch edge takes tap j from NOT qm_j to qm_j, so x_j = qm_j ? pt_j : pb_j rises.
 * Both are transmission-gate muxes steered by the arbiters' q and qb.
+* Hold: replica stage 3's buffered complement (RRD + 3 t_s and two inverters) freezes the coarse
+* arbiters' latches until RRD falls. A boundary arbiter still unresolved then keeps the value its
+* latch holds, and the select decodes that same value: the launched tap is always c+2 of the
+* reported code, and for a tap at the strobe either value is right within the Vernier window.
+* The select then settles before tap c+2's second toggle (at least RRD + 6 t_s) with 3 t_s less
+* two inverters and the XNOR to spare (L1).
 * Arm: replica stage 4 (RRD + 4 t_s) enables the tap NAND3s, after tap c+2's first toggle (at most
 * RRD + 2 t_s) and before its second (at least RRD + 6 t_s): the arbiters' settling glitches are
 * blocked, and the decode has until RRD + 6 t_s - m.
@@ -20,11 +26,12 @@
 * starts, the Vernier is parked.
 * The fast path repeats the slow path's falling-tap branch after the replica: inverter, open gate,
 * NAND3, NAND5.
-* Margin m: the slow path's buffers and polarity mux put the slow edge later than the fast one's
-* matching cells by 7 to 15 ps (by tap and parity); the replica's tap capacitors, 8% below the
-* ring's, take about 6 ps back at tt, so that the advance r + m stays inside the Vernier's window
-* [delta, 8 delta) for every (c, parity). Being a fraction of the stage delay, m scales with t_s.
-.subckt tdc_launch vdd vss p1 p2 p3 p4 p5 q1 q2 q3 q4 q5 qb1 qb2 qb3 qb4 qb5 rrd en slow fast rrdb pt1 pt2 pt3 pt4 pt5 pb5
+* Margin m: the replica's tap capacitors, 17% below the ring's, centre the advance r + m (less
+* the Vernier arbiters' balance, about -9 ps at tt) in the window [-delta, 8 delta) of f = 0..8,
+* where r runs from about -15 to +14 ps at tt (the coarse arbiters decide 10 to 15 ps after the
+* strobe, later for a falling tap): 0.1 fF on each replica tap moves it 12.5 ps at tt. Being a
+* fraction of the stage delay, m scales with t_s.
+.subckt tdc_launch vdd vss p1 p2 p3 p4 p5 q1 q2 q3 q4 q5 qb1 qb2 qb3 qb4 qb5 rrd en slow fast rrdb hold pt1 pt2 pt3 pt4 pt5 pb5
 * RRD buffer: drives the clocks of the 5 coarse and 4 counter arbiters and the replica.
 Nr1n rr1 rrd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nr1p rr1 rrd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -39,7 +46,7 @@ N1rc r1 rrdb rd1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 N1rd rd1 en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N1ln rl1 r1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N1lp rl1 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap1 r1 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap1 r1 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
 * replica stage 2: second input tied high; the ring stage's cell and tap load
 N2re r2 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N2ra r2 r1 ru2 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -48,7 +55,7 @@ N2rc r2 r1 rd2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N2rd rd2 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N2ln rl2 r2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N2lp rl2 r2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap2 r2 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap2 r2 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
 * replica stage 3: second input tied high; the ring stage's cell and tap load
 N3re r3 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N3ra r3 r2 ru3 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -57,7 +64,11 @@ N3rc r3 r2 rd3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N3rd rd3 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N3ln rl3 r3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N3lp rl3 r3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap3 r3 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap3 r3 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Nh1n hb rl3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ hold buffer: rl3 carries the load of a ring tap's pt inverter
+Nh1p hb rl3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nh2n hold hb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ drives 5 latches (30 fins of gate)
+Nh2p hold hb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * replica stage 4: second input tied high; the ring stage's cell and tap load
 N4re r4 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N4ra r4 r3 ru4 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -66,7 +77,7 @@ N4rc r4 r3 rd4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N4rd rd4 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N4ln rl4 r4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N4lp rl4 r4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap4 r4 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap4 r4 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
 * replica stage 5: second input tied high; the ring stage's cell and tap load
 N5re r5 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N5ra r5 r4 ru5 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -75,7 +86,7 @@ N5rc r5 r4 rd5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N5rd rd5 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N5ln rl5 r5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N5lp rl5 r5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap5 r5 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap5 r5 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
 * replica stage 6: second input tied high; the ring stage's cell and tap load
 N6re r6 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N6ra r6 r5 ru6 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -84,14 +95,14 @@ N6rc r6 r5 rd6 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N6rd rd6 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N6ln rl6 r6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N6lp rl6 r6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap6 r6 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap6 r6 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
 * replica stage 7: second input tied high; the ring stage's cell and tap load
 N7re r7 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N7ra r7 r6 ru7 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N7rb ru7 r6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N7rc r7 r6 rd7 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N7rd rd7 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Ctap7 r7 vss {0.55f*cscale}                   $ the ring's 0.60f less 8%: sets margin m (below)
+Ctap7 r7 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
 * fast path after the replica, as a falling tap's branch: buffer inverter, open gate, NAND3
 Nfin xfb r7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ stage 7's tap buffer
 Nfip xfb r7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -237,6 +248,8 @@ Ns5n4 s5c g4 s5d vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Ns5n5 s5d g5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * wire loads
 Cwxfc xfc vss {cw}
+Cwhb hb vss {cw}
+Cwhold hold vss {cw}
 Cwpd4 pd4 vss {cw}
 Cwpd3 pd3 vss {cw}
 Cwpd2 pd2 vss {cw}

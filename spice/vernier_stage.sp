@@ -4,7 +4,7 @@
 * differential delay counts), so supply and temperature move both lines alike.
 * si/so: slow line in/out (drives the arbiter's d); fi/fo: fast line in/out (drives its ck).
 .subckt vernier_stage vdd vss si so fi fo
-Ns1n sm si vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ slow: one fin each, plus the load below
+Ns1n sm si vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ slow: one fin each against the fast pair's two sets delta (no trim capacitor)
 Ns1p sm si vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ns2n so sm vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ns2p so sm vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -16,5 +16,4 @@ Csm sm vss {cw}
 Cso so vss {cw}
 Cfm fm vss {cw}
 Cfo fo vss {cw}
-Csl sm vss {0.10f*cscale}                  $ sets delta: slow minus fast pair delay, about 5.5 ps at tt (in the TDC)
 .ends vernier_stage

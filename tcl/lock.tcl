@@ -13,8 +13,12 @@
 #   ppm      mean clk_out frequency over the last 8 REF cycles: whole clk_out periods from
 #            the edge that ends dt at the window's first REF edge to the one that ends dt at
 #            its last, against N times the REF frequency of the same 8 cycles
-#   locked   a run of at least 40 REF cycles, settled by cycle 32 (and so held to the end),
-#            and |ppm| <= 500
+#   pins     lock::lock: a run of at least 40 REF cycles, settled by cycle 32 (and so held to
+#            the end), and |ppm| <= 500; the pin half of the verdict, which a DCO running free
+#            300 ppm off passes: it is not a lock decision by itself
+#   verdict  lock::verdict: the pin half, and over the last 8 REF cycles the logic's phase
+#            error |phi_E| < 1/16 UI and its tracking code off both rails (0 and 32), from the
+#            logic's observation log (lock::read_log); the one lock decision of model and loop
 #   power_mw trapezoidal mean of the supply current over the last 8 REF cycles, times vdd
 # Every failure is an error: a missing, empty, unsorted or non-numeric list, or too few edges
 # or cycles to decide. Nothing here returns a default.
@@ -26,8 +30,11 @@ namespace eval lock {
     variable tol 10e-12     ;# settling band, s
     variable nfinal 8       ;# cycles for dt_final, the frequency error and the power
     variable by_cycle 32    ;# settled by this REF cycle
-    variable min_cycles 40  ;# REF cycles a lock decision needs
+    variable min_cycles 40  ;# REF cycles the pin half needs
+    variable min_verdict 16 ;# REF cycles the verdict needs: 8 to settle in, 8 held
     variable max_ppm 500.0  ;# frequency error limit
+    variable max_phi 0.0625 ;# |phi_E| below this (UI) in each of the last 8 cycles
+    variable rails {0 32}   ;# tracking code at its rails
 }
 
 # Error unless `v` is a non-empty list of finite numbers: order strict (edges, strictly
@@ -150,8 +157,9 @@ proc lock::freq_error {ref clk N} {
     return [dict create ppm $ppm abs_ppm [expr {abs($ppm)}] f_clk $fclk f_ref $fref]
 }
 
-# Lock decision: the settle dict plus locked (0/1), ppm and abs_ppm. Errors with fewer than
-# 40 REF cycles (41 edges): too few to decide.
+# The pin half of the lock decision: the settle dict plus locked (0/1: settled by cycle 32 and
+# within 500 ppm), ppm and abs_ppm. Not a lock decision by itself: lock::verdict is. Errors
+# with fewer than 40 REF cycles (41 edges): too few to decide.
 proc lock::lock {ref clk N} {
     variable min_cycles; variable by_cycle; variable max_ppm
     lock::times "REF edges" $ref
@@ -209,6 +217,93 @@ proc lock::power_mw {ref t i vdd} {
         error "lock::power_mw: mean supply current $m A is negative (give the current drawn from vdd)"
     }
     return [expr {$m * $vdd * 1e3}]
+}
+
+# The logic's observation log: one line a REF cycle, "n t_ps phi_E fine gear lock q D" (cycle,
+# time of the line in ps, phase error in UI, tracking code, gear, lock flag, count, TDC code),
+# further columns allowed at the end. Returns a list of dicts with keys n t phi fine gear lock
+# q d extra (t in ps, as logged; extra: the further columns as they stand). Errors on a missing
+# or empty file, a short line, a field that is not a number (or not a whole number where the
+# logic logs one), n not rising by one from line to line, or t not rising.
+proc lock::read_log {file} {
+    if {![file exists $file]} { error "lock::read_log: $file is missing" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set out {}; set ln 0; set pn ""; set pt ""
+    foreach line [split $text \n] {
+        incr ln
+        if {[string trim $line] eq ""} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] < 8} { error "lock::read_log: $file:$ln has [llength $f] fields, not 8 or more" }
+        lassign $f n t phi fine gear lk q d
+        foreach k {t phi} {
+            if {![spice::isnum [set $k]]} { error "lock::read_log: $file:$ln: $k '[set $k]' is not a number" }
+        }
+        foreach k {n fine gear lk q d} {
+            if {![string is wide -strict [set $k]]} {
+                error "lock::read_log: $file:$ln: $k '[set $k]' is not a whole number"
+            }
+        }
+        if {$pn ne "" && $n != $pn + 1} { error "lock::read_log: $file:$ln: cycle $n follows cycle $pn" }
+        if {$pt ne "" && $t <= $pt} { error "lock::read_log: $file:$ln: time $t ps is not after $pt ps" }
+        set pn $n; set pt $t
+        lappend out [dict create n $n t $t phi $phi fine $fine gear $gear lock $lk q $q d $d \
+            extra [lrange $f 8 end]]
+    }
+    if {![llength $out]} { error "lock::read_log: $file has no lines" }
+    return $out
+}
+
+# Lock verdict (architecture, "Measurement definitions"): `cycles` is the logic's log (a list of
+# dicts as lock::read_log gives, t in ps), `ref` and `clk` the REF pin's and clk_out's rising
+# crossings (s) of the run, the first REF edge being cycle 0, N the word. Locked = settled by
+# cycle 32 (dt_n from the pins, lock::settle), |frequency error| <= 500 ppm over the last 8 REF
+# cycles (lock::freq_error), and in each of those 8 cycles |phi_E| < 1/16 UI and the tracking
+# code off its rails. The log lines of the last 8 cycles are the ones whose t lies after REF edge
+# end-8 and at or before the last REF edge: exactly 8, or it fails. A run may stop once it has
+# settled and held 8 cycles; one shorter than 40 cycles that has not settled 8 cycles before its
+# end is not locked, though a longer run might have been. Returns a dict: locked (0/1),
+# settle_cycles, freq_err_ppm (magnitude), freq_err_signed_ppm, dt_final_ps, phi_max_ui (largest
+# |phi_E| of the 8), rail (how many of the 8 have the code at a rail). Errors with fewer than 16
+# REF cycles, and on a cycle without a numeric n, t, phi or fine.
+proc lock::verdict {cycles ref clk N} {
+    variable min_verdict; variable by_cycle; variable max_ppm; variable nfinal
+    variable max_phi; variable rails
+    lock::times "REF edges" $ref
+    set ncyc [expr {[llength $ref] - 1}]
+    if {$ncyc < $min_verdict} {
+        error "lock::verdict: $ncyc REF cycles, too few to decide (need $min_verdict)"
+    }
+    if {![llength $cycles]} { error "lock::verdict: the logic's log is empty" }
+    set k 0
+    foreach c $cycles {
+        foreach key {n t phi fine} {
+            if {[catch {dict get $c $key} v] || ![spice::isnum $v]} {
+                error "lock::verdict: log cycle $k has no numeric $key"
+            }
+        }
+        incr k
+    }
+    set s [lock::settle $ref $clk]
+    set f [lock::freq_error $ref $clk $N]
+    set ta [lindex $ref end-$nfinal]; set tb [lindex $ref end]
+    set last {}
+    foreach c $cycles {
+        set t [expr {[dict get $c t] * 1e-12}]
+        if {$t > $ta && $t <= $tb} { lappend last $c }
+    }
+    if {[llength $last] != $nfinal} {
+        error "lock::verdict: [llength $last] log lines in the last $nfinal REF cycles ($ta..$tb s), not $nfinal"
+    }
+    set phimax 0.0; set nrail 0
+    foreach c $last {
+        set phimax [expr {max($phimax, abs([dict get $c phi]))}]
+        if {[dict get $c fine] in $rails} { incr nrail }
+    }
+    set locked [expr {[dict get $s settled] && [dict get $s settle_cycles] <= $by_cycle
+                      && [dict get $f abs_ppm] <= $max_ppm && $phimax < $max_phi && $nrail == 0}]
+    return [dict create locked $locked settle_cycles [dict get $s settle_cycles] \
+        freq_err_ppm [dict get $f abs_ppm] freq_err_signed_ppm [dict get $f ppm] \
+        dt_final_ps [expr {[dict get $s dt_final] * 1e12}] phi_max_ui $phimax rail $nrail]
 }
 
 package provide lock 1.0

@@ -120,6 +120,19 @@ proc tdcmeas::calibrate {pts {nfine 8}} {
         if {$f2 <= $f1 || $f1 < 0 || $f2 > $nfine} continue
         lappend eqs [list [expr {0.5*($ta+$tb)}] [expr {0.5*($f1+$f2+1)}] $db]
     }
+    return [tdcmeas::calibrate_eqs $eqs]
+}
+
+# The same calibration from fine-code transitions given directly: `eqs` is a list of
+# {t level dec}, the Vernier's edge crossing `level` (f rising from level - 1 to level) at input t
+# within the coarse step of the decode dict `dec` (for instance located from saved stage-node times).
+proc tdcmeas::calibrate_eqs {eqs} {
+    foreach e $eqs {
+        if {[llength $e] != 3} { error "tdcmeas::calibrate_eqs: '$e' is not {t level decode}" }
+        foreach v [lrange $e 0 1] {
+            if {![string is double -strict $v]} { error "tdcmeas::calibrate_eqs: '$v' is not a number" }
+        }
+    }
     # group by coarse step C
     set byC [dict create]
     foreach e $eqs { dict lappend byC [dict get [lindex $e 2] C] $e }
@@ -284,6 +297,57 @@ proc tdcmeas::read_conversions {file} {
     }
     if {![llength $out]} { error "tdcmeas::read_conversions: $file has no conversions" }
     return $out
+}
+
+# Balance point of an arbiter from {lead decision} pairs: the decision is 1 when the lead exceeds
+# the balance. lo = the largest lead decided 0, hi = the smallest decided 1. When lo < hi the
+# balance lies between them: mid = (lo + hi)/2, half = (hi - lo)/2, nviol = 0. When they overlap
+# (a pair on the wrong side), mid is the threshold that leaves the fewest pairs on the wrong side,
+# nviol that count and half the overlap (lo - hi)/2 as a negative number. When every decision is
+# the same, lo or hi is "" and mid and half are "". Errors on no pairs or a decision not 0 or 1.
+proc tdcmeas::balance {pairs} {
+    if {![llength $pairs]} { error "tdcmeas::balance: no pairs" }
+    set lo ""; set hi ""
+    foreach p $pairs {
+        lassign $p l d
+        if {![string is double -strict $l]} { error "tdcmeas::balance: lead '$l' is not a number" }
+        if {$d ne "0" && $d ne "1"} { error "tdcmeas::balance: decision '$d' is not 0 or 1" }
+        if {$d == 0 && ($lo eq "" || $l > $lo)} { set lo $l }
+        if {$d == 1 && ($hi eq "" || $l < $hi)} { set hi $l }
+    }
+    if {$lo eq "" || $hi eq ""} { return [dict create lo $lo hi $hi mid "" half "" nviol 0] }
+    if {$lo < $hi} { return [dict create lo $lo hi $hi mid [expr {0.5*($lo+$hi)}] half [expr {0.5*($hi-$lo)}] nviol 0] }
+    set best ""; set bestn 0
+    set cands [lsort -real [lmap p $pairs {lindex $p 0}]]
+    for {set i 0} {$i < [llength $cands]} {incr i} {
+        set a [lindex $cands $i]
+        set b [expr {$i + 1 < [llength $cands] ? [lindex $cands [expr {$i+1}]] : $a + 1.0}]
+        set th [expr {0.5*($a+$b)}]
+        set n 0
+        foreach p $pairs { lassign $p l d; if {($l > $th) != $d} { incr n } }
+        if {$best eq "" || $n < $bestn} { set best $th; set bestn $n }
+    }
+    return [dict create lo $lo hi $hi mid $best half [expr {0.5*($hi-$lo)}] nviol $bestn]
+}
+
+# Line figures of code transitions {t level} (input in ps, the code midway across the transition):
+# least-squares line level = a + b*t, fine_step_ps = 1/b, inl_lsb = the largest distance of a
+# transition from the line, in fine steps. Errors on fewer than two transitions or a slope that
+# is not positive.
+proc tdcmeas::line_figures {trans} {
+    if {[llength $trans] < 2} { error "tdcmeas::line_figures: fewer than two transitions" }
+    set xs {}; set ys {}
+    foreach p $trans {
+        if {[llength $p] != 2} { error "tdcmeas::line_figures: '$p' is not {t level}" }
+        lassign $p x y
+        foreach v [list $x $y] { if {![string is double -strict $v]} { error "tdcmeas::line_figures: '$v' is not a number" } }
+        lappend xs $x; lappend ys $y
+    }
+    lassign [tdcmeas::line $xs $ys] a b
+    if {$b <= 0} { error "tdcmeas::line_figures: the slope $b is not positive (transfer reversed)" }
+    set inl 0.0
+    foreach x $xs y $ys { set e [expr {abs($y - ($a + $b*$x))}]; if {$e > $inl} { set inl $e } }
+    return [dict create a $a b $b fine_step_ps [expr {1.0/$b}] inl_lsb $inl n [llength $xs]]
 }
 
 package provide tdcmeas 1.0

@@ -1,4 +1,4 @@
-# Tests of tcl/lock.tcl: dt, unwrapping, settling, frequency error, lock and power.
+# Tests of tcl/lock.tcl: dt, unwrapping, settling, frequency error, lock, power, the logic's log and the verdict.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -193,11 +193,17 @@ test lock-by32 {settled at 32: locked; at 33: settled but not locked} -body {
     }
     set r
 } -result {1 32 1 1 33 0}
-test lock-ppm300 {300 ppm fast: dt drifts 1.2 ps a cycle, settles at 29, locked at +300 ppm} -body {
+test lock-ppm300-pins {a DCO free-running 300 ppm fast passes the pin half alone (settles at 29): why the verdict reads the log} -body {
     lassign [run_ppm 16 300] ref clk
     set d [lock::lock $ref $clk 16]
     list [dict get $d locked] [dict get $d settle_cycles] [format %.1f [dict get $d ppm]]
 } -result {1 29 300.0}
+test lock-ppm300 {a DCO free-running 300 ppm fast: not locked (phase error ramps to 0.187 UI, code on its rail at 0)} -body {
+    lassign [run_ppm 16 300] ref clk
+    set d [lock::verdict [lock::read_log [file join $cases lock_log_free300.log]] $ref $clk 16]
+    list [dict get $d locked] [dict get $d settle_cycles] [format %.1f [dict get $d freq_err_signed_ppm]] \
+        [format %.4f [dict get $d phi_max_ui]] [dict get $d rail]
+} -result {0 29 300.0 0.1872 8}
 test lock-ppm600 {600 ppm slow: not locked, -600 ppm} -body {
     lassign [run_ppm 16 -600] ref clk
     set d [lock::lock $ref $clk 16]
@@ -270,5 +276,125 @@ test power-vdd-bad {a vdd that is not a positive number fails} -body {
 test power-missing {a missing case file fails} -body {
     spice::read_wrdata [file join $cases lock_no_such.dat]
 } -returnCodes error -match glob -result {*is missing*}
+
+# --- the logic's log and the verdict (tests/cases/lock_log_*.log: REF edges at 1 + 4n ns as
+# run_dt and run_ppm make them, log lines at the falling edges, 3.001 + 4n ns) ---
+test log-read {the log's fields, per cycle, in order} -body {
+    set c [lock::read_log [file join $cases lock_log_locked.log]]
+    list [llength $c] [dict get [lindex $c 35] n] [dict get [lindex $c 35] t] [dict get [lindex $c 35] phi] \
+        [dict get [lindex $c 35] fine] [dict get [lindex $c 0] gear] [dict get [lindex $c 39] lock] \
+        [dict get [lindex $c 39] q] [dict get [lindex $c 39] d] [dict get [lindex $c 0] extra]
+} -result {40 35 143001.000 -0.041016 15 1 1 19 5273 {}}
+test log-extra {further columns are kept as they stand} -setup {
+    set f [makeFile "0 3001.0 0.01 16 0 0 3 5000 7 idle\n1 7001.0 0.02 16 0 0 3 5001 8 track\n" lock_extra.log]
+} -body {
+    dict get [lindex [lock::read_log $f] 1] extra
+} -cleanup { removeFile lock_extra.log } -result {8 track}
+test log-garbled {a field that is not a number fails, naming the line} -body {
+    lock::read_log [file join $cases lock_log_garbled.log]
+} -returnCodes error -match glob -result {*lock_log_garbled.log:21: phi '-0.000199x' is not a number*}
+test log-fields {a line of 7 fields fails} -body {
+    lock::read_log [file join $cases lock_log_fields.log]
+} -returnCodes error -match glob -result {*lock_log_fields.log:6 has 7 fields, not 8 or more*}
+test log-missing {a missing log fails} -body {
+    lock::read_log [file join $cases lock_log_no_such.log]
+} -returnCodes error -match glob -result {*lock_log_no_such.log is missing*}
+test log-empty {an empty log fails} -setup { set f [makeFile "" lock_empty.log] } -body {
+    lock::read_log $f
+} -cleanup { removeFile lock_empty.log } -returnCodes error -match glob -result {*has no lines*}
+test log-gap {a missing cycle fails} -setup {
+    set f [makeFile "0 3001.0 0.01 16 0 0 3 5000\n2 11001.0 0.02 16 0 0 3 5001\n" lock_gap.log]
+} -body {
+    lock::read_log $f
+} -cleanup { removeFile lock_gap.log } -returnCodes error -match glob -result {*:2: cycle 2 follows cycle 0*}
+test log-fraction {a fractional code fails} -setup {
+    set f [makeFile "0 3001.0 0.01 16.5 0 0 3 5000\n" lock_frac.log]
+} -body {
+    lock::read_log $f
+} -cleanup { removeFile lock_frac.log } -returnCodes error -match glob -result {*fine '16.5' is not a whole number*}
+test log-time {time that does not rise fails} -setup {
+    set f [makeFile "0 3001.0 0.01 16 0 0 3 5000\n1 3001.0 0.02 16 0 0 3 5001\n" lock_time.log]
+} -body {
+    lock::read_log $f
+} -cleanup { removeFile lock_time.log } -returnCodes error -match glob -result {*time 3001.0 ps is not after 3001.0 ps*}
+
+# The locked case log with the phase error and code of cycle k (one of the last 8) replaced.
+proc logwith {k phi fine} {
+    set c [lock::read_log [file join $::cases lock_log_locked.log]]
+    set x [lindex $c $k]
+    if {$phi ne ""} { dict set x phi $phi }
+    if {$fine ne ""} { dict set x fine $fine }
+    lset c $k $x
+    return $c
+}
+test verdict-locked {settled at 9, no frequency error, phase within 0.041 UI, code off its rails: locked} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    set d [lock::verdict [lock::read_log [file join $cases lock_log_locked.log]] $ref $clk 16]
+    list [dict get $d locked] [dict get $d settle_cycles] [format %.3f [dict get $d freq_err_ppm]] \
+        [format %.3f [dict get $d dt_final_ps]] [dict get $d phi_max_ui] [dict get $d rail]
+} -result {1 9 0.000 125.000 0.041016 0}
+test verdict-phi-limit {|phi_E| of 0.0620 UI in the window is within; 0.0625 (1/16) is not; -0.0625 is not} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    lmap p {0.0620 0.0625 -0.0625} { dict get [lock::verdict [logwith 37 $p ""] $ref $clk 16] locked }
+} -result {1 0 0}
+test verdict-phi-window {a phase error of 0.3 UI at cycle 31, before the last 8, does not count; at cycle 32 it does} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    lmap k {31 32} { dict get [lock::verdict [logwith $k 0.3 ""] $ref $clk 16] locked }
+} -result {1 0}
+test verdict-phi-worst {the largest |phi_E| is picked in both orders} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    set a [logwith 33 -0.05 ""]; set a [lreplace $a 36 36 [dict replace [lindex $a 36] phi 0.03]]
+    set b [logwith 33 0.03 ""]; set b [lreplace $b 36 36 [dict replace [lindex $b 36] phi -0.05]]
+    lmap c [list $a $b] { dict get [lock::verdict $c $ref $clk 16] phi_max_ui }
+} -result {0.05 0.05}
+test verdict-rail {the code at 32 or at 0 in the window is on a rail; 31 and 1 are not} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    lmap f {32 0 31 1} {
+        set d [lock::verdict [logwith 34 "" $f] $ref $clk 16]
+        list [dict get $d locked] [dict get $d rail]
+    }
+} -result {{0 1} {0 1} {1 0} {1 0}}
+test verdict-ppm600 {a good log with the DCO 600 ppm slow: not locked} -body {
+    lassign [run_ppm 16 -600] ref clk
+    set d [lock::verdict [lock::read_log [file join $cases lock_log_locked.log]] $ref $clk 16]
+    list [dict get $d locked] [format %.1f [dict get $d freq_err_signed_ppm]] [format %.1f [dict get $d freq_err_ppm]]
+} -result {0 -600.0 600.0}
+test verdict-late {settled at 33 with a good log: not locked} -body {
+    lassign [run_dt 16 [profile 33 {n {expr {160e-12}}}]] ref clk
+    set d [lock::verdict [lock::read_log [file join $cases lock_log_locked.log]] $ref $clk 16]
+    list [dict get $d locked] [dict get $d settle_cycles]
+} -result {0 33}
+test verdict-short-log {a log that ends before the run does fails} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    lock::verdict [lrange [lock::read_log [file join $cases lock_log_locked.log]] 0 35] $ref $clk 16
+} -returnCodes error -match glob -result {*4 log lines in the last 8 REF cycles*not 8*}
+test verdict-seconds {a log with times in s in place of ps finds no cycle in the window and fails} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    set c [lmap x [lock::read_log [file join $cases lock_log_locked.log]] {dict replace $x t [expr {[dict get $x t] * 1e-12}]}]
+    lock::verdict $c $ref $clk 16
+} -returnCodes error -match glob -result {*0 log lines in the last 8 REF cycles*}
+test verdict-empty {an empty log fails} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    lock::verdict {} $ref $clk 16
+} -returnCodes error -match glob -result {*log is empty*}
+test verdict-garbled {a cycle without a numeric phase error fails} -body {
+    lassign [run_dt 16 [expo 4 20]] ref clk
+    lock::verdict [logwith 36 abc ""] $ref $clk 16
+} -returnCodes error -match glob -result {*log cycle 36 has no numeric phi*}
+test verdict-short-run {a run of 24 cycles settled at 9 is locked; one settling at 18 is not (8 held cycles are missing)} -body {
+    set c [lock::read_log [file join $cases lock_log_locked.log]]
+    set r {}
+    foreach S {9 18} {
+        set dts [lrange [profile $S {n {expr {160e-12}}}] 0 24]
+        lassign [run_dt 16 $dts] ref clk
+        set d [lock::verdict $c $ref $clk 16]
+        lappend r [dict get $d locked] [dict get $d settle_cycles] [dict get $d phi_max_ui]
+    }
+    set r
+} -result {1 9 0.000831 0 25 0.000831}
+test verdict-few {15 REF cycles are too few to decide} -body {
+    lassign [run_dt 16 [lrepeat 16 125e-12]] ref clk
+    lock::verdict [lock::read_log [file join $cases lock_log_locked.log]] $ref $clk 16
+} -returnCodes error -match glob -result {*15 REF cycles, too few to decide (need 16)*}
 
 cleanupTests

@@ -138,4 +138,57 @@ test calibrate-uncovered {a (c, parity) never met after the first rotation fails
     }]
     tdcmeas::calibrate $pts
 } -returnCodes error -match glob -result {*after the first rotation at (c,parity) = (2,1)*}
+test balance-known {a clean bracket: largest lead decided 0, smallest decided 1} -body {
+    set b [tdcmeas::balance {{-1 0} {0.4 1} {-0.5 0} {1 1}}]
+    list [dict get $b lo] [dict get $b hi] [format %.2f [dict get $b mid]] [format %.2f [dict get $b half]] [dict get $b nviol]
+} -result {-0.5 0.4 -0.05 0.45 0}
+test balance-order {the same pairs in reverse order give the same balance} -body {
+    format %.2f [dict get [tdcmeas::balance {{1 1} {-0.5 0} {0.4 1} {-1 0}}] mid]
+} -result -0.05
+test balance-overlap {one pair on the wrong side: counted, threshold between the groups} -body {
+    set b [tdcmeas::balance {{-3 0} {-2 0} {2.5 0} {1 1} {2 1} {3 1}}]
+    list [dict get $b nviol] [expr {[dict get $b mid] > -2 && [dict get $b mid] < 1}] [format %.2f [dict get $b half]]
+} -result {1 1 -0.75}
+test balance-one-sided {all decided 1: no balance, only the bound} -body {
+    set b [tdcmeas::balance {{0.5 1} {1.5 1}}]
+    list [dict get $b lo] [dict get $b hi] [dict get $b mid]
+} -result {{} 0.5 {}}
+test balance-garbled {a decision that is not 0 or 1 fails} -body {
+    tdcmeas::balance {{0.5 1} {1.5 x}}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test line-known {transitions on level = 2 + t/5: fine step 5 ps, INL 0; one 1.2 LSB off reads about 1.2} -body {
+    set tr {}
+    for {set t 0} {$t <= 100} {incr t 5} { lappend tr [list $t [expr {2 + $t/5.0}]] }
+    set a [tdcmeas::line_figures $tr]
+    lset tr 10 1 [expr {[lindex $tr 10 1] + 1.2}]
+    set b [tdcmeas::line_figures $tr]
+    list [format %.2f [dict get $a fine_step_ps]] [format %.2f [dict get $a inl_lsb]] [expr {abs([dict get $b inl_lsb] - 1.2) < 0.1}]
+} -result {5.00 0.00 1}
+test line-factor {a 10 ps step reads 10} -body {
+    set tr {}
+    for {set t 0} {$t <= 100} {incr t 10} { lappend tr [list $t [expr {$t/10.0}]] }
+    format %.2f [dict get [tdcmeas::line_figures $tr] fine_step_ps]
+} -result 10.00
+test line-reversed {a falling line fails} -body {
+    tdcmeas::line_figures {{0 5} {10 4} {20 3}}
+} -returnCodes error -match glob -result {*not positive*}
+
+test calib-eqs-known {calibration from given transitions: delta 5 ps, K_cf 4.4, offsets recovered} -body {
+    # D = t/5 at transitions: level + C*K - off(c,par) - [P=0]*first = t/5, t_s 22 ps
+    set eqs {}
+    set offs {0,0 0.3 0,1 -0.2 1,0 0.1 1,1 0.4 2,0 -0.3 2,1 0.2 3,0 0.0 3,1 -0.1 4,0 0.25 4,1 -0.25}
+    for {set C 0} {$C < 25} {incr C} {
+        set P [expr {$C/5}]; set c [expr {$C%5}]; set par [expr {$P%2}]
+        set o [dict get $offs "$c,$par"]
+        if {$P == 0} { set o [expr {$o + 0.5}] }
+        foreach lv {2 3 4} {
+            lappend eqs [list [expr {5.0*($lv + $C*4.4 - $o)}] $lv [dict create P $P par $par c $c C $C f $lv]]
+        }
+    }
+    set cal [tdcmeas::calibrate_eqs $eqs]
+    list [format %.3f [dict get $cal delta_ps]] [format %.3f [dict get $cal kcf]] \
+        [format %.2f [expr {[dict get $cal off 4,1] - [dict get $cal off 0,0]}]] [format %.2f [dict get $cal first]]
+} -result {5.000 4.400 -0.55 0.50}
+
 cleanupTests

@@ -7,10 +7,13 @@
 // 32 bits is mapped wrongly (or hangs the run). The output vector is therefore two ports,
 // dout_hi = dout[46:32] and dout_lo = dout[31:0]; the shim lists ports in declaration order,
 // so the instance's output bracket list reads them as the one 47-bit vector above.
-// Presets are physical numbers (parameters here, set with iverilog -P from a preset file);
-// this wrapper turns them into the logic's fixed-point presets.
+// The parameters are physical numbers. At each reset release the wrapper converts them to the
+// registers' fixed-point formats and writes them over the register bus, as the tile's firmware
+// does, within the first picoseconds (its own bus clock, 100 fs a write); a value that does
+// not fit its register stops the build at elaboration.
 `timescale 1ps/1fs
 module adpll_cosim #(
+  parameter int  MODE        = 1,         // 0: cold start (calibrations); 1: preset codes and constants
   parameter int  FCW         = 16,        // frequency command word N
   parameter int  BAND        = 32,        // preset band code (logic sense)
   parameter int  ACQ         = 16,        // preset acquisition code
@@ -28,37 +31,88 @@ module adpll_cosim #(
   parameter real OFF_C4P1    = 1.0,
   parameter real OFF_R0      = 0.0,       // first-rotation offset, fine steps
   parameter real T_REF_DELTA = 727.2727,  // T_ref / delta
-  parameter real K_DCO_HZ    = 1.4e6,     // DCO gain, Hz per tracking LSB, of the preset band
+  parameter real K_DCO_HZ    = 1.4e6,     // DCO gain, Hz per tracking LSB (preset mode)
   parameter real F_REF_HZ    = 250.0e6,
-  parameter real ALPHA       = 0.09765625,  // 2^-4 + 2^-5 + 2^-8
-  parameter real RHO         = 0.00244140625, // 2^-9 + 2^-11
-  parameter int  GEAR_MAX    = 24,        // acquisition gear: at most this many cycles
-  parameter real GEAR_THR_UI = 0.0,       // ... or until |phi_E| is below this twice (0: off)
+  parameter real ALPHA       = 0.08984375,  // 2^-4 + 2^-6 + 2^-7 + 2^-8
+  parameter real RHO         = 0.002197265625, // 2^-9 + 2^-12
+  parameter int  GEAR_MAX    = 24,        // acquisition gear: REF cycles from the re-zero
+  parameter real GEAR_THR_UI = 0.0,       // accepted for older preset files; unused (gear by count)
+  parameter int  GEAR_OFF    = 0,         // 1: gear held off by the register override
   parameter real LOCK_THR_UI = 0.0625,
   parameter real LOL_THR_UI  = 0.25,
-  parameter int  START_CYC   = 2,         // REF cycles from reset to the re-zero
-  parameter int  FINE_EN     = 1,
+  parameter int  START_CYC   = 2,         // REF cycles from reset to the re-zero (preset mode)
+  parameter int  FINE_EN     = 1,         // 0: TDC held in coarse mode (override)
+  parameter int  BIAS_CYC    = 8,         // cold start: REF cycles of bias settling
+  parameter int  SETTLE_CYC  = 2,         // cold start: REF cycles after each code change
+  parameter real ACQ_RATIO   = 17.14,     // acquisition LSB in tracking LSBs (preset; cold-start fallback)
+  parameter real K_MIN       = 16.0,      // cold start: accepted range of k = fref/K_DCO
+  parameter real K_MAX       = 4000.0,
+  parameter real REACH_UI    = 0.5,       // cold start: frequency error (UI a REF cycle) beyond reach at a bank end
   parameter LOG              = ""         // when set: a line a REF cycle: n t/ps phi_E fine gear lock q D
 ) (
   input  wire [23:0] din,
   output wire [14:0] dout_hi,
   output wire [31:0] dout_lo
 );
-  function automatic int q(real x, real scale);   // round to nearest
-    return (x >= 0.0) ? $rtoi(x * scale + 0.5) : -$rtoi(-x * scale + 0.5);
+  function automatic longint rnd(real x);   // round to nearest
+    return (x >= 0.0) ? longint'($rtoi(x + 0.5)) : -longint'($rtoi(-x + 0.5));
   endfunction
 
-  localparam logic [99:0] OFFS = {
-    10'(q(OFF_C4P1, 64.0)), 10'(q(OFF_C4P0, 64.0)), 10'(q(OFF_C3P1, 64.0)), 10'(q(OFF_C3P0, 64.0)),
-    10'(q(OFF_C2P1, 64.0)), 10'(q(OFF_C2P0, 64.0)), 10'(q(OFF_C1P1, 64.0)), 10'(q(OFF_C1P0, 64.0)),
-    10'(q(OFF_C0P1, 64.0)), 10'(q(OFF_C0P0, 64.0))};
+  localparam longint KCF_Q   = rnd(K_CF * 256.0);
+  localparam longint TREF_Q  = rnd(268435456.0 / T_REF_DELTA);
+  localparam longint K_Q     = rnd(F_REF_HZ / K_DCO_HZ * 256.0);
+  localparam longint ALPHA_Q = rnd(ALPHA * 4096.0);
+  localparam longint RHO_Q   = rnd(RHO * 4096.0);
+  localparam longint LOCK_Q  = rnd(LOCK_THR_UI * 4096.0);
+  localparam longint LOL_Q   = rnd(LOL_THR_UI * 4096.0);
+  localparam longint RATIO_Q = rnd(ACQ_RATIO * 256.0);
+  localparam longint REACH_Q = rnd(REACH_UI * 4096.0);
+  localparam longint KMIN_Q  = rnd(K_MIN);
+  localparam longint KMAX_Q  = rnd(K_MAX);
+  function automatic bit off_fits(real x);
+    return rnd(x * 64.0) >= -512 && rnd(x * 64.0) <= 511;
+  endfunction
+  localparam bit OFF_FIT = off_fits(OFF_C0P0) && off_fits(OFF_C0P1) && off_fits(OFF_C1P0) &&
+    off_fits(OFF_C1P1) && off_fits(OFF_C2P0) && off_fits(OFF_C2P1) && off_fits(OFF_C3P0) &&
+    off_fits(OFF_C3P1) && off_fits(OFF_C4P0) && off_fits(OFF_C4P1) && off_fits(OFF_R0);
+  // word 2c + parity, then the first-rotation offset (index 10)
+  localparam logic [109:0] OFF_Q = {10'(rnd(OFF_R0 * 64.0)), 10'(rnd(OFF_C4P1 * 64.0)),
+    10'(rnd(OFF_C4P0 * 64.0)), 10'(rnd(OFF_C3P1 * 64.0)), 10'(rnd(OFF_C3P0 * 64.0)),
+    10'(rnd(OFF_C2P1 * 64.0)), 10'(rnd(OFF_C2P0 * 64.0)), 10'(rnd(OFF_C1P1 * 64.0)),
+    10'(rnd(OFF_C1P0 * 64.0)), 10'(rnd(OFF_C0P1 * 64.0)), 10'(rnd(OFF_C0P0 * 64.0))};
+
+  // range checks: a value that does not fit its register stops the build
+  if (MODE != 0 && MODE != 1) begin : g_mode  $error("MODE must be 0 (cold) or 1 (preset)"); end
+  if (FCW < 1 || FCW > 31) begin : g_fcw      $error("FCW does not fit 5 bits (1..31)"); end
+  if (BAND < 0 || BAND > 63) begin : g_band   $error("BAND does not fit 6 bits"); end
+  if (ACQ < 0 || ACQ > 31) begin : g_acq      $error("ACQ does not fit 5 bits"); end
+  if (TRK < 0 || TRK > 32) begin : g_trk      $error("TRK is not a tracking code 0..32"); end
+  if (KCF_Q < 1 || KCF_Q > 2047) begin : g_kcf $error("K_CF does not fit Q3.8 (0 < K_CF < 8)"); end
+  if (TREF_Q < 1 || TREF_Q * FCW > 268435455) begin : g_tref
+    $error("T_REF_DELTA: delta/T_DCO = FCW/T_REF_DELTA does not fit Q0.28");
+  end
+  if (K_Q < 1 || K_Q > 1048575) begin : g_k  $error("k = F_REF_HZ/K_DCO_HZ does not fit Q12.8 (k < 4096)"); end
+  if (ALPHA_Q < 1 || ALPHA_Q > 4095) begin : g_alpha $error("ALPHA does not fit Q0.12"); end
+  if (RHO_Q < 1 || RHO_Q > 4095) begin : g_rho $error("RHO does not fit Q0.12"); end
+  if (LOCK_Q < 1 || LOCK_Q > 65535 || LOL_Q < 1 || LOL_Q > 65535) begin : g_thr
+    $error("LOCK_THR_UI or LOL_THR_UI does not fit Q4.12");
+  end
+  if (GEAR_MAX < 1 || GEAR_MAX > 255 || START_CYC < 0 || START_CYC > 255 ||
+      BIAS_CYC < 0 || BIAS_CYC > 255 || SETTLE_CYC < 1 || SETTLE_CYC > 100) begin : g_cyc
+    $error("GEAR_MAX, START_CYC, BIAS_CYC or SETTLE_CYC out of range");
+  end
+  if (RATIO_Q < 1 || RATIO_Q > 65535) begin : g_ratio $error("ACQ_RATIO does not fit Q8.8"); end
+  if (REACH_Q < 1 || REACH_Q > 65535) begin : g_reach $error("REACH_UI does not fit Q4.12"); end
+  if (KMIN_Q < 1 || KMAX_Q > 65535 || KMIN_Q > KMAX_Q) begin : g_klim $error("K_MIN, K_MAX out of range"); end
+  if (!OFF_FIT) begin : g_off $error("an offset OFF_* does not fit Q4.6 (-8 .. 8 fine steps)"); end
 
   wire        clk_ref = din[23];
   // Reset: the input, or the start of the simulation (a port that ngspice has not yet
-  // driven reads x or z; === makes that a reset, and por_n gives the reset its edge at t = 0).
-  logic       por_n;
-  initial begin por_n = 1'b0; #1 por_n = 1'b1; end
-  wire        rst_n   = (din[22] === 1'b1) && por_n;
+  // driven reads x or z; === makes that a reset). The power-on pulse falls 1 fs after t = 0, so
+  // that every flop sees a falling reset edge whatever the input does at t = 0.
+  logic       por_hi, por_n;
+  initial begin por_hi = 1'b1; por_n = 1'b0; #0.001 por_hi = 1'b0; #1 por_n = 1'b1; end
+  wire        rst_n   = por_hi || ((din[22] === 1'b1) && por_n);
   wire [3:0]  m       = din[21:18];
   wire [5:1]  qm      = din[17:13];
   wire [7:0]  qr      = din[12:5];
@@ -70,33 +124,60 @@ module adpll_cosim #(
   logic en, fine_en, lock, lol, settled, cal_fail;
   logic signed [16:0] phi_e;
   logic [5:0] fine;
+  logic        bus_clk = 1'b0, bus_we = 1'b0;
+  logic [5:0]  bus_addr = '0;
+  logic [31:0] bus_wdata = '0;
+  wire  [31:0] bus_rdata;
 
-  adpll_ctrl #(
-    .P_BAND(6'(BAND)), .P_ACQ(5'(ACQ)), .P_TRK(6'(TRK)),
-    .P_KCF(11'(q(K_CF, 256.0))), .P_OFF(OFFS), .P_OFF_R0(10'(q(OFF_R0, 64.0))),
-    .P_TREF_INV(28'(q(1.0 / T_REF_DELTA, 268435456.0))),
-    .P_K(16'(q(F_REF_HZ / K_DCO_HZ, 256.0))),
-    .P_ALPHA(12'(q(ALPHA, 4096.0))), .P_RHO(12'(q(RHO, 4096.0))),
-    .P_GEAR_MAX(8'(GEAR_MAX)), .P_GEAR_THR(16'(q(GEAR_THR_UI, 4096.0))),
-    .P_LOCK_THR(16'(q(LOCK_THR_UI, 4096.0))), .P_LOL_THR(16'(q(LOL_THR_UI, 4096.0))),
-    .P_START_CYC(8'(START_CYC)), .P_FINE_EN(1'(FINE_EN)), .P_EN_RESET(1'b1)
-  ) u_ctrl (
-    .clk_ref(clk_ref), .rst_n(rst_n), .fcw(5'(FCW)), .m(m), .qm(qm), .qr(qr), .q(qcnt),
+  adpll_ctrl u_ctrl (
+    .clk_ref(clk_ref), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
+    .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .m(m), .qm(qm), .qr(qr), .q(qcnt),
     .band(band), .acq(acq), .trk(trk), .en(en), .fine_en(fine_en), .lock(lock), .lol(lol),
     .settled(settled), .cal_fail(cal_fail), .phi_e(phi_e), .fine(fine));
 
   assign {dout_hi, dout_lo} = {en, fine_en, band, acq, trk, lock, lol};
+
+  // firmware: the register writes at each reset release (simulation only)
+`ifndef SYNTHESIS
+  task automatic wr(input logic [5:0] a, input logic [31:0] v);
+    bus_addr = a; bus_wdata = v; bus_we = 1'b1;
+    #0.05 bus_clk = 1'b1;
+    #0.05 bus_clk = 1'b0; bus_we = 1'b0;
+  endtask
+  always @(posedge rst_n) if (!por_hi) begin
+    wr(6'h01, 32'(FCW));
+    wr(6'h02, {10'b0, 6'(TRK), 3'b0, 5'(ACQ), 2'b0, 6'(BAND)});
+    wr(6'h03, {4'b0, 12'(RHO_Q), 4'b0, 12'(ALPHA_Q)});
+    wr(6'h04, {16'b0, 4'd3, 4'd1, 8'(GEAR_MAX)});
+    wr(6'h05, {16'(LOL_Q), 16'(LOCK_Q)});
+    wr(6'h06, 32'(KCF_Q));
+    wr(6'h07, 32'(TREF_Q));
+    wr(6'h08, 32'(K_Q));
+    for (int i = 0; i < 5; i++) wr(6'h09 + 6'(i), {6'b0, OFF_Q[20 * i + 10 +: 10], 6'b0, OFF_Q[20 * i +: 10]});
+    wr(6'h0e, {22'b0, OFF_Q[109:100]});
+    wr(6'h0f, {8'b0, 8'(SETTLE_CYC), 8'(START_CYC), 8'(BIAS_CYC)});
+    wr(6'h10, {16'(KMAX_Q), 16'(KMIN_Q)});
+    wr(6'h11, 32'(REACH_Q));
+    wr(6'h12, 32'(RATIO_Q));
+    // CTRL last: start, preset, gear off, coarse override
+    wr(6'h00, {26'b0, 1'b0, (FINE_EN == 0), 1'b0, (GEAR_OFF != 0), (MODE == 1), 1'b1});
+  end
+`endif
 
   // Observation log for the model and transistor loops (simulation only, not part of the logic).
 `ifndef SYNTHESIS
   integer fd = 0, ncyc = 0;
   real    phi_now;
   integer d_now, q_now;
+  // a REF input that starts unknown falls at t = 0: log only after its first rise
+  logic ref_rose = 1'b0;
+  always @(posedge clk_ref) ref_rose <= 1'b1;
   initial if (LOG != "") fd = $fopen(LOG, "w");
-  always @(negedge clk_ref) if (fd != 0 && rst_n) begin
-    phi_now = $itor(phi_e) / 4096.0;   // the values this edge acts on
+  always @(negedge clk_ref) if (fd != 0 && rst_n && ref_rose) begin
+    // the values this edge acts on: the codes captured at the previous fall
+    phi_now = $itor(u_ctrl.phi_c) / 4096.0;
     d_now   = u_ctrl.d;
-    q_now   = qcnt;
+    q_now   = u_ctrl.q_r;
     #1;                                // the codes it sets
     $fdisplay(fd, "%0d %0.3f %0.6f %0d %0d %0d %0d %0d", ncyc, $realtime, phi_now, fine,
               u_ctrl.gear, lock, q_now, d_now);

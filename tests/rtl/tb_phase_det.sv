@@ -7,6 +7,7 @@ module tb_phase_det;
   logic signed [15:0] d = 0;
   logic [27:0] inv_tdco;
   logic signed [16:0] phi, eps;
+  logic [4:0] r_r;
   int fails = 0, checks = 0;
 
   phase_det dut(.*);

@@ -1,0 +1,85 @@
+// dco_model -- the DCO of the logic bench: the period model of model/dco.va in SystemVerilog,
+// giving the phase and the period that the model's phase reader (model/tdc_behav.sv) takes.
+//   T  = T0 + sum_i WB_i [band bit i low] + WACQ (31 - acq) + WTRK (32 - trk)
+//   f  = (1 + 1e-6 (FTRIM_PPM + drift)) / T          (0 while en is low)
+//   ph = PH0 + integral of f dt,  out: ph modulo 256 in Q8.24, period in ns in Q2.22
+// The phase is integrated exactly between events (a code change, the sample clock) and sent
+// every T_SAMPLE ps. drift_ppm is a slow frequency drift the bench may ramp (design review R10).
+`timescale 1ps/1fs
+module dco_model #(
+  parameter real T0   = 160.0,   // ps, every switched capacitor out
+  parameter real WB5  = 288.0,   // ps added by band line 5 connected
+  parameter real WB4  = 144.0,
+  parameter real WB3  = 72.0,
+  parameter real WB2  = 36.0,
+  parameter real WB1  = 18.0,
+  parameter real WB0  = 9.0,
+  parameter real WACQ = 1.5,     // ps a connected acquisition LSB
+  parameter real WTRK = 0.09,    // ps a connected tracking unit
+  parameter real FTRIM_PPM = 0.0,
+  parameter real PH0  = 0.0,     // cycles, at T_PH0
+  parameter real T_PH0 = -1.0,   // ps: the bench sets the phase to PH0 then (negative: at the start)
+  parameter real T_SAMPLE = 500.0
+) (
+  input  wire        en,
+  input  wire [5:0]  band,
+  input  wire [4:0]  acq,
+  input  wire [31:0] trk,
+  input  real        drift_ppm,
+  output wire [31:0] ph_q,
+  output wire [23:0] per_q
+);
+  reg [31:0] ph_r = '0;
+  reg [23:0] per_r = '0;
+  assign ph_q  = ph_r;
+  assign per_q = per_r;
+  real ph = PH0, t_last = 0.0, tp = 0.0, f = 0.0;
+
+  function automatic real period(input [5:0] b, input [4:0] a, input [31:0] t);
+    return T0 + WB5 * (1 - b[5]) + WB4 * (1 - b[4]) + WB3 * (1 - b[3]) + WB2 * (1 - b[2])
+         + WB1 * (1 - b[1]) + WB0 * (1 - b[0]) + WACQ * (31 - a) + WTRK * (32 - $countones(t));
+  endfunction
+
+  task automatic advance();
+    ph = ph + ($realtime - t_last) * f;
+    t_last = $realtime;
+    ph = ph - 256.0 * $floor(ph / 256.0);
+  endtask
+
+  // phase now (cycles, modulo 256), for the bench's frequency check
+  function automatic real phase_now();
+    return ph + ($realtime - t_last) * f;
+  endfunction
+
+  task automatic send();
+    ph_r  = 32'(longint'(ph * 16777216.0));
+    per_r = (tp > 0.0 && tp < 3999.0) ? 24'($rtoi(tp / 1000.0 * 4194304.0 + 0.5)) : 24'h0;
+  endtask
+
+  always @(en or band or acq or trk or drift_ppm) begin
+    advance();
+    if (en === 1'b1 && (^{band, acq, trk}) !== 1'bx) begin
+      tp = period(band, acq, trk) / (1.0 + 1e-6 * (FTRIM_PPM + drift_ppm));
+      f  = 1.0 / tp;
+    end else begin
+      tp = 0.0;
+      f  = 0.0;
+    end
+    send();
+  end
+
+  initial if (T_PH0 >= 0.0) begin
+    #(T_PH0);
+    advance();
+    ph = PH0;
+    send();
+  end
+
+  initial begin
+    forever begin
+      #(T_SAMPLE);
+      advance();
+      send();
+    end
+  end
+endmodule

@@ -1,0 +1,276 @@
+// logic_case -- one case of the logic bench: adpll_ctrl with its register bus, the model's
+// retimer, TDC and counter (model/tdc_behav.sv) and the bench's DCO (dco_model), REF from a
+// 250 MHz source that can jump in phase, and the checks the case asks for. Prints a PASS or
+// FAIL line a check, then "CASE name fails=N cal_fail=B".
+`timescale 1ps/1fs
+module logic_case #(
+  parameter string NAME   = "cold16",
+  parameter int  KIND     = 0,       // 0 lock, 1 jump and recovery, 2 calibration fails, 3 drift
+  parameter int  COLD     = 1,       // 1 cold start, 0 preset start
+  parameter int  FCW      = 16,
+  parameter int  BAND     = 32, ACQ = 16, TRK = 16,   // presets (and the cold start's seeds)
+  parameter real K_DCO_HZ = 1.44e6,  // preset gain
+  parameter real ACQ_RATIO = 16.67,  // preset acquisition step, tracking LSBs
+  parameter real K_MAX    = 4000.0,
+  parameter real SEED_TREF = 1.0,    // the seeds' T_ref/delta and K_cf against the TDC's own
+  parameter real SEED_KCF  = 1.0,
+  parameter int  FAIL_CAUSE = 1,     // KIND 2: the cause expected
+  parameter real JUMP_UI  = 3.0,     // KIND 1: REF phase jump, DCO periods
+  parameter real DRIFT_PPM = 30000.0,// KIND 3: DCO frequency ramp while locked
+  parameter int  STEPS    = 0,       // acquisition steps expected at least (0: not checked)
+  parameter int  N_CYC    = 1200,    // REF cycles simulated
+  parameter int  LOCK_BY  = 800,     // lock expected by this REF cycle
+  // DCO (period model, ps)
+  parameter real T0 = 160.0, WB5 = 288.0, WB4 = 144.0, WB3 = 72.0, WB2 = 36.0, WB1 = 18.0,
+  parameter real WB0 = 9.0, WACQ = 1.5, WTRK = 0.09, FTRIM_PPM = 0.0,
+  // TDC (ps) and its offsets in fine steps, which the logic's constants match
+  parameter real T_S = 24.0, DELTA = 5.5, TDC_OFF = 0.95,
+  parameter real TDC_SPREAD = 0.0    // the TDC's own offsets: TDC_OFF + TDC_SPREAD * v(c, parity)
+) (
+  output bit done,
+  output int fails,
+  output int checks,
+  output bit cal_fail_seen
+);
+  localparam real T_REF = 4000.0;
+  localparam real T_REF0 = 1000.0;
+
+  function automatic longint rnd(real x);
+    return (x >= 0.0) ? longint'($rtoi(x + 0.5)) : -longint'($rtoi(-x + 0.5));
+  endfunction
+
+  task automatic check(string what, bit ok, string msg);
+    checks++;
+    if (!ok) begin fails++; $display("FAIL %s %s: %s", NAME, what, msg); end
+    else $display("PASS %s %s", NAME, what);
+  endtask
+
+  // REF with a phase jump
+  logic ref_ck = 1'b0, rst_n = 1'b1;
+  int   n_ref = 0;
+  real  jump = 0.0;
+  initial begin #1 rst_n = 1'b0; #199 rst_n = 1'b1; end   // power-on reset with an edge
+  initial begin
+    #(T_REF0);
+    forever begin
+      ref_ck = 1'b1;
+      #(T_REF / 2.0) ref_ck = 1'b0;
+      n_ref++;
+      #(T_REF0 + n_ref * T_REF + jump - $realtime);
+    end
+  end
+
+  // register bus, 100 MHz, free-running
+  logic        bus_clk = 1'b0, bus_we = 1'b0;
+  logic [5:0]  bus_addr = '0;
+  logic [31:0] bus_wdata = '0, bus_rdata, rv;
+  always #5000 bus_clk = ~bus_clk;
+  task automatic wr(logic [5:0] a, logic [31:0] v);
+    @(negedge bus_clk); bus_addr = a; bus_wdata = v; bus_we = 1'b1;
+    @(posedge bus_clk); #1 bus_we = 1'b0;
+  endtask
+  task automatic rd(logic [5:0] a);
+    @(negedge bus_clk); bus_addr = a;
+    @(posedge bus_clk); #1 rv = bus_rdata;
+  endtask
+
+  // the loop
+  logic [3:0] m; logic [5:1] qm; logic [7:0] qr; logic [4:0] q; logic rrd;
+  logic [5:0] band; logic [4:0] acq; logic [31:0] trk;
+  logic en, fine_en, lock, lol, settled, cal_fail;
+  logic signed [16:0] phi_e; logic [5:0] fine;
+  wire [31:0] ph_q; wire [23:0] per_q;
+  real drift = 0.0;
+
+  adpll_ctrl u_ctrl (
+    .clk_ref(ref_ck), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
+    .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .m(m), .qm(qm), .qr(qr), .q(q),
+    .band(band), .acq(acq), .trk(trk), .en(en), .fine_en(fine_en), .lock(lock), .lol(lol),
+    .settled(settled), .cal_fail(cal_fail), .phi_e(phi_e), .fine(fine));
+
+  // unequal offsets of the TDC, word 2c + parity; the logic's seeds are all TDC_OFF
+  function automatic real v_off(int j);
+    case (j)
+      0: return -1.0; 1: return 0.6; 2: return -0.3; 3: return 1.0; 4: return 0.2;
+      5: return -0.8; 6: return 0.9; 7: return -0.5; 8: return 0.4; default: return -0.1;
+    endcase
+  endfunction
+  tdc_behav #(.T_S(T_S), .DELTA(DELTA), .OFF_C0P0(TDC_OFF + TDC_SPREAD * v_off(0)),
+    .OFF_C0P1(TDC_OFF + TDC_SPREAD * v_off(1)), .OFF_C1P0(TDC_OFF + TDC_SPREAD * v_off(2)),
+    .OFF_C1P1(TDC_OFF + TDC_SPREAD * v_off(3)), .OFF_C2P0(TDC_OFF + TDC_SPREAD * v_off(4)),
+    .OFF_C2P1(TDC_OFF + TDC_SPREAD * v_off(5)), .OFF_C3P0(TDC_OFF + TDC_SPREAD * v_off(6)),
+    .OFF_C3P1(TDC_OFF + TDC_SPREAD * v_off(7)), .OFF_C4P0(TDC_OFF + TDC_SPREAD * v_off(8)),
+    .OFF_C4P1(TDC_OFF + TDC_SPREAD * v_off(9)), .OFF_R0(0.0))
+    u_tdc (.ref_ck(ref_ck), .en(en), .fine_en(fine_en), .din_ph(ph_q), .din_per(per_q),
+           .m(m), .qm(qm), .qr(qr), .q(q), .rrd(rrd));
+
+  dco_model #(.T0(T0), .WB5(WB5), .WB4(WB4), .WB3(WB3), .WB2(WB2), .WB1(WB1), .WB0(WB0),
+    .WACQ(WACQ), .WTRK(WTRK), .FTRIM_PPM(FTRIM_PPM))
+    u_dco (.en(en), .band(band), .acq(acq), .trk(trk), .drift_ppm(drift), .ph_q(ph_q), .per_q(per_q));
+
+  // record a line a REF cycle: phase error, codes, flags, the DCO's phase at the REF edge
+  real    phis[$], dph[$];
+  int     codes[$], locks[$], lols[$], states[$], acqs[$];
+  real    ph_last = 0.0, ph_unw = 0.0;
+  logic [4:0] acq_last = '0;
+  bit     acq_was_track = 0;
+  int     lock_at = -1, lol_at = -1, fail_at = -1, go_at = -1, relock_at = -1, acq_steps = 0;
+  always @(posedge ref_ck) begin
+    real p, d;
+    p = u_dco.phase_now();
+    d = p - ph_last;
+    d = d - 256.0 * $floor(d / 256.0);
+    ph_last = p;
+    dph.push_back(d);
+  end
+  always @(negedge ref_ck) begin
+    real p_edge;
+    p_edge = $itor(phi_e) / 4096.0;   // the phase error this edge acts on
+    #1;
+    phis.push_back(p_edge);
+    codes.push_back(fine); locks.push_back(lock); lols.push_back(lol);
+    states.push_back(u_ctrl.state); acqs.push_back(acq);
+    if (lock && lock_at < 0) lock_at = n_ref;
+    if (lol && lol_at < 0) lol_at = n_ref;
+    if (lock && lol_at >= 0 && relock_at < 0) relock_at = n_ref;
+    if (cal_fail && fail_at < 0) fail_at = n_ref;
+    if (u_ctrl.state == 4'd11 && go_at < 0) go_at = n_ref;
+    if (acq != acq_last && u_ctrl.state == 4'd11 && acq_was_track) acq_steps++;
+    acq_last = acq; acq_was_track = (u_ctrl.state == 4'd11);
+  end
+
+  // the DCO's gain at the codes it runs: k = fref / K_DCO, K_DCO = WTRK / T^2
+  function automatic real k_true();
+    real t;
+    t = 1.0e12 / (1.0e12 / u_dco.tp);
+    return 250.0e6 * t * t / (1.0e12 * WTRK);
+  endfunction
+
+  // frequency error over the last 32 REF cycles, ppm
+  function automatic real ferr_ppm();
+    real s = 0.0;
+    for (int i = dph.size() - 32; i < dph.size(); i++) s += dph[i];
+    return (s / 32.0 / FCW - 1.0) * 1e6;
+  endfunction
+
+  int  last_bad;
+  real kt, kc, fe, tg, worst, mean_e;
+  int  nbins, nfull;
+  function automatic int bin_count(int j);
+    case (j)
+      0: return u_ctrl.u_seq.u_cd.n[0]; 1: return u_ctrl.u_seq.u_cd.n[1];
+      2: return u_ctrl.u_seq.u_cd.n[2]; 3: return u_ctrl.u_seq.u_cd.n[3];
+      4: return u_ctrl.u_seq.u_cd.n[4]; 5: return u_ctrl.u_seq.u_cd.n[5];
+      6: return u_ctrl.u_seq.u_cd.n[6]; 7: return u_ctrl.u_seq.u_cd.n[7];
+      8: return u_ctrl.u_seq.u_cd.n[8]; default: return u_ctrl.u_seq.u_cd.n[9];
+    endcase
+  endfunction
+  initial begin
+    done = 0; fails = 0; checks = 0; cal_fail_seen = 0;
+    @(posedge rst_n);
+    #1000;
+    // firmware: presets, seeds, limits, then CTRL
+    wr(6'h01, 32'(FCW));
+    wr(6'h02, {10'b0, 6'(TRK), 3'b0, 5'(ACQ), 2'b0, 6'(BAND)});
+    wr(6'h06, 32'(rnd(SEED_KCF * T_S / DELTA * 256.0)));
+    wr(6'h07, 32'(rnd(268435456.0 / (SEED_TREF * T_REF / DELTA))));
+    wr(6'h08, 32'(rnd(250.0e6 / K_DCO_HZ * 256.0)));
+    for (int i = 0; i < 5; i++) wr(6'h09 + 6'(i), {6'b0, 10'(rnd(TDC_OFF * 64.0)), 6'b0, 10'(rnd(TDC_OFF * 64.0))});
+    wr(6'h10, {16'(rnd(K_MAX)), 16'd16});
+    wr(6'h12, 32'(rnd(ACQ_RATIO * 256.0)));
+    rd(6'h10);
+    check("register-readback", rv == {16'(rnd(K_MAX)), 16'd16}, $sformatf("KLIM reads %h", rv));
+    wr(6'h00, {30'b0, (COLD == 0), 1'b1});
+    // the run
+    if (KIND == 1) begin
+      wait (lock_at >= 0 || n_ref >= N_CYC);
+      repeat (40) @(negedge ref_ck);
+      jump = JUMP_UI * T_REF / FCW;
+      $display("NOTE %s REF jumps %0.2f UI at cycle %0d", NAME, JUMP_UI, n_ref);
+    end
+    if (KIND == 3) begin
+      wait (lock_at >= 0 || n_ref >= N_CYC);
+      repeat (20) @(negedge ref_ck);
+      $display("NOTE %s DCO drifts %0.0f ppm from cycle %0d", NAME, DRIFT_PPM, n_ref);
+      for (int i = 1; i <= 1000 && n_ref < N_CYC; i++) begin
+        @(negedge ref_ck);
+        drift = -DRIFT_PPM * i / 1000.0;
+      end
+    end
+    while (n_ref < N_CYC) @(negedge ref_ck);
+    #10;
+    // checks
+    if (KIND == 2) begin
+      cal_fail_seen = (fail_at >= 0);
+      check("cal-fail", fail_at >= 0 && fail_at < LOCK_BY,
+            $sformatf("cal_fail at cycle %0d (limit %0d)", fail_at, LOCK_BY));
+      check("cause", u_ctrl.fail_cause == 4'(FAIL_CAUSE), $sformatf("cause %0d", u_ctrl.fail_cause));
+      check("held", en && u_ctrl.state == 4'd12 && lock_at < 0 && (FAIL_CAUSE != 1 || band == 6'd0 || band == 6'd63),
+            $sformatf("en %b state %0d band %0d lock at %0d", en, u_ctrl.state, band, lock_at));
+      rd(6'h20);
+      check("status", rv[2] == 1'b1 && rv[15:12] == 4'(FAIL_CAUSE), $sformatf("STATUS reads %h", rv));
+    end else begin
+      check("lock", lock_at >= 0 && lock_at <= LOCK_BY, $sformatf("lock at cycle %0d (limit %0d)", lock_at, LOCK_BY));
+      check("no-cal-fail", fail_at < 0, $sformatf("cal_fail at %0d", fail_at));
+      last_bad = -1;
+        for (int i = phis.size() - 32; i < phis.size(); i++)
+        if (phis[i] > 0.0625 || phis[i] < -0.0625 || codes[i] == 0 || codes[i] == 32) begin
+          last_bad = i;
+          $display("NOTE %s cycle %0d phi %0.4f code %0d", NAME, i, phis[i], codes[i]);
+        end
+      check("held-lock", last_bad < 0 && lock && !lol,
+            $sformatf("last 32 cycles: |phi| or rail at %0d; lock %b lol %b", last_bad, lock, lol));
+      fe = ferr_ppm();
+      check("frequency", fe < 500.0 && fe > -500.0, $sformatf("%0.1f ppm over the last 32 cycles", fe));
+      if (COLD) begin
+        kt = k_true();
+        kc = $itor(u_ctrl.k_cal) / 256.0;
+        check("gain", kc > 0.9 * kt && kc < 1.1 * kt, $sformatf("k %0.1f against the DCO's %0.1f", kc, kt));
+        rd(6'h22);
+        check("register-k", rv == 32'(u_ctrl.k_cal), $sformatf("CAL_K reads %0d", rv));
+        // TDC normalisation: K_cf * delta/T_ref = t_s/T_ref, whatever the seeds
+        tg = ($itor(u_ctrl.cfg_kcf) / 256.0) * ($itor(u_ctrl.tref_act) / 268435456.0) / (T_S / T_REF);
+        check("tdc-gain", tg > 0.97 && tg < 1.03, $sformatf("TDC gain %0.4f of the TDC's", tg));
+        rd(6'h25);
+        check("register-tref", rv == 32'(u_ctrl.tref_cal), $sformatf("CAL_TREF reads %0d", rv));
+        // offsets by code density, in the bins the sweep filled, against the TDC's own, less
+        // their common part (which moves only the lock point)
+        nbins = 0; worst = 0.0; mean_e = 0.0;
+        for (int j = 0; j < 10; j++) if (bin_count(j) > 0) begin
+          nbins++;
+          mean_e += $itor(signed'(u_ctrl.off_act[j])) / 64.0 - (TDC_OFF + TDC_SPREAD * v_off(j));
+        end
+        if (nbins > 0) mean_e = mean_e / nbins;
+        for (int j = 0; j < 10; j++) begin
+          real e;
+          if (bin_count(j) > 0) begin
+            e = $itor(signed'(u_ctrl.off_act[j])) / 64.0 - (TDC_OFF + TDC_SPREAD * v_off(j)) - mean_e;
+            if (e < 0.0) e = -e;
+            if (e > worst) worst = e;
+          end
+        end
+        // the bins a DCO period fills whole: floor(T_DCO / t_s) - 1, at most 10
+        nfull = $rtoi($floor(T_REF / FCW / T_S)) - 1;
+        if (nfull > 10) nfull = 10;
+        check("tdc-offsets", nbins >= nfull && worst < 0.25,
+              $sformatf("%0d bins filled (%0d expected), worst offset error %0.3f fine steps (common part %0.3f)",
+                        nbins, nfull, worst, mean_e));
+      end
+      rd(6'h20);
+      check("register-status", rv[0] == 1'b1 && rv[11:8] == 4'd11 && rv[3] == COLD[0],
+            $sformatf("STATUS reads %h", rv));
+      if (KIND == 1)
+        check("loss-and-recovery", lol_at > 0 && relock_at > lol_at && relock_at < N_CYC - 32,
+              $sformatf("lol at %0d, lock again at %0d", lol_at, relock_at));
+      else
+        check("no-loss", lol_at < 0, $sformatf("lol at %0d", lol_at));
+      if (STEPS > 0)
+        check("acq-steps", acq_steps >= STEPS, $sformatf("%0d acquisition steps", acq_steps));
+      $display("NOTE %s band %0d acq %0d trk %0d k %0.1f (DCO %0.1f) ratio %0.2f T_ref/delta %0.2f lock at %0d, go at %0d, %0d acquisition steps, %0.1f ppm",
+               NAME, band, acq, fine, $itor(u_ctrl.k_act) / 256.0, k_true(),
+               $itor(u_ctrl.ratio_act) / 256.0, 268435456.0 / $itor(u_ctrl.tref_act), lock_at, go_at, acq_steps, ferr_ppm());
+    end
+    $display("CASE %s fails=%0d cal_fail=%0d", NAME, fails, cal_fail_seen);
+    done = 1;
+  end
+endmodule

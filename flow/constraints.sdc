@@ -1,0 +1,52 @@
+# Loop logic (adpll_ctrl) against the 250 MHz REF; ASAP7 Liberty units: ps and fF.
+# The logic registers on REF's falling edge. The TDC and counter codes come from the analog
+# blocks: held from about 1 ns after REF's rising edge, 1.6 ns at ss with word 8 (RRD at
+# 2*T_DCO + t_cq, then the Vernier), which leaves the decode, phase error and filter the time
+# to REF's fall. A caller may set code_arrival_ps (e.g. 1000 for the typical case).
+if {![info exists code_arrival_ps]} { set code_arrival_ps 1600 }
+
+create_clock -name clk_ref -period 4000 [get_ports clk_ref]
+set_clock_transition 20 [get_clocks clk_ref]
+set_clock_uncertainty 20 [get_clocks clk_ref]
+
+# the register block's bus clock, taken at the REF rate; its settings reach the REF domain as
+# levels written while the loop is idle, and its start bit through a two-flop synchroniser
+set bus [get_ports -quiet bus_clk]
+if {[llength $bus]} {
+    create_clock -name bus_clk -period 4000 $bus
+    set_clock_transition 20 [get_clocks bus_clk]
+    set_clock_groups -asynchronous -group clk_ref -group bus_clk
+}
+
+# codes: late bound at ss, early bound at ff (the hold side)
+set codes [get_ports {m[*] qm[*] qr[*] q[*]}]
+set_input_delay -clock clk_ref -max $code_arrival_ps $codes
+set_input_delay -clock clk_ref -min 400 $codes
+
+# bus inputs launched by the bus clock; reset and the rest from REF-domain registers on the fall
+foreach p [all_inputs -no_clocks] {
+    set n [get_full_name $p]
+    if {[regexp {^(m|qm|qr|q)\[} $n]} continue
+    if {[llength $bus] && [string match bus_* $n]} {
+        set_input_delay -clock bus_clk 400 $p
+    } else {
+        set_input_delay -clock clk_ref -clock_fall 100 $p
+    }
+}
+
+# each code is held by a kit inverter-sized driver; each output drives a kit inverter
+set_driving_cell -lib_cell INVx1_ASAP7_75t_L -pin Y [all_inputs]
+set_load 1.0 [all_outputs]
+
+# bank codes settle within the cycle they are set in; read data within a bus cycle
+foreach p [all_outputs] {
+    if {[llength $bus] && [string match bus_* [get_full_name $p]]} {
+        set_output_delay -clock bus_clk 400 $p
+    } else {
+        set_output_delay -clock clk_ref -clock_fall 0 $p
+    }
+}
+
+# 5% on every delay: late paths slower, early paths faster
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95

@@ -1,0 +1,431 @@
+// adpll_seq -- start-up sequencer, band and acquisition search, TDC and DCO normalisation,
+// acquisition gear and acquisition stepping, REF domain (falling edge).
+//
+// Cold start: bias settle (en high, mid codes) -> band search, binary over 6 bits with the
+// TDC in coarse mode, each trial the frequency error summed over 16 REF cycles (freq_meas),
+// then the +-1 neighbour check (design review L5) -> acquisition search likewise over 5 bits
+// -> TDC period normalisation: fine mode with the DCO off frequency (tracking code 32); at each
+// slip (a REF cycle counting N+-1 DCO edges) the code jumps by one DCO period, T_DCO/delta, less
+// the cycle's drift; four slips give delta/T_ref = 4 / (N * sum of jumps) -> DCO gain: error at
+// tracking codes 8 and 24 over 64 cycles each, k = fref/K_DCO = 16*64 / (facc(8) - facc(24)) ->
+// acquisition step ratio from the neighbour check -> the (c, parity) offsets by code density
+// (tdc_cal) with the DCO 0.004 to 0.004 + 1/k UI a cycle fast (its zero-error tracking code is
+// 8 + k facc(8)/64) -> the TDC period again, with those offsets -> re-zero, tracking with the
+// gear. Preset start: straight to the re-zero.
+// cal_fail: search ended at band 0 or 63 with the error beyond reach, k outside [k_min, k_max]
+// or not positive, no four slips within 2047 cycles, delta/T_ref outside half to twice its seed,
+// or the code density failed (tdc_cal); the DCO is then held at the nearest band.
+module adpll_seq (
+  input  logic               clk,           // REF, falling edge
+  input  logic               rst_n,
+  input  logic               start,         // synchronised CTRL.start
+  input  logic               cfg_start,     // CTRL.start as written (quasi-static)
+  input  logic               cfg_preset,
+  input  logic               cfg_gear_off,
+  input  logic               cfg_hold,
+  input  logic               cfg_coarse,
+  input  logic               cfg_acq_off,
+  input  logic [5:0]         cfg_band,
+  input  logic [4:0]         cfg_acq,
+  input  logic [5:0]         cfg_trk,
+  input  logic [7:0]         cfg_bias_cyc,
+  input  logic [7:0]         cfg_start_cyc,
+  input  logic [7:0]         cfg_settle_cyc,
+  input  logic [7:0]         cfg_gear_cyc,
+  input  logic [19:0]        cfg_k,
+  input  logic [15:0]        cfg_k_min,
+  input  logic [15:0]        cfg_k_max,
+  input  logic [15:0]        cfg_reach,
+  input  logic [15:0]        cfg_acq_ratio,
+  input  logic signed [16:0] phi,
+  input  logic [4:0]         cfg_fcw,
+  input  logic [27:0]        cfg_tref_inv,  // seed (cold) or preset, Q0.28
+  input  logic signed [15:0] d,             // TDC code, Q10.6
+  input  logic [4:0]         q,             // DCO count
+  input  logic [6:0]         cc,            // decoded coarse code, stage in pass, parity
+  input  logic [2:0]         c_dec,
+  input  logic               par,
+  input  logic [3:0]         f_dec,         // Vernier count
+  input  logic [10:0]        cfg_kcf,       // seeds (cold) or presets
+  input  logic [9:0][9:0]    cfg_off,
+  input  logic [5:0]         fine,          // filter's tracking code
+  input  logic signed [31:0] integ,         // filter's integrator, Q.16
+  input  logic               lost,          // loss of lock, one cycle
+  output logic [3:0]         state,
+  output logic               en,
+  output logic               fine_en,
+  output logic [5:0]         band,
+  output logic [4:0]         acq,
+  output logic [5:0]         trk_code,
+  output logic               pd_run,
+  output logic               pd_rezero,
+  output logic               f_load,
+  output logic               f_run,
+  output logic               gear,
+  output logic               f_adj_en,
+  output logic signed [31:0] f_adj,
+  output logic               det_en,
+  output logic [19:0]        k_act,         // Q12.8
+  output logic [15:0]        ratio_act,     // Q8.8
+  output logic [27:0]        tref_act,      // delta / T_ref, Q0.28
+  output logic [10:0]        kcf_act,       // K_cf, Q3.8
+  output logic [9:0][9:0]    off_act,       // offsets, Q4.6
+  output logic               cal_fail,
+  output logic               cal_done,
+  output logic [3:0]         fail_cause,
+  output logic [19:0]        k_cal,
+  output logic [15:0]        ratio_cal,
+  output logic [27:0]        tref_cal
+);
+  localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_BSAR = 4'd2, S_BNB = 4'd3,
+    S_ASAR = 4'd4, S_ANB = 4'd5, S_GLO = 4'd6, S_GHI = 4'd7, S_KDIV = 4'd8, S_RDIV = 4'd9,
+    S_GO = 4'd10, S_TRACK = 4'd11, S_FAIL = 4'd12, S_TCAL = 4'd13, S_TDIV = 4'd14, S_CD = 4'd15;
+  localparam logic [3:0] F_REACH = 4'd1, F_GAIN_SIGN = 4'd2, F_GAIN_RANGE = 4'd3,
+    F_TDC_RANGE = 4'd4, F_TDC_SLIP = 4'd5, F_TDC_DENSITY = 4'd6;
+  localparam int W_SEARCH = 16;
+  localparam int W_GAIN   = 64;
+  localparam logic [5:0] TRK_LO = 6'd8, TRK_MID = 6'd16, TRK_HI = 6'd24;
+
+  logic [7:0]  cyc, mc, gcnt;
+  logic [2:0]  bit_i;
+  logic [1:0]  nb;
+  logic [5:0]  band_q, found_b, base_b, best_b;
+  logic [4:0]  acq_q, found_a, base_a, best_a;
+  logic [5:0]  trk_q;
+  logic        fine_en_q, gear_q, go;
+  logic [23:0] best_abs;
+  logic signed [23:0] best_facc, fa_m, fa_0, fa_p, f_lo, f_hi;
+  logic        fa_m_ok, fa_p_ok;
+  logic [4:0]  adw;
+  // TDC normalisation
+  logic [10:0] tc;
+  logic [2:0]  slips;
+  logic signed [23:0] jsum;
+  logic signed [16:0] dd, dd_prev;
+  logic signed [15:0] d_prev;
+  logic [4:0]  q_prev, dq;
+  logic        slip_up, slip_dn, t2;
+  // code density
+  logic        cd_start, cd_run, cd_busy, cd_done, cd_fail, cd_used;
+  logic [9:0][9:0] off_cal;
+  logic signed [47:0] zprod;
+  logic signed [31:0] trk0_q8, cd_off, cd_code;
+  logic [5:0]  trk_cd;
+
+  // phi_E and the decoded code reach this block two REF cycles after their sample (adpll_ctrl's
+  // capture and phi_E registers), so every measurement waits that much more after a change
+  localparam logic [7:0] PIPE = 8'd2;
+  logic [7:0]  settle;
+  assign settle = cfg_settle_cyc + PIPE;
+
+  // frequency windows
+  logic               m_clr, m_acc, m_end;
+  logic [7:0]         win;
+  logic signed [23:0] facc;
+  logic [23:0]        facc_abs;
+  logic               meas_state, nb_skip;
+
+  assign win        = (state == S_GLO || state == S_GHI) ? 8'(W_GAIN) : 8'(W_SEARCH);
+  assign meas_state = (state == S_BSAR || state == S_BNB || state == S_ASAR || state == S_ANB ||
+                       state == S_GLO || state == S_GHI);
+  assign m_clr      = meas_state && (mc == settle);
+  assign m_acc      = meas_state && (mc > settle) && (mc <= settle + win);
+  assign m_end      = meas_state && (mc == settle + win + 8'd1);
+  assign facc_abs   = facc[23] ? 24'(-facc) : 24'(facc);
+
+  freq_meas u_fm (.clk(clk), .rst_n(rst_n), .clr(m_clr), .acc(m_acc), .phi(phi), .facc(facc));
+
+  // divisions: k = 2^30 / x and ratio = 2^14 dA / x, x = facc(8) - facc(24) in Q.12
+  logic               dv_start, dv_busy, dv_done;
+  logic [39:0]        dv_n, dv_q;
+  logic [23:0]        dv_d;
+  logic signed [23:0] gx, da;
+  assign gx = f_lo - f_hi;
+  assign da = fa_m_ok ? (fa_m - fa_0) : (fa_0 - fa_p);
+  assign dq = q - q_prev;
+  assign dd = 17'(d) - 17'(d_prev);
+  assign slip_up = state == S_TCAL && mc > settle + 8'd2 && dq == cfg_fcw + 5'd1;
+  assign slip_dn = state == S_TCAL && mc > settle + 8'd2 && dq == cfg_fcw - 5'd1;
+
+  // one divider: the sequencer's, lent to the code density in its state
+  logic        cd_dv_start;
+  logic [39:0] cd_dv_n;
+  logic [23:0] cd_dv_d;
+  div_serial #(.WN(40), .WD(24)) u_div (.clk(clk), .rst_n(rst_n),
+    .start(state == S_CD ? cd_dv_start : dv_start), .n(state == S_CD ? cd_dv_n : dv_n),
+    .d(state == S_CD ? cd_dv_d : dv_d), .busy(dv_busy), .done(dv_done), .q(dv_q));
+
+  // the search's band and acquisition trials
+  logic [5:0] nb_band;
+  logic [4:0] nb_acq;
+  assign nb_band = base_b + 6'(nb) - 6'd1;
+  assign nb_acq  = base_a + 5'(nb) - 5'd1;
+  assign nb_skip = (state == S_BNB && ((nb == 2'd0 && base_b == 6'd0) || (nb == 2'd2 && base_b == 6'd63))) ||
+                   (state == S_ANB && ((nb == 2'd0 && base_a == 5'd0) || (nb == 2'd2 && base_a == 5'd31)));
+
+  // the zero-error tracking code 8 + k facc(8) / 64 (Q.8), and the code density's code
+  assign zprod   = 48'(f_lo) * 48'(signed'({1'b0, k_cal}));        // Q.20
+  assign trk0_q8 = 32'sd2048 + 32'(zprod >>> 18);
+  // a sweep of about 0.004 UI a REF cycle: k * 0.004 tracking LSB above it, rounded up
+  assign cd_off  = 32'((64'(k_cal) * 64'd131) >> 15);
+  assign cd_code = trk0_q8 + cd_off + 32'sd255;
+  assign trk_cd  = (cd_code >= 32'sd8448) ? 6'd32 : (cd_code < 32'sd512) ? 6'd1 : 6'(cd_code >>> 8);
+  assign cd_start = state == S_CD && mc == settle;
+  assign cd_run   = state == S_CD && mc > settle;
+
+  tdc_cal u_cd (.clk(clk), .rst_n(rst_n), .start(cd_start), .run(cd_run), .fcw(cfg_fcw),
+    .kcf(cfg_kcf), .off_seed(cfg_off), .cc(cc), .c(c_dec), .par(par), .f(f_dec), .q(q),
+    .busy(cd_busy), .done(cd_done), .fail(cd_fail), .off(off_cal),
+    .dv_start(cd_dv_start), .dv_n(cd_dv_n), .dv_d(cd_dv_d), .dv_busy(dv_busy), .dv_done(dv_done),
+    .dv_q(dv_q));
+
+  // tracking: acquisition stepping near a rail
+  logic        near_hi, near_lo, step_up, step_dn;
+  logic signed [31:0] ratio_q16, code_q16;
+  assign ratio_q16 = 32'(ratio_act) <<< 8;
+  assign near_hi   = fine >= 6'd24;
+  assign near_lo   = fine <= 6'd8;
+  // step only when the code lands outside the other rail's quarter (hysteresis)
+  assign code_q16  = 32'(fine) <<< 16;
+  assign step_up   = near_hi && adw >= 5'd15 && acq_q != 5'd31 && (code_q16 - ratio_q16) >= (32'sd8 <<< 16);
+  assign step_dn   = near_lo && adw >= 5'd15 && acq_q != 5'd0  && (code_q16 + ratio_q16) <= (32'sd24 <<< 16);
+
+  assign go = (state == S_IDLE && start && cfg_preset && cyc >= cfg_start_cyc) ||
+              (state == S_GO && mc >= cfg_settle_cyc);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= S_IDLE; cyc <= '0; mc <= '0; gcnt <= '0; gear_q <= 1'b1;
+      bit_i <= '0; nb <= '0; adw <= '0;
+      band_q <= 6'd32; found_b <= '0; base_b <= '0; best_b <= '0;
+      acq_q <= 5'd16; found_a <= '0; base_a <= '0; best_a <= '0;
+      trk_q <= TRK_MID; fine_en_q <= 1'b1;
+      best_abs <= '1; best_facc <= '0; fa_m <= '0; fa_0 <= '0; fa_p <= '0; f_lo <= '0; f_hi <= '0;
+      fa_m_ok <= 1'b0; fa_p_ok <= 1'b0;
+      dv_start <= 1'b0; dv_n <= '0; dv_d <= '0;
+      tc <= '0; slips <= '0; jsum <= '0; dd_prev <= '0; d_prev <= '0; q_prev <= '0; t2 <= 1'b0;
+      tref_cal <= 28'd369099; cd_used <= 1'b0;
+      cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
+      k_cal <= 20'd45714; ratio_cal <= 16'd4389;
+    end else begin
+      dv_start <= 1'b0;
+      d_prev <= d;
+      q_prev <= q;
+      if (cyc != 8'hff) cyc <= cyc + 8'd1;
+      if (mc != 8'hff) mc <= mc + 8'd1;
+      if (!start && state != S_IDLE) begin
+        state <= S_IDLE; gear_q <= 1'b1; gcnt <= '0; cal_fail <= 1'b0; cal_done <= 1'b0;
+        fail_cause <= '0;
+      end else case (state)
+        S_IDLE: begin
+          gear_q <= 1'b1; gcnt <= '0; mc <= '0;
+          if (start && cfg_preset) begin
+            band_q <= cfg_band; acq_q <= cfg_acq; trk_q <= cfg_trk; fine_en_q <= 1'b1;
+            if (go) state <= S_TRACK;
+          end else if (start) begin
+            state <= S_BIAS; band_q <= 6'd32; acq_q <= 5'd16; trk_q <= TRK_MID; fine_en_q <= 1'b0;
+            tref_cal <= cfg_tref_inv; cd_used <= 1'b0;
+            cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
+          end
+        end
+        S_BIAS: if (mc >= cfg_bias_cyc) begin
+          state <= S_BSAR; mc <= '0; bit_i <= 3'd5; found_b <= '0; band_q <= 6'd32;
+        end
+        S_BSAR: if (m_end) begin
+          // slower than N f_REF (facc > 0): keep the bit
+          if (facc > 0) found_b <= band_q;
+          mc <= '0;
+          if (bit_i == 3'd0) begin
+            state <= S_BNB; nb <= '0; best_abs <= '1;
+            base_b <= (facc > 0) ? band_q : found_b;
+            band_q <= ((facc > 0) ? band_q : found_b) - (((facc > 0) ? band_q : found_b) != 6'd0 ? 6'd1 : 6'd0);
+          end else begin
+            bit_i  <= bit_i - 3'd1;
+            band_q <= ((facc > 0) ? band_q : found_b) | (6'd1 << (bit_i - 3'd1));
+          end
+        end
+        S_BNB: if (m_end || nb_skip) begin
+          mc <= '0;
+          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_b <= band_q; best_facc <= facc; end
+          if (nb == 2'd2) begin
+            // the nearest band, then the reach test at the bank's ends
+            if (m_end && facc_abs < best_abs) begin
+              band_q <= band_q;
+              if ((band_q == 6'd63 && facc > 24'(32'(cfg_reach) <<< 4)) ||
+                  (band_q == 6'd0 && facc < -24'(32'(cfg_reach) <<< 4))) begin
+                state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_REACH;
+              end else begin
+                state <= S_ASAR; bit_i <= 3'd4; found_a <= '0; acq_q <= 5'd16;
+              end
+            end else begin
+              band_q <= best_b;
+              if ((best_b == 6'd63 && best_facc > 24'(32'(cfg_reach) <<< 4)) ||
+                  (best_b == 6'd0 && best_facc < -24'(32'(cfg_reach) <<< 4))) begin
+                state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_REACH;
+              end else begin
+                state <= S_ASAR; bit_i <= 3'd4; found_a <= '0; acq_q <= 5'd16;
+              end
+            end
+          end else begin
+            nb <= nb + 2'd1;
+            band_q <= base_b + 6'(nb);
+          end
+        end
+        S_ASAR: if (m_end) begin
+          if (facc > 0) found_a <= acq_q;
+          mc <= '0;
+          if (bit_i == 3'd0) begin
+            state <= S_ANB; nb <= '0; best_abs <= '1; fa_m_ok <= 1'b0; fa_p_ok <= 1'b0;
+            base_a <= (facc > 0) ? acq_q : found_a;
+            acq_q  <= ((facc > 0) ? acq_q : found_a) - (((facc > 0) ? acq_q : found_a) != 5'd0 ? 5'd1 : 5'd0);
+          end else begin
+            bit_i <= bit_i - 3'd1;
+            acq_q <= ((facc > 0) ? acq_q : found_a) | (5'd1 << (bit_i - 3'd1));
+          end
+        end
+        S_ANB: if (m_end || nb_skip) begin
+          mc <= '0;
+          if (m_end) begin
+            if (nb == 2'd0) begin fa_m <= facc; fa_m_ok <= 1'b1; end
+            if (nb == 2'd1) fa_0 <= facc;
+            if (nb == 2'd2) begin fa_p <= facc; fa_p_ok <= 1'b1; end
+          end
+          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; end
+          if (nb == 2'd2) begin
+            // first the TDC's period, with the seeds: the gain windows read eps
+            state <= S_TCAL; t2 <= 1'b0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
+            fine_en_q <= 1'b1;
+            acq_q <= (m_end && facc_abs < best_abs) ? acq_q : best_a;
+          end else begin
+            nb <= nb + 2'd1;
+            acq_q <= base_a + 5'(nb);
+          end
+        end
+        S_GLO: if (m_end) begin
+          f_lo <= facc; mc <= '0; state <= S_GHI; trk_q <= TRK_HI;
+        end
+        S_GHI: if (m_end) begin
+          f_hi <= facc; mc <= '0; state <= S_KDIV; trk_q <= TRK_MID;
+        end
+        S_KDIV: begin
+          if (mc == 8'd0) begin
+            if (gx <= 0) begin
+              state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_GAIN_SIGN;
+            end else begin
+              // k (Q12.8) = 16 W / x with x in Q.12: 16 W 2^20 / x
+              dv_start <= 1'b1; dv_n <= 40'(16 * W_GAIN) << 20; dv_d <= 24'(gx);
+            end
+          end else if (dv_done) begin
+            if (dv_q[39:8] < 32'(cfg_k_min) || dv_q[39:8] > 32'(cfg_k_max)) begin
+              state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_GAIN_RANGE;
+            end else begin
+              k_cal <= dv_q[19:0]; state <= S_RDIV; mc <= '0;
+            end
+          end
+        end
+        S_RDIV: begin
+          if (mc == 8'd0) begin
+            if (da <= 0) begin
+              ratio_cal <= cfg_acq_ratio;
+              state <= S_CD; mc <= '0; trk_q <= trk_cd; fine_en_q <= 1'b1;
+            end else begin
+              dv_start <= 1'b1; dv_n <= 40'(da) << 14; dv_d <= 24'(gx);
+            end
+          end else if (dv_done) begin
+            ratio_cal <= (dv_q[39:16] != 0) ? cfg_acq_ratio : dv_q[15:0];
+            state <= S_CD; mc <= '0; trk_q <= trk_cd; fine_en_q <= 1'b1;
+          end
+        end
+        S_CD: begin
+          if (cd_done) begin
+            cd_used <= 1'b1;
+            // again with the offsets found
+            state <= S_TCAL; t2 <= 1'b1; mc <= '0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
+          end else if (cd_fail) begin
+            state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_DENSITY;
+          end
+        end
+        S_TCAL: begin
+          // the jump at a slip less the drift of the cycle before
+          tc <= tc + 11'd1;
+          if (slip_up) begin
+            jsum <= jsum + 24'(dd - dd_prev); slips <= slips + 3'd1;
+          end else if (slip_dn) begin
+            jsum <= jsum + 24'(dd_prev - dd); slips <= slips + 3'd1;
+          end else dd_prev <= dd;
+          if (slips == 3'd4) begin
+            state <= S_TDIV; mc <= '0;
+          end else if (tc == 11'd2047) begin
+            state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_SLIP;
+          end
+        end
+        S_TDIV: begin
+          if (mc == 8'd0) begin
+            if (jsum <= 0) begin
+              state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_RANGE;
+            end else begin
+              // delta/T_ref (Q0.28) = 4 / (N * jsum / 64)
+              dv_start <= 1'b1; dv_n <= 40'd1 << 36; dv_d <= 24'(jsum * cfg_fcw);
+            end
+          end else if (dv_done) begin
+            if (dv_q[39:28] != 0 || dv_q[27:0] < (cfg_tref_inv >> 1) || dv_q[27:0] > (cfg_tref_inv << 1)) begin
+              state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_RANGE;
+            end else begin
+              tref_cal <= dv_q[27:0]; mc <= '0;
+              if (t2) begin state <= S_GO; trk_q <= TRK_MID; end
+              else begin state <= S_GLO; trk_q <= TRK_LO; end
+            end
+          end
+        end
+        S_GO: if (go) begin
+          state <= S_TRACK; cal_done <= 1'b1;
+        end
+        S_TRACK: begin
+          // gear count, re-entered on a loss of lock
+          if (lost && !cfg_gear_off) begin
+            gear_q <= 1'b1; gcnt <= '0;
+          end else if (gear_q && f_run) begin
+            gcnt <= gcnt + 8'd1;
+            if (gcnt + 8'd1 >= cfg_gear_cyc) gear_q <= 1'b0;
+          end
+          if ((near_hi || near_lo) && !cfg_hold && !cfg_acq_off && !gear) begin
+            if (adw != 5'd31) adw <= adw + 5'd1;
+          end else adw <= '0;
+          if (f_adj_en) begin
+            adw <= '0;
+            acq_q <= step_up ? acq_q + 5'd1 : acq_q - 5'd1;
+          end
+        end
+        S_FAIL: begin
+          trk_q <= TRK_MID; fine_en_q <= 1'b1;
+        end
+        default: state <= S_IDLE;
+      endcase
+      // gear count on the re-zero edge itself
+      if (go) begin
+        gcnt <= 8'd1;
+        if (cfg_gear_cyc <= 8'd1) gear_q <= 1'b0;
+        adw <= '0;
+      end
+    end
+  end
+
+  assign en        = (state != S_IDLE) || (cfg_preset && cfg_start);
+  assign fine_en   = ((state == S_IDLE) ? cfg_preset : fine_en_q) && !cfg_coarse;
+  assign band      = (state == S_IDLE) ? cfg_band : band_q;
+  assign acq       = (state == S_IDLE) ? cfg_acq : acq_q;
+  assign trk_code  = (state == S_IDLE) ? cfg_trk : (state == S_TRACK) ? fine : trk_q;
+  assign pd_run    = (state != S_IDLE) && (state != S_FAIL);
+  assign pd_rezero = go;
+  assign f_load    = go;
+  assign f_run     = go || (state == S_TRACK && !cfg_hold);
+  assign gear      = gear_q && !cfg_gear_off;
+  assign f_adj_en  = state == S_TRACK && !cfg_hold && !cfg_acq_off && !gear && (step_up || step_dn);
+  assign f_adj     = step_up ? -ratio_q16 : ratio_q16;
+  assign det_en    = state == S_TRACK;
+  assign k_act     = cfg_preset ? cfg_k : k_cal;
+  assign ratio_act = cfg_preset ? cfg_acq_ratio : ratio_cal;
+  assign tref_act  = cfg_preset ? cfg_tref_inv : tref_cal;
+  assign kcf_act   = cfg_kcf;
+  assign off_act   = (!cfg_preset && cd_used) ? off_cal : cfg_off;
+endmodule

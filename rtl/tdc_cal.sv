@@ -1,0 +1,113 @@
+// tdc_cal -- the ten (c, parity) offsets of the TDC by code density, REF domain (falling edge).
+//
+// The DCO runs slightly fast (about 0.004 UI a REF cycle), so the REF-to-DCO interval sweeps the
+// TDC's input range evenly and wraps once a sweep: a slip, a cycle that counts N+1 (or N-1) DCO
+// edges. The first slip marks the two coarse bins that the sweep covers only in part (the codes
+// just before and just after it); only samples strictly between them count. Over three sweeps,
+// per bin j = 2c + parity: n_j samples and s_j = sum of the Vernier count f, and
+//   off_j = s_j / n_j - K_cf / 2        (Q4.6)
+// so that D = C K_cf + f - off_j averages the centre of its bin. A bin the sweep never fills
+// keeps its seed. K_cf stays at its register value: the slip normalisation that follows scales
+// delta/T_ref to the K_cf in use. fail: no three sweeps within 24575 cycles.
+module tdc_cal (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,        // one cycle: seeds loaded, passes begin
+  input  logic               run,          // samples valid (DCO settled at its code)
+  input  logic [4:0]         fcw,
+  input  logic [10:0]        kcf,          // Q3.8
+  input  logic [9:0][9:0]    off_seed,     // Q4.6 signed
+  input  logic [6:0]         cc,           // coarse code C = 5P + c
+  input  logic [2:0]         c,
+  input  logic               par,          // P mod 2
+  input  logic [3:0]         f,            // Vernier count
+  input  logic [4:0]         q,            // DCO count
+  output logic               busy,
+  output logic               done,
+  output logic               fail,
+  output logic [9:0][9:0]    off,
+  // the sequencer's divider, lent while this block runs
+  output logic               dv_start,
+  output logic [39:0]        dv_n,
+  output logic [23:0]        dv_d,
+  input  logic               dv_busy,
+  input  logic               dv_done,
+  input  logic [39:0]        dv_q
+);
+  localparam logic [2:0] T_IDLE = 3'd0, T_FIRST = 3'd1, T_ACC = 3'd2, T_DIV = 3'd3;
+  localparam int SWEEPS = 3;
+
+  logic [2:0]  st;
+  logic [14:0] tcnt;
+  logic [4:0]  q_prev;
+  logic [6:0]  c_prev, c_lo, c_hi;
+  logic [1:0]  sweeps;
+  logic [3:0]  j;
+  logic [11:0] n [10];
+  logic [14:0] s [10];
+  logic [4:0]  dq;
+  logic        slip, in_bins;
+  logic [3:0]  jb;
+
+  assign dq     = q - q_prev;
+  assign slip   = run && (dq == fcw + 5'd1 || dq == fcw - 5'd1);
+  assign in_bins = cc > c_lo && cc < c_hi;
+  assign jb     = {c, 1'b0} + {3'b0, par};
+
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st <= T_IDLE; tcnt <= '0; q_prev <= '0; c_prev <= '0; c_lo <= '0; c_hi <= '0;
+      sweeps <= '0; j <= '0;
+      for (int i = 0; i < 10; i++) begin n[i] <= '0; s[i] <= '0; end
+      dv_start <= 1'b0; dv_n <= '0; dv_d <= '0;
+      busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
+      off <= {10{10'd64}};
+    end else begin
+      q_prev <= q;
+      c_prev <= cc;
+      dv_start <= 1'b0;
+      done <= 1'b0;
+      if (busy) tcnt <= tcnt + 15'd1;
+      if (start) begin
+        st <= T_FIRST; tcnt <= '0; sweeps <= '0;
+        for (int i = 0; i < 10; i++) begin n[i] <= '0; s[i] <= '0; end
+        busy <= 1'b1; fail <= 1'b0; off <= off_seed;
+      end else if (busy && tcnt == 15'd24575) begin
+        st <= T_IDLE; busy <= 1'b0; fail <= 1'b1;
+      end else case (st)
+        T_FIRST: if (slip) begin
+          // the partial bins: just before and just after the wrap
+          c_lo <= (c_prev < cc) ? c_prev : cc;
+          c_hi <= (c_prev < cc) ? cc : c_prev;
+          st <= T_ACC;
+        end
+        T_ACC: begin
+          if (run && in_bins && !slip && n[jb] != 12'hfff) begin
+            n[jb] <= n[jb] + 12'd1;
+            s[jb] <= s[jb] + 15'(f);
+          end
+          if (slip) begin
+            sweeps <= sweeps + 2'd1;
+            if (sweeps == 2'(SWEEPS - 1)) begin st <= T_DIV; j <= '0; end
+          end
+        end
+        T_DIV: begin
+          if (!dv_busy && !dv_start && !dv_done) begin
+            if (n[j] == 0) begin
+              if (j == 4'd9) begin st <= T_IDLE; busy <= 1'b0; done <= 1'b1; end
+              else j <= j + 4'd1;
+            end else begin
+              dv_start <= 1'b1; dv_n <= 40'(s[j]) << 6; dv_d <= 24'(n[j]);
+            end
+          end else if (dv_done) begin
+            off[j] <= dv_q[9:0] - 10'(kcf >> 3);
+            if (j == 4'd9) begin st <= T_IDLE; busy <= 1'b0; done <= 1'b1; end
+            else j <= j + 4'd1;
+          end
+        end
+        default: ;
+      endcase
+    end
+  end
+endmodule

@@ -1,0 +1,522 @@
+# modelrun.tcl -- the loop model in ngspice, and the closed-loop transfer from its phase-step
+# response.
+#
+# The deck: the Verilog-A DCO (model/dco.va, compiled here by OpenVAF) with the DCO bench's
+# period model; B sources and adc_bridges that digitise its phase (cycles modulo 256, Q8.24) and
+# period (ns, Q2.22) at every analog time point; and, through d_cosim (Icarus), the REF clock
+# with its phase step, the behavioural retimer, TDC and counter with the TDC bench's figures
+# (model/tdc_behav.sv: they read the phase at the REF edge, so the time step stays coarse) and
+# the loop logic (rtl/, wrapper adpll_cosim). Its bank codes drive the DCO through dac_bridges.
+# REF cycle n starts at the REF rising edge n (n = 0 at T_REF0); the logic's log line n is the
+# REF falling edge of cycle n, which acts on the conversion of edge n.
+#
+# Closed-loop transfer (modelrun::transfer): a REF phase step of s UI at edge k (REF edges s DCO
+# periods later from k on) is followed by the DCO; x(n) = ph(n) - N n is the DCO's phase at REF
+# edge n against the ideal count (modelrun::excess), and the normalised step response is
+#   y(n) = 1 - (x(k + n) - x_b) / s,   x_b the mean of x over the cycles before the step,
+# 0 at the step and 1 once the DCO has followed. With h(n) = y(n) - y(n-1) (y(-1) = 0) and y_f the
+# mean of the last `tail` samples (the response held there):
+#   H(f) = sum_n h(n) z^-n + (y_f - y(M-1)) z^-M,  z = exp(j 2 pi f / f_ref),  H(0) = y_f,
+# bandwidth: the first f at which |H|/y_f falls below 1/sqrt(2) (log grid, then bisection);
+# peaking: 20 log10 of the largest |H|/y_f (grid, then golden-section search).
+package require Tcl 8.6
+if {[info commands ::spice::isnum] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] spice.tcl]
+}
+if {[info commands ::loopgain::model] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
+}
+if {[info commands ::lock::read_log] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] lock.tcl]
+}
+
+namespace eval modelrun {
+    # Model constants that no row depends on (each moves only the lock point, not the dynamics):
+    # retimer clock to rrd, REF edge to the retimer's decision, rotation-counter capture lag, ps;
+    # the DCO's output edge (s).
+    variable t_rt 40.0
+    variable t_su 0.0
+    variable t_lag 6.0
+    variable t_edge 18e-12
+    # the run: first REF edge and reset release (ps); the logic's outputs reach the DCO this
+    # long after reset release (wrapper's register writes, d_cosim delay, half a bridge edge; ps)
+    variable t_ref0 1000.0
+    variable rst_ps 200.0
+    variable en_lag 5.5
+    # the logic's parameters that the model run sets from the block benches (preset mode)
+    variable logic_keys {MODE FCW BAND ACQ TRK K_CF OFF_C0P0 OFF_C0P1 OFF_C1P0 OFF_C1P1 OFF_C2P0
+        OFF_C2P1 OFF_C3P0 OFF_C3P1 OFF_C4P0 OFF_C4P1 OFF_R0 T_REF_DELTA K_DCO_HZ F_REF_HZ ALPHA RHO
+        GEAR_MAX GEAR_OFF GEAR_THR_UI LOCK_THR_UI LOL_THR_UI START_CYC FINE_EN BIAS_CYC SETTLE_CYC
+        ACQ_RATIO K_MIN K_MAX REACH_UI}
+    # sources of the digital part (a test may point these at copies)
+    variable sources {}
+    variable offs {C0P0 C0P1 C1P0 C1P1 C2P0 C2P1 C3P0 C3P1 C4P0 C4P1}
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Error unless dict d has every key of `keys`, each a number (or a list of n numbers).
+proc modelrun::need {what d keys {lists {}}} {
+    foreach k $keys {
+        if {![dict exists $d $k]} { error "modelrun: $what has no $k" }
+        set n [expr {[dict exists $lists $k] ? [dict get $lists $k] : 1}]
+        set v [dict get $d $k]
+        if {[llength $v] != $n} { error "modelrun: $what $k = '$v' is not $n number(s)" }
+        foreach x $v { if {![spice::isnum $x]} { error "modelrun: $what $k = '$v' is not a number" } }
+    }
+}
+
+# Period (s) of the DCO bench's model at logic codes band, acq, trk:
+#   T = t0 + sum_i wband(i) (1 - b_i) + wacq (31 - acq) + wtrk (32 - trk)
+proc modelrun::period {dco band acq trk} {
+    need "the DCO dict" $dco {t0_s wband_s wacq_s wtrk_s} {wband_s 6}
+    set t [dict get $dco t0_s]
+    foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} {
+        set t [expr {$t + $w * (1 - (($band >> $i) & 1))}]
+    }
+    return [expr {$t + [dict get $dco wacq_s] * (31 - $acq) + [dict get $dco wtrk_s] * (32 - $trk)}]
+}
+
+# Verilog-A parameters from the DCO bench's dict (names as the deck's .model line writes them).
+proc modelrun::dco_pars {dco} {
+    variable t_edge
+    need "the DCO dict" $dco {t0_s wband_s wacq_s wtrk_s kvdd_ppm_mv} {wband_s 6}
+    set d [dict create T0 [dict get $dco t0_s]]
+    foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} { dict set d WB$i $w }
+    dict set d WACQ [dict get $dco wacq_s]
+    dict set d WTRK [dict get $dco wtrk_s]
+    dict set d KVDD [dict get $dco kvdd_ppm_mv]
+    dict set d T_EDGE $t_edge
+    return $d
+}
+
+# The ten offsets of a TDC dict, in the order c0p0 c0p1 .. c4p1: `off` is either that list or a
+# dict with those keys.
+proc modelrun::offsets {tdc} {
+    variable offs
+    if {![dict exists $tdc off]} { error "modelrun: the TDC dict has no off" }
+    set o [dict get $tdc off]
+    if {[llength $o] == 20 && [lsort [dict keys $o]] eq [lsort [lmap k $offs {string tolower $k}]]} {
+        set o [lmap k $offs {dict get $o [string tolower $k]}]
+    }
+    if {[llength $o] != 10} { error "modelrun: the TDC dict's off '$o' is not ten offsets" }
+    foreach x $o { if {![spice::isnum $x]} { error "modelrun: the TDC dict's off '$o' holds '$x', not a number" } }
+    return $o
+}
+
+# The TDC behaviour's parameters from the TDC bench's dict: its steps, margin and own offsets.
+proc modelrun::tdc_pars {tdc} {
+    variable offs; variable t_rt; variable t_su; variable t_lag
+    need "the TDC dict" $tdc {t_s_ps delta_ps m_fast_ps t_start_ps off_r0}
+    set d [dict create T_S [dict get $tdc t_s_ps] DELTA [dict get $tdc delta_ps] M_FAST [dict get $tdc m_fast_ps] \
+               T_START [dict get $tdc t_start_ps] T_RT $t_rt T_SU $t_su T_LAG $t_lag]
+    foreach k $offs v [offsets $tdc] { dict set d TDC_OFF_$k $v }
+    dict set d TDC_OFF_R0 [dict get $tdc off_r0]
+    return $d
+}
+
+# The logic's presets from the two benches (preset mode; seeds of the cold start): codes near
+# 4 GHz, K_DCO, K_cf, the offsets and T_ref/delta. FCW and the rest keep the wrapper's defaults
+# unless `logic` overrides them.
+proc modelrun::presets {dco tdc {fref 250e6}} {
+    variable offs
+    need "the DCO dict" $dco {band4 acq4 trk4 kdco_hz}
+    need "the TDC dict" $tdc {kcf delta_ps off_r0}
+    set d [dict create BAND [dict get $dco band4] ACQ [dict get $dco acq4] TRK [dict get $dco trk4] \
+               K_DCO_HZ [dict get $dco kdco_hz] K_CF [dict get $tdc kcf] \
+               T_REF_DELTA [expr {1e12 / $fref / [dict get $tdc delta_ps]}] F_REF_HZ $fref]
+    foreach k $offs v [offsets $tdc] { dict set d OFF_$k $v }
+    dict set d OFF_R0 [dict get $tdc off_r0]
+    return $d
+}
+
+# Initial phase (cycles, in [0, 1)) that puts the DCO `late` periods behind its lock point at
+# REF edge k0 (the preset mode's re-zero), for a DCO of period T (s) that starts at t_en (s).
+# Lock point: phi_E = 0 where eps = D delta / T is 1/2 modulo 1, with D delta = rrd - t_r -
+# T_START + q0 on average (q0 = M_FAST - (mean offset + 1/2) delta, model/tdc_behav.sv) and
+# rrd - t_r = dt + T + T_RT, dt = the first DCO edge at or after t_r + T_SU, less t_r.
+proc modelrun::ph0 {T t_r t_en tp late} {
+    variable offs
+    set Tp [expr {$T * 1e12}]
+    set su [dict get $tp T_SU]
+    set om 0.0
+    foreach k $offs { set om [expr {$om + [dict get $tp TDC_OFF_$k] / 10.0}] }
+    set q0 [expr {[dict get $tp M_FAST] - ($om + 0.5) * [dict get $tp DELTA]}]
+    set x [expr {$Tp / 2.0 - [dict get $tp T_RT] + [dict get $tp T_START] - $su - $q0}]
+    set dt [expr {$su + ($x - $Tp * floor($x / $Tp)) + $late * $Tp}]
+    # phase at t_r is -dt/T modulo 1; back to t_en at the rate 1/T
+    set p [expr {-$dt / $Tp - ($t_r - $t_en) / $T}]
+    return [expr {$p - floor($p)}]
+}
+
+# Text of the deck. p: a dict with vdd, tstop (s), tmax (s), va (Verilog-A parameters), vvp and
+# osdi (file names in the run folder).
+proc modelrun::deck {p} {
+    set vdd [dict get $p vdd]
+    set L [list "* loop model: Verilog-A DCO, phase reader, behavioural TDC and counter, logic by d_cosim" \
+               "Vdd vdd 0 $vdd"]
+    # bank lines: logic sense on the cosim side, the analog line is its complement
+    set dout {done_d ref_d en_d}; set dac_in {done_d ref_d en_d}; set alines {done ref en}
+    foreach {bus w} {b 6 a 5 t 32} {
+        for {set i [expr {$w - 1}]} {$i >= 0} {incr i -1} {
+            lappend dout $bus${i}_d; lappend dac_in ~$bus${i}_d; lappend alines $bus$i
+        }
+    }
+    # phase reader: bit j of ph in Q8.24 and of the period code in Q2.22 ns
+    set ain {}; set din {}
+    for {set j 31} {$j >= 0} {incr j -1} {
+        set w [expr {2.0 ** ($j - 24)}]
+        lappend L "Bp$j p$j 0 V = $vdd * (floor(v(ph) / $w) - 2 * floor(v(ph) / [expr {2 * $w}]))"
+        lappend ain p$j; lappend din p${j}_d
+    }
+    lappend L "Bpc pc 0 V = max(min(floor(v(per) * 4194304 + 0.5), 16777215), 0)"
+    for {set j 23} {$j >= 0} {incr j -1} {
+        set w [expr {2 ** $j}]
+        lappend L "Bq$j q$j 0 V = $vdd * (floor(v(pc) / $w) - 2 * floor(v(pc) / [expr {2 * $w}]))"
+        lappend ain q$j; lappend din q${j}_d
+    }
+    set va {}
+    dict for {k v} [dict get $p va] { lappend va "[string tolower $k]=$v" }
+    lappend L \
+        "aadc \[$ain\] \[$din\] adc1" \
+        ".model adc1 adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12)" \
+        "acos \[$din\] \[$dout\] ctl" \
+        ".model ctl d_cosim(simulation=\"ivlng\" sim_args=\[\"[dict get $p vvp]\"\] delay=1e-12)" \
+        "adac \[$dac_in\] \[$alines\] dac1" \
+        ".model dac1 dac_bridge(out_low=0 out_high=$vdd t_rise=1e-12 t_fall=1e-12)" \
+        "N1 vdd 0 [lrange $alines 2 end] ck ckb ph per dcom" \
+        ".model dcom dco ([join $va])" \
+        ".control" "pre_osdi [dict get $p osdi]" "set num_threads=1" \
+        "* the run ends once the REF phase steps' responses are in" \
+        "stop when v(done) > [expr {$vdd / 2}]" \
+        "tran 10p [format %.6gn [expr {[dict get $p tstop] * 1e9}]] 0 [format %.6gp [expr {[dict get $p tmax] * 1e12}]]" \
+        ".endc" ".end"
+    return [join $L \n]\n
+}
+
+# Build the logic and the model's digital part (iverilog, into dir/loop_behav.vvp) with the
+# parameters `sv` ({NAME value}; strings are quoted), and the DCO (openvaf, dir/dco.osdi).
+proc modelrun::build {dir sv} {
+    variable sources
+    set root [spice::root]
+    set src [concat [lsort [glob [file join $root rtl *.sv]]] [file join $root rtl cosim adpll_cosim.sv] \
+                 [file join $root model tdc_behav.sv] [file join $root model loop_behav_cosim.sv]]
+    if {[llength $sources]} { set src $sources }
+    set flags {}
+    dict for {k v} $sv {
+        if {[spice::isnum $v]} { lappend flags "-Ploop_behav_cosim.$k=$v" } else { lappend flags "-Ploop_behav_cosim.$k=\"$v\"" }
+    }
+    if {[catch {exec iverilog -g2012 {*}$flags -s loop_behav_cosim -o [file join $dir loop_behav.vvp] {*}$src} msg]} {
+        error "modelrun::build: iverilog failed: $msg"
+    }
+    if {[catch {exec openvaf [file join $root model dco.va] -o [file join $dir dco.osdi]} msg]} {
+        if {![file exists [file join $dir dco.osdi]]} { error "modelrun::build: openvaf failed: $msg" }
+    }
+}
+
+# Run the model in folder dir; returns the logic's log as a list of dicts {n t phi fine gear lock
+# q d extra} (lock::read_log). opts: dco, tdc (the benches' dicts; required); n_cycles (required);
+# logic (the logic's parameters over the presets, e.g. MODE FCW GEAR_OFF); phase_step_ui,
+# step_cycle, step_every, step_count (step_count REF phase steps at edges step_cycle + i
+# step_every, alternately s DCO periods later and back; defaults 0, 0, 1: one step, or none
+# while s = 0); step_after_lock (with step_cycle 0: the first step that many REF edges after
+# the logic's lock flag first rises, every step the same way, chosen so that the tracking code
+# moves towards its middle; the run ends step_every edges after the last step; edges and signs
+# in dir/steps.log, modelrun::read_steps); start_offset_ppm (the DCO's frequency at the preset codes is
+# set to N fref (1 + ppm 1e-6) by a trim); start_phase_ui (preset mode: the DCO that many
+# periods behind its lock point at the re-zero); vdd (0.7); tmax (largest step, s).
+# The DCO's phase at every REF edge is in dir/dco_phase.log (modelrun::read_phase).
+proc modelrun::run {dir opts} {
+    variable logic_keys; variable t_ref0; variable rst_ps; variable en_lag
+    foreach k {dco tdc n_cycles} { if {![dict exists $opts $k]} { error "modelrun::run: opts has no $k" } }
+    set o [dict merge [dict create logic {} phase_step_ui 0.0 step_cycle 0 step_every 0 step_count 1 step_after_lock 0 \
+                           vdd 0.7 tmax 500e-12] $opts]
+    set dco [dict get $o dco]; set tdc [dict get $o tdc]
+    set n [dict get $o n_cycles]
+    if {![string is integer -strict $n] || $n < 1} { error "modelrun::run: n_cycles '$n' is not a whole number >= 1" }
+    foreach k {phase_step_ui vdd tmax} { need "opts" $o $k }
+    foreach k {step_cycle step_every step_count step_after_lock} {
+        if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
+            error "modelrun::run: $k '[dict get $o $k]' is not a whole number >= 0"
+        }
+    }
+    set lg [dict merge [dict create MODE 1 FCW 16 START_CYC 2] [presets $dco $tdc] [dict get $o logic]]
+    dict for {k v} $lg {
+        if {$k ni $logic_keys} { error "modelrun::run: '$k' is not a logic parameter" }
+        if {![spice::isnum $v]} { error "modelrun::run: logic $k = '$v' is not a number" }
+    }
+    set tp [tdc_pars $tdc]
+    set va [dco_pars $dco]
+    dict set va VNOM [dict get $o vdd]
+    set fref [dict get $lg F_REF_HZ]
+    set N [dict get $lg FCW]
+    set T [period $dco [dict get $lg BAND] [dict get $lg ACQ] [dict get $lg TRK]]
+    if {[dict exists $o start_offset_ppm]} {
+        need "opts" $o start_offset_ppm
+        dict set va FTRIM_PPM [expr {((1.0 + 1e-6 * [dict get $o start_offset_ppm]) * $N * $fref * $T - 1.0) * 1e6}]
+        set T [expr {$T / (1.0 + 1e-6 * [dict get $va FTRIM_PPM])}]
+    }
+    if {[dict exists $o start_phase_ui]} {
+        need "opts" $o start_phase_ui
+        if {[dict get $lg MODE] != 1} { error "modelrun::run: start_phase_ui needs the preset mode (MODE 1)" }
+        set tr [expr {($t_ref0 + [dict get $lg START_CYC] * 1e12 / $fref) * 1e-12}]
+        dict set va PH0 [format %.9f [ph0 $T $tr [expr {($rst_ps + $en_lag) * 1e-12}] $tp [dict get $o start_phase_ui]]]
+    }
+    file mkdir $dir
+    set sv [dict merge $lg $tp [dict create T_REF0 $t_ref0 RST_PS $rst_ps \
+                STEP_UI [dict get $o phase_step_ui] STEP_CYC [dict get $o step_cycle] \
+                STEP_EVERY [dict get $o step_every] STEP_AFTER_LOCK [dict get $o step_after_lock] \
+                STEP_N [expr {[dict get $o phase_step_ui] == 0 ? 0 : [dict get $o step_count]}] \
+                LOG logic_cycles.log MODEL_LOG dco_phase.log STEP_LOG steps.log]]
+    build $dir $sv
+    set tstop [expr {($t_ref0 + ($n + 0.75) * 1e12 / $fref) * 1e-12}]
+    set deck [deck [dict create vdd [dict get $o vdd] tstop $tstop tmax [dict get $o tmax] va $va \
+                        vvp loop_behav.vvp osdi [file join $dir dco.osdi]]]
+    foreach f {logic_cycles.log dco_phase.log steps.log} { file delete -force [file join $dir $f] }
+    spice::run $dir model $deck {logic_cycles.log dco_phase.log steps.log}
+    set log [lock::read_log [file join $dir logic_cycles.log]]
+    if {[dict get $o step_after_lock] == 0 && [llength $log] < $n} {
+        error "modelrun::run: the logic logged [llength $log] cycles, fewer than $n"
+    }
+    return $log
+}
+
+# The steps log of a run: lines "step i k sign" and "done n". Returns a dict steps (the REF edges
+# of the steps, in order), signs (+1: REF later, -1: earlier) and done (the edge the run ended
+# on, or -1 when it ran to its end). Errors on a missing file or a line that does not parse.
+proc modelrun::read_steps {file} {
+    if {![file exists $file]} { error "modelrun::read_steps: $file is missing" }
+    set fh [open $file r]; set text [string trim [read $fh]]; close $fh
+    set ks {}; set sg {}; set done -1; set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        if {[regexp {^step (\d+) (\d+) (-?1)$} $line -> i k g] && $i == [llength $ks]} {
+            lappend ks $k; lappend sg $g
+        } elseif {[regexp {^done (\d+)$} $line -> d]} {
+            set done $d
+        } else {
+            error "modelrun::read_steps: $file:$ln: '$line' does not parse"
+        }
+    }
+    return [dict create steps $ks signs $sg done $done]
+}
+
+# The model's phase log: lines "n t_ref_ps ph period_ps". Returns a list of {n t ph tp}. Errors on
+# a missing or empty file, a line that is not four numbers, or n not rising.
+proc modelrun::read_phase {file} {
+    if {![file exists $file]} { error "modelrun::read_phase: $file is missing" }
+    set fh [open $file r]; set text [string trim [read $fh]]; close $fh
+    if {$text eq ""} { error "modelrun::read_phase: $file is empty" }
+    set out {}; set ln 0; set last -1
+    foreach line [split $text \n] {
+        incr ln
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 4} { error "modelrun::read_phase: $file:$ln has [llength $f] fields, not 4" }
+        foreach v $f { if {![spice::isnum $v]} { error "modelrun::read_phase: $file:$ln: '$v' is not a number" } }
+        if {[lindex $f 0] <= $last} { error "modelrun::read_phase: $file:$ln: n does not rise" }
+        set last [lindex $f 0]
+        lappend out $f
+    }
+    return $out
+}
+
+# x(n) = ph(n) - N n for REF edges first..last of a phase log (a dict n -> x). Errors when an
+# edge in the range is missing.
+proc modelrun::excess {phases N first last} {
+    set byn [dict create]
+    foreach r $phases { dict set byn [lindex $r 0] [lindex $r 2] }
+    set out {}
+    for {set i $first} {$i <= $last} {incr i} {
+        if {![dict exists $byn $i]} { error "modelrun::excess: REF edge $i is not in the phase log" }
+        lappend out [expr {[dict get $byn $i] - $N * $i}]
+    }
+    return $out
+}
+
+# Normalised step response from x over a step of s UI at edge k: y(n) = 1 - (x(k+n) - x_b)/s for
+# n = 0 .. m-1, x_b the mean of x over the `pre` edges before k. phases: a phase log.
+proc modelrun::step_response {phases N k s m {pre 8}} {
+    if {![spice::isnum $s] || $s == 0} { error "modelrun::step_response: step '$s' is not a number other than 0" }
+    if {$k - $pre < 0} { error "modelrun::step_response: fewer than $pre edges before the step" }
+    set xb 0.0
+    foreach x [excess $phases $N [expr {$k - $pre}] [expr {$k - 1}]] { set xb [expr {$xb + $x / $pre}] }
+    return [lmap x [excess $phases $N $k [expr {$k + $m - 1}]] { expr {1.0 - ($x - $xb) / $s} }]
+}
+
+# H(f) of a normalised step response y (one sample a REF cycle) as {re im}; yf the held value.
+proc modelrun::h_at {y yf f fref} {
+    variable pi
+    set w [expr {2.0 * $pi * $f / $fref}]
+    set re 0.0; set im 0.0; set prev 0.0; set n 0
+    foreach v $y {
+        set h [expr {$v - $prev}]
+        set re [expr {$re + $h * cos($w * $n)}]
+        set im [expr {$im - $h * sin($w * $n)}]
+        set prev $v; incr n
+    }
+    set h [expr {$yf - $prev}]
+    set re [expr {$re + $h * cos($w * $n)}]
+    set im [expr {$im - $h * sin($w * $n)}]
+    return [list $re $im]
+}
+
+# Closed-loop transfer of a normalised step response y (y(0) at the step, one sample a REF
+# cycle): a dict bw_mhz, peaking_db, f_peak_mhz, y_final. Errors on fewer than 40 samples, a
+# sample that is not a number, a response that has not settled (the means of the last `tail`
+# samples and of the `tail` before differ by more than `tol`, or y_final is off 1 by more
+# than 0.25), and a response with no -3 dB point below f_ref/2.
+proc modelrun::transfer {y {fref 250e6} {tail 16} {tol 0.05}} {
+    if {[llength $y] < 40 || [llength $y] < 3 * $tail} {
+        error "modelrun::transfer: [llength $y] samples, fewer than [expr {max(40, 3 * $tail)}]"
+    }
+    foreach v $y { if {![spice::isnum $v]} { error "modelrun::transfer: sample '$v' is not a number" } }
+    set a 0.0; set b 0.0
+    foreach v [lrange $y end-[expr {$tail - 1}] end] { set a [expr {$a + $v / $tail}] }
+    foreach v [lrange $y end-[expr {2 * $tail - 1}] end-$tail] { set b [expr {$b + $v / $tail}] }
+    if {abs($a - $b) > $tol} {
+        error "modelrun::transfer: the response has not settled (tail means [format %.4f $b] then [format %.4f $a])"
+    }
+    if {abs($a - 1.0) > 0.25} { error "modelrun::transfer: the response settles at [format %.4f $a], not near 1" }
+    set yf $a
+    set mag [list apply {{y yf fref f} {
+        lassign [modelrun::h_at $y $yf $f $fref] re im
+        expr {hypot($re, $im) / $yf}
+    }} $y $yf $fref]
+    # log grid from f_ref 1e-4 to f_ref/2, 400 points a decade
+    set lo [expr {log10($fref * 1e-4)}]; set hi [expr {log10($fref / 2.0)}]
+    set ng [expr {int(ceil(($hi - $lo) * 400))}]
+    set fs {}; set hs {}
+    for {set i 0} {$i <= $ng} {incr i} {
+        set f [expr {10.0 ** ($lo + ($hi - $lo) * $i / $ng)}]
+        lappend fs $f; lappend hs [{*}$mag $f]
+    }
+    set lim [expr {sqrt(0.5)}]
+    set bw {}
+    for {set i 1} {$i <= $ng} {incr i} {
+        if {[lindex $hs $i] < $lim} {
+            set a [expr {log([lindex $fs [expr {$i - 1}]])}]; set b [expr {log([lindex $fs $i])}]
+            while {$b - $a > 1e-9} {
+                set c [expr {0.5 * ($a + $b)}]
+                if {[{*}$mag [expr {exp($c)}]] < $lim} { set b $c } else { set a $c }
+            }
+            set bw [expr {exp(0.5 * ($a + $b))}]
+            break
+        }
+    }
+    if {$bw eq ""} { error "modelrun::transfer: |H| stays above -3 dB up to f_ref/2" }
+    set best 1.0; set bi -1; set fpk 0.0
+    for {set i 0} {$i <= $ng} {incr i} {
+        if {[lindex $hs $i] > $best} { set best [lindex $hs $i]; set bi $i }
+    }
+    if {$bi > 0 && $bi < $ng} {
+        set a [expr {log([lindex $fs [expr {$bi - 1}]])}]; set b [expr {log([lindex $fs [expr {$bi + 1}]])}]
+        set gr [expr {(sqrt(5.0) - 1.0) / 2.0}]
+        while {$b - $a > 1e-9} {
+            set c [expr {$b - $gr * ($b - $a)}]; set d [expr {$a + $gr * ($b - $a)}]
+            if {[{*}$mag [expr {exp($c)}]] > [{*}$mag [expr {exp($d)}]]} { set b $d } else { set a $c }
+        }
+        set fpk [expr {exp(0.5 * ($a + $b))}]
+        set best [expr {max($best, [{*}$mag $fpk])}]
+    } elseif {$bi >= 0} {
+        set fpk [lindex $fs $bi]
+    }
+    return [dict create bw_mhz [expr {$bw / 1e6}] peaking_db [expr {20.0 * log10($best)}] \
+                f_peak_mhz [expr {$fpk / 1e6}] y_final $yf]
+}
+
+# The built loop in the z-domain: the logic registers the code on a REF falling edge, `lat`
+# whole REF cycles after the one whose phase it acts on, so the DCO runs half a cycle on the old
+# code and half on the new: the plant is x^lat (x + x^2)/2/(1 - x), the mean of loopgain's L = lat
+# and L = lat + 1 (design review L13; lat = 0 is the logic of one register stage). Proportional
+# and integral gains gp*alpha and gi*rho (gp = gi = g for a loop gain g). Returns {num char}.
+proc modelrun::built {gp gi alpha rho {lat 0}} {
+    set m0 [loopgain::model 1.0 [expr {$gp * $alpha}] [expr {$gi * $rho}] $lat]
+    set m1 [loopgain::model 1.0 [expr {$gp * $alpha}] [expr {$gi * $rho}] [expr {$lat + 1}]]
+    set n0 [dict get $m0 num]; set n1 [dict get $m1 num]
+    set num {}
+    for {set i 0} {$i < [llength $n1]} {incr i} {
+        set a [expr {$i < [llength $n0] ? [lindex $n0 $i] : 0.0}]
+        lappend num [expr {0.5 * ($a + [lindex $n1 $i])}]
+    }
+    return [list $num [loopgain::padd [dict get $m0 den] $num]]
+}
+
+# Step response (m samples) of a loop given as {num char} x-polynomials.
+proc modelrun::zstep {nc m} {
+    lassign $nc num ch
+    set y {}
+    for {set i 0} {$i < $m} {incr i} {
+        set s 0.0
+        for {set k 0} {$k < [llength $num] && $k <= $i} {incr k} { set s [expr {$s + [lindex $num $k]}] }
+        for {set k 1} {$k < [llength $ch] && $k <= $i} {incr k} {
+            set s [expr {$s - [lindex $ch $k] * [lindex $y [expr {$i - $k}]]}]
+        }
+        lappend y [expr {$s / [lindex $ch 0]}]
+    }
+    return $y
+}
+
+# rms distance of y from the built loop's step response with gains exp(lp), exp(li).
+proc modelrun::fit_cost {y alpha rho lp li lat} {
+    set z [zstep [built [expr {exp($lp)}] [expr {exp($li)}] $alpha $rho $lat] [llength $y]]
+    set e 0.0
+    foreach a $y b $z { set e [expr {$e + ($a - $b) ** 2}] }
+    return [expr {sqrt($e / [llength $y])}]
+}
+
+# The built loop identified from a normalised step response y: for each latency of `lats`
+# (whole register stages, see modelrun::built), the proportional and integral gains (gp, gi,
+# each 0.2 .. 5 of alpha and rho) whose step response is nearest y in least squares (a 17 x 17
+# log grid, then alternating golden-section searches); the latency and gains of the nearest,
+# and that loop's bandwidth and peaking (its |H| on the unit circle, as modelrun::transfer reads
+# a response). Returns a dict lat gp gi rms bw_mhz peaking_db. Errors on fewer than 40 samples,
+# a sample that is not a number, and a best gain at an end of its range.
+proc modelrun::identify {y alpha rho {fref 250e6} {lats {0 1 2}}} {
+    if {[llength $y] < 40} { error "modelrun::identify: [llength $y] samples, fewer than 40" }
+    foreach v $y { if {![spice::isnum $v]} { error "modelrun::identify: sample '$v' is not a number" } }
+    set out {}
+    foreach lat $lats {
+        set d [fit_gains $y $alpha $rho $lat]
+        if {$out eq "" || [dict get $d rms] < [dict get $out rms]} { set out $d }
+    }
+    foreach k {gp gi} {
+        set v [dict get $out $k]
+        if {$v < 0.2 * 1.001 || $v > 5.0 / 1.001} { error "modelrun::identify: the best $k lies at the end of 0.2 .. 5" }
+    }
+    set t [transfer [zstep [built [dict get $out gp] [dict get $out gi] $alpha $rho [dict get $out lat]] 400] $fref]
+    return [dict merge $out [dict create bw_mhz [dict get $t bw_mhz] peaking_db [dict get $t peaking_db]]]
+}
+
+# Gains at one latency (modelrun::identify): a dict lat gp gi rms.
+proc modelrun::fit_gains {y alpha rho lat} {
+    set lo [expr {log(0.2)}]; set hi [expr {log(5.0)}]; set ng 16
+    set best {}
+    for {set i 0} {$i <= $ng} {incr i} {
+        for {set j 0} {$j <= $ng} {incr j} {
+            set lp [expr {$lo + ($hi - $lo) * $i / $ng}]; set li [expr {$lo + ($hi - $lo) * $j / $ng}]
+            set e [fit_cost $y $alpha $rho $lp $li $lat]
+            if {$best eq "" || $e < $best} { set best $e; set bp $lp; set bq $li }
+        }
+    }
+    set h [expr {($hi - $lo) / $ng}]
+    set gr [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set round 0} {$round < 10} {incr round} {
+        foreach which {p i} {
+            if {$which eq "p"} { set a [expr {$bp - $h}]; set b [expr {$bp + $h}] } else { set a [expr {$bq - $h}]; set b [expr {$bq + $h}] }
+            set a [expr {max($a, $lo)}]; set b [expr {min($b, $hi)}]
+            while {$b - $a > 1e-5} {
+                set c [expr {$b - $gr * ($b - $a)}]; set d [expr {$a + $gr * ($b - $a)}]
+                if {$which eq "p"} {
+                    set ec [fit_cost $y $alpha $rho $c $bq $lat]; set ed [fit_cost $y $alpha $rho $d $bq $lat]
+                } else {
+                    set ec [fit_cost $y $alpha $rho $bp $c $lat]; set ed [fit_cost $y $alpha $rho $bp $d $lat]
+                }
+                if {$ec < $ed} { set b $d } else { set a $c }
+            }
+            if {$which eq "p"} { set bp [expr {0.5 * ($a + $b)}] } else { set bq [expr {0.5 * ($a + $b)}] }
+        }
+        set h [expr {$h / 2.0}]
+    }
+    return [dict create lat $lat gp [expr {exp($bp)}] gi [expr {exp($bq)}] rms [fit_cost $y $alpha $rho $bp $bq $lat]]
+}
+
+package provide modelrun 1.0

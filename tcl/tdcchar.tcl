@@ -1,0 +1,438 @@
+# tdcchar.tcl -- runs of the transistor TDC (spice/tdc.sp) at the bench's corner, shared by the
+# transfer bench (bench/tdc.tcl) and the model and loop benches (tdcchar::measure).
+#
+# Decks are plain ngspice through spice::deck ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): REF and RRD are
+# 20 ps PWL edges through {100*rscale} into kit buffers (BUFx2), REF loaded by one INVx1 more (the
+# retimer's input) and RRD by one (the counter's capture), fine_en from a kit inverter, each output
+# loaded by {0.5f*cscale}; the TDC has its own supply source. Gear of order 2: under trap the
+# sub-picosecond RC modes of the small nets ring from step to step, and at ff the run stopped.
+# A conversion saves its stage-node times: the Vernier leads (fast minus slow edge at stages 1..8)
+# give every fine-code transition of its coarse step once the arbiters' balance point is known;
+# the coarse leads (strobe minus the buffered tap's crossing) give the coarse boundaries.
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] tdcmeas.tcl]
+namespace eval tdcchar {
+    variable outs {m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 qr6 qr5 qr4 qr3 qr2 qr1 qr0}
+    variable opts "method=gear maxord=2"
+    variable tref0 300e-12
+    variable bufs {xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5}
+    variable taps {xdut.p1 xdut.p2 xdut.p3 xdut.p4 xdut.p5}
+    variable vern {}
+    foreach i {1 2 3 4 5 6 7 8} { lappend vern xdut.xvern.s$i xdut.xvern.f$i }
+}
+
+# Corner settings: vdd, half, the bench's waits (HOLD after RRD until REF falls, REST before the
+# next REF: the Vernier's slow line and the ring must be back at rest, or the next conversion
+# depends on this one), scaled by the process's rough speed (a wait, not a measurement).
+proc tdcchar::setup {} {
+    variable cfg
+    set c [spice::corner]
+    set ks [dict get {tt 1.0 ss 1.45 ff 0.8} [dict get $c process]]
+    # stage delay met at the corner (bench tdc), for placing conversions only
+    set tsg [dict get {tt 24.1 ss 35.2 ff 17.0} [dict get $c process]]
+    set cfg [dict create corner [dict get $c corner] vdd [dict get $c vdd] half [expr {[dict get $c vdd]/2.0}] \
+        hold [expr {360e-12*$ks}] rest [expr {300e-12*$ks}] ts_guess $tsg]
+    return $cfg
+}
+
+# Deck body: the TDC, its drivers and loads; `conv` is a list of {tref d high}: REF rises at
+# tref, RRD d later, REF falls `high` after RRD and RRD 30 ps after it.
+proc tdcchar::body {conv} {
+    variable outs
+    set tr 20e-12
+    set ref {0 0}; set rrd {0 0}
+    foreach x $conv {
+        lassign $x t0 d hi
+        set t1 [expr {$t0 + $d}]
+        set tf [expr {$t1 + $hi}]
+        lappend ref $t0 0 [expr {$t0+$tr}] vdd $tf vdd [expr {$tf+$tr}] 0
+        lappend rrd $t1 0 [expr {$t1+$tr}] vdd [expr {$tf+30e-12}] vdd [expr {$tf+30e-12+$tr}] 0
+    }
+    foreach nm {ref rrd} {
+        set pw {}
+        foreach {a b} [set $nm] { lappend pw [format %.9e $a] [expr {$b eq "vdd" ? "{vdd}" : 0}] }
+        set ${nm}_pwl [join $pw " "]
+    }
+    set b "Vdd vdd 0 pwl(0 0 30p {vdd})\nVdt vddt 0 pwl(0 0 30p {vdd})\n"
+    append b "Vrefs refs 0 pwl($ref_pwl)\nVrrds rrds 0 pwl($rrd_pwl)\n"
+    append b "Rref refs refr {100*rscale}\nRrrd rrds rrdr {100*rscale}\n"
+    append b "xbref 0 vdd refr ref BUFx2_ASAP7_75t_L\nxbrrd 0 vdd rrdr rrd BUFx2_ASAP7_75t_L\n"
+    append b "xlref 0 vdd ref reflo INVx1_ASAP7_75t_L\nxlrrd 0 vdd rrd rrdlo INVx1_ASAP7_75t_L\n"
+    append b "xen 0 vdd 0 fine_en INVx1_ASAP7_75t_L\n"
+    append b "xdut vddt 0 ref rrd fine_en [join $outs " "] tdc\n"
+    foreach o $outs { append b "Co$o $o 0 {0.5f*cscale}\n" }
+    foreach n {refr rrdr ref rrd reflo rrdlo fine_en} { append b "Cw$n $n 0 {cw}\n" }
+    return $b
+}
+
+proc tdcchar::deck {title conv tstop full} {
+    variable outs; variable opts
+    set lin [join [lmap o $outs {string cat v($o)}] " "]
+    set ctl [list "tran 2p $tstop 0 3p uic" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata full.dat $full" "linearize $lin" "wrdata codes.dat $lin"]
+    return [spice::deck $title {vernier.sp tdc.sp} [tdcchar::body $conv] $ctl $opts]
+}
+
+# Crossings of vector v of wrdata dict d at `level` in direction dir, after t0 and before t1.
+# The crossings of a whole vector are found once a data set (tdcchar::forget clears them).
+proc tdcchar::edges {d v level dir t0 {t1 1}} {
+    variable xc
+    if {![dict exists $d $v]} { error "tdcchar::edges: no vector $v" }
+    set key "$v,$dir,$level,[llength [dict get $d time]],[lindex [dict get $d time] end]"
+    if {![info exists xc($key)]} { set xc($key) [spice::crossings [dict get $d time] [dict get $d $v] $level $dir] }
+    lmap x $xc($key) { expr {$x > $t0 && $x < $t1 ? $x : [continue]} }
+}
+proc tdcchar::forget {} { variable xc; array unset xc }
+
+# Ring figures from its toggle times `tg` (s, sorted, from START): t_s (ps) from the line through
+# toggles 12 on (codes of rotation 1 on launch toggles C + 7 >= 12), its intercept (ps), the stage
+# spread (%) from toggle 6 on, and first_ps, the mean lateness of toggles 7..11 (launched by the
+# codes of the first rotation, C = 0..4) against the line. Errors below 20 toggles.
+proc tdcchar::ring {tg} {
+    if {[llength $tg] < 20} { error "tdcchar::ring: [llength $tg] toggles, fewer than 20" }
+    set xs {}; set ys {}
+    for {set n 12} {$n <= [llength $tg]} {incr n} { lappend xs $n; lappend ys [expr {[lindex $tg $n-1]*1e12}] }
+    lassign [tdcmeas::line $xs $ys] t0 ts
+    if {$ts <= 0} { error "tdcchar::ring: toggles not in order" }
+    set dl {}
+    for {set n 6} {$n < [llength $tg]} {incr n} { lappend dl [expr {([lindex $tg $n] - [lindex $tg $n-1])*1e12}] }
+    set spread [expr {100.0*([tcl::mathfunc::max {*}$dl] - [tcl::mathfunc::min {*}$dl])/$ts}]
+    set e 0.0
+    foreach n {7 8 9 10 11} { set e [expr {$e + [lindex $tg $n-1]*1e12 - ($t0 + $n*$ts)}] }
+    return [dict create t_s_ps $ts t0_ps $t0 spread_pct $spread first_ps [expr {$e/5.0}]]
+}
+
+# Vernier step (ps) from the rising edges of the slow and fast lines at stages 1..8 (two lists of
+# 8 times, s): the slow minus the fast line's delay from stage 1 to stage 8, over 7 stages.
+proc tdcchar::vstep {vs vf} {
+    if {[llength $vs] != 8 || [llength $vf] != 8} { error "tdcchar::vstep: need 8 slow and 8 fast edges" }
+    set dl [expr {(([lindex $vs 7] - [lindex $vs 0]) - ([lindex $vf 7] - [lindex $vf 0]))*1e12/7.0}]
+    if {$dl <= 0} { error "tdcchar::vstep: Vernier step $dl ps is not positive" }
+    return $dl
+}
+
+# Pre-run in folder dir: one loop-like conversion (REF high 2 ns, RRD `span` after REF).
+# Returns ring figures, delta_ps (Vernier step from its nodes), kcf = t_s/delta, off_first (the
+# first rotation's constant in fine steps), dstrobe_ps, skew (s: RRD pin - REF pin less the
+# sources' interval), bnd (predicted coarse boundaries {t_ps tap dir}, the input at which a buffered
+# tap crosses at the strobe, inside 2 .. span - 2 ps), power_mw, done_ps.
+proc tdcchar::pre {dir span} {
+    variable cfg; variable tref0; variable taps; variable bufs; variable vern
+    set half [dict get $cfg half]
+    set conv [list [list $tref0 $span [expr {2e-9 - $span}]]]
+    set full "v(ref) v(rrd) v(xdut.rrdb) i(vdt) v(xdut.slow) v(xdut.fast) v(xdut.hold)"
+    foreach p [concat $taps $bufs $vern] { append full " v($p)" }
+    spice::run $dir pre [tdcchar::deck "tdc pre-run, [dict get $cfg corner]" $conv 4.4e-9 $full] {full.dat codes.dat}
+    set d [spice::read_wrdata [file join $dir full.dat]]
+    set t [dict get $d time]
+    # edges after the first REF source edge only: the start-up ramp can cross half-supply
+    set tin_ref [lindex [tdcchar::edges $d v(ref) $half rise $tref0] 0]
+    set tin_rrd [lindex [tdcchar::edges $d v(rrd) $half rise $tref0] 0]
+    set tref_fall [lindex [tdcchar::edges $d v(ref) $half fall $tref0] 0]
+    if {$tin_ref eq "" || $tin_rrd eq "" || $tref_fall eq ""} { error "tdcchar::pre: REF or RRD edges missing" }
+    set t_strobe [lindex [tdcchar::edges $d v(xdut.rrdb) $half rise $tin_rrd] 0]
+    if {$t_strobe eq ""} { error "tdcchar::pre: no strobe edge" }
+    set tg {}
+    foreach p $taps { lappend tg {*}[tdcchar::edges $d v($p) $half both $tin_ref $tref_fall] }
+    set r [tdcchar::ring [lsort -real [lmap x $tg {expr {$x - $tin_ref}}]]]
+    set vs {}; set vf {}
+    foreach i {1 2 3 4 5 6 7 8} {
+        lappend vs [lindex [tdcchar::edges $d v(xdut.xvern.s$i) $half rise $tin_rrd] 0]
+        lappend vf [lindex [tdcchar::edges $d v(xdut.xvern.f$i) $half rise $tin_rrd] 0]
+    }
+    if {"" in $vs || "" in $vf} { error "tdcchar::pre: a Vernier stage has no edge" }
+    set dl [tdcchar::vstep $vs $vf]
+    set dstrobe [expr {$t_strobe - $tin_rrd}]
+    set bnd {}
+    foreach p $bufs k {1 2 3 4 5} {
+        foreach dr {rise fall} {
+            foreach x [tdcchar::edges $d v($p) $half $dr $tin_ref $tref_fall] {
+                set tb [expr {($x - $dstrobe - $tin_ref)*1e12}]
+                if {$tb > 2 && $tb < $span*1e12 - 2} { lappend bnd [list $tb $k $dr] }
+            }
+        }
+    }
+    # power over one REF period (4 ns from REF's rise), TDC supply only
+    set ia 0.0
+    set tA $tin_ref; set tB [expr {$tin_ref + 4e-9}]
+    set ii [dict get $d i(vdt)]
+    if {[lindex $t end] < $tB} { error "tdcchar::pre: the run ended before a whole REF period" }
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set ta [lindex $t $i-1]; set tb [lindex $t $i]
+        if {$tb <= $tA || $ta >= $tB} continue
+        set ia [expr {$ia + 0.5*([lindex $ii $i-1] + [lindex $ii $i])*(min($tb,$tB) - max($ta,$tA))}]
+    }
+    dict set r delta_ps $dl
+    dict set r kcf [expr {[dict get $r t_s_ps]/$dl}]
+    dict set r off_first [expr {-[dict get $r first_ps]/$dl}]
+    dict set r dstrobe_ps [expr {$dstrobe*1e12}]
+    dict set r skew [expr {($tin_rrd - $tref0) - $span - ($tin_ref - $tref0)}]
+    dict set r bnd [lsort -real -index 0 $bnd]
+    dict set r power_mw [expr {-$ia/4e-9*[dict get $cfg vdd]*1e3}]
+    return $r
+}
+
+# One deck of conversions `ins` ({t_in_ps kind key}, t_in the wanted REF-pin to RRD-pin interval)
+# in folder dir; `skew` from the pre-run (0 where none). Returns a list of dicts: tin (measured,
+# ps), kind, key, bits (m3..qr0), dec, done (s after REF), leadc {tap {lead_ps dir}}, leadv (8
+# Vernier leads, ps), tarb (strobe to the last qm crossing, ps), hold (strobe to hold, ps), selm
+# (last select change to the launch, ps), tg (ring toggles after REF, s).
+proc tdcchar::round {dir ins skew} {
+    variable cfg; variable tref0; variable outs; variable bufs; variable vern; variable taps
+    set half [dict get $cfg half]; set vdd [dict get $cfg vdd]
+    set conv {}; set tnow $tref0; set starts {}
+    foreach x $ins {
+        set ds [expr {max(0.0, [lindex $x 0]*1e-12 - $skew)}]
+        lappend conv [list $tnow $ds [dict get $cfg hold]]
+        lappend starts $tnow
+        set tnow [expr {$tnow + $ds + [dict get $cfg hold] + 30e-12 + [dict get $cfg rest]}]
+    }
+    set full "v(ref) v(rrd) v(xdut.rrdb) v(xdut.hold) v(xdut.slow)"
+    foreach o {qm5 qm4 qm3 qm2 qm1} { append full " v($o)" }
+    foreach j {1 2 3 4 5} { append full " v(xdut.xlaunch.e$j)" }
+    foreach p [concat $taps $bufs $vern] { append full " v($p)" }
+    spice::run $dir conv [tdcchar::deck "tdc conversions, [dict get $cfg corner]" $conv [expr {$tnow + 20e-12}] $full] {full.dat codes.dat}
+    return [tdcchar::parse $dir $ins $starts]
+}
+
+# Read back the conversions of one deck (tdcchar::round) from its folder; `starts` are the REF
+# source edges (s) of the conversions.
+proc tdcchar::parse {dir ins starts} {
+    variable cfg; variable tref0; variable outs; variable bufs; variable taps
+    set half [dict get $cfg half]; set vdd [dict get $cfg vdd]
+    set d [spice::read_wrdata [file join $dir full.dat]]
+    tdcchar::forget
+    set rr [tdcchar::edges $d v(ref) $half rise $tref0]
+    set rd [tdcchar::edges $d v(rrd) $half rise $tref0]
+    set sb [tdcchar::edges $d v(xdut.rrdb) $half rise $tref0]
+    set rf [tdcchar::edges $d v(ref) $half fall $tref0]
+    set n [llength $ins]
+    if {[llength $rr] != $n || [llength $rd] != $n || [llength $sb] != $n || [llength $rf] != $n} {
+        error "tdcchar::round: $dir: [llength $rr] REF, [llength $rd] RRD and [llength $sb] strobe edges for $n conversions"
+    }
+    set cd [spice::read_wrdata [file join $dir codes.dat]]
+    set ct [dict get $cd time]
+    set dt [expr {([lindex $ct end] - [lindex $ct 0]) / ([llength $ct] - 1)}]
+    set res {}
+    set tsp [expr {[dict get $cfg ts_guess]*1e-12}]
+    for {set i 0} {$i < $n} {incr i} {
+        set tr [lindex $rr $i]; set td [lindex $rd $i]; set tsb [lindex $sb $i]
+        set tend [expr {$i + 1 < $n ? [lindex $starts $i+1] : [lindex $ct end]}]
+        set k1 [expr {int(round(($tend - 10e-12 - [lindex $ct 0]) / $dt))}]
+        set k0 [expr {int(ceil(($td - [lindex $ct 0]) / $dt))}]
+        set bits {}; set last $td
+        foreach o $outs {
+            set v [lindex [dict get $cd v($o)] $k1]
+            if {abs($v - $half) < 0.2*$vdd} { error "tdcchar::round: $dir conversion $i: $o at [format %.3f $v] V is not a logic level" }
+            lappend bits [expr {$v > $half ? 1 : 0}]
+            foreach x [spice::crossings [lrange $ct $k0 $k1] [lrange [dict get $cd v($o)] $k0 $k1] $half both] {
+                if {$x > $last} { set last $x }
+            }
+        }
+        set r [dict create tin [expr {($td - $tr)*1e12}] kind [lindex $ins $i 1] key [lindex $ins $i 2] \
+            bits $bits done [expr {$last - $tr}]]
+        dict set r dec [tdcmeas::decode [lrange $bits 0 3] [lrange $bits 4 8] [lrange $bits 9 16]]
+        set lc {}
+        foreach p $bufs k {1 2 3 4 5} {
+            set best ""
+            foreach dr {rise fall} {
+                foreach x [tdcchar::edges $d v($p) $half $dr [expr {$tsb - 4*$tsp}] [expr {$tsb + 4*$tsp}]] {
+                    set l [expr {($tsb - $x)*1e12}]
+                    if {$best eq "" || abs($l) < abs([lindex $best 0])} { set best [list $l $dr] }
+                }
+            }
+            dict set lc $k $best
+        }
+        dict set r leadc $lc
+        set lv {}
+        foreach j {1 2 3 4 5 6 7 8} {
+            set xs [lindex [tdcchar::edges $d v(xdut.xvern.s$j) $half rise $td $tend] 0]
+            set xf [lindex [tdcchar::edges $d v(xdut.xvern.f$j) $half rise $td $tend] 0]
+            if {$xs eq "" || $xf eq ""} { error "tdcchar::round: $dir conversion $i: Vernier stage $j has no edge" }
+            lappend lv [expr {($xf - $xs)*1e12}]
+        }
+        dict set r leadv $lv
+        set tq $tsb
+        foreach o {qm5 qm4 qm3 qm2 qm1} {
+            foreach x [tdcchar::edges $d v($o) $half both $tsb $tend] { if {$x > $tq} { set tq $x } }
+        }
+        set th [lindex [tdcchar::edges $d v(xdut.hold) $half rise $tsb $tend] 0]
+        set tl [lindex [tdcchar::edges $d v(xdut.slow) $half rise $tsb $tend] 0]
+        if {$th eq "" || $tl eq ""} { error "tdcchar::round: $dir conversion $i: no hold or no launch edge" }
+        set te $tsb
+        foreach j {1 2 3 4 5} {
+            foreach x [tdcchar::edges $d v(xdut.xlaunch.e$j) $half both $tsb $tl] { if {$x > $te} { set te $x } }
+        }
+        set tg {}
+        foreach p $taps { lappend tg {*}[lmap x [tdcchar::edges $d v($p) $half both $tr [lindex $rf $i]] {expr {$x - $tr}}] }
+        dict set r tg [lsort -real $tg]
+        dict set r strobe [expr {($tsb - $td)*1e12}]
+        dict set r tarb [expr {($tq - $tsb)*1e12}]
+        dict set r hold [expr {($th - $tsb)*1e12}]
+        dict set r selm [expr {($tl - $te)*1e12}]
+        lappend res $r
+    }
+    return $res
+}
+
+# Fine-code transitions of conversions `convs` from their Vernier leads: qr_(j-1) = 1 when the
+# lead at stage j exceeds the balance `av`, so f rises to j at t = tin - (lead_j - av). A
+# transition counts only inside its conversion's coarse step: no boundary of `blist` (ps) lies
+# between the conversion's input and it. The same (C, j) met in several conversions is averaged.
+# Returns {eqs spread}: eqs a list of {t j dec} (tdcmeas::calibrate_eqs), spread the largest
+# disagreement (ps) of one transition located from two conversions.
+proc tdcchar::transitions {convs av blist} {
+    set byk [dict create]
+    foreach r $convs {
+        set x [dict get $r tin]; set dec [dict get $r dec]
+        foreach l [dict get $r leadv] j {1 2 3 4 5 6 7 8} {
+            set t [expr {$x - ($l - $av)}]
+            set ok 1
+            foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
+            if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
+        }
+    }
+    set eqs {}; set spread 0.0
+    dict for {key lst} $byk {
+        set xs [lmap q $lst {lindex $q 0}]
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+        lappend eqs [list [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}] [lindex [split $key ,] 1] [lindex $lst 0 1]]
+    }
+    return [list [lsort -real -index 0 $eqs] $spread]
+}
+
+# (c, parity) keys "c,par" after the first rotation that no transition of `eqs` reaches.
+proc tdcchar::missing {eqs} {
+    set have [dict create]
+    foreach e $eqs {
+        set dec [lindex $e 2]
+        if {[dict get $dec P] > 0} { dict set have "[dict get $dec c],[dict get $dec par]" 1 }
+    }
+    set out {}
+    foreach cc {0 1 2 3 4} { foreach pp {0 1} { if {![dict exists $have "$cc,$pp"]} { lappend out "$cc,$pp" } } }
+    return $out
+}
+
+# Balance point of the Vernier arbiters from the conversions' leads and bits (tdcmeas::balance).
+proc tdcchar::vbalance {convs} {
+    set pairs {}
+    foreach r $convs {
+        foreach l [dict get $r leadv] j {0 1 2 3 4 5 6 7} {
+            lappend pairs [list $l [lindex [dict get $r bits] [expr {16 - $j}]]]
+        }
+    }
+    set b [tdcmeas::balance $pairs]
+    if {[dict get $b mid] eq ""} { error "tdcchar::vbalance: the Vernier arbiters decided one way only" }
+    return $b
+}
+
+# The model's constants from transitions `eqs` and the ring: with t = t_in - T_START, C = floor(t/t_s)
+# and f = floor((t - C t_s + m)/delta), the transition to f = j in step C lies at
+# t_in = T_START + C t_s + j delta - m. T_START from the coarse boundaries `bl` ({t_ps C_right}
+# pairs, C_right the code above the boundary): T_START = mean(t - C_right t_s); m from the
+# transitions after the first rotation. Returns {t_start_ps m_fast_ps}.
+proc tdcchar::model_consts {eqs bl ts dl} {
+    if {![llength $bl]} { error "tdcchar::model_consts: no coarse boundary" }
+    set s 0.0
+    foreach b $bl { lassign $b t C; set s [expr {$s + $t - $C*$ts}] }
+    set t0 [expr {$s / [llength $bl]}]
+    set s 0.0; set n 0
+    foreach e $eqs {
+        lassign $e t j dec
+        if {[dict get $dec P] == 0} continue
+        set s [expr {$s + $t0 + [dict get $dec C]*$ts + $j*$dl - $t}]; incr n
+    }
+    if {!$n} { error "tdcchar::model_consts: no transition after the first rotation" }
+    return [list $t0 [expr {$s / $n}]]
+}
+
+# Characterise the TDC at the corner in folder dir for the model and loop benches: one deck of
+# conversions, one a coarse step from code 2 to code 15 (every (c, parity) after the first
+# rotation, and the first rotation), placed from the corner's rough stage delay; a second deck
+# only for a (c, parity) that the first missed. Returns a dict: t_s_ps delta_ps kcf m_fast_ps
+# t_start_ps t_done_ps off {c0p0 c0p1 ... c4p1} off_r0 cpu_min (docs/design.md, "TDC: code
+# definition"; model/tdc_behav.sv).
+proc tdcchar::measure {dir} {
+    variable cfg
+    tdcchar::setup
+    set cpu0 $spice::cpu
+    file mkdir $dir
+    set tsg [dict get $cfg ts_guess]
+    set t0g [expr {0.7*$tsg}]
+    set ins {}
+    for {set C 2} {$C <= 15} {incr C} {
+        if {$C == 3 || $C == 4} continue
+        lappend ins [list [expr {$t0g + ($C + 0.5)*$tsg}] step $C]
+    }
+    set convs [tdcchar::round [file join $dir conv1] $ins 0.0]
+    set need {}
+    foreach cc {0 1 2 3 4} { foreach pp {0 1} { dict set need "$cc,$pp" 1 } }
+    foreach r $convs {
+        set dec [dict get $r dec]
+        if {[dict get $dec P] > 0} { dict unset need "[dict get $dec c],[dict get $dec par]" }
+    }
+    # ring from the longest conversion's toggles
+    set longest [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[llength [dict get $a tg]] - [llength [dict get $b tg]]}}}} $convs] 0]
+    set ring [tdcchar::ring [dict get $longest tg]]
+    set ts [dict get $ring t_s_ps]
+    if {[dict size $need]} {
+        # place the missing (c, parity) from the measured step and the codes met
+        set r0 [lindex $convs 0]
+        set base [expr {[dict get $r0 tin] - [dict get [dict get $r0 dec] C]*$ts}]
+        set ins {}
+        foreach k [dict keys $need] {
+            lassign [split $k ,] cc pp
+            set C [expr {5*(2 - $pp) + $cc}]
+            lappend ins [list [expr {$base + $C*$ts}] step $C]
+        }
+        lappend convs {*}[tdcchar::round [file join $dir conv2] $ins 0.0]
+    }
+    # a (c, parity) whose conversions gave no transition inside their step gets two more
+    # conversions at the quarter points of that step, twice at most
+    for {set try 1} {1} {incr try} {
+        set bv [tdcchar::vbalance $convs]
+        set dls {}
+        foreach r $convs {
+            set lv [dict get $r leadv]
+            lappend dls [expr {([lindex $lv 0] - [lindex $lv 7])/7.0}]
+        }
+        set dl [expr {[tcl::mathop::+ {*}$dls]/[llength $dls]}]
+        # coarse boundaries: the input at which the tap nearest the strobe crossed it, C above it
+        set bl {}
+        foreach r $convs {
+            set best ""
+            dict for {k v} [dict get $r leadc] {
+                if {$v ne "" && ($best eq "" || abs([lindex $v 0]) < abs($best))} { set best [lindex $v 0] }
+            }
+            set C [dict get [dict get $r dec] C]
+            if {$best ne "" && [dict get [dict get $r dec] P] > 0} {
+                # a positive lead: the tap toggled before the strobe, so the boundary into C lies below
+                lappend bl [list [expr {[dict get $r tin] - $best}] [expr {$best >= 0 ? $C : $C + 1}]]
+            }
+        }
+        lassign [tdcchar::transitions $convs [dict get $bv mid] [lmap b $bl {lindex $b 0}]] eqs
+        set miss [tdcchar::missing $eqs]
+        if {![llength $miss] || $try > 2} break
+        set r0 [lindex $convs 0]
+        set base [expr {[dict get $r0 tin] - [dict get [dict get $r0 dec] C]*$ts}]
+        set ins {}
+        foreach k $miss {
+            lassign [split $k ,] cc pp
+            set C [expr {5*(2 - $pp) + $cc}]
+            foreach q {0.25 0.75} { lappend ins [list [expr {$base + ($C + $q)*$ts}] step $C] }
+        }
+        lappend convs {*}[tdcchar::round [file join $dir conv[expr {$try + 2}]] $ins 0.0]
+    }
+    set cal [tdcmeas::calibrate_eqs $eqs]
+    lassign [tdcchar::model_consts $eqs $bl $ts $dl] tstart m
+    set off [dict create]
+    foreach cc {0 1 2 3 4} { foreach pp {0 1} { dict set off c${cc}p$pp [dict get $cal off "$cc,$pp"] } }
+    set done 0.0
+    foreach r $convs { set done [expr {max($done, [dict get $r done])}] }
+    return [dict create t_s_ps $ts delta_ps [dict get $cal delta_ps] kcf [dict get $cal kcf] \
+        m_fast_ps $m t_start_ps $tstart t_done_ps [expr {$done*1e12}] off $off off_r0 [dict get $cal first] \
+        cpu_min [expr {($spice::cpu - $cpu0)/60.0}]]
+}
+
+package provide tdcchar 1.0

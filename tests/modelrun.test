@@ -1,0 +1,246 @@
+# Tests of tcl/modelrun.tcl: the period model, presets, initial phase, deck, phase log, step
+# response and the closed-loop transfer from a step response.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl modelrun.tcl]
+source [file join $here .. tcl loopgain.tcl]
+set cases [file join $here cases]
+
+set A [expr {2.0**-4 + 2.0**-5 + 2.0**-8}]
+set R [expr {2.0**-9 + 2.0**-11}]
+proc near {x ref tol} {
+    if {abs($x - $ref) <= $tol} { return ok }
+    return "$x is not within $tol of $ref"
+}
+# step response of the z-domain loop (tcl/loopgain.tcl): char(x) Y = num(x) U, U a unit step
+proc zstep {g alpha rho L n} {
+    set m [loopgain::model $g $alpha $rho $L]
+    set num [dict get $m num]; set ch [dict get $m char]
+    set y {}
+    for {set i 0} {$i < $n} {incr i} {
+        set s 0.0
+        for {set k 0} {$k < [llength $num]} {incr k} { if {$i - $k >= 0} { set s [expr {$s + [lindex $num $k]}] } }
+        for {set k 1} {$k < [llength $ch]} {incr k} {
+            if {$i - $k >= 0} { set s [expr {$s - [lindex $ch $k] * [lindex $y [expr {$i - $k}]]}] }
+        }
+        lappend y [expr {$s / [lindex $ch 0]}]
+    }
+    return $y
+}
+
+set offs10 {1 2 3 4 5 6 7 8 9 10}
+set dco [dict create t0_s 100e-12 wband_s {320e-12 160e-12 80e-12 40e-12 20e-12 10e-12} \
+    wacq_s 1.5e-12 wtrk_s 0.1e-12 band4 52 acq4 13 trk4 17 kdco_hz 1.4e6 kvdd_ppm_mv 2000]
+set tdc [dict create t_s_ps 22.0 delta_ps 5.5 kcf 4.0 t_start_ps 20.0 m_fast_ps 8.0 \
+    off {c0p0 1 c0p1 2 c1p0 3 c1p1 4 c2p0 5 c2p1 6 c3p0 7 c3p1 8 c4p0 9 c4p1 10} off_r0 0.5]
+
+# band 52 = 110100: lines 3, 1, 0 connected (80 + 20 + 10 ps); acq 13: 18 LSB (27 ps); trk 17:
+# 15 units (1.5 ps); t0 100 ps
+test period-known {period model at band 52, acq 13, trk 17} -body {
+    format %.4f [expr {[modelrun::period $dco 52 13 17] * 1e12}]
+} -result 238.5000
+test period-band-order {band bit 5 weighs most: band 31 is slower than band 32} -body {
+    expr {[modelrun::period $dco 31 13 17] > [modelrun::period $dco 32 13 17]}
+} -result 1
+test period-missing {a DCO dict without wtrk_s fails} -body {
+    modelrun::period [dict remove $dco wtrk_s] 52 13 17
+} -returnCodes error -match glob -result {*has no wtrk_s}
+test period-garbled {a band list of five fails} -body {
+    modelrun::period [dict replace $dco wband_s {1 2 3 4 5}] 52 13 17
+} -returnCodes error -match glob -result {*wband_s*is not 6 number(s)}
+
+test dco-pars {Verilog-A parameters: band weights by bit, pushing} -body {
+    set p [modelrun::dco_pars $dco]
+    list [dict get $p WB5] [dict get $p WB0] [dict get $p KVDD]
+} -result {320e-12 10e-12 2000}
+test tdc-pars {TDC behaviour: its own offsets by (c, parity)} -body {
+    set p [modelrun::tdc_pars $tdc]
+    list [dict get $p TDC_OFF_C0P0] [dict get $p TDC_OFF_C2P1] [dict get $p TDC_OFF_C4P1] [dict get $p TDC_OFF_R0]
+} -result {1 6 10 0.5}
+test tdc-list {offsets as a plain list of ten read alike} -body {
+    set p [modelrun::tdc_pars [dict replace $tdc off {1 2 3 4 5 6 7 8 9 10}]]
+    list [dict get $p TDC_OFF_C2P1] [dict get $p M_FAST]
+} -result {6 8.0}
+test tdc-garbled {an offset that is not a number fails} -body {
+    modelrun::tdc_pars [dict replace $tdc off {1 2 3 4 x 6 7 8 9 10}]
+} -returnCodes error -match glob -result {*holds 'x', not a number}
+test tdc-nine {nine offsets fail} -body {
+    modelrun::tdc_pars [dict replace $tdc off {1 2 3 4 5 6 7 8 9}]
+} -returnCodes error -match glob -result {*is not ten offsets}
+test presets {logic presets: codes, K_DCO, K_cf, T_ref/delta = 4000 ps / 5.5 ps} -body {
+    set p [modelrun::presets $dco $tdc]
+    list [dict get $p BAND] [dict get $p TRK] [dict get $p K_CF] [format %.3f [dict get $p T_REF_DELTA]] [dict get $p OFF_C1P1]
+} -result {52 17 4.0 727.273 4}
+
+# Lock point: T = 250 ps, T_RT = T_START, T_SU = 0, margin M_FAST = (mean offset + 1/2) delta:
+# dt = T/2 = 125 ps, phase at t_r is -1/2 mod 1 = 0.5; 0.2 UI late: dt = 175 ps, phase 0.3;
+# going back 1 ns from t_r (4 periods) keeps it.
+set tp [dict create T_RT 20.0 T_START 20.0 T_SU 0.0 DELTA 5.0 M_FAST 30.0]
+foreach k {C0P0 C0P1 C1P0 C1P1 C2P0 C2P1 C3P0 C3P1 C4P0 C4P1} v $offs10 { dict set tp TDC_OFF_$k $v }
+test ph0-lock {initial phase at the lock point} -body {
+    format %.4f [modelrun::ph0 250e-12 2e-9 1e-9 $tp 0.0]
+} -result 0.5000
+test ph0-late {0.2 UI late needs less phase: sign of the error} -body {
+    format %.4f [modelrun::ph0 250e-12 2e-9 1e-9 $tp 0.2]
+} -result 0.3000
+test ph0-rt {a retimer 50 ps slower moves the lock point 50 ps earlier (0.2 UI)} -body {
+    format %.4f [modelrun::ph0 250e-12 2e-9 1e-9 [dict replace $tp T_RT 70.0] 0.0]
+} -result 0.7000
+test ph0-margin {a Vernier margin 25 ps larger reads 25 ps more: lock 25 ps earlier (0.1 UI)} -body {
+    format %.4f [modelrun::ph0 250e-12 2e-9 1e-9 [dict replace $tp M_FAST 55.0] 0.0]
+} -result 0.6000
+
+test deck-bits {deck: 56 phase-reader bits, d_cosim, the Verilog-A DCO with its parameters} -body {
+    set d [modelrun::deck [dict create vdd 0.7 tstop 1e-7 tmax 5e-10 va {T0 1e-10 WTRK 1e-13} vvp x.vvp osdi /a/dco.osdi]]
+    list [regexp -all -line {^B[pq]\d+ } $d] [regexp {acos \[p31_d} $d] [regexp {dcom dco \(t0=1e-10 wtrk=1e-13\)} $d] \
+        [regexp {tran 10p 100n 0 500p} $d] [regexp {stop when v\(done\) > 0.35} $d] [regexp {N1 vdd 0 en b5 } $d]
+} -result {56 1 1 1 1 1}
+
+test phase-ok {phase log: four numbers a line} -body {
+    lindex [modelrun::read_phase [file join $cases model_phase_ok.log]] 3
+} -result {3 13000.0000 52.550000000 250.000000}
+test phase-garbled {a field that is not a number fails} -body {
+    modelrun::read_phase [file join $cases model_phase_garbled.log]
+} -returnCodes error -match glob -result {*is not a number}
+test phase-short {a short line fails} -body {
+    modelrun::read_phase [file join $cases model_phase_short.log]
+} -returnCodes error -match glob -result {*has 3 fields, not 4}
+test phase-order {n that does not rise fails} -body {
+    modelrun::read_phase [file join $cases model_phase_order.log]
+} -returnCodes error -match glob -result {*n does not rise}
+test phase-empty {an empty log fails} -body {
+    modelrun::read_phase [file join $cases model_phase_empty.log]
+} -returnCodes error -match glob -result {*is empty}
+test phase-missing {a missing log fails} -body {
+    modelrun::read_phase [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*is missing}
+
+test steps-ok {steps log: the steps' edges and the end} -body {
+    modelrun::read_steps [file join $cases model_steps_ok.log]
+} -result {steps {1069 1269} signs {1 1} done 1469}
+test steps-garbled {a line that does not parse fails} -body {
+    modelrun::read_steps [file join $cases model_steps_garbled.log]
+} -returnCodes error -match glob -result {*:2: 'step one 1269 -1' does not parse}
+test steps-missing {a missing steps log fails} -body {
+    modelrun::read_steps [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*is missing}
+
+# x = ph - 16 n: 0.25 0.25 0.25 0.55 0.40; a 0.3 UI step at edge 3 (REF later: x jumps +0.3)
+test step-known {step response: 0 at the step, half way back at 0.15} -body {
+    set ph [modelrun::read_phase [file join $cases model_phase_ok.log]]
+    lmap v [modelrun::step_response $ph 16 3 0.3 2 3] {format %.4f $v}
+} -result {0.0000 0.5000}
+test step-sign {the same phases as a step of -0.3 UI give the mirror image} -body {
+    set ph [modelrun::read_phase [file join $cases model_phase_ok.log]]
+    lmap v [modelrun::step_response $ph 16 3 -0.3 2 3] {format %.4f $v}
+} -result {2.0000 1.5000}
+test step-range {an edge past the log fails} -body {
+    set ph [modelrun::read_phase [file join $cases model_phase_ok.log]]
+    modelrun::step_response $ph 16 3 0.3 4 3
+} -returnCodes error -match glob -result {*REF edge 5 is not in the phase log}
+
+# Known answers: the z-domain loop's step response (plan's alpha, rho) through the transfer
+# procedure gives loopgain's figures (L = 1: 5.771 MHz, 1.413 dB; L = 0: 5.136 MHz, 1.298 dB).
+test transfer-plan {plan loop, L = 1: bandwidth and peaking within 1%} -body {
+    set t [modelrun::transfer [zstep 1 $A $R 1 250]]
+    list [near [dict get $t bw_mhz] [loopgain::bw_mhz 1 $A $R 1] 0.05] \
+         [near [dict get $t peaking_db] [loopgain::peaking_db 1 $A $R 1] 0.015] [format %.2f [dict get $t bw_mhz]]
+} -result {ok ok 5.77}
+test transfer-latency {L = 0 and gain 0.8: the loopgain figures} -body {
+    set t0 [modelrun::transfer [zstep 1 $A $R 0 250]]
+    set t1 [modelrun::transfer [zstep 0.8 $A $R 1 250]]
+    list [near [dict get $t0 bw_mhz] [loopgain::bw_mhz 1 $A $R 0] 0.05] \
+         [near [dict get $t0 peaking_db] [loopgain::peaking_db 1 $A $R 0] 0.015] \
+         [near [dict get $t1 bw_mhz] [loopgain::bw_mhz 0.8 $A $R 1] 0.05] \
+         [near [dict get $t1 peaking_db] [loopgain::peaking_db 0.8 $A $R 1] 0.015]
+} -result {ok ok ok ok}
+test transfer-factor2 {alpha doubled more than doubles the bandwidth: a factor 2 is seen} -body {
+    set t [modelrun::transfer [zstep 1 [expr {2 * $A}] $R 1 250]]
+    list [near [dict get $t bw_mhz] [loopgain::bw_mhz 1 [expr {2 * $A}] $R 1] 0.1] \
+         [expr {[dict get $t bw_mhz] > 2 * 5.771}]
+} -result {ok 1}
+test transfer-rho {rho doubled peaks more (about 2.5 dB): peaking follows damping} -body {
+    set t [modelrun::transfer [zstep 1 $A [expr {2 * $R}] 1 250]]
+    near [dict get $t peaking_db] [loopgain::peaking_db 1 $A [expr {2 * $R}] 1] 0.02
+} -result ok
+test transfer-scale {a response read at half the step (settling at 0.5) fails} -body {
+    modelrun::transfer [lmap v [zstep 1 $A $R 1 250] {expr {$v / 2}}]
+} -returnCodes error -match glob -result {*settles at 0.5*}
+test transfer-unsettled {a response still moving (a ramp to 1.1) fails} -body {
+    set y {}; for {set i 0} {$i < 60} {incr i} { lappend y [expr {1.1 * $i / 59.0}] }
+    modelrun::transfer $y
+} -returnCodes error -match glob -result {*has not settled*}
+test transfer-short {fewer than 40 samples fail} -body {
+    modelrun::transfer [zstep 1 $A $R 1 30]
+} -returnCodes error -match glob -result {*fewer than*}
+test transfer-garbled {a sample that is not a number fails} -body {
+    modelrun::transfer [lreplace [zstep 1 $A $R 1 250] 10 10 nan]
+} -returnCodes error -match glob -result {*is not a number}
+
+# The built loop (half a REF cycle of latency): at g = 1 it is the plan's 5.42 MHz and 1.35 dB
+# (design review L13), between loopgain's L = 0 and L = 1.
+test built-plan {built loop at g = 1: 5.42 MHz, 1.35 dB} -body {
+    set t [modelrun::transfer [modelrun::zstep [modelrun::built 1 1 $A $R] 250]]
+    list [format %.2f [dict get $t bw_mhz]] [format %.2f [dict get $t peaking_db]]
+} -result {5.42 1.35}
+test built-between {built loop lies between L = 0 and L = 1} -body {
+    set b [modelrun::zstep [modelrun::built 1 1 $A $R] 60]
+    set z0 [zstep 1 $A $R 0 60]; set z1 [zstep 1 $A $R 1 60]
+    expr {[lindex $b 5] < [lindex $z0 5] && [lindex $b 5] > [lindex $z1 5]}
+} -result 1
+test identify-known {gains 0.8 and 2 (rho doubled) are found, with their bandwidth and peaking} -body {
+    set d [modelrun::identify [modelrun::zstep [modelrun::built 0.8 2 $A $R] 190] $A $R 250e6 {0 1}]
+    set t [modelrun::transfer [modelrun::zstep [modelrun::built 0.8 2 $A $R] 400]]
+    list [dict get $d lat] [near [dict get $d gp] 0.8 0.001] [near [dict get $d gi] 2.0 0.002] \
+         [near [dict get $d bw_mhz] [dict get $t bw_mhz] 0.01] [near [dict get $d peaking_db] [dict get $t peaking_db] 0.01] \
+         [expr {[dict get $d peaking_db] > 2.5}]
+} -result {0 ok ok ok ok 1}
+test identify-order {gains 2 and 0.8 (swapped) are told apart} -body {
+    set d [modelrun::identify [modelrun::zstep [modelrun::built 2 0.8 $A $R] 190] $A $R 250e6 {0}]
+    list [near [dict get $d gp] 2.0 0.002] [near [dict get $d gi] 0.8 0.001]
+} -result {ok ok}
+test identify-latency {a loop of one whole cycle of latency (L = 1) is read within 7% and 0.1 dB} -body {
+    set d [modelrun::identify [zstep 1 $A $R 1 190] $A $R]
+    list [near [dict get $d bw_mhz] [loopgain::bw_mhz 1 $A $R 1] [expr {0.07 * 5.771}]] \
+         [near [dict get $d peaking_db] [loopgain::peaking_db 1 $A $R 1] 0.1] [expr {[dict get $d rms] < 0.02}]
+} -result {ok ok 1}
+test identify-pipeline {one more register stage (2.5 cycles): the latency is found, gains exact} -body {
+    set d [modelrun::identify [modelrun::zstep [modelrun::built 0.6 0.7 $A $R 2] 190] $A $R 250e6 {1 2 3}]
+    list [dict get $d lat] [near [dict get $d gp] 0.6 0.001] [near [dict get $d gi] 0.7 0.001]
+} -result {2 ok ok}
+test identify-garbled {a sample that is not a number fails} -body {
+    modelrun::identify [lreplace [zstep 1 $A $R 1 190] 7 7 x] $A $R
+} -returnCodes error -match glob -result {*is not a number}
+test identify-short {fewer than 40 samples fail} -body {
+    modelrun::identify [zstep 1 $A $R 1 20] $A $R
+} -returnCodes error -match glob -result {*fewer than 40}
+test identify-range {a response ten times too fast has no gain in range} -body {
+    modelrun::identify [modelrun::zstep [modelrun::built 10 10 $A $R] 190] $A $R 250e6 {0}
+} -returnCodes error -match glob -result {*at the end of*}
+
+test run-opts {a run without n_cycles fails before it builds anything} -body {
+    modelrun::run [file join [temporaryDirectory] mr] [dict create dco $dco tdc $tdc]
+} -returnCodes error -match glob -result {*has no n_cycles}
+test run-logic-key {an unknown logic parameter fails} -body {
+    modelrun::run [file join [temporaryDirectory] mr] [dict create dco $dco tdc $tdc n_cycles 10 logic {NOPE 1}]
+} -returnCodes error -match glob -result {*'NOPE' is not a logic parameter}
+
+# One short run of the whole model (ngspice, OpenVAF, Icarus): preset mode, the DCO started 0.2 UI
+# behind its lock point and trimmed to +300 ppm, a 0.3 UI REF step at edge 6 (REF later: phi_E
+# falls by 0.3 UI in the log line of edge 7, since the logic logs the code it captured a cycle
+# earlier).
+test run-short {a 12-cycle run: start phase, frequency trim and the step's sign} -body {
+    set dir [file join [temporaryDirectory] mr_run]
+    set tdcx [dict replace $tdc off {0.95 0.95 0.95 0.95 0.95 0.95 0.95 0.95 0.95 0.95} off_r0 0.0 kcf 4.0 \
+                  m_fast_ps 7.975]
+    set log [modelrun::run $dir [dict create dco $dco tdc $tdcx n_cycles 12 start_phase_ui 0.2 \
+        start_offset_ppm 300 phase_step_ui 0.3 step_cycle 6 logic {MODE 1 GEAR_OFF 1}]]
+    set ph [modelrun::read_phase [file join $dir dco_phase.log]]
+    set f0 [expr {([lindex $ph 1 2] - [lindex $ph 0 2]) / 4e-9 / 4e9 * 1e6 - 1e6}]
+    list [near [dict get [lindex $log 2] phi] 0.2 0.03] \
+         [near [expr {[dict get [lindex $log 7] phi] - [dict get [lindex $log 6] phi]}] -0.3 0.04] \
+         [near $f0 300 1]
+} -cleanup { file delete -force [file join [temporaryDirectory] mr_run] } -result {ok ok ok}
+
+cleanupTests

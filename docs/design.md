@@ -55,12 +55,19 @@ block is loaded by its next stage, and the transient uses trap.
 | output | `clkout vdd vss vbn ck en out` | edge-adjust inverter, buffers to the 50 fF spine, RC duty detector and integrating amplifier |
 | analog top | `adpll vdd vss ref_in clk_out en fine_en band5..band0 acq4..acq0 trk31..trk0 m3..m0 qm5..qm1 qr7..qr0 q4..q0 rrd` | REF input buffer (kit cells), bias, DCO, retimer, counter, TDC, output |
 
-## TDC: code definition (the logic's decode follows this)
+## TDC: code definition (frozen; the logic's decode follows this)
 REF's rising edge (START) opens the NAND of the phase-regulator ring; the edge passes a tap every
-`t_s`. Taps `p1` (NAND output) to `p5`; at rest (START low) `p1..p5` = 1 0 1 0 1.
+`t_s`. Taps `p1` (NAND output) to `p5`; at rest (START low) `p1..p5` = 1 0 1 0 1. The ports
+(`tdc vdd vss ref rrd fine_en m3..m0 qm5..qm1 qr7..qr0`) and the decode below are frozen: the
+remedy for late coarse arbiters (the launch reports what it used) changed neither.
 - Rotation counter: `m3..m0` is the Gray code of P, the number of `p5` toggles since START, captured
   at `rrd`'s rising edge.
-- Coarse arbiters: `qm_k` is `p_k` sampled at `rrd`'s rising edge.
+- Coarse arbiters: `qm_k` is `p_k` sampled at `rrd`'s rising edge, frozen from `rrd` + 3 `t_s`
+  (the launch replica's third stage) until `rrd` falls. An arbiter that resolves later keeps the
+  value its latch holds, and the launch decodes the same frozen values: the launched tap is c+2 of
+  the reported c whatever the arbiters' resolution time. Only a tap at the strobe can be
+  unresolved then, and for it either value is a right coarse call (the Vernier window holds r on
+  both sides of the boundary).
 - Parity: the count of `p5` toggles has the parity `NOT qm5`. When the parity of P differs, the
   counter was captured before it had counted the last `p5` edge: P := P + 1.
 - Stage count in the current pass: `s_k = qm_k XOR rest_k XOR (P mod 2)` for k = 1..4, `rest` =
@@ -70,10 +77,16 @@ REF's rising edge (START) opens the NAND of the phase-regulator ring; the edge p
   after tap c's) starts the slow line, inverted when it is a falling edge so that both lines carry a
   rising edge; `rrd` through a 7-stage replica of the ring stage plus margin m starts the fast line.
   The slow edge leads by `r + m`, r being the time from tap c's last toggle to `rrd`.
-- Vernier arbiters: `qr_i` = 1 when the slow edge still leads at stage i; f = number of ones.
-- Fine code: `D = C * K_cf + f - off(c, P mod 2)`, `K_cf = t_s / Δ`, in fine steps Δ. Coarse mode
-  (`fine_en` low) uses C alone. `K_cf`, the ten offsets and the first rotation's offset are
-  calibrated; the first loop uses the values that the TDC bench measures at the corner.
+- Vernier arbiters: `qr_i` = 1 when the slow edge still leads at stage i+1 (`qr0` the first);
+  f = number of ones.
+- Fine code: `D = C * K_cf + f - off(c, P mod 2) - (P = 0 ? off_r0 : 0)`, `K_cf = t_s / Δ`, in fine
+  steps Δ. Coarse mode (`fine_en` low) uses C alone (`D = C * K_cf + K_cf / 2`); the Vernier does
+  not start and `qr` keeps the last fine conversion's bits. `K_cf`, the ten offsets and the first
+  rotation's offset `off_r0` are calibrated; the first loop uses the values that the TDC bench (or
+  `tdcchar::measure`) gives at the corner.
+- Decoders: `tcl/tdcmeas.tcl` (`tdcmeas::decode`, `tdcmeas::fine`) and `rtl/tdc_decode.sv` (K_cf Q3.8,
+  offsets Q4.6, D Q10.6); `tests/rtl/tdc_decode_equal.test` decodes one set of the bench's
+  conversions in both and requires equal codes.
 
 ## Frequency plan and phase error (logic, REF domain)
 Per REF cycle n: `R_R += N`; `R_V` = the held count `q`; `eps = D * Δ / T_DCO` with

@@ -1,7 +1,9 @@
 # Design failures
 
 Each design failure met while the blocks and the loop were designed, with what was seen (the run),
-its cause and its fix. Runs are on the schematic unless a note says model.
+its cause and its fix. Runs are on the schematic unless a note names the model, an Icarus bench
+or the timing script. "Open" marks a fault not yet fixed; where it has a row in
+`signoff/pending`, the note names its key.
 
 ## Bias and DCO
 
@@ -83,27 +85,80 @@ its cause and its fix. Runs are on the schematic unless a note says model.
   the bank line, and an INVx1 (a few kilo-ohms) cannot hold a line of tens of fF against it: the
   gate of an on switch rides down with the node and that of an off one rides up, so the large bits
   switch less (and the off ones leak more) than the small bits, per unit.
-- Fix: not made. The overlap of adjacent bands (10-45%) keeps every pair covered, so a band
-  search still finds 4 GHz in range, but a binary search over a non-monotonic code can stop one
-  carry off. A stiff line at the switch (a local driver per band bit inside the bank, +12 devices
-  with one leaf holding both halves) or smaller switches on the upper bits is the fix to make.
+- Fix (made later): `dco_band` holds both halves and a local driver per bit: a one-fin inverter
+  on the line, then an inverter of 2^k fins that holds both halves' gates at the rails (equal gate
+  R*C for bits 1-5). Bench dco at tt, ss and ff: every carry steps up (review L5); the logic's band
+  search ends with a +-1 neighbour check.
 
 ### A fresh start at the preset codes reads lower than the stepped run predicts
 - Seen: tt 3.9954 GHz at the preset (band 52, acq 15, trk 10) where the stepped run's points
   predict ~4.000 GHz; ss 3.9815 GHz at (62, 17, 7) where ~4.000 GHz was predicted (~23 tracking
-  steps at ss).
-- Cause: an off band or acquisition bit leaves its capacitor on a floating inner node behind a
-  switch whose subthreshold leakage (LVT, large at 125 C) slowly pulls that node toward the ring
-  node's mean; until it settles (tens of ns) the off bit still loads the ring, and how much depends
-  on where its inner node was left: at 0 V after a start from zero, near vdd - Vth after it was on.
-- Fix: not made; the preset is measured as it is. Stacked (longer) switches would cut the leakage
-  about tenfold at the cost of Ron; a keeper holding an off bit's inner node is the other choice.
+  steps at ss). Review L6 then found the same codes up to 3 tracking steps apart after different
+  histories (ss preset run).
+- Cause: floating plates: with the switch on the ring side, an off bit's capacitor plate (between
+  switch and capacitor) had no path but the off switch's leakage; its voltage, and so the switch's
+  junction and channel load on the ring node, depended on where the plate was left (0 V after a
+  start, near vdd - Vth after the bit was on) and drifted over tens of ns.
+- Fix (made later): a plate clamp per bit (nmos from the plate to vss, gated by the line's
+  complement from the local driver's first inverter: on exactly while the bit is off), in the band
+  and acquisition banks. Bench dco now measures the memory directly (`memory_ppm`: the 4 GHz codes
+  read again after tracking 20): under one tracking step at tt, ss and ff. At ss it is still about
+  a quarter step, cause not isolated (open, `dco_memory_ss`).
 
 ### The transient stopped short of the last window
 - Seen: ss, run bands_slow: "window 127.37 .. 138.903 ns is outside the data (.. 138.900 ns)".
 - Cause: the bench wrote the stop time with four digits (`%.4e`), rounding it below the end of
   the last window.
 - Fix: the stop time is written with nine digits and 5 ps past the last window.
+
+### The junctions slowed the top band below the slow corner's need
+- Seen: bench dco at tt, old netlist with junction areas on every device: top band 5.432 GHz
+  (6.257 before), bottom 1.202 GHz; at the old ss/tt ratio the slow corner's top would be about
+  3.9 GHz, under the 4.0 GHz row.
+- Cause: the per-fin junction perimeter of the wide devices on the ring nodes: about 4 fF a node
+  from the stage drains and about 10 fF on n2 and n4 from the band switches' drains, against a
+  fixed load of 26 fF a half.
+- Fix: the fixed load of each band half from 26 fF to 4 fF (the switches' junctions now do its
+  work). Sizing decks, then bench dco at tt, ss and ff: rows `dco_low`, `dco_high` met.
+
+### Supply pushing
+- Seen: review L7, 2040 ppm/mV at 4 GHz (old bench); the new DCO, bench dco at tt (first full
+  run): 2047 ppm/mV.
+- Split (sizing decks, tt, band 51 acq 17 trk 16, about 3.74 GHz, +-10 mV): all three supplies
+  (DCO, bias, line drivers) moved: 2074 ppm/mV; the bias held at 0.70 V: 2466 ppm/mV; the line
+  drivers alone: about +180 ppm/mV.
+- Cause: the bias already takes about 400 ppm/mV off (vbp is one pmos diode drop below vdd, so the
+  headers' gate drive holds). What is left is the ring's own (its stage current rises faster than
+  its swing at 0.7 V) and the footers' vbn, which rises with vdd because branch A is a triode pmos
+  pair from vdd.
+- Fix: not made (open, `dco_pushing`). A supply-independent branch A (a beta multiplier with a
+  resistor and a start-up) would take the vbn part; the rest needs a regulated ring supply,
+  outside this block. Bench dco prints `kvdd_ppm_mv` at each corner.
+
+### The linear period model put the 4 GHz preset 6% low
+- Seen: bench dco at tt (first full run of its characterisation): preset band 51, acq 18,
+  tracking 32 (on its rail), 3.767 GHz.
+- Cause: the period model fitted to the top band's single-bit points is not linear over the
+  range: at band 51 an acquisition step adds 2.3 times the period it adds at the top band.
+- Fix: the first run measures a ladder of bands (63 down to 31); the band is interpolated on the
+  ladder, the acquisition code from the top band's step scaled by the period squared, and the
+  second run picks the nearest of three acquisition codes. Rerun at tt: band 53, acq 17, trk 9,
+  off the tracking rails.
+
+### Periods read at ck scattered by 0.4 ps a cycle
+- Seen: bench dco at tt, first full run, 4 GHz windows: cycle periods at ck moved by up to +-0.4%
+  from cycle to cycle (6 ps step, noiseless deck); K_DCO read with a scatter of tens of percent.
+- Cause: ck's edges (about 12 ps) span two or three time steps, so the linear interpolation of the
+  crossing errs by a fraction of a step, differently each cycle.
+- Fix: periods from the ring's tap node n1 (slower, rail-to-rail edges): 0.1 ps scatter at 5 ps
+  steps (sizing deck, tt); the step cap set from the period estimate less 12%, so that no window
+  gets fewer than 50 steps a cycle.
+
+### Supply windows not settled
+- Seen: bench dco at tt, second characterisation run: the +-10 mV windows drifted 1947 and
+  -2773 ppm between their halves.
+- Cause: after a supply step the ring jumps at once and the bias follows in about 0.7 ns.
+- Fix: each supply is held for one more window that is left out of the figure.
 
 ## Phase-scaled Vernier TDC
 
@@ -180,14 +235,59 @@ its cause and its fix. Runs are on the schematic unless a note says model.
   inverted, the next flop's clock. Checked on the ring and counter alone: right to P = 12 at ss
   and P = 15 at ff in 2 ns.
 
-### ff pre-run stopped: timestep too small at the REF source node (open)
+### ff pre-run stopped: timestep too small at the REF source node (fixed)
 - Seen: `signoff sim signoff/adpll.toml tdc --corner ss,ff` (final netlist): ff's pre-run ended
-  with "timestep too small ... trouble with node refr" at 0.89 ns; ss ran.
-- Cause (likely): the source resistor at ff is 80 ohm into a BUFx2 gate with 0.15 fF of wire, a
-  time constant of femtoseconds against a 3 ps step ceiling; the ring and counter alone failed
-  the same way at ff with 3 ps and ran with 1 ps.
-- Fix (not yet run): a larger R0 at the bench's sources (1 kohm: still a sub-ps time constant
-  against 20 ps edges) or a 1 ps step at ff.
+  with "timestep too small ... trouble with node refr" at 0.89 ns; ss ran. Review L3. After the
+  junctions the ff pre-run ran to its end under trap, but `i(vdt)` zig-zagged from step to step:
+  795 sign alternations above 1 uA in 1514 points (42 under gear order 2).
+- Cause: trapezoidal integration rings on the sub-ps RC modes (100 ohm into a few 0.1 fF at the
+  source nodes, small nets) against a 3 ps step: it is A-stable but not L-stable, so a stiff
+  mode's factor tends to -1. (The first guess, the source resistor alone, was not the cause.)
+- Fix: `method=gear maxord=2` in every TDC deck (tcl/tdcchar.tcl). The ff pre-run then took 88 s
+  against 51 s under trap (4.4 ns simulated). Bench tdc ran at ff (run build/sim_tdc_ff).
+
+### A late coarse arbiter gave a wrong conversion at ss
+- Seen: review L1, ss, CI sweep: the conversion at 406.3 ps decoded C = 13, f = 4, 2.9 LSB high;
+  qm3 settled 233 ps after the strobe, after the launch (6 t_s = 190 ps).
+- Cause: the select decoded the coarse arbiters while they resolved; a change after tap c+2's
+  second toggle left the slow line launched from the old tap while the held code was the new one.
+- Fix: the coarse arbiters' SR latches are OAI21 pairs with a hold input, frozen from the launch
+  replica's stage 3 (RRD + 3 t_s and two inverters) until RRD falls; the select decodes the frozen
+  values, so the reported code is always the launched one. Bench tdc checks every conversion
+  against its input with every coarse boundary bracketed: `boundary_errors` 0 at tt, ss and ff.
+
+### Vernier step too large after the junctions
+- Seen: bench tdc, tt pre-run: delta 6.91 ps (5.59 before the junction areas); about 10 ps
+  expected at ss, against the 9 ps limit.
+- Cause: the junction capacitance of the slow pair's one-fin inverters and the arbiters' input
+  loads came on top of the 0.10 fF slow-line trim.
+- Fix: trim removed; delta set by the one-fin/two-fin ratio alone (pre-runs at tt, ss, ff).
+
+### Vernier window overrun (f = 8) after the delta re-centring
+- Seen: bench tdc at tt, round 1 (replica taps 0.55 fF): f = 8 at 381.1 and 480.7 ps; the advance
+  less the Vernier arbiters' balance spanned 16 to 43 ps against 7 delta = 35.7 ps.
+- Cause: the margin m was set (replica tap capacitors 8% below the ring's) for the old delta and
+  without junctions; with the new delta it sat 12 ps high.
+- Fix: smaller replica tap capacitors (0.1 fF a tap moves the lead 12.5 ps at tt); the final
+  netlist has 0.50 fF. The top of the window is still overrun at tt and ff (see the INL miss at
+  ff below and `tdc_window_margin`).
+
+### Bench boundary prediction off by 2.5 ps
+- Seen: bench tdc at tt, first cut of the new bench: conversions placed 1 ps before a predicted
+  coarse boundary were all past it; a second round 1 ps past the one-sided bound closed none.
+- Cause: the pre-run's tap crossings (ring running 2 ns) differ from the sweep's (REF pulses) by
+  about 2.5 ps, and the coarse arbiter's balance is not at lead 0.
+- Fix: round 1 probes -6..+6 ps about the prediction, giving the prediction error and the balance
+  per crossing direction; round 2 brackets each boundary at +-0.3 ps of the balance.
+
+### INL row missed at ff (attempt 1)
+- Seen: bench tdc at ff (one bisection round, `TDC_ROUNDS=2`): `tdc_inl_nominal` 2.024 LSB against
+  2; met at tt and ss. The calibrated INL stays far below.
+- Cause: the row's K_cf comes from the pre-run (t_s over delta of the Vernier node delays) and is
+  3.4% under the calibrated one, so each coarse step adds a sawtooth; and the window's top is
+  overrun by 3.4 ps (replica taps of 0.50 fF put m high at tt and ff).
+- Remedy (not run): replica taps of about 0.485 fF; the row's delta from the Vernier leads of
+  several conversions rather than one. Open: `tdc_inl_nominal` at ff.
 
 ## Retimer, integer counter, output and duty corrector
 
@@ -213,12 +313,58 @@ its cause and its fix. Runs are on the schematic unless a note says model.
   average, the row reads 50% crossings.
 - Fix: last stage 36 pmos / 28 nmos fins: 0.2% apart.
 
-### Counter stopped counting at ss, 7.7 GHz
+### Counter stopped counting at ss, 7.7 GHz (fixed)
 - Seen: bench `clocking` at ss with ck at 7.7 GHz: bit 0 stuck, 160 count errors (at 4 GHz: none).
-- Cause: at 125 C and 0.665 V the TSPC toggle loop (qb back to d through stage 1's two series
-  pmos) does not settle in a 65 ps half period.
-- Fix: none needed for the product: 7.7 GHz is the fastest band at ff; the slow corner's top band
-  is about 4.1 GHz. The bench runs ss at 5.5 GHz (no errors in a schematic run) and states it.
+  After the junctions also ff at 9.5 GHz (1.15 x ff's top band): 95 errors, bit 0 toggling every
+  other cycle (scratch deck, 6 ns); ss at 7.7 GHz 37 errors.
+- Cause: the bit-0 toggle's latch node (stage 3 of the TSPC flop, also its own d) was pulled down
+  by a one-fin series pair against its own, stage 1's, the output inverter's and the keeper's
+  junctions and gates: at ff it fell in about 55 ps, longer than the 52 ps high phase.
+- Fix: stage-3 pair of 2 fins; stage-2 pair of 3 fins, so that its node falls before the stronger
+  latch dips a held 1. Bench clocking, ck at 1.15 x each corner's top band and at 4 GHz: no count
+  error at tt, ss or ff; bench dco's count run from the real DCO at its top band: none either.
+
+### The clocking bench called an aperture case a retimer error
+- Seen: bench clocking at ff, 9.5 GHz: "REF edge at 1025.7 ps: rrd edges 1159.5, expected one
+  after the ck rise at 1234.3 ps".
+- Cause: REF crossed 1.7 ps after a ck crossing and the retimer took it at that edge: its balance
+  point lies a few ps after the ck crossing (local clock inverters), so either edge is right.
+- Fix: a REF edge within 5 ps of a ck rise may be taken at that rise or the next
+  (`duty::retimer_check`).
+
+### Timestep too small at the clock input, clocking bench, ff, 4 GHz
+- Seen: "trouble with node cki" at 2.10 ns with a T/60 = 4.2 ps step (trap), after the flops grew.
+- Fix: the step is capped at 2.5 ps, as in bench dcc.
+
+### Timestep too small when two source corners meet (retimer resolution runs)
+- Seen: bench clocking at ss, "trouble with node xbc...%y.24" when the bisection put REF's source
+  edge exactly on the ck source edge (first midpoint), and when REF's 20 ps rise ended on the ck
+  source's start.
+- Fix: the bracket's ends are -23.3 and +13.7 ps from the ck source edge (no midpoint a whole ps).
+
+### The duty bench passed runs still moving
+- Seen: review L16, ss, 2 GHz, 50%: 4 ns means 51.06, 50.87, 50.73, 50.62% (tau about 14 ns),
+  reported 50.557%. Then, with windows 10 ns apart, ss 4 GHz 50% failed as "not a decay": at ss
+  the spine has no edge for about 12 ns after en and then undershoots; and with windows 5 ns
+  apart the 48 ns run of 4 GHz 60% extrapolated to 51.056% from the undershoot's recovery where it
+  settles at 50.444%.
+- Cause: adjacent windows differ little on a slow exponential; a three-window extrapolation holds
+  only on a first-order tail.
+- Fix: settled duty = the limit of three 2 ns windows 5 ns apart (`duty::extrapolate`); the run
+  fails unless flat within 0.05% or decaying, and when the limit is more than 0.2% from the last
+  window; ss runs 80 and 88 ns. Bench dcc at tt, ss, ff: `duty_tail_pct` 0.
+
+### Duty corrector starts from vc near 0.55 V at ss (open)
+- Seen: bench dcc at ss: vc 0.43 V at 0.2 ns, creeping to 0.51 V at 2.5 ns while en is low (it
+  should rest at vdd/2); 0.55 V after en rises; spine edges return only about 12 ns later; the
+  run settles in about 54 ns.
+- Cause: with the tails off, stage 1's output o1 sits below vdd and the second stage's 2 x 24-fin
+  pmos conducts against the one-fin pmos park of vc.
+- Tried (scratch, not adopted): a one-fin pmos pulling o1 to vdd while en is low: vc at en 0.466 V
+  and edges 8 ns sooner, but o1's fast rise at power-up couples vc up through Ci and the approach
+  then rings slowly (windows not monotone).
+- Next: a park of several fins on both sides of vc, and the amplifier's phase margin at ss. Open:
+  `dcc_startup_ss`.
 
 ### Operating point with singular-matrix warnings
 - Seen: bench `dcc` at ss: gmin stepping warned of a singular matrix at a kit buffer's internal
@@ -226,11 +372,12 @@ its cause and its fix. Runs are on the schematic unless a note says model.
 - Fix: `dcc` goes straight to source stepping (`gminsteps=0`); `clocking` starts from zero with
   the supplies up (`uic`) and reads nothing before 0.5 ns.
 
-### Open: timestep too small at en's rise, 2 GHz, 40% input
+### Timestep too small at en's rise, 2 GHz, 40% input (fixed)
 - Seen: bench `dcc` (power-up form) at tt and ff: ngspice stops with "timestep too small" at the
-  clock input node `cki` about 20 ps after en rises (2.56 ns); the 4 GHz runs pass.
-- Cause: not found yet. A wire load on `cki` did not help. Next: move en's rise away from the
-  clock's edges, or slow en's edge.
+  clock input node `cki` about 20 ps after en rises (2.56 ns); the 4 GHz runs pass. A wire load on
+  `cki` did not help.
+- Cause and fix: see "The duty bench stopped at 2 GHz just after en rose" below: the step cap of
+  T/100 (5 ps at 2 GHz); now 2.5 ps at both frequencies.
 
 ## Loop logic, cosim wrapper and loop model
 
@@ -283,6 +430,11 @@ its cause and its fix. Runs are on the schematic unless a note says model.
   happen in a deck.
 - Fix: the cosim wrapper makes its own reset edge at t = 0 (`por_n`) and treats an input that is
   not a clean 1 as reset (`=== 1'b1`); the test benches give reset an edge.
+- Seen again: Icarus closed loop `tb_loop_lock` with the new `loop_behav_cosim` (reset low from
+  t = 0 to 200 ps): the logic stayed x. Cause: a time-zero race between the continuous assignment
+  and the `always_ff` blocks gave the flops no falling reset edge. Fix: the wrapper's power-on
+  pulse falls 1 fs after t = 0, then the reset follows the input; the model's top drives `rst_n`
+  high at t = 0, low at 2 ps and high at its release time.
 
 ### The wrapper hid the top from yosys
 - Seen: `yosys -p "read_slang rtl/*.sv; synth -top adpll_ctrl"`: `Module adpll_ctrl not found`,
@@ -297,10 +449,92 @@ its cause and its fix. Runs are on the schematic unless a note says model.
   and it was printed 1 ps after the falling edge, when `R_R` had already advanced by N.
 - Fix: the log is `logic_cycles.log`; it samples `phi_E`, `q` and `D` at the edge and prints the
   new code 1 ps later.
+- Seen again in the logic bench: its own sampling of `phi_E` 1 ps after REF's fall read `R_R`
+  already advanced (phi off by N UI). Fix: the bench samples at the edge, as the wrapper's log does.
 
 ### Typed string parameter override in Icarus
 - Seen: `parameter string LOG` passed down a level: `Unable to bind variable 'LOG'` (Icarus 13).
 - Fix: an untyped parameter (`parameter LOG = ""`).
+
+### `$isunknown` returned 1 for known values in Icarus
+- Seen: Icarus 13, closed loop `tb_loop_lock`: `$isunknown({a, b})` on a concatenation of nets
+  reaching a module through ports (43 bits, the logic bench's DCO model), and `$isunknown()` on
+  the inputs the cosim shim drives (the model's TDC behaviour), returned 1 with every bit known.
+- Cause: a simulator fault.
+- Fix: test with the reduction XOR against x: `(^{...}) !== 1'bx`.
+
+### The cosim shim's inputs never reached a submodule
+- Seen: loop model in ngspice: a submodule connected straight to a port of the cosim top never saw
+  a change.
+- Cause: the Icarus shim puts inputs on the top's port nets only.
+- Fix: the top copies `din_*` into variables in an always block.
+
+### adc_bridge delay below 1 ps refused
+- Seen: loop model deck: an adc_bridge delay under 1 ps is refused (its floor is 1e-12).
+- Fix: the bridge delay is 1 ps and the model reads its inputs 2.5 ps after REF.
+
+### Period word too coarse in the model's phase log
+- Seen: loop model: a period word of Q1.15 (0.03 ps) gave 68 ppm of error in the logged period.
+- Fix: Q2.22, rounded.
+
+### Acquisition stepping never fired from a preset one step slow
+- Seen: logic bench, case preset-acq: no acquisition step.
+- Cause: the step waited for the integrator to lie `ratio` above 8, but while the geared
+  proportional path held the code at its rail the integrator sat at 17 (held by the rail rule),
+  so 17 - 16.7 < 8.
+- Fix: the hysteresis test uses the tracking code (code - ratio >= 8), the integrator moves by the
+  ratio, and stepping waits for the gear to end.
+
+### Loss of lock raised during the first acquisition
+- Seen: logic bench, case preset-acq: a preset start 0.6% off raised `lol` before any lock (phase
+  error beyond 1/4 UI for 8 cycles while the code was railed).
+- Fix: loss of lock is armed by the first lock (`tests/rtl/tb_lock_det.sv`, case `unarmed`).
+
+### K_cf by code density came out 11% low
+- Seen: logic bench, case cold16 (scratch variant): K_cf 3.87 for 4.36.
+- Cause: aliasing. The count of the coarse bins was set against one interior Vernier code's count
+  while the DCO swept 2.4 ps a cycle: ten samples a 24 ps bin, at the same places in every bin and
+  every sweep, so the one-code count was off by the same amount in all bins. Random dither would
+  need about 10^4 samples for 2%.
+- Fix: K_cf is not calibrated (register value); the slip normalisation scales delta/T_ref to it,
+  so the TDC's gain in the loop is right; the offsets use the bin means, which aliasing moves by
+  under 0.1 fine step.
+
+### A bad delta/T_ref seed spoiled the DCO gain
+- Seen: logic bench, case tdc-range: with the seed a third of the TDC's, the run stayed in the
+  code density to its end instead of failing on the period.
+- Cause: the gain windows ran before the TDC period; a window's error sum reads eps at both ends,
+  so a bad seed spoilt k (not traced further).
+- Fix: the TDC period is measured first (and again after the offsets); the case now fails with
+  cause 4.
+
+### Acquisition gear x4/x16 unstable with 1.5 cycles of latency
+- Seen: `bench/budget.tcl`, z-domain: pole 1.0077 at +50% gain with the latency built (1.5 REF
+  cycles, taken as 2); the plan's alpha and rho gave 8.42 MHz at +20% gain, outside 7.8.
+- Cause: the added half cycle.
+- Fix: gear x2/x8 (pole 0.865); alpha 368/4096, rho 9/4096. The model's presets must follow.
+
+### Icarus `$itor` and `$rtoi` lost bits
+- Seen: `tests/rtl/tb_phase_fold.sv` while written: `$itor` of a 56-bit signed vector kept only
+  32 bits (a sum of 158.04 read -1.96), and `$rtoi` of a product above 2^31 wrapped.
+- Fix: the vector is assigned to a real; `longint'(real)`.
+
+### Cold start two cycles a window longer after the pipeline
+- Seen: logic bench (scratch), case tdc-seeds locked at cycle 2187 against its limit of 2000.
+- Cause: the sequencer's measurement windows wait for the two pipeline registers.
+- Fix: the case's limit is 2400 (its other checks unchanged).
+
+### Phase steps that alternated railed the tracking code
+- Seen: bench model's code in scratch runs at tt (blocks from bench dco, a stand-in TDC): steps
+  alternately later and back from a tracking code locked near 10 railed it at 0 for about 10
+  cycles a down step; the identified loop read 1.5 cycles of latency and half the integral gain.
+- Fix: all steps one way, chosen at lock from the code (towards the tracking range's middle);
+  the bench prints `step_rail_cycles`.
+
+### Phase steps placed before lock
+- Seen: bench model's code at ff (scratch): the cold start now takes 1800 to 2100 REF cycles, and
+  steps placed at fixed cycles (800, then 1000) started before lock.
+- Fix: steps placed relative to the logic's lock flag; the run stops by `stop when v(done)`.
 
 ## Transistor loop deck and bench numerics
 
@@ -323,6 +557,9 @@ its cause and its fix. Runs are on the schematic unless a note says model.
   model converges (the first edges of the ring, the TDC start and the arbiters' regeneration).
 - Fix: a 3 ps largest step. Tighter tolerances (reltol 1e-4) and gear integration stopped earlier
   still (0.13 ns); the sparse solver in place of KLU stopped at 5.6 ns.
+- Later: under gear order 2 the settling run's deck (behavioural DCO and counter, first 12 ns at
+  tt) ran clean at 5 ps with the same TDC codes as at 3 ps and 45% fewer points; the settling run
+  now uses 5 ps, the transistor runs keep 3 ps (5 ps not tried there under gear).
 
 ### XSPICE cut the truncation tolerance to a seventh
 - Seen: "Reducing trtol to 1 for xspice 'A' devices" in every loop log: the bridges make ngspice
@@ -345,6 +582,8 @@ its cause and its fix. Runs are on the schematic unless a note says model.
 - Cause: the presets came from an earlier cut of the DCO than the one in the deck.
 - Fix: presets of `bench/loop_tt.txt` from the DCO bench of the DCO in the deck (band 52, acquisition
   13, tracking 17); the loop deck with fixed codes then ran at 3.995 GHz, within the tracking range.
+- Later (review L10): the typed preset files are gone; bench loop takes its presets from the same
+  run's DCO and TDC characterisation at that corner (`loop::presets`).
 
 ### The duty bench stopped at 2 GHz just after en rose
 - Seen: bench `dcc` at tt and ff, 2.0 GHz, 40% input: "timestep too small" at the clock input node
@@ -361,6 +600,100 @@ its cause and its fix. Runs are on the schematic unless a note says model.
 - Cause: not isolated. The node is an ordinary stack node with its wire load; the stop came with
   the arbiters' and the replica's fast edges, where trapezoidal integration does not damp the
   compact model's stiff internal nodes.
-- Fix tried: gear (second order) for the loop deck, which damps them, with the supply ramped up in
-  200 ps at power-up; a parallel run with trap and 1 TΩ shunts from every node was kept as the
-  alternative. The outcome of both is recorded in the README's results.
+- Fix: gear (second order) in every loop deck (`loop::options`), which damps them, with the supply
+  ramped up in 200 ps at power-up. Two development runs of the new bench at tt ran clean under
+  gear; ss and ff not run yet (review L3).
+
+### Two logic images cannot share a deck
+- Seen: a scratch deck with the counter's and the logic's d_cosim (Icarus) instances: "This VVP
+  simulation has already run and can not be reused" for the second; one image with two roots
+  mapped only one root's ports ("mismatched XSPICE/co-simulator input counts: 3/2").
+- Cause: ngspice's Icarus shim runs one simulation a process.
+- Fix: the settling run's image is one top (written into the run folder with the run's
+  parameters) holding the counter's behaviour in front of the logic's wrapper.
+
+### The ten-cycle run did not start on its lock point (open)
+- Seen: bench loop at tt, development runs A and B: phi_E about 0.17 UI at the re-zero where 0 was
+  asked.
+- Cause: A: REF was placed from the retimer's delay and the TDC's nominal zero, but the lock point
+  depends on the TDC's absolute zero as calibrated. B: the pre-run fitted the ring's period over
+  2.3-3.5 ns, while the new ring starts at about 2.4 ns and its bias settles by about 4.5 ns;
+  extrapolated 9 ns, the phase was off.
+- Fix: the pre-run reads the logic's first TDC code and REF is placed so that eps - 1/2 reads the
+  asked phase; REF starts after 6 ns, the fit spans the 2 ns before, and the run stops with an
+  error when the ring's period differs by more than 2000 ppm between the fit's halves. Not rerun.
+
+### The model started at the wrong frequency offset
+- Seen: bench loop at tt, run A: `model_err_pct` 39%; the model had been started at -891 ppm,
+  measured over the REF cycles after the re-zero, while the ring ran at -1880 ppm at the presets.
+- Cause: the re-zero's proportional step acted inside that window, and in the first REF cycle
+  clk_out's edges still moved with the duty corrector.
+- Fix: the offset is read at the ring's tap over REF edges 0 to START_CYC, before the logic sets a
+  code. Run B then read 9.9% (stand-in TDC figures).
+
+### The settling run's DCO model missed the ring at the preset
+- Seen: bench loop at tt, run B: the fitted period model gave 3.9915 GHz at the preset where the
+  ring measured 4.0000 GHz, and a tracking unit of 0.38 of the measured K_DCO: the settling run's
+  loop gain would have been 0.38 of the ring's.
+- Cause: one linear model over the whole code space.
+- Fix: `loop::dco_local` moves T0 so that the model meets the ring at the preset and sets the
+  tracking weight from the measured K_DCO; used by the settling run and the model run.
+
+## Logic synthesis and timing script
+
+### Decode, phase error and filter missed setup at ss (open)
+- Seen: review L13; `flow/sta.tcl` (synthesis and OpenSTA, slow corner, 5% derate), run B: the
+  half-cycle path from the codes through decode, phase error and filter to the bank registers
+  missed by 5.9 ns; one pipeline stage more still missed by 2.4 ns.
+- Cause: three multiplies in series (C*K_cf, D*N*delta/T_ref, phi*kp and phi*ki) in half a REF
+  cycle, from codes that settle 1.6 ns after REF rises (ss, word 8).
+- Fix, attempt 1: codes captured at REF's fall, bank codes at the next fall (1.5 REF cycles), and
+  the constants folded so that one multiply stands between a code and the filter. The first fold
+  (filter with serial rounding and clamps) missed by 1.24 ns reg-to-reg (run 1): four
+  carry-propagate adds in series. Attempt 2: the filter's three candidates each one sum of
+  products with I and the rounding in the tree. The full script gave no figure on it (still in ABC
+  after 27 CPU-min); its datapath alone (ad hoc runs with the script's synthesis steps and
+  constraints) missed by 2.6 ns, and by 2.3 ns with the products summed as a balanced tree.
+  Cause: ripple chains of full adders (22 and 46 in series) from Yosys's generic multiply
+  mapping, which ABC does not rebalance.
+- Next: carry-save trees with a parallel-prefix final adder written in the rtl, or Yosys's
+  `synth -booth` (a datapath run with it had not finished).
+
+### OpenSTA stopped with "Error: stoi"
+- Seen: `flow/sta.tcl` on the 23:00 rtl: `set_input_delay ... [get_ports {fcw[*] rst_n}]`.
+- Cause: a bus pattern that matches no port (fcw had left the top with the register block) makes
+  OpenSTA 3.1.0 fail with that message instead of a warning.
+- Fix: the constraints walk `all_inputs -no_clocks` and constrain every input by name.
+
+### OpenSTA crashed on `-through` a net alias
+- Seen: scratch timing runs: OpenSTA exits 139 (segmentation fault) on `report_checks -through`
+  nets of the flat netlist that Yosys writes as assign aliases.
+- Fix: no `-through` on nets; segment delays from a hierarchical synthesis
+  (`read_slang --best-effort-hierarchy`), reading the arrival where the worst path enters each
+  module.
+
+### Yosys called every mapped cell output undriven
+- Seen: `flow/sta.tcl`, `check -assert` after mapping: 103 problems.
+- Cause: the Liberty cells were unknown to Yosys as modules.
+- Fix: `read_liberty -lib` of every library first.
+
+### ABC slowed threefold after `synth -noabc`
+- Seen: `flow/sta.tcl`: ABC took 11.6 CPU-min in place of about 4 when `synth -noabc` ran before
+  the Liberty ABC run.
+- Cause: the generic netlist reached ABC unoptimised.
+- Fix: plain `synth`.
+
+### The timing script stopped on the pipelined logic
+- Seen: with phi_E registered, the `codes_to_phi` group finds no path, and `flow/sta.tcl` stops
+  with "no codes_to_phi_slack_ps in the timing output" (exit 1) after both timing runs have
+  written their logs.
+- Cause: the group timed a combinational path that the pipeline removed.
+- Fix: the group is gone; the codes' paths end at their capture registers (groups `codes` and
+  `codes_registered`), the rest is register to register. Not rerun on the whole logic since.
+
+### Worst setup was the reset's recovery check (open)
+- Seen: `flow/sta.tcl` run 1 of the pipelined logic: worst "setup" -6459 ps, from `rst_n` (one
+  INVx1 driver, no buffer tree) to thousands of asynchronous set and reset pins.
+- Cause: synthesis only: no buffering.
+- Fix (not made): a reset buffer tree in the flow, or a separate group for the asynchronous
+  checks; a reset synchroniser (assert asynchronously, release on REF's fall) in the product.

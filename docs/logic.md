@@ -1,161 +1,253 @@
-# Loop logic and loop model
+# Loop logic
 
-The logic that acts during a run (`rtl/`, top `adpll_ctrl`), its d_cosim wrapper for the
-transistor loop (`rtl/cosim/adpll_cosim.sv`), and the loop model: a Verilog-A DCO
-(`model/dco.va`), the retimer, TDC and counter as SystemVerilog behaviour (`model/tdc_behav.sv`)
-and the same logic, closed in ngspice by `bench/model_loop.tcl`. Every interim number is in one
-file, `model/params.txt`, to be replaced by the block benches' figures.
+The loop logic (`rtl/`, top `adpll_ctrl`) runs in the REF domain at 250 MHz, every register on
+REF's falling edge. Each falling edge it captures the TDC code and the DCO count that the analog
+blocks hold from their conversion until the next `rrd`; in the next cycle it decodes the TDC and
+runs the filter from gains folded with the TDC's constants (one multiply between a code and the
+filter), and registers new bank codes at the following fall: the loop has 1.5 REF cycles of
+latency from the sampling edge (design review L13, V5). The phase error itself, registered on
+that edge, feeds the sequencer and the lock detector. A
+register block on the tile's bus clock holds the word, presets, gains, thresholds, overrides and
+the calibration results. A cold start calibrates band, acquisition code, the TDC's period scale
+and (c, parity) offsets, and the DCO gain by itself; a preset start takes codes and constants
+from the registers.
 
-## What the logic does
-
-Clocked by REF. On each REF falling edge it reads the TDC code and the DCO count, which the analog
-blocks hold from their conversion end until the next `rrd`, and registers new bank codes, so the
-loop has one REF cycle of latency (the new code acts from the middle of the cycle).
-
-| step | module | what |
+| block | file | what |
 |---|---|---|
-| TDC decode | `tdc_decode` | Gray to binary `P`; `P := P + 1` when its parity differs from `NOT qm5`; `s_k = qm_k ^ rest_k ^ P[0]` (rest 1 0 1 0), `c` = ones in `s_1..s_4`; `C = 5P + c`; `f` = ones in `qr` (both thermometers counted as ones, so a bubble costs nothing); fine mode `D = C*K_cf + f - off(c, P mod 2) - (P = 0 ? off_r0 : 0)`; coarse mode (`fine_en` low) `D = C*K_cf + K_cf/2` |
-| phase error | `phase_det` | `eps = D * delta/T_DCO` with `delta/T_DCO = N * (delta/T_ref)` (R8), `phi_E = R_R - R_V + eps - 1/2`, wrapped to [-16, 16) UI; `R_R += N` a cycle, kept modulo 32 like the 5-bit count `R_V = q` |
-| start | `phase_det`, sequencer in `adpll_ctrl` | at REF cycle `START_CYC` after reset, `R_R := -floor(eps - 1/2 - q + 1/2)`, the integer that puts `phi_E` in [-1/2, 1/2): whole cycles are removed, the phase error the DCO has at the start is kept |
-| filter | `pi_filter` | positional type-II PI (R1): `I += k*rho*phi_E; fine = I + k*alpha*phi_E`, `k = fref/K_DCO`; `I` starts at the preset tracking code, is held when the last code sits at a rail and the step pushes past it, and is bounded to [0, 32]; `fine` rounded and bounded to 0..32 |
-| gear | sequencer | acquisition gear (alpha x4, rho x16) from the start for `GEAR_MAX` = 24 cycles; an early end once `|phi_E| < GEAR_THR` twice is available, off in the presets (below) |
-| encoders | `bank_enc`, registers | band (6 bits) and acquisition (5 bits) from the presets; tracking: 32-unit thermometer, `trk[i] = 1` for `i < fine` |
-| outputs | `adpll_ctrl` | `en`, `fine_en` (presets; `en` is high from reset on for a preset start); `lock` when `|phi_E| < 1/16` UI for 32 cycles; `lol` when `> 1/4` UI for 8 cycles (held to reset); `settled` = `lock`; `cal_fail` = 0 |
+| top | `adpll_ctrl.sv` | the blocks below, the code capture, the derived gains `kp = k alpha`, `ki = k rho`, `delta/T_DCO = N delta/T_ref` and their products (below), registered |
+| registers | `adpll_regs.sv` | bus-clock registers (below); status bits into the bus domain through two flops |
+| synchroniser | `sync2.sv` | `CTRL.start` into the REF domain |
+| sequencer | `adpll_seq.sv` | start-up, band and acquisition search, DCO gain and TDC period normalisation, gear, acquisition stepping |
+| code density | `tdc_cal.sv` | the ten (c, parity) offsets from the mean Vernier count of each coarse bin |
+| frequency error | `freq_meas.sv` | sum of the phase error's change over a window: `W (N - f/f_REF)` UI |
+| divider | `div_serial.sv` | restoring division, one bit a cycle, for k, the step ratio and `delta/T_ref` |
+| TDC decode | `tdc_decode.sv` | `docs/design.md`, "TDC: code definition" |
+| phase error | `phase_det.sv` | `eps = D N delta/T_ref`, `phi_E = R_R - R_V + eps - 1/2`, wrap +-16 UI, re-zero by whole cycles |
+| folded gains | `phase_fold.sv` | `k alpha phi_E` and `k rho phi_E` as one sum of products of the decoded code |
+| filter | `pi_filter.sv` | positional type-II PI (design review R1), integrator load and acquisition-step adjust |
+| lock | `lock_det.sv` | lock and loss of lock |
+| encoder | `bank_enc.sv` | tracking thermometer, `trk[i] = 1` for `i < code` |
 
-Loop equations as implemented, REF cycle n (`phi(n)` measured from the REF rising edge n):
+## Pipeline and latency
 
-    I(n)    = I(n-1) + g_i k rho phi(n)        (held at a rail, bounded to [0, 32])
-    code(n) = round(I(n) + g_p k alpha phi(n)),  bounded to 0..32
-    g_p, g_i = 4, 16 for REF cycles START_CYC .. START_CYC+23, then 1, 1
+REF rises at 0 (the TDC and the counter sample), falls at 2 ns; cycle 4 ns.
 
-`code(n)` is registered on the falling edge of cycle n, so the DCO runs half of cycle n on
-`code(n-1)` and half on `code(n)`: `phi(n+1) = phi(n) - ((code(n-1) + code(n))/2 - c0)/k` with
-`c0` the code of zero frequency error and `k = fref/K_DCO`.
+| edge | time from the sample | registers |
+|---|---|---|
+| REF's fall | 0.5 cycle | codes `m qm qr q` and the TDC mode captured (they settle by 1.6 ns at ss, word 8) |
+| next fall | 1.5 cycles | bank codes (`fine`, integrator) from decode and folded gains; `phi_E`, `D`, `q`, `C` registered |
+| the fall after | 2.5 cycles | sequencer and lock detector act on that `phi_E` (their windows wait `SEQ.settle` + 2) |
 
-Signal sense: every bank output is in logic sense (larger code = faster DCO). Each drives a kit
-inverter whose output is the analog bank line, where high connects a capacitor; so
-`fine` ones on the logic side leave `32 - fine` tracking capacitors connected.
+The filter's terms (`phase_fold.sv`), with `a = R_R - q` and `kx` = `k alpha` or `k rho`:
+`kx phi_E = kx (a - 1/2) + kc5 P + kc c + kf (64 f - off(c, parity) - off_r0)`, where
+`kf = kx delta/T_DCO` (per 1/64 fine step), `kc = kf K_cf` (per coarse step), `kc5 = 5 kc`;
+in coarse mode the fine terms give way to `kc/2`. The products of constants are registers, one
+multiply between registers each, and follow a register write or the gear within three cycles
+(the gear is a shift of `kx`). The filter's phase wraps with its integer part (`a` in −17..14),
+within 2 UI of `phi_E`'s ±16 UI wrap. The filter resolves `I + k rho phi_E + k alpha phi_E` and
+`I + k alpha phi_E` (held integrator) once each and picks one.
 
-Not in this logic yet: the start-up sequencer (bias settle, DCO on, band search in coarse mode),
-the calibrations (`K_cf`, offsets and `T_ref/delta` by code density, `K_DCO` per band), the per-word
-table and the word change (R9), band hand-off (R10), the register bus, the rail rule of loss of
-lock, the synchroniser of the power manager's word. Their presets stand in as parameters.
+## Ports
 
-### Acquisition gear: why by count
-With an early end ("until `|phi_E|` is small"), the geared loop ended at the first zero crossing
-of the phase, half way through its transient; the integrator then held the x16 increments of a
-phase step as a frequency offset, and the normal loop took ~100 cycles to remove it. Model run,
-start 0.25 UI early: `phi_E` rose to 0.22 UI and was still 0.18 UI at cycle 39. A fixed 24 cycles
-(the geared poles at |z| <= 0.89 have decayed to about 0.06 by then) removes this: the same run
-now holds `|phi_E| < 1/16` from cycle 5 (see "Runs"). `docs/failures.md` has the note.
+| port | dir | width | what |
+|---|---|---|---|
+| `clk_ref` | in | 1 | REF, 250 MHz; the logic acts on its falling edge |
+| `rst_n` | in | 1 | asynchronous reset, active low, of both domains |
+| `bus_clk` | in | 1 | the tile's register bus clock (asynchronous to REF) |
+| `bus_we`, `bus_addr`, `bus_wdata` | in | 1, 6, 32 | register write, on `bus_clk`'s rising edge |
+| `bus_rdata` | out | 32 | read data of `bus_addr` (combinational) |
+| `m`, `qm`, `qr`, `q` | in | 4, 5, 8, 5 | held TDC code (Gray rotation count, coarse arbiters, Vernier arbiters) and DCO count |
+| `band`, `acq`, `trk` | out | 6, 5, 32 | DCO banks in logic sense (larger = faster); tracking as a thermometer |
+| `en`, `fine_en` | out | 1, 1 | bias and DCO on; TDC fine mode |
+| `lock`, `lol`, `settled`, `cal_fail` | out | 1 each | status (below); `settled` equals `lock` until the word-change sequence exists |
+| `phi_e`, `fine` | out | 17, 6 | observation: phase error (Q5.12 UI), tracking code |
+
+Each bank output drives a kit inverter whose output is the analog bank line (high connects a
+capacitor), so `fine` ones on the logic side leave `32 - fine` tracking capacitors connected.
+
+## Registers
+
+Word addresses, 32-bit data. The configuration resets to the values below (the defaults; no
+elaboration parameter sets them) and is written while `CTRL.start` is low: the REF domain reads it
+as quasi-static levels, and only `CTRL.start` crosses through a synchroniser.
+
+| addr | name | fields (bits) | reset value |
+|---|---|---|---|
+| 0x00 | CTRL | start (0), preset (1), gear_off (2), hold (3), coarse (4), acq_off (5) | 0 |
+| 0x01 | WORD | N (4:0) | 16 |
+| 0x02 | CODES | band (5:0), acq (12:8), trk (21:16): preset codes | 32, 16, 16 |
+| 0x03 | GAINS | alpha (11:0), rho (27:16), Q0.12 | 368 (2⁻⁴+2⁻⁶+2⁻⁷+2⁻⁸), 9 (2⁻⁹+2⁻¹²) |
+| 0x04 | GEAR | cycles (7:0), proportional shift (11:8), integral shift (15:12) | 24, 1, 3 |
+| 0x05 | LOCK | lock threshold (15:0), loss-of-lock threshold (31:16), Q4.12 UI | 256 (1/16), 1024 (1/4) |
+| 0x06 | KCF | K_cf = t_s/delta (10:0), Q3.8 | 1116 (4.36) |
+| 0x07 | TREF | delta/T_ref (27:0), Q0.28: preset, and the cold start's seed | 369099 (1/727.27) |
+| 0x08 | K | k = f_REF/K_DCO (19:0), Q12.8: preset | 45714 (178.6) |
+| 0x09-0x0d | OFF0..OFF4 | off(c, 0) (9:0), off(c, 1) (25:16), Q4.6 signed, c = 0..4 | 64 (1.0) each |
+| 0x0e | OFF_R0 | first-rotation offset (9:0), Q4.6 signed | 0 |
+| 0x0f | SEQ | bias cycles (7:0), start cycle (15:8), settle cycles (23:16) | 8, 2, 2 |
+| 0x10 | KLIM | k_min (15:0), k_max (31:16), integer | 16, 4000 |
+| 0x11 | REACH | error beyond reach at a bank end (15:0), Q4.12 UI a REF cycle | 2048 (1/2) |
+| 0x12 | RATIO | acquisition LSB in tracking LSBs (15:0), Q8.8: preset and fallback | 4389 (17.14) |
+| 0x20 | STATUS (read) | lock (0), lol (1), cal_fail (2), cal_done (3), gear (4), state (11:8), fail cause (15:12), band (21:16), acq (28:24) | |
+| 0x21 | CODE (read) | tracking code (5:0) | |
+| 0x22 | CAL_K (read) | k in use (19:0), Q12.8 | |
+| 0x23 | CAL_RATIO (read) | acquisition step ratio in use (15:0), Q8.8 | |
+| 0x24 | PHI (read) | phase error (16:0), Q5.12 | |
+| 0x25 | CAL_TREF (read) | delta/T_ref in use (27:0), Q0.28 | |
+| 0x26 | CAL_KCF (read) | K_cf in use (10:0), Q3.8 | |
+
+Overrides: `gear_off` holds the acquisition gear off (the bandwidth step of the model, design
+review V3); `hold` freezes the filter and the codes (open loop); `coarse` keeps the TDC in coarse
+mode; `acq_off` stops acquisition stepping. Fail causes: 1 band out of reach, 2 DCO gain not
+positive, 3 k outside [k_min, k_max], 4 delta/T_ref outside half to twice its seed, 5 no four
+slips within 2047 cycles, 6 the code density saw no three sweeps within 24575 cycles.
+
+## Sequence
+
+| state | code | what | leaves |
+|---|---|---|---|
+| idle | 0 | outputs at the registers (`en` = `CTRL.preset & CTRL.start`) | `start` seen: preset, at REF cycle `SEQ.start` or later, straight to the re-zero; cold, to bias |
+| bias | 1 | `en` high, band 32, acquisition 16, tracking 16, coarse mode | after `SEQ.bias` cycles |
+| band search | 2 | binary over 6 bits, each trial measured (below) | after bit 0 |
+| band check | 3 | bands b-1, b, b+1 measured; the least error wins (design review L5) | to fail (cause 1) at band 0 or 63 beyond reach, else on |
+| acquisition search | 4, 5 | the same over 5 bits, then a-1, a, a+1 (errors kept for the ratio) | |
+| TDC period | 13, 14 | fine mode, tracking 32; four slips, then delta/T_ref (with the seed offsets) | to fail (causes 4, 5) |
+| DCO gain | 6, 7, 8 | errors at tracking 8 and 24 over 64 cycles each, then k | to fail (causes 2, 3) |
+| step ratio | 9 | acquisition step in tracking LSBs | |
+| offsets | 15 | code density with the DCO about 0.004 UI a cycle fast; three sweeps | to fail (cause 6) |
+| TDC period | 13, 14 | again, with the offsets found | to fail (causes 4, 5) |
+| re-zero | 10 | tracking 16, fine mode, `SEQ.settle` cycles; then `R_R` re-zeroed, the integrator and the code loaded with the preset code (no step on that edge), the filter steps from the next edge with the gear | tracking |
+| tracking | 11 | filter every cycle; gear for `GEAR.cycles` from the re-zero and again after a loss of lock; acquisition stepping; lock detection | `start` low: idle |
+| fail | 12 | `cal_fail` high, the DCO held at the band and acquisition code found, tracking 16 | `start` low: idle |
+
+Each measurement sets its codes, waits `SEQ.settle` cycles, then sums the phase error's change
+over 16 cycles (64 for the gain): `facc = W (N - f/f_REF)` UI, exact while the DCO lies within 16
+UI a REF cycle of `N f_REF` (the search never visits a band beyond 31 counts a cycle). A trial
+band keeps its bit when `facc > 0` (the DCO slower than `N f_REF`). The frequency error needs no
+TDC constant beyond its sign and rough size, so the search runs in coarse mode on the seeds.
+The TDC's period is measured before the gain windows, because a window's error sum reads eps at
+both ends: with a seed far off, k would be off too.
+
+## Calibrations
+
+| constant | how | result |
+|---|---|---|
+| band, acquisition code | binary search in coarse mode, 16-cycle frequency windows, ±1 neighbour check | codes of least frequency error at tracking 16 |
+| k = f_REF/K_DCO | `x = facc(8) - facc(24)` over 64 cycles: `k = 16 · 64 / x` (Q12.8 by one division) | k of the band in use (per cold start) |
+| acquisition step ratio | error change between acquisition codes a-1 and a (or a and a+1) over the tracking step: `64 Δfacc / x` | tracking LSBs the integrator moves at an acquisition step |
+| delta/T_ref | DCO at tracking 32 (8 to 24 tracking LSB off after the acquisition search), fine mode; at each slip (a cycle counting N±1 edges) the code jumps by one DCO period less that cycle's drift, taken from the cycle before: `delta/T_ref = 4 / (N Σ jumps)` over four slips; measured with the seed offsets, then again with the calibrated ones | the TDC's period scale, used at every word (design review R8) |
+| off(c, parity) | the DCO at the tracking code `ceil(8 + k facc(8)/64 + 0.004 k)`, about 0.004 UI a cycle fast, so the input sweeps the TDC's range and wraps once a sweep; the codes just before and after the first slip mark the two bins the sweep covers in part; over three sweeps each other bin's samples give `off = mean(f) - K_cf/2` | each bin's code centred; a bin never filled keeps its seed |
+
+The slip normalisation measures the code's span of one DCO period as the decode gives it, so a
+seed K_cf that is off scales the jumps alike and the product `K_cf · delta/T_ref`, which sets the
+TDC's gain in the loop, comes out right (logic bench case `tdc-seeds`). K_cf itself is not
+calibrated: a code-density count of the samples in one Vernier code against those in its coarse
+bin was tried, and a deterministic sweep of one to two picoseconds a cycle aliased against the
+24 ps bins (every bin sampled at the same places), which put K_cf 11% low; a cold start keeps the
+register's K_cf (the TDC bench's figure, written by the firmware), and its error moves only the
+local linearity within a coarse bin. The first rotation's offset is never used in fine mode:
+RRD is the retimer's second flop, so the TDC's input is at least one DCO period, 250 ps or more
+from 2 to 4 GHz, against five stage delays of at most 170 ps (ss), and P is never 0.
+
+Acquisition stepping (design review R10, L7): when the tracking code stays at 24 or above (8 or
+below) for 16 cycles outside the gear, and the code less (plus) the step ratio lands outside the
+other rail's quarter, the acquisition code steps by one toward the rail and the integrator moves
+by the ratio the other way on the same edge.
+
+## Lock and loss of lock
+
+`lock`: |phi_E| < 1/16 UI for 32 cycles in a row. `lol`: armed by the first lock; |phi_E| > 1/4 UI
+for 8 cycles in a row, or the tracking code at 0 or 32 for 64 cycles in a row; it clears `lock`,
+restarts the gear, and clears itself at the next lock.
 
 ## Fixed-point formats
 
-`Qm.n`: m integer bits (sign included when signed), n fraction bits.
+`Qm.n`: m integer bits (sign included when signed), n fraction bits. Every constant has room for
+every corner and word 8..16 (design review L9): k reaches 366 at ss at 4 GHz and about 1500 at
+2 GHz, against a limit of 4096.
 
 | quantity | format | range, resolution |
 |---|---|---|
-| `K_cf` (`P_KCF`) | unsigned Q3.8 | 0..8, 1/256 (4.36 -> 1116) |
-| `off(c, parity)`, `off_r0` | signed Q4.6 | +-8 fine steps, 1/64; ten words, word `2c + parity` |
-| `D` | signed Q10.6 | +-512 fine steps, 1/64 (550 ps = 100 fine steps) |
-| `delta/T_ref` (`P_TREF_INV`) | unsigned Q0.28 | 1/727.27 -> 369099; `delta/T_DCO = N * delta/T_ref` kept in Q0.28 |
-| `eps`, `phi_E` | signed Q5.12, 17 bits | [-16, 16) UI, 1/4096 UI (0.06 ps at 4 GHz); the two's-complement wrap is the +-16 UI wrap |
+| `K_cf` | unsigned Q3.8 | 0..8, 1/256 |
+| `off(c, parity)`, `off_r0` | signed Q4.6 | ±8 fine steps, 1/64 |
+| `D` | signed Q10.6 | ±512 fine steps |
+| `delta/T_ref` | unsigned Q0.28 | `N delta/T_ref` kept in Q0.28 |
+| `eps`, `phi_E` | signed Q5.12, 17 bits | [-16, 16) UI, 1/4096 UI |
 | `R_R`, `q` | unsigned 5 bits | modulo 32 |
-| `k` (`P_K`) | unsigned Q8.8 | 250 MHz / 1.4 MHz = 178.57 -> 45714 |
-| `alpha`, `rho` | unsigned Q0.12 | 400 (2^-4+2^-5+2^-8), 10 (2^-9+2^-11) |
-| `k*alpha`, `k*rho` | unsigned Q10.16 | registered from `k`, `alpha`, `rho` |
-| `I`, `I + k*alpha*phi_E` | signed Q.16 in 32 bits | tracking LSB, 1/65536 |
-| thresholds | unsigned Q5.12 (16 bits) | UI |
+| `k` | unsigned Q12.8 | < 4096, 1/256 |
+| `alpha`, `rho` | unsigned Q0.12 | |
+| `k alpha`, `k rho` | unsigned Q16.16 | |
+| `kf`, `kc`, `kc5` | unsigned Q.28 | tracking LSB per 1/64 fine step, per coarse step |
+| `k alpha phi_E`, `k rho phi_E` (sums) | signed Q.28 in 56 bits | tracking LSB |
+| `I`, `I + k alpha phi_E` | signed Q.16 in 32 bits | tracking LSB |
+| `facc` | signed Q11.12 | ±1024 UI |
+| thresholds, reach | unsigned Q4.12 | UI |
 
-## Presets: the parameter file
+## The d_cosim wrapper
 
-`model/params.txt`: one `NAME = number` a line, `#` comments. Three groups:
-- the logic (`adpll_cosim` parameters): `FCW BAND ACQ TRK K_DCO_HZ F_REF_HZ K_CF T_REF_DELTA
-  OFF_C0P0 .. OFF_C4P1 OFF_R0 ALPHA RHO GEAR_MAX GEAR_THR_UI LOCK_THR_UI LOL_THR_UI START_CYC
-  FINE_EN`, in physical units (fine steps, Hz, UI); `adpll_cosim` rounds them into the formats
-  above (`OFF_CcPp` is `off(c, parity)`);
-- the behavioural TDC (`tdc_behav`): `T_S DELTA M_FAST T_START T_RT T_LAG` in ps;
-- the Verilog-A DCO: `F_MID BAND_STEP ACQ_STEP TRK_STEP`; and the run: `PHASE_ERR_UI N_CYCLES`.
+`rtl/cosim/adpll_cosim.sv` puts `adpll_ctrl` behind one input and one output vector for ngspice's
+d_cosim (Icarus). Its parameters are physical numbers; at each reset release it converts them to
+the registers' formats and writes them over the register bus within the first 2 ps, as the tile's
+firmware does, `CTRL` last. A value that does not fit its register stops the build at
+elaboration; `make test-rtl` builds it from every preset file (`model/params.txt` and any
+`bench/loop_*.txt`) and checks that five out-of-range values stop it.
 
-Interim values: `t_s` = 24 ps, `delta` = 5.5 ps, `K_cf` = 4.36, `T_ref/delta` = 727.27, offsets
-0.95 fine steps (`m/delta - 1/2` for the behavioural TDC's floor), DCO 3.996 GHz at band 32,
-acquisition 16, tracking 16 (1000 ppm low on purpose, so that the integrator has work), band LSB
-3%, acquisition LSB 0.6%, tracking unit 350 ppm (`K_DCO` = 1.4 MHz).
-
-A deck sets other presets by writing its own file and building with it (`-P` flags come from the
-file; a line that is not `NAME = number` stops the build):
-
-    make rtl RTL_PRESETS=/abs/run/presets.txt RTL_BUILD=/abs/run
-
-or directly: `iverilog -g2012 -s adpll_cosim -Padpll_cosim.FCW=16 -Padpll_cosim.K_CF=4.41 ...
--o X.vvp rtl/*.sv rtl/cosim/adpll_cosim.sv`. Only the names listed above are parameters; iverilog
-stops on an unknown one. `LOG="file"` (a string parameter) makes the wrapper write one line a REF
-cycle: cycle, time (ps), `phi_E` (UI), tracking code, gear, lock, q, D (Q10.6).
-
-## The cosim block in a deck
+| parameter | default | what |
+|---|---|---|
+| `MODE` | 1 | 0 cold start, 1 preset start |
+| `FCW`, `BAND`, `ACQ`, `TRK` | 16, 32, 16, 16 | word and preset codes (the cold start's seeds are its own) |
+| `K_CF`, `OFF_C0P0` .. `OFF_C4P1`, `OFF_R0`, `T_REF_DELTA` | 4.36, 1.0, 0.0, 727.27 | TDC constants (cold start: `T_REF_DELTA` is the seed) |
+| `K_DCO_HZ`, `F_REF_HZ` | 1.4e6, 250e6 | preset gain |
+| `ALPHA`, `RHO`, `GEAR_MAX`, `GEAR_OFF` | 0.0898, 0.00220, 24, 0 | filter and gear (`GEAR_OFF` 1: override) |
+| `LOCK_THR_UI`, `LOL_THR_UI` | 0.0625, 0.25 | thresholds |
+| `START_CYC`, `FINE_EN` | 2, 1 | preset re-zero cycle; 0 holds the TDC in coarse mode |
+| `BIAS_CYC`, `SETTLE_CYC`, `ACQ_RATIO`, `K_MIN`, `K_MAX`, `REACH_UI` | 8, 2, 17.14, 16, 4000, 0.5 | cold start |
+| `GEAR_THR_UI` | 0 | accepted from older preset files, not used (the gear ends by count) |
+| `LOG` | "" | observation log, a line a REF cycle: `n t_ps phi_E fine gear lock q D` |
 
 One input vector and one output vector; the first element of a bracket list is the MSB:
 
     * din: clk_ref rst_n m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 .. qr0 q4 .. q0       (24)
     * dout: en fine_en band5 .. band0 acq4 .. acq0 trk31 .. trk0 lock lol          (47)
-    actl [ref_d rst_d m3_d m2_d m1_d m0_d qm5_d qm4_d qm3_d qm2_d qm1_d qr7_d qr6_d qr5_d
-    + qr4_d qr3_d qr2_d qr1_d qr0_d q4_d q3_d q2_d q1_d q0_d]
-    + [en_d fine_en_d band5_d .. band0_d acq4_d .. acq0_d trk31_d .. trk0_d lock_d lol_d] ctl
-    .model ctl d_cosim(simulation="ivlng" sim_args=["/abs/path/build/rtl/adpll_cosim.vvp"] delay=1e-12)
-
-(`..` stands for the full list.) The inputs come through `adc_bridge` (threshold vdd/2,
-`rise_delay=1e-12 fall_delay=1e-12`), the outputs go out through `dac_bridge` (`t_rise=1e-12
-t_fall=1e-12`) into kit inverters whose outputs are the analog bank lines. `rst_n` may be tied
-high: the wrapper resets itself at t = 0 (and treats an undriven input as reset), so the preset
-codes, `en` and `fine_en` are on the outputs from the first picosecond. The held TDC and count
-lines need no synchroniser: the logic samples them 2 ns after REF rises, long after `rrd`.
 
 ngspice's Icarus shim keeps each port's value in one 32-bit word: a port of more than 32 bits is
-mapped wrongly or hangs the run. The 47-bit output is therefore two ports, `dout_hi[14:0]` and
-`dout_lo[31:0]`; the shim lists ports in declaration order, so the bracket list above reads them
-as one vector. `tests/rtl/cosim_ports.test` checks the order in ngspice (presets on all 47
-outputs after reset, REF reaching the logic).
+mapped wrongly or hangs the run, so the 47-bit output is two ports, `dout_hi[14:0]` and
+`dout_lo[31:0]`, which the shim lists in declaration order (`tests/rtl/cosim_ports.test` checks
+the order in ngspice). The inputs come through `adc_bridge`, the outputs go through `dac_bridge`
+into kit inverters. An undriven reset input reads as reset, and the wrapper's power-on pulse falls
+1 fs after t = 0, so every flop sees a reset edge however the deck drives `rst_n`. During reset
+the outputs are the register defaults with `en` low; the preset codes appear 2 ps after release.
 
-## Build and run
+## Tests and benches
 
-The main Makefile includes `mk/rtl.mk`:
-- `make rtl`: `build/rtl/adpll_cosim.vvp` (transistor loop) and `build/rtl/loop_behav.vvp`
-  (model), `iverilog -g2012`, presets from `RTL_PRESETS` (default `model/params.txt`);
-- `make model`: `build/osdi/dco.osdi` (OpenVAF);
-- `make test-rtl`: the Icarus self-checking benches `tests/rtl/tb_*.sv` and the tcltest files
-  `tests/rtl/*.test`; prints `rtl: N passed, N failed` and exits 1 on any failure, on a bench
-  that does not build or finish, and on a tcltest file that gives no summary;
-- synthesis check: `yosys -p "read_slang rtl/*.sv; synth -top adpll_ctrl"` (the cosim wrapper is
-  in `rtl/cosim/`, outside the glob).
-- the loop model: `make model && tclsh bench/model_loop.tcl ?params? ?--plot docs/loop_behav.png?`
-  (run folder `$SIGNOFF_DIR`, else `build/model_loop`; prints `model_loop.*` figures, exits 1
-  when the loop does not lock: `dt_n` settled within 10 ps by cycle 32, frequency error over the
-  last 8 cycles within 500 ppm, and the logic's `|phi_E| < 1/16` UI over the last 8 cycles).
-
-The model deck: REF from a 250 MHz pulse with 20 ps edges through 100 ohm into 1 fF; REF, the
-DCO output and the reset through one `adc_bridge` into `loop_behav_cosim` (din: `ref ck rst_n`;
-dout: `en`, the bank codes, `rrd`), whose bank outputs reach the Verilog-A DCO through
-`dac_bridge` inputs written `~b5_d ...` (the complement that the kit inverters make in the
-transistor loop). All bridges 1 ps. `tran 1p` with a 1 ps step bound: the `adc_bridge` places an
-edge up to one step late, and the behavioural TDC times the DCO edges (1 ps against a 5.5 ps
-fine step).
-
-The Verilog-A DCO: `f = F_MID (1+BAND_STEP)^(band-32) (1+ACQ_STEP)^(acq-16) (1+TRK_STEP (trk-16))`
-with the codes read from the bank lines against vdd/2 (`en` low stops it), phase
-`ph = PH0 + idt(f)`, output `vdd/2 (1 + tanh(3 sin 2 pi ph))`. OpenVAF has no array parameters,
-so a measured table would enter as one scalar parameter a band.
-
-## Runs (model, interim parameters; schematic runs: none yet)
-
-| run | result |
+| test | what it shows |
 |---|---|
-| `make test-rtl` | `rtl: 32 passed, 0 failed`: Icarus benches decode (194 checks), phase (10), filter (30), encoder (65), closed loop in Icarus alone, 0.25 UI late and early (5 each); tcltest: bench procedures (23), cosim port order in ngspice (3) |
-| `yosys -p "read_slang rtl/*.sv; synth -top adpll_ctrl; stat"` | synthesises, 0 errors, 5208 generic cells (most in the three multipliers); not timed: the path TDC code -> eps -> filter -> code is one REF cycle of logic with three multiplies in series (C K_cf, D delta/T_DCO, k alpha phi_E), for the flow to check at 4 ns |
-| `tclsh bench/model_loop.tcl --plot docs/loop_behav.png` (start 0.25 UI late) | `phi_E` 0.249 UI at the start; within 1/16 UI from cycle 6, `dt_n` settled (10 ps) at cycle 8, `lock` at cycle 37; frequency error over the last 8 cycles +48.9 ppm (tracking code 19 against the 18.86 needed); `|phi_E|` <= 0.016 UI over the last 8; 0.3-0.4 CPU-min |
-| same, start 0.25 UI early (`PHASE_ERR_UI = -0.25`) | `phi_E` -0.252 UI; within 1/16 UI from cycle 5, settled at cycle 14, `lock` at cycle 36; +48.9 ppm; `|phi_E|` <= 0.006 UI over the last 8 |
-| same, early start, with the earlier gear (`GEAR_MAX = 12`, `GEAR_THR_UI = 0.0625`) | not locked: `phi_E` 0.198 UI in the last 8 cycles (exit 1); `dt_n` alone would have called it settled at cycle 13 |
+| `tests/rtl/tb_tdc_decode.sv` | the decode of every coarse code, parity fix, bubbles |
+| `tests/rtl/tb_phase_det.sv` | eps scale at two words, re-zero, wrap, signs |
+| `tests/rtl/tb_phase_fold.sv` | the folded gain against `kx((a − 1/2) + D delta/T_DCO)` from the code definition: 400 random codes, gains, words and offsets, fine and coarse mode, first rotation; a swapped parity index |
+| `tests/rtl/tb_pi_filter.sv` | step plus ramp, sign, gains ×4/×16, rails, load, acquisition adjust |
+| `tests/rtl/tb_filter_codes.sv` | 26 exact tracking codes from a phase step through the wrapper (preset, gear off), the step one cycle after its code; kp or ki doubled changes them (design review L12) |
+| `tests/rtl/tb_convert.sv` | each corner's presets and the extremes of words 8..16 in the registers and derived gains, exactly (L9) |
+| `tests/rtl/tb_regs.sv` | reset values, every field written and read, status synchroniser, reset mid-run |
+| `tests/rtl/tb_lock_det.sv` | lock at 32 cycles, loss at 8 (either sign) and at 64 on a rail, armed by lock |
+| `tests/rtl/tb_bank_enc.sv` | tracking thermometer |
+| `tests/rtl/tb_freq_meas.sv` | window sums for a slow and a fast DCO (through the ±16 UI wrap), clear and hold |
+| `tests/rtl/tb_div_serial.sv` | 45 quotients against exact division, 40 cycles each, restart while busy |
+| `tests/rtl/tb_tdc_cal.sv` | offsets of a synthetic sweep within 0.12 fine steps, the wrap's bin keeps its seed, time-out without slips |
+| `tests/rtl/tb_loop_lock.sv` | the wrapper in the model's digital part (`model/loop_behav_cosim.sv`) around the bench's DCO, with the logic's alpha and rho: preset start 0.25 UI late and early (within 1/16 UI from cycle 24, lock by 60), and a cold start (MODE 0) |
+| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); acquisition stepping from a preset and under a 3% drift; and three cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's); prints `failures` and `cal_fail_cases` |
+| `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement and tracking; every output bit sampled on every clock edge; prints `unknown_outputs` |
+| fault `logic_gain_window` | the gain divided with the 16-cycle window instead of 64 (k a quarter): the logic bench fails |
 
-![Loop model lock transient](loop_behav.png)
+Synthesis and timing: `make sta` (`flow/sta.tcl`: Yosys onto the kit's LVT cells, OpenSTA at
+the slow corner with the 5% derate, and at the fast one; synthesis only, no wires). The paths
+that set the latency: codes into the capture registers (half a cycle), and the capture registers
+through decode, folded gains and filter to the bank codes (one cycle).
 
-`docs/loop_behav.png`: the model run above (start 0.25 UI late), 40 REF cycles: the logic's
-`phi_E` and `dt_n - dt_final` measured on the DCO's output waveform.
+## Not built yet
+
+K_cf by code density (above); the per-word table, the frequency-change sequence and the power
+manager's word crossing (R9); band hand-off and the refresh of k and delta/T_ref while locked
+(R10); the rail rule's suspension during a word change; a folded datapath that meets 4 ns at ss
+(L13, V5: its sums of products still map to ripple chains of full adders in synthesis); timing
+with wires (placement and routing), and a buffered reset.

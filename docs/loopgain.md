@@ -22,10 +22,11 @@ the characteristic polynomial `den + num` of `1 + G` (times `z^d`).
 The DCO's `x` is the sample delay of an integrator, not latency. Written without it,
 `G = g·(alpha + rho/(1 − z⁻¹))·z⁻ᴸ/(1 − z⁻¹)` at L = 1 is this model at L = 0: 5.136 MHz and
 1.298 dB, which is not the plan's 5.8 MHz and 1.4 dB. This model at L = 1 gives the plan's
-figures (`tests/loopgain.test` holds both: `plan-latency`, `plan-nominal`). The logic updates the
-bank codes on the REF falling edge after the sample, half a REF cycle later; the plan counts that
-as one REF cycle of latency and so does this model, which is the more delay of the two (a
-fractional delay is not modelled here).
+figures (`tests/loopgain.test` holds both: `plan-latency`, `plan-nominal`). The logic as built
+captures the codes at REF's fall and registers the bank codes at the next fall, 1.5 REF cycles
+after the sample (design review L13, V5; `docs/logic.md`, "Pipeline and latency"). This model
+takes whole cycles, so the budget is read at L = 2, the more delay of the two, and its tracking
+rows again at L = 1: the built loop lies between (a fractional delay is not modelled here).
 
 With `rho = 0` the factor `(1 − x)` of the positional filter cancels, so the first-order loop
 (`L = 0`) is `G = g·alpha·x/(1 − x)`, `H = a/(z − (1 − a))`, `a = g·alpha`, with its −3 dB point at
@@ -56,28 +57,102 @@ poles outside the unit circle and its bandwidth refused; bad input and a loop wi
 
 ## Figures
 Run: `tclsh bench/budget.tcl` in this work tree (the z-domain model of `tcl/loopgain.tcl`; no
-circuit simulation; 0.2 s of CPU). alpha = 2⁻⁴+2⁻⁵+2⁻⁸ = 0.09765625, rho = 2⁻⁹+2⁻¹¹ =
-0.00244140625 (the logic's values), latency 1 REF cycle, f_ref = 250 MHz.
+circuit simulation; 0.3 s of CPU). alpha = 2⁻⁴+2⁻⁶+2⁻⁷+2⁻⁸ = 0.08984375 (368/4096), rho =
+2⁻⁹+2⁻¹² = 0.002197265625 (9/4096) (the logic's register defaults), gear ×2 and ×8, latency 2
+REF cycles (rows L = 1: the same at 1), f_ref = 250 MHz.
 
 | case | g | alpha, rho | bw_mhz | peaking_db | pole_max |
 |---|---|---|---|---|---|
-| tracking | 0.8 | plan | 4.6405 | 1.6531 | 0.95757 |
-| tracking | 1.0 | plan | 5.7710 | 1.4131 | 0.96103 |
-| tracking | 1.2 | plan | 6.9989 | 1.2418 | 0.96667 |
-| acquisition gear | 1.5 | ×4, ×16 | 56.3870 | 8.2329 | 0.89332 |
-| increment form (before R1) | 1.0 | plan | — (unstable) | — | 1.06063 |
+| tracking | 0.8 | logic | 4.6834 | 1.8612 | 0.95870 |
+| tracking | 1.0 | logic | 5.9881 | 1.6113 | 0.96045 |
+| tracking | 1.2 | logic | 7.5013 | 1.4349 | 0.96680 |
+| tracking, L = 1 | 0.8 | logic | 4.2750 | 1.7218 | |
+| tracking, L = 1 | 1.0 | logic | 5.2855 | 1.4722 | |
+| tracking, L = 1 | 1.2 | logic | 6.3721 | 1.2936 | |
+| acquisition gear | 1.5 | ×2, ×8 | 27.2194 | 5.8607 | 0.86454 |
+| increment form (before R1) | 1.0 | logic | — (unstable) | — | 1.08958 |
 
-Against the plan: 5.8 MHz and 1.4 dB at g = 1 hold (5.771, 1.413); ±20% of loop gain keeps
-4.64–7.00 MHz and ≤ 1.65 dB (the plan: 4.6–7.0 MHz, ≤ 1.7 dB); the gear's largest pole at +50% is
-0.8933, which is the plan's 0.89 to two figures, not below it. The specification's row (6 MHz
-±30%, 4.2–7.8 MHz, ≤ 2 dB) holds at all three tracking gains in this model. The gear peaks 8.2 dB
-at +50% gain; it runs only during acquisition, and its figure of merit in the plan is the pole
-radius. The plan's rounded words alpha 0.098, rho 0.0024 give 5.770 MHz and 1.386 dB
-(`plan-rounded`).
+The specification's row (6 MHz ±30%, 4.2–7.8 MHz, ≤ 2 dB) holds at all three tracking gains at
+both latencies: 4.28–7.50 MHz and ≤ 1.86 dB; nominal 5.99 MHz at L = 2 and 5.29 MHz at L = 1.
+The plan's alpha and rho (0.0977, 0.00244) at L = 2 give 8.42 MHz at g = 1.2, outside the row,
+hence the smaller alpha and rho. The plan's gear (×4, ×16) is unstable at L = 2 with +50% gain
+(largest pole 1.008); ×2 and ×8 keep it at 0.865 (0.829 at L = 1), the smallest of the shift
+pairs tried (×2/×4 .. ×4/×16). The gear runs only during acquisition; its figure of merit is the
+pole radius.
 
 These are figures of the linear model: no TDC or tracking-step quantisation, no clamp at the
 rails, gain error only as the factor g. The model rows `loop_bandwidth` and `loop_peaking` come
-from the ngspice model at every corner, which this does not replace.
+from the ngspice model at every corner (below), which this does not replace.
+
+## The loop model in ngspice
+
+Bench `model` (`bench/model.tcl`, run by `signoff` at tt, ss and ff) measures the DCO and the TDC
+on transistors at its own corner (`dcochar::measure`, `tdcchar::measure`; no result is shared
+between benches), builds the loop model from those figures (`tcl/modelrun.tcl`) and runs it.
+Its figures stand in the README's results table (rows `loop_bandwidth`, `loop_peaking`, run
+`model`); this section gives the method.
+
+| part | file | what it is |
+|---|---|---|
+| DCO | `model/dco.va` (OpenVAF) | `T = t0 + Σ wband_i·[line i connected] + wacq·(31 − acq) + wtrk·(32 − trk)`, the DCO bench's fit at the corner; `f = (1 + 10⁻⁶(kvdd·ΔV_mV + trim))/T`; phase `ph = ∫f dt` as a state; `ck`, `ckb` = `vdd/2·(1 ± tanh(S sin 2π·ph))` with 18 ps edges; `ph` and `per` as outputs |
+| phase reader | B sources and adc_bridges in the deck | `ph` (cycles modulo 256, Q8.24) and `per` (ns, Q2.22) as 56 bits at every analog time point |
+| retimer, TDC, counter | `model/tdc_behav.sv` | at REF's rising edge `t_r`: `ph(t_r)` from the latest sample advanced at `1/per`; first DCO edge `e1` after `t_r`, `rrd = e1 + T + t_RT`; `t = rrd − t_r − t_start` cut into `C = ⌊t/t_s⌋` and the Vernier `f = ⌊(r + m)/Δ⌋` (0..8) with `m = m_fast + (off(c, P mod 2) − mean off + [P = 0]·off_r0)·Δ`, the TDC bench's measured margin and offsets; count of DCO edges up to the falling edge after `rrd` |
+| logic | `rtl/`, wrapper `adpll_cosim` | the same SystemVerilog as in the transistor loop, through d_cosim (Icarus), with the codes and constants of the two benches as its parameters; its latency is the built one (codes registered on REF's falling edge) |
+| REF | `model/loop_behav_cosim.sv` | generated inside the co-simulation at exact times, with phase steps |
+
+No DCO edge is simulated: the TDC and the counter read the phase at the REF edge, and between two
+samples the phase advances at the constant rate `1/per` (the codes change only on REF's falling
+edge), so the analog step is bounded at 500 ps and not at 1 ps (design review V1).
+
+### Phase step and closed-loop transfer
+After the cold start (MODE 0: reset, band search, normalisation, lock) the logic's gear is held
+off by its register override (GEAR_OFF), and REF is stepped eight times by `s` = 0.3 DCO unit
+intervals (75 ps at 4 GHz), 200 REF cycles apart, the first 100 REF cycles after the logic's
+lock flag rises (the cold start's length differs by corner); the run stops 200 cycles after the
+last step (design review V3: the overshoot spans several TDC steps). Every step goes the way
+that moves the tracking code towards its middle (REF later when the locked code is 16 or above,
+earlier below it): a step the other way from a code near 10 drove it onto its rail for ten
+cycles and the response out of the linear loop. With `x(n) = ph(t_r(n)) − N·n` the DCO's exact phase at
+REF edge n, each step at edge k gives the normalised response
+
+    y(n) = 1 − (x(k + n) − x_b)/s,   n = 0 .. 189,   x_b = mean of x over the 8 edges before k
+
+(0 at the step, 1 once the DCO has followed), and the eight are averaged. The tracking code's
+quantisation keeps the locked phase wandering by a few hundredths of a UI, which moves one
+response's tail by up to a tenth of the step; the mean is read in two ways.
+
+| reading | procedure | what it gives |
+|---|---|---|
+| the built loop, identified (rows) | `modelrun::identify` | the loop as built: positional PI filter, DCO `x^lat·(x + x²)/2/(1 − x)` (the code registered on a REF falling edge acts for the second half of its cycle: `lat` + ½ cycles of latency, design review L13 and V5), with proportional and integral gains `gp·alpha`, `gi·rho` (relative to the plan's alpha and rho) fitted to `y` by least squares (17 × 17 log grid over 0.2 .. 5, then golden-section searches) for `lat` = 0, 1, 2, the nearest kept; its −3 dB frequency and peak of `|H|`; the bench fails when the fit's rms gap exceeds 0.08 of the step |
+| `|H|` read directly | `modelrun::transfer` | `H(f) = Σ h(n)·z⁻ⁿ + (y_f − y(M−1))·z⁻ᴹ`, `h(n) = y(n) − y(n−1)`, `z = exp(j2πf/f_ref)`, `y_f` the mean of the last 16 samples; −3 dB point of `|H|/y_f` (log grid, 400 points a decade, then bisection) and its peak (grid, then golden-section search) |
+
+The identified loop is robust to the wander (its two gains are set by the whole transient); the
+direct reading is printed beside it (`model.bw_direct_mhz`, `model.peaking_direct_db`) and
+moves by up to ~20% with the wander at 0.3 UI. At g = 1 the built loop is 5.42 MHz and 1.35 dB
+(`built-plan`), between loopgain's L = 0 (5.14 MHz) and L = 1 (5.77 MHz).
+
+Tests (`tests/modelrun.test`): `transfer` on loopgain's step responses gives their figures (plan
+loop at L = 1: 5.77 MHz, 1.41 dB; L = 0 and gain 0.8 within 0.05 MHz and 0.015 dB); alpha doubled
+gives more than twice the bandwidth, rho doubled its larger peaking; a response read at half the
+step, one still moving, a short or garbled one fail. `identify` finds gains 0.8 and 2 (and 2 and
+0.8, swapped) with their bandwidth and peaking (rho doubled peaks above 2.5 dB), reads a loop of
+a whole cycle of latency within 7% and 0.1 dB, finds one more register stage (2.5 cycles), and
+fails on a garbled or short response or a gain outside its range.
+
+Lock before the steps is `lock::verdict` (`tcl/lock.tcl`) over the 40 REF cycles before the
+first step, with the logic's log and the REF and DCO edges of the phase log. The bench prints
+`model.bw_mhz` and `model.peaking_db` (identified), the latency found (`model.latency_cycles`),
+the gains `model.gain_p`, `model.gain_i` (1 = the plan's filter at the loop gain the
+normalisation aims at), the fit's rms gap, the direct reading, the cycles
+at a tracking rail during the responses, the lock figures and `cpu_min` (its ngspice runs,
+characterisation included).
+
+The transistor loop bench compares its ten cycles with the same step on this model
+(`modelrun::run` with `start_offset_ppm`, the DCO trimmed to the transistors' measured frequency
+offset at the preset codes, and `start_phase_ui`, the DCO's phase behind its lock point at the
+re-zero).
+
+![model: response to REF phase steps, the run of the plot's title](loop_behav.png)
 
 ## Lock measurements
 `tcl/lock.tcl` (tests in `tests/lock.test`, inputs in `tests/cases/lock_*.dat`) holds the plan's

@@ -1,25 +1,27 @@
 # Review table
 
-Each finding of the plan's design review (R1–R11) and of its second review (S1–S5), with the test
-or run in this project that shows it, and its status. "Built" means the test or run exists and was
-run; the figure it gave is in `README.md`'s table with the run that made it. "Pending" rows stand in
-`signoff/pending`.
+Each finding of the plan's design review (R1–R11), of its second review (S1–S5), of the review of
+the first loop (L1–L17) and of the review of the revised plan (V1–V5), with the test or run in this
+project that shows it, and its status. "Built" means the test or run exists and was run; "fixed"
+that the fault it found is gone in that run; "measured" that the run prints the figure and the
+fault stays; the figures are in `README.md`'s table with the run that made them. "Open" rows
+stand in `signoff/pending` under the key named.
 
 ## Design review of the plan (R1–R11)
 
 | id | finding | test or run that shows it | status |
 |---|---|---|---|
-| R1 | PI filter in increment form makes a type-III loop | `tests/rtl/tb_pi_filter.sv` (a step in phi gives a step plus a ramp); `tests/loopgain.test` (the increment form has a pole outside the unit circle); bench `loop` at tt (locked, settled by cycle 11) | built |
-| R2 | alpha is the crossover, not the bandwidth | `tcl/loopgain.tcl` z-domain check with a test of known answer (`tests/loopgain.test`), `bench/budget.tcl`; model rows `loop_bandwidth`, `loop_peaking` at every corner | z-domain check built; model rows pending (model not built) |
-| R3 | DCO span assumed too little corner spread; counter rating | bench `dco` at tt, ss, ff (rows `dco_low`, `dco_high`, `dco_band_overlap`; 1.28-6.26 GHz at tt, 0.80-4.49 at ss, 1.97-8.26 at ff); bench `clocking` counts at 7.7 GHz at tt and ff | DCO built and met; the counter misses 7.7 GHz at ss (bench runs ss at 5.5 GHz, above ss's top band): open, `counter_ss_top_band` |
-| R4 | 1000 ppm fine step gives too much quantisation jitter | bench `dco` prints `trk_step_ppm` at each corner (359, 171, 396 ppm at tt, ss, ff); jitter budget lists the quantisation term | DCO part built and met; jitter budget pending |
-| R5 | launch decode given too little time | bench `tdc`: inputs at every stage boundary ±3 ps (`boundary_errors`: 0 at tt and ss); the budget `6 t_s - t_arb - 20 ps` against the decode | boundary cases built and met at tt and ss; the budget is missed (open, `tdc_arbiter_budget`); ff does not run (`tdc_ff_numerics`) |
-| R6 | Vernier window has no room below zero; parity skew | bench `tdc` rows `tdc_inl_nominal` at every corner (0.79 LSB tt, 0.54 ss), `tdc_inl` in mismatch; boundary cases as R5; parity into the launch and ten (c, parity) offsets calibrated in the bench | nominal built; the window margin for 3 sigma is not met (open, `tdc_window_margin`); mismatch run pending |
-| R7 | binary both-edge rotation count | Gray rotation counter with the parity rule; bench `tdc`: RRD within ±1 ps of each p5 edge (0 wrong codes at tt and ss) | built |
-| R8 | `T_DCO/Δ` measured at one word | logic computes `(T_ref/Δ)/N` (`rtl/`); model rows `step_up`, `step_down`; logic bench case switching words | logic part built; model rows and logic bench pending |
-| R9 | word change runs before the preset acts | model rows `step_up`, `step_down`; logic bench cases | pending (word change not built) |
-| R10 | calibration runs once; drift | logic bench or model case with a ±10% slow drift while locked | pending (calibration not built) |
-| R11 | CI time did not add up | CPU-minutes of each bench, printed by each bench as `cpu_min`, tabled by `tcl/cputime.tcl` at the end of `.ci/run` and recorded in `README.md` (CI run: 217 CPU-minutes for the benches that finished, 71 minutes on 8 cores) | built; the tdc and loop benches exceed their planned share (open row `cpu_budget`) |
+| R1 | PI filter in increment form makes a type-III loop | `tests/rtl/tb_pi_filter.sv` (a step in phi gives a step plus a ramp); `tests/rtl/tb_filter_codes.sv` (exact codes); `tests/loopgain.test` (the increment form has a pole outside the unit circle) | fixed (positional form) |
+| R2 | alpha is the crossover, not the bandwidth | `tcl/loopgain.tcl` z-domain check (`tests/loopgain.test`); `bench/budget.tcl` with the latency built (alpha 368/4096, rho 9/4096, gear x2/x8); bench `model` (identified built loop, rows `loop_bandwidth`, `loop_peaking`; `tests/modelrun.test`) | budget met in the z-domain; bench `model` built, no signoff figure yet (its TDC characterisation failed in its runs): open, `loop_bandwidth`, `loop_peaking` |
+| R3 | DCO span assumed too little corner spread; counter rating | bench `dco` at tt, ss, ff (rows `dco_low`, `dco_high`, `dco_band_overlap`); bench `clocking` counts at 1.15 x each corner's top band and at 4 GHz; bench `dco` count run from the real DCO at its top band (`count_errors`) | met at every corner; the counter counts right at every corner (pending `counter_ss_top_band` can close) |
+| R4 | 1000 ppm fine step gives too much quantisation jitter | bench `dco` prints `trk_step_ppm` at 4 GHz at each corner; jitter budget lists the quantisation term | DCO part met at every corner; jitter budget open, `jitter` |
+| R5 | launch decode given too little time | bench `tdc`: every conversion checked against its input, every coarse boundary bracketed (`boundary_errors`); the coarse arbiters frozen before the select decodes them (`hold_ps`, `select_margin_ps`) | met at every corner: no wrong code; the time budget is replaced by the freeze (`tdc_arbiter_budget` can close) |
+| R6 | Vernier window has no room below zero; parity skew | bench `tdc` row `tdc_inl_nominal`, figures `window_low_ps`, `window_high_ps`; `tdc_inl` in mismatch; parity into the launch and ten (c, parity) offsets calibrated in the bench | INL met at tt and ss, missed at ff (open, `tdc_inl_nominal`); window margin below 3 sigma, top overrun at tt and ff (open, `tdc_window_margin`); mismatch run open, `tdc_mc` |
+| R7 | binary both-edge rotation count | Gray rotation counter with the parity rule; bench `tdc` bisects the p5 boundaries like the others (no wrong code) | partly shown: the 40-conversion hold on each p5 edge is not run |
+| R8 | `T_DCO/Δ` measured at one word | logic: `delta/T_ref` measured once (slip normalisation) and used at every word as `N·delta/T_ref`; logic bench cases cold16 and cold8 lock with it; model rows `step_up`, `step_down`; logic bench case switching words | logic part built; word change open, `step_up`, `step_down` (frequency-change sequence not built) |
+| R9 | word change runs before the preset acts | model rows `step_up`, `step_down`; logic bench cases | open: per-word table and word-change sequence not built (`sequencer`, `step_up`, `step_down`) |
+| R10 | calibration runs once; drift | logic bench case `drift` (DCO 3% slower over 1000 cycles while locked: acquisition steps, no loss of lock) | partly: acquisition stepping built; band hand-off and refresh of K_DCO and `T_ref/Δ` while locked not built (`sequencer`) |
+| R11 | CI time did not add up | each bench prints `cpu_min`; `tcl/cputime.tcl` and `tcl/results.tcl` table them from the run's command logs (`tests/results.test`); `docs/budget.md` from measured costs | tools built; waits for a whole CI run; over budget: open, `cpu_budget` |
 
 ## Second review of the plan (S1–S5)
 
@@ -30,6 +32,38 @@ status says what this project does with it.
 |---|---|---|---|---|
 | S1 | A stale per-word table entry puts a word change on the tracking rail: 5% ring drift at 2 GHz needs ~200 tracking codes of a 32-unit bank, and rail loss-of-lock is suspended until `settled` | yes: the tracking step in ppm halves at 2 GHz, and the plan refreshes only the current word's entry | rule in `docs/design.md` ("Rules for parts not built yet"): apply the drift measured at the current word to every entry; step acquisition or band when tracking nears a rail during a word change; a model case with supply and temperature drift before the step | pending: `case_stale_table` |
 | S2 | The power manager can read the old `settled` as the answer to its new request; two toggles inside the synchroniser cancel | yes: the plan has no acknowledge and does not say when `settled` falls | rule in `docs/design.md`: an `ack` toggle that matches `req` only after that word passed the 32-cycle lock test; the manager holds the word and sends no new request until it matches | pending: `case_settled_handshake` |
-| S3 | The duty bench has no stated frequency: ±30 ps of edge adjustment passes at 4 GHz and misses at 2 GHz | yes | bench `dcc` runs at 2.0 and 4.0 GHz and reports the least and greatest duty over both; edge adjustment budgeted at ±50 ps plus margin | built (see bench `dcc`); mismatch run `dcc_mc` pending, with the same two frequencies in its description |
-| S4 | RRD comes from the retimer's second flop, so at word 8 the TDC input reaches ~1000 ps plus the retimer delay, beyond the 550 ps range | yes: `docs/design.md` defines RRD as one DCO period after the first DCO edge | the TDC's range, linearity and finish time are to be budgeted for 1000 ps plus retimer delay and the sweep extended, keeping the 550 ps rows | still open: `case_tdc_long_input` |
+| S3 | The duty bench has no stated frequency: ±30 ps of edge adjustment passes at 4 GHz and misses at 2 GHz | yes | bench `dcc` runs at 2.0 and 4.0 GHz and reports the least and greatest duty over both, and the edge adjuster's settled control (`vc_min_v`, `vc_max_v`, inside its range at every corner) | built; mismatch run `dcc_mc` pending, with the same two frequencies in its description |
+| S4 | RRD comes from the retimer's second flop, so at word 8 the TDC input reaches ~1000 ps plus the retimer delay, beyond the 550 ps range | yes: `docs/design.md` defines RRD as one DCO period after the first DCO edge | the TDC's range, linearity and finish time are to be budgeted for 1000 ps plus retimer delay and the sweep extended, keeping the 550 ps rows (review L4) | still open: `case_tdc_long_input` |
 | S5 | Re-zeroing the phase with a fraction on a word change can leave the loop locked at the retimer's wrap | yes for the plan's `R_R := R_V − eps + 1/2` | the logic re-zeroes by whole cycles only (start of the run); for the word change the rule is in `docs/design.md`, and a check of `eps` near 1/2 after each word change | start: built; word change: pending `case_rezero_wrap` |
+
+## Review of the first loop (L1–L17)
+
+| id | finding (in short) | test or run that shows it | status |
+|---|---|---|---|
+| L1 | a late coarse arbiter at ss launches the slow line from the wrong tap | bench `tdc` at tt, ss, ff: `boundary_errors` (every conversion against its input, every coarse boundary bracketed); coarse arbiters frozen from the replica's stage 3 | fixed: no wrong code at any corner |
+| L2 | fine step taken from the two end codes | bench `tdc`: `fine_step_ps` from the least-squares slope of located code transitions, `fine_loc_lsb`; delta centred for margin at ss and ff | built; transitions located to about 0.27–0.33 LSB against 0.25: open, `tdc_fine_loc` |
+| L3 | the TDC deck rings under trap at ff and stops | `method=gear maxord=2` in every TDC deck (`tcl/tdcchar.tcl`) and loop deck (`loop::options`); bench `tdc` at ff; bench `loop` development runs at tt | fixed for the TDC (bench `tdc` gives ff figures); loop decks at ss and ff not run |
+| L4 | at word 8 the TDC input reaches about 1.05 ns, beyond the 550 ps swept | sweep and calibration to 2·T_max + t_cq at every corner | open: not built, `case_tdc_long_input` |
+| L5 | DCO band codes run backwards at the bit-4/5 carries | bench `dco` at tt, ss, ff: `band_step_min_pct` over every carry; local driver per band bit; the logic's band search ends with a ±1 neighbour check (logic bench cases cold16, cold8) | fixed: every carry steps up at every corner (pending `dco_band_order` can close) |
+| L6 | DCO bench measures before the ring has settled; codes remember their history | bench `dco`: 10 ns before the first window, first window discarded, `settle_drift_ppm`; `memory_ppm` (4 GHz codes read again after tracking 20); plate clamps in the band and acquisition banks | fixed: memory under one tracking step at every corner; about a quarter step at ss, cause not isolated (open, `dco_memory_ss`) |
+| L7 | DCO supply pushing of about 2000 ppm/mV, unmeasured | bench `dco` prints `kvdd_ppm_mv` at each corner (±10 mV on DCO, bias and line drivers, settled windows); the split in `docs/failures.md`, "Supply pushing"; logic steps acquisition near a rail (logic bench cases preset-acq, drift) | measured, not reduced: open, `dco_pushing` |
+| L8 | no device carries junction area or perimeter | every device of every block carries `asej/adej/psej/pdej` by the `docs/design.md` formula; bench `dco` rerun at tt, ss, ff after the junctions | fixed; the DCO's range restored (fixed load 26 to 4 fF) |
+| L9 | k = fref/K_DCO overflows Q8.8 at ss | k is Q12.8; every wrapper conversion range-checked at elaboration; `tests/rtl/tb_convert.sv` (the transistor loop's tt, ss, ff presets); `make test-rtl` checks that out-of-range values stop the build; logic bench cases slow16, slow8, fast16, fast8 | fixed |
+| L10 | typed ss/ff presets; the logic cannot move band or acquisition | logic bench cases cold16, cold8 (band and acquisition search), preset-acq, drift (acquisition stepping); bench `loop` takes presets from the same run's block characterisation (`loop::presets`, `loop::dco_local`; `tests/loop.test` presets-*, dcolocal-*) | fixed in the logic; the loop bench's part built, no product run yet (open, `lock_every_corner`) |
+| L11 | the lock decision passes a loop only near frequency | `lock::verdict` in `tcl/lock.tcl` (phase within 1/16 UI over the last 8 cycles, rails, frequency); `tests/lock.test` verdict-*, log-*, lock-ppm300 (300 ppm free-running: not locked); `tests/rtl/tb_lock_det.sv`; benches `model`, `loop` decide by it | fixed |
+| L12 | the logic's tests cannot see a loop gain off by 2 | `tests/rtl/tb_filter_codes.sv`: exact tracking codes from a phase step, recomputed for the folded gains (kp or ki doubled changes them); fault `logic_gain_window` caught by the logic bench | fixed |
+| L13 | decode, phase error and filter in one half-cycle path; the budget models another latency | `flow/sta.tcl` (`make sta`, slow corner, 5% derate; `tests/sta.test`); latency built 1.5 REF cycles with folded gains (`tests/rtl/tb_phase_fold.sv`); `bench/budget.tcl` at the latency built; bench `model` identifies the latency it sees | latency built and budgeted; the folded datapath still misses 4 ns at ss (ad hoc datapath runs of the script's steps): open, `logic_timing` |
+| L14 | one figure typed into several documents | `tcl/results.tcl` generates the results table from the CI run's report (`tests/results.test`: known table, worst in both orders, missing corners, missing or garbled report) | tool built and tested; README's table not yet regenerated (waits for a whole CI run) |
+| L15 | counter never run at ff's top band | bench `clocking` at 1.15 x each corner's top band and 4 GHz (rows `clocking_count_errors` and goals); bench `dco` count run from the real DCO at its top band (goal on `dco_count_errors`) | fixed: no count error at any corner |
+| L16 | duty bench passes runs still moving | bench `dcc`: settled duty = limit of three 2 ns windows 5 ns apart, a run still moving fails (`duty::extrapolate`, `tests/duty.test` extrapolate-*); ss runs 80/88 ns; `duty_tail_pct` | fixed: tail 0 at tt, ss, ff |
+| L17 | transistor loop costs 55–64 CPU-min a corner | bench `loop`: the specification's two runs in parallel (settling run with behavioural DCO and counter; ten transistor cycles started in lock); bench `loop_full` as `make loop`; `docs/budget.md` | two-run form built (development runs at tt); cost about 90 CPU-min a corner against 30: open, `cpu_budget` |
+
+## Review of the revised plan (V1–V5)
+
+| id | finding (in short) | test or run that shows it | status |
+|---|---|---|---|
+| V1 | the CI budget does not add up | bench `tdc`: one conversion per coarse step, fine transitions from saved stage-node times, real conversions only around boundaries; the model's TDC and counter read the Verilog-A DCO's phase at the REF edge (`tests/rtl/model_loop.test`); `docs/budget.md` rewritten from measured costs | built; tdc, dco, model and loop benches still over their share: open, `cpu_budget` |
+| V2 | INL rows judged after offsets fitted to the same sweep | bench `tdc`: row figure `inl_lsb` from one line (K_cf and the first-rotation constant from the pre-run); `inl_cal_lsb` the project's own figure | built; row met at tt and ss, missed at ff (open, `tdc_inl_nominal`) |
+| V3 | a phase step of 0.1 UI cannot show peaking or agreement | bench `model`: eight 0.3 UI steps with the gear held off (`GEAR_OFF`, register override; `tb_filter_codes` runs with it); bench `loop`: 0.35 UI step at the REF pin, model started at the transistors' measured offset and phase | built; `model_agreement` waits for a product run of bench `loop` |
+| V4 | the TDC's code would change after its decoder is built | code definition frozen in `docs/design.md` (ports of `tdc` and `tdc_decode` unchanged); `tests/rtl/tdc_decode_equal.test` decodes the tt bench conversions in Tcl and Icarus alike | built |
+| V5 | latency fixed before timing is known | `flow/sta.tcl` at the slow and fast corners with the 5% derate, before the latency was chosen; 1.5 REF cycles built (not 2.5), alpha and rho retuned (`bench/budget.tcl`); bench `model` follows the latency of the rtl | latency chosen; the folded path does not yet meet 4 ns at ss: open, `logic_timing` |

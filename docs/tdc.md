@@ -4,135 +4,117 @@ The loop's phase detector: REF's rising edge (START) runs a five-stage phase-reg
 strobes the ring's taps and captures its Gray rotation counter; the last stage step, the residue
 r, is launched into an eight-stage Vernier line. Ideas from "Design of a phase-scaled Vernier TDC"
 (sections 3.2 to 3.5, 5.2, 5.5) and "A Wide-Range, High-Resolution, Compact, CMOS Time to Digital
-Converter" (sections 3.1, 4). All figures below are from the transistor schematic in the bench
-`tdc` (`signoff sim signoff/adpll.toml tdc --corner <c>`); the run that made each is named.
+Converter" (sections 3.1, 4). The code definition is in `docs/design.md` ("TDC: code
+definition", frozen); the measured figures are in the README's results table (bench `tdc`,
+`signoff sim signoff/adpll.toml tdc --corner <c>`) and the figures below it.
 
-## Code definition as built
+## Circuit (spice/)
 
-The decode of docs/design.md ("TDC: code definition") holds as written: rest state of the taps
-p1..p5 = 1 0 1 0 1; `m3..m0` the Gray code of P, the p5 toggles since START, captured at RRD's
-rising edge; `qm_k` = p_k sampled at RRD (through the tap's two-inverter buffer, same sense);
-parity of P = NOT qm5, P := P + 1 when it differs; `s_k = qm_k XOR rest_k XOR (P mod 2)`, c = ones
-in s1..s4; C = 5P + c; `qr_i` = 1 while the slow edge still leads; f = ones in qr7..qr0;
-`D = C*K_cf + f - off(c, P mod 2)`. What the circuit adds, and the logic must follow:
+| file | what |
+|---|---|
+| `tdc_ring.sp` | START buffer (2 inverters), five identical NAND-structured stages (stage 1's second input is START, the others' tied high: the balanced NAND); pull-up two series 2-fin pmos, pull-down 1-fin input nmos over a 2-fin nmos; 0.60 fF tap capacitor |
+| `sa_arbiter.sp` | StrongARM sense amplifier (local 2-fin complement of d, 2-fin input pair and tail, 2-fin cross-coupled pairs, precharge of sense nodes and pair drains) and an SR latch of two OAI21 gates whose `hold` input freezes it |
+| `tdc_rot.sp` | four master-slave toggle flops in a ripple: slave Q_k = Gray bit g_k; master node a_k = next binary bit, buffered (an_k) and inverted into flop k+1's clock; START low clears |
+| `tdc_launch.sp` | RRD buffer; per tap: 1-fin inverter (the tap's only load), 2-fin true copy pt (the coarse arbiter's input), transmission-gate polarity mux, transmission-gate XNOR select `XNOR(qm_c, qm_c+1)` for tap c+2, NAND3 with the arm; NAND5 to the slow line; 7-stage replica of the ring stage (first stage NAND'd with fine_en), the same buffer, gates, NAND3 and NAND5 to the fast line; hold buffer from replica stage 3 |
+| `vernier_stage.sp` | slow pair (1-fin inverters), fast pair (2-fin): the fin ratio alone sets Δ |
+| `vernier.sp` (parent) | 8 stages, 8 arbiters (d = slow, ck = fast, hold low), one end stage as load |
+| `tdc.sp` (parent) | ring, 5 coarse arbiters on pt1..pt5 (held by the launch), launch, counter, 4 capture arbiters on g3..g0, Vernier |
 
-1. **First rotation.** The first rotation's offset applies to the codes with P = 0 (C = 0..4):
-   `D = C*K_cf + f - off(c, 0) - off_first` when P = 0. Its measured size is small (see the
-   calibration tables), but it is a separate constant.
-2. **Zero of D.** The bench's calibration sets the offsets so that D is the input interval in fine
-   steps (D = t/delta on the calibration's line, REF pin to RRD pin). Any constant added to all
-   eleven offsets only moves the loop's lock point.
-3. **qr0** is the first Vernier stage's arbiter, qr7 the last; f counts ones (bubbles count).
-4. **Coarse mode.** With `fine_en` low neither Vernier line starts and the Vernier arbiters are not
-   clocked: `qr7..qr0` keep the last fine conversion's values. The logic must ignore them and use
-   C alone.
-5. **Counter lag and span.** The ripple counter's Gray output follows a p5 toggle by 40 to 50 ps
-   at tt, so near a p5 edge the captured count is often one short; the parity rule corrects it
-   (tested at every p5 edge +-1 ps, R7). The lag stays below T_nor, so it is never two short.
-   The count is right for P = 0..15 (checked on the ring and counter alone: ss to P = 12 in
-   2 ns, ff to P = 15, T_nor 70 ps at ff); P reaches 8 at most by 550 ps + the strobe at ff.
-   Beyond 15 the four bits read 31 - P (a five-bit Gray code without its top bit).
-6. **Ring run.** The ring runs while START (REF) is high, i.e. 2 ns of the 4 ns REF period, not
-   only until the conversion ends; START falling resets ring and counter. The outputs are held
-   (SR latches) from the conversion's end until the next RRD.
-
-## Circuit as built (spice/)
-
-| file | what | devices |
-|---|---|---|
-| `tdc_ring.sp` | START buffer (2 inverters), five identical NAND-structured stages (stage 1's second input is START, the others' tied high: the balanced NAND); pull-up two series 2-fin pmos, pull-down 1-fin input nmos over a 2-fin nmos; 0.60 fF tap capacitor | 29 |
-| `sa_arbiter.sp` | StrongARM sense amplifier (local 2-fin complement of d, 2-fin input pair and tail, 2-fin cross-coupled pairs, precharge of sense nodes and pair drains) and a NAND SR latch | 21 |
-| `tdc_rot.sp` | four master-slave toggle flops in a ripple: slave Q_k = Gray bit g_k (toggles on its clock's rising edge); master node a_k (toggles on the falling edge) = next binary bit, buffered (an_k) and inverted into flop k+1's clock; START low clears | 54 |
-| `tdc_launch.sp` | RRD buffer; per tap: 1-fin inverter (the tap's only load), 2-fin true copy pt (the coarse arbiter's input), transmission-gate polarity mux, transmission-gate XNOR select `XNOR(qm_c, qm_c+1)` for tap c+2, NAND3 with the arm; NAND5 to the slow line; 7-stage replica of the ring stage (first stage NAND'd with fine_en), the same buffer, gates, NAND3 and NAND5 to the fast line | 185 |
-| `vernier_stage.sp` | slow pair (1-fin inverters, 0.10 fF on the middle node), fast pair (2-fin) | 8 |
-| `vernier.sp` (parent) | 8 stages, 8 arbiters (d = slow, ck = fast), one end stage as load | |
-| `tdc.sp` (parent) | ring, 5 coarse arbiters on pt1..pt5, launch, counter, 4 capture arbiters on g3..g0, Vernier | 697 in all |
-
-Why the launch is built so:
+Why it is built so:
 - **Select from the wavefront.** In an odd inverting ring p_k = p_(k+1) only between tap k's toggle
-  and tap k+1's, so `XNOR(qm_c, qm_(c+1))` marks c with no parity term; for every word the ring can
-  produce it agrees with the thermometer count of the code definition, and a metastable boundary
+  and tap k+1's, so `XNOR(qm_c, qm_(c+1))` marks c with no parity term, and a metastable boundary
   arbiter moves it by one stage only.
-- **Arm.** Replica stage 4 (RRD + 4 t_s) enables the tap NAND3s: after tap c+2's first toggle
-  (at most RRD + 2 t_s) and before its second (RRD + 6 t_s or later). The arbiters' settling
-  glitches and the previous conversion's select are blocked; a late-resolving boundary arbiter has
-  until about RRD + 6 t_s before the launch edge (R5).
-- **Tap buffers.** A first cut loaded the taps with the arbiters and the mux directly; t_s rose
-  10% after RRD (docs/failures.md). Each tap now drives one 1-fin inverter only; pb taps are
-  loaded equally (a dummy on pb1..pb4 stands for the counter on pb5).
-- **Margin m.** The replica's tap capacitors are 8% below the ring's, which puts the advance r + m
-  inside the window [delta, 8 delta) for all ten (c, parity); m is a fraction of t_s and scales
-  with it across corners.
+- **Frozen coarse arbiters (late resolution).** The launch decodes the coarse arbiters while they
+  may still be resolving: at ss a boundary arbiter settled 233 ps after the strobe, after tap c+2's
+  second toggle, so the slow line started from the old select's tap while the held code showed the
+  new one (2.9 LSB off). The arbiters' latches are now frozen from replica stage 3 (RRD + 3 t_s
+  and two inverters) until RRD falls. A decision made later is discarded; the latch keeps what it
+  held, and the select decodes the same value, so the launched tap is c+2 of the reported c
+  whatever the resolution time. Only a tap at the strobe is still unresolved at RRD + 3 t_s, and
+  for it either value is a right coarse call: the Vernier window holds r on both sides of a
+  boundary. The select then has until tap c+2's second toggle (at least RRD + 6 t_s), less the
+  hold buffer and the XNOR; the bench prints that margin (`select_margin_ps`).
+- **Arm.** Replica stage 4 (RRD + 4 t_s) enables the tap NAND3s, after tap c+2's first toggle and
+  before its second; the arbiters' settling glitches and the previous conversion's select are
+  blocked.
+- **Tap buffers.** Each tap drives one 1-fin inverter only; pb taps are loaded equally (a dummy on
+  pb1..pb4 stands for the counter on pb5); replica stages carry the same inverter.
+- **Margin m and the window.** The coarse arbiters decide 10 to 15 ps after the strobe (later for
+  a falling tap: the sense amplifier still integrates its input while it regenerates), so r, from
+  the last counted tap's crossing to RRD, runs from about -15 to +14 ps at tt, not 0 to t_s. The
+  Vernier's window is [-Δ, 8Δ) of f = 0..8 (f = 0 and f = 8 are codes: the coarse boundaries keep
+  the advance inside it). The replica's tap capacitors, 17% below the ring's, centre the advance
+  r + m, less the Vernier arbiters' balance point, in it; m scales with t_s. The bench prints the
+  least distance to either end (`window_low_ps`, `window_high_ps`).
+- **Fine step.** With junction capacitance on every device the 0.10 fF trim on the slow pair's
+  middle node gave Δ = 6.9 ps at tt, which would be about 10 ps at ss. Without it the 1-fin slow
+  pair against the 2-fin fast pair, both loaded by an arbiter, gives a Δ that keeps more than 15%
+  from both limits (3 and 9 ps) at ss and at ff.
 
-## Timing budget, measured
+## Bench `tdc` (bench/tdc.tcl, runs in tcl/tdcchar.tcl)
 
-Figures per corner from the bench `tdc` (schematic, final netlist): tt from
-`TDC_NCONV=120 signoff sim signoff/adpll.toml tdc --corner tt` (124 conversions: 64 uniform, 60
-boundary and p5-edge), ss and ff from `TDC_NCONV=110 ... --corner ss,ff`. t_s and its spread come
-from the pre-run (REF high 2 ns, RRD at 550 ps, stage delays after the first pass), the rest from
-the sweep. fine_min / fine_max: the smallest and largest f met (the window is f = 1..7).
-ff did not run: its pre-run stopped on "timestep too small" at the REF source resistor's node
-(80 ohm into the BUFx2 gate, 3 ps step); see docs/failures.md. The ring and counter alone ran
-at ff (T_nor 70 ps, t_s 14 ps, counter right to P = 15).
+- **Stimulus.** REF and RRD: 20 ps PWL sources through `{100*rscale}` into BUFx2; REF's net carries
+  one INVx1 more (the retimer's input), RRD's one INVx1 (the counter's capture); fine_en from an
+  INVx1; outputs loaded by `{0.5f*cscale}` each; the TDC has its own supply source. Gear of order 2,
+  step at most 3 ps, one ngspice process at a time.
+- **Pre-run.** One loop-like conversion (REF high 2 ns, RRD at 550 ps): t_s from the line through
+  the ring's toggles 12 on (the toggles that the codes of rotation 1 on launch, C + 7), the stage
+  spread, the first rotation's constant (toggles 7..11, launched by C = 0..4, against that line),
+  Δ from the Vernier's stage nodes, `K_cf = t_s/Δ`, the power over a 4 ns REF period, and the
+  predicted coarse boundaries (a buffered tap crossing at the strobe).
+- **Conversions.** "START to done only" (REF falls 360 ps × the corner's scale after RRD). Round 1:
+  five probes a crossing direction at -18..+2 ps about predicted boundaries, one at the start, one
+  past 550 ps; they give the coarse arbiters' balance point (strobe minus tap crossing) and the
+  prediction's error. Round 2: every coarse boundary bisected by two conversions 0.6 ps to either
+  side of that balance; rounds 3 and 4 (2 and 5 ps past it) only for a boundary still open. Each
+  conversion is also one conversion of its coarse step. REF rests 300 ps × the corner's scale
+  between conversions: with 160 ps the Vernier's slow line had not fallen back when the next RRD
+  came, and the held code of one conversion moved the next one's tap crossings by up to 4 ps.
+- **Fine transitions from saved node times.** Each conversion writes the rising edges of the slow
+  and fast lines at stages 1..8: the lead at stage j moves one for one with the input inside a
+  coarse step, so with the Vernier arbiters' balance point (bracketed over all conversions,
+  `tdcmeas::balance`) it gives the input at which f rises to j, for every j, without a sweep.
+  A transition counts only inside its conversion's coarse step; one met from two conversions is
+  averaged and their disagreement bounds its location (`fine_loc_lsb`).
+- **Row figures (V2).** The row's transfer is one line: `D = C K_cf + f - (P = 0 ? off_r0 : 0)`
+  with `K_cf` and the first rotation's constant from the pre-run, none fitted on the judged
+  conversions. `fine_step_ps` is the inverse least-squares slope of its transitions,
+  `inl_lsb` their largest distance from that line, `range_ps` the input up to which no conversion
+  saturates and no transition falls more than a step.
+- **Calibrated figures (the project's own).** The code-density calibration of the logic
+  (`tdcmeas::calibrate_eqs`: Δ from each step's transitions, `K_cf` from each (c, parity) met a
+  rotation apart, ten offsets and the first rotation's) gives `kcf_cal`, `fine_step_cal_ps` and
+  `inl_cal_lsb`, and the presets `$SIGNOFF_DIR/tdc_cal_<corner>.txt`.
+- **Every conversion checked.** Its calibrated code must lie within 1.5 LSB of the calibrated line
+  at its measured input (a launch against the wrong coarse code is K_cf - 1, about 3.6 LSB, off):
+  `boundary_errors` counts the others; the range ends at the first. `bracket_max_ps` is the widest bracket
+  of a bisected boundary, `boundaries_open` the boundaries left unbracketed.
+- **Timing figures.** `t_arb_ps` (strobe to the last coarse arbiter change), `hold_ps` (strobe to
+  the freeze), `select_margin_ps` (last select change to the launch), `done_ns` (REF to the last
+  output change), `fine_min`/`fine_max` (f met), `cpu_min`.
+- **Files.** `tdc/conversions_<corner>.txt` (raw bits, read back by `tdcmeas::read_conversions`),
+  `tdc/decoded_<corner>.txt`, `tdc_cal_<corner>.txt`. `tests/cases/tdc_bench_tt.txt` and
+  `tdc_bench_tt_cal.txt` are one tt run's, decoded alike by Tcl and `rtl/tdc_decode.sv`.
 
-| figure | target | tt | ss | ff |
-|---|---|---|---|---|
-| t_s (ps) | 24 (34 / 17) | 21.5 | 31.6 | not run |
-| stage spread, (max - min)/mean (%) | <= 5 | 4.0 | 0.9 | not run |
-| fine step delta (ps) | 5.5 (7.9 / 3.9), 3..9 | 5.59 | 8.09 | not run |
-| K_cf | t_s/delta | 3.85 | 3.90 | not run |
-| range (ps) | >= 550 | 550 | 550 | not run |
-| INL (LSB) | <= 2 | 0.79 | 0.54 | not run |
-| boundary errors (R5, R6, R7) | 0 | 0 (60 cases) | 0 (40 cases) | not run |
-| done after REF (ns) | <= 1.4 at ss | 0.848 | 0.955 | not run |
-| f met, smallest / largest | 1 .. 7 | 1 / 7 | 1 / 7 | not run |
-| worst arbiter settling seen (ps) | | 107 | 182 | not run |
-| select decode after the last qm (ps) | | 22 | 30 | not run |
-| 6 t_s - t_arb - 20 (ps) | >= 2 x decode | 2 (fails: 2 x 22) | -12 (fails) | not run |
-| power (mW, REF period 4 ns, ring running 2 ns) | <= 1.5 | 0.043 | 0.031 | not run |
-| CPU minutes of the bench | <= 10 aimed | 20.4 (124 conv.) | 21.5 (112 conv.) | not run |
+## Characterisation for the model and loop benches (`tdcchar::measure dir`)
 
-## Bench `tdc` (bench/tdc.tcl)
+One deck of conversions, one a coarse step from code 2 to 15 (every (c, parity) after the first
+rotation and the first rotation's), placed from the corner's stage delay; a second deck only for a
+(c, parity) the first missed. From their saved node times as above: t_s (ring toggles), Δ and
+`K_cf` (calibration), the ten offsets (dict keys `c0p0` .. `c4p1`) and `off_r0`, and the model's
+`t_start_ps` (coarse boundaries: `C = floor((t - T_START)/t_s)`) and `m_fast_ps`
+(`f = floor((t - C t_s - T_START + m)/Δ)`), `t_done_ps` and `cpu_min`.
 
-- REF and RRD: 20 ps PWL sources through `{100*rscale}` into BUFx2; REF's net carries one INVx1
-  more (the retimer's input), RRD's one INVx1 (the counter's capture); fine_en from an INVx1;
-  outputs loaded by `{0.5f*cscale}` each. The TDC has its own supply source.
-- Pre-run: one loop-like conversion (REF high 2 ns, RRD at 550 ps): t_s, stage spread, the
-  buffered taps' toggles, power over a 4 ns REF period.
-- Sweep, "START to done only" (REF falls 360 ps x the corner's time scale after RRD, rests 160 ps
-  x scale): phase 1 a uniform sweep 0..550 ps; phase 2 each coarse boundary that phase 1 found
-  +-3 ps (R5, R6) and each p5 edge +-1 ps as well (R7). 150 conversions in all by default
-  (`TDC_NCONV` sets another count); two ngspice processes, trap, step at most 3 ps.
-- The input interval of each conversion is taken from the 50% crossings at the TDC's ref and rrd
-  pins; codes are sampled just before the next REF. Decode, calibration, transfer, INL:
-  `tcl/tdcmeas.tcl`, tested in `tests/tdcmeas.test`. Calibration, as a code-density calibration
-  would, from the fine code's transitions inside each coarse step: delta from their slope inside
-  a step; K_cf from each (c, parity) met at two coarse codes a rotation pair apart; each offset
-  as the mean residue of its transitions; the first rotation's offset as the P = 0 residue.
-- Writes `$SIGNOFF_DIR/tdc_cal_<corner>.txt` (K_cf, delta, the ten offsets, the first rotation's
-  offset: the logic's presets), `tdc/conversions_<corner>.txt` (raw bits, read back through
-  `tdcmeas::read_conversions`) and `tdc/decoded_<corner>.txt`.
-- Step: a 3 ps maximum step moves the ring's crossings by 0.1% against 1 ps (a systematic 0.1 ps a
-  stage, checked on the tt pre-run); 6 ps failed to converge.
-
-## What misses, and what is not done here
-- **Window margin (R6).** At tt the fine count f spans 1..7: the advance r + m fills the usable
-  window [delta, 8 delta) with under one step to spare at either end. The per-(c, parity) offsets
-  still spread by 1.5 steps (8 ps) on top of K_cf = 3.85, so `8 delta >= t_s + 2m` holds only
-  with m of a few ps, short of 3 sigma. Not run here: the mismatch bench (`tdc_mc`). Estimate:
-  about 30 devices differ between the slow and the fast path (7 stages, buffers, gates), each
-  stage's delay moves by about 0.5 ps at 10.6 mV (2 fins): sigma about 2.5 ps, 3 sigma about
-  7.5 ps (1.3 steps) at tt. Remedies, not yet made: a ninth and tenth Vernier stage (the parent
-  only), or equal tap-to-slow-line delays for both polarities (the offset spread).
-- **Arbiter resolution.** The bench prints the worst settling of the coarse arbiters over all its
-  conversions, boundary cases included (107 ps at tt): some boundary cases land within a small
-  fraction of a ps of the balance point. With that figure the review's budget
-  `6 t_s - t_arb - 20 ps` is 2 ps at tt, below twice the decode (22 ps); no conversion was wrong,
-  because the select only has to settle before tap c+2's second toggle. The 1 ps-input resolution
-  at ss (<= 40 ps) was not isolated on the final arbiter: the stand-alone sense amplifier with
-  two-fin regeneration settled in 46 ps at tt on a 1 ps grid (not at ss).
-- **t_s** is 21.5 ps at tt, below the 24 ps aimed at; K_cf follows it (3.85).
-- **CPU.** 20 CPU-minutes at tt for 124 conversions, against 10 aimed at: about 700 BSIM-CMG
-  devices at about 10 us an evaluation, and a step of at most 3 ps. The default of the bench is
-  150 conversions.
+## Not done here
+- **Window margin (R6)** against 3σ of mismatch: the mismatch bench (`tdc_mc`) is not built. The
+  coarse arbiters' late, rise/fall-unequal aperture takes about 5 ps of the window; at tt the
+  replica taps of 0.50 fF leave the top end short (`window_high_ps` below zero), about 0.485 fF
+  would centre it. A faster, symmetric coarse arbiter or a ninth Vernier stage is the remedy.
+- **Bench cost (V1):** two to four conversions a coarse boundary and gear integration put the bench
+  above the 8 CPU-minutes aimed at (`cpu_min`); at ff a conversion costs about 2.4 times tt's.
+  `TDC_ROUNDS` caps the bisection rounds by count.
+- **Location of the fine transitions:** one transition located from two conversions disagrees
+  by up to about 1.4 ps (`fine_loc_lsb` a little above 0.25 LSB): a conversion's tap and line
+  timing still depends slightly on the one before it.
+- **Long inputs (L4):** the sweep stops at 550 ps; RRD at word 8 comes near 1.1 ns.
 - No PNG plot: no plotting package is installed on this machine.

@@ -1,0 +1,97 @@
+# CPU budget of the CI run
+
+CI builds everything (`make all`, about 1 CPU-minute: the BSIM-CMG model, the logic, the loop
+model), runs `make test` (about 1 CPU-minute) and then `signoff run signoff/adpll.toml` on 8
+cores. signoff runs each bench once at each of its corners as one job of one ngspice thread, eight
+jobs at a time. Three benches run workers of their own, each one thread and counted here: the
+two mismatch benches (`tdc_mc`, `dcc_mc`: ten seeds in at most 4 workers) and `loop`, whose two
+runs (the settling run and the ten transistor cycles) go side by side after the block
+measurements. The plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8
+cores; CI aims at 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its
+ngspice runs' user and system time); the CI run's own figures stand in the README's generated
+results table.
+
+## Measured costs
+
+Figures are CPU-minutes of single runs on this machine, most of them taken while up to eight
+designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewhat.
+
+| bench | corner | CPU-min | run that measured it | plan |
+|---|---|---|---|---|
+| `dco` | tt | 10.37 | `signoff sim ... dco` after junction areas: band ladder 2.65, count from the real DCO 1.53, two characterisation runs 4.05 and 2.14 | 8 a corner |
+| `dco` | tt / ss / ff | 8.5 / 8.3 / 10.8 | CI run of the first loop (before junction areas), 11 points a corner | 8 a corner |
+| `tdc` | tt / ss / ff | 25.0 / 29.5 / stopped | CI run of the first loop, 150 conversions | 8 a corner |
+| `dcc` | tt / ss / ff | 4.98 / 5.18 / 5.17 | `signoff sim ... dcc` after junction areas, settled duty from three windows, 2.0 and 4.0 GHz at 40/50/60% | 3 a corner |
+| `dcc` | tt | 5.16 | the same bench, a second tt run (`build/sim_infra`) | 3 |
+| `loop`: block measurements | tt | 3.9 to 5.7 (DCO) + 3.55 (TDC, ss) | DCO characterisation (two transients) and TDC characterisation inside the bench | 2 + 2 |
+| `loop`: settling run | tt | about 45 | 24 of 40 cycles run (16 CPU-s a simulated ns), scratch run with stand-in TDC figures | in 30 |
+| `loop`: ten transistor cycles | tt | 23.5 | pre-run 5.3 ns (1.9) and main run 52.9 ns (21.6), scratch run | in 30 |
+| `loop` (first form, 40 cycles all transistors) | tt / ss / ff | 63.9 / 61.1 / stopped | CI run of the first loop | now `make loop` |
+| `model` | ss | 8.25 | DCO characterisation 3.77, TDC characterisation 3.55, model run 0.93 (cold start and four 0.3 UI steps, 2600 REF cycles) | 8 a corner |
+| `logic` | none | 0.44 | 15 cases in Icarus around the model's behaviour | < 1 |
+| `logic_reset` | none | 0.06 | reset test in Icarus | < 1 |
+| fault `logic_gain_window` | none | 0.44 | reruns `logic` on the patched copy | faults 40 |
+| `flow` (synthesis and timing only) | slow and fast | 6.3 | `make sta`: Yosys 6.2 (16,632 cells), OpenSTA 0.1 | flow 15 |
+| `clocking` | tt / ss / ff | 2.74 / 2.67 / 3.16 | `signoff sim ... clocking`, final bench; now gated by the project's stretch rows, so signoff runs it | none |
+
+Not built yet, so not measured: `tdc_mc`, `dcc_mc`, `jitter`, the stock OpenROAD flow.
+
+## Budget
+
+The plan's own figures add to 337 CPU-minutes, over its bound of 300 before any bench was run.
+The budget below takes each bench's measured cost, or the cost of the remedy already specified
+for it where that is the reason it runs over.
+
+| bench | jobs | plan | today's costs | budget | how |
+|---|---|---|---|---|---|
+| `dco` | 3 | 24 | 31.1 (tt's for each) | 31 | as measured |
+| `tdc` | 3 | 24 | 84.0 (ff taken as ss) | 24 | fine transitions from saved stage-node times, one conversion a coarse step (review V1) |
+| `tdc_mc` | 1, 4 workers | 80 | 250 (10 seeds at today's `tdc`) | 80 | the same remedy, 8 a seed |
+| `dcc` | 3 | 9 | 15.4 | 15 | as measured |
+| `dcc_mc` | 1, 4 workers | 20 | 50 (10 seeds at today's `dcc`) | 20 | 4.0 GHz at 40 and 60% input only, 1 a run |
+| `model` | 3 | 24 | 24.8 | 24 | as measured |
+| `jitter` | 1 (ss) | 10 | not built | 10 | the plan's |
+| `loop` | 3, 2 workers | 90 | 228 (76 a corner) | 148.5 | 7.5 block measurements + 27 settling run + 15 ten cycles a corner: see below |
+| `logic`, `logic_reset` | 2 | 1 | 0.5 | 0.6 | as measured |
+| `clocking` | 3 | none | 8.6 | 8.6 | as measured |
+| `flow` | 1 | 15 | 6.3 (synthesis and timing only) | 15 | the plan's, for the stock flow |
+| faults | 3 (no layout is drawn) | 40 | 0.44 (one built) | 39.5 | `logic` 0.5, `dcc` at three corners 15, `model` at three corners 24 |
+| **total** | | **337** | **718** (the plan's figures for `jitter` and the stock flow) | **417** | |
+
+The loop is the gap: a corner costs 7.5 CPU-minutes of block measurements, about 45 for the
+settling run and 23.5 for the ten transistor cycles. The budget counts two changes:
+- the settling run stops once the verdict can be given, 24 cycles in place of 40 (the runs seen
+  hold |phi_E| < 1/16 UI from cycle 8): about 27. `lock::verdict` takes any run of 16 cycles or
+  more; one too short to show 8 held cycles after settling is judged not locked;
+- the ten cycles start from the pre-run's state, without the 10 ns of settling before the
+  first of them: about 15.
+The block measurements are made twice a corner, by `model` and by `loop` (benches share no
+results): 22 CPU-minutes in all. The settling run keeps the TDC, retimer and output path on
+transistors, which is most of its cost (the TDC is about 60% of each step, review L17). At 417
+CPU-minutes the budget is over the bound of 300 by the loop's settling runs; the open row
+`cpu_budget` stands with these figures.
+
+## Packing on 8 cores
+
+Longest job first onto the least loaded core. signoff counts a bench as one job and knows
+nothing of its workers, so with `-j 8` the workers run beside eight jobs and share their cores;
+the schedule below gives each worker a core of its own, which a smaller `-j` would secure. The
+`loop` bench is two jobs a corner: its block measurements and settling run in one chain (34.5
+minutes), the ten cycles beside it (15); each mismatch bench is four workers. Minutes of wall
+time, after about 2 minutes of build and tests.
+
+| core | jobs (budget) | minutes |
+|---|---|---|
+| 1 | `loop` tt chain, `model` ss, `dcc` tt, `dcc_mc` worker | 52.5 |
+| 2 | `loop` ss chain, `model` ff, `dcc` ss, fault on `dcc` tt | 52.5 |
+| 3 | `loop` ff chain, `tdc` tt, `dcc` ff, fault on `dcc` ss | 52.5 |
+| 4 | `tdc_mc` worker, `loop` ff ten cycles, `tdc` ss, `dcc_mc` worker, fault on `dcc` ff | 53.0 |
+| 5 | `tdc_mc` worker, `flow`, `tdc` ff, `dcc_mc` worker, `clocking` ff, `logic_reset` | 51.3 |
+| 6 | `tdc_mc` worker, `dco` tt, `jitter`, fault on `model` ss, `clocking` tt, fault on `logic` | 51.6 |
+| 7 | `tdc_mc` worker, `dco` ss, `model` tt, fault on `model` tt, `dcc_mc` worker | 51.4 |
+| 8 | `loop` tt and ss ten cycles, `dco` ff, fault on `model` ff, `clocking` ss, `logic` | 51.6 |
+
+The budget packs into 53 minutes (about 55 with build and tests; 417 / 8 = 52 is the floor):
+within the 60-minute bound, not the 30-minute aim. Today's costs (718 CPU-minutes) pack into 91
+minutes at best: the `tdc_mc` workers at today's `tdc` cost (62.5 minutes each) and the loop's
+52.5-minute chain of block measurements and a 40-cycle settling run each reach the bound alone.
