@@ -90,10 +90,13 @@ remedy for late coarse arbiters (the launch reports what it used) changed neithe
 
 ## Frequency plan and phase error (logic, REF domain)
 Per REF cycle n: `R_R += N`; `R_V` = the held count `q`; `eps = D * Δ / T_DCO` with
-`T_DCO / Δ = (T_ref / Δ) / N`; `phi_E = R_R − R_V + eps − 1/2`, wrapped to ±16. The logic reads the
-held codes and updates the bank codes on the REF falling edge, one REF cycle of latency.
-Type-II PI in positional form: `I += k·rho·phi_E; fine = I + k·alpha·phi_E`, `k = fref / K_DCO`,
-alpha ≈ 2⁻⁴+2⁻⁵+2⁻⁸, rho ≈ 2⁻⁹+2⁻¹¹; acquisition gear alpha ×4, rho ×16; I clamped at rails.
+`T_DCO / Δ = (T_ref / Δ) / N`; `phi_E = R_R − R_V + eps − 1/2`, wrapped to ±16. The logic
+captures the held codes on REF's falling edge and registers the bank codes on the next falling
+edge: 1.5 REF cycles from the sampling edge (`docs/logic.md`, pipeline). Each gain times `phi_E`
+is folded into one sum of products of the decoded P, c and f, so that one multiply stands between
+a code and the filter. Type-II PI in positional form: `I += k·rho·phi_E; fine = I + k·alpha·phi_E`,
+`k = fref / K_DCO`, alpha = 2⁻⁴+2⁻⁶+2⁻⁷+2⁻⁸, rho = 2⁻⁹+2⁻¹²; acquisition gear alpha ×2, rho ×8
+(×4/×16 is unstable at this latency); I clamped at rails.
 
 ## Rules for parts not built yet
 These bind the sequencer, the per-word table and the power-manager crossing when they are built
