@@ -1,6 +1,4 @@
-# badger-tile: per-tile all-digital PLL on ASAP7.
-# Targets: setup (packages), all (osdi, model, rtl), test (tcltest and the logic's tests), loop (the tt lock run),
-# signoff (every configuration in signoff/), clean.
+# badger-tile: per-tile all-digital PLL on ASAP7
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 BUILD := build

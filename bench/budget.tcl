@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
-# budget.tcl -- the loop's z-domain figures for the logic's filter: bandwidth, peaking and
-# largest pole at loop gain 0.8, 1.0 and 1.2 (tracking) and the acquisition gear at 1.5.
-# Model: tcl/loopgain.tcl (phase-domain loop, positional PI, whole REF cycles of latency,
-# f_ref = 250 MHz). The logic as built sets the bank codes 1.5 REF cycles after the sampling
-# edge (codes captured at REF's fall, codes registered at the next fall); the model takes whole
-# cycles, so the budget is read at 2 (the more delay) and the tracking rows again at 1 (the
-# less): the built loop lies between. Prints "name = number"; exits non-zero on any failure.
+# budget: the loop's z-domain figures for the logic's filter
+# latency read at 2 and at 1 REF cycles: the built loop's 1.5 lies between
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl loopgain.tcl]
 

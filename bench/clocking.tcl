@@ -1,34 +1,11 @@
-# Retimer and integer counter (with its capture) at one corner: counts at the corner's fastest
-# DCO band with margin and at 4.0 GHz, the retimer's clock-to-rrd, and the retimer's resolution of
-# a REF edge 1 ps from its balance point.
-#
-# A DCO-rate clock (pulse source, 20 ps edges, {R0*rscale}, kit buffer) drives the retimer and the
-# counter; REF at 250 MHz enters the same way. rrd carries the TDC's load (13 sense-amplifier clock
-# inputs and the rotation-counter capture, {8f*cscale}) and the counter's capture; each captured
-# bit drives a kit inverter. The counter and the ck buffer (which also clocks the retimer) have
-# their own supply. The dynamic flops have no DC state: each run starts from zero (uic) with the
-# supplies up, and nothing is read before 0.5 ns.
-# Count runs: ck at 1.15 x the corner's top band (bench dco before the junction change: 6.26,
-# 4.49 and 8.27 GHz at tt, ss, ff), 6 ns (two captures, one wrap of the count), and at 4.0 GHz,
-# 9.5 ns (three captures). At every ck falling edge the running count must step by one (mod 32)
-# and the captured word must equal the running count at the last capture edge.
-# Resolution: the retimer alone at the fast rate; REF's source delay is bisected to 0.1 ps
-# around the ck edge at which the first flop's sample r1 flips, then REF is placed 1 ps early and
-# 1 ps late: r1 must end high and low, and the master's settling is read from the ck edge. The
-# master must resolve while ck is high (it opens again at the fall), so the plan holds it under
-# T/2.
-# Figures: f_count_ghz, retimer_cq_ps (ck rise to rrd, worst of both edges and both count runs),
-# retimer_errors (REF edges without exactly one rrd edge in the ck period that starts on the second
-# ck rise after the rise that took REF; duty::retimer_check), count_errors
-# (both runs), retimer_resolve_ps (worst of the two 1 ps cases), retimer_half_period_frac
-# (max(retimer_cq_ps, retimer_resolve_ps) over half the fast period), counter_power_mw (4 GHz,
-# counter supply, one REF cycle), cpu_min.
+# clocking: retimer and integer counter at one corner
 source [file join [file dirname [file normalize [info script]]] .. tcl duty.tcl]
 
 set c [spice::corner]
 set vdd [dict get $c vdd]
 set half [expr {$vdd / 2.0}]
 set dir [file join [spice::env dir] clocking]
+# top bands from the dco bench before the junction change
 set f_top [dict get {tt 6.26 ss 4.49 ff 8.27} [dict get $c process]]
 set f_fast [format %.1f [expr {1.15 * $f_top}]]
 
@@ -63,6 +40,7 @@ Cw7 q0 0 {cw}
 Cw8 cki 0 {cw}
 Cw9 rfi 0 {cw}
 }]
+    # dynamic flops have no DC state: start from zero, read after 0.5 ns
     set ctl [list "tran $tstep $tstop 0 $tstep uic" "set wr_singlescale" "set wr_vecnames" \
         "wrdata run.dat v(ck) v(ref) v(rrd) v(xcn.c4) v(xcn.c3) v(xcn.c2) v(xcn.c1) v(xcn.c0) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdc)"]
     return [spice::deck "retimer and counter, ck at $fghz GHz" {dco_count.sp} $body $ctl]
@@ -198,6 +176,7 @@ spice::figure retimer_cq_ps [format %.1f $cqmax]
 spice::figure retimer_errors $rt_errors
 spice::figure count_errors $errors
 spice::figure retimer_resolve_ps [format %.1f $resolve]
+# the master must resolve before ck falls: under T/2
 spice::figure retimer_half_period_frac [format %.3f [expr {max($cqmax, $resolve) / ($tck * 1e12 / 2.0)}]]
 spice::figure counter_power_mw [format %.4f $power]
 spice::report_cpu

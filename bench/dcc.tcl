@@ -1,27 +1,4 @@
-# dcc.tcl -- duty-cycle corrector and output buffer (clkout) at one corner.
-#
-# The clock enters clkout's ck from a pulse source of the given duty with 20 ps edges, through
-# {R0*rscale} and a kit buffer, at 4.0 and 2.0 GHz and input duty 40, 50 and 60%. en rises
-# (through its own kit buffer) at 2.55 ns; the run goes on until the corrector has settled:
-# 48 ns at 4 GHz and 56 ns at 2 GHz, 80 and 88 ns at ss.
-# The output drives the 50 fF tile spine ({50f*cscale}). clkout's vbn comes from the IP's bias
-# block (spice/bias.sp), as in the top level; clkout has its own supply for power_mw.
-# Duty is taken at the spine's 50%-of-vdd crossings. The corrector's last approach is first
-# order and at ss still moving at the end of a run, so the settled duty is read from three 2 ns
-# window means 5 ns apart at the end, extrapolated to their limit (duty::extrapolate); a run whose
-# windows neither agree within 0.05% nor shrink towards a limit, or whose limit lies more than
-# 0.2% from its last window, is not settled and the bench fails (at 48 ns, the ss 4 GHz 60% run
-# extrapolated from an undershoot's recovery to 0.6% above its settled duty). The windows are not 10 ns apart:
-# at ss the corrector first slews for about 15 ns after en rises (vc starts near 0.55 V), and the
-# first of three windows 10 ns apart then fell on that slew, not on the exponential tail.
-# Each run is a power-up: it starts from zero with the supplies up (uic), as the operating point
-# of the bias block with the kit buffers does not converge at ff.
-# Figures: duty_min_pct, duty_max_pct (settled duty, over the three input duties and both
-# frequencies), duty_tail_pct (the largest |last window - settled duty|), settle_ns (worst run:
-# from en's rise until every 2 ns window stays within 0.2% of the last), vc_min_v and vc_max_v
-# (the edge adjuster's settled control, mean over the last window: its room to the rails is the
-# margin of the edge adjustment), power_mw (clkout's own supply at 4 GHz, 50% input, over the
-# last 8 cycles).
+# dcc: duty-cycle corrector and output buffer at one corner
 source [file join [file dirname [file normalize [info script]]] .. tcl duty.tcl]
 
 set c [spice::corner]
@@ -53,6 +30,7 @@ Cw2 en 0 {cw}
 Cw3 cki 0 {cw}
 Cw4 eni 0 {cw}
 }]
+    # power-up from zero: the bias operating point does not converge at ff
     set ctl [list "tran $tstep $tstop 0 $tstep uic" "set wr_singlescale" "set wr_vecnames" \
         "wrdata run.dat v(out) i(vdo) v(xo.vc)"]
     return [spice::deck "clkout duty run, $fghz GHz, input duty $duty%" {clkout.sp} $body $ctl]
@@ -79,6 +57,8 @@ foreach fghz {4.0 2.0} tstop $tstops {
         set t [dict get $d time]
         set cyc [duty::cycles $t [dict get $d v(out)] [expr {$vdd / 2.0}]]
         set s [duty::settle $cyc $t_en $win 0.2]
+        # ss still moves at the end: extrapolate three windows 5 ns apart
+        # (10 ns apart, the first window fell on the ss slew)
         set x [duty::extrapolate $cyc $win 5e-9 0.05]
         set final [dict get $x limit]
         set off [expr {abs($final - [dict get $x c])}]

@@ -1,16 +1,5 @@
-# dco.tcl -- the DCO bench: at the corner, the bias and the DCO on transistors, the bank lines and
-# en driven the way the logic drives them (an XSPICE dac_bridge into a kit inverter), ck loaded by
-# its next stages. Many code points share one transient; every run settles >= 10 ns before its
-# first window and discards that window (tcl/dcochar.tcl).
-#   run "bands"  band 0 and bands 31/32 at both ends of their own range (acq 0 trk 0, acq 31
-#                trk 32), the carries 7/8, 15/16, 23/24, 39/40 at acq 15 trk 16
-#   run "count"  the retimer and the integer counter on ck at the top band (all out): count errors
-#   runs "char1", "char2" (dcochar::measure): the period model's points with bands 62/63 at both
-#                ends and the carries 47/48, 55/56; then the codes nearest 4 GHz: acquisition
-#                +-1, tracking 12 and 20 (K_DCO), the same codes after another history (memory),
-#                the supply at +-10 mV (pushing), the power
-# Codes are the logic's (a larger code is a faster DCO; each line is the code bit inverted).
-# Prints figures as `name = number` and writes every point to $SIGNOFF_DIR/dco_bands.csv.
+# dco: the DCO bench, lines and en driven as the logic drives them
+# a larger code is a faster DCO; each line is the code bit inverted
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl dcochar.tcl]
 

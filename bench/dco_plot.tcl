@@ -1,9 +1,5 @@
-# dco_plot.tcl -- the DCO tuning curves as a small PNG: frequency against band at each corner,
-# from the DCO bench's tables of code points (band,acq,trk,f_ghz): a band measured at both ends
-# of its own range (acq 0 trk 0 and acq 31 trk 32) is a bar from f_lo to f_hi, lines join
-# adjacent such bands only, and every other point is a small cross. No plotting tool is installed
-# here, so this script rasterises the lines itself and writes the PNG with Tcl's zlib.
-#   tclsh bench/dco_plot.tcl OUT.png LABEL tt=FILE.csv ss=FILE.csv ff=FILE.csv
+# dco_plot: DCO tuning curves as a small PNG
+# no plotting tool installed: rasterised here, written with zlib
 package require Tcl 8.6
 lassign $argv out label
 set series [lrange $argv 2 end]

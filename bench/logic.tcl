@@ -1,10 +1,5 @@
-# logic.tcl -- bench `logic`: the logic's self-checking Icarus bench (bench/logic/tb_logic.sv),
-# which closes the loops around the model's retimer, TDC and counter (model/tdc_behav.sv) and
-# the bench's DCO (bench/logic/dco_model.sv): cold start to lock at words 16 and 8, loss of lock
-# after a REF phase jump and recovery, register writes and reads, two cases in which calibration
-# cannot succeed, acquisition stepping from a preset and under a 3% frequency drift.
-# Prints failures, cal_fail_cases, checks and cpu_min. Exits non-zero only when the bench cannot
-# run (no build, no finish, an output it cannot read); failed checks are the figure's business.
+# logic: the logic's self-checking Icarus bench
+# exits non-zero only when the bench cannot run
 package require Tcl 8.6
 
 namespace eval logicbench {

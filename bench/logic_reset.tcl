@@ -1,7 +1,4 @@
-# logic_reset.tcl -- bench `logic_reset`: the logic's reset test in Icarus (bench/logic/tb_reset.sv):
-# reset at power-up and three times mid-run (band search, gain measurement, tracking); every
-# output bit sampled on every clock edge from the first reset on. Prints unknown_outputs (bits
-# seen x or z), samples and cpu_min; exits non-zero only when the test cannot run.
+# logic_reset: the logic's reset test in Icarus
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] logic.tcl]
 

@@ -1,6 +1,4 @@
-# loop.tcl -- bench loop at one corner: dcochar and tdcchar, then the settling run and the ten
-# transistor cycles in parallel, then the model; `tclsh bench/loop.tcl full` is bench loop_full.
-# figures: settle_* settling run, tr_* ten transistor cycles, rows' figures unprefixed
+# loop: bench loop at one corner (argument full: bench loop_full)
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl spice.tcl]

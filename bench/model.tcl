@@ -1,12 +1,4 @@
-# model.tcl -- bench "model": the DCO and the TDC measured on transistors at the bench's corner
-# (tcl/dcochar.tcl, tcl/tdcchar.tcl), then the loop model built from those figures
-# (tcl/modelrun.tcl): a cold start to lock, then REF phase steps in tracking with the gear held
-# off by the register override. Their mean response identifies the built loop (its proportional
-# and integral gains), whose -3 dB frequency and peaking are the rows' figures; |H| read from the
-# response directly is printed beside them. Prints "<name> = value" and cpu_min.
-#
-#   signoff sim signoff/adpll.toml model --corner tt --out build/sim_model_tt
-#   tclsh bench/model.tcl --plot docs/loop_behav.png      (under signoff's environment)
+# model: DCO and TDC on transistors, then the loop model from their figures
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 foreach f {spice lock loopgain modelrun dcochar tdcchar} { source [file join $here .. tcl $f.tcl] }

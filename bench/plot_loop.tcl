@@ -1,12 +1,4 @@
-# plot_loop.tcl -- the lock transient of a loop run as a small PNG (ImageMagick).
-#
-#   tclsh bench/plot_loop.tcl CORNER_FOLDER OUT.png "title" ?RUN?
-#
-# CORNER_FOLDER is a loop bench's folder at one corner (header.spice, and the run folders under
-# it), e.g. build/signoff/adpll.sim.loop/spec/loop/tt; RUN is settle (default: the settling run),
-# tr (the ten transistor cycles) or full (bench loop_full). Top panel: the logic's phase error
-# phi_E per REF cycle (UI); bottom: dt_n - dt_final at the pins (REF pin to the next clk_out
-# rising edge, ps), from the re-zero cycle on, as tcl/lock.tcl measures it.
+# plot_loop: lock transient of a loop run as a small PNG
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl spice.tcl]
 source [file join $here .. tcl lock.tcl]

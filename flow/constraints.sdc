@@ -1,8 +1,5 @@
-# Loop logic (adpll_ctrl) against the 250 MHz REF; ASAP7 Liberty units: ps and fF.
-# The logic registers on REF's falling edge. The TDC and counter codes come from the analog
-# blocks: held from about 1 ns after REF's rising edge, 1.6 ns at ss with word 8 (RRD at
-# 2*T_DCO + t_cq, then the Vernier), which leaves the decode, phase error and filter the time
-# to REF's fall. A caller may set code_arrival_ps (e.g. 1000 for the typical case).
+# loop logic against the 250 MHz REF (ps, fF); registers on REF's fall
+# codes held 1.6 ns after REF's rise at ss with word 8 (caller: code_arrival_ps)
 if {![info exists code_arrival_ps]} { set code_arrival_ps 1600 }
 
 create_clock -name clk_ref -period 4000 [get_ports clk_ref]

@@ -1,14 +1,5 @@
-# sta.tcl -- the loop logic (rtl/*.sv, top adpll_ctrl) synthesised by Yosys on the kit's LVT
-# cells at the slow corner (the flow platform's WC Liberty: SS, 0.63 V, 100 C), then timed by
-# OpenSTA at that corner and at the fast one (BC: FF, 0.77 V, 0 C) against
-# flow/constraints.sdc (4 ns REF, codes late from the analog blocks, registers on REF's fall, 5%
-# derate). Synthesis and timing only: no placement, no wires, no repair by sizing.
-#
-#   tclsh flow/sta.tcl ?out-dir?          (make sta; default build/flow)
-#
-# Prints figures "name = value" (ps, cells, um^2, cpu_min; the fast corner's with the prefix
-# ff_), each worst path's ends as "path KIND: from -> to", and exits non-zero when a tool fails
-# or a figure is missing. The paths in full: out-dir/timing_ss.rpt and timing_ff.rpt.
+# sta: loop logic synthesised by Yosys at the slow corner, timed by OpenSTA
+# synthesis and timing only: no placement, no wires, no repair by sizing
 package require Tcl 8.6
 if {[info commands ::spice::add_cpu] eq ""} {
     source [file join [file dirname [file normalize [info script]]] .. tcl spice.tcl]

@@ -1,6 +1,5 @@
-# OpenSTA on the synthesised loop logic at one corner, run by flow/sta.tcl, which sets libs,
-# netlist, sdc, report and prefix (the corner's, for the figures' names) first. Prints
-# "sta: NAME = value" lines; the full paths go to the report file.
+# timing: OpenSTA on the synthesised logic at one corner
+# flow/sta.tcl sets libs, netlist, sdc, report and prefix first
 foreach f $libs { read_liberty $f }
 read_verilog $netlist
 link_design adpll_ctrl

@@ -1,10 +1,5 @@
-# Logic (rtl/), its d_cosim wrappers and the loop model's Verilog-A DCO.
-#   make rtl        build/rtl/adpll_cosim.vvp (transistor loop) and build/rtl/loop_behav.vvp (model)
-#   make model      build/osdi/dco.osdi
-#   make test-rtl   Icarus self-checking tests of tests/rtl/; prints "rtl: N passed, N failed"
-# Presets: RTL_PRESETS (default model/params.txt), lines "NAME = value"; the names that a
-# top's parameters carry go to iverilog as -P<top>.NAME=value. Another file or folder:
-#   make rtl RTL_PRESETS=/abs/presets.txt RTL_BUILD=/abs/run/folder
+# logic, its d_cosim wrappers and the loop model's Verilog-A DCO
+# presets named by a top's parameters go to iverilog as -P<top>.NAME=value
 .PHONY: rtl model test-rtl
 
 RTL_PRESETS ?= model/params.txt

@@ -1,18 +1,5 @@
-// dco -- behavioural DCO of the loop model: its period is the DCO bench's fit at the corner, and
-// its phase is a state integrated from the bank codes (continuous-time only: no cross, timer,
-// transition, idtmod or absdelay).
-//
-// Bank lines are read as voltages against vdd/2 with the analog blocks' sense: a line high
-// connects its capacitor (slower). The logic codes are their complements, so with nb_i = [b_i high],
-// na = sum 2^i [a_i high] = 31 - acq and nt = sum [t_i high] = 32 - trk, the bench's period model
-//   T  = T0 + sum_i WB_i nb_i + WACQ na + WTRK nt
-// and supply pushing (KVDD ppm a mV of V(vdd, vss) above VNOM) and a trim give
-//   f  = (1 + 1e-6 (KVDD (V(vdd, vss) - VNOM)/1 mV + FTRIM_PPM)) / T      (f = 0 while en is low)
-//   ph = PH0 + integral of f dt                              (cycles: ck rises through vdd/2 at whole ph)
-//   ck = vdd/2 (1 + tanh(S sin 2 pi ph)), ckb = vdd - ck     (S gives 10-90% edges of T_EDGE)
-//   per = 1e9 / f                                            (volts = ns, for the model's phase reader)
-// ck and ckb are smooth functions of the phase: a deck that drives transistor blocks from them
-// needs a time step of a few ps; the model's phase reader reads ph and per instead.
+// dco: behavioural DCO of the loop model, phase integrated from the bank codes
+// continuous-time only: no cross, timer, transition, idtmod or absdelay
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -51,6 +38,7 @@ module dco(vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
 
   analog begin
     vs = V(vdd, vss);
+    // lines high connect (slower): na = 31 - acq, nt = 32 - trk
     na = 16*`LINE(a4) + 8*`LINE(a3) + 4*`LINE(a2) + 2*`LINE(a1) + `LINE(a0);
     nt = `LINE(t31) + `LINE(t30) + `LINE(t29) + `LINE(t28) + `LINE(t27) + `LINE(t26)
        + `LINE(t25) + `LINE(t24) + `LINE(t23) + `LINE(t22) + `LINE(t21) + `LINE(t20)
@@ -67,6 +55,7 @@ module dco(vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
     s = 1.0986123 / sin(`M_PI * min(max(f, 1e6) * T_EDGE, 0.45));
     V(ph) <+ PH0 + idt(f, 0.0);
     vck = 0.5 * vs * (1.0 + tanh(s * sin(2.0 * `M_PI * V(ph))));
+    // ck is smooth in phase: transistor loads need a step of a few ps
     V(ck, vss) <+ vck;
     V(ckb, vss) <+ vs - vck;
     V(per) <+ 1e9 * tp / (1.0 + 1e-6 * (KVDD * (vs - VNOM) * 1e3 + FTRIM_PPM));

@@ -1,20 +1,5 @@
-// loop_behav_cosim -- the loop model's digital part for d_cosim: the REF clock (with its phase
-// step), the behavioural retimer, TDC and counter (tdc_behav) reading the Verilog-A DCO's phase,
-// and the loop logic (adpll_cosim, the same block as in the transistor loop).
-// Ports in declaration order; the first element of a deck's bracket list is a port's MSB:
-//   din_ph  (32): DCO phase, cycles modulo 256, Q8.24      din_per (24): DCO period, ns, Q2.22
-//   dout_hi (14): done ref en band5 .. band0 acq4 .. acq0  dout_lo (32): trk31 .. trk0
-// (a d_cosim port of Icarus carries at most 32 bits; see rtl/cosim/adpll_cosim.sv).
-// REF: rising edge n at T_REF0 + n/F_REF_HZ; STEP_N phase steps at edges k0 + i STEP_EVERY,
-// alternately STEP_UI DCO periods (1/(FCW F_REF_HZ)) later and back (STEP_N = 0: none); 50% duty.
-// k0 = STEP_CYC, or, when STEP_CYC is 0, the REF edge STEP_AFTER_LOCK after the logic's lock
-// flag first rises; then every step goes one way, later when the tracking code is at 16 or
-// above (the code moves down) and earlier below it, so that no step drives the code onto a
-// rail. STEP_LOG: a line "step i k sign" a step (sign +1: later), and (steps after lock)
-// "done n" STEP_EVERY edges after the last, when the output `done` rises.
-// MODEL_LOG: a line a REF rising edge while the DCO runs: "n t_ref_ps ph period_ps", ph being
-// the DCO's phase at that edge in cycles, unwrapped from the start.
-// Parameters: the logic's (passed to adpll_cosim), the TDC's (passed to tdc_behav) and the run's.
+// loop_behav_cosim: the loop model's digital part for d_cosim
+// REF with its phase steps, behavioural TDC and counter, the loop logic
 `timescale 1ps/1fs
 module loop_behav_cosim #(
   parameter int  MODE = 1, FCW = 16, BAND = 32, ACQ = 16, TRK = 16,
@@ -41,8 +26,10 @@ module loop_behav_cosim #(
   parameter STEP_LOG = "",
   parameter MODEL_LOG = ""
 ) (
+  // deck bracket lists give a port's MSB first
   input  wire [31:0] din_ph,
   input  wire [23:0] din_per,
+  // a d_cosim port of Icarus carries at most 32 bits
   output wire [13:0] dout_hi,
   output wire [31:0] dout_lo
 );
@@ -76,6 +63,7 @@ module loop_behav_cosim #(
       // steps placed after lock: from the first REF fall with the lock flag up
       if (k0 < 0 && STEP_N > 0 && STEP_AFTER_LOCK > 0 && lo[1] === 1'b1) begin
         k0 = n + STEP_AFTER_LOCK;
+        // one way only: no step drives the code onto a rail
         sgn = (u_logic.fine >= 6'd16) ? 1 : -1;
       end
       if (k0 >= 0 && n == k0 && fs != 0)

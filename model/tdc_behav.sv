@@ -1,23 +1,5 @@
-// tdc_behav -- the retimer, the TDC and the DCO counter as behaviour, for the loop model. They
-// read the Verilog-A DCO's phase at the REF edge instead of timing its edges, so that the
-// analog time step can be coarse: the deck digitises the DCO's phase ph (cycles, modulo 256,
-// Q8.24) and period (ns, Q2.22) at every analog time point, and between two points the phase
-// advances at the constant rate 1/period (the bank codes change only on the logic's REF falling
-// edge). At REF's rising edge t_r, read T_READ later:
-//   ph_r  = ph_k + (t_r - t_k) / T                 phase at t_r from the latest sample (t_k, ph_k, T)
-//   e1    = first DCO rising edge (whole phase) at or after t_r + T_SU    (retimer, first flop)
-//   rrd   = e1 + T + T_RT                                                  (second flop)
-//   q     = rising edges counted up to the first DCO falling edge (phase k + 1/2) after rrd, mod 32
-//   TDC   t = rrd - t_r - T_START; C = floor(t / T_S) tap toggles (P = C div 5, c = C mod 5),
-//         r = t - C T_S; Vernier f = floor((r + m) / DELTA), 0..8, with the margin
-//         m = M_FAST + (OFF(c, P mod 2) - mean OFF + [P = 0] OFF_R0) DELTA
-// so that the decode of docs/design.md (D = C K_cf + f - off(c, P mod 2) - [P = 0] off_r0) with
-// the TDC's own offsets gives D = t / DELTA + M_FAST / DELTA - mean OFF - 1/2 on average: the
-// OFF_* and M_FAST here are the transfer the TDC bench measured, not the logic's calibration. Taps at rest p1..p5 = 1 0 1 0 1; tap k has toggled
-// P + [k <= c] times. When rrd comes within T_LAG after a p5 toggle the Gray counter has not
-// counted it yet (P - 1 is captured) and the decoder's parity fix restores it. Codes and count
-// change at rrd and hold until the next; nothing changes while the DCO is off (en low).
-// Times in ps (timescale 1ps/1fs).
+// tdc_behav: retimer, TDC and counter as behaviour, for the loop model
+// reads the DCO phase at the REF edge, so the analog time step can be coarse
 `timescale 1ps/1fs
 module tdc_behav #(
   parameter real T_S      = 24.0,   // ring stage delay
@@ -98,10 +80,12 @@ module tdc_behav #(
       pp     = cc / 5;
       c      = cc % 5;
       if (pp > 15) pp = 15;
+      // OFF_* and M_FAST: the TDC bench's transfer, not the logic's calibration
       mg     = M_FAST + (off_of(2 * c + pp % 2) - off_mean + ((pp == 0) ? OFF_R0 : 0.0)) * DELTA;
       f      = $rtoi($floor((r + mg) / DELTA));
       if (f > 8) f = 8;
       if (f < 0) f = 0;
+      // rrd within T_LAG of a p5 toggle: P - 1 captured, the parity fix restores it
       pcap   = (c == 0 && pp > 0 && r < T_LAG) ? pp - 1 : pp;
       m_n    = 4'(pcap) ^ (4'(pcap) >> 1);
       for (k = 1; k <= 5; k = k + 1) qm_n[k] = (k % 2) ^ ((pp + ((k <= c) ? 1 : 0)) % 2);

@@ -1,16 +1,5 @@
-// adpll_ctrl -- the loop logic, REF domain (250 MHz, falling edge), with its register block on
-// the tile's bus clock.
-//
-// Pipeline (design review L13, V5): REF's rising edge samples the phase; the held TDC code
-// (m, qm, qr) and DCO count q are captured at REF's fall; in the next cycle the decode and the
-// folded gains (one multiply from a code to the filter's sums, phase_fold) run the filter,
-// which registers the bank codes at the next fall: 1.5 REF cycles from the sampling edge to
-// the new code. phi_E itself, with the decoded code, is registered on that same edge for the
-// sequencer, the lock detector and observation. Constants and presets are registers
-// (adpll_regs); in a cold start the calibration's k, acquisition step ratio, delta/T_ref and
-// (c, parity) offsets replace the registers' seeds; their products with the loop gains are
-// registers too (they follow a register or the gear within three cycles).
-// Internal formats: D Q10.6; eps, phi_E Q5.12 (wrap +-16 UI); kp, ki Q16.16; I Q.16.
+// adpll_ctrl: the loop logic, REF domain (falling edge), with its register block
+// 1.5 REF cycles from the sampling edge to the new bank code
 module adpll_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,

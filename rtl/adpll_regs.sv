@@ -1,10 +1,5 @@
-// adpll_regs -- register block on the tile's bus clock.
-//
-// Configuration registers reset to the defaults below and are written by the tile's firmware
-// while the loop is idle (CTRL.start low); the REF domain reads them as quasi-static levels.
-// CTRL.start reaches the REF domain through a two-flop synchroniser (in adpll_ctrl). Status
-// bits are synchronised here; the multi-bit results are read once CAL_DONE or LOCK is seen.
-// Word addresses, 32-bit data; a read of an unused address returns 0.
+// adpll_regs: register block on the tile's bus clock
+// written while the loop is idle; the REF domain reads quasi-static levels
 module adpll_regs (
   input  logic        bus_clk,
   input  logic        rst_n,

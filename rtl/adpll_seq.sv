@@ -1,20 +1,5 @@
-// adpll_seq -- start-up sequencer, band and acquisition search, TDC and DCO normalisation,
-// acquisition gear and acquisition stepping, REF domain (falling edge).
-//
-// Cold start: bias settle (en high, mid codes) -> band search, binary over 6 bits with the
-// TDC in coarse mode, each trial the frequency error summed over 16 REF cycles (freq_meas),
-// then the +-1 neighbour check (design review L5) -> acquisition search likewise over 5 bits
-// -> TDC period normalisation: fine mode with the DCO off frequency (tracking code 32); at each
-// slip (a REF cycle counting N+-1 DCO edges) the code jumps by one DCO period, T_DCO/delta, less
-// the cycle's drift; four slips give delta/T_ref = 4 / (N * sum of jumps) -> DCO gain: error at
-// tracking codes 8 and 24 over 64 cycles each, k = fref/K_DCO = 16*64 / (facc(8) - facc(24)) ->
-// acquisition step ratio from the neighbour check -> the (c, parity) offsets by code density
-// (tdc_cal) with the DCO 0.004 to 0.004 + 1/k UI a cycle fast (its zero-error tracking code is
-// 8 + k facc(8)/64) -> the TDC period again, with those offsets -> re-zero, tracking with the
-// gear. Preset start: straight to the re-zero.
-// cal_fail: search ended at band 0 or 63 with the error beyond reach, k outside [k_min, k_max]
-// or not positive, no four slips within 2047 cycles, delta/T_ref outside half to twice its seed,
-// or the code density failed (tdc_cal); the DCO is then held at the nearest band.
+// adpll_seq: start-up sequencer, searches and normalisations, REF domain
+// on cal_fail the DCO is held at the nearest band
 module adpll_seq (
   input  logic               clk,           // REF, falling edge
   input  logic               rst_n,

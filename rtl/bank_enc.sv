@@ -1,7 +1,5 @@
-// bank_enc -- DCO bank codes in logic sense (larger code = faster DCO).
-// The tracking bank is unary: trk[i] = 1 for i < fine, so `fine` units are high. Each output
-// drives a kit inverter, whose output (the complement) is the analog bank line: an analog line
-// high connects its capacitor (slower), so a high logic bit removes one unit of capacitance.
+// bank_enc: DCO bank codes in logic sense (larger code = faster DCO)
+// each bit drives a kit inverter: a high bit removes a unit of capacitance
 module bank_enc #(
   parameter int UNITS = 32
 ) (

@@ -1,6 +1,5 @@
-// div_serial -- unsigned restoring division, one quotient bit a REF cycle.
-// start loads the operands; done rises WN cycles later with q = floor(n / d) (all ones when
-// d = 0, which the callers' range checks reject).
+// div_serial: unsigned restoring division, one quotient bit a REF cycle
+// q is all ones when d = 0, which the callers' range checks reject
 module div_serial #(
   parameter int WN = 40,
   parameter int WD = 24

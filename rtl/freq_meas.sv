@@ -1,9 +1,5 @@
-// freq_meas -- frequency error from the phase error's change, summed over a window.
-//
-//   facc = sum over the window of (phi(n) - phi(n-1)) = W * (N - f_DCO / f_REF)   UI
-// Each change is taken modulo 32 UI into [-16, 16), so the sum is exact while the DCO is
-// within 16 UI a REF cycle of N*f_REF (counts up to 31 a cycle). clr starts a window; acc adds
-// this cycle's change. Formats: phi Q5.12; facc signed Q11.12 (24 bits).
+// freq_meas: frequency error from the phase error's change over a window
+// facc = W * (N - f_DCO / f_REF) UI, exact within 16 UI a REF cycle
 module freq_meas (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,

@@ -1,8 +1,4 @@
-// lock_det -- lock and loss of lock, REF domain.
-//
-// lock: |phi_E| < lock_thr for 32 cycles in a row. lol: after the first lock, |phi_E| > lol_thr
-// for 8 cycles in a row, or the tracking code at a rail for 64 cycles in a row while rail_ok;
-// lol clears lock and stays until lock is reached again. lost pulses on the cycle lol rises.
+// lock_det: lock and loss of lock, REF domain
 module lock_det (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,

@@ -1,12 +1,5 @@
-// phase_det -- phase accumulators and phase error, REF domain (one update a REF cycle).
-//
-//   eps   = D * delta / T_DCO,  delta / T_DCO = N * (delta / T_ref)       (design review R8)
-//   phi_E = R_R - R_V + eps - 1/2, wrapped to [-16, 16) UI;  R_R += N each cycle
-// R_V is the held 5-bit DCO count q (modulo 32), so R_R is kept modulo 32 as well.
-// Start (rezero = 1): R_R := the integer that brings phi_E into [-1/2, 1/2), so that whatever
-// phase error the DCO has against REF at the start is kept (whole cycles only are removed).
-// Formats: d signed Q10.6 fine steps; inv_tdco unsigned Q0.28 (delta / T_DCO); eps and phi
-// signed Q5.12 UI, 17 bits, two's-complement wrap = the +-16 UI wrap.
+// phase_det: phase accumulators and phase error, REF domain
+// phi_E = R_R - R_V + eps - 1/2, wrapped to [-16, 16) UI
 module phase_det (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,

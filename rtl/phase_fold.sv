@@ -1,16 +1,5 @@
-// phase_fold -- one gain times the phase error, straight from the decoded TDC code, with one
-// multiply between a code and the sum (design review L13):
-//   phi_E  = (R_R - q) - 1/2 + D * delta/T_DCO,   D = C*K_cf + f - off(c, parity) - off_r0
-//   kx*phi = kx*(a - 1/2) + kc*(5P + c) + kf*(f - off)
-// kx is k*alpha or k*rho (geared); kc = kx*K_cf*delta/T_DCO and kf = kx*delta/T_DCO are
-// registered by the caller (they change only with the registers and the gear), kc5 = 5*kc as
-// well. All terms form one sum (one carry-save tree). In coarse mode D = C*K_cf + K_cf/2, so
-// the fine terms give way to kc/2. b is added in the same sum (the filter's integrator and
-// rounding).
-// a is R_R - q taken in -17..14: the sum wraps with the integer part, within 2 UI of phi_E's
-// own +-16 UI wrap (eps lies in 0..3 UI), which only moves where a 32 UI slip is counted.
-// Formats: ka Q16.16 tracking LSB per UI; kc, kc5 Q.28 LSB per coarse step; kf Q.28 LSB per
-// 1/64 fine step; off, off_r0 Q4.6 fine steps; s Q.28 tracking LSB.
+// phase_fold: one gain times the phase error, one multiply from the code
+// a in -17..14 wraps within 2 UI of phi_E's wrap: it only moves where a slip counts
 module phase_fold (
   input  logic               fine_en,
   input  logic [4:0]         a,        // R_R - q modulo 32

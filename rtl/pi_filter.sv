@@ -1,15 +1,5 @@
-// pi_filter -- type-II proportional-integral filter in positional form (design review R1).
-//
-//   I    += k*rho*phi_E          (held while the code sits at a rail and the step pushes past it)
-//   fine  = I + k*alpha*phi_E    (rounded and bounded to 0..FINE_MAX)
-// The sums come in resolved (phase_fold, with base28 = I << 12 added in the same carry-save
-// tree): x = I + k*rho*phi (+ 1/2 of I's LSB), I's candidate; y = I + (k*rho + k*alpha)*phi
-// (+ 1/2 code LSB), the code's; yh = I + k*alpha*phi (+ 1/2 code LSB), the code's when I is
-// held at a rail. The acquisition gear is already in the gains. Clamping I to 0..FINE_MAX
-// changes no code: the step of I and k*alpha*phi share phi's sign, and the code is clamped too.
-// load sets I to i_load and the code to its integer part (no step on that edge); adj moves I by
-// a signed amount (an acquisition step) on a running edge.
-// Formats: x, y, yh Q.28 tracking LSB; I, i_load, adj Q.16 tracking LSB in 32 bits.
+// pi_filter: type-II PI filter in positional form
+// clamping I to 0..FINE_MAX changes no code: I's step and the code share phi's sign
 module pi_filter #(
   parameter int FINE_MAX = 32
 ) (

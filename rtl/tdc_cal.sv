@@ -1,14 +1,5 @@
-// tdc_cal -- the ten (c, parity) offsets of the TDC by code density, REF domain (falling edge).
-//
-// The DCO runs slightly fast (about 0.004 UI a REF cycle), so the REF-to-DCO interval sweeps the
-// TDC's input range evenly and wraps once a sweep: a slip, a cycle that counts N+1 (or N-1) DCO
-// edges. The first slip marks the two coarse bins that the sweep covers only in part (the codes
-// just before and just after it); only samples strictly between them count. Over three sweeps,
-// per bin j = 2c + parity: n_j samples and s_j = sum of the Vernier count f, and
-//   off_j = s_j / n_j - K_cf / 2        (Q4.6)
-// so that D = C K_cf + f - off_j averages the centre of its bin. A bin the sweep never fills
-// keeps its seed. K_cf stays at its register value: the slip normalisation that follows scales
-// delta/T_ref to the K_cf in use. fail: no three sweeps within 24575 cycles.
+// tdc_cal: the ten (c, parity) offsets of the TDC by code density
+// off_j = s_j / n_j - K_cf / 2; a bin the sweep never fills keeps its seed
 module tdc_cal (
   input  logic               clk,
   input  logic               rst_n,

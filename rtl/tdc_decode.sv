@@ -1,17 +1,5 @@
-// tdc_decode -- held codes of the phase-scaled Vernier TDC to one code D in fine steps.
-//
-// Follows the TDC code definition of docs/design.md (frozen: the coarse arbiters are held from
-// rrd + 3 t_s, so qm is the decision that the launch used; ports and decode unchanged by it):
-//   P  = binary of the Gray rotation count m; P := P + 1 when its parity differs from NOT qm5
-//        (the counter was captured before it had counted the last p5 edge);
-//   s_k = qm_k ^ rest_k ^ P[0], rest = 1 0 1 0 (taps 1..4 at rest); c = ones in s_1..s_4;
-//   C  = 5P + c, the tap toggles since START;
-//   f  = ones in qr (the Vernier thermometer; counting ones tolerates bubbles);
-//   fine mode:   D = C*K_cf + f - off(c, P mod 2) - (P == 0 ? off_r0 : 0)
-//   coarse mode: D = C*K_cf + K_cf/2 (centre of the last stage step)
-// tests/rtl/tdc_decode_equal.test decodes the TDC bench's conversions here and in tcl/tdcmeas.tcl.
-// Formats: kcf unsigned Q3.8; off, off_r0 signed Q4.6 (fine steps); d signed Q10.6 (fine steps).
-// off is packed as ten 10-bit words, word index 2*c + (P mod 2).
+// tdc_decode: held TDC codes to one code D in fine steps
+// off is packed as ten 10-bit words, word index 2*c + (P mod 2)
 module tdc_decode (
   input  logic              fine_en,
   input  logic [3:0]        m,        // Gray count of p5 toggles, captured at rrd

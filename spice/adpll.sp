@@ -1,8 +1,5 @@
-* adpll.sp -- analog top of the per-tile ADPLL (parent: instantiates blocks, no devices of its own
-* but the REF input buffer, which is a kit cell).
-* Ports: supplies; REF pin; the 50 fF spine output; the bank lines at analog level (high = capacitor
-* connected, driven by the logic through kit inverters in the bench); the held TDC code and count for
-* the logic; rrd for the benches' timing.
+* adpll: analog top of the per-tile ADPLL
+* bank lines at analog level: high connects a capacitor
 .subckt adpll vdd vss ref_in clk_out en fine_en
 + band5 band4 band3 band2 band1 band0
 + acq4 acq3 acq2 acq1 acq0

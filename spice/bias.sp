@@ -1,12 +1,8 @@
-* bias -- light starving bias for the DCO ring (vbn, vbp) and the duty amplifier (vbn).
-* vbn is the gate voltage of a diode nmos fed by a pair of series pmos that en turns fully on: the
-* current comes from transistors (a triode pmos pair into a diode), not from a resistor, and the
-* branch has no zero-current state, so it cannot rest at zero: while en is high it starts
-* by itself. vbp is the diode voltage of a pmos that carries a mirror of the same current, so the
-* ring's header and footer are biased alike. en low pulls vbn to vss and vbp to vdd (ring off).
+* bias: light starving bias for the DCO ring and the duty amplifier
 .subckt bias vdd vss en vbp vbn
 Npi  enb en  vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ en inverter: static, minimum size
 Nni  enb en  vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ en inverter
+* triode pair into a diode: no zero-current state, so it starts by itself
 Npa1 a1  enb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ current source of branch A: triode pair, ~25 uA at tt
 Npa2 vbn enb a1  vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ second gate of the pair (long channel: less spread with Vds)
 Nna  vbn vbn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ diode: vbn sits ~0.2 V above threshold (light starving)

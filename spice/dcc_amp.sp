@@ -1,18 +1,8 @@
-* dcc_amp -- integrating amplifier of the duty corrector: a two-stage Miller integrator.
-* Stage 1: nmos pair (four in series a side) with a pmos mirror (four in series); stage 2: a pmos
-* common-source stage with a mirrored nmos load. The integrating capacitor Ci, with Rz in series,
-* is the Miller capacitor from vc back to stage 1's output: vc falls while inp > inn
-* (gain -gm1/sC), and Rz (less 1/gm2) puts a zero near 150 MHz for phase margin against the
-* detector's two poles. Stage 1's output sits at its mirror's gate voltage whatever vc is, so the
-* offset does not move with vc (the single-stage form moved 20 mV over vc = 0.22..0.45 V at ss).
-* Offset (sigma(Vt) = avt1/sqrt(nfin)): pair 4 x 64 fins a side (about 1.0 mV a side), mirror
-* 4 x 24 fins at higher inversion (enters times gm_p/gm_n, about 0.35): about 1.7 mV sigma in all,
-* 5 mV at 3 sigma; stage 2 enters divided by stage 1's gain.
-* Currents: the tails mirror the bias diode (2 fins) through four 1-fin devices in series,
-* about 4 uA at tt (2.3 uA at ss, 5.6 uA at ff) each.
-* en low: both tails open and vc rests at inn (the vdd/2 reference): a short start-up.
+* dcc_amp: two-stage Miller integrator of the duty corrector
 .subckt dcc_amp vdd vss vbn en inp inn vc
 * stage 1
+* offset about 1.7 mV sigma; o1 sits at the mirror gate whatever vc is
+* (the single-stage form moved 20 mV over vc = 0.22..0.45 V at ss)
 Nn1a d1  inp s1a vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06  $ input pair: four in series, weak inversion
 Nn1b s1a inp s1b vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 Nn1c s1b inp s1c vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
@@ -29,6 +19,7 @@ Np2a o1  d1 m2a vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.
 Np2b m2a d1 m2b vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
 Np2c m2b d1 m2c vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
 Np2d m2c d1 vdd vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
+* tails about 4 uA at tt (2.3 uA ss, 5.6 uA ff)
 Nt1a t   vbn ta  vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ tail: four 1-fin in series off the 2-fin bias diode
 Nt1b ta  vbn tb  vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nt1c tb  vbn tc  vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

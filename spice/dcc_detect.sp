@@ -1,6 +1,5 @@
-* dcc_detect -- duty detector: two RC sections average the spine (0.5 ns each at tt; the second
-* takes the ripple at 2 GHz down to about 20 mV peak to peak), and a divider gives vdd/2 with the same RC
-* filtering so that supply steps reach both amplifier inputs alike.
+* dcc_detect: RC average of the spine and a filtered vdd/2
+* equal filtering so that supply steps reach both amplifier inputs alike
 .subckt dcc_detect vdd vss in avg ref
 R1 in  a1  {10k*rscale}
 C1 a1  vss {50f*cscale}

@@ -1,17 +1,12 @@
-* dco -- the digitally controlled oscillator: a 5-stage lightly starved ring (dco_stage), a 6-bit
-* binary band bank split over n2 and n4 with a local driver per bit (dco_band), a 5-bit binary
-* acquisition bank (dco_acq) and a 32-unit unary tracking bank (32 dco_trk, pmos varactors) on n3,
-* and buffered taps ck/ckb from n1 through kit inverters. Bank lines: high connects the capacitance
-* (slower). en low stops the ring with n1 high. n1, the tap, is driven from an unloaded node, so its
-* edges stay sharp in every band; the banks sit on n2, n3 and n4. Devices: 40 (ring) + 48 (band,
-* with its drivers and clamps) + 20 (acquisition) + 32 (tracking) + 8 (taps, kit) = 148.
-* Stage 1 takes en; stages 2-5 tie en to vdd so that every stage has the same delay.
+* dco: starved 5-stage ring with band, acquisition and tracking banks
+* stages 2-5 tie en to vdd so that every stage has the same delay
 .subckt dco vdd vss en vbp vbn band5 band4 band3 band2 band1 band0 acq4 acq3 acq2 acq1 acq0 trk31 trk30 trk29 trk28 trk27 trk26 trk25 trk24 trk23 trk22 trk21 trk20 trk19 trk18 trk17 trk16 trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 ck ckb
 Xs1 vdd vss en  vbp vbn n5 n1 dco_stage
 Xs2 vdd vss vdd vbp vbn n1 n2 dco_stage
 Xs3 vdd vss vdd vbp vbn n2 n3 dco_stage
 Xs4 vdd vss vdd vbp vbn n3 n4 dco_stage
 Xs5 vdd vss vdd vbp vbn n4 n5 dco_stage
+* banks on n2, n3, n4; the tap n1 stays unloaded for sharp edges
 Xband vdd vss n2 n4 band5 band4 band3 band2 band1 band0 dco_band $ band bank: halves on n2 and n4, local drivers
 Xacq vdd vss n3 acq4 acq3 acq2 acq1 acq0 dco_acq
 Xt31 vdd n3 trk31 dco_trk

@@ -1,12 +1,7 @@
-* dco_acq -- the DCO's 5-bit binary acquisition bank: nmos switches from the ring node to
-* capacitors, on while their line is high (high connects: slower); the switch on the ring side, as
-* in dco_band, so that an off bit leaves only its junction and never conducts backwards. The LSB is
-* held to at most 0.7 of the tracking bank's 32-unit range at every corner (measured at 4 GHz; the
-* varactor units switch less at ss than the capacitors do), so that a hand-off between acquisition
-* codes fits within the tracking range. A one-fin inverter per line (lb, the line inverted) turns
-* on a clamp on an off bit's inner plate, so no plate floats and an off bit's load has no memory;
-* the switches are small enough for the logic's INVx1 line to hold their gates.
+* dco_acq: 5-bit binary acquisition bank (high connects: slower)
+* LSB at most 0.7 of the tracking range at every corner, for hand-offs
 .subckt dco_acq vdd vss n acq4 acq3 acq2 acq1 acq0
+* switch on the ring side: an off bit never conducts backwards
 N4 n acq4 x4 vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ 16 units of 4 fins
 C4 x4 vss {16.8f*cscale} $ 16 units of 1.05 fF
 Npi4 lb4 acq4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

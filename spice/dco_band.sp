@@ -1,16 +1,9 @@
-* dco_band -- the DCO's 6-bit binary band bank, both halves: nmos switches from ring nodes to
-* capacitors, on while their line is high (high connects: slower). One half sits on n2 (na), the
-* other on n4 (nb), so that no single stage carries the whole range. The switch is on the ring side
-* (node - nmos - capacitor - vss), so an off bit never conducts below vss. Each bit of a half is
-* 2^k units of 24.5 fF behind 2^k x 12 fins (the switch's R*C a small part of a slow band's edge);
-* the switches' junctions and a fixed load set the top band.
-* Local driver per bit, shared by both halves: the logic's kit INVx1 line could not hold the large
-* switches' gates against the ring swing coupled through them (the large bits switched less per
-* unit and the band code ran backwards at the carries), so each line drives a one-fin inverter (lb)
-* and a second inverter (g) that holds both halves' gates: 2^k fins, equal gate R*C for every bit.
-* lb (the line inverted) also turns on a clamp on each off bit's inner plate: no plate floats, so an
-* off bit's load does not depend on where its plate was left (code history).
+* dco_band: 6-bit binary band bank, halves on n2 and n4
+* switch on the ring side: an off bit never conducts below vss
 .subckt dco_band vdd vss na nb band5 band4 band3 band2 band1 band0
+* local driver per bit: the logic's INVx1 line could not hold the large
+* gates against the coupled ring swing (band code ran backwards at carries)
+* plate clamps: an off bit's load does not depend on code history
 * bit 5: 32 units a half
 Npd5 lb5 band5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ one small gate on the logic's line
 Nnd5 lb5 band5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

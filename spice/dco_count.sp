@@ -1,10 +1,5 @@
-* dco_count -- 5-bit synchronous count of DCO rising edges, with a capture register.
-* Count: five TSPC flops (tspc_dff) on ck; bit k toggles when bits k-1..0 are all 1
-* (d_k = q_k xor and(q_k-1..q_0)); one AND and one XOR level between flops, short enough for
-* ck at 9.5 GHz at ff (1.15 x its top band). Next-state logic and the capture clock gate are kit cells.
-* Capture: en = rrd and not(rrd one DCO edge later) is high from rrd's rise to the next rising
-* edge, so gck = !ck and en is one clean low-phase pulse: the capture flops take the count on the
-* first DCO falling edge after rrd rises and hold it (their keepers) until the next capture.
+* dco_count: 5-bit synchronous count of DCO edges with a capture register
+* one AND and one XOR level between flops: ck at 9.5 GHz at ff
 .subckt dco_count vdd vss ck rrd q4 q3 q2 q1 q0
 * count flops
 Xb0 vdd vss ck c0b c0 c0b tspc_dff
@@ -21,6 +16,7 @@ Xx2 vss vdd c2 t2 d2 XOR2xp5_ASAP7_75t_L
 Xx3 vss vdd c3 t3 d3 XOR2xp5_ASAP7_75t_L
 Xx4 vss vdd c4 t4 d4 XOR2xp5_ASAP7_75t_L
 * capture enable and gated capture clock
+* gck: one low-phase pulse, capture on the first falling edge after rrd
 Xr2 vdd vss ck rrd r2 r2b tspc_dff
 Xen vss vdd rrd r2b enb NAND2xp5_ASAP7_75t_L
 Xgk vss vdd ck enb gck NOR2xp33_ASAP7_75t_L

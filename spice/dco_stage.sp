@@ -1,9 +1,5 @@
-* dco_stage -- one stage of the DCO's 5-stage ring: a lightly starved inverter whose pull-up and
-* pull-down are stacked pairs (two gates in series: twice the minimum length, for lower flicker),
-* in NAND form with en: en low cuts the pull-down and holds out high, so that a stopped ring rests
-* in one known state. The ring's parent ties en to vdd in four stages, which keeps every stage's
-* delay the same. Sizes: the stage drive sets the tracking step (Hz per fF on a ring node), so the
-* stacks are wide; the starving devices are wider still and biased well on (light starving).
+* dco_stage: one stage of the starved ring, NAND form with en
+* stacked pairs: twice the minimum length, for lower flicker
 .subckt dco_stage vdd vss en vbp vbn in out
 Nps  sp  vbp vdd vdd pmos_lvt l=20n nfin=240 asej=2.203e-13 adej=2.203e-13 psej=6.548e-06 pdej=6.548e-06 $ starving header: 1.5x the stack, biased well on: the ring keeps ~0.84 of its unstarved speed
 Np1  pm  in  sp  vdd pmos_lvt l=20n nfin=160 asej=1.469e-13 adej=1.469e-13 psej=4.388e-06 pdej=4.388e-06 $ stacked pair, upper gate: the drive sets Hz per fF on a node (the tracking step)

@@ -1,9 +1,5 @@
-* edge_adjust -- duty-adjusting inverter. The pull-up is starved by a pmos and the pull-down by
-* an nmos, both gated by the one control vc: raising vc slows the output's rise and speeds its
-* fall, so out's high time shrinks (and, after the odd buffer chain, the spine's high time grows).
-* Measured in the duty bench at tt, 2 GHz: vc = 0.42 V corrects 40% input and 0.24 V corrects 60%,
-* about 55 ps of edge skew for each 0.1 V; the needed +-50 ps sits well inside vc's 0.1..0.6 V.
-* en low opens the pull-down and pulls out high: the spine then rests low.
+* edge_adjust: duty-adjusting inverter, both edges starved by vc
+* about 55 ps of edge skew per 0.1 V of vc at tt
 .subckt edge_adjust vdd vss in vc en out
 Npc sp vc  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ starving pmos: pull-up current set by vdd - vc
 Np1 out in sp  vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ switching pmos, next to the output for a sharp start

@@ -1,9 +1,5 @@
-* retimer -- REF sampled on DCO rising edges by two static master-slave flops. The first flop
-* resolves a REF edge that falls near a DCO edge; the second gives it one more DCO period, so rrd
-* rises (falls) one DCO period after the first DCO rising edge that follows REF's rise (fall).
-* rrd clocks the TDC's 13 sense-amplifier arbiters (about 0.5 fF each) and the rotation-counter
-* capture: about 8 fF with wires, driven by a 6-fin output inverter.
-* Static transmission-gate flops (no dynamic node): rrd must not glitch while it is held.
+* retimer: REF sampled on DCO rising edges by two master-slave flops
+* static flops, no dynamic node: rrd must not glitch while held
 .subckt retimer vdd vss ref ck rrd
 * local clock phases: ckb = !ck, ckp = ck (one inverter load on the DCO tap)
 Np0 ckb ck  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ drives 4 transmission gates and 4 clocked keepers

@@ -1,13 +1,5 @@
-* sa_arbiter -- sense-amplifier arbiter with SR latch.
-* q = d sampled at ck's rising edge, held (SR latch) until the next rising edge of ck.
-* The sense-amplifier flop with its narrow metastability window follows "A Wide-Range,
-* High-Resolution, Compact, CMOS Time to Digital Converter", section 4.
-* ck low: both sense nodes precharged high, the latch holds. ck high: the pair compares d with its
-* local complement db and the cross-coupled pair regenerates; a sense node low sets the latch.
-* db lags d by one small inverter: a constant offset, the same in every arbiter, calibrated.
-* hold high freezes the latch whatever the sense nodes do: the coarse arbiters are frozen before
-* the launch decodes them, so that the reported code is the decision the launch used (a late
-* resolution cannot change it afterwards). The Vernier and counter arbiters tie hold low.
+* sa_arbiter: sense-amplifier arbiter with SR latch
+* db lags d by one inverter: a constant offset, calibrated
 .subckt sa_arbiter vdd vss d ck hold q qb
 Ndbn db d vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ local complement of d: two fins, so that db follows d
 Ndbp db d vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ closely; a falling d still decides some ps later than a rising one (the (c, parity) offsets)
@@ -22,6 +14,7 @@ Np5 sn ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08
 Np6 sp ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Np7 a1 ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08    $ precharge of the pair's drains: no memory of the last decision
 Np8 a2 ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* hold freezes the latch, so a late resolution cannot change a decoded code
 * SR latch of two OAI21 gates, q = NOT((sn OR hold) AND qb): with hold low a NAND latch (sn low,
 * d was high, sets q; sp low resets it; both high holds); with hold high two cross-coupled inverters.
 Nq1p q sn yq vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07    $ set pull-up in series with hold's: two fins, sets as fast as one fin alone

@@ -1,12 +1,5 @@
-* tdc -- phase-scaled Vernier TDC (parent: leaves only).
-* REF's rising edge (START) starts the phase-regulator ring (tdc_ring); the Gray counter (tdc_rot)
-* counts the passes of tap 5; RRD strobes the five coarse arbiters (qm) and captures the counter
-* (m) with four more; tdc_launch starts the slow line from tap c+2 one rotation later and the fast
-* line from RRD through its replica; the Vernier (vernier) resolves the last stage step (qr).
-* Code definition: docs/design.md, "TDC: code definition"; as built: docs/tdc.md.
-* All outputs are SR latches, held from the conversion's end until the next RRD. The coarse
-* arbiters' latches are frozen (hold, from the launch's replica) from RRD + 3 t_s until RRD falls:
-* the launch's select and the reported qm are the same decisions, however late an arbiter resolves.
+* tdc: phase-scaled Vernier TDC, parent of the ring, launch and Vernier
+* coarse latches frozen from RRD + 3 t_s: select and qm are the same decisions
 .subckt tdc vdd vss ref rrd fine_en m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 qr6 qr5 qr4 qr3 qr2 qr1 qr0
 xring vdd vss ref start p1 p2 p3 p4 p5 tdc_ring
 xcm1 vdd vss pt1 rrdb hold qm1 qmb1 sa_arbiter

@@ -1,36 +1,4 @@
-* tdc_launch -- launch of the phase-scaled Vernier TDC's fine conversion, tap buffers, RRD buffer.
-* Slow line: the toggle of tap c+2 one rotation later (T_nor + 2 t_s after tap c's last toggle),
-* true or complement so that it is a rising edge. Fast line: RRD through a 7-stage replica of the
-* ring stage plus margin m. The slow edge leads the fast one by r + m (r = RRD minus tap c's
-* toggle): "A Wide-Range, High-Resolution, Compact, CMOS Time to Digital Converter", section 3.1
-* (a later buffer output is tapped into the Vernier line against a delayed replica of the clock,
-* because the tap-select decode takes time) and "Design of a phase-scaled Vernier TDC", section 3.4.
-* Tap buffers: each ring tap drives one inverter only (pb = NOT p), which drives a second
-* (pt = p, delayed); the coarse arbiter samples pt, the polarity mux takes pt or pb. The ring's
-* load is then the same whatever the arbiters hold and whether they sample or precharge.
-* Select: the ring's wavefront is where two neighbouring coarse arbiters agree (in an odd
-* inverting ring p_k = p_(k+1) only between tap k's toggle and tap k+1's), so
-* e_c = XNOR(qm_c, qm_(c+1)), c = 1..5 (qm_6 = qm_1; c = 5 is c = 0), selects tap c+2 (mod 5).
-* Polarity: the launch edge takes tap j from NOT qm_j to qm_j, so x_j = qm_j ? pt_j : pb_j rises.
-* Both are transmission-gate muxes steered by the arbiters' q and qb.
-* Hold: replica stage 3's buffered complement (RRD + 3 t_s and two inverters) freezes the coarse
-* arbiters' latches until RRD falls. A boundary arbiter still unresolved then keeps the value its
-* latch holds, and the select decodes that same value: the launched tap is always c+2 of the
-* reported code, and for a tap at the strobe either value is right within the Vernier window.
-* The select then settles before tap c+2's second toggle (at least RRD + 6 t_s) with 3 t_s less
-* two inverters and the XNOR to spare (L1).
-* Arm: replica stage 4 (RRD + 4 t_s) enables the tap NAND3s, after tap c+2's first toggle (at most
-* RRD + 2 t_s) and before its second (at least RRD + 6 t_s): the arbiters' settling glitches are
-* blocked, and the decode has until RRD + 6 t_s - m.
-* en (fine_en) low holds the replica's first stage (a NAND like the ring's) high: neither line
-* starts, the Vernier is parked.
-* The fast path repeats the slow path's falling-tap branch after the replica: inverter, open gate,
-* NAND3, NAND5.
-* Margin m: the replica's tap capacitors, 17% below the ring's, centre the advance r + m (less
-* the Vernier arbiters' balance, about -9 ps at tt) in the window [-delta, 8 delta) of f = 0..8,
-* where r runs from about -15 to +14 ps at tt (the coarse arbiters decide 10 to 15 ps after the
-* strobe, later for a falling tap): 0.1 fF on each replica tap moves it 12.5 ps at tt. Being a
-* fraction of the stage delay, m scales with t_s.
+* tdc_launch: launch of the Vernier conversion, tap buffers, RRD buffer
 .subckt tdc_launch vdd vss p1 p2 p3 p4 p5 q1 q2 q3 q4 q5 qb1 qb2 qb3 qb4 qb5 rrd en slow fast rrdb hold pt1 pt2 pt3 pt4 pt5 pb5
 * RRD buffer: drives the clocks of the 5 coarse and 4 counter arbiters and the replica.
 Nr1n rr1 rrd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -38,6 +6,7 @@ Nr1p rr1 rrd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Nr2n rrdb rr1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07   $ about 40 fins of clock load
 Nr2p rrdb rr1 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 
+* margin m: replica taps 17% below the ring's, 0.1 fF moves it 12.5 ps at tt
 * replica stage 1: NAND(rrdb, en); the ring stage's cell and tap load
 N1re r1 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N1ra r1 rrdb ru1 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -65,6 +34,7 @@ N3rd rd3 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 N3ln rl3 r3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N3lp rl3 r3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ctap3 r3 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+* hold: an unresolved coarse latch keeps its value, which the select decodes
 Nh1n hb rl3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ hold buffer: rl3 carries the load of a ring tap's pt inverter
 Nh1p hb rl3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nh2n hold hb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07   $ drives 5 latches (30 fins of gate)
@@ -103,6 +73,7 @@ N7rb ru7 r6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.2
 N7rc r7 r6 rd7 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N7rd rd7 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Ctap7 r7 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+* arm at RRD + 4 t_s: after tap c+2's first toggle, before its second
 * fast path after the replica, as a falling tap's branch: buffer inverter, open gate, NAND3
 Nfin xfb r7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ stage 7's tap buffer
 Nfip xfb r7 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

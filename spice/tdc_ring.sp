@@ -1,14 +1,5 @@
-* tdc_ring -- phase-regulator ring of the phase-scaled Vernier TDC: a NAND stage and four
-* inverting stages, taps p1 (NAND output) to p5, with the START buffer.
-* The ring cuts the REF-to-RRD interval into stage steps t_s (21.5 ps at tt); one pass of the
-* edge round the ring is T_nor = 5 t_s ("Design of a phase-scaled Vernier TDC", section 3.4).
-* START (REF buffered) high opens the NAND and the edge runs; START low forces p1 high and the ring
-* rests at p1..p5 = 1 0 1 0 1. It runs only from REF's rising edge to its falling edge.
-* Balanced NAND: every stage is the same two-input NAND-structured cell (section 5.2.1: equal delay
-* in odd and even rotations). In stages 2 to 5 the second input is tied high, so the only difference
-* between the NAND and the others is where its second input comes from. Pull-up: two series pmos of
-* two fins (the stacked pair, a longer channel) beside the second input's pmos; pull-down: the input
-* nmos of one fin over the second input's nmos of two fins: rise and fall equal within 1% at tt.
+* tdc_ring: phase-regulator ring of the TDC, a NAND and four stages
+* same NAND cell in every stage: equal delay in odd and even rotations
 .subckt tdc_ring vdd vss ref start p1 p2 p3 p4 p5
 * START buffer: two inverters; it drives the NAND's second input and the counter's reset.
 Nb1n rb ref vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07

@@ -1,16 +1,5 @@
-* tdc_rot -- Gray rotation counter of the phase-regulator ring, counting both edges of p5.
-* g3..g0 is the reflected Gray code of P, the number of p5 toggles since START (one bit changes
-* a pass, so a capture on an edge is off by at most one, which the coarse arbiters' parity
-* settles). The both-edge count follows "Design of a phase-scaled Vernier TDC", section 3.4.
-* Input b0 = NOT p5 (the launch's inverted tap 5), which is bit 0 of P in binary.
-* Four master-slave toggle flops in a ripple. Flop k: master gate (open while its clock is low)
-* from Q_k into a_k; an_k = NOT a_k (a static copy: the master node drives gates only, no charge
-* sharing with the slave); slave gate (open while the clock is high) from an_k into c_k;
-* cb_k = NOT c_k, Q_k = g_k = NOT cb_k. Q_k toggles on the clock's rising edge; a_k on its falling
-* edge, and a_k is the next binary bit b_(k+1): flop k+1's clock is NOT an_k, its complement an_k.
-* START low pulls every c_k low: g = 0000; with the ring at rest every clock is low, the masters
-* follow (a_k = 0) and the chain rests consistently. The slave nodes are dynamic while the clock
-* is low, for a conversion only (under 1.5 ns); the code is captured at RRD by the TDC's arbiters.
+* tdc_rot: Gray rotation counter of the ring, both edges of p5
+* slave nodes dynamic while the clock is low: one conversion only
 .subckt tdc_rot vdd vss b0 start g3 g2 g1 g0
 Nrn rst start vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ reset = NOT start
 Nrp rst start vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

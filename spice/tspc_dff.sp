@@ -1,7 +1,5 @@
-* tspc_dff -- true single-phase clocked D flop, rising-edge triggered (Yuan-Svensson, nine
-* devices), with an output inverter and a weak keeper on the last stage so that it holds while
-* its clock rests low (the count capture is clocked once a reference cycle). q = d sampled at the
-* rising edge of ck, qb its complement.
+* tspc_dff: TSPC D flop, rising edge, with output inverter
+* weak keeper: holds while the clock rests low
 .subckt tspc_dff vdd vss ck d q qb
 * stage 1, p-latch: x = !d while ck is low, held while ck is high
 Np1 a  d  vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07  $ two pmos in series: 2 fins to match the 1-fin pull-down

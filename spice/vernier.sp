@@ -1,9 +1,5 @@
-* vernier -- the phase-scaled Vernier TDC's fine line: 8 stages and 8 sense-amplifier arbiters.
-* Parent: instantiates leaves only. The slow edge enters ahead by r + m and the fast one gains
-* delta a stage; arbiter i reads 1 while the slow edge still leads after stage i+1, so f, the
-* number of ones, is (r + m)/delta ("Design of a phase-scaled Vernier TDC", sections 3.2 and 3.4,
-* eq. 9). qr0 is the first stage's arbiter. Inverting end loads keep the last stage loaded as
-* the others (in vernier_stage instances whose outputs are left open).
+* vernier: fine line of the TDC, 8 stages and 8 arbiters
+* end stage with open outputs loads the last stage as the others
 .subckt vernier vdd vss slow_in fast_in qr7 qr6 qr5 qr4 qr3 qr2 qr1 qr0
 xst0 vdd vss slow_in s1 fast_in f1 vernier_stage
 xst1 vdd vss s1 s2 f1 f2 vernier_stage

@@ -1,8 +1,5 @@
-* vernier_stage -- one Vernier stage: a slow and a fast inverter pair, both non-inverting.
-* delta = tau_slow - tau_fast, the fine step. Equal structure in both lines ("A Wide-Range,
-* High-Resolution, Compact, CMOS Time to Digital Converter", section 3.1, eq. 2: only the
-* differential delay counts), so supply and temperature move both lines alike.
-* si/so: slow line in/out (drives the arbiter's d); fi/fo: fast line in/out (drives its ck).
+* vernier_stage: one stage, slow and fast non-inverting pairs
+* equal structure in both lines: only the differential delay counts
 .subckt vernier_stage vdd vss si so fi fo
 Ns1n sm si vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ slow: one fin each against the fast pair's two sets delta (no trim capacitor)
 Ns1p sm si vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -1,8 +1,4 @@
-# cputime.tcl -- the CPU-minutes each bench took in a signoff run, per corner, from the
-# `cpu_min = N` figure every bench prints (its ngspice runs' user + system time).
-# Usage: tclsh tcl/cputime.tcl build/signoff/NAME
-# Prints a table and the total; a bench folder whose log has no cpu_min is listed as missing.
-# Errors when the folder holds no bench logs at all.
+# cputime: CPU minutes of each bench in a signoff run, per corner
 namespace eval cputime {}
 proc cputime::scan {dir} {
     set rows {}

@@ -1,9 +1,5 @@
-# dcochar.tcl -- characterisation of the transistor DCO at the bench's corner: code points measured
-# in one transient of the bias and the DCO, driven as the logic drives them, and the period model
-#   T = t0 + sum_i wband_i*(1 - b_i) + wacq*(31 - acq) + wtrk*(32 - trk)
-# fitted to them; then a second transient at the codes nearest 4 GHz for K_DCO and supply pushing.
-# Codes are the logic's (a larger code is a faster DCO; each bank line is the code bit inverted).
-# Every run settles >= 10 ns before its first window and the first window is discarded.
+# dcochar: characterisation of the transistor DCO and its period model
+# a larger code is a faster DCO; each bank line is the code bit inverted
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] freq.tcl]
 namespace eval dcochar {
@@ -35,6 +31,7 @@ proc dcochar::therm {val n} {
 }
 
 # Period of the model at a code point. m: dict with t0_s wband_s {w5..w0} wacq_s wtrk_s.
+# T = t0 + sum_i wband_i*(1 - b_i) + wacq*(31 - acq) + wtrk*(32 - trk)
 proc dcochar::period {m band acq trk} {
     set b [dcochar::bits $band 6]
     dcochar::bits $acq 5

@@ -1,9 +1,5 @@
-# duty.tcl -- duty cycle, settling, worst case, mean power, and the counter's count check.
-#
-# Duty is measured at 50%-of-vdd crossings: each cycle runs from one rising crossing to the next,
-# and its duty is the time from the rising crossing to the following falling crossing over the
-# cycle's length. Every procedure errors on input it cannot judge (unequal lists, too few edges,
-# an empty window, a value that is not a number); none returns a default.
+# duty: duty cycle, settling, worst case, power and the count check
+# duty at 50%-of-vdd crossings, rising to falling over the cycle
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 namespace eval duty {}

@@ -1,7 +1,4 @@
-# freq.tcl -- frequency of an oscillator's output from its waveform, and the overlap of adjacent
-# bands of a DCO. Every failure is an error: too few cycles in a window, a window outside the
-# data, a value that is not a number, a band that is missing or out of order. Nothing here
-# returns a default.
+# freq: oscillator frequency from a waveform and DCO band overlap
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 namespace eval freq {}

@@ -1,27 +1,5 @@
-# lock.tcl -- lock, settling, frequency error and power of a loop run, from crossing times.
-#
-# Inputs are lists of times in seconds: `ref`, the REF pin's rising crossings; `clk`, clk_out's
-# rising crossings (both from spice::crossings); and a sampled supply current (t, i), the
-# current drawn from vdd (positive). REF cycle n runs from ref edge n to edge n+1; edges and
-# cycles are counted from 0, the first REF edge of the run.
-#   dt_n     time from REF edge n to the first clk_out rising edge at or after it
-#   unwrap   dt wraps at one DCO period; dt_n is moved by whole local DCO periods to lie
-#            within half a period of its unwrapped neighbour dt_(n-1)
-#   settle   dt_final = mean of the last 8 unwrapped dt_n; settle_cycles = the first n from
-#            which |dt_m - dt_final| <= 10 ps for every m >= n; settled when that n is at or
-#            before the first of the last 8
-#   ppm      mean clk_out frequency over the last 8 REF cycles: whole clk_out periods from
-#            the edge that ends dt at the window's first REF edge to the one that ends dt at
-#            its last, against N times the REF frequency of the same 8 cycles
-#   pins     lock::lock: a run of at least 40 REF cycles, settled by cycle 32 (and so held to
-#            the end), and |ppm| <= 500; the pin half of the verdict, which a DCO running free
-#            300 ppm off passes: it is not a lock decision by itself
-#   verdict  lock::verdict: the pin half, and over the last 8 REF cycles the logic's phase
-#            error |phi_E| < 1/16 UI and its tracking code off both rails (0 and 32), from the
-#            logic's observation log (lock::read_log); the one lock decision of model and loop
-#   power_mw trapezoidal mean of the supply current over the last 8 REF cycles, times vdd
-# Every failure is an error: a missing, empty, unsorted or non-numeric list, or too few edges
-# or cycles to decide. Nothing here returns a default.
+# lock: lock, settling, frequency error and power of a loop run
+# times in seconds; REF cycle n runs from ref edge n to edge n+1
 package require Tcl 8.6
 if {[info commands ::spice::isnum] eq ""} {
     source [file join [file dirname [file normalize [info script]]] spice.tcl]

@@ -1,17 +1,5 @@
-# loopgain.tcl -- the type-II phase-domain loop in the z-domain: bandwidth, peaking, poles.
-#
-# One sample a REF cycle; x = z^-1 = exp(-j*2*pi*f/f_ref). Phase in DCO unit intervals.
-#   filter, positional (the plan):   D(x) = alpha + rho/(1 - x)          I += rho*phi; fine = I + alpha*phi
-#   filter, increment (before R1):   D(x) = (alpha + rho/(1 - x))/(1 - x) fine += alpha*phi + rho*sum(phi)
-#   DCO:                             x/(1 - x)   a code set after edge n moves the phase first
-#                                                sampled at edge n+1 (frequency integrates to phase)
-#   latency:                         x^L         L whole REF cycles of logic between them
-#   open loop   G = g * D(x) * x^L * x/(1 - x),  g the normalised loop gain (1 = nominal)
-#   closed loop H = G/(1 + G)  (REF phase to DCO phase)
-# The x of the DCO is the sample delay of an integrator, not latency: L = 1 (the logic's one
-# REF cycle) reproduces the plan's 5.8 MHz and 1.4 dB; the same G without it, read at L = 1,
-# gives 5.1 MHz and 1.3 dB (tests/loopgain.test shows both).
-# Every procedure checks its loop first and errors on a bad one; nothing returns a default.
+# loopgain: the type-II phase-domain loop in the z-domain
+# one sample a REF cycle, x = z^-1; phase in DCO unit intervals
 package require Tcl 8.6
 if {[info commands ::spice::isnum] eq ""} {
     source [file join [file dirname [file normalize [info script]]] spice.tcl]
@@ -70,6 +58,8 @@ proc loopgain::padd {a b} {
 
 # The loop as a dict of x-polynomials: num (G's numerator), den (G's denominator) and
 # char = den + num (1 + G = char/den; H = num/char).
+# the DCO's x is an integrator's sample delay, not latency: with L = 1
+# it gives the plan's 5.8 MHz and 1.4 dB (5.1 MHz and 1.3 dB without it)
 proc loopgain::model {g alpha rho L {form positional} {fref 250e6}} {
     loopgain::check $g $alpha $rho $L $form $fref
     # D(x) = (alpha + rho - alpha*x) / (1 - x)^k, k = 1 positional, 2 increment; with

@@ -1,24 +1,5 @@
-# modelrun.tcl -- the loop model in ngspice, and the closed-loop transfer from its phase-step
-# response.
-#
-# The deck: the Verilog-A DCO (model/dco.va, compiled here by OpenVAF) with the DCO bench's
-# period model; B sources and adc_bridges that digitise its phase (cycles modulo 256, Q8.24) and
-# period (ns, Q2.22) at every analog time point; and, through d_cosim (Icarus), the REF clock
-# with its phase step, the behavioural retimer, TDC and counter with the TDC bench's figures
-# (model/tdc_behav.sv: they read the phase at the REF edge, so the time step stays coarse) and
-# the loop logic (rtl/, wrapper adpll_cosim). Its bank codes drive the DCO through dac_bridges.
-# REF cycle n starts at the REF rising edge n (n = 0 at T_REF0); the logic's log line n is the
-# REF falling edge of cycle n, which acts on the conversion of edge n.
-#
-# Closed-loop transfer (modelrun::transfer): a REF phase step of s UI at edge k (REF edges s DCO
-# periods later from k on) is followed by the DCO; x(n) = ph(n) - N n is the DCO's phase at REF
-# edge n against the ideal count (modelrun::excess), and the normalised step response is
-#   y(n) = 1 - (x(k + n) - x_b) / s,   x_b the mean of x over the cycles before the step,
-# 0 at the step and 1 once the DCO has followed. With h(n) = y(n) - y(n-1) (y(-1) = 0) and y_f the
-# mean of the last `tail` samples (the response held there):
-#   H(f) = sum_n h(n) z^-n + (y_f - y(M-1)) z^-M,  z = exp(j 2 pi f / f_ref),  H(0) = y_f,
-# bandwidth: the first f at which |H|/y_f falls below 1/sqrt(2) (log grid, then bisection);
-# peaking: 20 log10 of the largest |H|/y_f (grid, then golden-section search).
+# modelrun: the loop model in ngspice and its closed-loop transfer
+# the TDC model reads the phase at the REF edge, so the time step stays coarse
 package require Tcl 8.6
 if {[info commands ::spice::isnum] eq ""} {
     source [file join [file dirname [file normalize [info script]]] spice.tcl]

@@ -1,14 +1,5 @@
-# results.tcl -- the README's results table, from one signoff run folder (build/signoff/NAME):
-# report.json (verdict, the spec check's items), spec/values.csv beside it (each row's value at
-# each corner: report.json keeps only the worst) and spec/BENCH/CORNER/command.log (each bench's
-# cpu_min, tcl/cputime.tcl), with the rows and limits of the locked limits file and then the
-# project's own rows from its configuration.
-#
-#   tclsh tcl/results.tcl build/signoff/adpll README.md
-#
-# rewrites only what lies between the README's two marker lines. Every failure is an error: a
-# missing or garbled report, values file or limits file, a corner or number that does not
-# parse, markers missing or out of order. Nothing here returns a default.
+# results: the README's results table from one signoff run folder
+# rewrites only what lies between the README's two marker lines
 package require Tcl 8.6
 package require json
 if {[info commands ::cputime::scan] eq ""} {

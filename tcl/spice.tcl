@@ -1,10 +1,4 @@
-# spice.tcl -- run ngspice decks from a bench script, and read what they wrote.
-#
-# A bench script runs under `signoff` (or `signoff sim`), which sets SIGNOFF_* in the
-# environment: the corner's header ($SIGNOFF_HEADER: models, temperature, .params) and the
-# leaf cells ($SIGNOFF_NETLIST). Parents (dco.sp, tdc.sp, ...) are .included from spice/.
-# Every failure is an error: a missing variable, a missing file, an ngspice error, an
-# aborted run or a data file that doesn't parse. Nothing here returns a default.
+# spice: run ngspice decks from a bench script and read their output
 package require Tcl 8.6
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]

@@ -1,19 +1,10 @@
-# tdcchar.tcl -- runs of the transistor TDC (spice/tdc.sp) at the bench's corner, shared by the
-# transfer bench (bench/tdc.tcl) and the model and loop benches (tdcchar::measure).
-#
-# Decks are plain ngspice through spice::deck ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): REF and RRD are
-# 20 ps PWL edges through {100*rscale} into kit buffers (BUFx2), REF loaded by one INVx1 more (the
-# retimer's input) and RRD by one (the counter's capture), fine_en from a kit inverter, each output
-# loaded by {0.5f*cscale}; the TDC has its own supply source. Gear of order 2: under trap the
-# sub-picosecond RC modes of the small nets ring from step to step, and at ff the run stopped.
-# A conversion saves its stage-node times: the Vernier leads (fast minus slow edge at stages 1..8)
-# give every fine-code transition of its coarse step once the arbiters' balance point is known;
-# the coarse leads (strobe minus the buffered tap's crossing) give the coarse boundaries.
+# tdcchar: runs of the transistor TDC at the bench's corner
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] tdcmeas.tcl]
 namespace eval tdcchar {
     variable outs {m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 qr6 qr5 qr4 qr3 qr2 qr1 qr0}
+    # gear 2: under trap the small nets' RC modes rang and the ff run stopped
     variable opts "method=gear maxord=2"
     variable tref0 300e-12
     variable bufs {xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5}

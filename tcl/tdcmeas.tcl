@@ -1,14 +1,4 @@
-# tdcmeas.tcl -- decode of the phase-scaled Vernier TDC's codes and measurement of its transfer.
-#
-# Decode as docs/design.md, "TDC: code definition" (and docs/tdc.md, "Code definition as built"):
-#   P  = Gray-to-binary of m3..m0, the count of p5 toggles captured at RRD;
-#   parity of the p5 toggles = NOT qm5; when P's parity differs, P := P + 1;
-#   s_k = qm_k XOR rest_k XOR (P mod 2), rest = 1 0 1 0, k = 1..4; c = number of ones (bubble
-#   tolerant thermometer count); C = 5P + c; f = number of ones in qr7..qr0;
-#   D = C*K_cf + f - off(c, P mod 2) - (P == 0 ? off_first : 0), in fine steps.
-# Transfer: least-squares calibration of K_cf, the ten (c, parity) offsets and the first
-# rotation's offset against the input interval (D = t/delta); code transitions; INL; fine step;
-# range. Every procedure errors on input it can't read; nothing returns a default.
+# tdcmeas: decode of the TDC codes and measurement of its transfer
 package require Tcl 8.6
 namespace eval tdcmeas {}
 

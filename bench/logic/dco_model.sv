@@ -1,10 +1,5 @@
-// dco_model -- the DCO of the logic bench: the period model of model/dco.va in SystemVerilog,
-// giving the phase and the period that the model's phase reader (model/tdc_behav.sv) takes.
-//   T  = T0 + sum_i WB_i [band bit i low] + WACQ (31 - acq) + WTRK (32 - trk)
-//   f  = (1 + 1e-6 (FTRIM_PPM + drift)) / T          (0 while en is low)
-//   ph = PH0 + integral of f dt,  out: ph modulo 256 in Q8.24, period in ns in Q2.22
-// The phase is integrated exactly between events (a code change, the sample clock) and sent
-// every T_SAMPLE ps. drift_ppm is a slow frequency drift the bench may ramp (design review R10).
+// dco_model: the logic bench's DCO, the period model of model/dco.va
+// phase integrated exactly between events, sent every T_SAMPLE ps
 `timescale 1ps/1fs
 module dco_model #(
   parameter real T0   = 160.0,   // ps, every switched capacitor out

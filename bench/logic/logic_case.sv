@@ -1,7 +1,4 @@
-// logic_case -- one case of the logic bench: adpll_ctrl with its register bus, the model's
-// retimer, TDC and counter (model/tdc_behav.sv) and the bench's DCO (dco_model), REF from a
-// 250 MHz source that can jump in phase, and the checks the case asks for. Prints a PASS or
-// FAIL line a check, then "CASE name fails=N cal_fail=B".
+// logic_case: one case of the logic bench and the checks it asks for
 `timescale 1ps/1fs
 module logic_case #(
   parameter string NAME   = "cold16",

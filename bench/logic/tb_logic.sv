@@ -1,7 +1,5 @@
-// The logic bench: each case closes the loops around the model's retimer, TDC and counter and
-// the bench's DCO (tt period model: 1.29 to 6.25 GHz, band LSB 9 ps, acquisition LSB 1.5 ps,
-// tracking unit 0.09 ps; TDC t_s 24 ps, delta 5.5 ps). Prints each check, then
-// "failures = N" and "cal_fail_cases = N".
+// tb_logic: the logic bench, each case closing the loops round the models
+// tt period model: 1.29 to 6.25 GHz; TDC t_s 24 ps, delta 5.5 ps
 `timescale 1ps/1fs
 module tb_logic;
   localparam int NC = 15;

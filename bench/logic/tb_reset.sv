@@ -1,8 +1,5 @@
-// The logic's reset test: adpll_ctrl powers up unknown, reset is asserted 1 ps after power-up and
-// again in the middle of the band search, of the gain measurement and of tracking, each time for
-// less than a REF cycle and released on no particular edge. Every output bit is sampled 10 ps
-// after each reset assertion, on every REF edge and every bus clock edge from then on; a bit
-// that is x or z at any sample counts once. Prints "unknown_outputs = N" and the bits' names.
+// tb_reset: the logic's reset test, released on no particular edge
+// a bit x or z at any sample counts once
 `timescale 1ps/1fs
 module tb_reset;
   logic ref_ck = 1'b0, rst_n = 1'bx, bus_clk = 1'b0, bus_we = 1'b0;

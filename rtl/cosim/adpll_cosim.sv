@@ -1,16 +1,5 @@
-// adpll_cosim -- adpll_ctrl for ngspice's d_cosim (Icarus): one input vector, one output vector.
-//
-// In the deck's instance, the first element of a bracket list is the vector's MSB:
-//   din  (24): clk_ref rst_n m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 .. qr0 q4 .. q0
-//   dout (47): en fine_en band5 .. band0 acq4 .. acq0 trk31 .. trk0 lock lol
-// ngspice's Icarus shim (ivlng) keeps a port's value in one 32-bit word, so a port wider than
-// 32 bits is mapped wrongly (or hangs the run). The output vector is therefore two ports,
-// dout_hi = dout[46:32] and dout_lo = dout[31:0]; the shim lists ports in declaration order,
-// so the instance's output bracket list reads them as the one 47-bit vector above.
-// The parameters are physical numbers. At each reset release the wrapper converts them to the
-// registers' fixed-point formats and writes them over the register bus, as the tile's firmware
-// does, within the first picoseconds (its own bus clock, 100 fs a write); a value that does
-// not fit its register stops the build at elaboration.
+// adpll_cosim: adpll_ctrl for ngspice's d_cosim (Icarus)
+// parameters are physical; written to the registers at each reset release
 `timescale 1ps/1fs
 module adpll_cosim #(
   parameter int  MODE        = 1,         // 0: cold start (calibrations); 1: preset codes and constants
@@ -51,6 +40,7 @@ module adpll_cosim #(
   parameter LOG              = ""         // when set: a line a REF cycle: n t/ps phi_E fine gear lock q D
 ) (
   input  wire [23:0] din,
+  // ivlng keeps a port in one 32-bit word: the 47-bit output is two ports
   output wire [14:0] dout_hi,
   output wire [31:0] dout_lo
 );
