@@ -306,6 +306,19 @@ proc loop::ph0 {T t_r t_en t_rt late} {
     return [expr {$p - floor($p)}]
 }
 
+# The logic logs at each REF fall the codes it captured at the fall before (its pipeline): each
+# line's fields move to the previous line's cycle and time, so that a line's q, D and phase error
+# stand with the rrd edge they came from and its code with the phase error it acted on.
+proc loop::captured {cycles} {
+    if {[llength $cycles] < 2} { error "loop::captured: [llength $cycles] cycles, fewer than 2" }
+    set out {}
+    foreach a [lrange $cycles 0 end-1] b [lrange $cycles 1 end] {
+        if {[dict get $b n] != [dict get $a n] + 1} { error "loop::captured: cycle [dict get $b n] does not follow [dict get $a n]" }
+        lappend out [dict replace $b n [dict get $a n] t [dict get $a t]]
+    }
+    return $out
+}
+
 # Count check: for each log cycle (lock::read_log dicts, t in ps), the change of q from the
 # previous cycle (modulo 32) against the DCO rising edges counted between the rrd rising edges
 # that precede the two log lines. Returns the number of cycles that disagree; errors when a log
@@ -619,8 +632,8 @@ proc loop::report_tr {dir chan info dco tdc vdd} {
     set off [loop::offset_ppm [lrange [dict get $jb refall] 0 $k0] [dict get $e v(xtop.ck)] $fcw]
     set run [lmap x $log {expr {[dict get $x n] >= $k0 ? $x : [continue]}}]
     spice::figure power_mw [format %.3f [lock::power_mw $refe [dict get $w time] $isup $vdd]]
-    spice::figure tr_count_errors [loop::count_errors $run [dict get $e v(rrd)] [dict get $e v(xtop.ck)]]
-    spice::figure tr_correction_ok [loop::correction_ok $log $ks $step_ui]
+    spice::figure tr_count_errors [loop::count_errors [loop::captured $run] [dict get $e v(rrd)] [dict get $e v(xtop.ck)]]
+    spice::figure tr_correction_ok [loop::correction_ok [loop::captured $log] $ks $step_ui]
     spice::figure tr_step_ui [format %.4f [expr {([lindex $refe [expr {$ks - $k0}]] \
         - [lindex $refe [expr {$ks - $k0 - 1}]] - 1.0 / $fref) * $fcw * $fref}]]
     spice::figure tr_phase_err0_ui [format %.4f [dict get $jb phi0]]

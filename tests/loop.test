@@ -132,6 +132,21 @@ test count-norrd {a log line with no rrd edge before it fails} -body {
     loop::count_errors [mklog {5 21}] {5e-9} $ck2
 } -returnCodes error -match glob -result {*no rrd edge before*}
 
+test captured-shift {each line's fields move to the previous line's cycle and time} -body {
+    set c [loop::captured [mklog {5 21 7}]]
+    list [lmap x $c {dict get $x n}] [lmap x $c {dict get $x t}] [lmap x $c {dict get $x q}]
+} -result {{0 1} {3000.0 7000.0} {21 7}}
+test captured-count {a count logged a cycle late is right once moved back, wrong as logged} -body {
+    list [loop::count_errors [loop::captured [mklog {9 5 21 5 21}]] $rrd2 $ck2] \
+        [loop::count_errors [mklog {9 5 21 5 21}] $rrd2 $ck2]
+} -result {0 2}
+test captured-gap {a missing cycle fails} -body {
+    loop::captured [list [dict create n 0 t 1.0 q 1] [dict create n 2 t 2.0 q 2]]
+} -returnCodes error -match glob -result {*does not follow*}
+test captured-short {one cycle fails} -body {
+    loop::captured [mklog {5}]
+} -returnCodes error -match glob -result {*fewer than 2*}
+
 set trlog [lock::read_log [file join $cases loop_tr.log]]
 test sign-right {REF later: the phase error falls and the code falls with it} -body {
     loop::correction_ok $trlog 5 0.35

@@ -11,6 +11,10 @@ cores; CI aims at 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (it
 ngspice runs' user and system time); the CI run's own figures stand in the README's generated
 results table.
 
+The CI run of the present design (`.ci/run` on a clean clone) took 54 minutes of wall time on
+8 cores, 300.6 CPU-minutes in the benches that finished (the loop at ss and ff stopped early);
+its per-bench CPU-minutes stand in the README's results table.
+
 ## Measured costs
 
 Figures are CPU-minutes of single runs on this machine, most of them taken while up to eight

@@ -280,14 +280,16 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: round 1 probes -6..+6 ps about the prediction, giving the prediction error and the balance
   per crossing direction; round 2 brackets each boundary at +-0.3 ps of the balance.
 
-### INL row missed at ff (attempt 1)
+### INL row missed at ff with one bisection round
 - Seen: bench tdc at ff (one bisection round, `TDC_ROUNDS=2`): `tdc_inl_nominal` 2.024 LSB against
   2; met at tt and ss. The calibrated INL stays far below.
 - Cause: the row's K_cf comes from the pre-run (t_s over delta of the Vernier node delays) and is
   3.4% under the calibrated one, so each coarse step adds a sawtooth; and the window's top is
   overrun by 3.4 ps (replica taps of 0.50 fF put m high at tt and ff).
-- Remedy (not run): replica taps of about 0.485 fF; the row's delta from the Vernier leads of
-  several conversions rather than one. Open: `tdc_inl_nominal` at ff.
+- Fix: the bench's bisection runs three rounds by default (count, not time): with every coarse
+  boundary closed, the CI run's ff figure is 1.915 LSB (row met at every corner). The window's top
+  overrun stays open (`tdc_window_margin`); replica taps of about 0.485 fF would centre it (not
+  run).
 
 ## Retimer, integer counter, output and duty corrector
 
@@ -537,6 +539,31 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: steps placed relative to the logic's lock flag; the run stops by `stop when v(done)`.
 
 ## Transistor loop deck and bench numerics
+
+### The ten-cycle run's pre-run found the ring still starting at ss (open)
+- Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still
+  starting"; the ten transistor cycles did not run, and the bench exited 1, so no ss figure of the
+  loop was taken although the settling run locked.
+- Cause: the DCO and its bias start later at ss (0.665 V, 125 C) than the 6 ns the pre-run allows.
+- Fix (not made): a pre-run length that scales with the corner's start-up, or an ending that waits
+  for the period to settle (by count of windows).
+
+### The ff settling run stopped on "timestep too small" (open)
+- Seen: CI run, bench loop at ff: singular-matrix warnings at the launch's node `nfop`, then
+  "timestep too small" at 7.93 ns, gear order 2, 5 ps largest step.
+- Cause: not found; the same blocks ran at ff in the ten-cycle run at a 3 ps largest step and in
+  the TDC bench.
+- Fix (not made): the 3 ps largest step at ff first, then the node's path to a rail while the
+  launch is frozen.
+
+### The ten-cycle checks read the logic's log one cycle off
+- Seen: CI run, bench loop: `tr_correction_ok` 0 at tt and ff and `tr_count_errors` 3 at ff,
+  while the log showed the phase error jump against the 0.35 UI step and the code follow it.
+- Cause: the pipelined logic logs at each REF fall the codes it captured at the fall before; the
+  checks paired each line's count and phase error with the rrd edge and cycle of the line itself.
+- Fix: `loop::captured` moves each line's fields back one cycle before the checks
+  (`tests/loop.test`, captured-*). On the CI run's own data: 0 count errors and the right
+  correction at tt and ff. Not yet run inside a CI run.
 
 ### Loop deck stopped on "timestep too small" at the REF pulse's corners
 - Seen: transistor loop at tt (scratch runs of the loop deck, 22 ns), REF from a 20 ps PULSE source
