@@ -20,9 +20,10 @@ namespace eval loop {
     variable step_ui 0.35
     variable step_after 3
     # ten-cycle run: REF idle (low) until td_pre; the pre-run fits the ring's rising edges of
-    # the last fit_ns before it. The ring starts at ~2.4 ns at tt and its bias settles by ~4.5 ns:
-    # a fit in the start-up put the tt start 0.17 UI off its lock point.
-    variable td_pre 6.0e-9
+    # the last fit_ns before it. A fit in the start-up put the tt start 0.17 UI off its lock
+    # point, and at ss the ring still moved 7285 ppm in the 2 ns before 6 ns: 10 ns, as the DCO
+    # bench settles.
+    variable td_pre 10.0e-9
     variable fit_ns 2.0
     variable settle_ppm 2000.0
     # settling run: REF from td_settle; retimer delay (tap buffer and retimer, ck to rrd) taken
@@ -31,7 +32,8 @@ namespace eval loop {
     variable t_rt_settle 50e-12
     # logic reset release; largest time step: 5 ps stopped the transistor deck under trap
     # (docs/failures.md); the settling run (no transistor DCO) ran clean at 5 ps under gear at
-    # tt with the same TDC codes as at 3 ps, in 43% less CPU
+    # tt with the same TDC codes as at 3 ps, in 43% less CPU; at ff it stopped at 7.93 ns, so the
+    # ceiling is also a fifth of the corner's ring stage delay
     variable t_rst 0.2e-9
     variable tmax 3e-12
     variable tmax_settle 5e-12
@@ -538,7 +540,7 @@ proc loop::start_tr {dir p vdd late step} {
 }
 
 # Settling run: writes and starts it in dir; returns {chan info}.
-proc loop::start_settle {dir p dco vdd} {
+proc loop::start_settle {dir p dco vdd ts_ps} {
     variable td_settle; variable t_rt_settle; variable phase_err_ui; variable n_settle; variable t_rst
     variable tmax_settle
     file mkdir $dir
@@ -558,7 +560,7 @@ proc loop::start_settle {dir p dco vdd} {
     }
     set tstop [expr {[loop::ref_edge $td_settle [expr {$k0 + $n_settle}]] + 0.3e-9}]
     set ctl [concat [list "pre_osdi [file join $dir dco.osdi]"] \
-        [loop::control $tstop {v(ref_in) v(clk_out) i(vdd) v(ck) v(rrd)} $tmax_settle]]
+        [loop::control $tstop {v(ref_in) v(clk_out) i(vdd) v(ck) v(rrd)} [expr {min($tmax_settle, $ts_ps * 1e-12 / 5.0)}]]]
     set parents {vernier.sp tdc.sp clkout.sp}
     set fh [open [file join $dir settle.sp] w]
     puts -nonewline $fh [spice::deck "ADPLL settling run: DCO and counter behavioural, the rest on transistors" \
@@ -600,7 +602,7 @@ proc loop::main {} {
     set dco [loop::dco_local $dco]
     set errs {}
     set ca ""; set cb ""
-    if {[catch {lassign [loop::start_settle [file join $dir settle] $p $dco $vdd] ca ia} m]} {
+    if {[catch {lassign [loop::start_settle [file join $dir settle] $p $dco $vdd [dict get $tdc t_s_ps]] ca ia} m]} {
         lappend errs "settling run: $m"
     }
     if {[catch {lassign [loop::start_tr [file join $dir tr] $p $vdd 0.0 $step_ui] cb ib} m]} {
