@@ -540,21 +540,22 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 
 ## Transistor loop deck and bench numerics
 
-### The ten-cycle run's pre-run found the ring still starting at ss (open)
+### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still
   starting"; the ten transistor cycles did not run, and the bench exited 1, so no ss figure of the
   loop was taken although the settling run locked.
 - Cause: the DCO and its bias start later at ss (0.665 V, 125 C) than the 6 ns the pre-run allows.
-- Fix (not made): a pre-run length that scales with the corner's start-up, or an ending that waits
-  for the period to settle (by count of windows).
+- Fix: the pre-run holds REF idle for 10 ns, as the DCO bench settles. Bench loop run alone at tt,
+  ss and ff after it (commit 1b5818b): every loop row met at every corner.
 
-### The ff settling run stopped on "timestep too small" (open)
+### The ff settling run stopped on "timestep too small"
 - Seen: CI run, bench loop at ff: singular-matrix warnings at the launch's node `nfop`, then
   "timestep too small" at 7.93 ns, gear order 2, 5 ps largest step.
-- Cause: not found; the same blocks ran at ff in the ten-cycle run at a 3 ps largest step and in
-  the TDC bench.
-- Fix (not made): the 3 ps largest step at ff first, then the node's path to a rail while the
-  launch is frozen.
+- Cause: the 5 ps largest step, too coarse for ff's edges; the same blocks ran at ff in the
+  ten-cycle run at 3 ps and in the TDC bench.
+- Fix: the settling run's largest step is a fifth of the corner's ring stage delay, at most 5 ps
+  (3.4 ps at ff). Bench loop run alone at tt, ss and ff (commit 1b5818b): the ff settling run
+  locked.
 
 ### The ten-cycle checks read the logic's log one cycle off
 - Seen: CI run, bench loop: `tr_correction_ok` 0 at tt and ff and `tr_count_errors` 3 at ff,
@@ -563,7 +564,7 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   checks paired each line's count and phase error with the rrd edge and cycle of the line itself.
 - Fix: `loop::captured` moves each line's fields back one cycle before the checks
   (`tests/loop.test`, captured-*). On the CI run's own data: 0 count errors and the right
-  correction at tt and ff. Not yet run inside a CI run.
+  correction at tt and ff; the bench run at commit 1b5818b gave the same at tt, ss and ff.
 
 ### Loop deck stopped on "timestep too small" at the REF pulse's corners
 - Seen: transistor loop at tt (scratch runs of the loop deck, 22 ns), REF from a 20 ps PULSE source

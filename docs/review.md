@@ -42,21 +42,21 @@ status says what this project does with it.
 |---|---|---|---|
 | L1 | a late coarse arbiter at ss launches the slow line from the wrong tap | bench `tdc` at tt, ss, ff: `boundary_errors` (every conversion against its input, every coarse boundary bracketed); coarse arbiters frozen from the replica's stage 3 | fixed: no wrong code at any corner |
 | L2 | fine step taken from the two end codes | bench `tdc`: `fine_step_ps` from the least-squares slope of located code transitions, `fine_loc_lsb`; delta centred for margin at ss and ff | built; transitions located to about 0.27–0.33 LSB against 0.25: open, `tdc_fine_loc` |
-| L3 | the TDC deck rings under trap at ff and stops | `method=gear maxord=2` in every TDC deck (`tcl/tdcchar.tcl`) and loop deck (`loop::options`); bench `tdc` at ff; bench `loop` development runs at tt | fixed for the TDC (bench `tdc` gives ff figures); loop decks: gear order 2 at every corner, but the ff settling run stopped on "timestep too small" at 7.93 ns under its 5 ps ceiling (CI run): open, `lock_every_corner` |
+| L3 | the TDC deck rings under trap at ff and stops | `method=gear maxord=2` in every TDC deck (`tcl/tdcchar.tcl`) and loop deck (`loop::options`); bench `tdc` at ff; bench `loop` development runs at tt | fixed: gear order 2 in every TDC and loop deck; the loop's settling run at a fifth of the ring stage delay (bench loop at tt, ss and ff, commit 1b5818b) |
 | L4 | at word 8 the TDC input reaches about 1.05 ns, beyond the 550 ps swept | sweep and calibration to 2·T_max + t_cq at every corner | open: not built, `case_tdc_long_input` |
 | L5 | DCO band codes run backwards at the bit-4/5 carries | bench `dco` at tt, ss, ff: `band_step_min_pct` over every carry; local driver per band bit; the logic's band search ends with a ±1 neighbour check (logic bench cases cold16, cold8) | fixed: every carry steps up at every corner |
 | L6 | DCO bench measures before the ring has settled; codes remember their history | bench `dco`: 10 ns before the first window, first window discarded, `settle_drift_ppm`; `memory_ppm` (4 GHz codes read again after tracking 20); plate clamps in the band and acquisition banks | fixed: memory under one tracking step at every corner; about a quarter step at ss, cause not isolated (open, `dco_memory_ss`) |
 | L7 | DCO supply pushing of about 2000 ppm/mV, unmeasured | bench `dco` prints `kvdd_ppm_mv` at each corner (±10 mV on DCO, bias and line drivers, settled windows); the split in `docs/failures.md`, "Supply pushing"; logic steps acquisition near a rail (logic bench cases preset-acq, drift) | measured, not reduced: open, `dco_pushing` |
 | L8 | no device carries junction area or perimeter | every device of every block carries `asej/adej/psej/pdej` by the `docs/design.md` formula; bench `dco` rerun at tt, ss, ff after the junctions | fixed; the DCO's range restored (fixed load 26 to 4 fF) |
 | L9 | k = fref/K_DCO overflows Q8.8 at ss | k is Q12.8; every wrapper conversion range-checked at elaboration; `tests/rtl/tb_convert.sv` (the transistor loop's tt, ss, ff presets); `make test-rtl` checks that out-of-range values stop the build; logic bench cases slow16, slow8, fast16, fast8 | fixed |
-| L10 | typed ss/ff presets; the logic cannot move band or acquisition | logic bench cases cold16, cold8 (band and acquisition search), preset-acq, drift (acquisition stepping); bench `loop` takes presets from the same run's block characterisation (`loop::presets`, `loop::dco_local`; `tests/loop.test` presets-*, dcolocal-*) | fixed in the logic; bench `loop` starts from its own run's characterisation at every corner (CI run: settling runs locked at tt and ss); open, `lock_every_corner` |
+| L10 | typed ss/ff presets; the logic cannot move band or acquisition | logic bench cases cold16, cold8 (band and acquisition search), preset-acq, drift (acquisition stepping); bench `loop` takes presets from the same run's block characterisation (`loop::presets`, `loop::dco_local`; `tests/loop.test` presets-*, dcolocal-*) | fixed: bench loop starts from its own run's characterisation and locks at tt, ss and ff (commit 1b5818b) |
 | L11 | the lock decision passes a loop only near frequency | `lock::verdict` in `tcl/lock.tcl` (phase within 1/16 UI over the last 8 cycles, rails, frequency); `tests/lock.test` verdict-*, log-*, lock-ppm300 (300 ppm free-running: not locked); `tests/rtl/tb_lock_det.sv`; benches `model`, `loop` decide by it | fixed |
 | L12 | the logic's tests cannot see a loop gain off by 2 | `tests/rtl/tb_filter_codes.sv`: exact tracking codes from a phase step, recomputed for the folded gains (kp or ki doubled changes them); fault `logic_gain_window` caught by the logic bench | fixed |
 | L13 | decode, phase error and filter in one half-cycle path; the budget models another latency | `flow/sta.tcl` (`make sta`, slow corner, 5% derate; `tests/sta.test`); latency built 1.5 REF cycles with folded gains (`tests/rtl/tb_phase_fold.sv`); `bench/budget.tcl` at the latency built; bench `model` identifies the latency it sees | latency built and budgeted; the folded datapath still misses 4 ns at ss (ad hoc datapath runs of the script's steps): open, `logic_timing` |
 | L14 | one figure typed into several documents | `tcl/results.tcl` generates the results table from the CI run's report (`tests/results.test`: known table, worst in both orders, missing corners, missing or garbled report) | fixed: the README table is generated from the CI run's report, naming run and commit |
 | L15 | counter never run at ff's top band | bench `clocking` at 1.15 x each corner's top band and 4 GHz (rows `clocking_count_errors` and goals); bench `dco` count run from the real DCO at its top band (goal on `dco_count_errors`) | fixed: no count error at any corner |
 | L16 | duty bench passes runs still moving | bench `dcc`: settled duty = limit of three 2 ns windows 5 ns apart, a run still moving fails (`duty::extrapolate`, `tests/duty.test` extrapolate-*); ss runs 80/88 ns; `duty_tail_pct` | fixed: tail 0 at tt, ss, ff |
-| L17 | transistor loop costs 55–64 CPU-min a corner | bench `loop`: the specification's two runs in parallel (settling run with behavioural DCO and counter; ten transistor cycles started in lock); bench `loop_full` as `make loop`; `docs/budget.md` | two-run form built and run in CI (54 minutes of wall time in all); loop 67.1 CPU-min at tt against 30: open, `cpu_budget`; ss ten-cycle run and ff settling run stopped: open, `lock_every_corner` |
+| L17 | transistor loop costs 55–64 CPU-min a corner | bench `loop`: the specification's two runs in parallel (settling run with behavioural DCO and counter; ten transistor cycles started in lock); bench `loop_full` as `make loop`; `docs/budget.md` | two-run form built; every loop row met at tt, ss and ff (bench loop, commit 1b5818b); CI 54 minutes of wall time; loop 65-82 CPU-min a corner against 30: open, `cpu_budget` |
 
 ## Review of the revised plan (V1–V5)
 
@@ -64,6 +64,6 @@ status says what this project does with it.
 |---|---|---|---|
 | V1 | the CI budget does not add up | bench `tdc`: one conversion per coarse step, fine transitions from saved stage-node times, real conversions only around boundaries; the model's TDC and counter read the Verilog-A DCO's phase at the REF edge (`tests/rtl/model_loop.test`); `docs/budget.md` rewritten from measured costs | built; tdc, dco, model and loop benches still over their share: open, `cpu_budget` |
 | V2 | INL rows judged after offsets fitted to the same sweep | bench `tdc`: row figure `inl_lsb` from one line (K_cf and the first-rotation constant from the pre-run); `inl_cal_lsb` the project's own figure | built; row met at tt, ss and ff in the CI run |
-| V3 | a phase step of 0.1 UI cannot show peaking or agreement | bench `model`: eight 0.3 UI steps with the gear held off (`GEAR_OFF`, register override; `tb_filter_codes` runs with it); bench `loop`: 0.35 UI step at the REF pin, model started at the transistors' measured offset and phase | built; `model_agreement` 5.8% at tt and 8.2% at ff in the CI run, taken at no corner yet since the bench exits 1 at ss and ff: open, `model_agreement` |
+| V3 | a phase step of 0.1 UI cannot show peaking or agreement | bench `model`: eight 0.3 UI steps with the gear held off (`GEAR_OFF`, register override; `tb_filter_codes` runs with it); bench `loop`: 0.35 UI step at the REF pin, model started at the transistors' measured offset and phase | built; `model_agreement` met at tt, ss and ff (bench loop, commit 1b5818b) |
 | V4 | the TDC's code would change after its decoder is built | code definition frozen in `docs/design.md` (ports of `tdc` and `tdc_decode` unchanged); `tests/rtl/tdc_decode_equal.test` decodes the tt bench conversions in Tcl and Icarus alike | built |
 | V5 | latency fixed before timing is known | `flow/sta.tcl` at the slow and fast corners with the 5% derate, before the latency was chosen; 1.5 REF cycles built (not 2.5), alpha and rho retuned (`bench/budget.tcl`); bench `model` follows the latency of the rtl | latency chosen; the folded path does not yet meet 4 ns at ss: open, `logic_timing` |
