@@ -32,7 +32,7 @@ proc lead_of {r k} {
 set nb [llength $bnd]
 set all {}
 # balance of the coarse arbiters of one crossing direction from the boundary conversions so far,
-# and the pre-run's prediction error (the lead met at an input placed on the prediction)
+# and the pre-run's prediction error (the edge lead met at an input placed on the prediction)
 proc coarse_balance {dr} {
     set pairs {}; set es {}
     foreach r $::all {
@@ -96,7 +96,7 @@ for {set rnd 3} {$rnd <= $nrounds} {incr rnd} {
     lappend all {*}[round round$rnd $ins]
 }
 
-# Vernier arbiters' balance point: qr_(j-1) = 1 when the lead at stage j exceeds it
+# Vernier arbiters' balance point: qr_(j-1) = 1 when the edge lead at stage j exceeds it
 set bv [tdcchar::vbalance $all]
 set av [dict get $bv mid]
 # located boundaries: between the closest inputs of any conversion decided either way (the code

@@ -289,7 +289,7 @@ proc tdcmeas::read_conversions {file} {
     return $out
 }
 
-# Balance point of an arbiter from {lead decision} pairs: the decision is 1 when the lead exceeds
+# Balance point of an arbiter from {lead decision} pairs: the decision is 1 when the edge lead exceeds
 # the balance. lo = the largest lead decided 0, hi = the smallest decided 1. When lo < hi the
 # balance lies between them: mid = (lo + hi)/2, half = (hi - lo)/2, nviol = 0. When they overlap
 # (a pair on the wrong side), mid is the threshold that leaves the fewest pairs on the wrong side,

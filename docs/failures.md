@@ -268,7 +268,7 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   less the Vernier arbiters' balance spanned 16 to 43 ps against 7 delta = 35.7 ps.
 - Cause: the margin m was set (replica tap capacitors 8% below the ring's) for the old delta and
   without junctions; with the new delta it sat 12 ps high.
-- Fix: smaller replica tap capacitors (0.1 fF a tap moves the lead 12.5 ps at tt); the final
+- Fix: smaller replica tap capacitors (0.1 fF a tap moves the edge lead 12.5 ps at tt); the final
   netlist has 0.50 fF. The top of the window is still overrun at tt and ff (see the INL miss at
   ff below and `tdc_window_margin`).
 

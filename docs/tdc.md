@@ -71,7 +71,7 @@ Why it is built so:
   between conversions: with 160 ps the Vernier's slow line had not fallen back when the next RRD
   came, and the held code of one conversion moved the next one's tap crossings by up to 4 ps.
 - **Fine transitions from saved node times.** Each conversion writes the rising edges of the slow
-  and fast lines at stages 1..8: the lead at stage j moves one for one with the input inside a
+  and fast lines at stages 1..8: the edge lead at stage j moves one for one with the input inside a
   coarse step, so with the Vernier arbiters' balance point (bracketed over all conversions,
   `tdcmeas::balance`) it gives the input at which f rises to j, for every j, without a sweep.
   A transition counts only inside its conversion's coarse step; one met from two conversions is
