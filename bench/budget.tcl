@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# budget: the loop's z-domain figures for the logic's filter
-# latency read at 2 and at 1 REF cycles: the built loop's 1.5 lies between
+# budget: z-domain figures of the filter at 2 and 1 REF cycles (the built 1.5 lies between)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl loopgain.tcl]
 
