@@ -17,9 +17,12 @@ setup:
 osdi: $(BUILD)/osdi/bsimcmg.osdi
 
 # The kit's BSIM-CMG Verilog-A, compiled here so that every machine runs the same model.
+# OpenVAF tunes for the host cpu unless told: generic code, no host-tuned build.
+OPENVAF := openvaf --target_cpu generic
+
 $(BUILD)/osdi/bsimcmg.osdi: $(PDK_ROOT)/asap7/bsimcmg/bsimcmg.va
 	mkdir -p $(dir $@)
-	openvaf $< -o $@
+	$(OPENVAF) $< -o $@
 
 test: test-tcl test-rtl
 
@@ -31,7 +34,7 @@ loop: all
 	signoff sim signoff/adpll.toml loop_full --corner tt --out $(BUILD)/sim_loop_full
 
 signoff: all
-	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j 16 $$c || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -30,13 +30,15 @@ namespace eval loop {
     # for its lock point, which only sets where its phase error starts
     variable td_settle 0.75e-9
     variable t_rt_settle 50e-12
-    # logic reset release; largest time step: 5 ps stopped the transistor deck under trap
-    # (docs/failures.md); the settling run (no transistor DCO) ran clean at 5 ps under gear at
-    # tt with the same TDC codes as at 3 ps, in 43% less CPU; at ff it stopped at 7.93 ns, so the
-    # ceiling is also a fifth of the corner's ring stage delay
+    # logic reset release; largest time step. Nearly every step sits at the ceiling (the charge
+    # test of the truncation error never acts on femtofarad nodes), so the ceiling sets the
+    # accuracy: the transistor ring's period grew 6600 ppm from 3 to 4.8 ps at tt, so the
+    # transistor runs keep 3 ps. The settling run (behavioural DCO) steps at a fifth of the
+    # TDC's stage delay at every corner; at a third (7 ps at tt, 5 ps at ff) it stopped on
+    # "timestep too small" (design failures, "The step ceiling is the accuracy control")
     variable t_rst 0.2e-9
     variable tmax 3e-12
-    variable tmax_settle 5e-12
+    variable stage_steps 5.0
     # CPU seconds of this bench's ngspice runs
     variable cpu_s 0.0
 }
@@ -227,6 +229,14 @@ proc loop::control {tstop vecs {tmax ""}} {
         "set wr_singlescale" "set wr_vecnames" "wrdata loop.dat $vecs"]
 }
 proc loop::options {} { return "method=gear maxord=2" }
+
+# Largest time step (s) of the settling run from the TDC's stage delay ts_ps (ps): the same
+# fraction of a stage at every corner. Errors unless ts_ps is a number above 0.
+proc loop::ceiling {ts_ps} {
+    variable stage_steps
+    if {![spice::isnum $ts_ps] || $ts_ps <= 0} { error "loop::ceiling: stage delay '$ts_ps' ps is not a number above 0" }
+    return [expr {$ts_ps * 1e-12 / $stage_steps}]
+}
 
 # The ring's rising edges in (t1 - span, t1]: least-squares line through them, as {t_last T}
 # (the line's value at the last edge, its slope). Errors with fewer than 3 edges there.
@@ -496,7 +506,9 @@ proc loop::write_tr {dir name p td tau tc tstop vecs} {
 # (the logic's TDC code of that edge, fine steps; its first phase error is not yet formed), cpu_s.
 proc loop::prerun {dir p vdd} {
     variable td_pre; variable fit_ns; variable fref
-    set tstop [expr {[loop::ref_edge $td_pre 0] + 0.5 / $fref + 0.1e-9}]
+    # to REF's second fall: the log line of that fall holds the conversion of REF edge 0 (the
+    # first fall's line holds the reset value)
+    set tstop [expr {[loop::ref_edge $td_pre 1] + 0.5 / $fref + 0.1e-9}]
     loop::write_tr $dir pre $p $td_pre 0.0 0.0 $tstop {v(ref_in) v(xtop.ck) v(rrd)}
     set r [loop::collect [loop::spawn spice $dir pre] $dir]
     set e [loop::edges [file join $dir loop.dat] $vdd {v(ref_in) v(xtop.ck) v(rrd)}]
@@ -509,8 +521,9 @@ proc loop::prerun {dir p vdd} {
     set c1 [lindex [lmap x $ck {expr {$x >= $r0 ? $x : [continue]}}] 0]
     if {$c1 eq ""} { error "loop: the pre-run in $dir has no ring edge after its REF edge" }
     set log [lock::read_log [file join $dir logic_cycles.log]]
+    if {[llength $log] < 2} { error "loop: the pre-run in $dir logged [llength $log] REF cycles, fewer than 2" }
     set res [dict create t_a $t_a T $T t_rt $t_rt dt0 [expr {$c1 - $r0}] \
-        d0 [expr {[dict get [lindex $log 0] d] / 64.0}] cpu_s [dict get $r cpu_s]]
+        d0 [expr {[dict get [lindex $log 1] d] / 64.0}] cpu_s [dict get $r cpu_s]]
     # record
     set fh [open [file join $dir pre.txt] w]; puts $fh $res; close $fh
     return $res
@@ -542,7 +555,6 @@ proc loop::start_tr {dir p vdd late step} {
 # Settling run: writes and starts it in dir; returns {chan info}.
 proc loop::start_settle {dir p dco vdd ts_ps} {
     variable td_settle; variable t_rt_settle; variable phase_err_ui; variable n_settle; variable t_rst
-    variable tmax_settle
     file mkdir $dir
     set p [dict merge $p [dict create GEAR_OFF 0]]
     loop::build_settle_logic $dir $p
@@ -560,7 +572,7 @@ proc loop::start_settle {dir p dco vdd ts_ps} {
     }
     set tstop [expr {[loop::ref_edge $td_settle [expr {$k0 + $n_settle}]] + 0.3e-9}]
     set ctl [concat [list "pre_osdi [file join $dir dco.osdi]"] \
-        [loop::control $tstop {v(ref_in) v(clk_out) i(vdd) v(ck) v(rrd)} [expr {min($tmax_settle, $ts_ps * 1e-12 / 5.0)}]]]
+        [loop::control $tstop {v(ref_in) v(clk_out) i(vdd) v(ck) v(rrd)} [loop::ceiling $ts_ps]]]
     set parents {vernier.sp tdc.sp clkout.sp}
     set fh [open [file join $dir settle.sp] w]
     puts -nonewline $fh [spice::deck "ADPLL settling run: DCO and counter behavioural, the rest on transistors" \

@@ -21,6 +21,10 @@ namespace eval model_bench {
     variable alpha 0.08984375
     variable rho 0.002197265625
     variable fit_max 0.08
+    # the cold start's seeds of K_cf and the first rotation's offset: the plan's values (t_s 24 ps
+    # over delta 5.5 ps; no offset), not the TDC bench's, so that the logic calibrates K_cf
+    variable kcf_design 4.36
+    variable off_r0_design 0.0
 }
 
 # DCO rising edges (s) between REF edges first..last of a phase log, and a little after: the
@@ -113,13 +117,25 @@ proc model_bench::main {argv} {
 proc model_bench::loop {dir c dco tdc png} {
     variable mode; variable fcw; variable step_ui; variable step_after_lock; variable step_every
     variable step_count; variable n_max; variable n_resp; variable n_lock; variable alpha; variable rho
-    variable fit_max
+    variable fit_max; variable kcf_design; variable off_r0_design
     set fref 250e6
+    set lg [dict create MODE $mode FCW $fcw GEAR_OFF 1]
+    if {$mode == 0} { dict set lg K_CF $kcf_design; dict set lg OFF_R0 $off_r0_design }
     set opts [dict create dco $dco tdc $tdc n_cycles $n_max vdd [dict get $c vdd] \
                   phase_step_ui $step_ui step_after_lock $step_after_lock step_every $step_every \
-                  step_count $step_count \
-                  logic [dict create MODE $mode FCW $fcw GEAR_OFF 1]]
+                  step_count $step_count logic $lg]
     set log [modelrun::run [file join $dir loop] $opts]
+    if {$mode == 0} {
+        # the cold start's K_cf against the TDC bench's t_s/delta; codes with P = 0 (off_r0 in use)
+        set cf [modelrun::cal_figures [modelrun::read_cal [file join $dir loop cal.log]] $tdc $fref]
+        spice::figure kcf_seed $kcf_design
+        spice::figure kcf_cal [format %.4f [dict get $cf kcf_cal]]
+        spice::figure kcf_tdc [format %.4f [dict get $cf kcf_tdc]]
+        spice::figure kcf_err_pct [format %.2f [dict get $cf kcf_err_pct]]
+        spice::figure t_ref_delta_cal [format %.2f [dict get $cf t_ref_delta_cal]]
+        spice::figure t_ref_delta_err_pct [format %.2f [dict get $cf t_ref_delta_err_pct]]
+        spice::figure first_rotation_codes [dict get $cf first_rotation]
+    }
     set ph [modelrun::read_phase [file join $dir loop dco_phase.log]]
     set st [modelrun::read_steps [file join $dir loop steps.log]]
     set lock_cycle -1

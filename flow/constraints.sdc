@@ -32,7 +32,10 @@ foreach p [all_inputs -no_clocks] {
 }
 
 # each code is held by a kit inverter-sized driver; each output drives a kit inverter
-set_driving_cell -lib_cell INVx1_ASAP7_75t_L -pin Y [all_inputs]
+# the reset is an ideal net, as the clock is: its buffer tree comes with the layout, and one
+# inverter driving every flop would read as 9 ns of slew
+set_driving_cell -lib_cell INVx1_ASAP7_75t_L -pin Y [delete_from_list [all_inputs] [get_ports rst_n]]
+set_input_transition 20 [get_ports rst_n]
 set_load 1.0 [all_outputs]
 
 # bank codes settle within the cycle they are set in; read data within a bus cycle

@@ -17,6 +17,12 @@ namespace eval sta {
     }
     # the platform's DONT_USE_CELLS
     variable dont_use {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
+    # ABC's load model, the platform's ABC_DRIVER_CELL and ABC_LOAD_IN_FF (fF): with it ABC
+    # buffers high fanout and sizes cells; without it a select bit drives 160 gates unbuffered
+    variable abc_constr "set_driving_cell BUFx2_ASAP7_75t_L\nset_load 3.898\n"
+    # ABC's delay target (ps): the 4 ns cycle less uncertainty, setup and clock-to-output,
+    # divided by the 5% derate; a loose target lets ABC trade adder depth for area
+    variable abc_delay_ps 3700
     # figures timing.tcl must print
     variable kinds {codes codes_registered reg_to_reg setup hold}
 }
@@ -53,9 +59,10 @@ proc sta::unpack_libs {dir {corner ss}} {
     return $out
 }
 
-# Yosys script: read with slang, generic synthesis, flops then gates onto the kit's cells.
-proc sta::yosys_script {sources libs netlist} {
-    variable dont_use
+# Yosys script: read with slang, generic synthesis (sums of products as carry-save trees with
+# one adder each), flops then gates onto the kit's cells.
+proc sta::yosys_script {sources libs netlist constr} {
+    variable dont_use; variable abc_delay_ps
     set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
     set seq [lsearch -inline -glob $libs *SEQ*]
     set libargs [join [lmap l $libs {string cat "-liberty " $l}]]
@@ -63,10 +70,10 @@ proc sta::yosys_script {sources libs netlist} {
         {*}[lmap l $libs {string cat "read_liberty -lib -ignore_miss_dir -setattr blackbox " $l}] \
         "read_slang --top adpll_ctrl [join $sources]" \
         "hierarchy -check -top adpll_ctrl" \
-        "synth -top adpll_ctrl -flatten" \
+        "synth -top adpll_ctrl -flatten -arith_tree" \
         "dfflibmap -liberty $seq $du" \
         "opt" \
-        "abc -D 4000 $libargs $du" \
+        "abc -D $abc_delay_ps -constr $constr $libargs $du" \
         "hilomap -singleton -hicell TIEHIx1_ASAP7_75t_L H -locell TIELOx1_ASAP7_75t_L L" \
         "setundef -zero" \
         "opt_clean" \
@@ -118,14 +125,16 @@ proc sta::parse_figures {text {prefix ""}} {
 }
 
 proc sta::main {dir} {
-    variable root; variable kinds
+    variable root; variable kinds; variable abc_constr
     file mkdir $dir
     set dir [file normalize $dir]
     set sources [lsort [glob -directory [file join $root rtl] *.sv]]
     set libs [sta::unpack_libs $dir]
     set netlist [file join $dir adpll_ctrl.v]
     set ys [file join $dir synth.ys]
-    set fh [open $ys w]; puts -nonewline $fh [sta::yosys_script $sources $libs $netlist]; close $fh
+    set constr [file join $dir abc.constr]
+    set fh [open $constr w]; puts -nonewline $fh $abc_constr; close $fh
+    set fh [open $ys w]; puts -nonewline $fh [sta::yosys_script $sources $libs $netlist $constr]; close $fh
     file delete -force $netlist
     sta::run $dir yosys [list yosys -q -l [file join $dir synth.log] -s $ys]
     set fh [open [file join $dir synth.log]]; set st [sta::parse_stat [read $fh]]; close $fh

@@ -45,7 +45,7 @@ model: $(BUILD)/osdi/dco.osdi
 
 $(BUILD)/osdi/dco.osdi: model/dco.va
 	mkdir -p $(dir $@)
-	openvaf $< -o $@
+	$(OPENVAF) $< -o $@
 
 # Each test bench prints "PASS <name>" or "FAIL <name> ..." lines and ends with "DONE";
 # a bench that does not build, does not finish or prints no PASS counts as a failure.

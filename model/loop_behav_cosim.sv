@@ -13,7 +13,7 @@ module loop_behav_cosim #(
   parameter real GEAR_THR_UI = 0.0, LOCK_THR_UI = 0.0625, LOL_THR_UI = 0.25,
   parameter int  START_CYC = 2, FINE_EN = 1, BIAS_CYC = 8, SETTLE_CYC = 2,
   parameter real ACQ_RATIO = 17.14, K_MIN = 16.0, K_MAX = 4000.0, REACH_UI = 0.5,
-  parameter LOG = "",
+  parameter LOG = "", CAL_LOG = "",
   parameter real T_S = 24.0, DELTA = 5.5, M_FAST = 8.0,
   parameter real TDC_OFF_C0P0 = 0.95, TDC_OFF_C0P1 = 0.95, TDC_OFF_C1P0 = 0.95,
   parameter real TDC_OFF_C1P1 = 0.95, TDC_OFF_C2P0 = 0.95, TDC_OFF_C2P1 = 0.95,
@@ -106,7 +106,8 @@ module loop_behav_cosim #(
     .ALPHA(ALPHA), .RHO(RHO), .GEAR_MAX(GEAR_MAX), .GEAR_OFF(GEAR_OFF),
     .GEAR_THR_UI(GEAR_THR_UI), .LOCK_THR_UI(LOCK_THR_UI), .LOL_THR_UI(LOL_THR_UI),
     .START_CYC(START_CYC), .FINE_EN(FINE_EN), .BIAS_CYC(BIAS_CYC), .SETTLE_CYC(SETTLE_CYC),
-    .ACQ_RATIO(ACQ_RATIO), .K_MIN(K_MIN), .K_MAX(K_MAX), .REACH_UI(REACH_UI), .LOG(LOG)
+    .ACQ_RATIO(ACQ_RATIO), .K_MIN(K_MIN), .K_MAX(K_MAX), .REACH_UI(REACH_UI), .LOG(LOG),
+    .CAL_LOG(CAL_LOG)
   ) u_logic (.din({ref_ck, rst_n, m, qm, qr, qc}), .dout_hi(lo[46:32]), .dout_lo(lo[31:0]));
 
   assign dout_hi = {done, ref_ck, lo[46], lo[44:34]};

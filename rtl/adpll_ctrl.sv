@@ -53,14 +53,12 @@ module adpll_ctrl (
   logic [9:0][9:0] off_act;
   logic [5:0]  trk_code;
   logic [27:0] inv_tdco;      // delta / T_DCO = N * delta / T_ref, Q0.28
-  logic [30:0] inv_kcf;       // K_cf * delta / T_DCO, Q3.28
   logic [31:0] kp, ki;        // k*alpha, k*rho, Q16.16
-  logic [31:0] kp_g, ki_g;    // geared
   logic [31:0] kp_a, ki_a;    // geared, with their products below
   logic [47:0] kp_c, ki_c;    // times K_cf delta/T_DCO, Q.28 LSB per coarse step
   logic [47:0] kp_c5, ki_c5;  // five times that (a rotation)
   logic [37:0] kp_f, ki_f;    // times delta/T_DCO, Q.28 LSB per 1/64 fine step
-  logic [31:0] ks_g, ks_a;    // kp + ki, geared, and its products
+  logic [31:0] ks_a;          // kp + ki, geared, and its products
   logic [47:0] ks_c, ks_c5;
   logic [37:0] ks_f;
   logic signed [55:0] base28, sx, sy, syh;   // the filter's sums, Q.28
@@ -75,7 +73,7 @@ module adpll_ctrl (
   logic [4:0]  q_q;
   logic [6:0]  cc_q;
   logic [2:0]  c_q;
-  logic        par_q;
+  logic        par_q, qm5_q;  // P mod 2 = NOT qm5; qm5 held so that a gate stands between the flops (hold)
   logic [3:0]  f_q;
   logic signed [15:0] d;
   logic signed [16:0] eps;
@@ -105,50 +103,26 @@ module adpll_ctrl (
   sync2 u_sync_start (.clk(clk_ref), .rst_n(rst_n), .d(cfg_start), .q(start_s));
 
   // derived constants, registered: one multiply between registers
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      inv_tdco <= '0; inv_kcf <= '0;
-      kp <= '0; ki <= '0; kp_g <= '0; ki_g <= '0; kp_a <= '0; ki_a <= '0;
-      kp_c <= '0; ki_c <= '0; kp_c5 <= '0; ki_c5 <= '0; kp_f <= '0; ki_f <= '0;
-      ks_g <= '0; ks_a <= '0; ks_c <= '0; ks_c5 <= '0; ks_f <= '0;
-    end else begin
-      inv_tdco <= 28'(tref_act * cfg_fcw);
-      // Q0.28 * Q3.8 = Q3.36 -> Q3.28
-      inv_kcf  <= 31'((64'(inv_tdco) * 64'(kcf_act) + 64'd128) >> 8);
-      // Q12.8 * Q0.12 = Q12.20 -> Q16.16
-      kp       <= 32'((k_act * cfg_alpha) >> 4);
-      ki       <= 32'((k_act * cfg_rho) >> 4);
-      kp_g     <= gear ? 32'(kp << cfg_gear_ps) : kp;
-      ki_g     <= gear ? 32'(ki << cfg_gear_is) : ki;
-      ks_g     <= (gear ? 32'(kp << cfg_gear_ps) : kp) + (gear ? 32'(ki << cfg_gear_is) : ki);
-      kp_a     <= kp_g;
-      ki_a     <= ki_g;
-      ks_a     <= ks_g;
-      ks_c     <= 48'((80'(ks_g) * 80'(inv_kcf) + 80'd32768) >> 16);
-      ks_c5    <= 48'((80'(ks_g) * 80'(inv_kcf) * 80'd5 + 80'd32768) >> 16);
-      ks_f     <= 38'((64'(ks_g) * 64'(inv_tdco) + 64'd2097152) >> 22);
-      // Q16.16 * Q3.28 = Q.44 per coarse step -> Q.28
-      kp_c     <= 48'((80'(kp_g) * 80'(inv_kcf) + 80'd32768) >> 16);
-      ki_c     <= 48'((80'(ki_g) * 80'(inv_kcf) + 80'd32768) >> 16);
-      kp_c5    <= 48'((80'(kp_g) * 80'(inv_kcf) * 80'd5 + 80'd32768) >> 16);
-      ki_c5    <= 48'((80'(ki_g) * 80'(inv_kcf) * 80'd5 + 80'd32768) >> 16);
-      // Q16.16 * Q0.28 = Q.44 per fine step = Q.50 per 1/64 step -> Q.28
-      kp_f     <= 38'((64'(kp_g) * 64'(inv_tdco) + 64'd2097152) >> 22);
-      ki_f     <= 38'((64'(ki_g) * 64'(inv_tdco) + 64'd2097152) >> 22);
-    end
-  end
+  fold_gains u_gains (
+    .clk(clk_ref), .rst_n(rst_n), .tref(tref_act), .fcw(cfg_fcw), .kcf(kcf_act), .k(k_act),
+    .alpha(cfg_alpha), .rho(cfg_rho), .gear(gear), .gear_ps(cfg_gear_ps), .gear_is(cfg_gear_is),
+    .inv_tdco(inv_tdco), .kp(kp), .ki(ki), .kp_a(kp_a), .ki_a(ki_a), .ks_a(ks_a), .kp_c(kp_c),
+    .ki_c(ki_c), .ks_c(ks_c), .kp_c5(kp_c5), .ki_c5(ki_c5), .ks_c5(ks_c5), .kp_f(kp_f),
+    .ki_f(ki_f), .ks_f(ks_f));
 
   // codes captured at REF's fall; phi_E and the decoded code registered a cycle later
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       m_r <= '0; qm_r <= '0; qr_r <= '0; q_r <= '0; fine_en_r <= 1'b0;
-      phi_e <= '0; d_q <= '0; q_q <= '0; cc_q <= '0; c_q <= '0; par_q <= 1'b0; f_q <= '0;
+      phi_e <= '0; d_q <= '0; q_q <= '0; cc_q <= '0; c_q <= '0; qm5_q <= 1'b1; f_q <= '0;
     end else begin
       m_r <= m; qm_r <= qm; qr_r <= qr; q_r <= q; fine_en_r <= fine_en;
-      phi_e <= phi_c; d_q <= d; q_q <= q_r; cc_q <= cc_dec; c_q <= c_dec; par_q <= p_dec[0];
+      phi_e <= phi_c; d_q <= d; q_q <= q_r; cc_q <= cc_dec; c_q <= c_dec; qm5_q <= qm_r[5];
       f_q <= f_dec;
     end
   end
+
+  assign par_q = ~qm5_q;
 
   adpll_seq u_seq (
     .clk(clk_ref), .rst_n(rst_n), .start(start_s), .cfg_start(cfg_start),

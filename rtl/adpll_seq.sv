@@ -66,9 +66,11 @@ module adpll_seq (
     S_ASAR = 4'd4, S_ANB = 4'd5, S_GLO = 4'd6, S_GHI = 4'd7, S_KDIV = 4'd8, S_RDIV = 4'd9,
     S_GO = 4'd10, S_TRACK = 4'd11, S_FAIL = 4'd12, S_TCAL = 4'd13, S_TDIV = 4'd14, S_CD = 4'd15;
   localparam logic [3:0] F_REACH = 4'd1, F_GAIN_SIGN = 4'd2, F_GAIN_RANGE = 4'd3,
-    F_TDC_RANGE = 4'd4, F_TDC_SLIP = 4'd5, F_TDC_DENSITY = 4'd6;
+    F_TDC_RANGE = 4'd4, F_TDC_SLIP = 4'd5, F_TDC_DENSITY = 4'd6, F_TDC_KCF = 4'd7;
   localparam int W_SEARCH = 16;
   localparam int W_GAIN   = 64;
+  // the gain's windows read the phase at each end as the mean of M_END cycles' readings
+  localparam int M_END    = 16;
   localparam logic [5:0] TRK_LO = 6'd8, TRK_MID = 6'd16, TRK_HI = 6'd24;
 
   logic [7:0]  cyc, mc, gcnt;
@@ -79,8 +81,8 @@ module adpll_seq (
   logic [5:0]  trk_q;
   logic        fine_en_q, gear_q, go;
   logic [23:0] best_abs;
-  logic signed [23:0] best_facc, fa_m, fa_0, fa_p, f_lo, f_hi;
-  logic        fa_m_ok, fa_p_ok;
+  logic signed [23:0] best_facc, f_lo, f_hi, f_ac;
+  logic        g2, ac_up;
   logic [4:0]  adw;
   // TDC normalisation
   logic [10:0] tc;
@@ -91,11 +93,14 @@ module adpll_seq (
   logic [4:0]  q_prev, dq;
   logic        slip_up, slip_dn, t2;
   // code density
-  logic        cd_start, cd_run, cd_busy, cd_done, cd_fail, cd_used;
+  logic        cd_start, cd_run, cd_busy, cd_done, cd_fail, cd_fail_kcf, cd_used;
   logic [9:0][9:0] off_cal;
+  logic [10:0] kcf_cal;
   logic signed [47:0] zprod;
-  logic signed [31:0] trk0_q8, cd_off, cd_code;
-  logic [5:0]  trk_cd;
+  logic signed [31:0] trk0_q8, cd_code;
+  logic [5:0]  cd_base;
+  logic [7:0]  cd_frac, sd_acc;
+  logic [8:0]  sd_sum;
 
   // phi_E and the decoded code reach this block two REF cycles after their sample (adpll_ctrl's
   // capture and phi_E registers), so every measurement waits that much more after a change
@@ -108,9 +113,15 @@ module adpll_seq (
   logic [7:0]         win;
   logic signed [23:0] facc;
   logic [23:0]        facc_abs;
-  logic               meas_state, nb_skip;
+  logic               meas_state, nb_skip, gain_state;
+  logic signed [27:0] esum;
+  logic signed [23:0] fgain;
 
-  assign win        = (state == S_GLO || state == S_GHI) ? 8'(W_GAIN) : 8'(W_SEARCH);
+  // gain windows: W_GAIN + M_END cycles; fgain = (sum of the last M_END running sums less the
+  // first M_END, P_0 = 0 included) / M_END = W_GAIN (N - f/f_REF), each end's TDC error averaged
+  assign gain_state = state == S_GLO || state == S_GHI;
+  assign win        = gain_state ? 8'(W_GAIN + M_END) : 8'(W_SEARCH);
+  assign fgain      = 24'(esum >>> 4);
   assign meas_state = (state == S_BSAR || state == S_BNB || state == S_ASAR || state == S_ANB ||
                        state == S_GLO || state == S_GHI);
   assign m_clr      = meas_state && (mc == settle);
@@ -120,13 +131,21 @@ module adpll_seq (
 
   freq_meas u_fm (.clk(clk), .rst_n(rst_n), .clr(m_clr), .acc(m_acc), .phi(phi), .facc(facc));
 
-  // divisions: k = 2^30 / x and ratio = 2^14 dA / x, x = facc(8) - facc(24) in Q.12
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) esum <= '0;
+    else if (m_clr) esum <= '0;
+    else if (gain_state && m_acc && mc <= settle + 8'(M_END)) esum <= esum - 28'(facc);
+    else if (gain_state && m_acc && mc > settle + 8'(W_GAIN)) esum <= esum + 28'(facc);
+  end
+
+  // divisions: k = 2^30 / x and ratio = 2^12 dA / x, x = facc(8) - facc(24) in Q.12, dA the
+  // change of facc(8) from one acquisition step, both over the gain's 64 cycles in fine mode
   logic               dv_start, dv_busy, dv_done;
   logic [39:0]        dv_n, dv_q;
   logic [23:0]        dv_d;
   logic signed [23:0] gx, da;
   assign gx = f_lo - f_hi;
-  assign da = fa_m_ok ? (fa_m - fa_0) : (fa_0 - fa_p);
+  assign da = ac_up ? (f_lo - f_ac) : (f_ac - f_lo);
   assign dq = q - q_prev;
   assign dd = 17'(d) - 17'(d_prev);
   assign slip_up = state == S_TCAL && mc > settle + 8'd2 && dq == cfg_fcw + 5'd1;
@@ -151,16 +170,20 @@ module adpll_seq (
   // the zero-error tracking code 8 + k facc(8) / 64 (Q.8), and the code density's code
   assign zprod   = 48'(f_lo) * 48'(signed'({1'b0, k_cal}));        // Q.20
   assign trk0_q8 = 32'sd2048 + 32'(zprod >>> 18);
-  // a sweep of about 0.004 UI a REF cycle: k * 0.004 tracking LSB above it, rounded up
-  assign cd_off  = 32'((64'(k_cal) * 64'd131) >> 15);
-  assign cd_code = trk0_q8 + cd_off + 32'sd255;
-  assign trk_cd  = (cd_code >= 32'sd8448) ? 6'd32 : (cd_code < 32'sd512) ? 6'd1 : 6'(cd_code >>> 8);
+  // k/256 tracking LSB above it: the DCO 1/256 UI a REF cycle fast, so that the TDC's input
+  // sweeps its DCO period in 256 cycles, 1/256 of T_DCO a step (0.09 to 0.5 delta over the
+  // corners and words 8..16); the fraction by a first-order sigma-delta on the code
+  assign cd_code = trk0_q8 + 32'(k_cal >> 8);
+  assign cd_base = (cd_code >= 32'sd8192) ? 6'd32 : (cd_code < 32'sd0) ? 6'd0 : 6'(cd_code >>> 8);
+  assign cd_frac = (cd_code >= 32'sd8192 || cd_code < 32'sd0) ? 8'd0 : cd_code[7:0];
+  assign sd_sum  = 9'(sd_acc) + 9'(cd_frac);
   assign cd_start = state == S_CD && mc == settle;
   assign cd_run   = state == S_CD && mc > settle;
 
   tdc_cal u_cd (.clk(clk), .rst_n(rst_n), .start(cd_start), .run(cd_run), .fcw(cfg_fcw),
-    .kcf(cfg_kcf), .off_seed(cfg_off), .cc(cc), .c(c_dec), .par(par), .f(f_dec), .q(q),
-    .busy(cd_busy), .done(cd_done), .fail(cd_fail), .off(off_cal),
+    .kcf_seed(cfg_kcf), .off_seed(cfg_off), .cc(cc), .c(c_dec), .par(par), .f(f_dec), .q(q),
+    .busy(cd_busy), .done(cd_done), .fail(cd_fail), .fail_kcf(cd_fail_kcf), .kcf(kcf_cal),
+    .off(off_cal),
     .dv_start(cd_dv_start), .dv_n(cd_dv_n), .dv_d(cd_dv_d), .dv_busy(dv_busy), .dv_done(dv_done),
     .dv_q(dv_q));
 
@@ -185,11 +208,10 @@ module adpll_seq (
       band_q <= 6'd32; found_b <= '0; base_b <= '0; best_b <= '0;
       acq_q <= 5'd16; found_a <= '0; base_a <= '0; best_a <= '0;
       trk_q <= TRK_MID; fine_en_q <= 1'b1;
-      best_abs <= '1; best_facc <= '0; fa_m <= '0; fa_0 <= '0; fa_p <= '0; f_lo <= '0; f_hi <= '0;
-      fa_m_ok <= 1'b0; fa_p_ok <= 1'b0;
+      best_abs <= '1; best_facc <= '0; f_lo <= '0; f_hi <= '0; f_ac <= '0; g2 <= 1'b0; ac_up <= 1'b1;
       dv_start <= 1'b0; dv_n <= '0; dv_d <= '0;
       tc <= '0; slips <= '0; jsum <= '0; dd_prev <= '0; d_prev <= '0; q_prev <= '0; t2 <= 1'b0;
-      tref_cal <= 28'd369099; cd_used <= 1'b0;
+      tref_cal <= 28'd369099; cd_used <= 1'b0; sd_acc <= '0;
       cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
       k_cal <= 20'd45714; ratio_cal <= 16'd4389;
     end else begin
@@ -260,7 +282,7 @@ module adpll_seq (
           if (facc > 0) found_a <= acq_q;
           mc <= '0;
           if (bit_i == 3'd0) begin
-            state <= S_ANB; nb <= '0; best_abs <= '1; fa_m_ok <= 1'b0; fa_p_ok <= 1'b0;
+            state <= S_ANB; nb <= '0; best_abs <= '1;
             base_a <= (facc > 0) ? acq_q : found_a;
             acq_q  <= ((facc > 0) ? acq_q : found_a) - (((facc > 0) ? acq_q : found_a) != 5'd0 ? 5'd1 : 5'd0);
           end else begin
@@ -270,11 +292,6 @@ module adpll_seq (
         end
         S_ANB: if (m_end || nb_skip) begin
           mc <= '0;
-          if (m_end) begin
-            if (nb == 2'd0) begin fa_m <= facc; fa_m_ok <= 1'b1; end
-            if (nb == 2'd1) fa_0 <= facc;
-            if (nb == 2'd2) begin fa_p <= facc; fa_p_ok <= 1'b1; end
-          end
           if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; end
           if (nb == 2'd2) begin
             // first the TDC's period, with the seeds: the gain windows read eps
@@ -287,10 +304,18 @@ module adpll_seq (
           end
         end
         S_GLO: if (m_end) begin
-          f_lo <= facc; mc <= '0; state <= S_GHI; trk_q <= TRK_HI;
+          f_lo <= fgain; mc <= '0; state <= S_GHI; trk_q <= TRK_HI;
         end
         S_GHI: if (m_end) begin
-          f_hi <= facc; mc <= '0; state <= S_KDIV; trk_q <= TRK_MID;
+          // then tracking 8 again, the acquisition code one up (down at 31), for the step ratio
+          mc <= '0;
+          if (!g2) begin
+            f_hi <= fgain; g2 <= 1'b1; trk_q <= TRK_LO; ac_up <= acq_q != 5'd31;
+            acq_q <= (acq_q != 5'd31) ? acq_q + 5'd1 : acq_q - 5'd1;
+          end else begin
+            f_ac <= fgain; state <= S_KDIV; trk_q <= TRK_MID;
+            acq_q <= ac_up ? acq_q - 5'd1 : acq_q + 5'd1;
+          end
         end
         S_KDIV: begin
           if (mc == 8'd0) begin
@@ -312,22 +337,26 @@ module adpll_seq (
           if (mc == 8'd0) begin
             if (da <= 0) begin
               ratio_cal <= cfg_acq_ratio;
-              state <= S_CD; mc <= '0; trk_q <= trk_cd; fine_en_q <= 1'b1;
+              state <= S_CD; mc <= '0; trk_q <= cd_base; sd_acc <= '0; fine_en_q <= 1'b1;
             end else begin
-              dv_start <= 1'b1; dv_n <= 40'(da) << 14; dv_d <= 24'(gx);
+              dv_start <= 1'b1; dv_n <= 40'(da) << 12; dv_d <= 24'(gx);
             end
           end else if (dv_done) begin
             ratio_cal <= (dv_q[39:16] != 0) ? cfg_acq_ratio : dv_q[15:0];
-            state <= S_CD; mc <= '0; trk_q <= trk_cd; fine_en_q <= 1'b1;
+            state <= S_CD; mc <= '0; trk_q <= cd_base; sd_acc <= '0; fine_en_q <= 1'b1;
           end
         end
         S_CD: begin
+          {trk_q, sd_acc} <= {cd_base + 6'(sd_sum[8]), sd_sum[7:0]};
           if (cd_done) begin
             cd_used <= 1'b1;
-            // again with the offsets found
+            // again with K_cf and the offsets found
             state <= S_TCAL; t2 <= 1'b1; mc <= '0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
-          end else if (cd_fail) begin
+          end else if (cd_run && cd_fail) begin
+            // levels held from the last pass: read only after this pass's start
             state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_DENSITY;
+          end else if (cd_run && cd_fail_kcf) begin
+            state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_KCF;
           end
         end
         S_TCAL: begin
@@ -358,7 +387,7 @@ module adpll_seq (
             end else begin
               tref_cal <= dv_q[27:0]; mc <= '0;
               if (t2) begin state <= S_GO; trk_q <= TRK_MID; end
-              else begin state <= S_GLO; trk_q <= TRK_LO; end
+              else begin state <= S_GLO; trk_q <= TRK_LO; g2 <= 1'b0; end
             end
           end
         end
@@ -411,6 +440,6 @@ module adpll_seq (
   assign k_act     = cfg_preset ? cfg_k : k_cal;
   assign ratio_act = cfg_preset ? cfg_acq_ratio : ratio_cal;
   assign tref_act  = cfg_preset ? cfg_tref_inv : tref_cal;
-  assign kcf_act   = cfg_kcf;
+  assign kcf_act   = (!cfg_preset && cd_used) ? kcf_cal : cfg_kcf;
   assign off_act   = (!cfg_preset && cd_used) ? off_cal : cfg_off;
 endmodule

@@ -17,7 +17,7 @@ module tdc_decode (
   localparam logic [4:1] REST = 4'b0101;   // rest_4..rest_1 = 0 1 0 1 (p1 = 1, p2 = 0, p3 = 1, p4 = 0)
 
   logic [3:0] pb;        // binary of the Gray count
-  logic       fix;       // parity correction
+  logic       par;       // P mod 2
   logic [4:1] s;
   logic signed [17:0] coarse_q6;   // C * K_cf in Q.6
   logic signed [10:0] off_sel;
@@ -26,9 +26,10 @@ module tdc_decode (
   assign pb[2] = pb[3] ^ m[2];
   assign pb[1] = pb[2] ^ m[1];
   assign pb[0] = pb[1] ^ m[0];
-  assign fix   = (pb[0] != ~qm[5]);
-  assign p     = {1'b0, pb} + {4'b0, fix};
-  assign s     = qm[4:1] ^ REST ^ {4{p[0]}};
+  // P = pb + 1 where pb's parity differs from par, i.e. 2 pb[3:1] + (par ? 1 : 2 pb[0])
+  assign par   = ~qm[5];
+  assign p     = {4'({1'b0, pb[3:1]} + 4'(pb[0] && !par)), par};
+  assign s     = qm[4:1] ^ REST ^ {4{par}};
   assign c     = 3'(s[1]) + 3'(s[2]) + 3'(s[3]) + 3'(s[4]);
   assign cc    = 7'(p * 5) + 7'(c);
   assign f     = 4'(qr[0]) + 4'(qr[1]) + 4'(qr[2]) + 4'(qr[3])

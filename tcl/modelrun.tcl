@@ -189,7 +189,7 @@ proc modelrun::build {dir sv} {
     if {[catch {exec iverilog -g2012 {*}$flags -s loop_behav_cosim -o [file join $dir loop_behav.vvp] {*}$src} msg]} {
         error "modelrun::build: iverilog failed: $msg"
     }
-    if {[catch {exec openvaf [file join $root model dco.va] -o [file join $dir dco.osdi]} msg]} {
+    if {[catch {exec openvaf --target_cpu generic [file join $root model dco.va] -o [file join $dir dco.osdi]} msg]} {
         if {![file exists [file join $dir dco.osdi]]} { error "modelrun::build: openvaf failed: $msg" }
     }
 }
@@ -247,13 +247,13 @@ proc modelrun::run {dir opts} {
                 STEP_UI [dict get $o phase_step_ui] STEP_CYC [dict get $o step_cycle] \
                 STEP_EVERY [dict get $o step_every] STEP_AFTER_LOCK [dict get $o step_after_lock] \
                 STEP_N [expr {[dict get $o phase_step_ui] == 0 ? 0 : [dict get $o step_count]}] \
-                LOG logic_cycles.log MODEL_LOG dco_phase.log STEP_LOG steps.log]]
+                LOG logic_cycles.log MODEL_LOG dco_phase.log STEP_LOG steps.log CAL_LOG cal.log]]
     build $dir $sv
     set tstop [expr {($t_ref0 + ($n + 0.75) * 1e12 / $fref) * 1e-12}]
     set deck [deck [dict create vdd [dict get $o vdd] tstop $tstop tmax [dict get $o tmax] va $va \
                         vvp loop_behav.vvp osdi [file join $dir dco.osdi]]]
-    foreach f {logic_cycles.log dco_phase.log steps.log} { file delete -force [file join $dir $f] }
-    spice::run $dir model $deck {logic_cycles.log dco_phase.log steps.log}
+    foreach f {logic_cycles.log dco_phase.log steps.log cal.log} { file delete -force [file join $dir $f] }
+    spice::run $dir model $deck {logic_cycles.log dco_phase.log steps.log cal.log}
     set log [lock::read_log [file join $dir logic_cycles.log]]
     if {[dict get $o step_after_lock] == 0 && [llength $log] < $n} {
         error "modelrun::run: the logic logged [llength $log] cycles, fewer than $n"
@@ -279,6 +279,55 @@ proc modelrun::read_steps {file} {
         }
     }
     return [dict create steps $ks signs $sg done $done]
+}
+
+# The wrapper's calibration log: a line "cal cycle n fail b cause c k x ratio x t_ref_delta x k_cf x
+# off_r0 x off_c0p0 x .. off_c4p1 x" when the cold start ends, and "first_rotation cycle n" for
+# each code with P = 0 in a fine-mode state. Returns a dict: cal (the fields of the cal line, or
+# {} when the start never ended) and first_rotation (the count of those lines). Errors on a
+# missing file, a line that does not parse, a cal line given twice or a field not a number.
+proc modelrun::read_cal {file} {
+    variable offs
+    if {![file exists $file]} { error "modelrun::read_cal: $file is missing" }
+    set fh [open $file r]; set text [string trim [read $fh]]; close $fh
+    set keys [concat {cycle fail cause k ratio t_ref_delta k_cf off_r0} [lmap k $offs {string tolower off_$k}]]
+    set cal {}; set nfr 0; set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set f [regexp -all -inline {\S+} $line]
+        if {[lindex $f 0] eq "first_rotation" && [llength $f] == 3 && [lindex $f 1] eq "cycle" \
+                && [string is integer -strict [lindex $f 2]]} {
+            incr nfr
+        } elseif {[lindex $f 0] eq "cal" && [llength $f] == 2 * [llength $keys] + 1 \
+                && [lmap {k v} [lrange $f 1 end] { set k }] eq $keys} {
+            if {[llength $cal]} { error "modelrun::read_cal: $file:$ln: a second cal line" }
+            foreach {k v} [lrange $f 1 end] {
+                if {![spice::isnum $v]} { error "modelrun::read_cal: $file:$ln: $k '$v' is not a number" }
+            }
+            set cal [lrange $f 1 end]
+        } else {
+            error "modelrun::read_cal: $file:$ln: '$line' does not parse"
+        }
+    }
+    return [dict create cal $cal first_rotation $nfr]
+}
+
+# The cold start's TDC constants against the TDC bench's (dict tdc: kcf, delta_ps), from a
+# calibration log's dict (modelrun::read_cal): kcf_cal, kcf_tdc, kcf_err_pct (calibrated less
+# measured, per cent of the measured), t_ref_delta_cal, t_ref_delta_tdc (T_ref/delta, T_ref =
+# 1/fref), t_ref_delta_err_pct, first_rotation. Errors when the start never ended or failed.
+proc modelrun::cal_figures {cal tdc {fref 250e6}} {
+    need "the TDC dict" $tdc {kcf delta_ps}
+    set c [dict get $cal cal]
+    if {![llength $c]} { error "modelrun::cal_figures: the cold start never ended (no cal line)" }
+    if {[dict get $c fail]} { error "modelrun::cal_figures: the cold start failed, cause [dict get $c cause]" }
+    set kt [dict get $tdc kcf]
+    set tt [expr {1e12 / $fref / [dict get $tdc delta_ps]}]
+    return [dict create kcf_cal [dict get $c k_cf] kcf_tdc $kt \
+                kcf_err_pct [expr {100.0 * ([dict get $c k_cf] / $kt - 1.0)}] \
+                t_ref_delta_cal [dict get $c t_ref_delta] t_ref_delta_tdc $tt \
+                t_ref_delta_err_pct [expr {100.0 * ([dict get $c t_ref_delta] / $tt - 1.0)}] \
+                first_rotation [dict get $cal first_rotation]]
 }
 
 # The model's phase log: lines "n t_ref_ps ph period_ps". Returns a list of {n t ph tp}. Errors on

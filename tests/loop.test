@@ -207,6 +207,16 @@ test backsteps-none {a log without backsteps gives zero of them} -body {
     loop::backsteps "No. of Data Rows : 5\n"
 } -result {0 0.0}
 
+test ceiling-known {a fifth of the stage delay at the three corners' TDC steps} -body {
+    lmap ts {24.07 35.2 17.0} { format %.3f [expr {[loop::ceiling $ts] * 1e12}] }
+} -result {4.814 7.040 3.400}
+test ceiling-garbled {a stage delay that is not a number fails} -body {
+    loop::ceiling 24.x
+} -returnCodes error -match glob -result {*stage delay '24.x' ps is not a number above 0*}
+test ceiling-zero {a stage delay of zero or below fails} -body {
+    list [catch {loop::ceiling 0}] [catch {loop::ceiling -24}] [catch {loop::ceiling {}}]
+} -result {1 1 1}
+
 test bus-order {bus names are listed MSB first} -body {
     loop::bus qr 3
 } -result {qr3 qr2 qr1 qr0}

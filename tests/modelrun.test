@@ -1,5 +1,5 @@
-# Tests of tcl/modelrun.tcl: the period model, presets, initial phase, deck, phase log, step
-# response and the closed-loop transfer from a step response.
+# Tests of tcl/modelrun.tcl: the period model, presets, initial phase, deck, phase log,
+# calibration log, step response and the closed-loop transfer from a step response.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -125,6 +125,38 @@ test steps-garbled {a line that does not parse fails} -body {
 test steps-missing {a missing steps log fails} -body {
     modelrun::read_steps [file join $cases no_such.log]
 } -returnCodes error -match glob -result {*is missing}
+
+test cal-ok {calibration log: the cal line's fields and the first-rotation lines} -body {
+    set c [modelrun::read_cal [file join $cases model_cal_ok.log]]
+    list [dict get $c first_rotation] [dict get $c cal k_cf] [dict get $c cal t_ref_delta] [dict get $c cal off_c4p1]
+} -result {2 4.36328 723.380 0.95312}
+test cal-garbled {a field that is not a number fails} -body {
+    modelrun::read_cal [file join $cases model_cal_garbled.log]
+} -returnCodes error -match glob -result {*:1: k_cf '4.3x328' is not a number}
+test cal-order {fields out of order fail} -body {
+    modelrun::read_cal [file join $cases model_cal_order.log]
+} -returnCodes error -match glob -result {*:1: 'cal cycle 2481 * does not parse}
+test cal-missing {a missing calibration log fails} -body {
+    modelrun::read_cal [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*is missing}
+# K_cf 4.36328 against a TDC of 24 ps / 5.5 ps (4.36364), and against 12 / 5.5 (half): +100%;
+# T_ref/delta 723.38 against 4000 / 5.5 = 727.27: -0.535%
+test cal-figures {calibrated against measured, both ways round, and a factor of 2} -body {
+    set c [modelrun::read_cal [file join $cases model_cal_ok.log]]
+    set a [modelrun::cal_figures $c [dict create kcf [expr {24.0 / 5.5}] delta_ps 5.5]]
+    set b [modelrun::cal_figures $c [dict create kcf [expr {12.0 / 5.5}] delta_ps 11.0]]
+    list [near [dict get $a kcf_err_pct] -0.0082 0.001] [near [dict get $a t_ref_delta_err_pct] -0.5348 0.001] \
+        [near [dict get $b kcf_err_pct] 100.0 0.02] [near [dict get $b t_ref_delta_err_pct] 98.93 0.01] \
+        [dict get $a first_rotation]
+} -result {ok ok ok ok 2}
+test cal-never {no cal line: the start never ended} -body {
+    modelrun::cal_figures [dict create cal {} first_rotation 0] [dict create kcf 4.36 delta_ps 5.5]
+} -returnCodes error -match glob -result {*never ended*}
+test cal-failed {a failed start fails with its cause} -body {
+    set c [modelrun::read_cal [file join $cases model_cal_ok.log]]
+    dict set c cal fail 1; dict set c cal cause 7
+    modelrun::cal_figures $c [dict create kcf 4.36 delta_ps 5.5]
+} -returnCodes error -match glob -result {*failed, cause 7}
 
 # x = ph - 16 n: 0.25 0.25 0.25 0.55 0.40; a 0.3 UI step at edge 3 (REF later: x jumps +0.3)
 test step-known {step response: 0 at the step, half way back at 0.15} -body {

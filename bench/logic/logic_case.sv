@@ -13,7 +13,8 @@ module logic_case #(
   parameter real SEED_KCF  = 1.0,
   parameter int  FAIL_CAUSE = 1,     // KIND 2: the cause expected
   parameter real JUMP_UI  = 3.0,     // KIND 1: REF phase jump, DCO periods
-  parameter real DRIFT_PPM = 30000.0,// KIND 3: DCO frequency ramp while locked
+  parameter real DRIFT_PPM = 30000.0,// KIND 3: DCO frequency ramp while locked, over DRIFT_CYC cycles
+  parameter int  DRIFT_CYC = 1000,
   parameter int  STEPS    = 0,       // acquisition steps expected at least (0: not checked)
   parameter int  N_CYC    = 1200,    // REF cycles simulated
   parameter int  LOCK_BY  = 800,     // lock expected by this REF cycle
@@ -112,6 +113,11 @@ module logic_case #(
   logic [4:0] acq_last = '0;
   bit     acq_was_track = 0;
   int     lock_at = -1, lol_at = -1, fail_at = -1, go_at = -1, relock_at = -1, acq_steps = 0;
+  // first-rotation codes (P = 0) in the fine-mode states: TDC period, code density, re-zero, tracking
+  int     p0_codes = 0, fine_cycles = 0;
+  // KIND 3: greatest |phi_E| from the ramp's start, against the loss threshold
+  real    drift_pk = 0.0;
+  int     drift_pk_at = -1;
   always @(posedge ref_ck) begin
     real p, d;
     p = u_dco.phase_now();
@@ -133,6 +139,13 @@ module logic_case #(
     if (cal_fail && fail_at < 0) fail_at = n_ref;
     if (u_ctrl.state == 4'd11 && go_at < 0) go_at = n_ref;
     if (acq != acq_last && u_ctrl.state == 4'd11 && acq_was_track) acq_steps++;
+    if (drift != 0.0 && (p_edge > drift_pk || -p_edge > drift_pk)) begin
+      drift_pk = (p_edge < 0.0) ? -p_edge : p_edge; drift_pk_at = n_ref;
+    end
+    if (u_ctrl.u_seq.state == 4'd10 || u_ctrl.u_seq.state == 4'd11 || u_ctrl.u_seq.state == 4'd13 || u_ctrl.u_seq.state == 4'd15) begin
+      fine_cycles++;
+      if (u_ctrl.u_seq.cc < 7'd5) p0_codes++;
+    end
     acq_last = acq; acq_was_track = (u_ctrl.state == 4'd11);
   end
 
@@ -151,7 +164,7 @@ module logic_case #(
   endfunction
 
   int  last_bad;
-  real kt, kc, fe, tg, worst, mean_e;
+  real kt, kc, fe, tg, worst, mean_e, kcf_c;
   int  nbins, nfull;
   function automatic int bin_count(int j);
     case (j)
@@ -189,9 +202,9 @@ module logic_case #(
       wait (lock_at >= 0 || n_ref >= N_CYC);
       repeat (20) @(negedge ref_ck);
       $display("NOTE %s DCO drifts %0.0f ppm from cycle %0d", NAME, DRIFT_PPM, n_ref);
-      for (int i = 1; i <= 1000 && n_ref < N_CYC; i++) begin
+      for (int i = 1; i <= DRIFT_CYC && n_ref < N_CYC; i++) begin
         @(negedge ref_ck);
-        drift = -DRIFT_PPM * i / 1000.0;
+        drift = -DRIFT_PPM * i / DRIFT_CYC;
       end
     end
     while (n_ref < N_CYC) @(negedge ref_ck);
@@ -225,8 +238,14 @@ module logic_case #(
         check("gain", kc > 0.9 * kt && kc < 1.1 * kt, $sformatf("k %0.1f against the DCO's %0.1f", kc, kt));
         rd(6'h22);
         check("register-k", rv == 32'(u_ctrl.k_cal), $sformatf("CAL_K reads %0d", rv));
+        // K_cf by code density, against the TDC's t_s / delta
+        kcf_c = $itor(u_ctrl.u_seq.kcf_act) / 256.0;
+        check("kcf", kcf_c > 0.98 * T_S / DELTA && kcf_c < 1.02 * T_S / DELTA,
+              $sformatf("K_cf %0.3f against the TDC's %0.3f", kcf_c, T_S / DELTA));
+        rd(6'h26);
+        check("register-kcf", rv == 32'(u_ctrl.u_seq.kcf_act), $sformatf("CAL_KCF reads %0d", rv));
         // TDC normalisation: K_cf * delta/T_ref = t_s/T_ref, whatever the seeds
-        tg = ($itor(u_ctrl.cfg_kcf) / 256.0) * ($itor(u_ctrl.tref_act) / 268435456.0) / (T_S / T_REF);
+        tg = kcf_c * ($itor(u_ctrl.u_seq.tref_act) / 268435456.0) / (T_S / T_REF);
         check("tdc-gain", tg > 0.97 && tg < 1.03, $sformatf("TDC gain %0.4f of the TDC's", tg));
         rd(6'h25);
         check("register-tref", rv == 32'(u_ctrl.tref_cal), $sformatf("CAL_TREF reads %0d", rv));
@@ -253,6 +272,9 @@ module logic_case #(
               $sformatf("%0d bins filled (%0d expected), worst offset error %0.3f fine steps (common part %0.3f)",
                         nbins, nfull, worst, mean_e));
       end
+      // RRD is the retimer's second flop: the TDC's input is a DCO period or more, P >= 1
+      check("first-rotation", p0_codes == 0 && fine_cycles > 0,
+            $sformatf("%0d codes with P = 0 in %0d fine-mode cycles", p0_codes, fine_cycles));
       rd(6'h20);
       check("register-status", rv[0] == 1'b1 && rv[11:8] == 4'd11 && rv[3] == COLD[0],
             $sformatf("STATUS reads %h", rv));
@@ -263,9 +285,13 @@ module logic_case #(
         check("no-loss", lol_at < 0, $sformatf("lol at %0d", lol_at));
       if (STEPS > 0)
         check("acq-steps", acq_steps >= STEPS, $sformatf("%0d acquisition steps", acq_steps));
-      $display("NOTE %s band %0d acq %0d trk %0d k %0.1f (DCO %0.1f) ratio %0.2f T_ref/delta %0.2f lock at %0d, go at %0d, %0d acquisition steps, %0.1f ppm",
+      if (KIND == 3)
+        $display("NOTE %s peak |phi_E| %0.4f UI at cycle %0d during the ramp (loss threshold 0.25)",
+                 NAME, drift_pk, drift_pk_at);
+      $display("NOTE %s band %0d acq %0d trk %0d k %0.1f (DCO %0.1f) ratio %0.2f T_ref/delta %0.2f K_cf %0.3f (TDC %0.3f) lock at %0d, go at %0d, %0d acquisition steps, %0.1f ppm",
                NAME, band, acq, fine, $itor(u_ctrl.k_act) / 256.0, k_true(),
-               $itor(u_ctrl.ratio_act) / 256.0, 268435456.0 / $itor(u_ctrl.tref_act), lock_at, go_at, acq_steps, ferr_ppm());
+               $itor(u_ctrl.ratio_act) / 256.0, 268435456.0 / $itor(u_ctrl.tref_act),
+               $itor(u_ctrl.u_seq.kcf_act) / 256.0, T_S / DELTA, lock_at, go_at, acq_steps, ferr_ppm());
     end
     $display("CASE %s fails=%0d cal_fail=%0d", NAME, fails, cal_fail_seen);
     done = 1;

@@ -2,54 +2,65 @@
 // tt period model: 1.29 to 6.25 GHz; TDC t_s 24 ps, delta 5.5 ps
 `timescale 1ps/1fs
 module tb_logic;
-  localparam int NC = 15;
+  localparam int NC = 17;
   bit d[NC]; int f[NC], c[NC]; bit cf[NC];
   // cold start to lock at 4 GHz and at 2 GHz
-  logic_case #(.NAME("cold16"), .FCW(16), .N_CYC(2200), .LOCK_BY(2000))
+  logic_case #(.NAME("cold16"), .FCW(16), .N_CYC(3200), .LOCK_BY(3000))
     u0 (d[0], f[0], c[0], cf[0]);
-  logic_case #(.NAME("cold8"), .FCW(8), .N_CYC(3000), .LOCK_BY(2800))
+  logic_case #(.NAME("cold8"), .FCW(8), .N_CYC(4000), .LOCK_BY(3800))
     u1 (d[1], f[1], c[1], cf[1]);
   // loss of lock after a REF phase jump of 3 UI, and recovery
-  logic_case #(.NAME("jump"), .KIND(1), .FCW(12), .JUMP_UI(3.0), .N_CYC(3200), .LOCK_BY(2600))
+  logic_case #(.NAME("jump"), .KIND(1), .FCW(12), .JUMP_UI(3.0), .N_CYC(4200), .LOCK_BY(3600))
     u2 (d[2], f[2], c[2], cf[2]);
   // calibration cannot succeed: word 4 (1 GHz) is below the slowest band; k above K_MAX
   logic_case #(.NAME("reach"), .KIND(2), .FCW(4), .FAIL_CAUSE(1), .N_CYC(600), .LOCK_BY(500))
     u3 (d[3], f[3], c[3], cf[3]);
-  logic_case #(.NAME("gain-range"), .KIND(2), .FCW(16), .K_MAX(100.0), .FAIL_CAUSE(3), .N_CYC(900), .LOCK_BY(800))
+  logic_case #(.NAME("gain-range"), .KIND(2), .FCW(16), .K_MAX(100.0), .FAIL_CAUSE(3), .N_CYC(1100), .LOCK_BY(1000))
     u4 (d[4], f[4], c[4], cf[4]);
   // preset start one acquisition step slow: the tracking code nears its rail, acquisition steps
   logic_case #(.NAME("preset-acq"), .COLD(0), .FCW(16), .BAND(56), .ACQ(13), .TRK(16),
     .K_DCO_HZ(1.44e6), .ACQ_RATIO(16.67), .STEPS(1), .N_CYC(400), .LOCK_BY(300))
     u5 (d[5], f[5], c[5], cf[5]);
-  // DCO frequency drifting 3% down while locked (design review R10): acquisition steps, no loss
-  logic_case #(.NAME("drift"), .KIND(3), .FCW(16), .DRIFT_PPM(30000.0), .STEPS(3), .N_CYC(3200), .LOCK_BY(2000))
+  // DCO frequency drifting 3% down over 1000 cycles while locked (design review R10): acquisition
+  // steps, no loss; the ramp alone holds phi_E at rate / rho = 0.22 UI against the 1/4 UI loss
+  logic_case #(.NAME("drift"), .KIND(3), .FCW(16), .DRIFT_PPM(30000.0), .DRIFT_CYC(1000), .STEPS(3),
+    .N_CYC(4200), .LOCK_BY(3000))
     u6 (d[6], f[6], c[6], cf[6]);
+  // the same 3% over 2000 cycles: 0.11 UI from the ramp
+  logic_case #(.NAME("drift-2000"), .KIND(3), .FCW(16), .DRIFT_PPM(30000.0), .DRIFT_CYC(2000), .STEPS(3),
+    .N_CYC(5000), .LOCK_BY(3000))
+    u16 (d[16], f[16], c[16], cf[16]);
   // seeds off: T_ref/delta 25% high, K_cf 10% high, the TDC's offsets spread +-0.5 fine steps
   // about the seeds; code density and the slip normalisation restore offsets and TDC gain
   logic_case #(.NAME("tdc-seeds"), .FCW(16), .SEED_TREF(1.25), .SEED_KCF(1.1), .TDC_SPREAD(0.5),
-    .N_CYC(2600), .LOCK_BY(2400))
+    .N_CYC(3600), .LOCK_BY(3400))
     u8 (d[8], f[8], c[8], cf[8]);
   // a TDC normalisation out of range: the seed's T_ref/delta a third of the TDC's
   logic_case #(.NAME("tdc-range"), .KIND(2), .FCW(16), .SEED_TREF(0.33), .FAIL_CAUSE(4), .N_CYC(2200), .LOCK_BY(2000))
     u9 (d[9], f[9], c[9], cf[9]);
+  // K_cf out of range: a Vernier step of 2.5 ps (t_s / delta = 9.6) with the design's seeds
+  // (4.36, T_ref/delta 727): twice the seed and beyond Q3.8
+  logic_case #(.NAME("kcf-range"), .KIND(2), .FCW(16), .DELTA(2.5), .SEED_KCF(0.4545), .SEED_TREF(0.4545),
+    .FAIL_CAUSE(7), .N_CYC(3000), .LOCK_BY(2800))
+    u15 (d[15], f[15], c[15], cf[15]);
   // band code running backwards at the bit-5 carry (band 32 about 8% slower than 31, as the
   // DCO bench found, design review L5), word 9 near that carry
-  logic_case #(.NAME("carry"), .FCW(9), .WB5(243.0), .N_CYC(3000), .LOCK_BY(2800))
+  logic_case #(.NAME("carry"), .FCW(9), .WB5(243.0), .N_CYC(4000), .LOCK_BY(3800))
     u10 (d[10], f[10], c[10], cf[10]);
   // slow-like (every period x1.4, TDC t_s 34 ps, delta 7.9 ps) and fast-like (x0.7, 17 ps,
   // 3.9 ps) plants at words 16 and 8: the constants and the calibrations at both ends
   logic_case #(.NAME("slow16"), .FCW(16), .T0(224.0), .WB5(403.2), .WB4(201.6), .WB3(100.8),
     .WB2(50.4), .WB1(25.2), .WB0(12.6), .WACQ(2.1), .WTRK(0.126), .T_S(34.0), .DELTA(7.9),
-    .N_CYC(2400), .LOCK_BY(2200)) u11 (d[11], f[11], c[11], cf[11]);
+    .N_CYC(3400), .LOCK_BY(3200)) u11 (d[11], f[11], c[11], cf[11]);
   logic_case #(.NAME("slow8"), .FCW(8), .T0(224.0), .WB5(403.2), .WB4(201.6), .WB3(100.8),
     .WB2(50.4), .WB1(25.2), .WB0(12.6), .WACQ(2.1), .WTRK(0.126), .T_S(34.0), .DELTA(7.9),
-    .N_CYC(3400), .LOCK_BY(3200)) u12 (d[12], f[12], c[12], cf[12]);
+    .N_CYC(4400), .LOCK_BY(4200)) u12 (d[12], f[12], c[12], cf[12]);
   logic_case #(.NAME("fast16"), .FCW(16), .T0(112.0), .WB5(201.6), .WB4(100.8), .WB3(50.4),
     .WB2(25.2), .WB1(12.6), .WB0(6.3), .WACQ(1.05), .WTRK(0.063), .T_S(17.0), .DELTA(3.9),
-    .N_CYC(2800), .LOCK_BY(2600)) u13 (d[13], f[13], c[13], cf[13]);
+    .N_CYC(3800), .LOCK_BY(3600)) u13 (d[13], f[13], c[13], cf[13]);
   logic_case #(.NAME("fast8"), .FCW(8), .T0(112.0), .WB5(201.6), .WB4(100.8), .WB3(50.4),
     .WB2(25.2), .WB1(12.6), .WB0(6.3), .WACQ(1.05), .WTRK(0.063), .T_S(17.0), .DELTA(3.9),
-    .N_CYC(3400), .LOCK_BY(3200)) u14 (d[14], f[14], c[14], cf[14]);
+    .N_CYC(4400), .LOCK_BY(4200)) u14 (d[14], f[14], c[14], cf[14]);
   // preset start at 4 GHz (the transistor loop's mode)
   logic_case #(.NAME("preset16"), .COLD(0), .FCW(16), .BAND(56), .ACQ(14), .TRK(16),
     .K_DCO_HZ(1.44e6), .N_CYC(200), .LOCK_BY(100))
@@ -57,7 +68,7 @@ module tb_logic;
 
   int nf, ncf;
   initial begin
-    wait (d[0] && d[1] && d[2] && d[3] && d[4] && d[5] && d[6] && d[7] && d[8] && d[9] && d[10] && d[11] && d[12] && d[13] && d[14]);
+    wait (d[0] && d[1] && d[2] && d[3] && d[4] && d[5] && d[6] && d[7] && d[8] && d[9] && d[10] && d[11] && d[12] && d[13] && d[14] && d[15] && d[16]);
     nf = 0; ncf = 0;
     for (int i = 0; i < NC; i++) begin nf += f[i]; ncf += cf[i]; end
     $display("failures = %0d", nf);

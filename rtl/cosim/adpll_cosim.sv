@@ -37,7 +37,8 @@ module adpll_cosim #(
   parameter real K_MIN       = 16.0,      // cold start: accepted range of k = fref/K_DCO
   parameter real K_MAX       = 4000.0,
   parameter real REACH_UI    = 0.5,       // cold start: frequency error (UI a REF cycle) beyond reach at a bank end
-  parameter LOG              = ""         // when set: a line a REF cycle: n t/ps phi_E fine gear lock q D
+  parameter LOG              = "",        // when set: a line a REF cycle: n t/ps phi_E fine gear lock q D
+  parameter CAL_LOG          = ""         // when set: the cold start's results, and each first-rotation code
 ) (
   input  wire [23:0] din,
   // ivlng keeps a port in one 32-bit word: the 47-bit output is two ports
@@ -173,6 +174,34 @@ module adpll_cosim #(
               u_ctrl.gear, lock, q_now, d_now);
     $fflush(fd);
     ncyc = ncyc + 1;
+  end
+
+  // calibration log: a line "cal cycle n fail b cause c k x ratio x t_ref_delta x k_cf x off_r0 x
+  // off_c0p0 x .. off_c4p1 x" when the cold start ends (cal_done or cal_fail rises), and a line
+  // "first_rotation cycle n" for each code with P = 0 in a fine-mode state (TDC period, code
+  // density, re-zero, tracking), where the decode would use off_r0
+  integer fc = 0, ncal = 0;
+  logic   ended = 1'b0;
+  initial if (CAL_LOG != "") fc = $fopen(CAL_LOG, "w");
+  always @(negedge clk_ref) if (fc != 0 && rst_n) begin
+    #2;
+    if ((u_ctrl.u_seq.cal_done || u_ctrl.u_seq.cal_fail) && !ended) begin
+      $fwrite(fc, "cal cycle %0d fail %0d cause %0d k %0.4f ratio %0.4f t_ref_delta %0.3f k_cf %0.5f off_r0 %0.5f",
+              ncal, u_ctrl.u_seq.cal_fail, u_ctrl.u_seq.fail_cause, $itor(u_ctrl.u_seq.k_act) / 256.0,
+              $itor(u_ctrl.u_seq.ratio_act) / 256.0, 268435456.0 / $itor(u_ctrl.u_seq.tref_act),
+              $itor(u_ctrl.u_seq.kcf_act) / 256.0, $itor(signed'(u_ctrl.u_regs.cfg_off_r0)) / 64.0);
+      for (int i = 0; i < 10; i++)
+        $fwrite(fc, " off_c%0dp%0d %0.5f", i / 2, i % 2, $itor(signed'(u_ctrl.u_seq.off_act[i])) / 64.0);
+      $fwrite(fc, "\n");
+      $fflush(fc);
+    end
+    ended = u_ctrl.u_seq.cal_done || u_ctrl.u_seq.cal_fail;
+    if ((u_ctrl.u_seq.state == 4'd10 || u_ctrl.u_seq.state == 4'd11 || u_ctrl.u_seq.state == 4'd13 ||
+         u_ctrl.u_seq.state == 4'd15) && u_ctrl.u_seq.cc < 7'd5) begin
+      $fdisplay(fc, "first_rotation cycle %0d", ncal);
+      $fflush(fc);
+    end
+    ncal = ncal + 1;
   end
 `endif
 endmodule

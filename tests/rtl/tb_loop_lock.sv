@@ -4,7 +4,7 @@
 // Checks |phi_E| < 1/16 UI from cycle 24 on, lock by cycle 60, no loss of lock, and the tracking
 // code that the frequency needs (the DCO's zero-error code is 18.8: 18..20). A third instance
 // starts cold (MODE 0: the wrapper's seeds, band and acquisition search, normalisation) and must
-// hold |phi_E| < 1/16 UI over its last 64 of 2400 cycles with lock and no loss of lock.
+// hold |phi_E| < 1/16 UI over its last 64 of 2800 cycles with lock and no loss of lock.
 `timescale 1ps/1fs
 module loop_case #(parameter real ERR = 0.25, parameter string NAME = "late", parameter int MODE = 1,
   parameter int N_CYC = 60) (output bit done, output int fails, output int checks);
@@ -64,7 +64,7 @@ module tb_loop_lock;
   bit d1, d2, d3; int f1, f2, f3, c1, c2, c3;
   loop_case #(.ERR(0.25),  .NAME("late"))  u_late (.done(d1), .fails(f1), .checks(c1));
   loop_case #(.ERR(-0.25), .NAME("early")) u_early(.done(d2), .fails(f2), .checks(c2));
-  loop_case #(.ERR(0.0), .NAME("cold"), .MODE(0), .N_CYC(2400)) u_cold(.done(d3), .fails(f3), .checks(c3));
+  loop_case #(.ERR(0.0), .NAME("cold"), .MODE(0), .N_CYC(2800)) u_cold(.done(d3), .fails(f3), .checks(c3));
   initial begin
     wait (d1 && d2 && d3);
     $display("DONE");

@@ -1,13 +1,15 @@
 // Offsets by code density: a synthetic sweep (t_s 24 ps, delta 5.5 ps, DCO period 250 ps, N 16,
-// the interval falling 1.7 ps a cycle and wrapping with one extra count) through a TDC with
-// unequal offsets; the filled bins' offsets within 0.12 fine steps of the TDC's, the bins at the
-// wrap (C = 10 and 20, both c 0 with P even) keep their seed, done within 1000 cycles; with no
+// the interval falling 1/255.3 of the period a cycle and wrapping with one extra count) through a TDC with
+// unequal offsets; K_cf within 2% and the filled bins' offsets within 0.12 fine steps of the TDC's, the bins at the
+// wrap (C = 10 and 20, both c 0 with P even) keep their seed, done within 2000 cycles; with no
 // slip it fails at its time-out.
 `timescale 1ps/1fs
 module tb_tdc_cal;
   logic clk = 1, rst_n = 1, start = 0, run = 0;
   logic [4:0] fcw = 5'd16, q = 0;
-  logic [10:0] kcf = 11'd1117;                       // 24 / 5.5 in Q3.8
+  logic [10:0] kcf_seed = 11'd1117;                  // 24 / 5.5 in Q3.8
+  logic [10:0] kcf;
+  logic fail_kcf;
   logic [9:0][9:0] off_seed;
   logic [6:0] cc; logic [2:0] c; logic par; logic [3:0] f;
   logic busy, done, fail, dv_start, dv_busy, dv_done;
@@ -44,13 +46,16 @@ module tb_tdc_cal;
     start = 1; edge_(); start = 0; run = 1;
     n_done = -1;
     for (int k = 0; k < 2000 && n_done < 0; k++) begin
-      t = t - 1.7;
+      t = t - 250.0 / 255.3;
       if (t < 240.0) begin t = t + 250.0; q = q + fcw + 5'd1; end else q = q + fcw;
       convert(t);
       edge_();
       if (done) n_done = k;
     end
-    check("done", n_done > 0 && n_done < 1000 && !fail, $sformatf("done at cycle %0d, fail %b", n_done, fail));
+    check("done", n_done > 0 && n_done < 2000 && !fail && !fail_kcf,
+          $sformatf("done at cycle %0d, fail %b %b", n_done, fail, fail_kcf));
+    $display("NOTE K_cf %0.4f", $itor(kcf) / 256.0);
+    check("kcf", kcf > 11'd1095 && kcf < 11'd1139, $sformatf("K_cf %0.3f, the TDC's 4.364", $itor(kcf) / 256.0));
     // the wrap lies at 240 and 490 ps: bins C = 10 and C = 20, word 0 (c 0, P even)
     for (int j = 0; j < 10; j++) begin
       real got;

@@ -1,9 +1,15 @@
 # CPU budget of the CI run
 
 CI builds everything (`make all`, about 1 CPU-minute: the BSIM-CMG model, the logic, the loop
-model), runs `make test` (about 1 CPU-minute) and then `signoff run signoff/adpll.toml` on 8
-cores. signoff runs each bench once at each of its corners as one job of one ngspice thread, eight
-jobs at a time. Three benches run workers of their own, each one thread and counted here: the
+model), runs `make test` (about 1 CPU-minute) and then `signoff run -j 16 signoff/adpll.toml` on
+8 cores. signoff runs each bench once at each of its corners as one job, and starts the jobs in
+the order of the limits file's rows, which puts `loop`, the longest chain, after `dco`, `tdc`,
+`dcc` and `model`; with eight jobs at a time it started 10 to 14 minutes late. With `-j 16` every
+job starts at once, and the short benches (`dco`, `dcc`, `clocking`, `model`) run niced (their
+commands in `signoff/adpll.toml`), so that the long chains, `tdc` and `loop`, keep the cores:
+longest job first. A schedule simulation with the measured costs below (processor sharing,
+niced jobs at a tenth of the weight) gave 61 minutes for `-j 8` and 49 for `-j 16` with the
+nice; the short benches' time-outs are 60 minutes to allow for their wait. Three benches run workers of their own, each one thread and counted here: the
 two mismatch benches (`tdc_mc`, `dcc_mc`: ten seeds in at most 4 workers) and `loop`, whose two
 runs (the settling run and the ten transistor cycles) go side by side after the block
 measurements. The plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8
@@ -31,6 +37,9 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | `loop`: settling run | tt | about 45 | 24 of 40 cycles run (16 CPU-s a simulated ns), scratch run with stand-in TDC figures | in 30 |
 | `loop`: ten transistor cycles | tt | 23.5 | pre-run 5.3 ns (1.9) and main run 52.9 ns (21.6), scratch run | in 30 |
 | `loop` (first form, 40 cycles all transistors) | tt / ss / ff | 63.9 / 61.1 / stopped | CI run of the first loop | now `make loop` |
+| `loop` | tt | 67.41 | `signoff sim ... loop --corner tt`: block measurements 8.09, settling run 30.14 (170 ns at 4.81 ps), ten cycles 29.17 (pre-run 13.1 ns and main run 59.4 ns at 3 ps), 35.4 minutes of wall time | 30 a corner |
+| `loop` | ss | 66.07 | the same at ss: 9.47 + 24.21 (settling run at 7.05 ps, a fifth of the TDC's stage delay) + 32.38, machine shared | 30 a corner |
+| `loop_full` (`make loop`) | tt | 88.52 | 40 cycles on transistors, block measurements 7.65 | none (outside CI) |
 | `model` | ss | 8.25 | DCO characterisation 3.77, TDC characterisation 3.55, model run 0.93 (cold start and four 0.3 UI steps, 2600 REF cycles) | 8 a corner |
 | `logic` | none | 0.44 | 15 cases in Icarus around the model's behaviour | < 1 |
 | `logic_reset` | none | 0.06 | reset test in Icarus | < 1 |
@@ -62,13 +71,16 @@ for it where that is the reason it runs over.
 | faults | 3 (no layout is drawn) | 40 | 0.44 (one built) | 39.5 | `logic` 0.5, `dcc` at three corners 15, `model` at three corners 24 |
 | **total** | | **337** | **718** (the plan's figures for `jitter` and the stock flow) | **417** | |
 
-The loop is the gap: a corner costs 7.5 CPU-minutes of block measurements, about 45 for the
-settling run and 23.5 for the ten transistor cycles. The budget counts two changes:
-- the settling run stops once the verdict can be given, 24 cycles in place of 40 (the runs seen
-  hold |phi_E| < 1/16 UI from cycle 8): about 27. `lock::verdict` takes any run of 16 cycles or
-  more; one too short to show 8 held cycles after settling is judged not locked;
-- the ten cycles start from the pre-run's state, without the 10 ns of settling before the
-  first of them: about 15.
+The loop is the gap: a corner costs 8 to 12 CPU-minutes of block measurements, 24 to 39 for the
+settling run and 29 to 32 for the ten transistor cycles. The two cuts this budget once counted do
+not hold: a settling run shorter than 40 cycles moves the window of `lock_settle`'s "last 8 of 40
+cycles", and the ten cycles cannot start from the pre-run's state (ngspice keeps no state of the
+logic's Icarus image). What was measured instead (`docs/failures.md`, "The step ceiling is the
+accuracy control"): the step count is set by the ceiling, since the charge tolerance never acts on
+these femtofarad nodes; larger ceilings stop on "timestep too small" or move the ring's period by
+thousands of ppm (gear order 2); Newton tolerances (abstol, vntol) change the iterations by under
+3%; 80% of the time is the BSIM-CMG evaluation of about 900 devices, 769 of them the TDC's. The
+settling run's ceiling is a fifth of the TDC's stage delay at every corner, which cut ss by 29%.
 The block measurements are made twice a corner, by `model` and by `loop` (benches share no
 results): 22 CPU-minutes in all. The settling run keeps the TDC, retimer and output path on
 transistors, which is most of its cost (the TDC is about 60% of each step, review L17). At 417

@@ -81,9 +81,10 @@ remedy for late coarse arbiters (the launch reports what it used) changed neithe
   f = number of ones.
 - Fine code: `D = C * K_cf + f - off(c, P mod 2) - (P = 0 ? off_r0 : 0)`, `K_cf = t_s / Δ`, in fine
   steps Δ. Coarse mode (`fine_en` low) uses C alone (`D = C * K_cf + K_cf / 2`); the Vernier does
-  not start and `qr` keeps the last fine conversion's bits. `K_cf`, the ten offsets and the first
-  rotation's offset `off_r0` are calibrated; the first loop uses the values that the TDC bench (or
-  `tdcchar::measure`) gives at the corner.
+  not start and `qr` keeps the last fine conversion's bits. The logic calibrates `K_cf` and the ten
+  offsets by code density at its cold start (docs/logic.md); `off_r0` keeps its register value,
+  since the TDC's input is a DCO period or more at words 8..16 and P = 0 does not occur in fine
+  mode. Preset runs take the values that `tdcchar::measure` gives at the corner.
 - Decoders: `tcl/tdcmeas.tcl` (`tdcmeas::decode`, `tdcmeas::fine`) and `rtl/tdc_decode.sv` (K_cf Q3.8,
   offsets Q4.6, D Q10.6); `tests/rtl/tdc_decode_equal.test` decodes one set of the bench's
   conversions in both and requires equal codes.

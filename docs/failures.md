@@ -498,9 +498,29 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   while the DCO swept 2.4 ps a cycle: ten samples a 24 ps bin, at the same places in every bin and
   every sweep, so the one-code count was off by the same amount in all bins. Random dither would
   need about 10^4 samples for 2%.
-- Fix: K_cf is not calibrated (register value); the slip normalisation scales delta/T_ref to it,
-  so the TDC's gain in the loop is right; the offsets use the bin means, which aliasing moves by
-  under 0.1 fine step.
+- First fix: K_cf left at its register value, the slip normalisation scaling delta/T_ref to it.
+- Fix: during the code density the DCO runs 1/256 UI a REF cycle fast (the tracking code plus a
+  first-order sigma-delta fraction), so the TDC's input steps by T_DCO/256 (0.09 to 0.5 fine
+  step) and every sweep covers each code; one sweep finds each bin's lowest and highest Vernier
+  count, three more count the samples in the codes between them (each one whole fine step), and
+  K_cf is the bin's samples against the interior codes' (tests/rtl/tb_kcf_cal.sv; logic bench,
+  all cold starts within 0.7% of t_s/delta; bench model prints kcf_err_pct).
+
+### The drift case lost lock after an acquisition step
+- Seen: logic bench, case drift (3% over 1000 REF cycles while locked, at HEAD passing by
+  0.005 UI): with the longer code density the steps fell elsewhere and loss of lock rose at cycle
+  2885, phi_E 0.26 UI for 10 cycles after the second acquisition step.
+- Cause: the acquisition-to-tracking step ratio, measured from the acquisition search's 16-cycle
+  coarse-mode windows (each end read to about 0.1 UI), read 17.145 for 16.67; a ratio read high
+  leaves the DCO slow after a step up, adding to the 0.22 UI (rate/rho) the ramp itself holds.
+- Fix: the ratio from a third fine-mode gain window (tracking 8, acquisition one up) against the
+  gain's two, each window end the mean of 16 readings: 16.66 to 16.70 in every case; drift peak
+  0.2258 UI (tests/rtl/tb_step_ratio.sv; the case keeps its stimulus, a 2000-cycle ramp added).
+
+### A failed code-density pass was read again after a restart
+- Seen: by reading rtl/adpll_seq.sv, not in a run: tdc_cal's fail output is a level held from a
+  failed pass, and the sequencer read it before the new pass's start pulse.
+- Fix: read after the start.
 
 ### A bad delta/T_ref seed spoiled the DCO gain
 - Seen: logic bench, case tdc-range: with the seed a third of the TDC's, the run stayed in the
@@ -640,7 +660,7 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: the settling run's image is one top (written into the run folder with the run's
   parameters) holding the counter's behaviour in front of the logic's wrapper.
 
-### The ten-cycle run did not start on its lock point (open)
+### The ten-cycle run did not start on its lock point
 - Seen: bench loop at tt, development runs A and B: phi_E about 0.17 UI at the re-zero where 0 was
   asked.
 - Cause: A: REF was placed from the retimer's delay and the TDC's nominal zero, but the lock point
@@ -649,7 +669,29 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   extrapolated 9 ns, the phase was off.
 - Fix: the pre-run reads the logic's first TDC code and REF is placed so that eps - 1/2 reads the
   asked phase; REF starts after 6 ns, the fit spans the 2 ns before, and the run stops with an
-  error when the ring's period differs by more than 2000 ppm between the fit's halves. Not rerun.
+  error when the ring's period differs by more than 2000 ppm between the fit's halves.
+- Seen again: bench loop at tt / ss / ff (commit 1b5818b): the re-zero read 0.170 / 0.145 /
+  -0.175 UI. Cause: the logic logs at each REF fall the codes captured at the fall before, so the
+  pre-run's only log line (it stopped after REF's first fall) held the logic's reset value
+  (D = 2295 at tt whatever REF's phase), and REF was placed from a constant. Fix: the pre-run runs
+  to REF's second fall and takes its first conversion from log line 1 (one REF cycle more, about
+  1.6 CPU-min); first seen in the CI run that the README's table names.
+
+### The step ceiling is the accuracy control
+- Seen: bench loop: nearly every step at the ceiling (35502 points for 170 ns at 4.81 ps); the
+  settling deck at a larger ceiling stopped on "timestep too small", no node named (20 ps at
+  0.12 ns, 10 ps at 0.57 ns, 7 ps at 3.20 ns, tt; ff: 10 ps with chgtol 1e-15 at 0.14 ns).
+- Cause: the truncation test is charge based and its floor, chgtol = 1e-14 C, is ten to a hundred
+  times the charge of these femtofarad nodes, so it never cuts a step; with chgtol = 1e-17 it does
+  and costs 2.4 times the 4.81 ps grid. Under gear order 2 a ring's period grows with
+  (step / stage delay)^2: the ten-cycle deck's ring ran 6630 ppm (tt) and 7580 ppm (ss) slower at
+  4.8 to 5 ps than at 3 ps. Newton tolerances (abstol 1e-10, vntol 1e-5 and 1e-4) moved the
+  iterations by under 3%.
+- Decision: the transistor runs keep 3 ps; the settling run steps at a fifth of the TDC's stage
+  delay at every corner (ss 7.05 ps in place of 5). Checked on the same deck at two ceilings, first
+  48 ns: tt 3 against 4.81 ps equal codes in all 12 lines, dt_n within 1.9 ps, power within 0.44%;
+  ss 5 against 7.04 ps codes within one fine code (6 of 12 lines), dt_n within 4.6 ps, power within
+  1.2%. At ff, 3.9 and 4.25 ps against 3.4 ps moved codes by 1 and 1.4 fine codes: not taken.
 
 ### The model started at the wrong frequency offset
 - Seen: bench loop at tt, run A: `model_err_pct` 39%; the model had been started at -891 ppm,
@@ -669,7 +711,7 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 
 ## Logic synthesis and timing script
 
-### Decode, phase error and filter missed setup at ss (open)
+### Decode, phase error and filter missed setup at ss
 - Seen: review L13; `flow/sta.tcl` (synthesis and OpenSTA, slow corner, 5% derate), run B: the
   half-cycle path from the codes through decode, phase error and filter to the bank registers
   missed by 5.9 ns; one pipeline stage more still missed by 2.4 ns.
@@ -684,8 +726,19 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   constraints) missed by 2.6 ns, and by 2.3 ns with the products summed as a balanced tree.
   Cause: ripple chains of full adders (22 and 46 in series) from Yosys's generic multiply
   mapping, which ABC does not rebalance.
-- Next: carry-save trees with a parallel-prefix final adder written in the rtl, or Yosys's
-  `synth -booth` (a datapath run with it had not finished).
+- Cause found after: ABC ran with no load model and a 4000 ps target that its own estimate
+  already met, so select bits (P, c, fine_en) drove 143 to 163 gates from single cells (one
+  NOR2x1 737 ps at ss) and ABC traded the adders for area (20 to 30 carry cells in series).
+- Fix: `synth -flatten -arith_tree` (sums of products as carry-save trees with one adder) and
+  `abc -D 3700 -constr` with the platform's driver and load; the derived constants in
+  rtl/fold_gains.sv as four shared carry-save trees in place of nine 80-bit multiplies (those
+  alone held ABC over 15 CPU-min). Folds written as explicit carry-save rows in the rtl gave more
+  slack but made Icarus seven times slower; not kept. Result in docs/logic.md (Synthesis).
+
+### Hold at ff on the parity flop
+- Seen: `flow/sta.tcl`, ff: -0.9 ps from qm_r[5] to par_q, with P mod 2 taken as NOT qm5.
+- Cause: the capture flop's QN fed par_q's D with no gate between, within the 20 ps uncertainty.
+- Fix: qm5 registered and inverted after (as in sync2); worst hold at ff is sync2's.
 
 ### OpenSTA stopped with "Error: stoi"
 - Seen: `flow/sta.tcl` on the 23:00 rtl: `set_input_delay ... [get_ports {fcw[*] rst_n}]`.
@@ -719,9 +772,9 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: the group is gone; the codes' paths end at their capture registers (groups `codes` and
   `codes_registered`), the rest is register to register. Not rerun on the whole logic since.
 
-### Worst setup was the reset's recovery check (open)
+### Worst setup was the reset's recovery check
 - Seen: `flow/sta.tcl` run 1 of the pipelined logic: worst "setup" -6459 ps, from `rst_n` (one
   INVx1 driver, no buffer tree) to thousands of asynchronous set and reset pins.
 - Cause: synthesis only: no buffering.
-- Fix (not made): a reset buffer tree in the flow, or a separate group for the asynchronous
-  checks; a reset synchroniser (assert asynchronously, release on REF's fall) in the product.
+- Fix: rst_n an ideal net in the synthesis constraints, as the clock is; its buffer tree belongs
+  to placement and routing (the stock flow). Recovery and removal then positive at ss.

@@ -8,17 +8,19 @@ filter), and registers new bank codes at the following fall: the loop has 1.5 RE
 latency from the sampling edge (design review L13, V5). The phase error itself, registered on
 that edge, feeds the sequencer and the lock detector. A
 register block on the tile's bus clock holds the word, presets, gains, thresholds, overrides and
-the calibration results. A cold start calibrates band, acquisition code, the TDC's period scale
-and (c, parity) offsets, and the DCO gain by itself; a preset start takes codes and constants
+the calibration results. A cold start calibrates band, acquisition code, the TDC's period scale,
+K_cf and (c, parity) offsets, and the DCO gain by itself; a preset start takes codes and constants
 from the registers.
 
 | block | file | what |
 |---|---|---|
-| top | `adpll_ctrl.sv` | the blocks below, the code capture, the derived gains `kp = k alpha`, `ki = k rho`, `delta/T_DCO = N delta/T_ref` and their products (below), registered |
+| top | `adpll_ctrl.sv` | the blocks below and the code capture |
+| folded gains' constants | `fold_gains.sv` | `kp = k alpha`, `ki = k rho`, `delta/T_DCO = N delta/T_ref`, their geared values and products, registered; one multiply between registers |
+| carry-save tree | `csa_tree.sv` | N words to two by 3:2 compressors, for `fold_gains.sv` |
 | registers | `adpll_regs.sv` | bus-clock registers (below); status bits into the bus domain through two flops |
 | synchroniser | `sync2.sv` | `CTRL.start` into the REF domain |
 | sequencer | `adpll_seq.sv` | start-up, band and acquisition search, DCO gain and TDC period normalisation, gear, acquisition stepping |
-| code density | `tdc_cal.sv` | the ten (c, parity) offsets from the mean Vernier count of each coarse bin |
+| code density | `tdc_cal.sv` | K_cf from the share of each coarse bin's samples in its whole Vernier codes, then the ten (c, parity) offsets from the mean Vernier count of each bin |
 | frequency error | `freq_meas.sv` | sum of the phase error's change over a window: `W (N - f/f_REF)` UI |
 | divider | `div_serial.sv` | restoring division, one bit a cycle, for k, the step ratio and `delta/T_ref` |
 | TDC decode | `tdc_decode.sv` | `docs/design.md`, "TDC: code definition" |
@@ -79,11 +81,11 @@ as quasi-static levels, and only `CTRL.start` crosses through a synchroniser.
 | 0x03 | GAINS | alpha (11:0), rho (27:16), Q0.12 | 368 (2⁻⁴+2⁻⁶+2⁻⁷+2⁻⁸), 9 (2⁻⁹+2⁻¹²) |
 | 0x04 | GEAR | cycles (7:0), proportional shift (11:8), integral shift (15:12) | 24, 1, 3 |
 | 0x05 | LOCK | lock threshold (15:0), loss-of-lock threshold (31:16), Q4.12 UI | 256 (1/16), 1024 (1/4) |
-| 0x06 | KCF | K_cf = t_s/delta (10:0), Q3.8 | 1116 (4.36) |
+| 0x06 | KCF | K_cf = t_s/delta (10:0), Q3.8: preset, and the cold start's seed | 1116 (4.36) |
 | 0x07 | TREF | delta/T_ref (27:0), Q0.28: preset, and the cold start's seed | 369099 (1/727.27) |
 | 0x08 | K | k = f_REF/K_DCO (19:0), Q12.8: preset | 45714 (178.6) |
-| 0x09-0x0d | OFF0..OFF4 | off(c, 0) (9:0), off(c, 1) (25:16), Q4.6 signed, c = 0..4 | 64 (1.0) each |
-| 0x0e | OFF_R0 | first-rotation offset (9:0), Q4.6 signed | 0 |
+| 0x09-0x0d | OFF0..OFF4 | off(c, 0) (9:0), off(c, 1) (25:16), Q4.6 signed, c = 0..4: preset, and the cold start's seeds | 64 (1.0) each |
+| 0x0e | OFF_R0 | first-rotation offset (9:0), Q4.6 signed: preset and cold start (not calibrated, below) | 0 |
 | 0x0f | SEQ | bias cycles (7:0), start cycle (15:8), settle cycles (23:16) | 8, 2, 2 |
 | 0x10 | KLIM | k_min (15:0), k_max (31:16), integer | 16, 4000 |
 | 0x11 | REACH | error beyond reach at a bank end (15:0), Q4.12 UI a REF cycle | 2048 (1/2) |
@@ -100,7 +102,8 @@ Overrides: `gear_off` holds the acquisition gear off (the bandwidth step of the 
 review V3); `hold` freezes the filter and the codes (open loop); `coarse` keeps the TDC in coarse
 mode; `acq_off` stops acquisition stepping. Fail causes: 1 band out of reach, 2 DCO gain not
 positive, 3 k outside [k_min, k_max], 4 delta/T_ref outside half to twice its seed, 5 no four
-slips within 2047 cycles, 6 the code density saw no three sweeps within 24575 cycles.
+slips within 2047 cycles, 6 the code density saw no four sweeps within 24575 cycles, 7 K_cf outside
+half to twice its seed (or 8 and above), or no sample in a whole Vernier code.
 
 ## Sequence
 
@@ -110,23 +113,26 @@ slips within 2047 cycles, 6 the code density saw no three sweeps within 24575 cy
 | bias | 1 | `en` high, band 32, acquisition 16, tracking 16, coarse mode | after `SEQ.bias` cycles |
 | band search | 2 | binary over 6 bits, each trial measured (below) | after bit 0 |
 | band check | 3 | bands b-1, b, b+1 measured; the least error wins (design review L5) | to fail (cause 1) at band 0 or 63 beyond reach, else on |
-| acquisition search | 4, 5 | the same over 5 bits, then a-1, a, a+1 (errors kept for the ratio) | |
+| acquisition search | 4, 5 | the same over 5 bits, then a-1, a, a+1; the least error wins | |
 | TDC period | 13, 14 | fine mode, tracking 32; four slips, then delta/T_ref (with the seed offsets) | to fail (causes 4, 5) |
-| DCO gain | 6, 7, 8 | errors at tracking 8 and 24 over 64 cycles each, then k | to fail (causes 2, 3) |
+| DCO gain | 6, 7, 8 | errors at tracking 8 and 24 over 64 cycles each, then at tracking 8 with the acquisition code one up (down at 31), then k | to fail (causes 2, 3) |
 | step ratio | 9 | acquisition step in tracking LSBs | |
-| offsets | 15 | code density with the DCO about 0.004 UI a cycle fast; three sweeps | to fail (cause 6) |
-| TDC period | 13, 14 | again, with the offsets found | to fail (causes 4, 5) |
+| code density | 15 | the DCO 1/256 UI a cycle fast; a sweep for each bin's extreme codes, three more for K_cf; K_cf, then the offsets | to fail (causes 6, 7) |
+| TDC period | 13, 14 | again, with K_cf and the offsets found | to fail (causes 4, 5) |
 | re-zero | 10 | tracking 16, fine mode, `SEQ.settle` cycles; then `R_R` re-zeroed, the integrator and the code loaded with the preset code (no step on that edge), the filter steps from the next edge with the gear | tracking |
 | tracking | 11 | filter every cycle; gear for `GEAR.cycles` from the re-zero and again after a loss of lock; acquisition stepping; lock detection | `start` low: idle |
 | fail | 12 | `cal_fail` high, the DCO held at the band and acquisition code found, tracking 16 | `start` low: idle |
 
 Each measurement sets its codes, waits `SEQ.settle` cycles, then sums the phase error's change
-over 16 cycles (64 for the gain): `facc = W (N - f/f_REF)` UI, exact while the DCO lies within 16
+over 16 cycles: `facc = W (N - f/f_REF)` UI, exact while the DCO lies within 16
 UI a REF cycle of `N f_REF` (the search never visits a band beyond 31 counts a cycle). A trial
 band keeps its bit when `facc > 0` (the DCO slower than `N f_REF`). The frequency error needs no
 TDC constant beyond its sign and rough size, so the search runs in coarse mode on the seeds.
 The TDC's period is measured before the gain windows, because a window's error sum reads eps at
 both ends: with a seed far off, k would be off too.
+The gain's and the step ratio's windows run 80 cycles and read each end as the mean of 16
+running sums, 64 cycles apart: the same `facc` for `W = 64`, with each end's TDC error averaged
+over the phase the DCO sweeps in 16 cycles 8 tracking LSBs off (0.7 UI at 4 GHz, 0.2 at 2 GHz).
 
 ## Calibrations
 
@@ -134,25 +140,46 @@ both ends: with a seed far off, k would be off too.
 |---|---|---|
 | band, acquisition code | binary search in coarse mode, 16-cycle frequency windows, ±1 neighbour check | codes of least frequency error at tracking 16 |
 | k = f_REF/K_DCO | `x = facc(8) - facc(24)` over 64 cycles: `k = 16 · 64 / x` (Q12.8 by one division) | k of the band in use (per cold start) |
-| acquisition step ratio | error change between acquisition codes a-1 and a (or a and a+1) over the tracking step: `64 Δfacc / x` | tracking LSBs the integrator moves at an acquisition step |
+| acquisition step ratio | fine mode, a third gain window: `dA = facc(a, 8) - facc(a+1, 8)` (tracking 8, acquisition a and a+1; a-1 and the sign turned at 31) against the gain's `x`: `16 dA / x` (Q8.8 by one division; the register's value if `dA` is not positive or the quotient is 256 or more) | tracking LSBs the integrator moves at an acquisition step |
 | delta/T_ref | DCO at tracking 32 (8 to 24 tracking LSB off after the acquisition search), fine mode; at each slip (a cycle counting N±1 edges) the code jumps by one DCO period less that cycle's drift, taken from the cycle before: `delta/T_ref = 4 / (N Σ jumps)` over four slips; measured with the seed offsets, then again with the calibrated ones | the TDC's period scale, used at every word (design review R8) |
-| off(c, parity) | the DCO at the tracking code `ceil(8 + k facc(8)/64 + 0.004 k)`, about 0.004 UI a cycle fast, so the input sweeps the TDC's range and wraps once a sweep; the codes just before and after the first slip mark the two bins the sweep covers in part; over three sweeps each other bin's samples give `off = mean(f) - K_cf/2` | each bin's code centred; a bin never filled keeps its seed |
+| K_cf = t_s/delta | the DCO at `8 + k facc(8)/64 + k/256` tracking LSB, its fraction by a first-order sigma-delta on the code: 1/256 UI a cycle fast, so the TDC's input falls by T_DCO/256 a cycle and wraps once in 256 cycles; the codes just before and after the first slip mark the two bins the sweep covers in part; over the next sweep each whole bin records its least and greatest Vernier count; over three more, `A` sums for every sample in a whole bin the count of that bin's interior codes (strictly between its extremes, each one whole delta wide) and `H` counts the samples that fell in one: `K_cf = A / H` (Q3.8 by one division) | the mean bin width in mean Vernier steps |
+| off(c, parity) | the same four sweeps: each whole bin's samples give `off = mean(f) - K_cf/2` with the K_cf just found | each bin's code centred; a bin never filled keeps its seed |
 
 The slip normalisation measures the code's span of one DCO period as the decode gives it, so a
 seed K_cf that is off scales the jumps alike and the product `K_cf · delta/T_ref`, which sets the
-TDC's gain in the loop, comes out right (logic bench case `tdc-seeds`). K_cf itself is not
-calibrated: a code-density count of the samples in one Vernier code against those in its coarse
-bin was tried, and a deterministic sweep of one to two picoseconds a cycle aliased against the
-24 ps bins (every bin sampled at the same places), which put K_cf 11% low; a cold start keeps the
-register's K_cf (the TDC bench's figure, written by the firmware), and its error moves only the
-local linearity within a coarse bin. The first rotation's offset is never used in fine mode:
-RRD is the retimer's second flop, so the TDC's input is at least one DCO period, 250 ps or more
-from 2 to 4 GHz, against five stage delays of at most 170 ps (ss), and P is never 0.
+TDC's gain in the loop, comes out right whatever the seed (logic bench case `tdc-seeds`); K_cf
+itself sets the code's linearity across each coarse boundary, and is calibrated between the two
+period measurements. A count of samples in a bin against those in one Vernier code was tried
+first and came out 11% low: the sweep then stepped 2.4 ps a cycle, t_s/10, so every bin of the
+model's even ring was sampled at the same places in every sweep and the one-code count was off by
+the same sample everywhere. As built the step is T_DCO/256 (0.09 to 0.5 delta over the corners
+and words 8..16, t_s/s = 12 to 37 samples a bin); each bin crossing's counts are off by at most
+one sample at each end of the bin and of its interior codes, and over three sweeps of 9 to 20
+whole bins those errors average: a sweep model with the corners' TDCs (t_s/delta 3.4 to 4.4,
+T_DCO/delta 24 to 128), stage delays spread ±3%, offsets ±0.5 fine steps and the zero-error code
+off by the gain windows' quantisation gives a standard error of 0.4 to 0.9% and at most 3.7% in
+100 runs a corner. The sigma-delta keeps the sweep's length at 256 cycles at every word and
+corner; the code density takes about 1650 REF cycles (a partial sweep, four sweeps, eleven
+divisions of 41 cycles), and a cold start locks at about 2700 (logic bench, 4 GHz).
+
+The first rotation's offset `off_r0` is not calibrated; the register's value stands. The decode
+applies it only to a code with P = 0, a TDC input shorter than five stage delays (177 ps at ss),
+and RRD is the retimer's second flop: the input is at least one DCO period plus the retimer's
+delay less the ring's start, 250 ps or more at words 8..16, so P >= 1 in fine mode.
+Every lock case of the logic bench counts the codes with P = 0 in the fine-mode states (none),
+and so does the model bench (`first_rotation_codes`).
 
 Acquisition stepping (design review R10, L7): when the tracking code stays at 24 or above (8 or
 below) for 16 cycles outside the gear, and the code less (plus) the step ratio lands outside the
 other rail's quarter, the acquisition code steps by one toward the rail and the integrator moves
-by the ratio the other way on the same edge.
+by the ratio the other way on the same edge, so the tracking code moves with the acquisition
+code. The ratio's window spans what a step replaces (tracking 8 at a+1 against 8..24 at a), so
+the frequency's curvature cancels, and the window ends are read in fine mode, averaged, 64 cycles apart. A
+ratio read high leaves the DCO slow (fast) after a step up (down), the same sense as the phase
+error of the drift that caused the step; read low, it works against it. A first version read
+the ratio from the 16-cycle coarse-mode neighbour windows of the acquisition search (about 3%
+off): under a 3% ramp over 1000 REF cycles, which alone holds `phi_E` at rate/rho = 0.22 UI,
+the overshoot took `phi_E` past 1/4 UI for 10 cycles.
 
 ## Lock and loss of lock
 
@@ -196,7 +223,7 @@ elaboration; `make test-rtl` builds it from every preset file (`model/params.txt
 |---|---|---|
 | `MODE` | 1 | 0 cold start, 1 preset start |
 | `FCW`, `BAND`, `ACQ`, `TRK` | 16, 32, 16, 16 | word and preset codes (the cold start's seeds are its own) |
-| `K_CF`, `OFF_C0P0` .. `OFF_C4P1`, `OFF_R0`, `T_REF_DELTA` | 4.36, 1.0, 0.0, 727.27 | TDC constants (cold start: `T_REF_DELTA` is the seed) |
+| `K_CF`, `OFF_C0P0` .. `OFF_C4P1`, `OFF_R0`, `T_REF_DELTA` | 4.36, 1.0, 0.0, 727.27 | TDC constants (cold start: seeds of K_cf, the offsets and T_ref/delta; `OFF_R0` as given) |
 | `K_DCO_HZ`, `F_REF_HZ` | 1.4e6, 250e6 | preset gain |
 | `ALPHA`, `RHO`, `GEAR_MAX`, `GEAR_OFF` | 0.0898, 0.00220, 24, 0 | filter and gear (`GEAR_OFF` 1: override) |
 | `LOCK_THR_UI`, `LOL_THR_UI` | 0.0625, 0.25 | thresholds |
@@ -204,6 +231,7 @@ elaboration; `make test-rtl` builds it from every preset file (`model/params.txt
 | `BIAS_CYC`, `SETTLE_CYC`, `ACQ_RATIO`, `K_MIN`, `K_MAX`, `REACH_UI` | 8, 2, 17.14, 16, 4000, 0.5 | cold start |
 | `GEAR_THR_UI` | 0 | accepted from older preset files, not used (the gear ends by count) |
 | `LOG` | "" | observation log, a line a REF cycle: `n t_ps phi_E fine gear lock q D` |
+| `CAL_LOG` | "" | calibration log: `cal cycle n fail b cause c k x ratio x t_ref_delta x k_cf x off_r0 x off_c0p0 x` .. `off_c4p1 x` when the cold start ends, and `first_rotation cycle n` for each code with P = 0 in a fine-mode state (`modelrun::read_cal`) |
 
 One input vector and one output vector; the first element of a bracket list is the MSB:
 
@@ -232,22 +260,35 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | `tests/rtl/tb_lock_det.sv` | lock at 32 cycles, loss at 8 (either sign) and at 64 on a rail, armed by lock |
 | `tests/rtl/tb_bank_enc.sv` | tracking thermometer |
 | `tests/rtl/tb_freq_meas.sv` | window sums for a slow and a fast DCO (through the ±16 UI wrap), clear and hold |
+| `tests/rtl/tb_step_ratio.sv` | the acquisition step ratio of a cold start within 1.5% of the DCO's (16.67 at words 16 and 8, 26.67 with 2.4 ps acquisition steps) |
 | `tests/rtl/tb_div_serial.sv` | 45 quotients against exact division, 40 cycles each, restart while busy |
-| `tests/rtl/tb_tdc_cal.sv` | offsets of a synthetic sweep within 0.12 fine steps, the wrap's bin keeps its seed, time-out without slips |
+| `tests/rtl/tb_tdc_cal.sv` | K_cf within 2% and offsets of a synthetic sweep within 0.12 fine steps, the wrap's bin keeps its seed, time-out without slips |
+| `tests/rtl/tb_kcf_cal.sv` | K_cf against known t_s/delta (4.36 at 4 and 2 GHz, the latter with the code's dither stepping back; 6.0 from the seed 4.36; 3.39) within 2%, and cal fails for 8.7 and for a seed under half |
 | `tests/rtl/tb_loop_lock.sv` | the wrapper in the model's digital part (`model/loop_behav_cosim.sv`) around the bench's DCO, with the logic's alpha and rho: preset start 0.25 UI late and early (within 1/16 UI from cycle 24, lock by 60), and a cold start (MODE 0) |
-| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); acquisition stepping from a preset and under a 3% drift; and three cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's); prints `failures` and `cal_fail_cases` |
+| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); and four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); prints `failures` and `cal_fail_cases` |
 | `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement and tracking; every output bit sampled on every clock edge; prints `unknown_outputs` |
 | fault `logic_gain_window` | the gain divided with the 16-cycle window instead of 64 (k a quarter): the logic bench fails |
 
-Synthesis and timing: `make sta` (`flow/sta.tcl`: Yosys onto the kit's LVT cells, OpenSTA at
-the slow corner with the 5% derate, and at the fast one; synthesis only, no wires). The paths
-that set the latency: codes into the capture registers (half a cycle), and the capture registers
-through decode, folded gains and filter to the bank codes (one cycle).
+Synthesis and timing: `make sta` (`flow/sta.tcl`: Yosys onto the kit's LVT cells with
+`synth -flatten -arith_tree`, so that each sum of products is one carry-save tree and one adder,
+and ABC with a 3700 ps target and the platform's driver and load; OpenSTA at the slow corner with
+the 5% derate, and at the fast one; synthesis only, no wires; `rst_n` ideal, as the clock is).
+The paths that set the latency: codes into the capture registers (half a cycle), and the capture
+registers through decode, folded gains and filter to the bank codes (one cycle).
+
+| run `make sta STA_OUT=build/flow_final` (rtl of this document, synthesis) | ss, 5% derate | ff |
+|---|---|---|
+| codes into the capture registers, setup slack | +359.0 ps | +371.2 ps |
+| capture registers to bank codes (one cycle), setup slack | +659.9 ps | +2218.4 ps |
+| worst hold slack | +24.8 ps (sync2) | +3.1 ps (sync2) |
+| cells, area | 77510, 9296.7 µm² | |
+| CPU of the script | 19.2 CPU-min | |
 
 ## Not built yet
 
-K_cf by code density (above); the per-word table, the frequency-change sequence and the power
+The per-word table, the frequency-change sequence and the power
 manager's word crossing (R9); band hand-off and the refresh of k and delta/T_ref while locked
-(R10); the rail rule's suspension during a word change; a folded datapath that meets 4 ns at ss
-(L13, V5: its sums of products still map to ripple chains of full adders in synthesis); timing
-with wires (placement and routing), and a buffered reset.
+(R10) and a step ratio for each acquisition code (the DCO's acquisition steps differ by up to
+1.8 times across a carry: one ratio leaves up to about 0.5 UI after a step there); the rail
+rule's suspension during a word change; timing with wires (placement and routing), and a
+buffered reset.
