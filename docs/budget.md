@@ -9,7 +9,11 @@ job starts at once, and the short benches (`dco`, `dcc`, `clocking`, `model`) ru
 commands in `signoff/adpll.toml`), so that the long chains, `tdc` and `loop`, keep the cores:
 longest job first. A schedule simulation with the measured costs below (processor sharing,
 niced jobs at a tenth of the weight) gave 61 minutes for `-j 8` and 49 for `-j 16` with the
-nice; the short benches' time-outs are 60 minutes to allow for their wait. Three benches run workers of their own, each one thread and counted here: the
+nice. A whole run showed the niced benches starved harder than that: nine long runs at normal
+priority (three loop settling runs, three ten-cycle runs, three TDC decks) on 8 cores left them
+about 7% of a core each for the first 40 minutes, and the DCO bench was still in its first
+transient after 38 minutes (the run was stopped there); the short benches' time-outs are 90
+minutes to allow for their wait. Three benches run workers of their own, each one thread and counted here: the
 two mismatch benches (`tdc_mc`, `dcc_mc`: ten seeds in at most 4 workers) and `loop`, whose two
 runs (the settling run and the ten transistor cycles) go side by side after the block
 measurements. The plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8

@@ -155,7 +155,7 @@ model's even ring was sampled at the same places in every sweep and the one-code
 the same sample everywhere. As built the step is T_DCO/256 (0.09 to 0.5 delta over the corners
 and words 8..16, t_s/s = 12 to 37 samples a bin); each bin crossing's counts are off by at most
 one sample at each end of the bin and of its interior codes, and over three sweeps of 9 to 20
-whole bins those errors average: a sweep model with the corners' TDCs (t_s/delta 3.4 to 4.4,
+whole bins those errors average: a sweep model (a scratch script, not kept) with the corners' TDCs (t_s/delta 3.4 to 4.4,
 T_DCO/delta 24 to 128), stage delays spread ±3%, offsets ±0.5 fine steps and the zero-error code
 off by the gain windows' quantisation gives a standard error of 0.4 to 0.9% and at most 3.7% in
 100 runs a corner. The sigma-delta keeps the sweep's length at 256 cycles at every word and
