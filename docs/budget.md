@@ -21,9 +21,10 @@ cores; CI aims at 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (it
 ngspice runs' user and system time); the CI run's own figures stand in the README's generated
 results table.
 
-The CI run of the present design (`.ci/run` on a clean clone) took 54 minutes of wall time on
-8 cores, 300.6 CPU-minutes in the benches that finished (the loop at ss and ff stopped early);
-its per-bench CPU-minutes stand in the README's results table.
+The CI run of commit 42636ef (`.ci/run` on a clean clone, `-j 16` with the short benches niced)
+took 55 minutes of wall time on 8 cores (3282 s) and 368.1 CPU-minutes in the benches; its
+per-bench CPU-minutes stand in the README's results table. The run before it, at `-j 8` with no
+nice, took 66 minutes.
 
 ## Measured costs
 

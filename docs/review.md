@@ -56,7 +56,7 @@ status says what this project does with it.
 | L14 | one figure typed into several documents | `tcl/results.tcl` generates the results table from the CI run's report (`tests/results.test`: known table, worst in both orders, missing corners, missing or garbled report) | fixed: the README table is generated from the CI run's report, naming run and commit |
 | L15 | counter never run at ff's top band | bench `clocking` at 1.15 x each corner's top band and 4 GHz (rows `clocking_count_errors` and goals); bench `dco` count run from the real DCO at its top band (goal on `dco_count_errors`) | fixed: no count error at any corner |
 | L16 | duty bench passes runs still moving | bench `dcc`: settled duty = limit of three 2 ns windows 5 ns apart, a run still moving fails (`duty::extrapolate`, `tests/duty.test` extrapolate-*); ss runs 80/88 ns; `duty_tail_pct` | fixed: tail 0 at tt, ss, ff |
-| L17 | transistor loop costs 55–64 CPU-min a corner | bench `loop`: the specification's two runs in parallel (settling run with behavioural DCO and counter; ten transistor cycles started in lock); bench `loop_full` as `make loop`; `docs/budget.md` | two-run form built; every loop row met at tt, ss and ff (bench loop, commit 1b5818b); CI 54 minutes of wall time; loop 65-82 CPU-min a corner against 30: open, `cpu_budget` |
+| L17 | transistor loop costs 55–64 CPU-min a corner | bench `loop`: the specification's two runs in parallel (settling run with behavioural DCO and counter; ten transistor cycles started in lock); bench `loop_full` as `make loop`; `docs/budget.md` | two-run form built; every loop row met at tt, ss and ff in the CI run (README results table), the ten cycles started within 1/16 UI of their lock point; CI 55 minutes of wall time; loop 61-85 CPU-min a corner against 30: open, `cpu_budget` |
 
 ## Review of the revised plan (V1–V5)
 
