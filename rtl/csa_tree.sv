@@ -1,6 +1,4 @@
-// csa_tree: N words to two (sum and carry words) by 3:2 compressors, modulo 2^W
-// rows in order of arrival: each compressor takes the three oldest words of a queue and appends
-// its two, so that equal arrivals form a Wallace tree and late rows enter near the end
+// csa_tree: N words to two by 3:2 compressors, the oldest three first (Wallace for equal arrivals)
 module csa_tree #(
   parameter int N = 3,
   parameter int W = 8

@@ -1,6 +1,5 @@
 // fold_gains: the folded gains' constants, one multiply between registers each
-// they follow a register write or the gear bit within three cycles (the gear acts after two)
-// ks = kp_g + ki_g modulo 2^32 at every edge, so ks's products are kp's plus ki's less the carry
+// ks = kp_g + ki_g modulo 2^32, so ks's products are kp's plus ki's less the carry
 module fold_gains (
   input  logic        clk,        // REF, falling edge
   input  logic        rst_n,

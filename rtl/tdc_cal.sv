@@ -1,7 +1,5 @@
 // tdc_cal: K_cf and the ten (c, parity) offsets of the TDC by code density
-// K_cf = A / H: per sample in a whole bin A adds the count of the bin's interior Vernier codes
-// (strictly between its least and greatest f over the first sweep), H counts samples in one
-// off_j = s_j / n_j - K_cf / 2 with that K_cf; a bin the sweep never fills keeps its seed
+// K_cf = A / H over whole bins' interior codes; off_j = s_j / n_j - K_cf / 2; an unfilled bin keeps its seed
 module tdc_cal (
   input  logic               clk,
   input  logic               rst_n,
