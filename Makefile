@@ -8,6 +8,7 @@ all: osdi rtl model
 
 -include mk/rtl.mk
 -include mk/sta.mk
+-include mk/wireload.mk
 
 # Packages the scripts use (Debian; run as root). The flow's tools are the machine's own.
 setup:
@@ -34,7 +35,7 @@ loop: all
 	signoff sim signoff/adpll.toml loop_full --corner tt --out $(BUILD)/sim_loop_full
 
 signoff: all
-	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j 16 $$c || exit 1; done
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j 32 $$c || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -567,7 +567,7 @@ proc loop::start_settle {dir p dco vdd ts_ps} {
         KVDD [dict get $dco kvdd_ppm_mv] VNOM $vdd PH0 [format %.9f $ph0]]
     foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} { dict set va WB$i $w }
     set root [spice::root]
-    if {[catch {exec openvaf [file join $root model dco.va] -o [file join $dir dco.osdi]} msg]} {
+    if {[catch {exec openvaf --target_cpu generic [file join $root model dco.va] -o [file join $dir dco.osdi]} msg]} {
         if {![file exists [file join $dir dco.osdi]]} { error "loop: openvaf failed: $msg" }
     }
     set tstop [expr {[loop::ref_edge $td_settle [expr {$k0 + $n_settle}]] + 0.3e-9}]

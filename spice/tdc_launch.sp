@@ -6,7 +6,7 @@ Nr1p rr1 rrd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Nr2n rrdb rr1 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07   $ about 40 fins of clock load
 Nr2p rrdb rr1 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 
-* margin m: replica taps 17% below the ring's, 0.1 fF moves it 12.5 ps at tt
+* margin m: replica taps 30% below the ring's, 0.1 fF moves it 12.5 ps at tt
 * replica stage 1: NAND(rrdb, en); the ring stage's cell and tap load
 N1re r1 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N1ra r1 rrdb ru1 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -15,7 +15,7 @@ N1rc r1 rrdb rd1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e
 N1rd rd1 en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N1ln rl1 r1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N1lp rl1 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap1 r1 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap1 r1 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * replica stage 2: second input tied high; the ring stage's cell and tap load
 N2re r2 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N2ra r2 r1 ru2 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -24,7 +24,7 @@ N2rc r2 r1 rd2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N2rd rd2 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N2ln rl2 r2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N2lp rl2 r2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap2 r2 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap2 r2 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * replica stage 3: second input tied high; the ring stage's cell and tap load
 N3re r3 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N3ra r3 r2 ru3 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -33,7 +33,7 @@ N3rc r3 r2 rd3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N3rd rd3 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N3ln rl3 r3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N3lp rl3 r3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap3 r3 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap3 r3 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * hold: an unresolved coarse latch keeps its value, which the select decodes
 Nh1n hb rl3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07   $ hold buffer: rl3 carries the load of a ring tap's pt inverter
 Nh1p hb rl3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -47,7 +47,7 @@ N4rc r4 r3 rd4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N4rd rd4 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N4ln rl4 r4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N4lp rl4 r4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap4 r4 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap4 r4 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * replica stage 5: second input tied high; the ring stage's cell and tap load
 N5re r5 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N5ra r5 r4 ru5 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -56,7 +56,7 @@ N5rc r5 r4 rd5 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N5rd rd5 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N5ln rl5 r5 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N5lp rl5 r5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap5 r5 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap5 r5 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * replica stage 6: second input tied high; the ring stage's cell and tap load
 N6re r6 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N6ra r6 r5 ru6 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -65,14 +65,14 @@ N6rc r6 r5 rd6 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 N6rd rd6 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N6ln rl6 r6 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ a tap's load: its buffer inverter
 N6lp rl6 r6 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ctap6 r6 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap6 r6 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * replica stage 7: second input tied high; the ring stage's cell and tap load
 N7re r7 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N7ra r7 r6 ru7 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N7rb ru7 r6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N7rc r7 r6 rd7 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N7rd rd7 vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Ctap7 r7 vss {0.50f*cscale}                   $ the ring's 0.60f less 17%: sets margin m (below)
+Ctap7 r7 vss {0.42f*cscale}                   $ the ring's 0.60f less 30%: sets margin m (below)
 * arm at RRD + 4 t_s: after tap c+2's first toggle, before its second
 * fast path after the replica, as a falling tap's branch: buffer inverter, open gate, NAND3
 Nfin xfb r7 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08         $ stage 7's tap buffer
@@ -91,17 +91,13 @@ Nf3pc gf xf vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nf3na gf xf gfa vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nf3nb gfa vdd gfb vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nf3nc gfb r4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-* fast NAND5 (four inputs tied high), as the slow one
+* fast merge, as the slow one: gf on one pull-up, four held off
 Nf5p1 fast gf vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf5p2 fast vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf5p3 fast vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf5p4 fast vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf5p5 fast vdd vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nf5n1 fast gf f5a vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nf5n2 f5a vdd f5b vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nf5n3 f5b vdd f5c vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nf5n4 f5c vdd f5d vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nf5n5 f5d vdd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nf5r fast rl4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * tap 1: buffers; polarity x1 = q1 ? pt1 : pb1; select e = XNOR(q4, q5) (tap 4 last, launch tap 1)
 N1in pb1 p1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ the tap's only load: one-fin inverter
@@ -206,17 +202,14 @@ N53pc g5 x5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 N53na g5 x5 g5a vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N53nb g5a e5 g5b vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N53nc g5b r4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-* slow NAND5: slow = OR of the armed, selected taps
+* slow merge: five parallel pull-ups, one reset; every tap sees the same node
+* a series NAND5 gave each tap its own delay: an input charges the stack nodes above it
 Ns5p1 slow g1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ns5p2 slow g2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ns5p3 slow g3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ns5p4 slow g4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ns5p5 slow g5 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Ns5n1 slow g1 s5a vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Ns5n2 s5a g2 s5b vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Ns5n3 s5b g3 s5c vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Ns5n4 s5c g4 s5d vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Ns5n5 s5d g5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns5r slow rl4 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08   $ reset while not armed (rl4 = NOT r4): slow floats low from the arm to the launch
 * wire loads
 Cwxfc xfc vss {cw}
 Cwhb hb vss {cw}
@@ -261,15 +254,7 @@ Cwgf gf vss {cw}
 Cwgfa gfa vss {cw}
 Cwgfb gfb vss {cw}
 Cwfast fast vss {cw}
-Cwf5a f5a vss {cw}
-Cwf5b f5b vss {cw}
-Cwf5c f5c vss {cw}
-Cwf5d f5d vss {cw}
 Cwslow slow vss {cw}
-Cws5a s5a vss {cw}
-Cws5b s5b vss {cw}
-Cws5c s5c vss {cw}
-Cws5d s5d vss {cw}
 Cwpb1 pb1 vss {cw}
 Cwpt1 pt1 vss {cw}
 Cwx1 x1 vss {cw}

@@ -211,4 +211,73 @@ proc duty::retimer_check {refe ckr rrde ap tend} {
     return [dict create cq $cq errors $bad n $n]
 }
 
+# Clock of period `tck` as PWL points {t v ...}: 0 until `t0`, then a cycle every tck with `tedge`
+# ramps, its 50%-crossing high time duty/100 of tck, as a pulse source with rise = fall = tedge
+# and width duty/100 tck - tedge. `plan` is a list of {duty t_end}: a cycle takes the duty of the
+# first entry whose t_end lies after its start, and the clock ends with the last cycle that starts
+# before the last t_end. Errors on a duty whose high or low time is not longer than the ramps,
+# t_end not rising, or a missing or non-numeric entry.
+proc duty::stepped_clock {tck tedge t0 vdd plan} {
+    foreach {n x} [list tck $tck tedge $tedge t0 $t0 vdd $vdd] {
+        if {![spice::isnum $x]} { error "duty::stepped_clock: $n '$x' is not a number" }
+    }
+    if {$tck <= 0 || $tedge <= 0 || $t0 < 0} { error "duty::stepped_clock: tck $tck, tedge $tedge or t0 $t0 out of range" }
+    if {[llength $plan] == 0} { error "duty::stepped_clock: empty plan" }
+    set prev $t0
+    foreach p $plan {
+        if {[llength $p] != 2} { error "duty::stepped_clock: plan entry '$p' is not {duty t_end}" }
+        lassign $p d te
+        if {![spice::isnum $d] || ![spice::isnum $te]} { error "duty::stepped_clock: plan entry '$p' is not numbers" }
+        set hi [expr {$tck * $d / 100.0}]
+        if {$hi <= $tedge || $tck - $hi <= $tedge} {
+            error "duty::stepped_clock: duty $d% leaves a high or low time not longer than the $tedge s ramps"
+        }
+        if {$te <= $prev} { error "duty::stepped_clock: t_end $te does not follow $prev" }
+        set prev $te
+    }
+    set pts [list 0 0]
+    set k 0
+    set ts $t0
+    foreach p $plan {
+        lassign $p d te
+        set hi [expr {$tck * $d / 100.0}]
+        while {$ts < $te} {
+            foreach {t v} [list $ts 0 [expr {$ts + $tedge}] $vdd [expr {$ts + $hi}] $vdd [expr {$ts + $hi + $tedge}] 0] {
+                lappend pts [format %.12g $t] $v
+            }
+            incr k
+            set ts [expr {$t0 + $k * $tck}]
+        }
+    }
+    if {[lindex $pts 2] == 0} { set pts [lrange $pts 2 end] }
+    return $pts
+}
+
+# The cycles of a list of {t_rise duty} that start in [t0, t1). Errors when none does, or on an
+# entry that is not two numbers.
+proc duty::segment {cycles t0 t1} {
+    foreach c [list $t0 $t1] {
+        if {![spice::isnum $c]} { error "duty::segment: span end '$c' is not a number" }
+    }
+    set out {}
+    foreach c $cycles {
+        if {[llength $c] != 2 || ![spice::isnum [lindex $c 0]] || ![spice::isnum [lindex $c 1]]} {
+            error "duty::segment: cycle '$c' is not {t_rise duty}"
+        }
+        if {[lindex $c 0] >= $t0 && [lindex $c 0] < $t1} { lappend out $c }
+    }
+    if {[llength $out] == 0} { error "duty::segment: no cycle starts in \[$t0, $t1)" }
+    return $out
+}
+
+# Least and greatest mean over `win` of the windows that start at a cycle in [t0, t1 - win] and
+# end by t1: the swing of a duty that does not settle. Returns {min max}. Errors when no window
+# fits, or on an entry that is not two numbers.
+proc duty::window_range {cycles t0 t1 win} {
+    if {![spice::isnum $win] || $win <= 0} { error "duty::window_range: window '$win' is not a positive number" }
+    set starts [lmap c [duty::segment $cycles $t0 [expr {$t1 - $win + 1e-15}]] { lindex $c 0 }]
+    set m [lmap ta $starts { duty::mean $cycles $ta [expr {$ta + $win}] }]
+    return [list [tcl::mathfunc::min {*}$m] [tcl::mathfunc::max {*}$m]]
+}
+
 package provide duty 1.0

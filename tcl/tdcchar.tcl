@@ -2,10 +2,14 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] tdcmeas.tcl]
+source [file join [file dirname [file normalize [info script]]] mismatch.tcl]
 namespace eval tdcchar {
+    # {seed avt1} of a mismatch run (bench tdc_mc); empty for nominal devices
+    variable mc {}
     variable outs {m3 m2 m1 m0 qm5 qm4 qm3 qm2 qm1 qr7 qr6 qr5 qr4 qr3 qr2 qr1 qr0}
     # gear 2: under trap the small nets' RC modes rang and the ff run stopped
     variable opts "method=gear maxord=2"
+    variable maxstep 3p
     variable tref0 300e-12
     variable bufs {xdut.pt1 xdut.pt2 xdut.pt3 xdut.pt4 xdut.pt5}
     variable taps {xdut.p1 xdut.p2 xdut.p3 xdut.p4 xdut.p5}
@@ -58,10 +62,13 @@ proc tdcchar::body {conv} {
 }
 
 proc tdcchar::deck {title conv tstop full} {
-    variable outs; variable opts
+    variable outs; variable opts; variable mc; variable maxstep
     set lin [join [lmap o $outs {string cat v($o)}] " "]
-    set ctl [list "tran 2p $tstop 0 3p uic" "set wr_singlescale" "set wr_vecnames" \
+    set ctl [list "tran 2p $tstop 0 $maxstep uic" "set wr_singlescale" "set wr_vecnames" \
         "wrdata full.dat $full" "linearize $lin" "wrdata codes.dat $lin"]
+    if {[llength $mc]} {
+        return [mismatch::deck $title {vernier.sp tdc.sp} [tdcchar::body $conv] $ctl $opts {*}$mc]
+    }
     return [spice::deck $title {vernier.sp tdc.sp} [tdcchar::body $conv] $ctl $opts]
 }
 
@@ -103,18 +110,20 @@ proc tdcchar::vstep {vs vf} {
     return $dl
 }
 
-# Pre-run in folder dir: one loop-like conversion (REF high 2 ns, RRD `span` after REF).
+# Pre-run in folder dir: one loop-like conversion (REF high `high`, 2 ns unless given, RRD `span`
+# after REF; the run ends at `tstop`).
 # Returns ring figures, delta_ps (Vernier step from its nodes), kcf = t_s/delta, off_first (the
 # first rotation's constant in fine steps), dstrobe_ps, skew (s: RRD pin - REF pin less the
 # sources' interval), bnd (predicted coarse boundaries {t_ps tap dir}, the input at which a buffered
-# tap crosses at the strobe, inside 2 .. span - 2 ps), power_mw, done_ps.
-proc tdcchar::pre {dir span} {
+# tap crosses at the strobe, inside 2 .. span - 2 ps), power_mw (only when the run holds a whole
+# 4 ns REF period), done_ps.
+proc tdcchar::pre {dir span {high 2e-9} {tstop 4.4e-9}} {
     variable cfg; variable tref0; variable taps; variable bufs; variable vern
     set half [dict get $cfg half]
-    set conv [list [list $tref0 $span [expr {2e-9 - $span}]]]
+    set conv [list [list $tref0 $span [expr {$high - $span}]]]
     set full "v(ref) v(rrd) v(xdut.rrdb) i(vdt) v(xdut.slow) v(xdut.fast) v(xdut.hold)"
     foreach p [concat $taps $bufs $vern] { append full " v($p)" }
-    spice::run $dir pre [tdcchar::deck "tdc pre-run, [dict get $cfg corner]" $conv 4.4e-9 $full] {full.dat codes.dat}
+    spice::run $dir pre [tdcchar::deck "tdc pre-run, [dict get $cfg corner]" $conv $tstop $full] {full.dat codes.dat}
     set d [spice::read_wrdata [file join $dir full.dat]]
     set t [dict get $d time]
     # edges after the first REF source edge only: the start-up ramp can cross half-supply
@@ -148,8 +157,10 @@ proc tdcchar::pre {dir span} {
     set ia 0.0
     set tA $tin_ref; set tB [expr {$tin_ref + 4e-9}]
     set ii [dict get $d i(vdt)]
-    if {[lindex $t end] < $tB} { error "tdcchar::pre: the run ended before a whole REF period" }
-    for {set i 1} {$i < [llength $t]} {incr i} {
+    # a run asked to hold a whole period must hold it
+    set whole [expr {$tstop >= $tref0 + 4.1e-9}]
+    if {$whole && [lindex $t end] < $tB} { error "tdcchar::pre: the run ended before a whole REF period" }
+    for {set i 1} {$whole && $i < [llength $t]} {incr i} {
         set ta [lindex $t $i-1]; set tb [lindex $t $i]
         if {$tb <= $tA || $ta >= $tB} continue
         set ia [expr {$ia + 0.5*([lindex $ii $i-1] + [lindex $ii $i])*(min($tb,$tB) - max($ta,$tA))}]
@@ -160,7 +171,7 @@ proc tdcchar::pre {dir span} {
     dict set r dstrobe_ps [expr {$dstrobe*1e12}]
     dict set r skew [expr {($tin_rrd - $tref0) - $span - ($tin_ref - $tref0)}]
     dict set r bnd [lsort -real -index 0 $bnd]
-    dict set r power_mw [expr {-$ia/4e-9*[dict get $cfg vdd]*1e3}]
+    if {$whole} { dict set r power_mw [expr {-$ia/4e-9*[dict get $cfg vdd]*1e3}] }
     return $r
 }
 
@@ -185,6 +196,24 @@ proc tdcchar::round {dir ins skew} {
     foreach p [concat $taps $bufs $vern] { append full " v($p)" }
     spice::run $dir conv [tdcchar::deck "tdc conversions, [dict get $cfg corner]" $conv [expr {$tnow + 20e-12}] $full] {full.dat codes.dat}
     return [tdcchar::parse $dir $ins $starts]
+}
+
+# One conversion from rest in folder dir: REF's edge at tref0, RRD t_ps later at the pins (less
+# the pre-run's `skew`, s), REF high `high` s after RRD, the codes read at REF's fall. Returns
+# the tdcchar::parse dict (with the deck's folder as `dir`); errors as tdcchar::parse does, for
+# instance on a code not at a logic level at the sample.
+proc tdcchar::convert {dir t_ps kind key skew high} {
+    variable cfg; variable tref0; variable taps; variable bufs; variable vern
+    set ds [expr {max(0.0, $t_ps*1e-12 - $skew)}]
+    set tstop [expr {$tref0 + $ds + $high + 40e-12}]
+    set full "v(ref) v(rrd) v(xdut.rrdb) v(xdut.hold) v(xdut.slow)"
+    foreach o {qm5 qm4 qm3 qm2 qm1} { append full " v($o)" }
+    foreach j {1 2 3 4 5} { append full " v(xdut.xlaunch.e$j)" }
+    foreach p [concat $taps $bufs $vern] { append full " v($p)" }
+    spice::run $dir conv [tdcchar::deck "tdc conversion, [dict get $cfg corner]" [list [list $tref0 $ds $high]] $tstop $full] {full.dat codes.dat}
+    set r [lindex [tdcchar::parse $dir [list [list $t_ps $kind $key]] [list $tref0]] 0]
+    dict set r dir $dir
+    return $r
 }
 
 # Read back the conversions of one deck (tdcchar::round) from its folder; `starts` are the REF
@@ -268,7 +297,8 @@ proc tdcchar::parse {dir ins starts} {
 }
 
 # Fine-code transitions of conversions `convs` from their Vernier leads: qr_(j-1) = 1 when the
-# lead at stage j exceeds the balance `av`, so f rises to j at t = tin - (lead_j - av). A
+# lead at stage j exceeds the balance `av` (one for all stages, or a list of 8, stage 1 first),
+# so f rises to j at t = tin - (lead_j - av). A
 # transition counts only inside its conversion's coarse step: no boundary of `blist` (ps) lies
 # between the conversion's input and it. The same (C, j) met in several conversions is averaged.
 # Returns {eqs spread}: eqs a list of {t j dec} (tdcmeas::calibrate_eqs), spread the largest
@@ -278,7 +308,7 @@ proc tdcchar::transitions {convs av blist} {
     foreach r $convs {
         set x [dict get $r tin]; set dec [dict get $r dec]
         foreach l [dict get $r leadv] j {1 2 3 4 5 6 7 8} {
-            set t [expr {$x - ($l - $av)}]
+            set t [expr {$x - ($l - ([llength $av] == 8 ? [lindex $av $j-1] : $av))}]
             set ok 1
             foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
             if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
@@ -424,6 +454,192 @@ proc tdcchar::measure {dir} {
     return [dict create t_s_ps $ts delta_ps [dict get $cal delta_ps] kcf [dict get $cal kcf] \
         m_fast_ps $m t_start_ps $tstart t_done_ps [expr {$done*1e12}] off $off off_r0 [dict get $cal first] \
         cpu_min [expr {($spice::cpu - $cpu0)/60.0}]]
+}
+
+# Balance point of each Vernier arbiter (stages 1..8) from the conversions' leads and bits
+# (tdcmeas::balance dicts, stage 1 first): with mismatch every arbiter has its own.
+proc tdcchar::vbalances {convs} {
+    set out {}
+    foreach j {0 1 2 3 4 5 6 7} {
+        set pairs {}
+        foreach r $convs {
+            lappend pairs [list [lindex [dict get $r leadv] $j] [lindex [dict get $r bits] [expr {16 - $j}]]]
+        }
+        lappend out [tdcmeas::balance $pairs]
+    }
+    return $out
+}
+
+# Inputs of a sweep from 0 to span_ps with one conversion a coarse step: the steps end at the
+# predicted boundaries `bnd` ({t_ps tap dir}: a buffered tap crossing at the strobe) moved by the
+# coarse arbiters' balance `beta` (dict rise/fall: the lead in ps at which a tap is counted,
+# negative when counted after the strobe). A conversion sits at 0.25 .. 0.75 of its step, a
+# fraction that moves by the golden ratio from step to step, so that each Vernier arbiter meets
+# leads on both sides of its balance. Steps shorter than 2 ps are left out. Returns {t_ps mc k}.
+proc tdcchar::mc_plan {bnd beta span_ps} {
+    set ends [list 0.0]
+    foreach b [lsort -real [lmap x $bnd {expr {[lindex $x 0] + [dict get $beta [lindex $x 2]]}}]] {
+        if {$b > 0.0 && $b < $span_ps} { lappend ends $b }
+    }
+    lappend ends $span_ps
+    set out {}; set k 0
+    for {set i 1} {$i < [llength $ends]} {incr i} {
+        set lo [lindex $ends $i-1]; set hi [lindex $ends $i]
+        if {$hi - $lo < 2.0} continue
+        set ph [expr {0.25 + 0.5*fmod(0.5 + 0.6180339887*$k, 1.0)}]
+        lappend out [list [expr {$lo + $ph*($hi - $lo)}] mc $k]
+        incr k
+    }
+    if {[llength $out] < 2} { error "tdcchar::mc_plan: fewer than two coarse steps in 0 .. $span_ps ps" }
+    return $out
+}
+
+# Was tap k counted as toggled in conversion r (its crossing `dir` before the arbiter decided)?
+proc tdcchar::counted {r k dir} {
+    set q [lindex [dict get $r bits] [expr {9 - $k}]]
+    return [expr {$dir eq "rise" ? $q == 1 : $q == 0}]
+}
+
+# The coarse arbiters' balance per crossing direction, `beta` (the nominal estimate, dict
+# rise/fall, ps), held inside what the conversions show: a counted tap's lead is above it and a
+# tap not counted below it. Where the conversions' leads bracket the balance from both sides
+# the estimate is clamped into that bracket. Returns {rise b fall b}.
+proc tdcchar::coarse_beta {convs beta} {
+    set out [dict create]
+    foreach dr {rise fall} {
+        set pairs {}
+        foreach r $convs {
+            dict for {k v} [dict get $r leadc] {
+                if {$v ne "" && [lindex $v 1] eq $dr} { lappend pairs [list [lindex $v 0] [tdcchar::counted $r $k $dr]] }
+            }
+        }
+        set b [dict get $beta $dr]
+        if {[llength $pairs]} {
+            set bb [tdcmeas::balance $pairs]
+            if {[dict get $bb mid] ne "" && [dict get $bb nviol] == 0} {
+                set b [expr {min(max($b, [dict get $bb lo]), [dict get $bb hi])}]
+            }
+        }
+        dict set out $dr $b
+    }
+    return $out
+}
+
+# The coarse step of conversion r in input ps, {lo hi}: its last counted tap (lead l above the
+# balance) flipped at tin - (l - beta), its first tap not counted flips at tin + (beta - l).
+# "" for an end no tap crossing near the strobe shows.
+proc tdcchar::step_ends {r beta} {
+    set x [dict get $r tin]; set lo ""; set hi ""
+    dict for {k v} [dict get $r leadc] {
+        if {$v eq ""} continue
+        lassign $v l dr
+        set b [expr {$x - ($l - [dict get $beta $dr])}]
+        if {[tdcchar::counted $r $k $dr]} {
+            set b [expr {min($b, $x)}]
+            if {$lo eq "" || $b > $lo} { set lo $b }
+        } else {
+            set b [expr {max($b, $x)}]
+            if {$hi eq "" || $b < $hi} { set hi $b }
+        }
+    }
+    return [list $lo $hi]
+}
+
+# Fine-code transitions of one sample's conversions with each Vernier arbiter's own balance
+# `avs` (8, stage 1 first), by the rule of tdcmeas::fine_locate: stage 1's lead moves one for one
+# with the input inside a coarse step, the later stages' leads a few percent faster, so stage j's
+# transition lies where the stage-1 lead reaches l1*(j), the stage-1 lead at which stage j's lead
+# meets its balance (tdcmeas::lead_at over the conversions' {l1 lj}); each conversion puts it at
+# tin - l1 + l1*(j), counted only inside its step (no boundary of `blist` between). The same
+# (C, j) from several conversions is averaged. Returns {eqs spread l1s}: eqs and spread as
+# tdcchar::transitions, l1s the eight l1*(j).
+proc tdcchar::mc_transitions {convs avs blist} {
+    if {[llength $avs] != 8} { error "tdcchar::mc_transitions: need 8 balances, not [llength $avs]" }
+    set ls [list [lindex $avs 0]]
+    for {set j 1} {$j < 8} {incr j} {
+        lappend ls [tdcmeas::lead_at [lmap r $convs {list [lindex [dict get $r leadv] 0] [lindex [dict get $r leadv] $j]}] [lindex $avs $j]]
+    }
+    set byk [dict create]
+    foreach r $convs {
+        set x [dict get $r tin]; set dec [dict get $r dec]; set l1 [lindex [dict get $r leadv] 0]
+        foreach l1s $ls j {1 2 3 4 5 6 7 8} {
+            set t [expr {$x - $l1 + $l1s}]
+            set ok 1
+            foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
+            if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
+        }
+    }
+    set eqs {}; set spread 0.0
+    dict for {key lst} $byk {
+        set xs [lmap q $lst {lindex $q 0}]
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+        lappend eqs [list [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}] [lindex [split $key ,] 1] [lindex $lst 0 1]]
+    }
+    return [list [lsort -real -index 0 $eqs] $spread $ls]
+}
+
+# Figures of one mismatch sample from its calibration `pre` (tdcchar::pre: kcf, off_first,
+# delta_ps, none fitted on the sweep) and the sweep's conversions `convs` (tdcchar::round), with
+# the coarse arbiters' nominal balance `beta` (tdcchar::coarse_beta). Each Vernier arbiter's own
+# balance: the pooled one held inside the bracket of the arbiter's own decisions (the pooled one
+# alone where they went one way only); each step's ends from its
+# conversion; the transitions inside each step from 0 to span_ps + 1 ps (tdcchar::mc_transitions);
+# the row's line D = C K_cf + f - [P = 0] off_first through them (tdcmeas::line_figures).
+# Window margins (the Vernier window [-delta, 8 delta) against the advance at either end of a
+# step, inside 0 .. span_ps): low = end - t(f = 1) + delta, high = t(f = 8) + delta - end.
+# Returns a dict: inl_lsb fine_step_ps window_low_ps window_high_ps ntrans steps vbal_half_ps
+# vbal_open beta loc_ps (the largest disagreement of one transition met twice).
+proc tdcchar::mc_figures {pre convs beta span_ps} {
+    foreach k {kcf off_first delta_ps} {
+        if {![dict exists $pre $k]} { error "tdcchar::mc_figures: the calibration has no $k" }
+    }
+    if {[llength $convs] < 2} { error "tdcchar::mc_figures: fewer than two conversions" }
+    set pooled [dict get [tdcchar::vbalance $convs] mid]
+    set avs {}; set half 0.0; set nopen 0
+    foreach b [tdcchar::vbalances $convs] {
+        if {[dict get $b mid] eq "" || [dict get $b nviol] > 0} {
+            lappend avs $pooled; incr nopen
+        } else {
+            # the pooled balance unless the arbiter's own decisions put it elsewhere
+            lappend avs [expr {min(max($pooled, [dict get $b lo]), [dict get $b hi])}]
+            set half [expr {max($half, [dict get $b half])}]
+        }
+    }
+    set beta [tdcchar::coarse_beta $convs $beta]
+    set ends {}; set blist {}
+    foreach r $convs {
+        set e [tdcchar::step_ends $r $beta]
+        lappend ends $e
+        foreach b $e { if {$b ne ""} { lappend blist $b } }
+    }
+    lassign [tdcchar::mc_transitions $convs $avs $blist] eqs loc l1s
+    set rowt {}; set steps [dict create]
+    foreach e $eqs {
+        lassign $e t j dec
+        if {$t < 0.0 || $t > $span_ps + 1.0} continue
+        dict set steps [dict get $dec C] 1
+        lappend rowt [list $t [expr {[dict get $dec C]*[dict get $pre kcf] + $j - 0.5 - ([dict get $dec P] == 0 ? [dict get $pre off_first] : 0.0)}]]
+    }
+    if {[llength $rowt] < 2} { error "tdcchar::mc_figures: fewer than two fine-code transitions in 0 .. $span_ps ps" }
+    set row [tdcmeas::line_figures $rowt]
+    set dl [dict get $pre delta_ps]
+    set wlo ""; set whi ""
+    foreach r $convs e $ends {
+        lassign $e lo hi
+        set x [dict get $r tin]; set lv [dict get $r leadv]
+        set lo [expr {$lo eq "" ? 0.0 : max($lo, 0.0)}]
+        set hi [expr {$hi eq "" ? $span_ps : min($hi, $span_ps)}]
+        if {$lo >= $hi} continue
+        set t1 [expr {$x - [lindex $lv 0] + [lindex $l1s 0]}]
+        set t8 [expr {$x - [lindex $lv 0] + [lindex $l1s 7]}]
+        set wl [expr {$lo - $t1 + $dl}]; set wh [expr {$t8 + $dl - $hi}]
+        if {$wlo eq "" || $wl < $wlo} { set wlo $wl }
+        if {$whi eq "" || $wh < $whi} { set whi $wh }
+    }
+    if {$wlo eq ""} { error "tdcchar::mc_figures: no conversion inside 0 .. $span_ps ps" }
+    return [dict create inl_lsb [dict get $row inl_lsb] fine_step_ps [dict get $row fine_step_ps] \
+        window_low_ps $wlo window_high_ps $whi ntrans [llength $rowt] steps [dict size $steps] \
+        vbal_half_ps $half vbal_open $nopen beta $beta loc_ps $loc]
 }
 
 package provide tdcchar 1.0

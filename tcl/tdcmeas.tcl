@@ -340,4 +340,154 @@ proc tdcmeas::line_figures {trans} {
     return [dict create a $a b $b fine_step_ps [expr {1.0/$b}] inl_lsb $inl n [llength $xs]]
 }
 
+# Longest REF-to-RRD interval (ps) of a word: RRD is the retimer's second flop, so an edge of REF
+# just after a DCO edge reaches RRD two periods of the DCO (frequency f_hz) and the retimer's
+# clock-to-rrd t_cq_ps later. Errors on a frequency or delay that is not a positive number.
+proc tdcmeas::rrd_long_ps {f_hz t_cq_ps} {
+    foreach v [list $f_hz $t_cq_ps] {
+        if {![string is double -strict $v] || $v <= 0} { error "tdcmeas::rrd_long_ps: '$v' is not a positive number" }
+    }
+    return [expr {2.0e12/$f_hz + $t_cq_ps}]
+}
+
+# Fine bits that disagree with their own Vernier leads: qr = {qr7 .. qr0} read at the sample
+# time, leads = the 8 edge leads (ps) of stages 1..8; qr_(j-1) must be 1 when lead_j exceeds
+# the balance av and 0 below it; a lead within tol of av may read either way. Returns the count.
+proc tdcmeas::fine_disagree {qr leads av tol} {
+    tdcmeas::bits $qr 8 qr
+    if {[llength $leads] != 8} { error "tdcmeas::fine_disagree: [llength $leads] leads, not 8" }
+    foreach v [concat $leads [list $av $tol]] {
+        if {![string is double -strict $v]} { error "tdcmeas::fine_disagree: '$v' is not a number" }
+    }
+    set n 0
+    foreach l $leads j {0 1 2 3 4 5 6 7} {
+        if {abs($l - $av) <= $tol} continue
+        if {[lindex $qr [expr {7 - $j}]] != ($l > $av ? 1 : 0)} { incr n }
+    }
+    return $n
+}
+
+# Placement of conversions at boundaries of one arbiter: `leads` the lead (ps) of each boundary's
+# nearest conversion, `bal` a tdcmeas::balance dict of that arbiter. A conversion sits within
+# |lead - mid| + |half| of the balance; returns the largest over the boundaries. Errors when the
+# balance is not bracketed.
+proc tdcmeas::place_max {leads bal} {
+    if {![llength $leads]} { error "tdcmeas::place_max: no leads" }
+    if {[dict get $bal mid] eq ""} { error "tdcmeas::place_max: the balance is not bracketed" }
+    set m 0.0
+    foreach l $leads {
+        if {![string is double -strict $l]} { error "tdcmeas::place_max: lead '$l' is not a number" }
+        set m [expr {max($m, abs($l - [dict get $bal mid]) + abs([dict get $bal half]))}]
+    }
+    return $m
+}
+
+# Leads (ps) at which to place n conversions next, from a tdcmeas::balance dict (or "" for none
+# yet): with no decision, spread over the prior window lo0 .. hi0; one-sided, `step` (ps, 6)
+# apart past the bound; a bracket wider than `fine` (ps), n points splitting it evenly; a
+# narrower one, just inside its decided-1 end (`hi` less a tenth of the bracket) plus `push`
+# (ps), so that the conversion reads the code above the boundary where boundaries' balances
+# differ a little.
+proc tdcmeas::next_leads {bal n {lo0 -24.0} {hi0 0.0} {fine 0.8} {push 0.0} {step 6.0}} {
+    if {![string is integer -strict $n] || $n < 1} { error "tdcmeas::next_leads: '$n' is not a count" }
+    set lo ""; set hi ""
+    if {$bal ne ""} { set lo [dict get $bal lo]; set hi [dict get $bal hi] }
+    set out {}
+    if {$lo eq "" && $hi eq ""} { set lo $lo0; set hi $hi0 }
+    if {$lo eq ""} {
+        for {set i 1} {$i <= $n} {incr i} { lappend out [expr {$hi - $step*$i}] }
+        return $out
+    }
+    if {$hi eq ""} {
+        for {set i 1} {$i <= $n} {incr i} { lappend out [expr {$lo + $step*$i}] }
+        return $out
+    }
+    if {$hi < $lo} {
+        set m [dict get $bal mid]
+        for {set i 0} {$i < $n} {incr i} { lappend out [expr {$m + 0.3}] }
+        return $out
+    }
+    if {$hi - $lo > $fine} {
+        for {set i 1} {$i <= $n} {incr i} { lappend out [expr {$lo + ($hi - $lo)*$i/double($n + 1)}] }
+        return $out
+    }
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$hi - 0.1*($hi - $lo) + $push}] }
+    return $out
+}
+
+# Finish margin (ps): the codes must be settled `setup_ps` before the sample edge at t_fall_ps
+# (both from REF's rise); `dones` the REF-to-last-output-change times (ps) of the conversions.
+# Returns t_fall - setup - the latest done. Errors on no conversion or a value not a number.
+proc tdcmeas::finish_margin {dones t_fall_ps setup_ps} {
+    if {![llength $dones]} { error "tdcmeas::finish_margin: no conversions" }
+    foreach v [concat $dones [list $t_fall_ps $setup_ps]] {
+        if {![string is double -strict $v]} { error "tdcmeas::finish_margin: '$v' is not a number" }
+    }
+    return [expr {$t_fall_ps - $setup_ps - [tcl::mathfunc::max {*}$dones]}]
+}
+
+# The first stage's lead at which a later stage's lead reaches `level`: `pairs` are {l1 lj} of
+# many conversions (the Vernier's lead at stage 1 and at stage j, ps). Linear between the two
+# pairs nearest `level` on either side of it in lj, or through the two nearest when every lj lies
+# on one side. Errors on fewer than two pairs, a value not a number, or two equal lj.
+proc tdcmeas::lead_at {pairs level} {
+    if {[llength $pairs] < 2} { error "tdcmeas::lead_at: fewer than two pairs" }
+    set lo ""; set hi ""
+    foreach p $pairs {
+        if {[llength $p] != 2} { error "tdcmeas::lead_at: '$p' is not {l1 lj}" }
+        foreach v $p { if {![string is double -strict $v]} { error "tdcmeas::lead_at: '$v' is not a number" } }
+        lassign $p a b
+        if {$b <= $level && ($lo eq "" || $b > [lindex $lo 1])} { set lo $p }
+        if {$b > $level && ($hi eq "" || $b < [lindex $hi 1])} { set hi $p }
+    }
+    if {$lo eq "" || $hi eq ""} {
+        set s [lsort -real -command [list apply {{lv a b} {expr {abs([lindex $a 1] - $lv) < abs([lindex $b 1] - $lv) ? -1 : 1}}} $level] $pairs]
+        lassign [lrange $s 0 1] lo hi
+    }
+    lassign $lo a1 b1; lassign $hi a2 b2
+    if {$b1 == $b2} { error "tdcmeas::lead_at: two pairs with the same lead $b1" }
+    return [expr {$a1 + ($a2 - $a1)*($level - $b1)/double($b2 - $b1)}]
+}
+
+# Fine-code transitions located from the Vernier's stage-node leads. `convs` is a list of
+# {t dec leads} (input ps, decode dict, the 8 leads of stages 1..8, ps), `av` the Vernier
+# arbiters' balance lead, `blist` the coarse boundaries (ps). The lead at stage 1 moves one for
+# one with the input inside a coarse step; the later stages' leads do not (at tt a conversion at
+# the top of a step placed stage 8's transition 2.5 ps earlier than one at the bottom). So for each
+# stage j the stage-1 lead l1*(j) at which stage j reaches the balance is read from all
+# conversions' {l1 lj} (tdcmeas::lead_at), and each conversion puts transition j of its step at
+# t - l1 + l1*(j); it counts only inside its step (no boundary between t and it). The same
+# (C, j) from several conversions is averaged. Returns {eqs spread}: eqs a list of {t j dec}
+# (tdcmeas::calibrate_eqs), spread the largest disagreement (ps) of one transition.
+proc tdcmeas::fine_locate {convs av blist} {
+    if {![llength $convs]} { error "tdcmeas::fine_locate: no conversions" }
+    foreach c $convs {
+        if {[llength $c] != 3 || [llength [lindex $c 2]] != 8} { error "tdcmeas::fine_locate: '$c' is not {t decode leads(8)}" }
+        foreach v [concat [lindex $c 0] [lindex $c 2]] {
+            if {![string is double -strict $v]} { error "tdcmeas::fine_locate: '$v' is not a number" }
+        }
+    }
+    set ls [list $av]
+    for {set j 2} {$j <= 8} {incr j} {
+        lappend ls [tdcmeas::lead_at [lmap c $convs {list [lindex $c 2 0] [lindex $c 2 [expr {$j - 1}]]}] $av]
+    }
+    set byk [dict create]
+    foreach c $convs {
+        lassign $c x dec lv
+        foreach l1s $ls j {1 2 3 4 5 6 7 8} {
+            set t [expr {$x - [lindex $lv 0] + $l1s}]
+            set ok 1
+            foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
+            if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
+        }
+    }
+    set eqs {}; set spread 0.0
+    dict for {key lst} $byk {
+        set xs [lmap q $lst {lindex $q 0}]
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+        lappend eqs [list [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}] [lindex [split $key ,] 1] [lindex $lst 0 1]]
+    }
+    return [list [lsort -real -index 0 $eqs] $spread]
+}
+
 package provide tdcmeas 1.0

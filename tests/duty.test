@@ -165,4 +165,54 @@ test retimer-end {a REF edge whose period ends after the run is not judged} -bod
     dict get [duty::retimer_check {1450e-12} $ckr {} 5e-12 1.6e-9] n
 } -result 0
 
+# Stepped clock: 4 GHz, 20 ps ramps, from 0.1 ns; 40% until 0.6 ns, then 60% until 1 ns.
+test stepped-known {high time duty/100 of the period at the 50% crossings, the step at a cycle start} -body {
+    set p [duty::stepped_clock 250e-12 20e-12 0.1e-9 0.7 {{40 0.6e-9} {60 1e-9}}]
+    set t {}; set v {}
+    foreach {a b} $p { lappend t $a; lappend v $b }
+    lmap c [duty::cycles $t $v 0.35] { format %.1f/%.2f [expr {[lindex $c 0] * 1e12}] [lindex $c 1] }
+} -result {110.0/40.00 360.0/40.00 610.0/60.00}
+test stepped-points {the first cycle's points: rise at t0, fall at t0 + duty/100 tck} -body {
+    lrange [duty::stepped_clock 250e-12 20e-12 0.1e-9 0.7 {{40 0.3e-9}}] 0 9
+} -result {0 0 1e-10 0 1.2e-10 0.7 2e-10 0.7 2.2e-10 0}
+test stepped-zero {a clock from t = 0 starts with one point at 0} -body {
+    lrange [duty::stepped_clock 250e-12 20e-12 0 0.7 {{50 0.2e-9}}] 0 3
+} -result {0 0 2e-11 0.7}
+test stepped-bad {a duty the ramps cannot make, t_end not rising or a garbled entry fails} -body {
+    list [catch {duty::stepped_clock 250e-12 20e-12 0 0.7 {{95 1e-9}}}] \
+         [catch {duty::stepped_clock 250e-12 20e-12 0 0.7 {{40 1e-9} {60 0.5e-9}}}] \
+         [catch {duty::stepped_clock 250e-12 20e-12 0 0.7 {{40}}}] \
+         [catch {duty::stepped_clock 250e-12 20e-12 0 0.7 {{forty 1e-9}}}] \
+         [catch {duty::stepped_clock 250e-12 20e-12 0 0.7 {}}] \
+         [catch {duty::stepped_clock 0 20e-12 0 0.7 {{40 1e-9}}}]
+} -result {1 1 1 1 1 1}
+
+test segment-span {the cycles that start in [t0, t1), t1 left out} -body {
+    duty::segment {{1 40.0} {2 45.0} {3 50.0}} 2 3
+} -result {{2 45.0}}
+test segment-garbled {a cycle that is not two numbers, or a span end that is not a number, fails} -body {
+    list [catch {duty::segment {{1 40.0} {two 45.0}} 0 3}] [catch {duty::segment {{1 40.0} {2}} 0 3}] \
+         [catch {duty::segment {{1 40.0}} 0 nan}]
+} -result {1 1 1}
+test segment-empty {a span with no cycle fails} -body {
+    duty::segment {{1 40.0} {2 45.0}} 5 6
+} -returnCodes error -match glob -result {*no cycle starts*}
+
+# A duty that rings: a cycle every 0.5 ns, 48% and 52% in turn every 2 ns (four cycles each).
+# Windows of 1.9 and 3.9 ns hold four and eight cycles wherever they start.
+set ring {}
+for {set i 0} {$i < 40} {incr i} {
+    lappend ring [list [expr {$i * 0.5e-9}] [expr {($i / 4) % 2 ? 52.0 : 48.0}]]
+}
+test window-range-ring {four-cycle means of the ring span 48 to 52; eight-cycle means read 50} -body {
+    list [duty::window_range $ring 4e-9 16e-9 1.9e-9] [duty::window_range $ring 4e-9 16e-9 3.9e-9]
+} -result {{48.0 52.0} {50.0 50.0}}
+test window-range-order {the least and greatest come out in that order whichever comes first} -body {
+    list [duty::window_range $ring 0 4e-9 1.9e-9] [duty::window_range $ring 2e-9 6e-9 1.9e-9]
+} -result {{48.0 52.0} {48.0 52.0}}
+test window-range-bad {no window that fits, a bad window or a garbled cycle fails} -body {
+    list [catch {duty::window_range $ring 4e-9 5e-9 1.9e-9}] [catch {duty::window_range $ring 0 4e-9 0}] \
+         [catch {duty::window_range {{0 48.0} {x 52.0}} 0 4e-9 1.9e-9}]
+} -result {1 1 1}
+
 cleanupTests

@@ -90,4 +90,147 @@ test missing-first {transitions of the first rotation reach no key} -body {
     llength [tdcchar::missing $eqs]
 } -result 10
 
+# A synthetic TDC for the mismatch figures: boundaries at 10 + 24 C ps, f rises to j at
+# b_C + 5 j - m (m 8 ps), Vernier balance av; step `bad` has its transitions `eoff` ps late.
+# A boundary B is flipped by tap (B mod 5) + 1, rising in even rotations, falling in odd ones;
+# the coarse arbiters count a tap up to beta ps after the strobe (rise -9, fall -14).
+proc mc_bnd {B} { return [expr {10.0 + 24.0*$B}] }
+proc mc_conv {x {bad -1} {eoff 0.0} {av -9.5} {gain 0.0}} {
+    set C [expr {int(floor(($x - 10.0)/24.0))}]
+    set bits [lrepeat 17 0]
+    set lv {}; set f 0
+    foreach j {1 2 3 4 5 6 7 8} {
+        set tj [expr {[mc_bnd $C] + 5.0*$j - 8.0 + ($C == $bad ? $eoff : 0.0)}]
+        lappend lv [expr {$av + (1.0 + $gain*($j - 1)/7.0)*($x - $tj)}]
+        if {$x > $tj} { lset bits [expr {17 - $j}] 1; incr f }
+    }
+    set lc [dict create]
+    for {set B [expr {$C - 1}]} {$B <= $C + 3} {incr B} {
+        set k [expr {($B % 5 + 5) % 5 + 1}]
+        set dr [expr {(int(floor($B/5.0)) % 2) == 0 ? "rise" : "fall"}]
+        set beta [expr {$dr eq "rise" ? -9.0 : -14.0}]
+        dict set lc $k [list [expr {$x - [mc_bnd $B] + $beta}] $dr]
+        set cnt [expr {$x > [mc_bnd $B]}]
+        lset bits [expr {9 - $k}] [expr {$dr eq "rise" ? $cnt : !$cnt}]
+    }
+    set P [expr {$C / 5}]
+    return [dict create tin $x bits $bits leadv $lv leadc $lc \
+        dec [dict create P $P par [expr {$P % 2}] c [expr {$C % 5}] C $C f $f]]
+}
+proc mc_sweep {args} {
+    set cs {}
+    for {set C 0} {$C < 22} {incr C} { lappend cs [mc_conv [expr {[mc_bnd $C] + 24.0*(0.25 + 0.5*fmod(0.618*$C, 1.0))}] {*}$args] }
+    return $cs
+}
+set mcpre [dict create kcf 4.8 off_first 0.0 delta_ps 5.0]
+set mcbeta [dict create rise -9.0 fall -14.0]
+
+test mcplan-steps {one input a step, inside its step, at fractions that differ} -body {
+    set bnd {}
+    foreach B {1 2 3 4 5 6} { lappend bnd [list [expr {[mc_bnd $B] + 9.0}] 1 rise] }
+    set ins [tdcchar::mc_plan $bnd $mcbeta 160.0]
+    set fr {}
+    foreach i $ins {
+        set x [lindex $i 0]; set C [expr {int(floor(($x - 10.0)/24.0))}]
+        if {$C >= 1 && $C <= 5} { lappend fr [format %.2f [expr {($x - [mc_bnd $C])/24.0}]] }
+    }
+    list [llength $ins] [expr {[lindex [lsort -real $fr] 0] >= 0.25}] [expr {[lindex [lsort -real $fr] end] <= 0.75}] [llength [lsort -unique $fr]]
+} -result {7 1 1 5}
+test mcplan-beta {a balance 5 ps later moves every input of a full step 5 ps earlier} -body {
+    set bnd [list [list 50.0 1 rise] [list 74.0 2 rise] [list 98.0 3 rise]]
+    set a [tdcchar::mc_plan $bnd {rise -9.0 fall -14.0} 120.0]
+    set b [tdcchar::mc_plan $bnd {rise -14.0 fall -14.0} 120.0]
+    lmap x [lrange $a 1 2] y [lrange $b 1 2] {format %.1f [expr {[lindex $y 0] - [lindex $x 0]}]}
+} -result {-5.0 -5.0}
+test mcplan-short {a span with one step fails} -body {
+    tdcchar::mc_plan {} $mcbeta 20.0
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test stepends-known {a conversion's step ends from its taps' leads and the balance} -body {
+    lmap e [tdcchar::step_ends [mc_conv 100.0] $mcbeta] {format %.2f $e}
+} -result {82.00 106.00}
+test stepends-direction {the fall balance is used for a falling tap: a swapped beta moves the ends} -body {
+    list [lmap e [tdcchar::step_ends [mc_conv 150.0] $mcbeta] {format %.2f $e}] \
+        [lmap e [tdcchar::step_ends [mc_conv 150.0] {rise -14.0 fall -9.0}] {format %.2f $e}]
+} -result {{130.00 154.00} {135.00 159.00}}
+test coarsebeta-clamp {a nominal balance outside what the conversions show is moved to their bracket} -body {
+    set b [tdcchar::coarse_beta [mc_sweep] {rise 0.0 fall -30.0}]
+    list [format %.2f [dict get $b rise]] [expr {[dict get $b fall] > -21.0 && [dict get $b fall] < -20.0}]
+} -result {-3.00 1}
+
+test mcfig-ideal {an ideal transfer: INL 0, fine step 5 ps, window margins m = 8 and 9 delta - m - t_s = 13} -body {
+    set r [tdcchar::mc_figures $mcpre [mc_sweep] $mcbeta 520.0]
+    # the Vernier balances are bracketed by the conversions to a few tenths of a ps
+    list [expr {[dict get $r inl_lsb] < 0.05}] [format %.2f [dict get $r fine_step_ps]] \
+        [expr {abs([dict get $r window_low_ps] - 8.0) < 0.3}] [expr {abs([dict get $r window_high_ps] - 13.0) < 0.3}] [dict get $r steps]
+} -result {1 5.00 1 1 22}
+test mcfig-step {one step 5 ps late reads about 1 LSB of INL, 10 ps late about 2; its low window 10 ps shorter} -body {
+    set a [tdcchar::mc_figures $mcpre [mc_sweep 9 5.0] $mcbeta 520.0]
+    set b [tdcchar::mc_figures $mcpre [mc_sweep 9 10.0] $mcbeta 520.0]
+    list [expr {abs([dict get $a inl_lsb] - 1.0) < 0.1}] [expr {abs([dict get $b inl_lsb] - 2.0) < 0.2}] \
+        [expr {abs([dict get $b window_low_ps] + 2.0) < 0.3}] [expr {abs([dict get $b window_high_ps] - 13.0) < 0.3}]
+} -result {1 1 1 1}
+test mcfig-first {a first-rotation constant 2 LSB off moves the first five steps: about 1 LSB of INL} -body {
+    set r [tdcchar::mc_figures [dict replace $mcpre off_first 2.0] [mc_sweep] $mcbeta 520.0]
+    expr {abs([dict get $r inl_lsb] - 1.0) < 0.2}
+} -result 1
+test mctrans-gain {stage leads 8% faster than the input at stage 8: two conversions of a step agree, not so by the one-for-one rule} -body {
+    set cs [list [mc_conv 100.0 -1 0.0 -9.5 0.08] [mc_conv 90.0 -1 0.0 -9.5 0.08] [mc_conv 120.0 -1 0.0 -9.5 0.08] [mc_conv 140.0 -1 0.0 -9.5 0.08]]
+    lassign [tdcchar::mc_transitions $cs [lrepeat 8 -9.5] {}] eqs spread
+    lassign [tdcchar::transitions $cs -9.5 {}] eqs0 spread0
+    set t8 [lmap e $eqs {expr {[dict get [lindex $e 2] C] == 3 && [lindex $e 1] == 8 ? [lindex $e 0] : [continue]}}]
+    list [expr {$spread < 0.01}] [expr {$spread0 > 0.5}] [format %.2f $t8]
+} -result {1 1 114.00}
+test mctrans-own {an arbiter's own balance 1 ps higher puts its transitions 1 ps later} -body {
+    set cs [list [mc_conv 100.0] [mc_conv 90.0]]
+    lassign [tdcchar::mc_transitions $cs [lrepeat 8 -9.5] {}] a
+    lassign [tdcchar::mc_transitions $cs [lreplace [lrepeat 8 -9.5] 3 3 -8.5] {}] b
+    format %.2f [lindex [lmap x $a y $b {expr {[lindex $x 1] == 4 ? [lindex $y 0] - [lindex $x 0] : [continue]}}] 0]
+} -result {1.00}
+test mctrans-count {seven balances fail} -body {
+    tdcchar::mc_transitions [list [mc_conv 100.0] [mc_conv 90.0]] [lrepeat 7 -9.5] {}
+} -returnCodes error -match glob -result {*need 8 balances*}
+test mcfig-gain {the figures of an ideal transfer hold with stage leads faster than the input} -body {
+    set cs {}
+    for {set C 0} {$C < 22} {incr C} { lappend cs [mc_conv [expr {[mc_bnd $C] + 24.0*(0.25 + 0.5*fmod(0.618*$C, 1.0))}] -1 0.0 -9.5 0.08] }
+    set r [tdcchar::mc_figures $mcpre $cs $mcbeta 520.0]
+    list [expr {[dict get $r inl_lsb] < 0.05}] [expr {abs([dict get $r window_low_ps] - 8.0) < 0.3}] [expr {abs([dict get $r window_high_ps] - 13.0) < 0.3}]
+} -result {1 1 1}
+test mcfig-nocal {a calibration without K_cf fails} -body {
+    tdcchar::mc_figures [dict remove $mcpre kcf] [mc_sweep] $mcbeta 520.0
+} -returnCodes error -match glob -result {*has no kcf*}
+
+test convert-no-signoff {a conversion outside signoff fails (no corner)} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {k v} $saved { unset ::env($k) }
+} -body {
+    tdcchar::setup
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_CORNER is not set*}
+test deck-mismatch {with a seed set, the deck's devices carry offsets; without, none} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set hdr [makeFile "* header" mc_hdr.sp]
+    set net [makeFile "" mc_net.sp]
+    set fh [open $net w]
+    foreach f {tdc_ring sa_arbiter tdc_launch tdc_rot vernier_stage} {
+        set in [open [file join [spice::root] spice $f.sp] r]; puts $fh [read $in]; close $in
+    }
+    puts $fh ".subckt BUFx2_ASAP7_75t_L VSS VDD A Y\nNM0 Y A VSS VSS nmos_lvt l=2e-08 nfin=2\n.ends\n.subckt INVx1_ASAP7_75t_L VSS VDD A Y\nNM0 Y A VSS VSS nmos_lvt l=2e-08 nfin=2\n.ends"
+    close $fh
+    foreach {k v} [list CORNER tt PROCESS tt VDD 0.7 TEMP 25 RSCALE 1 CSCALE 1 CW 1.5e-16 AVT1 0.015 MC_SAMPLES 10 HEADER $hdr NETLIST $net] { set ::env(SIGNOFF_$k) $v }
+    tdcchar::setup
+} -body {
+    set tdcchar::mc {3 0.015}
+    set a [tdcchar::deck t {{300e-12 100e-12 360e-12}} 1e-9 "v(ref)"]
+    set tdcchar::mc {}
+    set b [tdcchar::deck t {{300e-12 100e-12 360e-12}} 1e-9 "v(ref)"]
+    list [expr {[regexp -all {delvtrand=} $a] > 700}] [regexp -all {delvtrand=} $b] [regexp -all -line {^xdut .* tdc__mc\d+$} $a]
+} -cleanup {
+    set tdcchar::mc {}
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    array set ::env $saved
+    removeFile mc_hdr.sp; removeFile mc_net.sp
+} -result {1 0 1}
+
 cleanupTests

@@ -191,4 +191,109 @@ test calib-eqs-known {calibration from given transitions: delta 5 ps, K_cf 4.4, 
         [format %.2f [expr {[dict get $cal off 4,1] - [dict get $cal off 0,0]}]] [format %.2f [dict get $cal first]]
 } -result {5.000 4.400 -0.55 0.50}
 
+test rrd-long-known {word 8 at 2 GHz with a 41.8 ps retimer: 1041.8 ps; at 4 GHz 541.8} -body {
+    list [format %.1f [tdcmeas::rrd_long_ps 2e9 41.8]] [format %.1f [tdcmeas::rrd_long_ps 4e9 41.8]]
+} -result {1041.8 541.8}
+test rrd-long-garbled {a delay that is not a number fails} -body {
+    tdcmeas::rrd_long_ps 2e9 x
+} -returnCodes error -match glob -result {*not a positive number*}
+
+# balance -5 ps: stages with leads 12, 6, 1, -4 read 1, the rest 0 (qr7 .. qr0 = 0 0 0 0 1 1 1 1)
+test fine-disagree-known {bits that follow their leads: none; one flipped stage: one; two: two} -body {
+    set l {12 6 1 -4 -9 -14 -19 -24}
+    list [tdcmeas::fine_disagree {0 0 0 0 1 1 1 1} $l -5.0 0.5] \
+        [tdcmeas::fine_disagree {1 0 0 0 1 1 1 1} $l -5.0 0.5] \
+        [tdcmeas::fine_disagree {1 0 0 0 1 1 1 0} $l -5.0 0.5]
+} -result {0 1 2}
+test fine-disagree-sign {the sign matters: bits of a balance of +5 read against -5 disagree} -body {
+    tdcmeas::fine_disagree {0 0 0 0 0 0 1 1} {12 6 1 -4 -9 -14 -19 -24} -5.0 0.5
+} -result 2
+test fine-disagree-band {a lead within the tolerance of the balance may read either way} -body {
+    list [tdcmeas::fine_disagree {0 0 0 0 0 1 1 1} {12 6 1 -4.7 -9 -14 -19 -24} -5.0 0.5] \
+        [tdcmeas::fine_disagree {0 0 0 0 0 1 1 1} {12 6 1 -4.3 -9 -14 -19 -24} -5.0 0.5]
+} -result {0 1}
+test fine-disagree-garbled {seven leads fail} -body {
+    tdcmeas::fine_disagree {0 0 0 0 1 1 1 1} {12 6 1 -4 -9 -14 -19} -5.0 0.5
+} -returnCodes error -match glob -result {*7 leads, not 8*}
+
+test place-known {leads 0.2 and -1.3 about a balance of -0.5 +- 0.25: worst 1.05 ps, in both orders} -body {
+    set b [tdcmeas::balance {{-0.75 0} {-0.25 1}}]
+    list [format %.2f [tdcmeas::place_max {0.2 -1.3} $b]] [format %.2f [tdcmeas::place_max {-1.3 0.2} $b]]
+} -result {1.05 1.05}
+test place-factor {a bracket twice as wide adds its half} -body {
+    format %.2f [tdcmeas::place_max {-0.5} [tdcmeas::balance {{-1.0 0} {0.0 1}}]]
+} -result 0.50
+test place-open {an unbracketed balance fails} -body {
+    tdcmeas::place_max {0.2} [tdcmeas::balance {{0.5 1}}]
+} -returnCodes error -match glob -result {*not bracketed*}
+
+test next-leads-prior {no decision yet: three leads splitting -24 .. 0} -body {
+    tdcmeas::next_leads "" 3
+} -result {-18.0 -12.0 -6.0}
+test next-leads-bisect {a bracket of -12 .. -6: two leads at its thirds} -body {
+    tdcmeas::next_leads [tdcmeas::balance {{-12 0} {-6 1}}] 2
+} -result {-10.0 -8.0}
+test next-leads-narrow {a bracket of 0.5 ps: just inside its decided-1 end} -body {
+    format %.2f [lindex [tdcmeas::next_leads [tdcmeas::balance {{-10.5 0} {-10.0 1}}] 1] 0]
+} -result -10.05
+test next-leads-push {a narrow bracket with a push of 0.4 ps: 0.4 ps above its decided-1 end} -body {
+    format %.2f [lindex [tdcmeas::next_leads [tdcmeas::balance {{-10.5 0} {-10.0 1}}] 1 -24 0 0.8 0.4] 0]
+} -result -9.65
+test next-leads-step {one-sided with a 0.6 ps step: 0.6 and 1.2 ps below the decided-1 bound} -body {
+    tdcmeas::next_leads [tdcmeas::balance {{-6 1}}] 2 -24 0 0.8 0.0 0.6
+} -result {-6.6 -7.2}
+test next-leads-one-sided {only decided 1 at -6: 6 and 12 ps below; only 0 at -6: above} -body {
+    list [tdcmeas::next_leads [tdcmeas::balance {{-6 1}}] 2] [tdcmeas::next_leads [tdcmeas::balance {{-6 0}}] 1]
+} -result {{-12.0 -18.0} 0.0}
+
+test finish-known {codes done at 1400 and 1650 ps against a 2000 ps fall less 41 ps: 309 ps, either order} -body {
+    list [tdcmeas::finish_margin {1400 1650} 2000 41] [tdcmeas::finish_margin {1650 1400} 2000 41]
+} -result {309 309}
+test finish-empty {no conversions fail} -body {
+    tdcmeas::finish_margin {} 2000 41
+} -returnCodes error -match glob -result {*no conversions*}
+test finish-garbled {a done time that is not a number fails} -body {
+    tdcmeas::finish_margin {1400 x} 2000 41
+} -returnCodes error -match glob -result {*not a number*}
+
+# a stage lead lj = 2 l1 - 10 reaches 0 at l1 = 5
+test lead-at-known {between the pairs either side of the level, in both orders; factor 2 and sign caught} -body {
+    list [format %.3f [tdcmeas::lead_at {{0 -10} {4 -2} {6 2} {10 10}} 0]] \
+        [format %.3f [tdcmeas::lead_at {{10 10} {6 2} {4 -2} {0 -10}} 0]] \
+        [format %.3f [tdcmeas::lead_at {{0 -10} {20 10}} 0]] \
+        [format %.3f [tdcmeas::lead_at {{0 10} {20 -10}} 5]]
+} -result {5.000 5.000 10.000 5.000}
+test lead-at-one-side {every pair above the level: through the two nearest} -body {
+    format %.3f [tdcmeas::lead_at {{6 2} {10 10} {20 30}} 0]
+} -result 5.000
+test lead-at-garbled {a lead that is not a number fails} -body {
+    tdcmeas::lead_at {{0 -10} {4 x}} 0
+} -returnCodes error -match glob -result {*not a number*}
+test lead-at-short {one pair fails} -body {
+    tdcmeas::lead_at {{0 -10}} 0
+} -returnCodes error -match glob -result {*fewer than two*}
+
+# Vernier whose later stages lose lead faster when the lead is large:
+# l1 = t - (30 C + 2), lj = l1 (1 + 0.05 (j - 1)) - 5 (j - 1); balance 0: transition j of step C at
+# t = 30 C + 2 + 5 (j - 1)/(1 + 0.05 (j - 1)); steps 30 ps wide (boundaries at 30 C)
+proc vconv {t} {
+    set C [expr {int(floor($t/30.0))}]
+    set l1 [expr {$t - (30.0*$C + 2.0)}]
+    set lv {}
+    foreach j {1 2 3 4 5 6 7 8} { lappend lv [expr {$l1*(1 + 0.05*($j - 1)) - 5.0*($j - 1)}] }
+    return [list $t [dict create P 1 par 1 c $C C [expr {5 + $C}] f 0] $lv]
+}
+test fine-locate-known {two conversions of a step place stage 8 alike and right; the stage-lead rule does not} -body {
+    set cv [lmap t {31 36 44 52 59 61 66 74 82 89} {vconv $t}]
+    lassign [tdcmeas::fine_locate $cv 0.0 {30 60 90}] eqs sp
+    set t8 ""
+    foreach e $eqs { if {[lindex $e 1] == 8 && [dict get [lindex $e 2] C] == 6} { set t8 [lindex $e 0] } }
+    # the stage-lead rule t - lj for the conversions at 31 and 59 ps
+    set a [expr {31 - [lindex [vconv 31] 2 7]}]; set b [expr {59 - [lindex [vconv 59] 2 7]}]
+    list [expr {$sp < 1e-6}] [format %.3f $t8] [expr {abs($a - $b) > 1.0}]
+} -result {1 57.926 1}
+test fine-locate-garbled {a conversion with seven leads fails} -body {
+    tdcmeas::fine_locate [list {31 {P 1 par 1 c 1 C 6 f 0} {1 2 3 4 5 6 7}}] 0.0 {30}
+} -returnCodes error -match glob -result {*not {t decode leads(8)}*}
+
 cleanupTests

@@ -42,7 +42,8 @@ Tcl benches and measurements.
 ```
 
 Blocks, ports, signal senses and the TDC's code definition: `docs/design.md`. Per block:
-`docs/dco.md`, `docs/tdc.md`, `docs/clocking.md`, `docs/logic.md`, `docs/loopgain.md`. Design
+`docs/dco.md`, `docs/tdc.md`, `docs/clocking.md`, `docs/logic.md`, `docs/loopgain.md`; the jitter
+budget: `docs/jitter.md`; how every margin moves when wire loads double: `docs/wireload.md`. Design
 failures met, with cause and fix: `docs/failures.md`. Review findings and the test or run that
 shows each: `docs/review.md`.
 
@@ -50,8 +51,9 @@ shows each: `docs/review.md`.
 
 The table below is generated from the CI run's `build/signoff/adpll/report.json` by
 `tcl/results.tcl`; every unmet row stands in `signoff/pending` with its reason. Block documents
-give methods and point here. Jitter and the frequency steps need parts not built yet (the open
-list names them).
+give methods and point here. Jitter is an estimate from simulated sensitivities and device noise
+(bench `jitter`, `docs/jitter.md`); the frequency steps need the frequency-change sequence, not
+built yet (the open list names it).
 
 <!-- results begin -->
 
@@ -123,6 +125,7 @@ OpenVAF, Icarus 13, Yosys, tclsh 8.6, the ASAP7 kit at `$PDK_ROOT/asap7`, and `s
     make test               # tcltest (measurement, budget and run scripts) and the logic's Icarus tests
     make loop               # the 40-cycle run with every block on transistors, at tt (about an hour)
     make sta                # synthesis of the logic and static timing at the slow and fast corners
+    make -j8 wireload       # every bench again with the wire loads doubled, after a whole run (docs/wireload.md)
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`; `.ci/run` does all of it
 from a clean clone with an empty HOME.

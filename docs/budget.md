@@ -1,30 +1,19 @@
 # CPU budget of the CI run
 
 CI builds everything (`make all`, about 1 CPU-minute: the BSIM-CMG model, the logic, the loop
-model), runs `make test` (about 1 CPU-minute) and then `signoff run -j 16 signoff/adpll.toml` on
-8 cores. signoff runs each bench once at each of its corners as one job, and starts the jobs in
-the order of the limits file's rows, which puts `loop`, the longest chain, after `dco`, `tdc`,
-`dcc` and `model`; with eight jobs at a time it started 10 to 14 minutes late. With `-j 16` every
-job starts at once, and the short benches (`dco`, `dcc`, `clocking`, `model`) run niced (their
-commands in `signoff/adpll.toml`), so that the long chains, `tdc` and `loop`, keep the cores:
-longest job first. A schedule simulation with the measured costs below (processor sharing,
-niced jobs at a tenth of the weight) gave 61 minutes for `-j 8` and 49 for `-j 16` with the
-nice. A whole run showed the niced benches starved harder than that: nine long runs at normal
-priority (three loop settling runs, three ten-cycle runs, three TDC decks) on 8 cores left them
-about 7% of a core each for the first 40 minutes, and the DCO bench was still in its first
-transient after 38 minutes (the run was stopped there); the short benches' time-outs are 90
-minutes to allow for their wait. Three benches run workers of their own, each one thread and counted here: the
-two mismatch benches (`tdc_mc`, `dcc_mc`: ten seeds in at most 4 workers) and `loop`, whose two
-runs (the settling run and the ten transistor cycles) go side by side after the block
-measurements. The plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8
-cores; CI aims at 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its
-ngspice runs' user and system time); the CI run's own figures stand in the README's generated
-results table.
-
-The CI run of commit 42636ef (`.ci/run` on a clean clone, `-j 16` with the short benches niced)
-took 55 minutes of wall time on 8 cores (3282 s) and 368.1 CPU-minutes in the benches; its
-per-bench CPU-minutes stand in the README's results table. The run before it, at `-j 8` with no
-nice, took 66 minutes.
+model), runs `make test` (about 1 CPU-minute) and then `signoff run -j 32 signoff/adpll.toml` on
+8 cores. signoff runs each bench once at each of its corners as one job, then the faults, each a
+bench rerun on a patched copy, after every bench has finished. With `-j 32` every job starts at
+once; every bench but `loop`, the longest chain, runs niced (their commands in
+`signoff/adpll.toml`), so that the loop's runs keep the cores and the rest fill what they leave;
+the niced benches' time-outs allow for the wait. An earlier whole run at `-j 8` with no nice took
+66 minutes; one at `-j 16` with the short benches niced 55. Four benches run workers of their own,
+each one thread and counted here: the two mismatch benches (`tdc_mc`, `dcc_mc`: ten seeds in at
+most 4 workers), `tdc` (one conversion a deck, four workers) and `loop`, whose two runs (the
+settling run and the ten transistor cycles) go side by side after the block measurements. The
+plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 cores; CI aims at
+30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
+time); the CI run's own figures stand in the README's generated results table.
 
 ## Measured costs
 
@@ -51,8 +40,15 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | fault `logic_gain_window` | none | 0.44 | reruns `logic` on the patched copy | faults 40 |
 | `flow` (synthesis and timing only) | slow and fast | 6.3 | `make sta`: Yosys 6.2 (16,632 cells), OpenSTA 0.1 | flow 15 |
 | `clocking` | tt / ss / ff | 2.74 / 2.67 / 3.16 | `signoff sim ... clocking`, final bench; now gated by the project's stretch rows, so signoff runs it | none |
+| `tdc` (one conversion a deck, four workers) | tt / ss / ff | 7.60 / 8.15 / 10.04 | `signoff sim ... tdc` on the equal launch merge, load average 7 to 12 | 8 a corner |
+| `tdc_mc` | tt | 50.05 | `signoff sim ... tdc_mc`, ten seeds, four workers, 20 minutes of wall time | 80 |
+| `dcc` (edge adjuster with its feedback stacks) | tt / ss / ff | 4.62 / 8.96 / 4.23 | `signoff sim ... dcc` | 3 a corner |
+| `dcc_mc` | tt | 24.87 | `signoff sim ... dcc_mc`, ten seeds, one stepped run a frequency | 20 |
+| `jitter` | ss | 9.19 | `signoff sim ... jitter`: DCO characterisation 4.2, kick transient 3.1, noise runs 2.4 | 10 |
+| fault `dcc_divider_value` | tt | 4.61 | bench `dcc` on the patched copy | faults 40 |
+| fault `dco_trk_fins` | ss | 9.27 | bench `jitter` on the patched copy | faults 40 |
 
-Not built yet, so not measured: `tdc_mc`, `dcc_mc`, `jitter`, the stock OpenROAD flow.
+Not built yet, so not measured: the stock OpenROAD flow.
 
 ## Budget
 

@@ -43,8 +43,17 @@ TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch. 38 dev
 
 ## Output
 - `edge_adjust`: an inverter whose pull-up is starved by a pmos and pull-down by an nmos, both on
-  the one control `vc`: raising `vc` delays its rise and advances its fall. `en` low holds its
-  output high (spine low).
+  the one control `vc`: raising `vc` delays its rise and advances its fall. A 1-fin sense inverter
+  on the output and two feedback stacks complete each swing: once the output has crossed, the
+  stack on the side that `in` drives pulls it to the rail past the starving device. In each stack
+  the device gated by the sense node sits next to the output and the one gated by `in` next to the
+  rail, so the stack is off during the opposite edge and never fights it, and its inner node, held
+  at the rail, is not shared with the output when `in` switches (with one device from the starved
+  stack's inner node to the rail, that charge sharing moved each edge and `vc` ran to the rail).
+  Without the stacks, at the low end of `vc` (2 GHz, 60% input) the starved fall did not reach
+  vss within the cycle, each edge began where the last had stopped, and on mismatch seeds the
+  corrector swung with a period near 5 ns instead of settling. `en` low holds its output high
+  (spine low).
 - `outbuf`: three inverters, 2 -> 8/7 -> 36/28 fins (pmos/nmos) into the 50 fF spine; the last
   stage's wider pmos gives the spine's rise and fall the same shape, so the RC average tracks the
   50%-crossing duty.
@@ -54,9 +63,9 @@ TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch. 38 dev
   side, pmos mirror of four 24-fin devices in series; stage 2: pmos common source (two 24-fin in
   series) with a mirrored nmos load; 150 fF Miller capacitor with 20 k in series (a zero for phase
   margin). Tails mirror the bias block's `vbn` through four 1-fin devices in series (about 4 uA at
-  tt). Offset by sizing: about 1.7 mV sigma, 5 mV at 3 sigma (limit 7 mV); the mismatch run has
-  not been made. `en` low opens both tails and ties `vc` to vdd/2 through a 1-fin pmos (weakly:
-  see Open).
+  tt). Offset by sizing: about 1.7 mV sigma, 5 mV at 3 sigma (limit 7 mV); the mismatch run
+  (`dcc_mc`, below) measures the duty that results. `en` low opens both tails and ties `vc` to
+  vdd/2 through a 1-fin pmos (weakly: see Open).
 - Loop: ck -> edge_adjust -> outbuf -> out (non-inverting); a spine duty above 50% lowers `vc`.
 
 ## Benches
@@ -65,6 +74,7 @@ TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch. 38 dev
 |---|---|---|
 | `clocking` (`bench/clocking.tcl`) | retimer and counter at 1.15 x top band (6 ns) and at 4.0 GHz (9.5 ns); the retimer alone for its resolution (13 short runs) | `f_count_ghz`, `retimer_cq_ps`, `retimer_errors`, `count_errors`, `retimer_resolve_ps`, `retimer_half_period_frac`, `counter_power_mw`, `cpu_min` |
 | `dcc` (`bench/dcc.tcl`) | clkout at 4.0 GHz (48 ns; 80 at ss) and 2.0 GHz (56 ns; 88 at ss), input duty 40, 50 and 60% | `duty_min_pct`, `duty_max_pct`, `duty_tail_pct`, `vc_min_v`, `vc_max_v`, `settle_ns`, `power_mw`, `cpu_min` |
+| `dcc_mc` (`bench/dcc_mc.tcl`) | clkout over mismatch seeds 1..`mc_samples` at tt: per seed one run at 4.0 GHz (input duty 40 -> 50 -> 60%, 90.5 ns) and one at 2.0 GHz (60 -> 50 -> 40%, 108.4 ns) | `duty_min_pct`, `duty_max_pct`, `duty_tail_pct`, `unsettled_cases`, `cpu_min` |
 
 - Clocks enter from a pulse source with 20 ps edges through {1k*rscale} and a kit `BUFx2`; REF at
   250 MHz the same way. `rrd` carries {8f*cscale} (the TDC's load); each captured bit drives a kit
@@ -93,19 +103,42 @@ TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch. 38 dev
   reached into. `settle_ns` is the worst time from `en`'s rise until every 2 ns window stays within
   0.2% of the last. `vc_min_v` and `vc_max_v` are the edge adjuster's settled control over the
   runs: its room to the rails is the margin of the edge adjustment (design review S3).
+- Mismatch run (`dcc_mc`): each seed gives every device of the deck, the kit buffers included, a
+  threshold offset of sigma `avt1/sqrt(nfin)` (`tcl/mismatch.tcl`); both runs of a seed carry the
+  same offsets. At most four runs go at once, each its own ngspice in its own folder. The input
+  duty steps in one run (`duty::stepped_clock`, a PWL clock with 20 ps ramps, each step in the
+  middle of a cycle), so a frequency needs one start-up instead of three. Each plateau is read as
+  bench `dcc` reads a run: three 2 ns windows 5 ns apart at its end, `duty::extrapolate`, and the
+  same 0.2% tail test. Plateaus from `en`: 36, 26 and 26 ns for 40, 50 and 60% at 4 GHz; 50, 30
+  and 26 ns for 60, 50 and 40% at 2 GHz. Their lengths come from the seeds' own transients: on
+  some seeds the control jumps higher when `en` rises, the spine has no edge for several ns and
+  then undershoots; at 2 GHz the 60% case, the largest correction and the slowest to settle,
+  comes first with twice the longest settling seen there, and the steps down to 50 and 40% settle
+  as first-order tails. A plateau that still does not settle is read as the least and greatest
+  2 ns mean over the span of the three windows
+  (`duty::window_range`) and counted in `unsettled_cases`: a swing is judged by its extremes,
+  never by its middle. The step is a hundredth of the period (2.5 ps at 4 GHz, 5 ps at 2 GHz).
+  With the plateaus stepped 40 -> 50 -> 60% at both frequencies, the nominal devices (avt1 = 0,
+  tt) read within 0.012% of bench `dcc`'s six separate runs; that comparison was made before the
+  edge adjuster gained its feedback stacks and was not repeated after. The figures are the worst over
+  seeds, frequencies and input duties.
 - `tcl/duty.tcl` (tests in `tests/duty.test`, cases `tests/cases/duty_*`): per-cycle duty, window
-  means, settling, extrapolation, a node's settling time, worst case, time average, word read-out
-  and the count check.
+  means, settling, extrapolation, a node's settling time, worst case, time average, word read-out,
+  the count check, the stepped clock, a span's cycles and the swing of window means.
+- Fault `dcc_divider_value` (`tests/faults/dcc_divider_value.patch`, applied by signoff to a copy):
+  the detector divider's lower resistor written 56k instead of 50k. The corrector then holds the
+  spine's average at 56/106 of vdd, about 2.8% of duty high, and row `duty_high_nominal` of bench
+  `dcc` must fail (signoff reruns it at every corner).
 
 ## Gating
 The `clocking` bench's figures reach `signoff/adpll.toml`'s goals through stretch rows (a goal
 reads only figures that a check reports): count errors and retimer errors at most 0, clock-to-`rrd`
 at most 111 ps (half the period of the slow corner's top band), and `retimer_half_period_frac` at
 most 1, each the worst over the corners. The `dcc` bench's duty figures are the locked rows
-`duty_low_nominal` and `duty_high_nominal`.
+`duty_low_nominal` and `duty_high_nominal`; the `dcc_mc` bench's are `duty_low` and `duty_high`
+(tt only, over the mismatch run).
 
 ## Open
-- The corrector's mismatch run (`dcc_mc`); the amplifier is sized for it.
 - Start-up at ss: while `en` is low, `vc` is held at vdd/2 only by a 1-fin pmos, and the first
   stage's output, left below vdd with the tails off, keeps the second stage's wide pmos conducting:
   `vc` rises to about 0.5 V before `en` rises and 0.55 V after; after

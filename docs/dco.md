@@ -109,10 +109,41 @@ the 4 GHz codes) as a cross.
 
 ## Supply pushing
 A ring's delay follows its supply: at 0.7 V a stage's current rises faster than its swing. The
-bench measures pushing at the 4 GHz codes (`kvdd_ppm_mv`, all three supplies moved together);
-the loop tracks it within the tracking range and steps acquisition near a rail. The bias already
-takes a part off: vbp sits one pmos diode drop below vdd, so the headers' gate drive holds while
-vdd moves (with the bias held at its nominal supply the pushing is larger). What is left is the
-ring's own and the footers' vbn, which rises with vdd because branch A is a triode pair from vdd;
-a supply-independent branch A would take the second part, a regulated ring supply the first.
-The split measured in sizing decks is in `docs/failures.md` ("Supply pushing").
+bench measures pushing at the 4 GHz codes (`kvdd_ppm_mv`, all three supplies moved together); the
+loop tracks it within the tracking range and steps acquisition near a rail.
+
+Split at the 4 GHz preset codes of each corner (study decks: bias, DCO, the 43 line drivers and
+the `ck` load of bench dco, +-10 mV, one part moved at a time; ppm per mV of supply):
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| ring, starving gate drives held (vdd - vbp and vbn fixed) | 1353 | 1415 | 950 |
+| headers: vdd - vbp rises 0.47 / 0.47 / 0.43 mV a mV | +695 | +439 | +649 |
+| footers: vbn rises 0.46 / 0.46 / 0.45 mV a mV | +194 | +291 | +186 |
+| line drivers | -102 | -141 | -126 |
+| all moved (study deck) | 2121 | 2023 | 1652 |
+| bias replaced by held gate drives (a supply-independent bias) | 1211 | 1269 | 810 |
+
+The gains behind the rows: -1479 / -934 / -1528 ppm per mV of vbp, +421 / +633 / +419 per mV of
+vbn. A supply-independent bias would still leave the ring's own part and the lines: only 1.8 /
+1.6 / 2.0 times below the bench's figures. Halving the pushing at every corner needs starving
+currents that fall by about 2% per 10 mV of supply (both gate drives falling by 0.08 mV a mV at
+tt, 0.15 at ss). Tried, on the bias alone (DC sweeps at each corner):
+
+| bias | vbn, vdd - vbp (mV a mV: tt / ss / ff) | result |
+|---|---|---|
+| today's (triode pair into a diode, mirrored) | +0.46, +0.49 / +0.46, +0.55 / +0.44, +0.43 | the table above |
+| an nmos gated by vdd stealing from vbn beside branch A | vbn +0.52 to +0.63 | worse: branch A, with 0.26 V across it, rises faster than any stealer |
+| beta multiplier with a 4 kOhm resistor, stacked pairs | +0.21, +0.21 / +0.36, +0.43 / +0.12, +0.11 | 1650 / 1905 / 1040 by the split; no start-up (with a triode leak as one, +0.47 at tt); 2.3 times the white noise at vbp at tt |
+| the same with a stealer | the loop rests at zero or moves off its point | no |
+
+At 0.665 V the 20 nm devices' drain-induced barrier lowering leaves a resistor-defined reference
+at +0.1 to +0.4 mV a mV (most at ss), so no reference is flat enough to subtract a supply-proportional current
+from. Starving 30 mV deeper with held gate drives gives 969 / 1131 / 523 ppm/mV for 6.8 / 5.5 /
+7.2% of frequency at those codes: still short at ss, and taken off the slow corner's top band.
+A more starved ring is also noisier: the frequency's gain from both gates grows, and a bias that
+subtracts two currents carries the noise of both. The netlists are unchanged (pending row
+`dco_pushing`). The remedy left is a regulated ring supply, which takes the ring's own part: a
+reference, an amplifier and a pass device from 0.665 V at ss, whose dropout slows the ring about
+as much as deeper starving, whose noise reaches every stage at once, and which needs its own
+benches and rows; it is not taken in this revision.

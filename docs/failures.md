@@ -124,16 +124,16 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 ### Supply pushing
 - Seen: review L7, 2040 ppm/mV at 4 GHz (old bench); the new DCO, bench dco at tt (first full
   run): 2047 ppm/mV.
-- Split (sizing decks, tt, band 51 acq 17 trk 16, about 3.74 GHz, +-10 mV): all three supplies
-  (DCO, bias, line drivers) moved: 2074 ppm/mV; the bias held at 0.70 V: 2466 ppm/mV; the line
-  drivers alone: about +180 ppm/mV.
-- Cause: the bias already takes about 400 ppm/mV off (vbp is one pmos diode drop below vdd, so the
-  headers' gate drive holds). What is left is the ring's own (its stage current rises faster than
-  its swing at 0.7 V) and the footers' vbn, which rises with vdd because branch A is a triode pmos
-  pair from vdd.
-- Fix: not made (open, `dco_pushing`). A supply-independent branch A (a beta multiplier with a
-  resistor and a start-up) would take the vbn part; the rest needs a regulated ring supply,
-  outside this block. Bench dco prints `kvdd_ppm_mv` at each corner.
+- Split (study decks of bias, DCO, line drivers and the ck load at the 4 GHz preset codes, +-10 mV,
+  one part moved at a time): `docs/dco.md`, "Supply pushing". The ring's own part at held starving
+  gate drives is most of it; the headers' and footers' drives add the rest; the line drivers take a
+  little off (an earlier sizing deck at 3.74 GHz had read them as adding about 180 ppm/mV).
+- Cause: the ring's stage current rises faster than its swing at 0.7 V; the bias's vbp and vbn
+  follow the supply by about half of each millivolt.
+- Fix: not made (open, `dco_pushing`). Even a supply-independent bias (held gate drives in the
+  study) leaves about 60% of the pushing; a beta multiplier of stacked pairs reached slopes of 0.1
+  to 0.4 mV a mV and needs a start-up; starving 30 mV deeper costs 5 to 7% of frequency, off the
+  slow corner's top-band margin. A twofold cut needs a regulated ring supply, outside this block.
 
 ### The linear period model put the 4 GHz preset 6% low
 - Seen: bench dco at tt (first full run of its characterisation): preset band 51, acq 18,
@@ -159,6 +159,29 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   -2773 ppm between their halves.
 - Cause: after a supply step the ring jumps at once and the bias follows in about 0.7 ns.
 - Fix: each supply is held for one more window that is left out of the figure.
+
+### The jitter bench read its bias sensitivities against a drifting ring
+- Seen: bench jitter, ss: Kp -1.54 GHz/V in one reading, -4.15 from the same data in another; the
+  ring drifted 3000 to 6000 ppm over its settled windows.
+- Cause: vbp settles for about 5 ns after the start (branch B's pmos diode at low current into
+  the five headers' gates); a one-sided step against a linear base read that drift as
+  sensitivity. A uic start with `.ic` on the bias side only also began with vbn at 0.24 V: the
+  step sources' ring-side nodes started at 0 V and shared charge with the headers' and footers'
+  gates.
+- Fix: +-10 mV steps on each line, Kn and Kp by least squares on the mean vbn and vbp measured at
+  the ring in every window; `.ic` on both sides of each step source.
+
+### Frozen-point noise runs stepped gmin at every point
+- Seen: bench jitter: singular-matrix warnings and gmin stepping for every DC solution of the
+  frozen-point `.noise` decks, about 1.8 s a point.
+- Cause: nodes held only through off devices at the frozen phases.
+- Fix: a 1 Tohm shunt at every node (`rshunt`, its noise ten orders below the devices'): 30% less
+  time; the warnings left are counted and printed by the bench.
+
+### A settled window too short for the slowed ring
+- Seen: bench jitter on the fault's copy (32-fin tracking unit): a window of four periods with its
+  first cycle left out held two rising crossings of a 250 ps ring.
+- Fix: windows of five periods, none left out (each step has its own gap).
 
 ## Phase-scaled Vernier TDC
 
@@ -291,6 +314,58 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   overrun stays open (`tdc_window_margin`); replica taps of about 0.485 fF would centre it (not
   run).
 
+### Each tap launched at its own delay (the series NAND5 merge)
+- Seen: uncalibrated INL 1.79 / 1.51 / 1.92 LSB (bench tdc, tt / ss / ff, CI run of 42636ef), the
+  ten (c, parity) offsets monotone in the launched tap (tap 1 3.76 down to tap 5 1.24 LSB at tt,
+  parity under 0.05), and the Vernier window's top end short at tt and ff.
+- Cause: the taps' launch gates met in a series NAND5; the pull-up also charged the stack nodes
+  above the falling input, so the delay grew with the input's depth (12.1 ps at the top to 22.3 ps
+  at the bottom, tt, standalone deck); the replica used the top input.
+- Fix: five parallel one-fin pull-ups and one reset device gated by the arm's complement, the same
+  on the fast line; the replica's tap capacitors re-set to 0.42 fF for the window. Tap to slow
+  line 47.8 to 48.7 ps for every tap at tt.
+
+### A p5 boundary read low overran the Vernier window at ff
+- Seen: bench tdc with conversions placed on every boundary (ff, old launch): the conversion 0.25
+  ps above the C9/C10 balance decoded 1.97 LSB low; range 173 ps.
+- Cause: with the boundary's arbiter low, the advance exceeded the window (stage 8's lead 9.6 ps
+  past its balance); the bench before had never placed a conversion there.
+- Fix: the window re-centred with the new launch: no wrong code at any corner; the top end stays
+  thin at ff (open, `tdc_window_margin`).
+
+### Codes read while the Vernier latches were still writing
+- Seen: one-conversion decks read 360 ps after RRD caught a latch half-way (tt, input 0.5 ps:
+  qr6 at 0.28 V).
+- Cause: a decision against the latch's power-up state is written about 20 ps after the slow edge
+  reaches its stage, up to 372 ps after RRD; in one long deck the previous state mostly agreed.
+- Fix: codes read 450 ps (times the corner's scale) after RRD; a conversion still unresolved is
+  run again to the logic's sample at REF's fall.
+
+### Fine transitions of one step disagreed by up to 3 ps
+- Seen: two conversions of one coarse step placed a fine transition up to 3.1 ps apart (tt).
+- Cause: stage j's lead moves 1.04 to 1.10 times as fast as the input (the Vernier's step depends
+  on the lead it runs at), not the previous conversion as first thought.
+- Fix: stage j's transition read at the stage-1 lead where stage j meets its balance, from all
+  conversions' lead pairs (`tdcmeas::fine_locate`): within 0.58 ps.
+
+### Falling taps' balance never bracketed (first ss run of the placed bench)
+- Seen: range 302.5 ps at ss: every falling-tap conversion read the tap as toggled.
+- Cause: the search stepped 0.6 ps at a time from a far prior.
+- Fix: a one-sided step doubles with each conversion on that side (0.6 to 6 ps).
+
+### A decided Vernier 0 reversed nanoseconds later (slow line held high)
+- Seen: a review deck of the whole TDC at ss with the new launch merge: an arbiter whose slow
+  edge came during its regeneration decided 0, its sense node parked at 0.14 to 0.29 V, and the
+  output reversed 0.65 to 3.45 ns later (about 1 ns at tt, none within 4.3 ns at ff); bench tdc
+  reads its codes earlier and never saw it, the logic samples at REF's fall.
+- Cause: the old merge let the slow line fall one rotation after the launch, which turned the
+  complement input back on and pulled the sense node to 0; the new merge holds it high until RRD
+  falls, so nothing restores the node.
+- Fix tried, not kept: the eight Vernier latches held, as the coarse ones are, from the end
+  stage's fast output through ten inverters until the fast line falls: no reversal at ss in the
+  review's deck, but at ff (about 60 ps of hold delay) three top-stage bits were frozen before they
+  resolved (bench tdc, three wrong codes). Open (`tdc_late_read`).
+
 ## Retimer, integer counter, output and duty corrector
 
 ### Duty corrector ran 3.4% high at ss (single-stage amplifier)
@@ -380,6 +455,20 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   `cki` did not help.
 - Cause and fix: see "The duty bench stopped at 2 GHz just after en rose" below: the step cap of
   T/100 (5 ps at 2 GHz); now 2.5 ps at both frequencies.
+
+### The corrector swung on mismatch seeds at 2 GHz, 60% input
+- Seen: bench dcc_mc, tt: on three of ten seeds the 2 ns means swung with a period near 5 ns for a
+  whole 100 ns plateau (46.3 to 53.0% on the worst); nominal devices settled.
+- Cause: at a control near 0.22 V (one seed's output-buffer offset put it there) the edge
+  adjuster's starved pull-down no longer finished its fall within the 300 ps high phase; its low
+  level wandered 0.10 to 0.24 V, so each edge began where the last had stopped, a memory from cycle
+  to cycle that made the loop swing. A larger Miller capacitor shrank it; a zero resistor made it
+  worse.
+- Fix: a one-fin sense inverter on the adjuster's output and two feedback stacks that finish each
+  swing past the starving device once the output has crossed (the sense-gated device next to the
+  output, the input-gated one at the rail, so a stack never fights the opposite edge). A first
+  form, one device from the starved stack's inner node to the rail, shared that node's charge with
+  the output at each edge and ran the control to the rail.
 
 ## Loop logic, cosim wrapper and loop model
 
@@ -692,6 +781,10 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   48 ns: tt 3 against 4.81 ps equal codes in all 12 lines, dt_n within 1.9 ps, power within 0.44%;
   ss 5 against 7.04 ps codes within one fine code (6 of 12 lines), dt_n within 4.6 ps, power within
   1.2%. At ff, 3.9 and 4.25 ps against 3.4 ps moved codes by 1 and 1.4 fine codes: not taken.
+- Two more tries at ff, where the loop's chain is longest: the ten-cycle run at 4 ps stopped on
+  "timestep too small" at 10.15 ns, when REF starts (singular matrix at a counter flop's node);
+  the settling run at a quarter of the stage delay (4.25 ps) locked in 18 cycles but read 106 ppm
+  against 8 ppm at a fifth, for 12% less CPU: not taken either.
 
 ### The model started at the wrong frequency offset
 - Seen: bench loop at tt, run A: `model_err_pct` 39%; the model had been started at -891 ppm,
