@@ -649,6 +649,19 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 
 ## Transistor loop deck and bench numerics
 
+### The ff ten-cycle run stopped on a counter flop's floating node
+- Seen: CI run of 75a7949, bench loop at ff: the ten transistor cycles stopped at 27.6 ns on
+  "timestep too small", after singular-matrix warnings at an inner node of a counter flop
+  (`xcnt.xb4`); tt and ss ran through, and so had ff before the TDC's launch changed.
+- Cause: a true single-phase flop leaves a node with no path while both its devices are off; the
+  matrix turns singular there and the step collapses (the same stop as a 4 ps ceiling had met at
+  10.15 ns).
+- Fix: the transistor decks of bench loop add 1 Tohm from every node to ground (`rshunt`; 0.7 pA
+  at the supply against nanoamperes of device leakage) and a 10 pA current tolerance, as bench tdc
+  has. The failed deck rerun by itself: with `rshunt` alone, or the tolerance alone, it stopped at
+  the same 27.62 ns, at a strobe; with both, or with `rshunt` and hysteresis in the logic's input
+  bridges, it ran past it. The settling run keeps its options.
+
 ### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still
   starting"; the ten transistor cycles did not run, and the bench exited 1, so no ss figure of the
