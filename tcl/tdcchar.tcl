@@ -309,18 +309,10 @@ proc tdcchar::transitions {convs av blist} {
         set x [dict get $r tin]; set dec [dict get $r dec]
         foreach l [dict get $r leadv] j {1 2 3 4 5 6 7 8} {
             set t [expr {$x - ($l - ([llength $av] == 8 ? [lindex $av $j-1] : $av))}]
-            set ok 1
-            foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
-            if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
+            if {[tdcmeas::same_step $blist $x $t]} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
         }
     }
-    set eqs {}; set spread 0.0
-    dict for {key lst} $byk {
-        set xs [lmap q $lst {lindex $q 0}]
-        set spread [expr {max($spread, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
-        lappend eqs [list [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}] [lindex [split $key ,] 1] [lindex $lst 0 1]]
-    }
-    return [list [lsort -real -index 0 $eqs] $spread]
+    return [tdcmeas::group_transitions $byk]
 }
 
 # (c, parity) keys "c,par" after the first rotation that no transition of `eqs` reaches.
@@ -564,18 +556,10 @@ proc tdcchar::mc_transitions {convs avs blist} {
         set x [dict get $r tin]; set dec [dict get $r dec]; set l1 [lindex [dict get $r leadv] 0]
         foreach l1s $ls j {1 2 3 4 5 6 7 8} {
             set t [expr {$x - $l1 + $l1s}]
-            set ok 1
-            foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
-            if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
+            if {[tdcmeas::same_step $blist $x $t]} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
         }
     }
-    set eqs {}; set spread 0.0
-    dict for {key lst} $byk {
-        set xs [lmap q $lst {lindex $q 0}]
-        set spread [expr {max($spread, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
-        lappend eqs [list [expr {[tcl::mathop::+ {*}$xs]/[llength $xs]}] [lindex [split $key ,] 1] [lindex $lst 0 1]]
-    }
-    return [list [lsort -real -index 0 $eqs] $spread $ls]
+    return [concat [tdcmeas::group_transitions $byk] [list $ls]]
 }
 
 # Figures of one mismatch sample from its calibration `pre` (tdcchar::pre: kcf, off_first,

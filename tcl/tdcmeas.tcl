@@ -476,11 +476,24 @@ proc tdcmeas::fine_locate {convs av blist} {
         lassign $c x dec lv
         foreach l1s $ls j {1 2 3 4 5 6 7 8} {
             set t [expr {$x - [lindex $lv 0] + $l1s}]
-            set ok 1
-            foreach b $blist { if {($b - $x)*($b - $t) < 0} { set ok 0; break } }
-            if {$ok} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
+            if {[tdcmeas::same_step $blist $x $t]} { dict lappend byk "[dict get $dec C],$j" [list $t $dec] }
         }
     }
+    return [tdcmeas::group_transitions $byk]
+}
+
+package provide tdcmeas 1.0
+
+# 1 when no coarse boundary of blist lies between the input x and the transition t (ps)
+proc tdcmeas::same_step {blist x t} {
+    foreach b $blist { if {($b - $x)*($b - $t) < 0} { return 0 } }
+    return 1
+}
+
+# Transitions grouped by coarse code and stage: byk maps "C,j" to {t dec} pairs; returns
+# {eqs spread}, eqs {t j dec} sorted by t (the mean of one transition's locations) and spread
+# the largest disagreement (ps) of one transition located from several conversions.
+proc tdcmeas::group_transitions {byk} {
     set eqs {}; set spread 0.0
     dict for {key lst} $byk {
         set xs [lmap q $lst {lindex $q 0}]
@@ -490,4 +503,3 @@ proc tdcmeas::fine_locate {convs av blist} {
     return [list [lsort -real -index 0 $eqs] $spread]
 }
 
-package provide tdcmeas 1.0
