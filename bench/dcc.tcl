@@ -9,27 +9,7 @@ set win 2e-9
 
 proc deck_text {fghz duty tstop tstep} {
     set tck [expr {1.0 / ($fghz * 1e9)}]
-    set body [string map [list @TCK@ $tck @DUTY@ $duty] {
-.param tck=@TCK@ duty=@DUTY@
-Vdd vdd 0 {vdd}
-Vdo vdo 0 {vdd}
-* clock: 20 ps edges, source resistance, kit buffer
-Vck cks 0 pulse(0 {vdd} 0.1n 20p 20p {tck*duty/100-20p} {tck})
-Rck cks cki {1k*rscale}
-Xbc 0 vdd cki ck BUFx2_ASAP7_75t_L
-* enable: rises at 2.55 ns through its own kit buffer
-Ven ens 0 pulse(0 {vdd} 2.54n 20p 20p 1 2)
-Ren ens eni {1k*rscale}
-Xbe 0 vdd eni en BUFx2_ASAP7_75t_L
-* amplifier bias: the IP's bias block, enabled from the start, on the bench supply
-Xbias vdd 0 vdd vbp vbn bias
-Xo vdo 0 vbn ck en out clkout
-Cspine out 0 {50f*cscale}
-Cw1 ck 0 {cw}
-Cw2 en 0 {cw}
-Cw3 cki 0 {cw}
-Cw4 eni 0 {cw}
-}]
+    set body ".param tck=$tck duty=$duty\n[duty::bench_body {pulse(0 {vdd} 0.1n 20p 20p {tck*duty/100-20p} {tck})}]"
     # power-up from zero: the bias operating point does not converge at ff
     set ctl [list "tran $tstep $tstop 0 $tstep uic" "set wr_singlescale" "set wr_vecnames" \
         "wrdata run.dat v(out) i(vdo) v(xo.vc)"]

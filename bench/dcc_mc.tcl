@@ -52,25 +52,7 @@ proc deck_text {fghz plan seed} {
     # a hundredth of the period: 2.5 ps at 4 GHz as bench dcc; 5 ps at 2 GHz (bench dcc: 2.5 ps)
     # moved the nominal figures at tt by 0.01% at most
     set tstep [expr {$tck / 100.0}]
-    set body [string map [list @PWL@ [join $pwl]] {
-Vdd vdd 0 {vdd}
-Vdo vdo 0 {vdd}
-* clock: 20 ps edges, duty stepped, source resistance, kit buffer
-Vck cks 0 PWL(@PWL@)
-Rck cks cki {1k*rscale}
-Xbc 0 vdd cki ck BUFx2_ASAP7_75t_L
-* enable: rises at 2.55 ns through its own kit buffer
-Ven ens 0 pulse(0 {vdd} 2.54n 20p 20p 1 2)
-Ren ens eni {1k*rscale}
-Xbe 0 vdd eni en BUFx2_ASAP7_75t_L
-Xbias vdd 0 vdd vbp vbn bias
-Xo vdo 0 vbn ck en out clkout
-Cspine out 0 {50f*cscale}
-Cw1 ck 0 {cw}
-Cw2 en 0 {cw}
-Cw3 cki 0 {cw}
-Cw4 eni 0 {cw}
-}]
+    set body [duty::bench_body "PWL([join $pwl])"]
     set ctl [list "tran $tstep $tstop 0 $tstep uic" "set wr_singlescale" "set wr_vecnames" \
         "wrdata run.dat v(out) v(xo.vc)"]
     return [mismatch::deck "clkout duty run, $fghz GHz, input duty [lmap p $plan {lindex $p 0}]% stepped" \

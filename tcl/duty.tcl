@@ -281,3 +281,31 @@ proc duty::window_range {cycles t0 t1 win} {
 }
 
 package provide duty 1.0
+
+# The duty benches' top level: the clock source `vck` (a PWL or pulse, without its name and nodes)
+# through 1 kohm and a kit buffer, en through its own, the bias, the corrector and buffer into the
+# 50 fF spine, wire loads on the nets between. Errors on an empty source.
+proc duty::bench_body {vck} {
+    if {[string trim $vck] eq ""} { error "duty::bench_body: no clock source" }
+    return [string map [list @VCK@ $vck] {
+Vdd vdd 0 {vdd}
+Vdo vdo 0 {vdd}
+* clock: 20 ps edges, source resistance, kit buffer
+Vck cks 0 @VCK@
+Rck cks cki {1k*rscale}
+Xbc 0 vdd cki ck BUFx2_ASAP7_75t_L
+* enable: rises at 2.55 ns through its own kit buffer
+Ven ens 0 pulse(0 {vdd} 2.54n 20p 20p 1 2)
+Ren ens eni {1k*rscale}
+Xbe 0 vdd eni en BUFx2_ASAP7_75t_L
+* amplifier bias: the IP's bias block, enabled from the start, on the bench supply
+Xbias vdd 0 vdd vbp vbn bias
+Xo vdo 0 vbn ck en out clkout
+Cspine out 0 {50f*cscale}
+Cw1 ck 0 {cw}
+Cw2 en 0 {cw}
+Cw3 cki 0 {cw}
+Cw4 eni 0 {cw}
+}]
+}
+

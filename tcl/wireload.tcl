@@ -1,6 +1,4 @@
 # wireload: every row's margin at the corners' wire load (cw) and at twice it, side by side
-# margin: distance to the row's nearer limit in its unit (figure - min or max - figure, the
-# smaller; negative outside), and as % of that limit (none against a limit of 0)
 package require Tcl 8.6
 package require json
 if {[info commands ::results::read_limits] eq ""} {
@@ -262,7 +260,8 @@ proc wireload::cause {run row} {
     return $t
 }
 
-# {margin limit} of `v`: the margin to the nearer limit and that limit.
+# {margin limit} of `v`: the distance to the row's nearer limit in its unit (figure - min or
+# max - figure, the smaller; negative outside) and that limit; the % is taken against it.
 proc wireload::margin {row v} {
     set best ""
     if {[dict get $row min] ne ""} { set best [list [expr {$v - [dict get $row min]}] [dict get $row min]] }

@@ -215,4 +215,13 @@ test window-range-bad {no window that fits, a bad window or a garbled cycle fail
          [catch {duty::window_range {{0 48.0} {x 52.0}} 0 4e-9 1.9e-9}]
 } -result {1 1 1}
 
+test bench-body-source {the clock source goes in whole, with the spine and the corrector} -body {
+    set b [duty::bench_body {pulse(0 {vdd} 0.1n 20p 20p 80p 250p)}]
+    list [regexp -line {^Vck cks 0 pulse\(0 \{vdd\} 0\.1n 20p 20p 80p 250p\)$} $b] \
+        [regexp -line {^Cspine out 0 \{50f\*cscale\}$} $b] [regexp -line {^Xo vdo 0 vbn ck en out clkout$} $b]
+} -result {1 1 1}
+test bench-body-empty {an empty clock source fails} -body {
+    duty::bench_body "  "
+} -returnCodes error -match glob -result {*no clock source*}
+
 cleanupTests

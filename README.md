@@ -110,8 +110,8 @@ That run failed at ff in the loop's ten transistor cycles: the deck stopped on "
 small" at a strobe 27.6 ns in (`docs/failures.md`, "The ff ten-cycle run stopped on a counter
 flop's floating node"), so the loop rows read "not measured" although tt and ss locked in it. The
 commit after it gives the transistor decks 1 Tohm to ground at every node and a 10 pA current
-tolerance; the failed deck, rerun by itself with them, ran past that point. No whole run of that
-commit was made.
+tolerance; the failed deck, rerun by itself with them, ran to its end (twelve logged cycles, the
+0.35 UI step corrected with the right sign as at tt). No whole run of that commit was made.
 
 The 40-cycle run with every block on transistors (`make loop`, bench `loop_full` at tt,
 schematic, commit 4d735a7, outside CI): from the preset codes with the ring 0.47 UI off its lock

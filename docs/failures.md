@@ -659,8 +659,8 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: the transistor decks of bench loop add 1 Tohm from every node to ground (`rshunt`; 0.7 pA
   at the supply against nanoamperes of device leakage) and a 10 pA current tolerance, as bench tdc
   has. The failed deck rerun by itself: with `rshunt` alone, or the tolerance alone, it stopped at
-  the same 27.62 ns, at a strobe; with both, or with `rshunt` and hysteresis in the logic's input
-  bridges, it ran past it. The settling run keeps its options.
+  the same 27.62 ns, at a strobe; with both it ran to its end (the step corrected with the right
+  sign, as at tt), and with `rshunt` and hysteresis in the logic's input bridges it ran past it. The settling run keeps its options.
 
 ### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still
