@@ -225,7 +225,7 @@ foreach e [lsort -real -index 0 $gx] {
 puts [format "# %s: %d coarse boundaries and %d counter edges below %.1f ps" $corner [llength $bnd] [llength $cnt] $XE]
 
 # decisions in the input frame: for every conversion and every edge of the pre-run within 30 ps
-# of it, the lead = input less the edge's x0 (the input at which the unloaded edge meets the
+# of it, the edge lead = input less the edge's x0 (the input at which the unloaded edge meets the
 # strobe) and whether the coarse arbiter took the tap as toggled, or the capture took count n.
 # (A conversion's own tap crossing, measured after its strobe, is moved by the arbiter's kickback,
 # about 0.3 ps and of opposite sign for a rising and a falling tap at tt.)

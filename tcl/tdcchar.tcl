@@ -464,7 +464,7 @@ proc tdcchar::vbalances {convs} {
 
 # Inputs of a sweep from 0 to span_ps with one conversion a coarse step: the steps end at the
 # predicted boundaries `bnd` ({t_ps tap dir}: a buffered tap crossing at the strobe) moved by the
-# coarse arbiters' balance `beta` (dict rise/fall: the lead in ps at which a tap is counted,
+# coarse arbiters' balance `beta` (dict rise/fall: the edge lead in ps at which a tap is counted,
 # negative when counted after the strobe). A conversion sits at 0.25 .. 0.75 of its step, a
 # fraction that moves by the golden ratio from step to step, so that each Vernier arbiter meets
 # leads on both sides of its balance. Steps shorter than 2 ps are left out. Returns {t_ps mc k}.

@@ -367,7 +367,7 @@ proc tdcmeas::fine_disagree {qr leads av tol} {
     return $n
 }
 
-# Placement of conversions at boundaries of one arbiter: `leads` the lead (ps) of each boundary's
+# Placement of conversions at boundaries of one arbiter: `leads` the edge lead (ps) of each boundary's
 # nearest conversion, `bal` a tdcmeas::balance dict of that arbiter. A conversion sits within
 # |lead - mid| + |half| of the balance; returns the largest over the boundaries. Errors when the
 # balance is not bracketed.
@@ -451,7 +451,7 @@ proc tdcmeas::lead_at {pairs level} {
 
 # Fine-code transitions located from the Vernier's stage-node leads. `convs` is a list of
 # {t dec leads} (input ps, decode dict, the 8 leads of stages 1..8, ps), `av` the Vernier
-# arbiters' balance lead, `blist` the coarse boundaries (ps). The lead at stage 1 moves one for
+# arbiters' balance lead, `blist` the coarse boundaries (ps). The edge lead at stage 1 moves one for
 # one with the input inside a coarse step; the later stages' leads do not (at tt a conversion at
 # the top of a step placed stage 8's transition 2.5 ps earlier than one at the bottom). So for each
 # stage j the stage-1 lead l1*(j) at which stage j reaches the balance is read from all

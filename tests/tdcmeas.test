@@ -273,7 +273,7 @@ test lead-at-short {one pair fails} -body {
     tdcmeas::lead_at {{0 -10}} 0
 } -returnCodes error -match glob -result {*fewer than two*}
 
-# Vernier whose later stages lose lead faster when the lead is large:
+# Vernier whose later stages lose lead faster when the edge lead is large:
 # l1 = t - (30 C + 2), lj = l1 (1 + 0.05 (j - 1)) - 5 (j - 1); balance 0: transition j of step C at
 # t = 30 C + 2 + 5 (j - 1)/(1 + 0.05 (j - 1)); steps 30 ps wide (boundaries at 30 C)
 proc vconv {t} {

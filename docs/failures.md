@@ -344,7 +344,7 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 ### Fine transitions of one step disagreed by up to 3 ps
 - Seen: two conversions of one coarse step placed a fine transition up to 3.1 ps apart (tt).
 - Cause: stage j's lead moves 1.04 to 1.10 times as fast as the input (the Vernier's step depends
-  on the lead it runs at), not the previous conversion as first thought.
+  on the edge lead it runs at), not the previous conversion as first thought.
 - Fix: stage j's transition read at the stage-1 lead where stage j meets its balance, from all
   conversions' lead pairs (`tdcmeas::fine_locate`): within 0.58 ps.
 

@@ -96,7 +96,7 @@ Why it is built so:
   doubling with each conversion; then it bisects; a bracket under 0.8 ps gets its conversion
   0.25 ps above the decided-1 end, so that it decodes the step above its boundary where the
   boundaries' balances differ a little. Every conversion adds to the brackets each edge of the
-  pre-run within 30 ps of its input, with the input less that edge's x0 as the lead and the
+  pre-run within 30 ps of its input, with the input less that edge's x0 as the edge lead and the
   arbiter's decision (the input frame: a conversion's own tap crossing after its strobe is moved
   by the arbiter's kickback, about 0.3 ps, of opposite sign for a rising and a falling tap); only
   pairs within 0.45 t_s of the starting lead count. A second pass repeats the edges whose nearest
