@@ -1,9 +1,11 @@
 # jitter: random-jitter estimate at 4 GHz from the transistor DCO's noise and the quantisers
 # ngspice has no periodic noise analysis and its devices are silent in transient: an estimate
+# `tclsh bench/jitter.tcl` runs the bench; `tclsh bench/jitter.tcl job KIND DIR ...` is one worker
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl dcochar.tcl]
 source [file join $root tcl jitter.tcl]
 source [file join $root tcl tdcchar.tcl]
+source [file join $root tcl duty.tcl]
 
 namespace eval jbench {
     # kicks: charge, pulse edges and top (s), spacing in DCO cycles, phases a node
@@ -19,6 +21,136 @@ namespace eval jbench {
     # frequencies of the noise runs: bias (its spectrum over the band); the ring's are 1 MHz
     # (flicker) and the DCO's frequency (white)
     variable nz_bias "dec 5 1e4 1e9"
+    # the noise runs' gmin steps and AC solves warn; counted and reported, not failed
+    variable allow [list {Warning: singular matrix:  check node}]
+    # workers, one ngspice each (one thread, one folder), and the ring's noise decks
+    variable workers 4
+    variable ring_parts 3
+}
+
+# One step in its own process, in folder dir: vernier (the TDC's fine step), points (one
+# dcochar run of the code points in DIR/points.txt), noise NAME FILE... (the deck DIR/NAME.sp,
+# which writes the files). Writes DIR/result.txt: a dict of result and cpu_s (its ngspice runs'
+# CPU seconds).
+proc jbench::job {kind dir args} {
+    variable allow
+    file mkdir $dir
+    file delete -force [file join $dir result.txt]
+    switch -- $kind {
+        vernier { set r [jbench::vernier_step $dir] }
+        points {
+            # DIR/points.txt: {points opts}; the first point is held from en's rise, discarded
+            set f [file join $dir points.txt]
+            if {![file exists $f]} { error "jitter: $f is missing" }
+            set fh [open $f r]; lassign [read $fh] pts opts; close $fh
+            set r [dcochar::run $dir run [concat [lrange $pts 0 0] $pts] $opts]
+        }
+        noise {
+            set files [lassign $args name]
+            set f [file join $dir $name.sp]
+            if {![file exists $f]} { error "jitter: $f is missing" }
+            set fh [open $f r]; set text [read $fh]; close $fh
+            spice::run $dir $name $text $files $allow
+            set r {}
+        }
+        default { error "jitter: '$kind' is not a job" }
+    }
+    set fh [open [file join $dir result.txt] w]
+    puts $fh [dict create result $r cpu_s $spice::cpu]
+    close $fh
+}
+
+# The codes nearest 4 GHz and K_DCO there by dcochar::measure's procedure, each of its two runs
+# cut into decks side by side: the band ladder at acquisition 15, tracking 16 (and acquisition 0
+# and tracking 0 at the top band), the period fit and the preset; then the preset with
+# acquisition -1 and +1, and with tracking 12 and 20; the acquisition nearest 4 GHz of the three
+# and the tracking code from K_DCO. The memory and supply points of its second run are left out
+# (no figure here reads them). more: jobs run beside the second runs. Returns a dict: band4 acq4
+# trk4 f_preset_hz kdco_hz f_hz, and more's results.
+proc jbench::codes {dir {more {}}} {
+    variable workers
+    set f0 4.0e9
+    set ladder {{63 15 16} {62 15 16} {61 15 16} {57 15 16} {51 15 16} {45 15 16} {39 15 16}
+                {31 15 16} {63 0 16} {63 15 0}}
+    set fhz {}
+    lassign [jbench::points $dir ladder [jitter::parts $ladder $workers] {ncyc 3 nset 2}] r
+    foreach p $ladder x $r {
+        lappend fhz [list {*}$p [dict get $x f]]
+    }
+    set m [dcochar::fit $fhz]
+    # the acquisition and tracking steps there as the period squared (dcochar::measure)
+    set k [expr {(1.0 / $f0) / [dcochar::period $m 63 15 16]}]
+    lassign [dcochar::preset $fhz $f0 [expr {[dict get $m wacq_s] * $k * $k}] \
+                 [expr {[dict get $m wtrk_s] * $k * $k}]] b4 a4
+    set a4 [expr {max(1, min(30, $a4))}]
+    set am [expr {$a4 - 1}]; set ap [expr {$a4 + 1}]
+    set near [list [list [list $b4 $a4 16] [list $b4 $am 16]] [list [list $b4 $ap 16]] \
+                  [list [list $b4 $a4 12] [list $b4 $a4 20]]]
+    lassign [jbench::points $dir near $near {ncyc 5 nset 3} $more] r res
+    lassign [lmap x $r {dict get $x f}] fa fm fp f12 f20
+    foreach p [concat {*}$near] x $r { lappend fhz [list {*}$p [dict get $x f]] }
+    set kdco [expr {($f20 - $f12) / 8.0}]
+    set fn $fa
+    foreach a [list $am $ap] f [list $fm $fp] {
+        if {abs($f - $f0) < abs($fn - $f0)} { set fn $f; set a4 $a }
+    }
+    set t4 [dcochar::trk_for $fn 16 $kdco $f0]
+    return [dict merge $res [dict create band4 $b4 acq4 $a4 trk4 $t4 kdco_hz $kdco \
+                                 f_preset_hz [expr {$fn + $kdco * ($t4 - 16)}] f_hz $fhz]]
+}
+
+# Groups of code points, a deck each (DIR/NAMEk), side by side with the jobs `more`. Returns
+# {results res}: the results of every group's points in order (dcochar::run), and more's.
+proc jbench::points {dir name groups opts {more {}}} {
+    set jobs {}
+    set k 0
+    foreach g $groups {
+        set gdir [file join $dir $name$k]
+        file mkdir $gdir
+        set fh [open [file join $gdir points.txt] w]; puts $fh [list $g $opts]; close $fh
+        lappend jobs [list $name$k points $gdir]
+        incr k
+    }
+    set res [jbench::parallel [concat $more $jobs]]
+    set out {}
+    for {set i 0} {$i < $k} {incr i} {
+        set r [dict get $res $name$i]
+        if {[llength $r] != [llength [lindex $groups $i]]} {
+            error "jitter: deck $name$i gave [llength $r] points for [llength [lindex $groups $i]]"
+        }
+        lappend out {*}$r
+        dict unset res $name$i
+    }
+    return [list $out $res]
+}
+
+# Jobs {name kind dir args} side by side on the workers; their CPU is added to the bench's.
+# Returns a dict name -> result. Errors with a failed job's output.
+proc jbench::parallel {jobs} {
+    variable workers
+    set argv [lmap j $jobs {
+        lassign $j name kind dir
+        file delete -force [file join $dir result.txt]
+        list $name [list [info nameofexecutable] [file join [spice::root] bench jitter.tcl] job $kind $dir {*}[lrange $j 3 end]]
+    }]
+    set err [catch {duty::pool $argv $workers} msg]
+    set out [dict create]
+    foreach j $jobs {
+        lassign $j name kind dir
+        set f [file join $dir result.txt]
+        if {![file exists $f]} {
+            if {!$err} { error "jitter: job $name wrote no $f" }
+            continue
+        }
+        set fh [open $f r]; set d [read $fh]; close $fh
+        if {[catch {dict get $d cpu_s} c] || ![spice::isnum $c] || ![dict exists $d result]} {
+            error "jitter: $f is not a job's result"
+        }
+        set spice::cpu [expr {$spice::cpu + $c}]
+        dict set out $name [dict get $d result]
+    }
+    if {$err} { error "jitter: $msg" }
+    return $out
 }
 
 # The top level of a deck: supplies, the bias and the DCO's own lines (from its subcircuit,
@@ -338,50 +470,74 @@ proc jbench::vernier_step {dir} {
 }
 
 proc jbench::main {argv} {
-    variable nz_bias; variable dq
+    variable nz_bias; variable dq; variable ring_parts
     if {[llength $argv]} { error "jitter: no options are taken ('$argv')" }
     set c [spice::corner]
     set dir [spice::env dir]
     puts "# estimate: ngspice has no periodic noise analysis and its devices are silent in transient;"
     puts "# the DCO's phase noise comes from charge kicks (its impulse sensitivity) and .noise at frozen"
     puts "# points of its cycle, the quantisers from their steps, all through the linear loop model"
-    set tdc [format %.3f [jbench::vernier_step [file join $dir vernier]]]
-    set ch [dcochar::measure [file join $dir char]]
+    set vb [jbench::bias_op [file join $dir kick]]
+    # the DCO's codes, the TDC's step beside their second runs
+    set ch [jbench::codes [file join $dir char] [list [list vernier vernier [file join $dir vernier]]]]
+    set tdc [format %.3f [dict get $ch vernier]]
     set code [list [dict get $ch band4] [dict get $ch acq4] [dict get $ch trk4]]
+    puts [format "# codes nearest 4 GHz: band %d, acquisition %d, tracking %d, %.5f GHz, K_DCO %.3f MHz a unit" \
+              {*}$code [expr {[dict get $ch f_preset_hz] / 1e9}] [expr {[dict get $ch kdco_hz] / 1e6}]]
     set f4 [dict get $ch f_preset_hz]
     set kdco [dict get $ch kdco_hz]
     set fh [open [file join [spice::root] spice dco.sp] r]; set flat [jitter::flatten [read $fh]]; close $fh
-    set vb [jbench::bias_op [file join $dir kick]]
     set T [expr {1.0 / $f4}]
     set kd [jbench::kick_deck $flat $code $T $vb]
     dict set kd T_est $T
     spice::run [file join $dir kick] kick [dict get $kd deck] kick.dat
     set r [jbench::kicks [file join $dir kick kick.dat] $kd $flat]
     set fb [dict get $r f_base]
-    # ring nodes: one frozen point a kick, the node's own Norton noise
-    set allow [list {Warning: singular matrix:  check node}]
-    lassign [jbench::noise_deck $flat $code [dict get $r ops] [format "lin 2 1e6 %.6e" $fb]] deck files
-    set log [spice::run [file join $dir noise_ring] ring $deck $files $allow]
-    set nsing [llength [regexp -all -line -inline {singular matrix} $log]]
-    set samples {}; set k 0
+    # ring nodes: one frozen point a kick, the node's own Norton noise, in decks of consecutive
+    # kicks; the bias: its frequency noise through the measured sensitivities, averaged over the
+    # cycle; all side by side
+    set jobs {}; set ring {}
+    set k 0
+    foreach part [jitter::parts [dict get $r ops] $ring_parts] {
+        set pdir [file join $dir noise_ring p$k]
+        file mkdir $pdir
+        lassign [jbench::noise_deck $flat $code $part [format "lin 2 1e6 %.6e" $fb]] deck files
+        set fh [open [file join $pdir ring.sp] w]; puts -nonewline $fh $deck; close $fh
+        lappend jobs [list ring$k noise $pdir ring {*}$files]
+        foreach f $files { lappend ring [file join $pdir $f] }
+        incr k
+    }
+    set bdir [file join $dir noise_bias]
+    file mkdir $bdir
+    lassign [jbench::noise_deck $flat $code [dict get $r bias_ops] $nz_bias [list [dict get $r kn] [dict get $r kp]]] deck bfiles
+    set fh [open [file join $bdir bias.sp] w]; puts -nonewline $fh $deck; close $fh
+    lappend jobs [list bias noise $bdir bias {*}$bfiles]
+    jbench::parallel $jobs
+    set nsing 0
+    foreach j $jobs {
+        lassign $j name kind jdir dname
+        set fh [open [file join $jdir $dname.log] r]; set log [read $fh]; close $fh
+        incr nsing [llength [regexp -all -line -inline {singular matrix} $log]]
+    }
+    # the noise files follow the kicks (node by node within a phase): sample m of ring node i is
+    # kick m * nr + i
+    set samples {}; set nr [llength [dict get $r samples]]; set i 0
     foreach node [dict get $r samples] {
-        set ns {}
+        set ns {}; set m 0
         foreach s $node {
-            set nd [jitter::read_noise [file join $dir noise_ring [lindex $files $k]] $fb]
+            set nd [jitter::read_noise [lindex $ring [expr {$m * $nr + $i}]] $fb]
             lappend ns [dict create x [lindex $s 0] h [lindex $s 1] white [dict get $nd white] \
                             flicker [dict get $nd flicker]]
-            incr k
+            incr m
         }
         lappend samples $ns
+        incr i
     }
+    if {[llength $ring] != $nr * $m} { error "jbench: [llength $ring] noise files for [expr {$nr * $m}] kicks" }
     lassign [jitter::dco_coeffs $samples] aw af devs
-    # the bias: its frequency noise through the measured sensitivities, averaged over the cycle
-    lassign [jbench::noise_deck $flat $code [dict get $r bias_ops] $nz_bias [list [dict get $r kn] [dict get $r kp]]] deck bfiles
-    set log [spice::run [file join $dir noise_bias] bias $deck $bfiles $allow]
-    incr nsing [llength [regexp -all -line -inline {singular matrix} $log]]
     set bs {}
     foreach f $bfiles {
-        set nd [jitter::read_noise [file join $dir noise_bias $f] $fb]
+        set nd [jitter::read_noise [file join $bdir $f] $fb]
         set bf [dict get $nd f]
         if {$bs eq ""} { set bs [dict get $nd total] } else { set bs [lmap a $bs b [dict get $nd total] {expr {$a + $b}}] }
     }
@@ -418,5 +574,9 @@ proc jbench::main {argv} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $::argv 0] eq "job"} {
+        if {[catch {jbench::job {*}[lrange $::argv 1 end]} msg]} { puts stderr $msg; exit 1 }
+        exit 0
+    }
     if {[catch {jbench::main $::argv} msg]} { puts stderr $msg; exit 1 }
 }

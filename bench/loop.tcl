@@ -230,9 +230,10 @@ proc loop::control {tstop vecs {tmax ""}} {
 }
 proc loop::options {} { return "method=gear maxord=2" }
 # The transistor decks add 1 Tohm from every node to ground and a 10 pA current tolerance (as
-# bench tdc): a dynamic counter flop's inner node, left with no path while both its devices are
-# off, made the matrix singular and the ff ten-cycle run stopped on "timestep too small" at a
-# strobe; either change alone still stopped there (0.7 pA at the supply, against nA of leakage).
+# bench tdc), and solve with ngspice's own sparse solver, not KLU (loop::write_tr): a dynamic
+# counter flop's inner node, left with no path while both its devices are off, made the matrix
+# singular at a strobe, and under KLU the ff ten-cycle run still stopped there on "timestep too
+# small" with the shunt and the tolerance (0.7 pA at the supply, against nA of leakage).
 proc loop::options_tr {} { return "[loop::options] rshunt=1e12 abstol=1e-11" }
 
 # Largest time step (s) of the settling run from the TDC's stage delay ts_ps (ps): the same
@@ -499,8 +500,9 @@ proc loop::write_tr {dir name p td tau tc tstop vecs} {
     file mkdir $dir
     loop::build_logic $dir $p
     set fh [open [file join $dir $name.sp] w]
-    puts -nonewline $fh [spice::deck "ADPLL loop on transistors" $parents [loop::body_tr ctl.vvp $td $tau $tc] \
+    set deck [spice::deck "ADPLL loop on transistors" $parents [loop::body_tr ctl.vvp $td $tau $tc] \
         [loop::control $tstop $vecs] [loop::options_tr]]
+    puts -nonewline $fh [string map {".option klu " ".option sparse "} $deck]
     close $fh
     return $name
 }

@@ -309,3 +309,51 @@ Cw4 eni 0 {cw}
 }]
 }
 
+# Jobs on at most `workers` processes at once. jobs: a list of {name argv} (argv: the command
+# and its arguments, started with this process's environment, its output and error output
+# read). Once a job fails no other starts; the running ones finish. Returns a dict name ->
+# output; errors with every failed job's name and output. Errors on a name given twice or a
+# worker count that is not a whole number of 1 or more.
+namespace eval duty { variable live 0; variable queue {}; variable failed {}; variable out }
+proc duty::pool {jobs workers} {
+    variable live; variable queue; variable failed; variable out
+    if {![string is integer -strict $workers] || $workers < 1} { error "duty::pool: '$workers' workers" }
+    foreach j $jobs {
+        if {[llength $j] != 2 || [llength [lindex $j 1]] == 0} { error "duty::pool: job '$j' is not {name argv}" }
+    }
+    set names [lmap j $jobs {lindex $j 0}]
+    if {[llength [lsort -unique $names]] != [llength $names]} { error "duty::pool: a job name given twice" }
+    if {$live} { error "duty::pool: a pool is running" }
+    array unset out
+    set queue $jobs; set failed {}
+    duty::pool_start $workers
+    while {$live > 0} { vwait duty::live }
+    set res [dict create]
+    foreach n $names { if {[info exists out($n)]} { dict set res $n $out($n) } }
+    if {[llength $failed]} { error "duty::pool: [join $failed "; "]" }
+    return $res
+}
+proc duty::pool_start {workers} {
+    variable live; variable queue; variable failed; variable out
+    while {$live < $workers && [llength $queue] && ![llength $failed]} {
+        set queue [lassign $queue job]
+        lassign $job name argv
+        set out($name) ""
+        if {[catch {open "|[list {*}$argv] 2>@1" r} ch]} {
+            lappend failed "$name: $ch"
+            break
+        }
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list duty::pool_read $ch $name $workers]
+        incr live
+    }
+}
+proc duty::pool_read {ch name workers} {
+    variable live; variable failed; variable out
+    append out($name) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    if {[catch {close $ch} msg]} { lappend failed "$name: [string trim $out($name)] ($msg)" }
+    incr live -1
+    duty::pool_start $workers
+}

@@ -486,4 +486,21 @@ proc jitter::read_noise {file fw} {
     return [dict create f $fs total $tot white [jitter::loglog $fs $wh $fw] flicker $flick]
 }
 
+# A list cut into k runs of consecutive elements for k workers, the first ones one longer where
+# the length does not divide; fewer runs than k for a shorter list. Errors on an empty list or a
+# k that is not a whole number of 1 or more.
+proc jitter::parts {items k} {
+    if {![string is integer -strict $k] || $k < 1} { error "jitter::parts: '$k' parts" }
+    set n [llength $items]
+    if {$n == 0} { error "jitter::parts: no items" }
+    set k [expr {min($k, $n)}]
+    set out {}; set a 0
+    for {set i 0} {$i < $k} {incr i} {
+        set len [expr {$n / $k + ($i < $n % $k)}]
+        lappend out [lrange $items $a [expr {$a + $len - 1}]]
+        incr a $len
+    }
+    return $out
+}
+
 package provide jitter 1.0

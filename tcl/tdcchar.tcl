@@ -15,19 +15,23 @@ namespace eval tdcchar {
     variable taps {xdut.p1 xdut.p2 xdut.p3 xdut.p4 xdut.p5}
     variable vern {}
     foreach i {1 2 3 4 5 6 7 8} { lappend vern xdut.xvern.s$i xdut.xvern.f$i }
+    # coarse arbiters' balance in stage delays by crossing direction (bench tdc's bracketed
+    # boundaries at tt, ss, ff: rise -0.39 to -0.44, fall -0.68 to -0.71); it places conversions
+    # only, each at least 0.3 t_s inside its step, and the conversions' own decisions correct it
+    variable cbeta {rise -0.42 fall -0.70}
 }
 
 # Corner settings: vdd, half, the bench's waits (HOLD after RRD until REF falls, REST before the
 # next REF: the Vernier's slow line and the ring must be back at rest, or the next conversion
-# depends on this one), scaled by the process's rough speed (a wait, not a measurement).
+# depends on this one), scaled by the process's rough speed (a wait, not a measurement), and ts_ps,
+# the stage delay that sizes the lead windows: bench tdc's at the corner until a run measures it.
 proc tdcchar::setup {} {
     variable cfg
     set c [spice::corner]
     set ks [dict get {tt 1.0 ss 1.45 ff 0.8} [dict get $c process]]
-    # stage delay met at the corner (bench tdc), for placing conversions only
     set tsg [dict get {tt 24.1 ss 35.2 ff 17.0} [dict get $c process]]
     set cfg [dict create corner [dict get $c corner] vdd [dict get $c vdd] half [expr {[dict get $c vdd]/2.0}] \
-        hold [expr {360e-12*$ks}] rest [expr {300e-12*$ks}] ts_guess $tsg]
+        hold [expr {360e-12*$ks}] rest [expr {300e-12*$ks}] ts_ps $tsg]
     return $cfg
 }
 
@@ -235,7 +239,7 @@ proc tdcchar::parse {dir ins starts} {
     set ct [dict get $cd time]
     set dt [expr {([lindex $ct end] - [lindex $ct 0]) / ([llength $ct] - 1)}]
     set res {}
-    set tsp [expr {[dict get $cfg ts_guess]*1e-12}]
+    set tsp [expr {[dict get $cfg ts_ps]*1e-12}]
     for {set i 0} {$i < $n} {incr i} {
         set tr [lindex $rr $i]; set td [lindex $rd $i]; set tsb [lindex $sb $i]
         set tend [expr {$i + 1 < $n ? [lindex $starts $i+1] : [lindex $ct end]}]
@@ -360,47 +364,153 @@ proc tdcchar::model_consts {eqs bl ts dl} {
     return [list $t0 [expr {$s / $n}]]
 }
 
-# Characterise the TDC at the corner in folder dir for the model and loop benches: one deck of
-# conversions, one a coarse step from code 2 to code 15 (every (c, parity) after the first
-# rotation, and the first rotation), placed from the corner's rough stage delay; a second deck
-# only for a (c, parity) that the first missed. Returns a dict: t_s_ps delta_ps kcf m_fast_ps
-# t_start_ps t_done_ps off {c0p0 c0p1 ... c4p1} off_r0 cpu_min (docs/design.md, "TDC: code
-# definition"; model/tdc_behav.sv).
+# Coarse boundaries from one run's buffered tap crossings `xs` ({t_ps dir}, after REF's pin edge)
+# and the strobe's delay after RRD's pin edge (ps): for each crossing, the input at which it meets
+# the strobe, in order, {tb dir}. Along an odd ring the crossings alternate in direction: two in
+# a row of one direction (a crossing missed or doubled) fail.
+proc tdcchar::bounds {xs dstrobe} {
+    if {![spice::isnum $dstrobe]} { error "tdcchar::bounds: strobe delay '$dstrobe' is not a number" }
+    set out {}
+    foreach x $xs {
+        if {[llength $x] != 2 || ![spice::isnum [lindex $x 0]] || [lindex $x 1] ni {rise fall}} {
+            error "tdcchar::bounds: '$x' is not {t_ps rise|fall}"
+        }
+        lappend out [list [expr {[lindex $x 0] - $dstrobe}] [lindex $x 1]]
+    }
+    if {[llength $out] < 3} { error "tdcchar::bounds: [llength $out] crossings, fewer than 3" }
+    set out [lsort -real -index 0 $out]
+    for {set i 1} {$i < [llength $out]} {incr i} {
+        if {[lindex $out $i 1] eq [lindex $out $i-1 1]} {
+            error "tdcchar::bounds: crossings $i and [expr {$i + 1}] both [lindex $out $i 1]: one missed or doubled"
+        }
+    }
+    return $out
+}
+
+# Stage delay (ps) from the boundaries `tb`: their mean spacing over an even count of intervals,
+# so that the rising and falling taps' unequal steps weigh alike.
+proc tdcchar::bounds_ts {tb} {
+    set n [expr {([llength $tb] - 1)/2*2}]
+    if {$n < 2} { error "tdcchar::bounds_ts: [llength $tb] boundaries, fewer than 3" }
+    return [expr {([lindex $tb $n 0] - [lindex $tb 0 0])/double($n)}]
+}
+
+# Inputs (ps) at fraction q of coarse steps `cs` (0.5: the middle) from the boundaries `tb`
+# (tdcchar::bounds), the stage delay ts (ps) and the coarse arbiters' balance `beta` (dict
+# rise/fall, in stage delays: a tap is counted when it crossed more than beta t_s before the
+# strobe): the k-th crossing, moved by its balance, opens step C = k. Returns {t_ps step C} for
+# each C. Boundaries out of order, or a step whose upper end the run did not reach, fail.
+proc tdcchar::place {tb ts beta cs {q 0.5}} {
+    set bl {}
+    foreach b $tb { lappend bl [expr {[lindex $b 0] + [dict get $beta [lindex $b 1]]*$ts}] }
+    for {set i 1} {$i < [llength $bl]} {incr i} {
+        if {[lindex $bl $i] <= [lindex $bl $i-1]} { error "tdcchar::place: boundaries $i and [expr {$i + 1}] out of order" }
+    }
+    set out {}
+    foreach C $cs {
+        if {![string is integer -strict $C] || $C < 1} { error "tdcchar::place: step '$C' is not a whole number >= 1" }
+        if {$C >= [llength $bl]} { error "tdcchar::place: the run's ring stopped before step $C ended ([llength $bl] boundaries)" }
+        lappend out [list [expr {[lindex $bl $C-1] + $q*([lindex $bl $C] - [lindex $bl $C-1])}] step $C]
+    }
+    return $out
+}
+
+# Probe run in folder dir: one conversion from rest, RRD `t_ps` after REF and REF high `high` s
+# after RRD, for the ring's run (tdcchar::probe_read).
+proc tdcchar::probe {dir t_ps high} {
+    tdcchar::convert $dir $t_ps probe 0 0.0 $high
+    return [tdcchar::probe_read $dir $t_ps]
+}
+
+# Figures of a probe run from its folder's full.dat and codes.dat (REF's first rise after tref0,
+# RRD `t_ps` after it at the sources): t_s_ps (tdcchar::bounds_ts), tb (the boundaries of every
+# buffered tap crossing until REF falls), skew (s: RRD pin - REF pin less the sources'
+# interval) and settle_ps, RRD's pin edge to the last output's first change. A first change, not
+# a last: an arbiter left near its balance by this one input may flip back much later.
+proc tdcchar::probe_read {dir t_ps} {
+    variable cfg; variable tref0; variable bufs; variable outs
+    set half [dict get $cfg half]
+    set d [spice::read_wrdata [file join $dir full.dat]]
+    set cd [spice::read_wrdata [file join $dir codes.dat]]
+    tdcchar::forget
+    set tr [lindex [tdcchar::edges $d v(ref) $half rise $tref0] 0]
+    set td [lindex [tdcchar::edges $d v(rrd) $half rise $tref0] 0]
+    set tf [lindex [tdcchar::edges $d v(ref) $half fall $tref0] 0]
+    if {$tr eq "" || $td eq "" || $tf eq ""} { error "tdcchar::probe_read: $dir: REF or RRD edges missing" }
+    set tsb [lindex [tdcchar::edges $d v(xdut.rrdb) $half rise $td] 0]
+    if {$tsb eq ""} { error "tdcchar::probe_read: $dir: no strobe edge" }
+    set xs {}
+    foreach p $bufs {
+        foreach dr {rise fall} {
+            foreach x [tdcchar::edges $d v($p) $half $dr $tr $tf] { lappend xs [list [expr {($x - $tr)*1e12}] $dr] }
+        }
+    }
+    set tb [tdcchar::bounds $xs [expr {($tsb - $td)*1e12}]]
+    set settle 0.0
+    foreach o $outs {
+        set x [lindex [tdcchar::edges $cd v($o) $half both $td] 0]
+        if {$x ne ""} { set settle [expr {max($settle, ($x - $td)*1e12)}] }
+    }
+    return [dict create t_s_ps [tdcchar::bounds_ts $tb] tb $tb skew [expr {($td - $tr) - $t_ps*1e-12}] settle_ps $settle]
+}
+
+# Characterise the TDC at the corner in folder dir for the model and loop benches. A probe run
+# measures the ring's boundaries at the corner; one deck of conversions, one in the middle of each
+# coarse step 2 and 5 to 15 (every (c, parity) after the first rotation, one of them twice, and
+# the first rotation); a further deck only for a step or a (c, parity)'s transitions that one
+# missed.
+# Returns a dict: t_s_ps delta_ps kcf m_fast_ps t_start_ps t_done_ps off {c0p0 c0p1 ... c4p1}
+# off_r0 cpu_min (docs/design.md, "TDC: code definition"; model/tdc_behav.sv).
 proc tdcchar::measure {dir} {
-    variable cfg
+    variable cfg; variable opts
     tdcchar::setup
     set cpu0 $spice::cpu
     file mkdir $dir
-    set tsg [dict get $cfg ts_guess]
-    set t0g [expr {0.7*$tsg}]
-    set ins {}
-    for {set C 2} {$C <= 15} {incr C} {
-        if {$C == 3 || $C == 4} continue
-        lappend ins [list [expr {$t0g + ($C + 0.5)*$tsg}] step $C]
+    # At -40 C the default current tolerance (1 pA) doubled the Newton iterations a step (bench
+    # tdc); 10 pA as benches tdc and loop
+    set opts0 $opts
+    set opts "$opts abstol=1e-11"
+    try {
+        set r [tdcchar::measure_runs $dir]
+    } finally {
+        set opts $opts0
     }
-    set convs [tdcchar::round [file join $dir conv1] $ins 0.0]
-    set need {}
-    foreach cc {0 1 2 3 4} { foreach pp {0 1} { dict set need "$cc,$pp" 1 } }
-    foreach r $convs {
-        set dec [dict get $r dec]
-        if {[dict get $dec P] > 0} { dict unset need "[dict get $dec c],[dict get $dec par]" }
+    dict set r cpu_min [expr {($spice::cpu - $cpu0)/60.0}]
+    return $r
+}
+
+# The runs of tdcchar::measure, in folder dir; cpu_min is left to it.
+proc tdcchar::measure_runs {dir} {
+    variable cfg; variable cbeta
+    set cs {2 5 6 7 8 9 10 11 12 13 14 15}
+    # the probe's REF stays high for one conversion's slot; twice that if the ring did not reach
+    # the end of step 15
+    set high [expr {[dict get $cfg hold] + [dict get $cfg rest] - 40e-12}]
+    foreach try {1 2} {
+        set pr [tdcchar::probe [file join $dir probe$try] 40.0 $high]
+        if {[llength [dict get $pr tb]] > [lindex $cs end]} break
+        set high [expr {2*$high}]
+    }
+    set tsp [dict get $pr t_s_ps]
+    dict set cfg ts_ps $tsp
+    set skew [dict get $pr skew]
+    # the codes must be settled when REF falls: the wait at least the probe's settling and 10%
+    if {[dict get $pr settle_ps]*1.1e-12 > [dict get $cfg hold]} { dict set cfg hold [expr {[dict get $pr settle_ps]*1.1e-12}] }
+    set convs [tdcchar::round [file join $dir conv1] [tdcchar::place [dict get $pr tb] $tsp $cbeta $cs] $skew]
+    set n 1
+    # a step that no conversion met: the arbiters' balance held inside what the conversions
+    # decided (tdcchar::coarse_beta), that step's middle again, twice at most
+    foreach try {1 2} {
+        set met [lsort -unique [lmap r $convs {dict get [dict get $r dec] C}]]
+        set need [lmap C $cs {expr {$C in $met ? [continue] : $C}}]
+        if {![llength $need]} break
+        set beta [dict map {k v} [tdcchar::coarse_beta $convs [dict map {k v} $cbeta {expr {$v*$tsp}}]] {expr {$v/$tsp}}]
+        lappend convs {*}[tdcchar::round [file join $dir conv[incr n]] [tdcchar::place [dict get $pr tb] $tsp $beta $need] $skew]
     }
     # ring from the longest conversion's toggles
     set longest [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[llength [dict get $a tg]] - [llength [dict get $b tg]]}}}} $convs] 0]
     set ring [tdcchar::ring [dict get $longest tg]]
     set ts [dict get $ring t_s_ps]
-    if {[dict size $need]} {
-        # place the missing (c, parity) from the measured step and the codes met
-        set r0 [lindex $convs 0]
-        set base [expr {[dict get $r0 tin] - [dict get [dict get $r0 dec] C]*$ts}]
-        set ins {}
-        foreach k [dict keys $need] {
-            lassign [split $k ,] cc pp
-            set C [expr {5*(2 - $pp) + $cc}]
-            lappend ins [list [expr {$base + $C*$ts}] step $C]
-        }
-        lappend convs {*}[tdcchar::round [file join $dir conv2] $ins 0.0]
-    }
     # a (c, parity) whose conversions gave no transition inside their step gets two more
     # conversions at the quarter points of that step, twice at most
     for {set try 1} {1} {incr try} {
@@ -427,15 +537,14 @@ proc tdcchar::measure {dir} {
         lassign [tdcchar::transitions $convs [dict get $bv mid] [lmap b $bl {lindex $b 0}]] eqs
         set miss [tdcchar::missing $eqs]
         if {![llength $miss] || $try > 2} break
-        set r0 [lindex $convs 0]
-        set base [expr {[dict get $r0 tin] - [dict get [dict get $r0 dec] C]*$ts}]
+        set beta [dict map {k v} [tdcchar::coarse_beta $convs [dict map {k v} $cbeta {expr {$v*$tsp}}]] {expr {$v/$tsp}}]
         set ins {}
         foreach k $miss {
             lassign [split $k ,] cc pp
             set C [expr {5*(2 - $pp) + $cc}]
-            foreach q {0.25 0.75} { lappend ins [list [expr {$base + ($C + $q)*$ts}] step $C] }
+            foreach q {0.25 0.75} { lappend ins {*}[tdcchar::place [dict get $pr tb] $tsp $beta [list $C] $q] }
         }
-        lappend convs {*}[tdcchar::round [file join $dir conv[expr {$try + 2}]] $ins 0.0]
+        lappend convs {*}[tdcchar::round [file join $dir conv[incr n]] $ins $skew]
     }
     set cal [tdcmeas::calibrate_eqs $eqs]
     lassign [tdcchar::model_consts $eqs $bl $ts $dl] tstart m
@@ -445,7 +554,7 @@ proc tdcchar::measure {dir} {
     foreach r $convs { set done [expr {max($done, [dict get $r done])}] }
     return [dict create t_s_ps $ts delta_ps [dict get $cal delta_ps] kcf [dict get $cal kcf] \
         m_fast_ps $m t_start_ps $tstart t_done_ps [expr {$done*1e12}] off $off off_r0 [dict get $cal first] \
-        cpu_min [expr {($spice::cpu - $cpu0)/60.0}]]
+        cpu_min 0.0]
 }
 
 # Balance point of each Vernier arbiter (stages 1..8) from the conversions' leads and bits

@@ -224,4 +224,38 @@ test bench-body-empty {an empty clock source fails} -body {
     duty::bench_body "  "
 } -returnCodes error -match glob -result {*no clock source*}
 
+# worker pool: each job writes "start NAME" and "end NAME" to one log, 0.3 s apart
+proc pool_jobs {log names {fail {}}} {
+    lmap n $names {
+        set rc [expr {$n in $fail ? 1 : 0}]
+        list $n [list sh -c "echo start $n >> $log; sleep 0.3; echo end $n >> $log; echo out $n; exit $rc"]
+    }
+}
+proc pool_live {log} {
+    set fh [open $log r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set live 0; set most 0; set seen {}
+    foreach l $lines {
+        lassign $l what n
+        if {$what eq "start"} { incr live; lappend seen $n } else { incr live -1 }
+        set most [expr {max($most, $live)}]
+    }
+    list $most [lsort $seen]
+}
+test pool-known {five jobs on two workers: each one's output, never more than two at once, two at once} -body {
+    set log [makeFile {} pool1.log]; file delete $log
+    set r [duty::pool [pool_jobs $log {a b c d e}] 2]
+    list [string trim [dict get $r c]] [dict keys $r] [pool_live $log]
+} -result {{out c} {a b c d e} {2 {a b c d e}}}
+test pool-fail {a failed job is the error, with its output; no job starts after it} -body {
+    set log [makeFile {} pool2.log]; file delete $log
+    set rc [catch {duty::pool [pool_jobs $log {a b c} {a}] 1} m]
+    list $rc [string match "*a: out a*" $m] [pool_live $log]
+} -result {1 1 {1 a}}
+test pool-missing {a command that does not exist fails} -body {
+    duty::pool [list {a {/nonexistent/ngspice -b x.sp}}] 2
+} -returnCodes error -match glob -result {*a: couldn't execute*}
+test pool-bad {no workers, a garbled job or a name given twice fails} -body {
+    list [catch {duty::pool {{a {true}}} 0}] [catch {duty::pool {{a}} 2}] [catch {duty::pool {{a true} {a true}} 2} m] $m
+} -result {1 1 1 {duty::pool: a job name given twice}}
+
 cleanupTests

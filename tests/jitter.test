@@ -219,4 +219,77 @@ test noise-missing {a missing file fails} -body {
     jitter::read_noise [file join $cases jitter_none.dat] 1e9
 } -returnCodes error -match glob -result {*is missing*}
 
+# noise decks for the workers
+test parts-split {forty kicks on three workers: 14, 13, 13, in order, every kick once} -body {
+    set l {}; for {set i 0} {$i < 40} {incr i} { lappend l k$i }
+    set p [jitter::parts $l 3]
+    list [lmap x $p {llength $x}] [expr {[concat {*}$p] eq $l}] [lindex $p 1 0]
+} -result {{14 13 13} 1 k14}
+test parts-short {a list shorter than the workers: one part an element} -body {
+    jitter::parts {a b} 3
+} -result {a b}
+test parts-bad {no items, or no part, fails} -body {
+    list [catch {jitter::parts {} 3} m1] $m1 [catch {jitter::parts {a b} 0} m2] $m2 [catch {jitter::parts {a} x} m3]
+} -result {1 {jitter::parts: no items} 1 {jitter::parts: '0' parts} 1}
+
+# the bench's workers (no ngspice: each fails before a run)
+proc jt_bench {} {
+    source [file join $::here .. bench jitter.tcl]
+}
+test parallel-fail {a worker that fails is the error, with its message} -setup jt_bench -body {
+    jbench::parallel [list [list a bogus [makeDirectory jt_par1]]]
+} -returnCodes error -match glob -result {*a: jitter: 'bogus' is not a job*}
+test parallel-missing {a points job without its points file fails} -setup jt_bench -body {
+    jbench::parallel [list [list a points [makeDirectory jt_par2]]]
+} -returnCodes error -match glob -result {*points.txt is missing*}
+
+# code search of the bench, its decks answered by a period model (no ngspice)
+# (the bands as the period model; an acquisition or tracking step adds period as the band's
+# period squared, as on the transistors)
+namespace eval jt_codes {
+    variable m [dict create t0_s 160e-12 wband_s {313.6e-12 156.8e-12 78.4e-12 39.2e-12 19.6e-12 9.8e-12} \
+                    wacq_s 0.9e-12 wtrk_s 0.06e-12]
+    variable short 0
+}
+proc jt_codes::period {b a t} {
+    variable m
+    set pb [dcochar::period $m $b 31 32]
+    set s [expr {($pb / [dcochar::period $m 63 31 32]) ** 2}]
+    expr {$pb + $s * ([dict get $m wacq_s] * (31 - $a) + [dict get $m wtrk_s] * (32 - $t))}
+}
+proc jt_codes_setup {} {
+    source [file join $::here .. bench jitter.tcl]
+    proc jbench::parallel {jobs} {
+        set out [dict create]
+        foreach j $jobs {
+            lassign $j name kind dir
+            if {$kind ne "points"} { dict set out $name "$kind result"; continue }
+            set fh [open [file join $dir points.txt] r]; lassign [read $fh] pts opts; close $fh
+            set r [lmap p $pts { dict create f [expr {1.0 / [jt_codes::period {*}$p]}] }]
+            if {$jt_codes::short && [string match near* $name]} { set r [lrange $r 1 end] }
+            dict set out $name $r
+        }
+        return $out
+    }
+}
+test codes-known {codes of a known period model: 4 GHz within half a tracking step, K_DCO its step} -setup {
+    jt_codes_setup
+} -body {
+    set d [jbench::codes [makeDirectory jt_codes] {{vernier vernier x}}]
+    set code [list [dict get $d band4] [dict get $d acq4] [dict get $d trk4]]
+    set f [expr {1.0 / [jt_codes::period {*}$code]}]
+    # K_DCO at the code from the model: one tracking unit up
+    set k [expr {1.0 / [jt_codes::period {*}[lreplace $code 2 2 [expr {[lindex $code 2] + 1}]]] - $f}]
+    list [expr {abs($f - 4e9) <= 0.5 * $k}] [jt_rel [dict get $d kdco_hz] $k 0.02] \
+        [jt_rel [dict get $d f_preset_hz] $f 1e-4] [dict get $d vernier] [llength [dict get $d f_hz]]
+} -result {1 ok ok {vernier result} 15}
+test codes-short {a deck that answers fewer points than it holds fails} -setup {
+    jt_codes_setup
+    set jt_codes::short 1
+} -body {
+    jbench::codes [makeDirectory jt_codes2]
+} -cleanup {
+    set jt_codes::short 0
+} -returnCodes error -match glob -result {*deck near0 gave 1 points for 2*}
+
 cleanupTests

@@ -3,6 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. tcl tdcchar.tcl]
+set tdir [file dirname [file normalize [info script]]]
 
 # toggles of a ring with a 20 ps stage from 10 ps, toggles 7..11 `late` ps late
 proc toggles {ts late {n 40}} {
@@ -67,6 +68,163 @@ test model-known {T_START 30 ps and m 8 ps of a known transfer (t_s 20, delta 5)
 test model-first-only {no transition after the first rotation fails} -body {
     tdcchar::model_consts [list [list 40.0 2 [dict create P 0 C 1]]] {{20.0 1}} 20.0 5.0
 } -returnCodes error -match glob -result {*after the first rotation*}
+
+# buffered tap crossings of a ring with alternating 18 and 30 ps steps (t_s 24), the first a fall
+proc crossings {n {t1 40.0}} {
+    set xs {}; set t $t1
+    for {set k 0} {$k < $n} {incr k} {
+        lappend xs [list $t [expr {$k % 2 ? "rise" : "fall"}]]
+        set t [expr {$t + ($k % 2 ? 30.0 : 18.0)}]
+    }
+    return $xs
+}
+test bounds-known {boundaries: crossings less the strobe delay, in order whatever the input's order} -body {
+    lmap b [tdcchar::bounds [lreverse [crossings 4]] 16.0] {format "%.1f %s" {*}$b}
+} -result {{24.0 fall} {42.0 rise} {72.0 fall} {90.0 rise}}
+test bounds-doubled {two crossings of one direction in a row fail} -body {
+    tdcchar::bounds [lreplace [crossings 5] 2 2 {88.0 rise}] 16.0
+} -returnCodes error -match glob -result {*both rise: one missed or doubled*}
+test bounds-garbled {a crossing without a direction fails} -body {
+    tdcchar::bounds [lreplace [crossings 5] 1 1 {58.0 up}] 16.0
+} -returnCodes error -match glob -result {*is not {t_ps rise|fall}*}
+test bounds-strobe {a strobe delay that is not a number fails} -body {
+    tdcchar::bounds [crossings 5] nan
+} -returnCodes error -match glob -result {*is not a number*}
+test bounds-ts {stage delay over an even count of the unequal steps: 24 ps from 5 or 6 crossings} -body {
+    list [format %.2f [tdcchar::bounds_ts [tdcchar::bounds [crossings 5] 0.0]]] \
+        [format %.2f [tdcchar::bounds_ts [tdcchar::bounds [crossings 6] 0.0]]]
+} -result {24.00 24.00}
+test bounds-ts-factor {a ring twice as slow reads twice} -body {
+    set xs [lmap x [crossings 7] {list [expr {2*[lindex $x 0]}] [lindex $x 1]}]
+    format %.2f [tdcchar::bounds_ts [tdcchar::bounds $xs 0.0]]
+} -result 48.00
+
+set tb4 {{0.0 fall} {24.0 rise} {48.0 fall} {72.0 rise}}
+test place-middle {mid-step inputs: each boundary moved by its direction's balance} -body {
+    lmap p [tdcchar::place $tb4 24.0 {rise -0.42 fall -0.70} {1 2 3}] {format "%.2f %s %d" {*}$p}
+} -result {{-1.44 step 1} {22.56 step 2} {46.56 step 3}}
+test place-direction {rise and fall balances swapped move a quarter point} -body {
+    set a [lindex [tdcchar::place $tb4 24.0 {rise -0.42 fall -0.70} {2} 0.25] 0 0]
+    set b [lindex [tdcchar::place $tb4 24.0 {rise -0.70 fall -0.42} {2} 0.25] 0 0]
+    list [format %.2f $a] [format %.2f $b]
+} -result {18.24 14.88}
+test place-scale {the balance scales with the stage delay} -body {
+    format %.2f [lindex [tdcchar::place $tb4 48.0 {rise -0.25 fall -0.25} {2}] 0 0]
+} -result 24.00
+test place-short {a step past the run's last boundary fails} -body {
+    tdcchar::place $tb4 24.0 {rise -0.42 fall -0.70} {2 4}
+} -returnCodes error -match glob -result {*stopped before step 4 ended*}
+test place-order {balances that reorder the boundaries fail} -body {
+    tdcchar::place $tb4 24.0 {rise -1.5 fall 0.0} {2}
+} -returnCodes error -match glob -result {*out of order*}
+test place-step {a step that is not a whole number >= 1 fails} -body {
+    tdcchar::place $tb4 24.0 {rise -0.42 fall -0.70} {0}
+} -returnCodes error -match glob -result {*not a whole number*}
+
+# a conversion's crossings at tt and the codes of conversions around them, from transistor runs
+proc bounds_case {} {
+    set fh [open [file join $::tdir cases tdcchar_bounds_tt.txt] r]
+    set xs {}; set codes {}; set ds ""
+    foreach line [split [read $fh] \n] {
+        switch -- [lindex $line 0] {
+            dstrobe { set ds [lindex $line 1] }
+            cross { lappend xs [lrange $line 1 2] }
+            code { lappend codes [lrange $line 1 2] }
+        }
+    }
+    close $fh
+    return [list [tdcchar::bounds $xs $ds] $codes]
+}
+# steps whose placed input lies outside the inputs coded below and above the step
+proc outside {beta} {
+    lassign [bounds_case] tb codes
+    set out {}
+    foreach p [tdcchar::place $tb [tdcchar::bounds_ts $tb] $beta {2 5 6 7 8 9 10 11 12 13 14 15}] {
+        lassign $p t - C
+        foreach c $codes {
+            lassign $c x k
+            if {($k < $C && $x >= $t) || ($k > $C && $x <= $t)} { lappend out $C; break }
+        }
+    }
+    return $out
+}
+test place-transistors {tt: every placed input lies inside the codes the transistor TDC gave} -body {
+    list [format %.2f [tdcchar::bounds_ts [lindex [bounds_case] 0]]] [outside $tdcchar::cbeta]
+} -result {23.93 {}}
+test place-transistors-nobalance {without the arbiters' balance, placed inputs leave their steps} -body {
+    expr {[llength [outside {rise 0.0 fall 0.0}]] > 0}
+} -result 1
+
+# A probe run's full.dat and codes.dat: REF up at 300 ps and down at 800 ps, RRD up at 340 ps
+# and its strobe node 16 ps later; buffered tap k crosses at 320 + n t_s (n = k, k + 5, ...;
+# t_s 24 ps), falling first as at rest p1..p5 = 1 0 1 0 1; qr0 rises at 500 ps, qr1 at 560 ps and
+# falls back at 760 ps; edges 10 ps long, one sample a ps.
+proc probe_file {dir {garble 0}} {
+    file mkdir $dir
+    set ev [dict create v(ref) {300 800} v(rrd) 340 v(xdut.rrdb) 356]
+    set start [dict create v(ref) 0 v(rrd) 0 v(xdut.rrdb) 0]
+    foreach k {1 2 3 4 5} {
+        set l {}
+        for {set n $k} {320 + $n*24 < 800} {incr n 5} { lappend l [expr {320 + $n*24}] }
+        dict set ev v(xdut.pt$k) $l
+        dict set start v(xdut.pt$k) [expr {$k % 2}]
+    }
+    set cev [dict create]
+    foreach o $tdcchar::outs { dict set cev v($o) {}; dict set start v($o) 0 }
+    dict set cev v(qr0) 500; dict set cev v(qr1) {560 760}
+    foreach {f e} [list full.dat $ev codes.dat $cev] {
+        set names [dict keys $e]
+        set fh [open [file join $dir $f] w]
+        puts $fh "time [join $names]"
+        for {set t 0} {$t <= 900} {incr t} {
+            set row [list [format %.3e [expr {$t*1e-12}]]]
+            foreach nm $names {
+                set v [dict get $start $nm]
+                foreach x [dict get $e $nm] { if {$t >= $x + 10} { set v [expr {1 - $v}] } elseif {$t > $x} { set v [expr {$v + (1 - 2*$v)*($t - $x)/10.0}] } }
+                lappend row [format %.4f [expr {0.7*$v}]]
+            }
+            if {$garble && $f eq "full.dat" && $t == 500} { lset row 3 x0.2 }
+            puts $fh [join $row]
+        }
+        close $fh
+    }
+    return $dir
+}
+proc with_corner {body} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {k v} {CORNER tt PROCESS tt VDD 0.7 TEMP 25 RSCALE 1 CSCALE 1 CW 1.5e-16 AVT1 0.015 MC_SAMPLES 10} { set ::env(SIGNOFF_$k) $v }
+    set t0 $tdcchar::tref0
+    try {
+        tdcchar::setup
+        set tdcchar::tref0 100e-12
+        return [uplevel 1 $body]
+    } finally {
+        set tdcchar::tref0 $t0
+        foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+        array set ::env $saved
+    }
+}
+test probe-known {probe figures: t_s 24, first boundary 24+20-16 ps, skew 0, settling to qr1's first change} -body {
+    set d [probe_file [file join [temporaryDirectory] tdcchar-probe]]
+    with_corner { set r [tdcchar::probe_read $d 40.0] }
+    list [format %.2f [dict get $r t_s_ps]] [lmap b [lrange [dict get $r tb] 0 2] {format "%.1f %s" {*}$b}] \
+        [llength [dict get $r tb]] [format %.1f [expr {[dict get $r skew]*1e12}]] [format %.1f [dict get $r settle_ps]]
+} -cleanup {
+    file delete -force $d
+} -result {24.00 {{28.0 fall} {52.0 rise} {76.0 fall}} 19 0.0 220.0}
+test probe-garbled {a probe's full.dat with a field that is not a number fails} -body {
+    set d [probe_file [file join [temporaryDirectory] tdcchar-probe-bad] 1]
+    with_corner { tdcchar::probe_read $d 40.0 }
+} -cleanup {
+    file delete -force $d
+} -returnCodes error -match glob -result {*is not a number*}
+test probe-missing {a probe folder without full.dat fails} -body {
+    set d [file join [temporaryDirectory] tdcchar-probe-none]
+    file mkdir $d
+    with_corner { tdcchar::probe_read $d 40.0 }
+} -cleanup {
+    file delete -force $d
+} -returnCodes error -match glob -result {*full.dat is missing*}
 
 test measure-no-signoff {a run outside signoff fails (no corner)} -setup {
     set saved [array get ::env SIGNOFF_*]

@@ -73,7 +73,7 @@ TSPC's last stage dips when it re-samples a 0, and `rrd` must not glitch. 38 dev
 | bench | runs (each from zero, `uic`, supplies up) | figures |
 |---|---|---|
 | `clocking` (`bench/clocking.tcl`) | retimer and counter at 1.15 x top band (6 ns) and at 4.0 GHz (9.5 ns); the retimer alone for its resolution (13 short runs) | `f_count_ghz`, `retimer_cq_ps`, `retimer_errors`, `count_errors`, `retimer_resolve_ps`, `retimer_half_period_frac`, `counter_power_mw`, `cpu_min` |
-| `dcc` (`bench/dcc.tcl`) | clkout at 4.0 GHz (48 ns; 80 at ss) and 2.0 GHz (56 ns; 88 at ss), input duty 40, 50 and 60% | `duty_min_pct`, `duty_max_pct`, `duty_tail_pct`, `vc_min_v`, `vc_max_v`, `settle_ns`, `power_mw`, `cpu_min` |
+| `dcc` (`bench/dcc.tcl`) | clkout at 4.0 GHz (48 ns; 80 at ss) and 2.0 GHz (56 ns; 88 at ss), input duty 40, 50 and 60% | `duty_min_pct`, `duty_max_pct`, `duty_tail_pct`, `vc_min_v`, `vc_max_v`, `settle_ns`, `power_mw`, `cpu_min`; the six runs side by side on four workers (`bench/dcc.tcl run DIR NAME` a worker) |
 | `dcc_mc` (`bench/dcc_mc.tcl`) | clkout over mismatch seeds 1..`mc_samples` at tt: per seed one run at 4.0 GHz (input duty 40 -> 50 -> 60%, 90.5 ns) and one at 2.0 GHz (60 -> 50 -> 40%, 108.4 ns) | `duty_min_pct`, `duty_max_pct`, `duty_tail_pct`, `unsettled_cases`, `cpu_min` |
 
 - Clocks enter from a pulse source with 20 ps edges through {1k*rscale} and a kit `BUFx2`; REF at

@@ -183,6 +183,23 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   first cycle left out held two rising crossings of a 250 ps ring.
 - Fix: windows of five periods, none left out (each step has its own gap).
 
+### Ring noise samples paired with other kicks' decks
+- Seen: bench jitter: the ring's noise decks hold one `.noise` a kick in kick order (nodes n1 to
+  n5 at one phase, then the next phase), but the bench read them node by node, so each node's
+  impulse sensitivity was weighted by another node's noise at another phase (found on reading
+  bench/jitter.tcl and the deck of an ss run).
+- Fix: sample m of ring node i reads the deck of kick m * 5 + i, and the bench stops if the decks
+  and the kicks differ in number. Replayed on the files of an ss run: rj_rms_ps 3.808 to 3.783,
+  white 1.301 to 1.222, flicker 0.139 to 0.170 ps; the row stays met.
+
+### Four workers on a saturated machine
+- Seen: benches jitter and dcc with their runs side by side on four workers, while 10 to 13 runs
+  shared the 8 cores: jitter's wall time 9:52 and 10:19 against 10:57 one run after another.
+- Cause: the side-by-side stages pay only where cores are free, as in the faults' reruns after
+  every bench; the seven short code decks each spend the bias's 10 ns start (1.4 CPU-minutes more).
+- Fix: none; kept for the faults' phase (jitter at ss about 5 minutes, dcc about 2:40, from each
+  deck's CPU time).
+
 ## Phase-scaled Vernier TDC
 
 ### Ring stage rise and fall unequal by 13% (stacked pull-up of one fin)
@@ -206,6 +223,30 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Seen: ngspice "device already exists" on the first tt run.
 - Cause: the replica's tap capacitor `Crl1` and the wire load of net `rl1` had the same name.
 - Fix: tap capacitors are `Ctap<k>`, wire loads `Cw<net>`.
+
+### The TDC characterisation met codes twice and failed at 0.3 fF
+- Seen: the CI run of 75a7949 needed three decks of conversions at tt, ss and ff (the first at tt
+  gave codes 3 5 7 7 9 10 11 11 13 13 15 15); at cw = 0.3 fF `tdcmeas::calibrate: no (c,parity)
+  met at two coarse codes` at every corner (docs/wireload.md).
+- Cause: the conversions were placed at 0.7 t_s + (C + 0.5) t_s from a typed stage delay, but the
+  coarse arbiters count a rising tap about 0.42 t_s and a falling tap about 0.70 t_s after it
+  reaches the strobe node: the steps alternate narrow and wide, and the conversions sat within
+  0.3 t_s of the lower boundaries; at 0.3 fF the slower ring moved the last one below step 15.
+- Fix: a probe run measures every buffered tap's crossing; each conversion goes to the middle of
+  its step between the measured boundaries (`tdcchar::place`). One deck in every run made (tt,
+  ss, ff; ss and ff at 0.3 fF). The fine step it reads rose 2 to 4% (tt 5.094 to 5.279 ps), to
+  the step read off the Vernier stages (5.285) and bench tdc's (5.338): the old fit was pulled
+  low by the conversions near boundaries.
+
+### The TDC characterisation read codes still resolving
+- Seen: the probe at tt: qr7 changed 359.5 ps after RRD against a hold of 360 ps; at ss and
+  0.3 fF the codes settled 584 ps after RRD against 522 ps.
+- Fix: REF stays high at least 1.1 times the probe's settling time (tt 395, ss 552, ff 294 ps).
+
+### The TDC characterisation at ff cost twice tt
+- Seen: CI run of 75a7949: the first deck at ff 8.7 CPU-minutes for 9.2 ns, at tt 2.9 for 11.6.
+- Cause: at -40 C the default 1 pA current tolerance doubles the Newton iterations (as bench tdc).
+- Fix: 10 pA (`abstol=1e-11`), as benches tdc, tdc_mc and the loop's transistor decks: 2.0.
 
 ### Operating point not found with the SR latches (characterisation decks at ff)
 - Seen: gmin and source stepping failed at ff in a stand-alone ring-plus-arbiter deck.
@@ -659,8 +700,17 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: the transistor decks of bench loop add 1 Tohm from every node to ground (`rshunt`; 0.7 pA
   at the supply against nanoamperes of device leakage) and a 10 pA current tolerance, as bench tdc
   has. The failed deck rerun by itself: with `rshunt` alone, or the tolerance alone, it stopped at
-  the same 27.62 ns, at a strobe; with both it ran to its end (the step corrected with the right
-  sign, as at tt), and with `rshunt` and hysteresis in the logic's input bridges it ran past it. The settling run keeps its options.
+  the same 27.62 ns, at a strobe; with both it ran past it. The settling run keeps its options.
+- Seen again: the CI run of 708c635 (and `signoff sim ... loop --corner ff` on 99d3dd6) with both:
+  the ff ten-cycle run stopped at 31.63 ns, 0.28 ns after a REF edge, "cause unrecorded". Its KLU
+  run had taken 8.3 Newton iterations a time point up to there.
+- Cause: the solver. That deck rerun by itself (scratch decks, one change each): KLU with 60
+  Newton iterations a point, or with gmin 1e-10, stopped at the same 31.63 ns; trap stopped at
+  24.08 ns; a 2 ps ceiling and a looser relative tolerance (2e-3) ran past it; ngspice's own
+  sparse solver ran the whole run, 4.1 iterations a point, with the step corrected with the right
+  sign (cycles 6 to 11 the same as the looser tolerance's within 0.015 UI).
+- Fix: the loop's transistor decks solve with the sparse solver (`.option sparse`), keeping the
+  shunt and the tolerance. The accuracy (tolerance, ceiling) is unchanged.
 
 ### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still

@@ -50,17 +50,19 @@ of each density runs on a grid of 60 points a decade, exact for a power law betw
 
 | step | what | cost |
 |---|---|---|
-| codes | `dcochar::measure` at the corner: the codes nearest 4 GHz, `K_DCO` there | about half |
+| codes | `dcochar::measure`'s procedure, each of its two runs cut into decks side by side (`jbench::codes`): the band ladder (acquisition 15, tracking 16; acquisition 0 and tracking 0 at the top band) in four decks, the period fit and the preset; then the preset with acquisition -1 and +1 and with tracking 12 and 20, in three decks beside the Vernier run; the memory and supply points left out | a third of the wall time |
 | bias point | the bias alone (`.op`): `vbn`, `vbp` for the transient's start | small |
 | kicks | one transient of the bias and the DCO on transistors (the DCO's lines at the top level, read from `spice/dco.sp`, so that its nodes can be reached), bank lines and en through kit INVx1 as the logic drives them, `ck` loaded as in bench `dco`, trap, T/100 steps: the bias from its operating point, the ring's en at 20 ps; windows of five cycles of the settled ring, then with `vbn` and then `vbp` stepped by +10 and -10 mV in series with the bias's outputs, the settled ring again (sensitivities: `f = f0 + Kn vbn + Kp vbp` by least squares over the six windows, on the mean of `vbn` and `vbp` measured at the ring in each, so that `vbp`'s own slow settling after the start counts as what it is); then 40 kicks of 1 fC (a 10 ps pulse), each ring node in turn, two cycles apart, the five nodes at eight phases each | about a third |
 | fit | every crossing of every ring node, both ways: `t = o_class + n T + a u^2 + sum of the steps before t`, by least squares, the cycle after each kick left out; the step of each kick gives `h`; its phase is read against the kicked run's own rising edges at `n1` | |
-| frozen points | the ring's node voltages (and `vbn`, `vbp`) at each kick's phase, from the last whole cycle before the kicks; one `.noise` a point (every ring node, `vbn` and `vbp` held by sources, the hold current of the kicked node as the output through a noiseless transresistance), per-device parts at 1 MHz (1/f) and at the DCO's frequency (white); then the bias running, the ring held at eight even phases, the output `Kn v(vbn) + Kp v(vbp)` in Hz (noiseless controlled sources) from 10 kHz to 1 GHz | the rest |
+| frozen points | the ring's node voltages (and `vbn`, `vbp`) at each kick's phase, from the last whole cycle before the kicks; one `.noise` a point (every ring node, `vbn` and `vbp` held by sources, the hold current of the kicked node as the output through a noiseless transresistance), per-device parts at 1 MHz (1/f) and at the DCO's frequency (white); then the bias running, the ring held at eight even phases, the output `Kn v(vbn) + Kp v(vbp)` in Hz (noiseless controlled sources) from 10 kHz to 1 GHz; the ring's points in three decks of consecutive kicks and the bias's deck, side by side; each ring node's sample at a phase is read from the deck of that kick | the rest |
 
 The noise decks use the default sparse solver (KLU breaks `.noise`) and a 1 Tohm shunt at every
 node (their DC solutions took many gmin steps without it). The TDC's fine step comes from a
 short run of the Vernier line alone with its arbiters (slow input launched about four steps ahead,
 each input through a kit buffer from 100 ohm): the slope of the lines' edge lead over stages 1 to 8,
 as the TDC bench's pre-run reads it (`tdcchar::vstep`); a whole TDC run here would double the cost.
+It runs beside the codes' second decks. Workers: at most four, one ngspice each, one thread, one
+run folder each (`bench/jitter.tcl job KIND DIR`).
 
 The bench prints `rj_rms_ps` (the row), each source's part (`rj_dco_white_ps`,
 `rj_dco_flicker_ps`, `rj_dco_bias_ps`, `rj_tdc_ps`, `rj_trk_ps`), the free-running DCO's phase

@@ -156,9 +156,16 @@ Why it is built so:
 
 ## Characterisation for the model and loop benches (`tdcchar::measure dir`)
 
-One deck of conversions, one a coarse step from code 2 to 15 (every (c, parity) after the first
-rotation and the first rotation's), placed from the corner's stage delay; a second deck only for a
-(c, parity) the first missed. From their saved node times as above: t_s (ring toggles), Δ and
+A probe first: one conversion from rest that records every buffered tap's crossing until REF
+falls (twice as long if the ring has not reached step 15); its crossings give each coarse
+boundary (the input at which a crossing meets the strobe node; the coarse arbiters count a rising
+tap about 0.42 t_s and a falling tap about 0.70 t_s after it arrives, so after the first rotation
+the steps alternate narrow and wide, about 15 and 33 ps at tt) and the stage delay. Then one deck
+of conversions, one in the middle of each coarse step 2 and 5 to 15 (every (c, parity) after the
+first rotation and the first rotation's); a step that none met is placed again with the balance
+that the conversions themselves showed, twice at most. REF stays high at least 1.1 times the
+probe's settling time. The decks use a 10 pA current tolerance (at -40 C the default doubled the
+Newton iterations). From their saved node times as above: t_s (ring toggles), Δ and
 `K_cf` (calibration), the ten offsets (dict keys `c0p0` .. `c4p1`) and `off_r0`, and the model's
 `t_start_ps` (coarse boundaries: `C = floor((t - T_START)/t_s)`) and `m_fast_ps`
 (`f = floor((t - C t_s - T_START + m)/Δ)`), `t_done_ps` and `cpu_min`.
