@@ -229,7 +229,8 @@ proc results::replace {text table} {
     return [join [concat [lrange $lines 0 $a] [list "" $table ""] [lrange $lines $b end]] \n]
 }
 
-# The commit of the working tree, marked when it has changes not committed.
+# The commit of the working tree that holds folder root (the run's own project), marked when it
+# has changes not committed.
 proc results::commit {root} {
     set h [exec git -C $root rev-parse HEAD]
     if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} { append h " with changes not committed" }
@@ -246,7 +247,7 @@ proc results::main {dir readme {limits_file ""} {config_file ""}} {
     set report [results::read_report [file join $dir report.json]]
     set values [results::read_values [file join $dir spec values.csv] [dict get $limits corners]]
     set cpu [results::cpu $dir]
-    set t [results::table $limits $report $values $cpu [results::commit $root] $dir]
+    set t [results::table $limits $report $values $cpu [results::commit $dir] $dir]
     set text [results::slurp $readme "README"]
     set new [results::replace $text $t]
     set fh [open $readme w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $new; close $fh

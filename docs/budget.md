@@ -15,21 +15,22 @@ plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 co
 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
 time); the CI run's own figures stand in the README's generated results table.
 
-The CI run of commit 75a7949 (`.ci/run` on a clean clone) took 65 minutes (3917 s): 55 for the
-benches, 8 for the three faults, the rest build and tests; 381.8 CPU-minutes in the benches, with
-the ff loop bench stopped early by its failed ten-cycle run. For its first 30 minutes it shared
-the machine with the wire-load runs at nice 19 (stopped then, started again near its end). The
-run of 42636ef, before the mismatch, jitter and fault benches, took 55 minutes and 368.1
-CPU-minutes.
+The CI run of commit 8d12e9b (`.ci/run` on a clean clone, idle machine) took 59.1 minutes
+(3547 s): 52.6 for the benches, 5.5 for the three faults, the rest build and tests; 389.4
+CPU-minutes in the benches (every bench ran to its end; the ff loop bench alone 77.1). The run of
+75a7949 took 65 minutes with the ff loop bench stopped early (381.8 CPU-minutes), and that of
+42636ef, before the mismatch, jitter and fault benches, 55 minutes and 368.1 CPU-minutes.
 
-What sets the wall time now: the ff loop chain (block measurements, 19 CPU-minutes with the TDC
-characterisation's extra decks, then the 40-cycle settling run, 34) and, after every bench, the
-faults' reruns (the jitter bench at ss, 9 to 10 minutes). Levers measured and not taken
+What sets the wall time now: the loop chains (block measurements, 6 CPU-minutes a corner since the
+TDC characterisation is placed from a probe of the ring, then the 40-cycle settling run, 20 to 37,
+beside the ten cycles, 31 to 34), during which the niced benches get a tenth of a core each and
+finish after them (tdc_mc, the last, about five minutes later), and after every bench the faults'
+reruns, now side by side on four workers each (jitter at ss, dcc). Levers measured and not taken
 (`docs/failures.md`, "The step ceiling is the accuracy control"): a larger ceiling for the
 ten-cycle run (stopped at ff) and for the settling run (its frequency error twelve times larger
-at ff). Levers left: the TDC characterisation placed on the narrow codes (one deck, not three), a
-cheaper code search in the jitter bench (its DCO characterisation is 4 of its 10 CPU-minutes),
-and the mismatch benches' conversions.
+at ff). Levers taken: the TDC characterisation's one deck, the jitter and dcc benches' workers.
+Left: the mismatch benches' conversions; the block measurements are made by `model` and by
+`loop` at each corner and by `dco` (benches share no results).
 
 ## Measured costs
 

@@ -865,6 +865,12 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: `loop::dco_local` moves T0 so that the model meets the ring at the preset and sets the
   tracking weight from the measured K_DCO; used by the settling run and the model run.
 
+### The results table named the commit of the tree that drew it
+- Seen: the README table drawn from the CI clone's run of 8d12e9b read "at commit 8d12e9b with
+  changes not committed": `tcl/results.tcl` asked git about its own working tree (the design tree,
+  with work in progress), not the run's.
+- Fix: the commit is that of the working tree holding the run's folder (the clone's own).
+
 ## Logic synthesis and timing script
 
 ### Decode, phase error and filter missed setup at ss
