@@ -988,3 +988,35 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Cause: synthesis only: no buffering.
 - Fix: rst_n an ideal net in the synthesis constraints, as the clock is; its buffer tree belongs
   to placement and routing (the stock flow). Recovery and removal then positive at ss.
+
+### Port budgets against the built tree stopped the clock-tree stage
+- Seen: the stock flow's clock-tree stage: "at_mean_arrival: clk_ref reaches every register
+  inverted".
+- Cause: the registers on REF's fall are rising-edge flops behind a clock inverter, so no register
+  sees REF upright.
+- Fix: flow/constraints.sdc takes the mean clock arrival as a number, the later corner's for
+  late bounds and the earlier's for early ones (two corners share one session).
+
+### The pin plan failed on a variable of another stage
+- Seen: flow/pins.tcl, sourced by the floorplan, failed on `$::env(IO_PLACER_H)`.
+- Cause: the flow erases other stages' variables before the floorplan runs.
+- Fix: the platform's pin layers (M4, M5) named in the file.
+
+### The repair after the tree stalled on output hold
+- Seen: 988 endpoints, worst -27.8 ps at `cal_fail`, 580 buffers inserted without progress.
+- Cause: with both corners in one session, the output delays' early bound counted from the slow
+  corner's mean arrival, which the fast corner's launch never reaches.
+- Fix: each check counts from the mean of the corner where it binds (setup slow, hold fast).
+
+### Sourcing the SDC after the tree took 2.5 minutes
+- Seen: eight mean clock arrival calls, each walking all 3,090 register clock pins.
+- Fix: one call a clock and corner (four).
+
+### The stock flow does not fit beside the benches
+- Seen: `tclsh bench/flow.tcl build/layout` on the logic of 18:10: synthesis 5.6, floorplan 1.6,
+  placement 6.1, clock tree and repair 13.2 minutes (62 CPU-minutes at 2 threads), then global
+  routing's pin access still running 14 minutes later (stopped).
+- Cause: the logic is 96k cells (3,094 flops, about 11,000 full adders, 6,400 half adders): the
+  folded-gain multipliers and the dividers.
+- Fix: not made yet: the arithmetic needs to shrink (serial multipliers) before the flow can run
+  in CI (open, `flow`).
