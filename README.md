@@ -11,7 +11,7 @@ Tcl benches and measurements.
 The datasheet, `docs/datasheet.md`, gives the block diagram, ports, registers, operating
 conditions, the start-up and the frequency change, and the results table generated from the CI
 run, with the power by block. Per block: `docs/dco.md`, `docs/tdc.md`, `docs/clocking.md`,
-`docs/logic.md`, `docs/loopgain.md`; the jitter budget: `docs/jitter.md`; how
+`docs/logic.md`, `docs/loopgain.md`, `docs/flow.md`; the jitter budget: `docs/jitter.md`; how
 every margin moves when wire loads double: `docs/wireload.md`. Design failures met, with cause
 and fix: `docs/failures.md`. Review findings and the test or run that shows each:
 `docs/review.md`. What is not met or not built yet: `signoff/pending`.

@@ -2,13 +2,15 @@
 
 The loop logic (`rtl/`, top `adpll_ctrl`) goes through the kit's stock OpenROAD flow (ORFS,
 platform asap7, LVT cells) to a routed layout by one script, `bench/flow.tcl` (`make flow`, and
-the signoff command bench `flow`). The script drives the flow's own stages with the project's
+later the signoff command bench `flow`, once the logic is small enough to route beside the other
+benches: `signoff/pending`). The script drives the flow's own stages with the project's
 settings (`flow/synth.mk`, `flow/config.mk`), then times the routed layout afresh
 (`flow/report.tcl`): wires extracted from the routed shapes, the committed SDC
 (`flow/constraints.sdc`) read after the tree, the slow and the fast corner in one session. Its
 figures (router violations, the derate read back from the timer, worst setup and hold slack at
-both corners, the logic's power at both corners, CPU and wall time) stand in the README's results
-table. `make flow-image` draws the routed layout into `docs/logic_layout.png` (OpenROAD's own
+both corners, the logic's power at both corners, CPU and wall time) will stand in the datasheet's
+results table; no run has reached a routed layout yet (`docs/failures.md`, "The stock flow does
+not fit beside the benches"). `make flow-image` draws the routed layout into `docs/logic_layout.png` (OpenROAD's own
 view, 800 px, eight colours).
 
 ## Stages
