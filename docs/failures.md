@@ -759,6 +759,11 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   sign (cycles 6 to 11 the same as the looser tolerance's within 0.015 UI).
 - Fix: the loop's transistor decks solve with the sparse solver (`.option sparse`), keeping the
   shunt and the tolerance. The accuracy (tolerance, ceiling) is unchanged.
+- Seen again: the ff ten-cycle run on the logic with the frequency-change sequence (CI run of
+  0cba55f) stopped at 11.60 ns, and the same run on 8d12e9b with the wire load doubled at
+  11.37 ns, each just after the first REF edge, "cause unrecorded", under the sparse solver.
+  Open: a robust setting for the ff transistor decks (scratch decks with a 2 ps ceiling, gear
+  order 1, a looser relative tolerance and a tighter truncation tolerance, cut at 16 ns).
 
 ### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still
