@@ -1,6 +1,4 @@
-# jitter: random-jitter estimate at 4 GHz from the transistor DCO's noise and the quantisers
-# ngspice has no periodic noise analysis and its devices are silent in transient: an estimate
-# `tclsh bench/jitter.tcl` runs the bench; `tclsh bench/jitter.tcl job KIND DIR ...` is one worker
+# jitter: random-jitter estimate at 4 GHz (an estimate: no periodic noise analysis here)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl dcochar.tcl]
 source [file join $root tcl jitter.tcl]

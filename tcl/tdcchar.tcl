@@ -24,7 +24,7 @@ namespace eval tdcchar {
 # Corner settings: vdd, half, the bench's waits (HOLD after RRD until REF falls, REST before the
 # next REF: the Vernier's slow line and the ring must be back at rest, or the next conversion
 # depends on this one), scaled by the process's rough speed (a wait, not a measurement), and ts_ps,
-# the stage delay that sizes the lead windows: bench tdc's at the corner until a run measures it.
+# the stage delay that sizes the edge-lead windows: bench tdc's at the corner until a run measures it.
 proc tdcchar::setup {} {
     variable cfg
     set c [spice::corner]
