@@ -3,14 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl duty.tcl]
 
-if {[lindex $argv 0] eq "run"} {
-    lassign $argv - rdir name
-    set f [file join $rdir $name.sp]
-    if {![file exists $f]} { error "dcc: $f is missing" }
-    set fh [open $f r]; set text [read $fh]; close $fh
-    spice::run $rdir $name $text {run.dat}
-    exit 0
-}
+if {[lindex $argv 0] eq "run"} { duty::worker dcc {*}[lrange $argv 1 2]; exit 0 }
 
 set c [spice::corner]
 set vdd [dict get $c vdd]

@@ -4,14 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl duty.tcl]
 source [file join $here .. tcl mismatch.tcl]
 
-if {[lindex $argv 0] eq "run"} {
-    lassign $argv - dir name
-    set f [file join $dir $name.sp]
-    if {![file exists $f]} { error "dcc_mc: $f is missing" }
-    set fh [open $f r]; set text [read $fh]; close $fh
-    spice::run $dir $name $text {run.dat}
-    exit 0
-}
+if {[lindex $argv 0] eq "run"} { duty::worker dcc_mc {*}[lrange $argv 1 2]; exit 0 }
 
 set c [spice::corner]
 set vdd [dict get $c vdd]

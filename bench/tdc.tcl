@@ -138,12 +138,7 @@ close $fh
 run_all [list $dA]
 set d [spice::read_wrdata [file join $dA full.dat]]
 tdcchar::forget
-set tin_ref [lindex [tdcchar::edges $d v(ref) $half rise $t0] 0]
-set tin_rrd [lindex [tdcchar::edges $d v(rrd) $half rise $t0] 0]
-set tref_fall [lindex [tdcchar::edges $d v(ref) $half fall $t0] 0]
-if {$tin_ref eq "" || $tin_rrd eq "" || $tref_fall eq ""} { error "tdc: pre-run: REF or RRD edges missing" }
-set t_strobe [lindex [tdcchar::edges $d v(xdut.rrdb) $half rise $tin_rrd] 0]
-if {$t_strobe eq ""} { error "tdc: pre-run: no strobe edge" }
+lassign [tdcchar::frame $d $half $t0 "tdc: pre-run"] tin_ref tin_rrd tref_fall t_strobe
 set tg {}
 foreach p $tdcchar::taps { lappend tg {*}[tdcchar::edges $d v($p) $half both $tin_ref $tref_fall] }
 set ring [tdcchar::ring [lsort -real [lmap x $tg {expr {$x - $tin_ref}}]]]

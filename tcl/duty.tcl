@@ -315,6 +315,15 @@ Cw4 eni 0 {cw}
 # output; errors with every failed job's name and output. Errors on a name given twice or a
 # worker count that is not a whole number of 1 or more.
 namespace eval duty { variable live 0; variable queue {}; variable failed {}; variable out }
+
+# One worker of a duty bench (`tclsh bench/BENCH.tcl run DIR NAME`): runs DIR/NAME.sp, writing
+# run.dat. Errors, naming the bench who, when the deck is missing.
+proc duty::worker {who dir name} {
+    set f [file join $dir $name.sp]
+    if {![file exists $f]} { error "$who: $f is missing" }
+    set fh [open $f r]; set text [read $fh]; close $fh
+    spice::run $dir $name $text {run.dat}
+}
 proc duty::pool {jobs workers} {
     variable live; variable queue; variable failed; variable out
     if {![string is integer -strict $workers] || $workers < 1} { error "duty::pool: '$workers' workers" }

@@ -131,12 +131,7 @@ proc tdcchar::pre {dir span {high 2e-9} {tstop 4.4e-9}} {
     set d [spice::read_wrdata [file join $dir full.dat]]
     set t [dict get $d time]
     # edges after the first REF source edge only: the start-up ramp can cross half-supply
-    set tin_ref [lindex [tdcchar::edges $d v(ref) $half rise $tref0] 0]
-    set tin_rrd [lindex [tdcchar::edges $d v(rrd) $half rise $tref0] 0]
-    set tref_fall [lindex [tdcchar::edges $d v(ref) $half fall $tref0] 0]
-    if {$tin_ref eq "" || $tin_rrd eq "" || $tref_fall eq ""} { error "tdcchar::pre: REF or RRD edges missing" }
-    set t_strobe [lindex [tdcchar::edges $d v(xdut.rrdb) $half rise $tin_rrd] 0]
-    if {$t_strobe eq ""} { error "tdcchar::pre: no strobe edge" }
+    lassign [tdcchar::frame $d $half $tref0 "tdcchar::pre"] tin_ref tin_rrd tref_fall t_strobe
     set tg {}
     foreach p $taps { lappend tg {*}[tdcchar::edges $d v($p) $half both $tin_ref $tref_fall] }
     set r [tdcchar::ring [lsort -real [lmap x $tg {expr {$x - $tin_ref}}]]]
@@ -427,18 +422,26 @@ proc tdcchar::probe {dir t_ps high} {
 # buffered tap crossing until REF falls), skew (s: RRD pin - REF pin less the sources'
 # interval) and settle_ps, RRD's pin edge to the last output's first change. A first change, not
 # a last: an arbiter left near its balance by this one input may flip back much later.
+# A conversion's frame in run data d from t0 on (crossings at half): REF's rise and fall, RRD's
+# rise and the strobe's rise after it, as {ref rrd fall strobe}. Errors naming who when one is
+# missing.
+proc tdcchar::frame {d half t0 who} {
+    set tr [lindex [tdcchar::edges $d v(ref) $half rise $t0] 0]
+    set td [lindex [tdcchar::edges $d v(rrd) $half rise $t0] 0]
+    set tf [lindex [tdcchar::edges $d v(ref) $half fall $t0] 0]
+    if {$tr eq "" || $td eq "" || $tf eq ""} { error "$who: REF or RRD edges missing" }
+    set ts [lindex [tdcchar::edges $d v(xdut.rrdb) $half rise $td] 0]
+    if {$ts eq ""} { error "$who: no strobe edge" }
+    return [list $tr $td $tf $ts]
+}
+
 proc tdcchar::probe_read {dir t_ps} {
     variable cfg; variable tref0; variable bufs; variable outs
     set half [dict get $cfg half]
     set d [spice::read_wrdata [file join $dir full.dat]]
     set cd [spice::read_wrdata [file join $dir codes.dat]]
     tdcchar::forget
-    set tr [lindex [tdcchar::edges $d v(ref) $half rise $tref0] 0]
-    set td [lindex [tdcchar::edges $d v(rrd) $half rise $tref0] 0]
-    set tf [lindex [tdcchar::edges $d v(ref) $half fall $tref0] 0]
-    if {$tr eq "" || $td eq "" || $tf eq ""} { error "tdcchar::probe_read: $dir: REF or RRD edges missing" }
-    set tsb [lindex [tdcchar::edges $d v(xdut.rrdb) $half rise $td] 0]
-    if {$tsb eq ""} { error "tdcchar::probe_read: $dir: no strobe edge" }
+    lassign [tdcchar::frame $d $half $tref0 "tdcchar::probe_read: $dir"] tr td tf tsb
     set xs {}
     foreach p $bufs {
         foreach dr {rise fall} {

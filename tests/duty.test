@@ -258,4 +258,8 @@ test pool-bad {no workers, a garbled job or a name given twice fails} -body {
     list [catch {duty::pool {{a {true}}} 0}] [catch {duty::pool {{a}} 2}] [catch {duty::pool {{a true} {a true}} 2} m] $m
 } -result {1 1 1 {duty::pool: a job name given twice}}
 
+test worker-missing {a worker whose deck is missing fails, naming its bench and the file} -body {
+    duty::worker dcc_x [file join [file dirname [file normalize [info script]]] cases] no_such_deck
+} -returnCodes error -match glob -result {dcc_x: *no_such_deck.sp is missing}
+
 cleanupTests

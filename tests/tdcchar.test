@@ -391,4 +391,21 @@ test deck-mismatch {with a seed set, the deck's devices carry offsets; without, 
     removeFile mc_hdr.sp; removeFile mc_net.sp
 } -result {1 0 1}
 
+# a conversion's frame: REF rises at 2.5 ns and falls at 6.5, RRD rises at 3.5 (and at 0.5, before
+# t0), the strobe at 4.5
+set FR [dict create time {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9} v(ref) {0 0 0 1 1 1 1 0 0} v(rrd) {0 1 0 0 1 1 1 1 0} \
+            v(xdut.rrdb) {0 0 0 0 0 1 1 1 1}]
+test frame-known {REF rise, RRD rise, REF fall and strobe, each after t0} -body {
+    tdcchar::forget
+    lmap x [tdcchar::frame $FR 0.5 1e-9 t] {format %.2f [expr {$x * 1e9}]}
+} -result {2.50 3.50 6.50 4.50}
+test frame-nostrobe {a run with no strobe edge after RRD fails, naming its caller} -body {
+    tdcchar::forget
+    tdcchar::frame [dict replace $FR v(xdut.rrdb) {1 1 1 1 1 1 1 1 1}] 0.5 1e-9 who
+} -returnCodes error -result {who: no strobe edge}
+test frame-norrd {a run with no RRD edge fails} -body {
+    tdcchar::forget
+    tdcchar::frame [dict replace $FR v(rrd) {0 0 0 0 0 0 0 0 0}] 0.5 1e-9 who
+} -returnCodes error -result {who: REF or RRD edges missing}
+
 cleanupTests
