@@ -8,6 +8,7 @@ all: osdi rtl model
 
 -include mk/rtl.mk
 -include mk/sta.mk
+-include mk/flow.mk
 -include mk/wireload.mk
 
 # Packages the scripts use (Debian; run as root). The flow's tools are the machine's own.

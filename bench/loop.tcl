@@ -19,8 +19,12 @@ namespace eval loop {
     variable phase_err_ui 0.3
     variable step_ui 0.35
     variable step_after 3
+    # word of the ten-cycle run by corner (16 elsewhere): at ss word 8, where the TDC's input is
+    # longest (two 2 GHz periods and the slowest retimer); there the REF step comes early, so
+    # that the input grows towards its end
+    variable tr_words {ss 8}
     # ten-cycle run: REF idle (low) until td_pre; the pre-run fits the ring's rising edges of
-    # the last fit_ns before it. A fit in the start-up put the tt start 0.17 UI off its lock
+    # the last fit_ns before it (at 4 GHz; as many periods at other words). A fit in the start-up put the tt start 0.17 UI off its lock
     # point, and at ss the ring still moved 7285 ppm in the 2 ns before 6 ns: 10 ns, as the DCO
     # bench settles.
     variable td_pre 10.0e-9
@@ -376,6 +380,19 @@ proc loop::correction_ok {cycles k s} {
     return [expr {$dphi * $s < 0 && abs($dphi) >= 0.5 * abs($s) && $dphi * $dfine > 0}]
 }
 
+# The TDC's inputs (s): from each REF pin edge in ref to the first rrd edge after it; the last REF
+# edge is left out when no rrd edge follows it. Errors when no interval is found.
+proc loop::tdc_inputs {ref rrd} {
+    set out {}
+    foreach r $ref {
+        set x ""
+        foreach y $rrd { if {$y > $r} { set x $y; break } }
+        if {$x ne ""} { lappend out [expr {$x - $r}] }
+    }
+    if {![llength $out]} { error "loop::tdc_inputs: no rrd edge after any of [llength $ref] REF edges" }
+    return $out
+}
+
 # Model agreement: max over cycles n0..n1 of |phi_tr(n) - phi_model(n)| in % of the step s.
 # Both are log lists (lock::read_log dicts). Errors when a cycle is missing from either.
 proc loop::model_err {tr mod n0 n1 s} {
@@ -476,6 +493,29 @@ proc loop::collect {chan dir} {
     return $d
 }
 
+# Word of the ten-cycle run at a corner.
+proc loop::tr_word {corner} {
+    variable tr_words; variable fcw
+    return [expr {[dict exists $tr_words $corner] ? [dict get $tr_words $corner] : $fcw}]
+}
+
+# Presets and DCO figures of a ten-cycle run at word N (not the characterisation's 16): the codes
+# nearest N fref measured on transistors in dir (a job, dcochar::codes_at); returns {p dco cpu_s}
+# with the logic's codes, K_DCO and word, and the DCO dict's preset entries at those codes.
+proc loop::word_presets {dir p dco N} {
+    variable fref
+    file mkdir $dir
+    set fh [open [file join $dir in.txt] w]; puts $fh [dict create dco $dco f0 [expr {$N * $fref}]]; close $fh
+    set r [loop::collect [loop::spawn codes $dir] $dir]
+    set c [dict get $r result]
+    foreach k {band acq trk kdco_hz f_preset_hz} { loop::need "the DCO's codes at word $N" $c $k }
+    set p [dict replace $p BAND [dict get $c band] ACQ [dict get $c acq] TRK [dict get $c trk] \
+        K_DCO_HZ [dict get $c kdco_hz] FCW $N]
+    set dco [dict replace $dco band4 [dict get $c band] acq4 [dict get $c acq] trk4 [dict get $c trk] \
+        kdco_hz [dict get $c kdco_hz] f_preset_hz [dict get $c f_preset_hz]]
+    return [list $p $dco [dict get $r cpu_s]]
+}
+
 # Characterise the DCO and the TDC at this corner (two jobs in parallel); returns {dco tdc cpu_s}.
 proc loop::characterise {dir} {
     set a [loop::spawn dcochar [file join $dir dcochar]]
@@ -520,8 +560,10 @@ proc loop::prerun {dir p vdd} {
     set r [loop::collect [loop::spawn spice $dir pre] $dir]
     set e [loop::edges [file join $dir loop.dat] $vdd {v(ref_in) v(xtop.ck) v(rrd)}]
     set ck [dict get $e v(xtop.ck)]
-    lassign [loop::edge_fit $ck $td_pre [expr {$fit_ns * 1e-9}]] t_a T
-    loop::settled $ck $td_pre [expr {$fit_ns * 1e-9}]
+    # the same number of ring periods at every word: fit_ns at 4 GHz
+    set span [expr {$fit_ns * 1e-9 * 16.0 / [dict get $p FCW]}]
+    lassign [loop::edge_fit $ck $td_pre $span] t_a T
+    loop::settled $ck $td_pre $span
     set t_rt [loop::retimer_delay [dict get $e v(rrd)] $ck $td_pre]
     set r0 [lindex [lmap x [dict get $e v(ref_in)] {expr {$x > $td_pre ? $x : [continue]}}] 0]
     if {$r0 eq ""} { error "loop: the pre-run in $dir has no REF edge after [format %.4g [expr {$td_pre * 1e9}]] ns" }
@@ -547,7 +589,7 @@ proc loop::start_tr {dir p vdd late step} {
     set eps0 [expr {$d0 * [dict get $p FCW] / [dict get $p T_REF_DELTA]}]
     set dt [loop::lock_target $dt0 $eps0 $T $late]
     set td [loop::ref_start $t_a $T $dt $k0 $td_pre]
-    set tau [expr {$step / ($fcw * $fref)}]
+    set tau [expr {$step / ([dict get $p FCW] * $fref)}]
     # the step: at the REF peak of edge k0 + step_after - 1, so that edge k0 + step_after is the
     # first one later
     set ks [expr {$k0 + $step_after - 1}]
@@ -556,7 +598,7 @@ proc loop::start_tr {dir p vdd late step} {
     set tstop [expr {[loop::ref_edge $td [expr {$k0 + $ncyc}]] + 0.3e-9}]
     loop::write_tr $dir main $p $td $tau $tc $tstop {v(ref_in) v(clk_out) i(vdd) v(xtop.ck) v(rrd)}
     return [list [loop::spawn spice $dir main] [dict create td $td t_rt $t_rt T_pre $T cpu_pre $cpu_s \
-        k0 $k0 ncyc $ncyc kstep [expr {$k0 + $step_after}] p $p]]
+        k0 $k0 ncyc $ncyc kstep [expr {$k0 + $step_after}] p $p step $step]]
 }
 
 # Settling run: writes and starts it in dir; returns {chan info}.
@@ -618,16 +660,29 @@ proc loop::main {} {
     set cpu_s $cpu_char
     spice::figure char_cpu_min [format %.2f [expr {$cpu_char / 60.0}]]
     set p [loop::presets $dco $tdc]
-    set dco [loop::dco_local $dco]
     set errs {}
     set ca ""; set cb ""
-    if {[catch {lassign [loop::start_settle [file join $dir settle] $p $dco $vdd [dict get $tdc t_s_ps]] ca ia} m]} {
+    if {[catch {lassign [loop::start_settle [file join $dir settle] $p [loop::dco_local $dco] $vdd [dict get $tdc t_s_ps]] ca ia} m]} {
         lappend errs "settling run: $m"
     }
-    if {[catch {lassign [loop::start_tr [file join $dir tr] $p $vdd 0.0 $step_ui] cb ib} m]} {
-        lappend errs "ten cycles: $m"
+    # the ten cycles at this corner's word: codes measured at that word when it is not 16
+    set word [loop::tr_word [dict get $c corner]]
+    set ptr $p; set dtr $dco; set step $step_ui
+    if {$word != [dict get $p FCW]} {
+        if {[catch {lassign [loop::word_presets [file join $dir codes$word] $p $dco $word] ptr dtr cw} m]} {
+            lappend errs "ten cycles: codes at word $word: $m"; set word ""
+        } else {
+            set cpu_s [expr {$cpu_s + $cw}]
+            set step [expr {-$step_ui}]
+        }
     }
-    if {$cb ne "" && [catch {loop::report_tr $dir $cb $ib $dco $tdc $vdd} m]} { lappend errs "ten cycles: $m" }
+    if {$word ne ""} {
+        spice::figure tr_word $word
+        if {[catch {lassign [loop::start_tr [file join $dir tr] $ptr $vdd 0.0 $step] cb ib} m]} {
+            lappend errs "ten cycles: $m"
+        }
+    }
+    if {$cb ne "" && [catch {loop::report_tr $dir $cb $ib [loop::dco_local $dtr] $tdc $vdd} m]} { lappend errs "ten cycles: $m" }
     if {$ca ne "" && [catch {loop::report_settle $dir $ca $ia $vdd} m]} { lappend errs "settling run: $m" }
     spice::figure cpu_min [format %.2f [expr {$cpu_s / 60.0}]]
     if {[llength $errs]} { error [join $errs "; "] }
@@ -635,8 +690,9 @@ proc loop::main {} {
 
 # The ten transistor cycles: wait for the run, measure, run the model, print the figures.
 proc loop::report_tr {dir chan info dco tdc vdd} {
-    variable fcw; variable fref; variable step_ui; variable n_tr; variable cpu_s
+    variable fref; variable n_tr; variable cpu_s
     set dtr [file join $dir tr]
+    set N [dict get $info p FCW]; set step [dict get $info step]
     set cpu_s [expr {$cpu_s + [dict get $info cpu_pre]}]
     set rb [loop::collect $chan $dtr]
     set cpu_s [expr {$cpu_s + [dict get $rb cpu_s]}]
@@ -650,13 +706,16 @@ proc loop::report_tr {dir chan info dco tdc vdd} {
     set ks [dict get $info kstep]
     # the DCO's offset at the preset codes: REF edges 0 .. k0, before the re-zero sets a code,
     # at the ring's tap (clk_out's edges still move with the duty corrector's settling then)
-    set off [loop::offset_ppm [lrange [dict get $jb refall] 0 $k0] [dict get $e v(xtop.ck)] $fcw]
+    set off [loop::offset_ppm [lrange [dict get $jb refall] 0 $k0] [dict get $e v(xtop.ck)] $N]
     set run [lmap x $log {expr {[dict get $x n] >= $k0 ? $x : [continue]}}]
     spice::figure power_mw [format %.3f [lock::power_mw $refe [dict get $w time] $isup $vdd]]
     spice::figure tr_count_errors [loop::count_errors [loop::captured $run] [dict get $e v(rrd)] [dict get $e v(xtop.ck)]]
-    spice::figure tr_correction_ok [loop::correction_ok [loop::captured $log] $ks $step_ui]
+    spice::figure tr_correction_ok [loop::correction_ok [loop::captured $log] $ks $step]
     spice::figure tr_step_ui [format %.4f [expr {([lindex $refe [expr {$ks - $k0}]] \
-        - [lindex $refe [expr {$ks - $k0 - 1}]] - 1.0 / $fref) * $fcw * $fref}]]
+        - [lindex $refe [expr {$ks - $k0 - 1}]] - 1.0 / $fref) * $N * $fref}]]
+    set din [loop::tdc_inputs $refe [dict get $e v(rrd)]]
+    spice::figure tr_tdc_input_max_ps [format %.1f [expr {[tcl::mathfunc::max {*}$din] * 1e12}]]
+    spice::figure tr_tdc_input_min_ps [format %.1f [expr {[tcl::mathfunc::min {*}$din] * 1e12}]]
     spice::figure tr_phase_err0_ui [format %.4f [dict get $jb phi0]]
     spice::figure tr_offset_ppm [format %.1f $off]
     spice::figure tr_retimer_ps [format %.2f [expr {[dict get $info t_rt] * 1e12}]]
@@ -665,14 +724,14 @@ proc loop::report_tr {dir chan info dco tdc vdd} {
     set dm [file join $dir model]
     file mkdir $dm
     set opts [dict create dco $dco tdc $tdc n_cycles [expr {$k0 + $n_tr}] \
-        logic [dict get $info p] phase_step_ui $step_ui step_cycle $ks \
+        logic [dict get $info p] phase_step_ui $step step_cycle $ks \
         start_offset_ppm $off start_phase_ui [dict get $jb phi0] vdd $vdd]
     set fh [open [file join $dm opts.txt] w]; puts $fh $opts; close $fh
     set rm [loop::collect [loop::spawn model $dm] $dm]
     set cpu_s [expr {$cpu_s + [dict get $rm cpu_s]}]
     spice::figure model_cpu_min [format %.2f [expr {[dict get $rm cpu_s] / 60.0}]]
     set mlog [lock::read_log [file join $dm logic_cycles.log]]
-    spice::figure model_err_pct [format %.1f [loop::model_err $log $mlog $k0 [expr {$k0 + $n_tr - 1}] $step_ui]]
+    spice::figure model_err_pct [format %.1f [loop::model_err $log $mlog $k0 [expr {$k0 + $n_tr - 1}] $step]]
 }
 
 # The settling run: wait for it, judge the lock, print the figures.

@@ -1,5 +1,5 @@
 # loop_job.tcl -- one job of bench/loop.tcl in its own process, so that the loop's runs go in
-# parallel: `tclsh bench/loop_job.tcl spice|dcochar|tdcchar|model DIR ?NAME?`; DIR/result.txt or exit 1.
+# parallel: `tclsh bench/loop_job.tcl spice|dcochar|codes|tdcchar|model DIR ?NAME?`; DIR/result.txt or exit 1.
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here loop.tcl]
@@ -24,6 +24,11 @@ proc job {kind dir args} {
         dcochar {
             source [file join $::here .. tcl dcochar.tcl]
             dict set res result [dcochar::measure $dir]
+        }
+        codes {
+            source [file join $::here .. tcl dcochar.tcl]
+            set fh [open [file join $dir in.txt] r]; set in [read $fh]; close $fh
+            dict set res result [dcochar::codes_at $dir [dict get $in dco] [dict get $in f0]]
         }
         tdcchar {
             set lib [file join $::here .. tcl tdcchar.tcl]

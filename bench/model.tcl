@@ -25,33 +25,146 @@ namespace eval model_bench {
     # over delta 5.5 ps; no offset), not the TDC bench's, so that the logic calibrates K_cf
     variable kcf_design 4.36
     variable off_r0_design 0.0
+    # word changes, a second run as the tile runs (gear on): preset start at word 16, the table
+    # searched at every word, then word 8 req_gap REF cycles after lock and back to 16 req_gap
+    # cycles after that one settled; the run ends req_hold cycles after the last settled. Each
+    # settles within settle_ppm and holds settle_hold cycles (the lock test's 32). At most
+    # n_words REF cycles.
+    variable req_gap 50
+    variable req_hold 50
+    variable settle_ppm 500.0
+    variable settle_hold 32
+    variable n_words 6000
+    # supply, a third run locked at 4 GHz: a slow ramp of sup_slow_v over sup_slow_s, which
+    # forces acquisition steps, held sup_hold_s, then a DVFS-like ramp of sup_fast_v over
+    # sup_fast_s; both towards the far end of the corner's +-5% (V, s)
+    variable sup_start_s 1.0e-6
+    variable sup_slow_v 0.002
+    variable sup_slow_s 4e-6
+    variable sup_hold_s 0.25e-6
+    variable sup_fast_v 0.033
+    variable sup_fast_s 3e-6
+    variable vdd_nom 0.7
 }
 
-# DCO rising edges (s) between REF edges first..last of a phase log, and a little after: the
-# phase runs at 1/period from each REF rising edge to its falling edge (t + T_ref/2), where the
-# logic's new codes act, then at the rate that meets the next edge's phase.
-proc model_bench::dco_edges {phases first last fref} {
-    set out {}
-    set byn [dict create]
-    foreach r $phases { dict set byn [lindex $r 0] $r }
-    for {set n $first} {$n <= $last} {incr n} {
-        foreach k [list $n [expr {$n + 1}]] {
-            if {![dict exists $byn $k]} { error "model_bench::dco_edges: REF edge $k is not in the phase log" }
-        }
-        lassign [dict get $byn $n] - t0 p0 tp
-        lassign [dict get $byn [expr {$n + 1}]] - t1 p1
-        set tm [expr {$t0 + 0.5e12 / $fref}]
-        set pm [expr {$p0 + ($tm - $t0) / $tp}]
-        for {set j [expr {int(floor($p0)) + 1}]} {$j <= $p1} {incr j} {
-            if {$j <= $pm} {
-                set t [expr {$t0 + ($j - $p0) * $tp}]
-            } else {
-                set t [expr {$tm + ($j - $pm) / ($p1 - $pm) * ($t1 - $tm)}]
-            }
-            lappend out [expr {$t * 1e-12}]
-        }
+# Presets of a preset-mode run at 4 GHz: the logic's constants from the two benches, with the
+# period model's own tracking gain and step ratio (modelrun::dco_gains), as a cold start would
+# have measured them on the model's DCO.
+proc model_bench::preset_logic {dco} {
+    set g [modelrun::dco_gains $dco [dict get $dco band4] [dict get $dco acq4] [dict get $dco trk4]]
+    return [dict create MODE 1 FCW 16 GEAR_OFF 0 K_DCO_HZ [dict get $g kdco_hz] ACQ_RATIO [dict get $g ratio]]
+}
+
+# The word-change run in dir/words: preset start, table search, 16 to 8 and back; its plot in
+# png when given.
+proc model_bench::words_run {dir c dco tdc {png ""}} {
+    variable req_gap; variable req_hold; variable n_words
+    set lg [dict merge [preset_logic $dco] [dict create FILL 1 REQ_N 2 REQ_REL 1 \
+                REQ_CYC_0 $req_gap REQ_WORD_0 8 REQ_CYC_1 $req_gap REQ_WORD_1 16]]
+    set wd [file join $dir words]
+    set log [modelrun::run $wd [dict create dco $dco tdc $tdc n_cycles $n_words vdd [dict get $c vdd] logic $lg \
+                                    req_hold $req_hold]]
+    set st [modelrun::read_steps [file join $wd steps.log]]
+    if {[llength [dict get $st requests]] != 2} {
+        error "model: the word-change run made [llength [dict get $st requests]] requests in $n_words REF cycles, not 2"
     }
-    return $out
+    words $log [modelrun::read_phase [file join $wd dco_phase.log]] $st [dict get [modelrun::presets $dco $tdc] F_REF_HZ]
+    if {$png ne ""} { plot_words $wd $png "Model at [dict get $c corner]: word 16 to 8 and back, table searched at start-up, gear on" }
+}
+
+# The supply run in dir/supply: locked at 4 GHz, then the two ramps; prints for each the
+# slew (mV/us), lock_held (the logic's lock flag up throughout), the worst |phi_E| (UI), the
+# DCO's largest phase departure from lock (UI, phase_dev) and the worst |frequency error| (ppm,
+# each REF cycle from the DCO's edges) from the ramp's start to the
+# end of its hold (the fast ramp: to its end); for the slow ramp also the acquisition steps it
+# forced (tracking code moving by more than half the step ratio in one cycle).
+proc model_bench::supply {dir c dco tdc} {
+    variable sup_start_s; variable sup_slow_v; variable sup_slow_s; variable sup_fast_v; variable sup_fast_s
+    variable sup_hold_s; variable vdd_nom; variable n_lock
+    set v0 [dict get $c vdd]
+    set sg [expr {$v0 <= $vdd_nom ? 1 : -1}]
+    set t1 [expr {$sup_start_s + $sup_slow_s}]
+    set t2 [expr {$t1 + $sup_hold_s}]
+    set t3 [expr {$t2 + $sup_fast_s}]
+    set v1 [expr {$v0 + $sg * $sup_slow_v}]
+    set v2 [expr {$v1 + $sg * $sup_fast_v}]
+    if {abs($v2 - $vdd_nom) > 0.05 * $vdd_nom + 1e-9} { error "model: the supply would leave its +-5% ($v2 V)" }
+    set lg [preset_logic $dco]
+    set fref [dict get [modelrun::presets $dco $tdc] F_REF_HZ]
+    set n [expr {int(ceil($t3 * $fref)) + 2}]
+    set sd [file join $dir supply]
+    set log [modelrun::run $sd [dict create dco $dco tdc $tdc n_cycles $n vdd $v0 logic $lg start_phase_ui 0.2 \
+                 vdd_pwl [lmap x [list $sup_start_s $v0 $t1 $v1 $t2 $v1 $t3 $v2] { format %.6g $x }]]]
+    set ph [modelrun::read_phase [file join $sd dco_phase.log]]
+    # locked before the first ramp: the verdict over the n_lock cycles before it
+    set ks [expr {int(floor($sup_start_s * $fref)) - 1}]
+    set kf [expr {$ks - $n_lock - 1}]
+    set ref [lmap e $ph { if {[lindex $e 0] >= $kf && [lindex $e 0] <= $ks} { expr {[lindex $e 1] * 1e-12} } else continue }]
+    set cyc [lmap r $log { if {[dict get $r n] >= $kf && [dict get $r n] < $ks} { set r } else continue }]
+    set v [lock::verdict $cyc $ref [modelrun::dco_edges $ph $kf $ks $fref] 16]
+    if {![dict get $v locked]} { error "model: the supply run was not locked before its first ramp" }
+    # every REF cycle's error from the ramp's start to the run's end
+    set k1 [expr {[lindex $ph end 0] - 1}]
+    set ref [lmap e $ph { if {[lindex $e 0] >= $ks && [lindex $e 0] <= $k1} { expr {[lindex $e 1] * 1e-12} } else continue }]
+    set ppm [modelrun::cycle_ppm $ref [modelrun::dco_edges $ph $ks $k1 $fref] 16 $fref]
+    set ratio [dict get $lg ACQ_RATIO]
+    # the DCO's phase against N times REF's, from its value at the first ramp's start: the phase
+    # error beyond the logic's phi_E, which saturates at 16 UI
+    set x0 [lindex [modelrun::excess $ph 16 $ks $ks] 0]
+    foreach name {slow fast} ta [list $sup_start_s $t2] tb [list $t2 $t3] dv [list $sup_slow_v $sup_fast_v] \
+            dt [list $sup_slow_s $sup_fast_s] {
+        set w [modelrun::window_figures $log $ref $ppm $ta $tb]
+        set acq 0; set prev ""
+        foreach r $log {
+            set t [expr {[dict get $r t] * 1e-12}]
+            if {$t >= $ta && $t <= $tb && $prev ne "" && abs([dict get $r fine] - $prev) > $ratio / 2} { incr acq }
+            set prev [dict get $r fine]
+        }
+        spice::figure supply_${name}_mv_us [format %.3f [expr {$dv / $dt * 1e-3}]]
+        spice::figure supply_${name}_lock_held [dict get $w lock_held]
+        set dev 0.0
+        foreach e $ph {
+            set t [expr {[lindex $e 1] * 1e-12}]
+            if {$t >= $ta && $t <= $tb} { set dev [expr {max($dev, abs([lindex $e 2] - 16 * [lindex $e 0] - $x0))}] }
+        }
+        spice::figure supply_${name}_phi_max_ui [format %.4f [dict get $w phi_max_ui]]
+        spice::figure supply_${name}_phase_dev_ui [format %.4f $dev]
+        spice::figure supply_${name}_ppm_max [format %.1f [dict get $w ppm_max]]
+        if {$name eq "slow"} { spice::figure supply_slow_acq_steps $acq }
+    }
+}
+
+# The two word changes of a run (16 to 8, then back): from each request (the manager's toggle,
+# steps log) to the end of the last REF cycle outside settle_ppm of the new word (frequency from
+# the DCO's edges), until the next request or the end of the run; and whether `settled` rose
+# before that. Prints settle_down_us, settle_up_us, settled_early_down, settled_early_up.
+proc model_bench::words {log ph st fref} {
+    variable settle_ppm; variable settle_hold
+    set wl [modelrun::word_log $log]
+    set rq [modelrun::requests $wl]
+    set tr [dict get $st requests]
+    if {[llength $rq] != 2 || [llength $tr] != 2} {
+        error "model: [llength $tr] word requests made and [llength $rq] seen in the log, not 2"
+    }
+    set last [lindex $ph end 0]
+    foreach name {down up} r $rq q $tr from {16 8} to {8 16} next [list [lindex $rq 1] ""] {
+        lassign $q tq wq
+        if {$wq != $to || [dict get $r from] != $from || [dict get $r to] != $to} {
+            error "model: request $name asked for word $wq and ran [dict get $r from] to [dict get $r to], not $from to $to"
+        }
+        set t_req [expr {$tq * 1e-12}]
+        # REF edges from two before the request to the next request's, or the log's last but one
+        set k0 [expr {[dict get $r n] - 3}]
+        set k1 [expr {$next eq "" ? $last - 1 : [dict get $next n] - 2}]
+        set ref [lmap e $ph { if {[lindex $e 0] >= $k0 && [lindex $e 0] <= $k1} { expr {[lindex $e 1] * 1e-12} } else continue }]
+        if {[llength $ref] != $k1 - $k0 + 1} { error "model: REF edges $k0..$k1 are not all in the phase log" }
+        set clk [modelrun::dco_edges $ph $k0 $k1 $fref]
+        set ppm [modelrun::cycle_ppm $ref $clk $to $fref]
+        set d [modelrun::settle_time $ref $ppm $t_req $settle_ppm $settle_hold]
+        set early [modelrun::settled_early $wl [dict get $r n] [dict get $d t_end]]
+        spice::figure settle_${name}_us [format %.4f [expr {[dict get $d settle_s] * 1e6}]]
+        spice::figure settled_early_$name $early
+    }
 }
 
 # A small PNG (ImageMagick): each step's normalised response, their mean and the identified
@@ -87,10 +200,70 @@ proc model_bench::plot {png ys ym yid title} {
     exec {*}$cmd
 }
 
+# A small PNG of a word-change run (folder wd): the DCO's frequency each REF cycle from the DCO's
+# edges, and its error against the word last asked for, from a little before the first request.
+proc model_bench::plot_words {wd png title} {
+    set font /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
+    if {![file exists $font]} { error "model_bench::plot_words: font $font is missing" }
+    set fref 250e6
+    set ph [modelrun::read_phase [file join $wd dco_phase.log]]
+    set rq [dict get [modelrun::read_steps [file join $wd steps.log]] requests]
+    if {[llength $rq] < 1} { error "model_bench::plot_words: no request in $wd" }
+    set k0 [expr {int([lindex $rq 0 0] * 1e-12 * $fref) - 25}]
+    set k1 [expr {[lindex $ph end 0] - 1}]
+    set ref [lmap e $ph { if {[lindex $e 0] >= $k0 && [lindex $e 0] <= $k1} { expr {[lindex $e 1] * 1e-12} } else continue }]
+    set ppm [modelrun::cycle_ppm $ref [modelrun::dco_edges $ph $k0 $k1 $fref] 16 $fref]
+    set ta [lindex $ref 0]; set tb [lindex $ref end]
+    set W 640; set H 420; set x0 70; set x1 620
+    set sx [expr {($x1 - $x0) / ($tb - $ta)}]
+    set cmd [list convert -size ${W}x$H xc:white -font $font -pointsize 11 -fill none]
+    # top: frequency 1.8 .. 4.2 GHz; bottom: error +-2000 ppm (clipped), the 500 ppm band
+    set fa {}; set fe {}
+    foreach p $ppm r0 [lrange $ref 0 end-1] r1 [lrange $ref 1 end] {
+        set t [expr {0.5 * ($r0 + $r1)}]
+        set w 16
+        foreach q $rq { if {[lindex $q 0] * 1e-12 < $t} { set w [lindex $q 1] } }
+        set f [expr {16 * $fref * (1 + $p * 1e-6)}]
+        set e [expr {max(-2000.0, min(2000.0, ($f / ($w * $fref) - 1.0) * 1e6))}]
+        set x [expr {$x0 + ($t - $ta) * $sx}]
+        lappend fa [format %.1f,%.1f $x [expr {200 - ($f / 1e9 - 1.8) / 2.4 * 160}]]
+        lappend fe [format %.1f,%.1f $x [expr {390 - ($e + 2000) / 4000 * 150}]]
+    }
+    foreach {v y} {2.0 0 3.0 0 4.0 0} {
+        set y [expr {int(200 - ($v - 1.8) / 2.4 * 160)}]
+        lappend cmd -stroke gray75 -draw "line $x0,$y $x1,$y" -stroke none -fill black -annotate +20+[expr {$y + 4}] "$v GHz" -fill none
+    }
+    foreach v {-2000 -500 0 500 2000} {
+        set y [expr {int(390 - ($v + 2000) / 4000.0 * 150)}]
+        lappend cmd -stroke [expr {abs($v) == 500 ? "orange" : "gray75"}] -draw "line $x0,$y $x1,$y" \
+            -stroke none -fill black -annotate +16+[expr {$y + 4}] "$v ppm" -fill none
+    }
+    set step [expr {0.1e-6}]
+    for {set t [expr {ceil($ta / $step) * $step}]} {$t <= $tb} {set t [expr {$t + $step}]} {
+        set x [expr {int($x0 + ($t - $ta) * $sx)}]
+        lappend cmd -stroke gray85 -draw "line $x,40 $x,390" -stroke none -fill black \
+            -annotate +[expr {$x - 12}]+405 [format %.1f [expr {$t * 1e6}]] -fill none
+    }
+    foreach q $rq {
+        set x [expr {int($x0 + ([lindex $q 0] * 1e-12 - $ta) * $sx)}]
+        lappend cmd -stroke red -draw "line $x,40 $x,390" -stroke none -fill red -annotate +[expr {$x + 3}]+52 "word [lindex $q 1]" -fill none
+    }
+    lappend cmd -stroke blue -strokewidth 1 -draw "polyline [join $fa]" -draw "polyline [join $fe]" \
+        -stroke gray40 -draw "rectangle $x0,40 $x1,200" -draw "rectangle $x0,240 $x1,390" \
+        -stroke none -fill black -annotate +10+18 $title \
+        -annotate +$x0+234 "error against the word asked for, each REF cycle (clipped at 2000 ppm)" \
+        -annotate +300+418 "time, us" PNG8:$png
+    exec {*}$cmd
+}
+
 proc model_bench::main {argv} {
-    set png ""
+    set png ""; set pngw ""
     foreach {k v} $argv {
-        if {$k eq "--plot"} { set png [file normalize $v] } else { error "model: unknown argument '$k'" }
+        switch -- $k {
+            --plot { set png [file normalize $v] }
+            --plot-words { set pngw [file normalize $v] }
+            default { error "model: unknown argument '$k'" }
+        }
     }
     set c [spice::corner]
     set dir [spice::env dir]
@@ -106,7 +279,12 @@ proc model_bench::main {argv} {
         set tdc [tdcchar::measure [file join $dir tdc]]
         puts $fh [list tdc $tdc]; close $fh; set fh ""
         spice::figure tdc_delta_ps [format %.3f [dict get $tdc delta_ps]]
-        loop $dir $c $dco $tdc $png
+        # each part prints what it can; a failed part fails the bench after the others ran
+        set err {}
+        foreach part [list [list loop $dir $c $dco $tdc $png] [list words_run $dir $c $dco $tdc $pngw] [list supply $dir $c $dco $tdc]] {
+            if {[catch {{*}$part} m]} { lappend err $m }
+        }
+        if {[llength $err]} { error [join $err \n] }
     } finally {
         if {$fh ne ""} { close $fh }
         spice::report_cpu
@@ -156,7 +334,7 @@ proc model_bench::loop {dir c dco tdc png} {
         if {![dict exists $byn $i]} { error "model: REF edge $i is not in the phase log (the DCO was off)" }
         lappend ref [expr {[dict get $byn $i] * 1e-12}]
     }
-    set clk [dco_edges $ph $first [expr {$step_cycle - 1}] $fref]
+    set clk [modelrun::dco_edges $ph $first [expr {$step_cycle - 1}] $fref]
     set cyc [lmap r $log { if {[dict get $r n] >= $first && [dict get $r n] < $step_cycle} { set r } else continue }]
     set v [lock::verdict $cyc $ref $clk $fcw]
     spice::figure locked [dict get $v locked]

@@ -47,7 +47,8 @@ $(BUILD)/osdi/dco.osdi: model/dco.va
 	mkdir -p $(dir $@)
 	$(OPENVAF) $< -o $@
 
-# Each test bench prints "PASS <name>" or "FAIL <name> ..." lines and ends with "DONE";
+# Each test bench prints "PASS <name>" or "FAIL <name> ..." lines and ends with "DONE"; it runs
+# in the tests' folder, where any file it writes stays;
 # a bench that does not build, does not finish or prints no PASS counts as a failure.
 # Every preset file must build the wrapper; values that do not fit a register must stop it.
 # The tcltest files of tests/rtl/ (the loop model bench's procedures) count their tests.
@@ -57,7 +58,7 @@ test-rtl:
 	  name=$$(basename $$tb .sv); out=$(BUILD)/rtl/tests/$$name; \
 	  if ! iverilog -g2012 -s $$name -o $$out.vvp $(RTL_CORE) $(RTL_COSIM) $(RTL_MODEL) $(RTL_PLANT) $$tb > $$out.build 2>&1; then \
 	    echo "FAIL $$name: does not build (see $$out.build)"; fail=$$((fail+1)); continue; fi; \
-	  timeout 120 vvp -n $$out.vvp > $$out.log 2>&1; \
+	  (cd $(BUILD)/rtl/tests && timeout 120 vvp -n $$name.vvp) > $$out.log 2>&1; \
 	  p=$$(grep -c '^PASS ' $$out.log); f=$$(grep -c '^FAIL ' $$out.log); \
 	  grep '^FAIL ' $$out.log; \
 	  if ! grep -q '^DONE' $$out.log || [ $$p -eq 0 ]; then echo "FAIL $$name: did not finish or passed nothing (see $$out.log)"; f=$$((f+1)); fi; \

@@ -24,7 +24,22 @@ module loop_behav_cosim #(
   parameter real STEP_UI = 0.0,
   parameter int  STEP_CYC = 0, STEP_EVERY = 0, STEP_N = 0, STEP_AFTER_LOCK = 0,
   parameter STEP_LOG = "",
-  parameter MODEL_LOG = ""
+  parameter MODEL_LOG = "",
+  // per-word table and the power manager's word requests, passed to the wrapper
+  parameter int  FILL = 0,
+  parameter int  TBL_BAND_8 = 32, TBL_BAND_9 = 32, TBL_BAND_10 = 32, TBL_BAND_11 = 32, TBL_BAND_12 = 32,
+  parameter int  TBL_BAND_13 = 32, TBL_BAND_14 = 32, TBL_BAND_15 = 32, TBL_BAND_16 = 32,
+  parameter int  TBL_ACQ_8 = 16, TBL_ACQ_9 = 16, TBL_ACQ_10 = 16, TBL_ACQ_11 = 16, TBL_ACQ_12 = 16,
+  parameter int  TBL_ACQ_13 = 16, TBL_ACQ_14 = 16, TBL_ACQ_15 = 16, TBL_ACQ_16 = 16,
+  parameter int  TBL_TRK_8 = 16, TBL_TRK_9 = 16, TBL_TRK_10 = 16, TBL_TRK_11 = 16, TBL_TRK_12 = 16,
+  parameter int  TBL_TRK_13 = 16, TBL_TRK_14 = 16, TBL_TRK_15 = 16, TBL_TRK_16 = 16,
+  parameter int  REQ_N = 0, REQ_REL = 0,
+  parameter int  REQ_CYC_0 = 0, REQ_CYC_1 = 0, REQ_CYC_2 = 0, REQ_CYC_3 = 0,
+  parameter int  REQ_CYC_4 = 0, REQ_CYC_5 = 0, REQ_CYC_6 = 0, REQ_CYC_7 = 0,
+  parameter int  REQ_WORD_0 = 16, REQ_WORD_1 = 16, REQ_WORD_2 = 16, REQ_WORD_3 = 16,
+  parameter int  REQ_WORD_4 = 16, REQ_WORD_5 = 16, REQ_WORD_6 = 16, REQ_WORD_7 = 16,
+  // with requests, the run ends once the last is answered and settled this many REF cycles
+  parameter int  REQ_HOLD = 100
 ) (
   // deck bracket lists give a port's MSB first
   input  wire [31:0] din_ph,
@@ -40,9 +55,9 @@ module loop_behav_cosim #(
 
   // REF and reset
   reg ref_ck = 1'b0, rst_n;
-  integer n = 0, ns, k0 = -1, i_st, fs = 0, sgn = 1;
+  integer n = 0, ns, k0 = -1, i_st, fs = 0, sgn = 1, nreq = 0, held = 0;
   real t_next;
-  reg done = 1'b0;
+  reg done = 1'b0, steps_fin = 1'b0;
   function automatic integer steps_by(input integer e);   // phase steps at or before edge e
     integer i, k;
     k = 0;
@@ -71,9 +86,13 @@ module loop_behav_cosim #(
           $fdisplay(fs, "step %0d %0d %0d", i_st, k0 + i_st * STEP_EVERY,
                     (STEP_CYC > 0) ? ((i_st % 2 == 0) ? 1 : -1) : sgn);
       if (k0 >= 0 && STEP_CYC == 0 && n == k0 + STEP_N * STEP_EVERY) begin
-        done = 1'b1;
+        steps_fin = 1'b1;
         if (fs != 0) begin $fdisplay(fs, "done %0d", n); $fflush(fs); end
       end
+      // requests answered: the manager's last one seen by the logic, which is settled
+      held = (nreq == REQ_N && u_logic.pm_ack == u_logic.pm_req && u_logic.settled === 1'b1) ? held + 1 : 0;
+      if (REQ_N == 0) done = steps_fin;
+      else done = (STEP_N == 0 || steps_fin) && held >= REQ_HOLD;
       ns = steps_by(n);
       t_next = T_REF0 + n * T_REF
              + ((STEP_CYC > 0) ? ((ns % 2 == 1) ? STEP_UI * T_DCO : 0.0) : sgn * ns * STEP_UI * T_DCO);
@@ -107,11 +126,33 @@ module loop_behav_cosim #(
     .GEAR_THR_UI(GEAR_THR_UI), .LOCK_THR_UI(LOCK_THR_UI), .LOL_THR_UI(LOL_THR_UI),
     .START_CYC(START_CYC), .FINE_EN(FINE_EN), .BIAS_CYC(BIAS_CYC), .SETTLE_CYC(SETTLE_CYC),
     .ACQ_RATIO(ACQ_RATIO), .K_MIN(K_MIN), .K_MAX(K_MAX), .REACH_UI(REACH_UI), .LOG(LOG),
-    .CAL_LOG(CAL_LOG)
+    .CAL_LOG(CAL_LOG), .FILL(FILL),
+    .TBL_BAND_8(TBL_BAND_8), .TBL_BAND_9(TBL_BAND_9), .TBL_BAND_10(TBL_BAND_10), .TBL_BAND_11(TBL_BAND_11),
+    .TBL_BAND_12(TBL_BAND_12), .TBL_BAND_13(TBL_BAND_13), .TBL_BAND_14(TBL_BAND_14), .TBL_BAND_15(TBL_BAND_15),
+    .TBL_BAND_16(TBL_BAND_16),
+    .TBL_ACQ_8(TBL_ACQ_8), .TBL_ACQ_9(TBL_ACQ_9), .TBL_ACQ_10(TBL_ACQ_10), .TBL_ACQ_11(TBL_ACQ_11),
+    .TBL_ACQ_12(TBL_ACQ_12), .TBL_ACQ_13(TBL_ACQ_13), .TBL_ACQ_14(TBL_ACQ_14), .TBL_ACQ_15(TBL_ACQ_15),
+    .TBL_ACQ_16(TBL_ACQ_16),
+    .TBL_TRK_8(TBL_TRK_8), .TBL_TRK_9(TBL_TRK_9), .TBL_TRK_10(TBL_TRK_10), .TBL_TRK_11(TBL_TRK_11),
+    .TBL_TRK_12(TBL_TRK_12), .TBL_TRK_13(TBL_TRK_13), .TBL_TRK_14(TBL_TRK_14), .TBL_TRK_15(TBL_TRK_15),
+    .TBL_TRK_16(TBL_TRK_16),
+    .REQ_N(REQ_N), .REQ_REL(REQ_REL),
+    .REQ_CYC_0(REQ_CYC_0), .REQ_CYC_1(REQ_CYC_1), .REQ_CYC_2(REQ_CYC_2), .REQ_CYC_3(REQ_CYC_3),
+    .REQ_CYC_4(REQ_CYC_4), .REQ_CYC_5(REQ_CYC_5), .REQ_CYC_6(REQ_CYC_6), .REQ_CYC_7(REQ_CYC_7),
+    .REQ_WORD_0(REQ_WORD_0), .REQ_WORD_1(REQ_WORD_1), .REQ_WORD_2(REQ_WORD_2), .REQ_WORD_3(REQ_WORD_3),
+    .REQ_WORD_4(REQ_WORD_4), .REQ_WORD_5(REQ_WORD_5), .REQ_WORD_6(REQ_WORD_6), .REQ_WORD_7(REQ_WORD_7)
   ) u_logic (.din({ref_ck, rst_n, m, qm, qr, qc}), .dout_hi(lo[46:32]), .dout_lo(lo[31:0]));
 
   assign dout_hi = {done, ref_ck, lo[46], lo[44:34]};
   assign dout_lo = lo[33:2];
+
+  // each word request as the manager makes it: "request i t_ps word" in the steps log
+`ifndef SYNTHESIS
+  always @(u_logic.pm_req) if ($realtime > 0.0) begin
+    if (fs != 0) begin $fdisplay(fs, "request %0d %0.3f %0d", nreq, $realtime, u_logic.pm_word); $fflush(fs); end
+    nreq = nreq + 1;
+  end
+`endif
 
   // model log: the DCO's phase at each REF rising edge, unwrapped
 `ifndef SYNTHESIS

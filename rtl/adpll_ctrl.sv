@@ -24,6 +24,12 @@ module adpll_ctrl (
   output logic        lol,
   output logic        settled,
   output logic        cal_fail,
+  // power manager: word and request toggle in, acknowledge toggle and word status out
+  input  logic [4:0]  pm_word,
+  input  logic        pm_req,
+  output logic        pm_ack,
+  output logic [1:0]  wstat,      // 0 none, 1 change in progress, 2 last word refused, 3 waiting
+  output logic [4:0]  word,       // word in use
   // observation
   output logic signed [16:0] phi_e,
   output logic [5:0]  fine
@@ -41,6 +47,9 @@ module adpll_ctrl (
   logic [19:0] cfg_k;
   logic [9:0][9:0] cfg_off;
   logic [9:0]  cfg_off_r0;
+  logic        cfg_fill;
+  logic [8:0][5:0] cfg_tbl_band, cfg_tbl_trk;
+  logic [8:0][4:0] cfg_tbl_acq;
 
   logic        start_s;
   logic [3:0]  state, fail_cause;
@@ -81,6 +90,17 @@ module adpll_ctrl (
   logic [2:0]  c_dec;
   logic [6:0]  cc_dec;
   logic [3:0]  f_dec;
+  // word change and table
+  logic        req_s, pend, refused, take, answer, chg, tbl_wr, tbl_busy, tbl_init, rf_ok;
+  logic [4:0]  w_req, n_cur;
+  logic [19:0] k_word;
+  logic [3:0]  tbl_w, tbl_wr_w;
+  logic [5:0]  tbl_band, tbl_wr_band;
+  logic [4:0]  tbl_acq, tbl_wr_acq;
+  logic signed [27:0] tbl_int, tbl_wr_int;
+  logic signed [31:0] i_go;
+  logic [8:0][5:0] ini_band, ini_trk;
+  logic [8:0][4:0] ini_acq;
 
   adpll_regs u_regs (
     .bus_clk(bus_clk), .rst_n(rst_n), .bus_we(bus_we), .bus_addr(bus_addr),
@@ -93,7 +113,9 @@ module adpll_ctrl (
     .cfg_kcf(cfg_kcf), .cfg_tref_inv(cfg_tref_inv), .cfg_k(cfg_k), .cfg_off(cfg_off),
     .cfg_off_r0(cfg_off_r0), .cfg_bias_cyc(cfg_bias_cyc), .cfg_start_cyc(cfg_start_cyc),
     .cfg_settle_cyc(cfg_settle_cyc), .cfg_k_min(cfg_k_min), .cfg_k_max(cfg_k_max),
-    .cfg_reach(cfg_reach), .cfg_acq_ratio(cfg_acq_ratio),
+    .cfg_reach(cfg_reach), .cfg_acq_ratio(cfg_acq_ratio), .cfg_fill(cfg_fill),
+    .cfg_tbl_band(cfg_tbl_band), .cfg_tbl_acq(cfg_tbl_acq), .cfg_tbl_trk(cfg_tbl_trk),
+    .st_settled(settled), .st_word(n_cur), .st_wstat(wstat), .st_req(req_s), .st_ack(pm_ack),
     .st_state(state), .st_lock(lock), .st_lol(lol), .st_cal_fail(cal_fail),
     .st_cal_done(cal_done), .st_gear(gear), .st_fail_cause(fail_cause), .st_band(band),
     .st_acq(acq), .st_fine(fine), .st_k(k_act), .st_acq_ratio(ratio_act), .st_tref(tref_act),
@@ -102,9 +124,58 @@ module adpll_ctrl (
 
   sync2 u_sync_start (.clk(clk_ref), .rst_n(rst_n), .d(cfg_start), .q(start_s));
 
+  word_xing u_xing (
+    .clk(clk_ref), .rst_n(rst_n), .pm_word(pm_word), .pm_req(pm_req), .take(take),
+    .answer(answer), .req_s(req_s), .pend(pend), .w_req(w_req), .ack(pm_ack), .refused(refused));
+
+  // k at the word in use, registered: a tracking unit adds a fixed delay, so K_DCO ~ f^2 and
+  // k(N) = k(FCW) (FCW/N)^2; 2^20/N^2 below
+  function automatic logic [14:0] rsq(input logic [4:0] n);
+    case (n)
+      5'd8: return 15'd16384;  5'd9: return 15'd12946;  5'd10: return 15'd10486;
+      5'd11: return 15'd8666;  5'd12: return 15'd7282;  5'd13: return 15'd6205;
+      5'd14: return 15'd5350;  5'd15: return 15'd4660;  default: return 15'd4096;
+    endcase
+  endfunction
+  logic [45:0] k_prod;
+  logic [19:0] k_other;
+  assign k_prod = 46'(k_act) * 46'(cfg_fcw * cfg_fcw) * 46'(rsq(n_cur)) + 46'd524288;
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) k_other <= 20'd45714;
+    else k_other <= (k_prod[45:20] > 26'hfffff) ? 20'hfffff : k_prod[39:20];
+  end
+  assign k_word = (n_cur == cfg_fcw || n_cur < 5'd8 || n_cur > 5'd16) ? k_act : k_other;
+
+  // per-word table: the registers' entries while idle (the start word's from CODES)
+  always_comb begin
+    for (int i = 0; i < 9; i++) begin
+      ini_band[i] = (cfg_fcw == 5'(i + 8)) ? cfg_band : cfg_tbl_band[i];
+      ini_acq[i]  = (cfg_fcw == 5'(i + 8)) ? cfg_acq : cfg_tbl_acq[i];
+      ini_trk[i]  = (cfg_fcw == 5'(i + 8)) ? cfg_trk : cfg_tbl_trk[i];
+    end
+  end
+  assign tbl_init = state == 4'd0;
+  assign tbl_w    = 4'(n_cur - 5'd8);
+  // refreshed while tracking at a word 8..16 after its lock (a drift may hold phi_E beyond the
+  // lock threshold), out of the gear, no loss of lock, no request open
+  logic rf_arm;
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) rf_arm <= 1'b0;
+    else if (state != 4'd11 || take) rf_arm <= 1'b0;
+    else if (lock) rf_arm <= 1'b1;
+  end
+  assign rf_ok = state == 4'd11 && rf_arm && !gear && !lol && !chg && !pend && n_cur >= 5'd8 && n_cur <= 5'd16;
+
+  word_table u_tbl (
+    .clk(clk_ref), .rst_n(rst_n), .init(tbl_init), .ini_band(ini_band), .ini_acq(ini_acq),
+    .ini_trk(ini_trk), .wr(tbl_wr), .wr_w(tbl_wr_w), .wr_band(tbl_wr_band), .wr_acq(tbl_wr_acq),
+    .wr_int(tbl_wr_int), .rd_w(tbl_w), .rd_band(tbl_band), .rd_acq(tbl_acq), .rd_int(tbl_int),
+    .rf_ok(rf_ok), .rf_base(take), .n_cur(n_cur), .cur_band(band), .cur_acq(acq),
+    .cur_int(integ), .ratio(ratio_act), .busy(tbl_busy));
+
   // derived constants, registered: one multiply between registers
   fold_gains u_gains (
-    .clk(clk_ref), .rst_n(rst_n), .tref(tref_act), .fcw(cfg_fcw), .kcf(kcf_act), .k(k_act),
+    .clk(clk_ref), .rst_n(rst_n), .tref(tref_act), .fcw(n_cur), .kcf(kcf_act), .k(k_word),
     .alpha(cfg_alpha), .rho(cfg_rho), .gear(gear), .gear_ps(cfg_gear_ps), .gear_is(cfg_gear_is),
     .inv_tdco(inv_tdco), .kp(kp), .ki(ki), .kp_a(kp_a), .ki_a(ki_a), .ks_a(ks_a), .kp_c(kp_c),
     .ki_c(ki_c), .ks_c(ks_c), .kp_c5(kp_c5), .ki_c5(ki_c5), .ks_c5(ks_c5), .kp_f(kp_f),
@@ -140,14 +211,18 @@ module adpll_ctrl (
     .k_act(k_act), .ratio_act(ratio_act), .tref_act(tref_act), .kcf_act(kcf_act),
     .off_act(off_act), .cal_fail(cal_fail),
     .cal_done(cal_done), .fail_cause(fail_cause), .k_cal(k_cal), .ratio_cal(ratio_cal),
-    .tref_cal(tref_cal));
+    .tref_cal(tref_cal), .cfg_fill(cfg_fill), .cfg_lock_thr(cfg_lock_thr), .lock(lock),
+    .pend(pend), .w_req(w_req), .k_word(k_word), .tbl_band(tbl_band), .tbl_acq(tbl_acq),
+    .tbl_int(tbl_int), .tbl_busy(tbl_busy), .n_cur(n_cur), .take(take), .answer(answer),
+    .chg(chg), .tbl_wr(tbl_wr), .tbl_wr_w(tbl_wr_w), .tbl_wr_band(tbl_wr_band),
+    .tbl_wr_acq(tbl_wr_acq), .tbl_wr_int(tbl_wr_int), .i_go(i_go));
 
   tdc_decode u_dec (
     .fine_en(fine_en_r), .m(m_r), .qm(qm_r), .qr(qr_r), .kcf(kcf_act), .off(off_act),
     .off_r0(cfg_off_r0), .p(p_dec), .c(c_dec), .cc(cc_dec), .f(f_dec), .d(d));
 
   phase_det u_pd (
-    .clk(clk_ref), .rst_n(rst_n), .run(pd_run), .rezero(pd_rezero), .n(cfg_fcw), .q(q_r), .d(d),
+    .clk(clk_ref), .rst_n(rst_n), .run(pd_run), .rezero(pd_rezero), .n(n_cur), .q(q_r), .d(d),
     .inv_tdco(inv_tdco), .phi(phi_c), .eps(eps), .r_r(rr));
 
   // the filter's three sums, each one carry-save tree with the integrator and rounding in it:
@@ -168,15 +243,18 @@ module adpll_ctrl (
     .b(base28 + 56'sd134217728), .s(syh));
 
   pi_filter #(.FINE_MAX(32)) u_pi (
-    .clk(clk_ref), .rst_n(rst_n), .load(f_load), .i_load(32'(cfg_trk) <<< 16), .run(f_run),
+    .clk(clk_ref), .rst_n(rst_n), .load(f_load), .i_load(i_go), .run(f_run),
     .adj_en(f_adj_en), .adj(f_adj), .base28(base28), .x(sx), .y(sy), .yh(syh), .fine(fine),
     .integ(integ), .at_rail(at_rail));
 
   lock_det u_lock (
-    .clk(clk_ref), .rst_n(rst_n), .en(det_en), .rail_ok(1'b1), .phi(phi_e), .at_rail(at_rail),
+    .clk(clk_ref), .rst_n(rst_n), .en(det_en), .rail_ok(!chg), .phi(phi_e), .at_rail(at_rail),
     .lock_thr(cfg_lock_thr), .lol_thr(cfg_lol_thr), .lock(lock), .lol(lol), .lost(lost));
 
   bank_enc #(.UNITS(32)) u_enc (.fine(trk_code), .trk(trk));
 
-  assign settled = lock;
+  // settled: locked at the word asked for; falls on the edge a new request reaches req_s
+  assign settled = lock && (pm_ack == req_s);
+  assign word    = n_cur;
+  assign wstat   = (pend && state != 4'd11) ? 2'd3 : (pend || chg) ? 2'd1 : refused ? 2'd2 : 2'd0;
 endmodule

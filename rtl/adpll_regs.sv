@@ -37,6 +37,14 @@ module adpll_regs (
   output logic [15:0] cfg_k_max,
   output logic [15:0] cfg_reach,       // Q4.12 UI per REF cycle
   output logic [15:0] cfg_acq_ratio,   // Q8.8 tracking LSB per acquisition LSB
+  output logic        cfg_fill,        // search every word 8..16 at start-up
+  output logic [8:0][5:0] cfg_tbl_band,  // per-word entries of words 8..16 (no search)
+  output logic [8:0][4:0] cfg_tbl_acq,
+  output logic [8:0][5:0] cfg_tbl_trk,
+  // word change status from the REF domain
+  input  logic        st_settled, st_req, st_ack,
+  input  logic [4:0]  st_word,
+  input  logic [1:0]  st_wstat,
   // status from the REF domain
   input  logic [3:0]  st_state,
   input  logic        st_lock, st_lol, st_cal_fail, st_cal_done, st_gear,
@@ -54,13 +62,18 @@ module adpll_regs (
     A_GEAR = 6'h04, A_LOCK = 6'h05, A_KCF = 6'h06, A_TREF = 6'h07, A_K = 6'h08,
     A_OFF0 = 6'h09, A_OFF_R0 = 6'h0e, A_SEQ = 6'h0f, A_KLIM = 6'h10, A_REACH = 6'h11,
     A_RATIO = 6'h12, A_STATUS = 6'h20, A_CODE_RD = 6'h21, A_CAL_K = 6'h22, A_CAL_RATIO = 6'h23,
-    A_PHI = 6'h24, A_CAL_TREF = 6'h25, A_CAL_KCF = 6'h26;
+    A_PHI = 6'h24, A_CAL_TREF = 6'h25, A_CAL_KCF = 6'h26, A_TBL = 6'h13, A_WSTAT = 6'h27;
 
-  logic [4:0] st_sync1, st_sync2;   // lock lol cal_fail cal_done gear
+  logic [9:0] st_sync1, st_sync2;   // ack req wstat settled, lock lol cal_fail cal_done gear
+  logic [3:0] ti;                   // table entry of a TABLE address
+  logic [5:0] st_flags;
+  logic [1:0] st_ws, st_ra;
+  assign ti = 4'(bus_addr - A_TBL);
+  assign {st_ra, st_ws, st_flags} = st_sync2;
 
   always_ff @(posedge bus_clk or negedge rst_n) begin
     if (!rst_n) begin
-      {cfg_start, cfg_preset, cfg_gear_off, cfg_hold, cfg_coarse, cfg_acq_off} <= '0;
+      {cfg_start, cfg_preset, cfg_gear_off, cfg_hold, cfg_coarse, cfg_acq_off, cfg_fill} <= '0;
       cfg_fcw        <= 5'd16;
       cfg_band       <= 6'd32;
       cfg_acq        <= 5'd16;
@@ -84,9 +97,12 @@ module adpll_regs (
       cfg_k_max      <= 16'd4000;
       cfg_reach      <= 16'd2048;    // 1/2 UI a REF cycle
       cfg_acq_ratio  <= 16'd4389;    // 17.14
+      cfg_tbl_band   <= {9{6'd32}};
+      cfg_tbl_acq    <= {9{5'd16}};
+      cfg_tbl_trk    <= {9{6'd16}};
     end else if (bus_we) begin
       case (bus_addr)
-        A_CTRL:  {cfg_acq_off, cfg_coarse, cfg_hold, cfg_gear_off, cfg_preset, cfg_start} <= bus_wdata[5:0];
+        A_CTRL:  {cfg_fill, cfg_acq_off, cfg_coarse, cfg_hold, cfg_gear_off, cfg_preset, cfg_start} <= bus_wdata[6:0];
         A_WORD:  cfg_fcw <= bus_wdata[4:0];
         A_CODES: begin cfg_band <= bus_wdata[5:0]; cfg_acq <= bus_wdata[12:8]; cfg_trk <= bus_wdata[21:16]; end
         A_GAINS: begin cfg_alpha <= bus_wdata[11:0]; cfg_rho <= bus_wdata[27:16]; end
@@ -104,6 +120,10 @@ module adpll_regs (
         A_KLIM:  begin cfg_k_min <= bus_wdata[15:0]; cfg_k_max <= bus_wdata[31:16]; end
         A_REACH: cfg_reach <= bus_wdata[15:0];
         A_RATIO: cfg_acq_ratio <= bus_wdata[15:0];
+        A_TBL, A_TBL + 6'd1, A_TBL + 6'd2, A_TBL + 6'd3, A_TBL + 6'd4, A_TBL + 6'd5, A_TBL + 6'd6,
+        A_TBL + 6'd7, A_TBL + 6'd8: begin
+          cfg_tbl_band[ti] <= bus_wdata[5:0]; cfg_tbl_acq[ti] <= bus_wdata[12:8]; cfg_tbl_trk[ti] <= bus_wdata[21:16];
+        end
         default: ;
       endcase
     end
@@ -115,7 +135,7 @@ module adpll_regs (
       st_sync1 <= '0;
       st_sync2 <= '0;
     end else begin
-      st_sync1 <= {st_gear, st_cal_done, st_cal_fail, st_lol, st_lock};
+      st_sync1 <= {st_ack, st_req, st_wstat, st_settled, st_gear, st_cal_done, st_cal_fail, st_lol, st_lock};
       st_sync2 <= st_sync1;
     end
   end
@@ -123,7 +143,7 @@ module adpll_regs (
   always_comb begin
     bus_rdata = '0;
     case (bus_addr)
-      A_CTRL:   bus_rdata[5:0] = {cfg_acq_off, cfg_coarse, cfg_hold, cfg_gear_off, cfg_preset, cfg_start};
+      A_CTRL:   bus_rdata[6:0] = {cfg_fill, cfg_acq_off, cfg_coarse, cfg_hold, cfg_gear_off, cfg_preset, cfg_start};
       A_WORD:   bus_rdata[4:0] = cfg_fcw;
       A_CODES:  begin bus_rdata[5:0] = cfg_band; bus_rdata[12:8] = cfg_acq; bus_rdata[21:16] = cfg_trk; end
       A_GAINS:  begin bus_rdata[11:0] = cfg_alpha; bus_rdata[27:16] = cfg_rho; end
@@ -141,8 +161,12 @@ module adpll_regs (
       A_KLIM:   bus_rdata = {cfg_k_max, cfg_k_min};
       A_REACH:  bus_rdata[15:0] = cfg_reach;
       A_RATIO:  bus_rdata[15:0] = cfg_acq_ratio;
+      A_TBL, A_TBL + 6'd1, A_TBL + 6'd2, A_TBL + 6'd3, A_TBL + 6'd4, A_TBL + 6'd5, A_TBL + 6'd6,
+      A_TBL + 6'd7, A_TBL + 6'd8: begin
+        bus_rdata[5:0] = cfg_tbl_band[ti]; bus_rdata[12:8] = cfg_tbl_acq[ti]; bus_rdata[21:16] = cfg_tbl_trk[ti];
+      end
       A_STATUS: begin
-        bus_rdata[4:0]   = st_sync2;             // lock lol cal_fail cal_done gear
+        bus_rdata[5:0]   = st_flags;             // lock lol cal_fail cal_done gear settled
         bus_rdata[11:8]  = st_state;
         bus_rdata[15:12] = st_fail_cause;
         bus_rdata[21:16] = st_band;
@@ -154,6 +178,8 @@ module adpll_regs (
       A_PHI:       bus_rdata[16:0] = st_phi;
       A_CAL_TREF:  bus_rdata[27:0] = st_tref;
       A_CAL_KCF:   bus_rdata[10:0] = st_kcf;
+      // the word changes only while the status reads 1 (in progress)
+      A_WSTAT:     begin bus_rdata[4:0] = st_word; bus_rdata[9:8] = st_ws; bus_rdata[13:12] = st_ra; end
       default: ;
     endcase
   end

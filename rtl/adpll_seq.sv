@@ -60,13 +60,34 @@ module adpll_seq (
   output logic [3:0]         fail_cause,
   output logic [19:0]        k_cal,
   output logic [15:0]        ratio_cal,
-  output logic [27:0]        tref_cal
+  output logic [27:0]        tref_cal,
+  // word change and per-word table
+  input  logic               cfg_fill,      // search every word 8..16 at start-up
+  input  logic [15:0]        cfg_lock_thr,
+  input  logic               lock,
+  input  logic               pend,          // a request seen, word 8..16
+  input  logic [4:0]         w_req,
+  input  logic [19:0]        k_word,        // k at n_cur, Q12.8
+  input  logic [5:0]         tbl_band,      // entry of n_cur
+  input  logic [4:0]         tbl_acq,
+  input  logic signed [27:0] tbl_int,       // Q12.16
+  input  logic               tbl_busy,
+  output logic [4:0]         n_cur,         // word in use
+  output logic               take,
+  output logic               answer,
+  output logic               chg,           // from a request taken to its word's lock
+  output logic               tbl_wr,
+  output logic [3:0]         tbl_wr_w,
+  output logic [5:0]         tbl_wr_band,
+  output logic [4:0]         tbl_wr_acq,
+  output logic signed [27:0] tbl_wr_int,
+  output logic signed [31:0] i_go           // integrator at the re-zero, Q.16
 );
   localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_BSAR = 4'd2, S_BNB = 4'd3,
     S_ASAR = 4'd4, S_ANB = 4'd5, S_GLO = 4'd6, S_GHI = 4'd7, S_KDIV = 4'd8, S_RDIV = 4'd9,
     S_GO = 4'd10, S_TRACK = 4'd11, S_FAIL = 4'd12, S_TCAL = 4'd13, S_TDIV = 4'd14, S_CD = 4'd15;
   localparam logic [3:0] F_REACH = 4'd1, F_GAIN_SIGN = 4'd2, F_GAIN_RANGE = 4'd3,
-    F_TDC_RANGE = 4'd4, F_TDC_SLIP = 4'd5, F_TDC_DENSITY = 4'd6, F_TDC_KCF = 4'd7;
+    F_TDC_RANGE = 4'd4, F_TDC_SLIP = 4'd5, F_TDC_DENSITY = 4'd6, F_TDC_KCF = 4'd7, F_FILL = 4'd8;
   localparam int W_SEARCH = 16;
   localparam int W_GAIN   = 64;
   // the gain's windows read the phase at each end as the mean of M_END cycles' readings
@@ -167,8 +188,24 @@ module adpll_seq (
   assign nb_skip = (state == S_BNB && ((nb == 2'd0 && base_b == 6'd0) || (nb == 2'd2 && base_b == 6'd63))) ||
                    (state == S_ANB && ((nb == 2'd0 && base_a == 5'd0) || (nb == 2'd2 && base_a == 5'd31)));
 
+  // table fill: I = 16 + k facc / 16 from the chosen codes' window, one edge after the search
+  logic        filling, fill_ok, fill_wr, ld_pend;
+  logic [4:0]  fw;
+  logic [5:0]  e_band;
+  logic [4:0]  e_acq;
+  logic [3:0]  e_w;
+  logic signed [23:0] e_facc;
+  logic signed [31:0] e_int;
+  assign zprod   = fill_wr ? 48'(e_facc) * 48'(signed'({1'b0, k_word}))
+                           : 48'(f_lo) * 48'(signed'({1'b0, k_cal}));        // Q.20
+  assign e_int   = 32'sd1048576 + 32'(zprod >>> 8);
+  assign fill_ok = cfg_fill && cfg_fcw >= 5'd8 && cfg_fcw <= 5'd16;
+  assign tbl_wr      = fill_wr;
+  assign tbl_wr_w    = e_w;
+  assign tbl_wr_band = e_band;
+  assign tbl_wr_acq  = e_acq;
+  assign tbl_wr_int  = (e_int > 32'sd134217727) ? 28'sh7ffffff : (e_int < -32'sd134217728) ? -28'sh8000000 : 28'(e_int);
   // the zero-error tracking code 8 + k facc(8) / 64 (Q.8), and the code density's code
-  assign zprod   = 48'(f_lo) * 48'(signed'({1'b0, k_cal}));        // Q.20
   assign trk0_q8 = 32'sd2048 + 32'(zprod >>> 18);
   // k/256 tracking LSB above it: the DCO 1/256 UI a REF cycle fast, so that the TDC's input
   // sweeps its DCO period in 256 cycles, 1/256 of T_DCO a step (0.09 to 0.5 delta over the
@@ -187,19 +224,42 @@ module adpll_seq (
     .dv_start(cd_dv_start), .dv_n(cd_dv_n), .dv_d(cd_dv_d), .dv_busy(dv_busy), .dv_done(dv_done),
     .dv_q(dv_q));
 
-  // tracking: acquisition stepping near a rail
-  logic        near_hi, near_lo, step_up, step_dn;
+  // tracking: acquisition stepping near a rail; during a word change by the integrator (the code
+  // swings with the geared proportional term), and in the gear; the integrator's tests are
+  // registered (a cycle old), so that only a 1-bit choice joins the filter's adjust path
+  logic        near_hi, near_lo, step_up, step_dn, step_ok, ph_small;
+  logic        nh_f, nl_f, up_f, dn_f, nh_i, nl_i, up_i, dn_i;
   logic signed [31:0] ratio_q16, code_q16;
+  logic [16:0] phi_abs;
   assign ratio_q16 = 32'(ratio_act) <<< 8;
-  assign near_hi   = fine >= 6'd24;
-  assign near_lo   = fine <= 6'd8;
-  // step only when the code lands outside the other rail's quarter (hysteresis)
   assign code_q16  = 32'(fine) <<< 16;
-  assign step_up   = near_hi && adw >= 5'd15 && acq_q != 5'd31 && (code_q16 - ratio_q16) >= (32'sd8 <<< 16);
-  assign step_dn   = near_lo && adw >= 5'd15 && acq_q != 5'd0  && (code_q16 + ratio_q16) <= (32'sd24 <<< 16);
+  assign nh_f      = fine >= 6'd24;
+  assign nl_f      = fine <= 6'd8;
+  // step only when the code lands outside the other rail's quarter (hysteresis)
+  assign up_f      = (code_q16 - ratio_q16) >= (32'sd8 <<< 16);
+  assign dn_f      = (code_q16 + ratio_q16) <= (32'sd24 <<< 16);
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) {nh_i, nl_i, up_i, dn_i} <= '0;
+    else begin
+      nh_i <= integ >= (32'sd24 <<< 16);
+      nl_i <= integ <= (32'sd8 <<< 16);
+      up_i <= (integ - ratio_q16) >= (32'sd8 <<< 16);
+      dn_i <= (integ + ratio_q16) <= (32'sd24 <<< 16);
+    end
+  end
+  assign near_hi   = chg ? nh_i : nh_f;
+  assign near_lo   = chg ? nl_i : nl_f;
+  assign step_ok   = !cfg_hold && !cfg_acq_off && (!gear || chg);
+  assign phi_abs   = phi[16] ? 17'(-phi) : 17'(phi);
+  assign ph_small  = phi_abs < 17'(cfg_lock_thr);
+  assign step_up   = near_hi && adw >= 5'd15 && acq_q != 5'd31 && (chg ? up_i : up_f);
+  assign step_dn   = near_lo && adw >= 5'd15 && acq_q != 5'd0  && (chg ? dn_i : dn_f);
 
-  assign go = (state == S_IDLE && start && cfg_preset && cyc >= cfg_start_cyc) ||
-              (state == S_GO && mc >= cfg_settle_cyc);
+  // S_GO after a table load: two edges for the gains of the new word (k, delta/T_DCO, gear)
+  assign go = (state == S_IDLE && start && cfg_preset && !fill_ok && cyc >= cfg_start_cyc) ||
+              (state == S_GO && !ld_pend && mc >= cfg_settle_cyc && mc >= 8'd2);
+  assign take   = state == S_TRACK && pend && !tbl_busy;
+  assign answer = state == S_TRACK && chg && lock;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -214,19 +274,27 @@ module adpll_seq (
       tref_cal <= 28'd369099; cd_used <= 1'b0; sd_acc <= '0;
       cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
       k_cal <= 20'd45714; ratio_cal <= 16'd4389;
+      filling <= 1'b0; fill_wr <= 1'b0; ld_pend <= 1'b0; fw <= 5'd8; n_cur <= 5'd16; chg <= 1'b0;
+      e_band <= '0; e_acq <= '0; e_w <= '0; e_facc <= '0; i_go <= 32'sd16 <<< 16;
     end else begin
       dv_start <= 1'b0;
+      fill_wr <= 1'b0;
       d_prev <= d;
       q_prev <= q;
       if (cyc != 8'hff) cyc <= cyc + 8'd1;
       if (mc != 8'hff) mc <= mc + 8'd1;
       if (!start && state != S_IDLE) begin
         state <= S_IDLE; gear_q <= 1'b1; gcnt <= '0; cal_fail <= 1'b0; cal_done <= 1'b0;
-        fail_cause <= '0;
+        fail_cause <= '0; chg <= 1'b0; filling <= 1'b0; ld_pend <= 1'b0;
       end else case (state)
         S_IDLE: begin
           gear_q <= 1'b1; gcnt <= '0; mc <= '0;
-          if (start && cfg_preset) begin
+          n_cur <= cfg_fcw; i_go <= 32'(cfg_trk) <<< 16; chg <= 1'b0; filling <= 1'b0; ld_pend <= 1'b0;
+          if (start && cfg_preset && fill_ok) begin
+            // the table's search first, from the bias state
+            state <= S_BIAS; filling <= 1'b1; fw <= 5'd8; n_cur <= 5'd8;
+            band_q <= 6'd32; acq_q <= 5'd16; trk_q <= TRK_MID; fine_en_q <= 1'b0;
+          end else if (start && cfg_preset) begin
             band_q <= cfg_band; acq_q <= cfg_acq; trk_q <= cfg_trk; fine_en_q <= 1'b1;
             if (go) state <= S_TRACK;
           end else if (start) begin
@@ -260,7 +328,7 @@ module adpll_seq (
               band_q <= band_q;
               if ((band_q == 6'd63 && facc > 24'(32'(cfg_reach) <<< 4)) ||
                   (band_q == 6'd0 && facc < -24'(32'(cfg_reach) <<< 4))) begin
-                state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_REACH;
+                state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= filling ? F_FILL : F_REACH;
               end else begin
                 state <= S_ASAR; bit_i <= 3'd4; found_a <= '0; acq_q <= 5'd16;
               end
@@ -268,7 +336,7 @@ module adpll_seq (
               band_q <= best_b;
               if ((best_b == 6'd63 && best_facc > 24'(32'(cfg_reach) <<< 4)) ||
                   (best_b == 6'd0 && best_facc < -24'(32'(cfg_reach) <<< 4))) begin
-                state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_REACH;
+                state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= filling ? F_FILL : F_REACH;
               end else begin
                 state <= S_ASAR; bit_i <= 3'd4; found_a <= '0; acq_q <= 5'd16;
               end
@@ -292,8 +360,19 @@ module adpll_seq (
         end
         S_ANB: if (m_end || nb_skip) begin
           mc <= '0;
-          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; end
-          if (nb == 2'd2) begin
+          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; best_facc <= facc; end
+          if (nb == 2'd2 && filling) begin
+            // the word's entry, written on the next edge (k of this word); then the next word
+            e_band <= band_q; e_w <= 4'(fw - 5'd8); fill_wr <= 1'b1;
+            e_acq  <= (m_end && facc_abs < best_abs) ? acq_q : best_a;
+            e_facc <= (m_end && facc_abs < best_abs) ? facc : best_facc;
+            if (fw == 5'd16) begin
+              filling <= 1'b0; n_cur <= cfg_fcw; state <= S_GO; ld_pend <= 1'b1; fine_en_q <= 1'b1;
+            end else begin
+              fw <= fw + 5'd1; n_cur <= fw + 5'd1; state <= S_BSAR; bit_i <= 3'd5; found_b <= '0;
+              band_q <= 6'd32; acq_q <= 5'd16;
+            end
+          end else if (nb == 2'd2) begin
             // first the TDC's period, with the seeds: the gain windows read eps
             state <= S_TCAL; t2 <= 1'b0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
             fine_en_q <= 1'b1;
@@ -386,13 +465,23 @@ module adpll_seq (
               state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_RANGE;
             end else begin
               tref_cal <= dv_q[27:0]; mc <= '0;
-              if (t2) begin state <= S_GO; trk_q <= TRK_MID; end
+              if (t2 && fill_ok) begin
+                // then the table: a search at every word 8..16
+                state <= S_BSAR; filling <= 1'b1; fw <= 5'd8; n_cur <= 5'd8; bit_i <= 3'd5;
+                found_b <= '0; band_q <= 6'd32; acq_q <= 5'd16; trk_q <= TRK_MID; fine_en_q <= 1'b0;
+              end else if (t2) begin state <= S_GO; trk_q <= TRK_MID; end
               else begin state <= S_GLO; trk_q <= TRK_LO; g2 <= 1'b0; end
             end
           end
         end
-        S_GO: if (go) begin
-          state <= S_TRACK; cal_done <= 1'b1;
+        S_GO: if (ld_pend && !fill_wr) begin
+          // the entry of n_cur: codes to the DCO now, the integrator at the re-zero
+          ld_pend <= 1'b0; mc <= '0; band_q <= tbl_band; acq_q <= tbl_acq;
+          i_go  <= (tbl_int < 28'sd0) ? 32'sd0 : (tbl_int > (28'sd32 <<< 16)) ? (32'sd32 <<< 16) : 32'(tbl_int);
+          trk_q <= (tbl_int < 28'sd0) ? 6'd0 : (tbl_int >= (28'sd32 <<< 16)) ? 6'd32 : 6'((tbl_int + 28'sd32768) >>> 16);
+        end else if (go) begin
+          state <= S_TRACK;
+          if (!cfg_preset) cal_done <= 1'b1;
         end
         S_TRACK: begin
           // gear count, re-entered on a loss of lock
@@ -400,14 +489,24 @@ module adpll_seq (
             gear_q <= 1'b1; gcnt <= '0;
           end else if (gear_q && f_run) begin
             gcnt <= gcnt + 8'd1;
-            if (gcnt + 8'd1 >= cfg_gear_cyc) gear_q <= 1'b0;
+            // after a word change the gear ends on a small phase error (no kick), by 255 cycles
+            if (gcnt + 8'd1 >= cfg_gear_cyc && (!chg || ph_small || gcnt == 8'hfe)) gear_q <= 1'b0;
           end
-          if ((near_hi || near_lo) && !cfg_hold && !cfg_acq_off && !gear) begin
+          if ((near_hi || near_lo) && step_ok) begin
             if (adw != 5'd31) adw <= adw + 5'd1;
           end else adw <= '0;
           if (f_adj_en) begin
             adw <= '0;
             acq_q <= step_up ? acq_q + 5'd1 : acq_q - 5'd1;
+          end
+          if (answer) chg <= 1'b0;
+          if (take) begin
+            // a new word: its entry, the gear from now, the re-zero in S_GO
+            chg <= 1'b1;
+            if (w_req != n_cur) begin
+              n_cur <= w_req; state <= S_GO; ld_pend <= 1'b1; mc <= '0;
+              gear_q <= 1'b1; gcnt <= '0; adw <= '0;
+            end
           end
         end
         S_FAIL: begin
@@ -434,7 +533,7 @@ module adpll_seq (
   assign f_load    = go;
   assign f_run     = go || (state == S_TRACK && !cfg_hold);
   assign gear      = gear_q && !cfg_gear_off;
-  assign f_adj_en  = state == S_TRACK && !cfg_hold && !cfg_acq_off && !gear && (step_up || step_dn);
+  assign f_adj_en  = state == S_TRACK && step_ok && (step_up || step_dn);
   assign f_adj     = step_up ? -ratio_q16 : ratio_q16;
   assign det_en    = state == S_TRACK;
   assign k_act     = cfg_preset ? cfg_k : k_cal;

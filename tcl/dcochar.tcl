@@ -167,6 +167,57 @@ proc dcochar::trk_for {f t kdco f0} {
     expr {max(0, min(32, $t4))}
 }
 
+# Band and acquisition code nearest f0 (Hz) by a characterisation's period model (a dict with
+# t0_s wband_s wacq_s wtrk_s): the band whose period at acquisition 15, tracking 16 lies nearest
+# 1/f0, then the acquisition step there, scaled as the period squared (as in measure). Returns
+# {band acq}, acq within 1..30 so that both neighbours exist.
+proc dcochar::model_codes {m f0} {
+    if {![spice::isnum $f0] || $f0 <= 0} { error "dcochar::model_codes: '$f0' is not a positive frequency" }
+    set T0 [expr {1.0 / $f0}]
+    set b ""
+    for {set i 0} {$i < 64} {incr i} {
+        set e [expr {abs([dcochar::period $m $i 15 16] - $T0)}]
+        if {$b eq "" || $e < $be} { set b $i; set be $e }
+    }
+    set k [expr {$T0 / [dcochar::period $m 63 15 16]}]
+    set wacq [expr {[dict get $m wacq_s] * $k * $k}]
+    if {$wacq <= 0} { error "dcochar::model_codes: the acquisition step is not above 0" }
+    set a [expr {15 + int(round(([dcochar::period $m $b 15 16] - $T0) / $wacq))}]
+    return [list $b [expr {max(1, min(30, $a))}]]
+}
+
+# The codes nearest f0 (Hz) on transistors, from the period model m of a characterisation at this
+# corner: a run at band and acquisition from model_codes, acquisition -1 and +1, tracking 12 and
+# 20. The model is fitted far from most bands (ss, band 41: 2.7% slow); where the tracking range
+# does not reach f0 from the nearest of the three, the model's t0 takes the measured period's
+# error and a second run follows (three at most). Returns a dict band acq trk kdco_hz f_preset_hz
+# runs f_hz ({band acq trk f} measured) cpu_min.
+proc dcochar::codes_at {dir m f0} {
+    set cpu0 $spice::cpu
+    set fhz {}; set seen {}
+    for {set run 1} {$run <= 3} {incr run} {
+        lassign [dcochar::model_codes $m $f0] b a
+        if {[list $b $a] in $seen} { break }
+        lappend seen [list $b $a]
+        set pts [list [list $b $a 16] [list $b $a 16] [list $b [expr {$a - 1}] 16] \
+                     [list $b [expr {$a + 1}] 16] [list $b $a 12] [list $b $a 20]]
+        set r [dcochar::run $dir codes$run $pts {ncyc 5 nset 3}]
+        lassign [lmap x $r {dict get $x f}] fa fm fp f12 f20
+        foreach p [lrange $pts 1 end] x $r { lappend fhz [list {*}$p [dict get $x f]] }
+        set kdco [expr {($f20 - $f12) / 8.0}]
+        if {$kdco <= 0} { error "dcochar::codes_at: tracking 20 ran no faster than 12 at band $b, acquisition $a" }
+        set fn $fa; set an $a
+        foreach ac [list [expr {$a - 1}] [expr {$a + 1}]] f [list $fm $fp] {
+            if {abs($f - $f0) < abs($fn - $f0)} { set fn $f; set an $ac }
+        }
+        set t [dcochar::trk_for $fn 16 $kdco $f0]
+        set res [dict create band $b acq $an trk $t kdco_hz $kdco f_preset_hz [expr {$fn + $kdco * ($t - 16)}] runs $run]
+        if {$t > 0 && $t < 32} { break }
+        dict set m t0_s [expr {[dict get $m t0_s] + 1.0 / $fa - [dcochar::period $m $b $a 16]}]
+    }
+    return [dict merge $res [dict create f_hz $fhz cpu_min [expr {($spice::cpu - $cpu0) / 60.0}]]]
+}
+
 # Supply pushing in ppm per mV, from the frequencies at +dv and -dv (mV) about f.
 proc dcochar::pushing {fp fm f dv_mv} {
     foreach x [list $fp $fm $f $dv_mv] {

@@ -28,7 +28,9 @@ namespace eval modelrun {
     variable logic_keys {MODE FCW BAND ACQ TRK K_CF OFF_C0P0 OFF_C0P1 OFF_C1P0 OFF_C1P1 OFF_C2P0
         OFF_C2P1 OFF_C3P0 OFF_C3P1 OFF_C4P0 OFF_C4P1 OFF_R0 T_REF_DELTA K_DCO_HZ F_REF_HZ ALPHA RHO
         GEAR_MAX GEAR_OFF GEAR_THR_UI LOCK_THR_UI LOL_THR_UI START_CYC FINE_EN BIAS_CYC SETTLE_CYC
-        ACQ_RATIO K_MIN K_MAX REACH_UI}
+        ACQ_RATIO K_MIN K_MAX REACH_UI FILL REQ_N REQ_REL}
+    foreach w {8 9 10 11 12 13 14 15 16} { lappend logic_keys TBL_BAND_$w TBL_ACQ_$w TBL_TRK_$w }
+    foreach i {0 1 2 3 4 5 6 7} { lappend logic_keys REQ_CYC_$i REQ_WORD_$i }
     # sources of the digital part (a test may point these at copies)
     variable sources {}
     variable offs {C0P0 C0P1 C1P0 C1P1 C2P0 C2P1 C3P0 C3P1 C4P0 C4P1}
@@ -55,6 +57,17 @@ proc modelrun::period {dco band acq trk} {
         set t [expr {$t + $w * (1 - (($band >> $i) & 1))}]
     }
     return [expr {$t + [dict get $dco wacq_s] * (31 - $acq) + [dict get $dco wtrk_s] * (32 - $trk)}]
+}
+
+# The period model's own gains at codes band, acq, trk: kdco_hz (Hz a tracking unit, one unit
+# faster) and ratio (an acquisition LSB in tracking units). A preset-mode run gives the logic
+# these, since the model's DCO is the period model: the DCO bench's kdco_hz comes from two codes
+# of the transistors and can sit far from the fit's weights.
+proc modelrun::dco_gains {dco band acq trk} {
+    set t0 [period $dco $band $acq $trk]
+    set t1 [period $dco $band $acq [expr {$trk + 1}]]
+    return [dict create kdco_hz [expr {1.0 / $t1 - 1.0 / $t0}] \
+                ratio [expr {[dict get $dco wacq_s] / [dict get $dco wtrk_s]}]]
 }
 
 # Verilog-A parameters from the DCO bench's dict (names as the deck's .model line writes them).
@@ -130,11 +143,15 @@ proc modelrun::ph0 {T t_r t_en tp late} {
 }
 
 # Text of the deck. p: a dict with vdd, tstop (s), tmax (s), va (Verilog-A parameters), vvp and
-# osdi (file names in the run folder).
+# osdi (file names in the run folder); vdd_pwl (optional): the supply's corners {t v ...} (s, V)
+# after it starts at vdd. The bridges keep vdd's levels: only the DCO sees the supply move.
 proc modelrun::deck {p} {
     set vdd [dict get $p vdd]
-    set L [list "* loop model: Verilog-A DCO, phase reader, behavioural TDC and counter, logic by d_cosim" \
-               "Vdd vdd 0 $vdd"]
+    set sup "Vdd vdd 0 $vdd"
+    if {[dict exists $p vdd_pwl] && [llength [dict get $p vdd_pwl]]} {
+        set sup "Vdd vdd 0 PWL(0 $vdd [dict get $p vdd_pwl])"
+    }
+    set L [list "* loop model: Verilog-A DCO, phase reader, behavioural TDC and counter, logic by d_cosim" $sup]
     # bank lines: logic sense on the cosim side, the analog line is its complement
     set dout {done_d ref_d en_d}; set dac_in {done_d ref_d en_d}; set alines {done ref en}
     foreach {bus w} {b 6 a 5 t 32} {
@@ -202,20 +219,24 @@ proc modelrun::build {dir sv} {
 # while s = 0); step_after_lock (with step_cycle 0: the first step that many REF edges after
 # the logic's lock flag first rises, every step the same way, chosen so that the tracking code
 # moves towards its middle; the run ends step_every edges after the last step; edges and signs
-# in dir/steps.log, modelrun::read_steps); start_offset_ppm (the DCO's frequency at the preset codes is
+# in dir/steps.log, modelrun::read_steps); word requests as logic parameters (REQ_N, REQ_REL,
+# REQ_CYC_i, REQ_WORD_i; the table FILL or TBL_*): the run then ends once the steps are done and
+# the last request is answered and settled req_hold (100) REF cycles, each request's time in
+# dir/steps.log; start_offset_ppm (the DCO's frequency at the preset codes is
 # set to N fref (1 + ppm 1e-6) by a trim); start_phase_ui (preset mode: the DCO that many
-# periods behind its lock point at the re-zero); vdd (0.7); tmax (largest step, s).
+# periods behind its lock point at the re-zero); vdd (0.7); vdd_pwl (the supply's corners {t v
+# ...}, s and V, after it starts at vdd; the DCO's pushing acts on it); tmax (largest step, s).
 # The DCO's phase at every REF edge is in dir/dco_phase.log (modelrun::read_phase).
 proc modelrun::run {dir opts} {
     variable logic_keys; variable t_ref0; variable rst_ps; variable en_lag
     foreach k {dco tdc n_cycles} { if {![dict exists $opts $k]} { error "modelrun::run: opts has no $k" } }
     set o [dict merge [dict create logic {} phase_step_ui 0.0 step_cycle 0 step_every 0 step_count 1 step_after_lock 0 \
-                           vdd 0.7 tmax 500e-12] $opts]
+                           req_hold 100 vdd 0.7 tmax 500e-12] $opts]
     set dco [dict get $o dco]; set tdc [dict get $o tdc]
     set n [dict get $o n_cycles]
     if {![string is integer -strict $n] || $n < 1} { error "modelrun::run: n_cycles '$n' is not a whole number >= 1" }
     foreach k {phase_step_ui vdd tmax} { need "opts" $o $k }
-    foreach k {step_cycle step_every step_count step_after_lock} {
+    foreach k {step_cycle step_every step_count step_after_lock req_hold} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} {
             error "modelrun::run: $k '[dict get $o $k]' is not a whole number >= 0"
         }
@@ -242,43 +263,59 @@ proc modelrun::run {dir opts} {
         set tr [expr {($t_ref0 + [dict get $lg START_CYC] * 1e12 / $fref) * 1e-12}]
         dict set va PH0 [format %.9f [ph0 $T $tr [expr {($rst_ps + $en_lag) * 1e-12}] $tp [dict get $o start_phase_ui]]]
     }
+    set pwl {}
+    if {[dict exists $o vdd_pwl]} {
+        set pwl [dict get $o vdd_pwl]
+        if {[llength $pwl] % 2 || ![llength $pwl]} { error "modelrun::run: vdd_pwl '$pwl' is not pairs of time and supply" }
+        set tl 0.0
+        foreach {t v} $pwl {
+            if {![spice::isnum $t] || ![spice::isnum $v]} { error "modelrun::run: vdd_pwl holds '$t $v', not two numbers" }
+            if {$t <= $tl} { error "modelrun::run: vdd_pwl time $t s does not rise" }
+            if {$v <= 0} { error "modelrun::run: vdd_pwl supply $v V is not above zero" }
+            set tl $t
+        }
+    }
     file mkdir $dir
     set sv [dict merge $lg $tp [dict create T_REF0 $t_ref0 RST_PS $rst_ps \
                 STEP_UI [dict get $o phase_step_ui] STEP_CYC [dict get $o step_cycle] \
                 STEP_EVERY [dict get $o step_every] STEP_AFTER_LOCK [dict get $o step_after_lock] \
-                STEP_N [expr {[dict get $o phase_step_ui] == 0 ? 0 : [dict get $o step_count]}] \
+                STEP_N [expr {[dict get $o phase_step_ui] == 0 ? 0 : [dict get $o step_count]}] REQ_HOLD [dict get $o req_hold] \
                 LOG logic_cycles.log MODEL_LOG dco_phase.log STEP_LOG steps.log CAL_LOG cal.log]]
     build $dir $sv
     set tstop [expr {($t_ref0 + ($n + 0.75) * 1e12 / $fref) * 1e-12}]
     set deck [deck [dict create vdd [dict get $o vdd] tstop $tstop tmax [dict get $o tmax] va $va \
-                        vvp loop_behav.vvp osdi [file join $dir dco.osdi]]]
+                        vvp loop_behav.vvp osdi [file join $dir dco.osdi] vdd_pwl $pwl]]
     foreach f {logic_cycles.log dco_phase.log steps.log cal.log} { file delete -force [file join $dir $f] }
     spice::run $dir model $deck {logic_cycles.log dco_phase.log steps.log cal.log}
     set log [lock::read_log [file join $dir logic_cycles.log]]
-    if {[dict get $o step_after_lock] == 0 && [llength $log] < $n} {
+    set nreq [expr {[dict exists $lg REQ_N] ? [dict get $lg REQ_N] : 0}]
+    if {[dict get $o step_after_lock] == 0 && $nreq == 0 && [llength $log] < $n} {
         error "modelrun::run: the logic logged [llength $log] cycles, fewer than $n"
     }
     return $log
 }
 
-# The steps log of a run: lines "step i k sign" and "done n". Returns a dict steps (the REF edges
-# of the steps, in order), signs (+1: REF later, -1: earlier) and done (the edge the run ended
-# on, or -1 when it ran to its end). Errors on a missing file or a line that does not parse.
+# The steps log of a run: lines "step i k sign", "done n" and "request i t_ps word". Returns a
+# dict steps (the REF edges of the steps, in order), signs (+1: REF later, -1: earlier), done (the
+# edge the steps ended on, or -1 when they did not) and requests (a list of {t_ps word}, the time
+# the manager toggled its request). Errors on a missing file or a line that does not parse.
 proc modelrun::read_steps {file} {
     if {![file exists $file]} { error "modelrun::read_steps: $file is missing" }
     set fh [open $file r]; set text [string trim [read $fh]]; close $fh
-    set ks {}; set sg {}; set done -1; set ln 0
+    set ks {}; set sg {}; set done -1; set rq {}; set ln 0
     foreach line [split $text \n] {
         incr ln
         if {[regexp {^step (\d+) (\d+) (-?1)$} $line -> i k g] && $i == [llength $ks]} {
             lappend ks $k; lappend sg $g
         } elseif {[regexp {^done (\d+)$} $line -> d]} {
             set done $d
-        } else {
+        } elseif {[regexp {^request (\d+) (\S+) (\d+)$} $line -> i t w] && $i == [llength $rq] && [spice::isnum $t]} {
+            lappend rq [list $t $w]
+        } elseif {$line ne ""} {
             error "modelrun::read_steps: $file:$ln: '$line' does not parse"
         }
     }
-    return [dict create steps $ks signs $sg done $done]
+    return [dict create steps $ks signs $sg done $done requests $rq]
 }
 
 # The wrapper's calibration log: a line "cal cycle n fail b cause c k x ratio x t_ref_delta x k_cf x
@@ -547,6 +584,182 @@ proc modelrun::fit_gains {y alpha rho lat} {
         set h [expr {$h / 2.0}]
     }
     return [dict create lat $lat gp [expr {exp($bp)}] gi [expr {exp($bq)}] rms [fit_cost $y $alpha $rho $bp $bq $lat]]
+}
+
+# DCO rising edges (s) between REF edges first..last of a phase log, and a little after: the
+# phase runs at 1/period from each REF rising edge to its falling edge (t + T_ref/2), where the
+# logic's new codes act, then at the rate that meets the next edge's phase.
+proc modelrun::dco_edges {phases first last fref} {
+    set out {}
+    set byn [dict create]
+    foreach r $phases { dict set byn [lindex $r 0] $r }
+    for {set n $first} {$n <= $last} {incr n} {
+        foreach k [list $n [expr {$n + 1}]] {
+            if {![dict exists $byn $k]} { error "modelrun::dco_edges: REF edge $k is not in the phase log" }
+        }
+        lassign [dict get $byn $n] - t0 p0 tp
+        lassign [dict get $byn [expr {$n + 1}]] - t1 p1
+        set tm [expr {$t0 + 0.5e12 / $fref}]
+        set pm [expr {$p0 + ($tm - $t0) / $tp}]
+        for {set j [expr {int(floor($p0)) + 1}]} {$j <= $p1} {incr j} {
+            if {$j <= $pm} {
+                set t [expr {$t0 + ($j - $p0) * $tp}]
+            } else {
+                set t [expr {$tm + ($j - $pm) / ($p1 - $pm) * ($t1 - $tm)}]
+            }
+            lappend out [expr {$t * 1e-12}]
+        }
+    }
+    return $out
+}
+
+# Frequency error (ppm of N fref, DCO fast positive) of each REF cycle k (REF edges ref(k) to
+# ref(k+1), s): whole DCO periods between the first DCO edge at or after each of its two REF
+# edges, as lock::freq_error reads its window. Returns one value a cycle (one fewer than
+# ref). Errors on unsorted or non-numeric edges, a bad word, or a REF edge with no DCO edge
+# after it.
+proc modelrun::cycle_ppm {ref clk N fref} {
+    lock::times "REF edges" $ref
+    lock::times "DCO edges" $clk
+    if {![string is integer -strict $N] || $N <= 0} { error "modelrun::cycle_ppm: word '$N' is not a positive whole number" }
+    if {![spice::isnum $fref] || $fref <= 0} { error "modelrun::cycle_ppm: fref '$fref' is not a positive number" }
+    if {[llength $ref] < 2} { error "modelrun::cycle_ppm: fewer than two REF edges" }
+    set idx {}; set j 0; set nc [llength $clk]
+    foreach r $ref {
+        while {$j < $nc && [lindex $clk $j] < $r} { incr j }
+        if {$j >= $nc} { error "modelrun::cycle_ppm: REF edge at $r s has no DCO edge after it" }
+        lappend idx $j
+    }
+    set out {}
+    foreach a [lrange $idx 0 end-1] b [lrange $idx 1 end] {
+        if {$b - $a < 1} { error "modelrun::cycle_ppm: a REF cycle holds no whole DCO period" }
+        set f [expr {($b - $a) / ([lindex $clk $b] - [lindex $clk $a])}]
+        lappend out [expr {($f / ($N * $fref) - 1.0) * 1e6}]
+    }
+    return $out
+}
+
+# Settling after a request at t_req (s): cycle k of `ppm` (modelrun::cycle_ppm) ends at REF edge
+# ref(k+1). The frequency has settled at the end of the last cycle after t_req outside +-tol
+# ppm, and must then hold at least `hold` cycles inside it. Returns a dict settle_s (from t_req
+# to that end), t_end (s) and held (cycles inside after it). Errors when no cycle ends after
+# t_req, when none is outside (the frequency never moved), and when fewer than `hold` follow
+# inside (not settled within the run).
+proc modelrun::settle_time {ref ppm t_req {tol 500.0} {hold 32}} {
+    lock::times "REF edges" $ref
+    lock::times "cycle errors" $ppm any
+    if {[llength $ref] != [llength $ppm] + 1} {
+        error "modelrun::settle_time: [llength $ref] REF edges for [llength $ppm] cycles"
+    }
+    if {![spice::isnum $t_req]} { error "modelrun::settle_time: request time '$t_req' is not a number" }
+    set last -1; set first -1
+    for {set k 0} {$k < [llength $ppm]} {incr k} {
+        if {[lindex $ref [expr {$k + 1}]] <= $t_req} continue
+        if {$first < 0} { set first $k }
+        if {abs([lindex $ppm $k]) > $tol} { set last $k }
+    }
+    if {$first < 0} { error "modelrun::settle_time: no REF cycle ends after the request at $t_req s" }
+    if {$last < 0} { error "modelrun::settle_time: no cycle after the request lies outside $tol ppm: the frequency did not move" }
+    set held [expr {[llength $ppm] - 1 - $last}]
+    if {$held < $hold} {
+        error "modelrun::settle_time: $held cycles inside $tol ppm after the last one outside (need $hold): not settled within the run"
+    }
+    set te [lindex $ref [expr {$last + 1}]]
+    return [dict create settle_s [expr {$te - $t_req}] t_end $te held $held]
+}
+
+# The logic's log with the word-change columns: lock::read_log's dicts, each with word req ack
+# settled status from the first five further columns. Errors when a line lacks them, or one is
+# not a whole number (req, ack and settled: 0 or 1).
+proc modelrun::word_log {log} {
+    set out {}
+    foreach c $log {
+        set x [dict get $c extra]
+        if {[llength $x] < 5} {
+            error "modelrun::word_log: cycle [dict get $c n] has [llength $x] further columns, not word req ack settled status"
+        }
+        foreach k {word req ack settled status} v [lrange $x 0 4] {
+            if {![string is integer -strict $v] || ($k in {req ack settled} && $v ni {0 1})} {
+                error "modelrun::word_log: cycle [dict get $c n]: $k '$v' is not valid"
+            }
+            dict set c $k $v
+        }
+        lappend out $c
+    }
+    if {![llength $out]} { error "modelrun::word_log: the log is empty" }
+    return $out
+}
+
+# The word requests of a log (modelrun::word_log): for each cycle on which req differs from the
+# cycle before, a dict n, t (ps, that REF fall, on which the manager makes the request), from
+# (the word on that cycle), to (the word on the first later cycle with ack = req) and ack_n (that
+# cycle). Errors on a request never answered.
+proc modelrun::requests {wl} {
+    set out {}
+    for {set i 1} {$i < [llength $wl]} {incr i} {
+        set c [lindex $wl $i]
+        if {[dict get $c req] == [dict get [lindex $wl [expr {$i - 1}]] req]} continue
+        set a -1
+        for {set j $i} {$j < [llength $wl]} {incr j} {
+            if {[dict get [lindex $wl $j] ack] == [dict get $c req]} { set a $j; break }
+        }
+        if {$a < 0} { error "modelrun::requests: the request at cycle [dict get $c n] is never answered" }
+        lappend out [dict create n [dict get $c n] t [dict get $c t] from [dict get $c word] \
+                         to [dict get [lindex $wl $a] word] ack_n [dict get [lindex $wl $a] n]]
+    }
+    return $out
+}
+
+# Whether `settled` rose too early after a request made on cycle n_req: 1 when a cycle from
+# n_req + grace on (the logic sees a request 2 to 3 REF falls after it) and before t_end (s, the
+# frequency's settling) shows settled = 1. Errors when settled never shows 1 after t_end (the
+# flag never rose) or n_req is not in the log.
+proc modelrun::settled_early {wl n_req t_end {grace 4}} {
+    set seen 0; set early 0; set rose 0
+    foreach c $wl {
+        set n [dict get $c n]
+        if {$n == $n_req} { set seen 1 }
+        if {$n < $n_req + $grace} continue
+        set t [expr {[dict get $c t] * 1e-12}]
+        if {[dict get $c settled] == 1} {
+            if {$t < $t_end} { set early 1 } else { set rose 1; break }
+        }
+    }
+    if {!$seen} { error "modelrun::settled_early: cycle $n_req is not in the log" }
+    if {!$rose} { error "modelrun::settled_early: settled never rose after the request at cycle $n_req" }
+    return $early
+}
+
+# Figures of a window [t0, t1] (s) of a run: lock_held (1 when the logic's lock flag is up on
+# every log line in it), phi_max_ui (largest |phi_E| of those lines) and ppm_max (largest
+# |frequency error| of the cycles of `ppm` that lie in it, cycle k from ref(k) to ref(k+1)).
+# Errors on an empty window, no log line or no cycle in it.
+proc modelrun::window_figures {log ref ppm t0 t1} {
+    lock::times "REF edges" $ref
+    lock::times "cycle errors" $ppm any
+    if {[llength $ref] != [llength $ppm] + 1} {
+        error "modelrun::window_figures: [llength $ref] REF edges for [llength $ppm] cycles"
+    }
+    if {![spice::isnum $t0] || ![spice::isnum $t1] || $t1 <= $t0} {
+        error "modelrun::window_figures: window \[$t0, $t1\] is empty"
+    }
+    set held 1; set phi 0.0; set nl 0
+    foreach c $log {
+        set t [expr {[dict get $c t] * 1e-12}]
+        if {$t < $t0 || $t > $t1} continue
+        incr nl
+        if {[dict get $c lock] != 1} { set held 0 }
+        set phi [expr {max($phi, abs([dict get $c phi]))}]
+    }
+    set fmax 0.0; set nk 0
+    for {set k 0} {$k < [llength $ppm]} {incr k} {
+        if {[lindex $ref $k] < $t0 || [lindex $ref [expr {$k + 1}]] > $t1} continue
+        incr nk
+        set fmax [expr {max($fmax, abs([lindex $ppm $k]))}]
+    }
+    if {!$nl} { error "modelrun::window_figures: no log line in \[$t0, $t1\]" }
+    if {!$nk} { error "modelrun::window_figures: no whole REF cycle in \[$t0, $t1\]" }
+    return [dict create lock_held $held phi_max_ui $phi ppm_max $fmax lines $nl cycles $nk]
 }
 
 package provide modelrun 1.0

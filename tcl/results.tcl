@@ -1,5 +1,5 @@
-# results: the README's results table from one signoff run folder
-# rewrites only what lies between the README's two marker lines
+# results: the results table and the power by block from one signoff run folder, written
+# between their marker lines in a document (the datasheet); nothing else in it changes
 package require Tcl 8.6
 package require json
 if {[info commands ::cputime::scan] eq ""} {
@@ -12,6 +12,17 @@ namespace eval results {
     variable model_benches {model jitter}
     variable dash "\u2014"
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pbegin "<!-- power begin -->"
+    variable pend "<!-- power end -->"
+    # block, conditions, bench, figure
+    variable power_sources {
+        {"DCO ring and its bias" "4 GHz codes, settled" dco power_mw}
+        {"bias alone" "4 GHz codes" dco bias_power_mw}
+        {"retimer and integer counter" "4 GHz" clocking counter_power_mw}
+        {"TDC" "one conversion a REF period, fine mode" tdc power_mw}
+        {"output path and duty corrector" "4 GHz, 50% input, 50 fF spine" dcc power_mw}
+        {"logic" "250 MHz, the flow's power report" flow logic_power_mw}
+    }
 }
 
 proc results::slurp {file what} {
@@ -217,16 +228,49 @@ proc results::cpu {dir} {
 
 # `text` with what lies between the marker lines replaced by `table`. Errors unless each
 # marker stands once, alone on its line, the begin marker first.
-proc results::replace {text table} {
-    variable begin; variable end
+proc results::replace {text table {begin ""} {end ""}} {
+    if {$begin eq ""} { set begin $results::begin }
+    if {$end eq ""} { set end $results::end }
     set lines [split $text \n]
     set a [lsearch -all -exact $lines $begin]
     set b [lsearch -all -exact $lines $end]
     if {[llength $a] != 1 || [llength $b] != 1} {
-        error "results: the README needs each of the lines '$begin' and '$end' once ([llength $a] and [llength $b] found)"
+        error "results: the document needs each of the lines '$begin' and '$end' once ([llength $a] and [llength $b] found)"
     }
     if {$b < $a} { error "results: '$end' stands before '$begin'" }
     return [join [concat [lrange $lines 0 $a] [list "" $table ""] [lrange $lines $b end]] \n]
+}
+
+# A figure that a bench printed at a corner (`name = number` in spec/BENCH/CORNER/command.log of
+# the run folder dir). Errors when the log or the figure is missing or not a number.
+proc results::bench_figure {dir bench corner name} {
+    set f [file join $dir spec $bench $corner command.log]
+    set text [results::slurp $f "bench log"]
+    set v ""
+    foreach line [split $text \n] {
+        if {[regexp "^[string map {. \\.} $name] = (\\S+)\$" [string trim $line] -> x]} { set v $x }
+    }
+    if {$v eq ""} { error "results: $f has no line '$name = number'" }
+    if {![results::isnum $v]} { error "results: $f: $name = '$v' is not a number" }
+    return $v
+}
+
+# The power by block, at tt, from the benches that print it: a markdown table. Each source is
+# {block conditions bench figure}; a bench the run did not hold reads "not run".
+proc results::power_table {dir} {
+    variable power_sources; variable dash
+    set L [list "| block | conditions | bench, netlist | mW at tt |" "|---|---|---|---|"]
+    foreach src $power_sources {
+        lassign $src block cond bench name
+        if {![file isdirectory [file join $dir spec $bench]]} {
+            lappend L "| $block | $cond | `$bench`: not run | $dash |"
+            continue
+        }
+        set v [results::bench_figure $dir $bench tt $name]
+        set net [expr {$bench eq "flow" ? "routed layout" : "schematic"}]
+        lappend L "| $block | $cond | `$bench` (`$name`), $net | [format %.4f $v] |"
+    }
+    return [join $L \n]
 }
 
 # The commit of the working tree that holds folder root (the run's own project), marked when it
@@ -237,7 +281,7 @@ proc results::commit {root} {
     return $h
 }
 
-proc results::main {dir readme {limits_file ""} {config_file ""}} {
+proc results::main {dir doc {limits_file ""} {config_file ""}} {
     variable root
     if {$limits_file eq ""} { set limits_file [file join $root signoff adpll.limits.toml] }
     if {$config_file eq ""} { set config_file [file join $root signoff adpll.toml] }
@@ -248,14 +292,18 @@ proc results::main {dir readme {limits_file ""} {config_file ""}} {
     set values [results::read_values [file join $dir spec values.csv] [dict get $limits corners]]
     set cpu [results::cpu $dir]
     set t [results::table $limits $report $values $cpu [results::commit $dir] $dir]
-    set text [results::slurp $readme "README"]
+    set text [results::slurp $doc "document"]
     set new [results::replace $text $t]
-    set fh [open $readme w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $new; close $fh
+    variable pbegin; variable pend
+    if {[string first $pbegin $new] >= 0} {
+        set new [results::replace $new [results::power_table $dir] $pbegin $pend]
+    }
+    set fh [open $doc w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $new; close $fh
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] ni {2 3 4}} {
-        puts stderr "usage: tclsh tcl/results.tcl RUN-FOLDER README.md ?LIMITS-FILE? ?CONFIG-FILE?"; exit 2
+        puts stderr "usage: tclsh tcl/results.tcl RUN-FOLDER docs/datasheet.md ?LIMITS-FILE? ?CONFIG-FILE?"; exit 2
     }
     if {[catch {results::main {*}$::argv} msg]} { puts stderr $msg; exit 1 }
 }

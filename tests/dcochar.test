@@ -154,4 +154,17 @@ test deck-badcode {a band code of 64 fails before any file is written} -setup $S
     dcochar::deck $d t {{63 31 32} {64 0 0}} {ncyc 3 nset 2}
 } -returnCodes error -match glob -result {*not a 6-bit code*}
 
+test model-codes-above {200 ps: band 42 (200.8 ps) is nearest; 0.8 ps slow is one acquisition step up (0.79 ps there)} -body {
+    dcochar::model_codes $M [expr {1.0 / 200e-12}]
+} -result {42 16}
+test model-codes-below {199.2 ps: band 43 (198.8 ps), 0.4 ps fast is one step down} -body {
+    dcochar::model_codes $M [expr {1.0 / 199.2e-12}]
+} -result {43 14}
+test model-codes-clamp {beyond the top band the acquisition code stops at 30} -body {
+    dcochar::model_codes $M [expr {1.0 / 100e-12}]
+} -result {63 30}
+test model-codes-garbled {a frequency that is not a number fails} -body {
+    dcochar::model_codes $M 4GHz
+} -returnCodes error -match glob -result {*not a positive frequency*}
+
 cleanupTests

@@ -220,4 +220,17 @@ test ceiling-zero {a stage delay of zero or below fails} -body {
 test bus-order {bus names are listed MSB first} -body {
     loop::bus qr 3
 } -result {qr3 qr2 qr1 qr0}
+test tdcin-known {REF at 0 and 4 ns, rrd 0.9 ns and 4.3 ns after them (and one before): 900 and 300 ps} -body {
+    lmap x [loop::tdc_inputs {0 4e-9} {-1e-9 0.9e-9 4.3e-9}] {format %.0f [expr {$x * 1e12}]}
+} -result {900 300}
+test tdcin-last {the last REF edge with no rrd after it is left out} -body {
+    lmap x [loop::tdc_inputs {0 4e-9 8e-9} {1.05e-9 5.0e-9}] {format %.0f [expr {$x * 1e12}]}
+} -result {1050 1000}
+test tdcin-none {no rrd after any REF edge fails} -body {
+    loop::tdc_inputs {5e-9} {1e-9}
+} -returnCodes error -match glob -result {*no rrd edge*}
+test trword-corners {the ten-cycle run is at word 8 at ss and 16 elsewhere} -body {
+    list [loop::tr_word ss] [loop::tr_word tt] [loop::tr_word ff]
+} -result {8 16 16}
+
 cleanupTests

@@ -50,6 +50,12 @@ test period-garbled {a band list of five fails} -body {
     modelrun::period [dict replace $dco wband_s {1 2 3 4 5}] 52 13 17
 } -returnCodes error -match glob -result {*wband_s*is not 6 number(s)}
 
+# at band 52, acq 13, trk 17: T = 238.5 ps; one unit faster 238.4 ps; ratio 1.5 / 0.1
+test dco-gains {the period model's tracking gain and step ratio} -body {
+    set g [modelrun::dco_gains $dco 52 13 17]
+    list [near [dict get $g kdco_hz] [expr {1e12 / 238.4 - 1e12 / 238.5}] 1.0] [format %.2f [dict get $g ratio]] \
+        [expr {[dict get $g kdco_hz] > 1.7e6 && [dict get $g kdco_hz] < 1.8e6}]
+} -result {ok 15.00 1}
 test dco-pars {Verilog-A parameters: band weights by bit, pushing} -body {
     set p [modelrun::dco_pars $dco]
     list [dict get $p WB5] [dict get $p WB0] [dict get $p KVDD]
@@ -118,7 +124,13 @@ test phase-missing {a missing log fails} -body {
 
 test steps-ok {steps log: the steps' edges and the end} -body {
     modelrun::read_steps [file join $cases model_steps_ok.log]
-} -result {steps {1069 1269} signs {1 1} done 1469}
+} -result {steps {1069 1269} signs {1 1} done 1469 requests {}}
+test steps-requests {steps log with the manager's requests: time and word} -body {
+    dict get [modelrun::read_steps [file join $cases model_steps_req.log]] requests
+} -result {{12035001.000 8} {13203001.000 16}}
+test steps-request-gap {a request out of order fails} -body {
+    modelrun::read_steps [file join $cases model_steps_req_gap.log]
+} -returnCodes error -match glob -result {*:3: 'request 2 13203001.000 16' does not parse}
 test steps-garbled {a line that does not parse fails} -body {
     modelrun::read_steps [file join $cases model_steps_garbled.log]
 } -returnCodes error -match glob -result {*:2: 'step one 1269 -1' does not parse}
@@ -250,6 +262,190 @@ test identify-short {fewer than 40 samples fail} -body {
 test identify-range {a response ten times too fast has no gain in range} -body {
     modelrun::identify [modelrun::zstep [modelrun::built 10 10 $A $R] 190] $A $R 250e6 {0}
 } -returnCodes error -match glob -result {*at the end of*}
+
+# DCO edges from a phase log: 16 periods of 250 ps a REF cycle from edge 0 at 1000 ps, phase 4.25
+# there: the first edge 0.75 period later (1187.5 ps), then one every 250 ps
+test edges-known {DCO edges read from the phase log} -body {
+    set ph [modelrun::read_phase [file join $cases model_phase_ok.log]]
+    set e [modelrun::dco_edges $ph 0 1 250e6]
+    list [llength $e] [format %.1f [expr {[lindex $e 0] * 1e12}]] [format %.1f [expr {([lindex $e 1] - [lindex $e 0]) * 1e12}]]
+} -result {32 1187.5 250.0}
+test edges-missing {an edge past the phase log fails} -body {
+    modelrun::dco_edges [modelrun::read_phase [file join $cases model_phase_ok.log]] 3 4 250e6
+} -returnCodes error -match glob -result {*REF edge 5 is not in the phase log}
+
+# REF edges every 4 ns from 1 ns; DCO edges of period T from 0.1 ns
+proc edges {T t1 {T2 ""} {tsw 1}} {
+    set e {}; set t 1e-10
+    while {$t < $t1} {
+        lappend e $t
+        set t [expr {$t + (($T2 ne "" && $t >= $tsw) ? $T2 : $T)}]
+    }
+    return $e
+}
+set ref {}
+for {set k 0} {$k <= 10} {incr k} { lappend ref [expr {1e-9 + 4e-9 * $k}] }
+test ppm-known {a DCO 1000 ppm fast at word 16, and 1000 ppm slow} -body {
+    set a [modelrun::cycle_ppm $ref [edges [expr {250e-12 / 1.001}] 50e-9] 16 250e6]
+    set b [modelrun::cycle_ppm $ref [edges [expr {250e-12 / 0.999}] 50e-9] 16 250e6]
+    list [llength $a] [near [lindex $a 0] 1000.0 0.5] [near [lindex $a end] 1000.0 0.5] [near [lindex $b 4] -1000.0 0.5]
+} -result {10 ok ok ok}
+test ppm-word {the same edges against word 8 read twice the frequency} -body {
+    near [lindex [modelrun::cycle_ppm $ref [edges 250e-12 50e-9] 8 250e6] 3] 1e6 1.0
+} -result ok
+test ppm-step {a DCO that moves from 2 to 4 GHz at 15 ns: cycles before, across and after} -body {
+    set p [modelrun::cycle_ppm $ref [edges 500e-12 50e-9 250e-12 15e-9] 16 250e6]
+    list [near [lindex $p 2] -500000 1] [expr {[lindex $p 3] < -1000 && [lindex $p 3] > -500000}] [near [lindex $p 5] 0.0 1]
+} -result {ok 1 ok}
+test ppm-short {a REF edge with no DCO edge after it fails} -body {
+    modelrun::cycle_ppm $ref [edges 250e-12 30e-9] 16 250e6
+} -returnCodes error -match glob -result {*has no DCO edge after it}
+test ppm-garbled {a DCO edge that is not a number fails} -body {
+    modelrun::cycle_ppm $ref [lreplace [edges 250e-12 50e-9] 5 5 x] 16 250e6
+} -returnCodes error -match glob -result {*is not a number}
+
+# 50 cycles of 4 ns from 0; request at 10 ns; outside 500 ppm up to cycle 11 (+600, then -501),
+# so settled at the end of cycle 11: 48 ns, 38 ns after the request
+set sref {}
+for {set k 0} {$k <= 50} {incr k} { lappend sref [expr {4e-9 * $k}] }
+set sppm [concat {0 0 0} [lrepeat 7 -300000] {600 -501} [lrepeat 38 400]]
+test settle-known {settling: the end of the last cycle outside, from the request} -body {
+    set d [modelrun::settle_time $sref $sppm 10e-9]
+    list [format %.1f [expr {[dict get $d settle_s] * 1e9}]] [dict get $d held]
+} -result {38.0 38}
+test settle-sign {outside on the fast side is outside too: +501 in place of -501} -body {
+    set d [modelrun::settle_time $sref [lreplace $sppm 11 11 501] 10e-9]
+    format %.1f [expr {[dict get $d settle_s] * 1e9}]
+} -result 38.0
+test settle-before {cycles outside that end before the request do not count} -body {
+    set d [modelrun::settle_time $sref [lreplace $sppm 0 1 -9000 -9000] 10e-9]
+    format %.1f [expr {[dict get $d settle_s] * 1e9}]
+} -result 38.0
+test settle-hold {fewer cycles inside than asked: not settled within the run} -body {
+    modelrun::settle_time $sref $sppm 10e-9 500 40
+} -returnCodes error -match glob -result {*38 cycles inside 500 ppm*not settled within the run}
+test settle-still {a word that did not move the frequency fails} -body {
+    modelrun::settle_time $sref [lrepeat 50 100] 10e-9
+} -returnCodes error -match glob -result {*did not move}
+test settle-late {a request after the last cycle fails} -body {
+    modelrun::settle_time $sref $sppm 300e-9
+} -returnCodes error -match glob -result {*no REF cycle ends after*}
+test settle-count {edges and cycles that do not match fail} -body {
+    modelrun::settle_time [lrange $sref 0 end-1] $sppm 10e-9
+} -returnCodes error -match glob -result {*50 REF edges for 50 cycles}
+test settle-garbled {a cycle error that is not a number fails} -body {
+    modelrun::settle_time $sref [lreplace $sppm 20 20 nan] 10e-9
+} -returnCodes error -match glob -result {*is not a number}
+
+test words-ok {word-change columns and the two requests: 16 to 8 and back} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    set r [modelrun::requests $wl]
+    list [llength $wl] [dict get [lindex $wl 7] word] [dict get [lindex $wl 7] status] $r
+} -result {24 8 1 {{n 5 t 23001.000 from 16 to 8 ack_n 14} {n 17 t 71001.000 from 8 to 16 ack_n 22}}}
+test words-garbled {settled 2 fails} -body {
+    modelrun::word_log [lock::read_log [file join $cases model_words_garbled.log]]
+} -returnCodes error -match glob -result {*cycle 9: settled '2' is not valid}
+test words-short {a log without the word-change columns fails} -body {
+    modelrun::word_log [lock::read_log [file join $cases model_words_short.log]]
+} -returnCodes error -match glob -result {*has 3 further columns*}
+test words-unanswered {a request never answered fails} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    modelrun::requests [lmap c $wl { if {[dict get $c n] >= 17} { dict set c ack 1 } else { set c } }]
+} -returnCodes error -match glob -result {*at cycle 17 is never answered}
+
+# settled rises on cycle 14 (59001 ps) after the request on cycle 5
+test early-no {settling ends at 50 ns, settled rises after it} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    modelrun::settled_early $wl 5 50e-9
+} -result 0
+test early-yes {settling ends at 60 ns: settled at 59 ns is early} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    modelrun::settled_early $wl 5 60e-9
+} -result 1
+test early-stuck {a flag that never falls is early} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    modelrun::settled_early [lmap c $wl { dict set c settled 1 }] 5 50e-9
+} -result 1
+test early-never {a flag that never rises after settling fails} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    modelrun::settled_early $wl 17 200e-9
+} -returnCodes error -match glob -result {*never rose*}
+test early-missing {a request cycle outside the log fails} -body {
+    set wl [modelrun::word_log [lock::read_log [file join $cases model_words_ok.log]]]
+    modelrun::settled_early $wl 40 50e-9
+} -returnCodes error -match glob -result {*cycle 40 is not in the log}
+
+# log lines at 3001 + 4000 n ps; REF cycles of 4 ns from 1 ns
+set wref {}
+for {set k 0} {$k <= 24} {incr k} { lappend wref [expr {1e-9 + 4e-9 * $k}] }
+set wppm [lrepeat 24 10.0]
+test window-held {cycles 0..6 locked: held, worst phase 0.010 UI} -body {
+    set d [modelrun::window_figures [lock::read_log [file join $cases model_words_ok.log]] $wref $wppm 0 28e-9]
+    list [dict get $d lock_held] [format %.3f [dict get $d phi_max_ui]] [dict get $d lines]
+} -result {1 0.010 7}
+test window-worst {worst phase and frequency errors, the larger first and last, either sign} -body {
+    set log [lock::read_log [file join $cases model_words_ok.log]]
+    set p [lreplace $wppm 8 9 -700.0 300.0]
+    set a [modelrun::window_figures $log $wref $p 30e-9 45e-9]
+    set p [lreplace $wppm 12 13 200.0 -650.0]
+    set b [modelrun::window_figures $log $wref $p 50e-9 58e-9]
+    list [dict get $a lock_held] [dict get $a phi_max_ui] [dict get $a ppm_max] [dict get $b phi_max_ui] [dict get $b ppm_max]
+} -result {0 0.3 700.0 0.25 650.0}
+test window-empty {a window with no log line fails} -body {
+    modelrun::window_figures [lock::read_log [file join $cases model_words_ok.log]] $wref $wppm 200e-9 300e-9
+} -returnCodes error -match glob -result {*no log line*}
+test window-garbled {a cycle error that is not a number fails} -body {
+    modelrun::window_figures [lock::read_log [file join $cases model_words_ok.log]] $wref [lreplace $wppm 3 3 x] 0 28e-9
+} -returnCodes error -match glob -result {*is not a number}
+
+test deck-supply {a supply waveform: PWL from the corner's supply; the bridges keep their levels} -body {
+    set d [modelrun::deck [dict create vdd 0.7 tstop 1e-7 tmax 5e-10 va {T0 1e-10} vvp x.vvp osdi /a/dco.osdi \
+        vdd_pwl {1e-6 0.7 5e-6 0.665}]]
+    list [regexp {Vdd vdd 0 PWL\(0 0.7 1e-6 0.7 5e-6 0.665\)} $d] [regexp {out_high=0.7 } $d]
+} -result {1 1}
+test run-pwl {a supply waveform whose time does not rise fails before it builds anything} -body {
+    modelrun::run [file join [temporaryDirectory] mr] [dict create dco $dco tdc $tdc n_cycles 10 vdd_pwl {2e-6 0.7 1e-6 0.665}]
+} -returnCodes error -match glob -result {*time 1e-6 s does not rise}
+
+# The model bench's word-change figures on a synthetic run: REF rises at 1 + 4 n ns; the DCO at
+# 4 GHz, from REF fall 13 at 2 GHz + 600 ppm, from fall 20 at 2 GHz, from fall 63 at 4 GHz.
+# Requests toggle at 40 ns (to 8) and 240 ns (to 16). Word 8: cycle 19 (77..81 ns) is the last
+# wholly at +600 ppm, so settled at 81 ns, 41 ns after the request; word 16: cycle 63 (253..257 ns)
+# holds the switch, so 257 ns, 17 ns after. settled rises at 123 ns and 323 ns.
+source [file join $here .. bench model.tcl]
+proc synth_run {{early 0}} {
+    set ph {}; set p 0.25; set log {}
+    for {set n 0} {$n <= 140} {incr n} {
+        set f1 [expr {$n <= 13 ? 4e9 : ($n <= 20 ? 2e9 * 1.0006 : ($n <= 63 ? 2e9 : 4e9))}]
+        set f2 [expr {$n < 13 ? 4e9 : ($n < 20 ? 2e9 * 1.0006 : ($n < 63 ? 2e9 : 4e9))}]
+        lappend ph [list $n [expr {1000.0 + 4000.0 * $n}] $p [expr {1e12 / $f1}]]
+        set p [expr {$p + 2e-9 * $f1 + 2e-9 * $f2}]
+        if {$n == 140} break
+        set word [expr {$n < 13 || $n >= 63 ? 16 : 8}]
+        set req [expr {$n >= 10 && $n < 60}]
+        set ack [expr {$n >= 28 && $n < 75}]
+        set st [expr {$n < 12 || ($n >= 30 && $n < 62) || $n >= 80 || ($early && $n == 18)}]
+        lappend log [dict create n $n t [expr {3001.0 + 4000.0 * $n}] phi 0.0 fine 16 gear 0 lock $st q 0 d 0 \
+            extra [list $word $req $ack $st [expr {1 - $st}]]]
+    }
+    return [list $log $ph [dict create steps {} signs {} done -1 requests {{40000.000 8} {240000.000 16}}]]
+}
+test bench-words {word-change figures: settling from each request, settled not early} -body {
+    lassign [synth_run] log ph st
+    model_bench::words $log $ph $st 250e6
+} -output "settle_down_us = 0.0410\nsettled_early_down = 0\nsettle_up_us = 0.0170\nsettled_early_up = 0\n"
+test bench-words-early {settled up at 75 ns, before 81 ns: early} -body {
+    lassign [synth_run 1] log ph st
+    model_bench::words $log $ph $st 250e6
+} -output "settle_down_us = 0.0410\nsettled_early_down = 1\nsettle_up_us = 0.0170\nsettled_early_up = 0\n"
+test bench-words-swapped {requests in the other order (8 asked second) fail} -body {
+    lassign [synth_run] log ph st
+    model_bench::words $log $ph [dict replace $st requests {{40000.000 16} {240000.000 8}}] 250e6
+} -returnCodes error -match glob -result {*request down asked for word 16*}
+test bench-words-one {a run with one request fails} -body {
+    lassign [synth_run] log ph st
+    model_bench::words $log $ph [dict replace $st requests {{40000.000 8}}] 250e6
+} -returnCodes error -match glob -result {*1 word requests made and 2 seen*}
 
 test run-opts {a run without n_cycles fails before it builds anything} -body {
     modelrun::run [file join [temporaryDirectory] mr] [dict create dco $dco tdc $tdc]

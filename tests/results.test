@@ -159,4 +159,32 @@ test main-nolog {a run folder without command logs fails} -setup {
         [file join $cases results_config.toml]
 } -cleanup { removeDirectory results_nolog } -returnCodes error -match glob -result {*no bench logs*}
 
+set PW [file join [file dirname [file normalize [info script]]] cases results_power]
+test benchfig-known {a bench's figure from its log; a comment line with the same words is not one} -body {
+    results::bench_figure $PW tdc tt power_mw
+} -result 0.0417
+test benchfig-last {a figure printed twice reads its last value} -body {
+    results::bench_figure $PW dcc tt power_mw
+} -result 0.2000
+test benchfig-garbled {a figure that is not a number fails} -body {
+    results::bench_figure $PW loop tt power_mw
+} -returnCodes error -match glob -result {*not a number*}
+test benchfig-missing {a figure the bench did not print fails} -body {
+    results::bench_figure $PW dco tt counter_power_mw
+} -returnCodes error -match glob -result {*no line 'counter_power_mw = number'*}
+test benchfig-nolog {a bench folder without its log fails} -body {
+    results::bench_figure $PW dco ss power_mw
+} -returnCodes error -match glob -result {*missing*}
+test power-table-garbled {the power table fails on a garbled figure (a source on the loop's log)} -body {
+    set keep $results::power_sources
+    lappend results::power_sources {"all" "locked" loop power_mw}
+    set r [catch {results::power_table $PW} msg]
+    set results::power_sources $keep
+    list $r [string match {*not a number*} $msg]
+} -result {1 1}
+test power-table-rows {one row a source, an absent bench "not run"} -body {
+    set t [split [results::power_table $PW] \n]
+    list [llength $t] [lindex $t 2] [lindex $t end]
+} -result [list 8 {| DCO ring and its bias | 4 GHz codes, settled | `dco` (`power_mw`), schematic | 1.1388 |} "| logic | 250 MHz, the flow's power report | `flow`: not run | \u2014 |"]
+
 cleanupTests

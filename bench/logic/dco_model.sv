@@ -12,6 +12,8 @@ module dco_model #(
   parameter real WACQ = 1.5,     // ps a connected acquisition LSB
   parameter real WTRK = 0.09,    // ps a connected tracking unit
   parameter real FTRIM_PPM = 0.0,
+  parameter real KVDD_PPM_MV = 2000.0, // supply pushing, the DCO bench's order (kvdd_ppm_mv)
+  parameter real KT_PPM_C = -500.0,    // temperature: assumed, no bench measures it
   parameter real PH0  = 0.0,     // cycles, at T_PH0
   parameter real T_PH0 = -1.0,   // ps: the bench sets the phase to PH0 then (negative: at the start)
   parameter real T_SAMPLE = 500.0
@@ -21,6 +23,8 @@ module dco_model #(
   input  wire [4:0]  acq,
   input  wire [31:0] trk,
   input  real        drift_ppm,
+  input  real        dvdd_mv,    // supply and temperature against the calibration's
+  input  real        dtemp_c,
   output wire [31:0] ph_q,
   output wire [23:0] per_q
 );
@@ -51,10 +55,10 @@ module dco_model #(
     per_r = (tp > 0.0 && tp < 3999.0) ? 24'($rtoi(tp / 1000.0 * 4194304.0 + 0.5)) : 24'h0;
   endtask
 
-  always @(en or band or acq or trk or drift_ppm) begin
+  always @(en or band or acq or trk or drift_ppm or dvdd_mv or dtemp_c) begin
     advance();
     if (en === 1'b1 && (^{band, acq, trk}) !== 1'bx) begin
-      tp = period(band, acq, trk) / (1.0 + 1e-6 * (FTRIM_PPM + drift_ppm));
+      tp = period(band, acq, trk) / (1.0 + 1e-6 * (FTRIM_PPM + drift_ppm + KVDD_PPM_MV * dvdd_mv + KT_PPM_C * dtemp_c));
       f  = 1.0 / tp;
     end else begin
       tp = 0.0;

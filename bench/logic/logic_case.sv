@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 module logic_case #(
   parameter string NAME   = "cold16",
-  parameter int  KIND     = 0,       // 0 lock, 1 jump and recovery, 2 calibration fails, 3 drift
+  parameter int  KIND     = 0,       // 0 lock, 1 jump and recovery, 2 calibration fails, 3 drift,
+                                     // 4..8 word changes (below)
   parameter int  COLD     = 1,       // 1 cold start, 0 preset start
   parameter int  FCW      = 16,
   parameter int  BAND     = 32, ACQ = 16, TRK = 16,   // presets (and the cold start's seeds)
@@ -23,7 +24,20 @@ module logic_case #(
   parameter real WB0 = 9.0, WACQ = 1.5, WTRK = 0.09, FTRIM_PPM = 0.0,
   // TDC (ps) and its offsets in fine steps, which the logic's constants match
   parameter real T_S = 24.0, DELTA = 5.5, TDC_OFF = 0.95,
-  parameter real TDC_SPREAD = 0.0    // the TDC's own offsets: TDC_OFF + TDC_SPREAD * v(c, parity)
+  parameter real TDC_SPREAD = 0.0,   // the TDC's own offsets: TDC_OFF + TDC_SPREAD * v(c, parity)
+  // word changes: 4 the words in turn, each held HOLD cycles; 5 each request GAP..GAP+3 cycles
+  // after the last answer; 6 words outside 8..16, then the last word; 7 a request at cycle REQ_AT
+  // (calibration); 8 supply and temperature drifting at FCW for DRIFT_CYC cycles, then the words
+  parameter int  FILL     = 0,       // the logic searches every word at start-up
+  parameter int  PTABLE   = 0,       // table registers (and CODES) from the period model
+  parameter int  NW       = 0,       // words requested, WORDS[5i +: 5]
+  parameter logic [79:0] WORDS = '0,
+  parameter int  HOLD     = 100,
+  parameter int  GAP      = 2,
+  parameter int  REQ_AT   = 600,
+  parameter real DVDD0    = 0.0,     // KIND 8: supply at the start and at the ramp's end (mV)
+  parameter real DVDD1    = 0.0,
+  parameter real DTEMP1   = 0.0      // KIND 8: temperature change over the ramp (degrees C)
 ) (
   output bit done,
   output int fails,
@@ -75,16 +89,18 @@ module logic_case #(
   // the loop
   logic [3:0] m; logic [5:1] qm; logic [7:0] qr; logic [4:0] q; logic rrd;
   logic [5:0] band; logic [4:0] acq; logic [31:0] trk;
-  logic en, fine_en, lock, lol, settled, cal_fail;
+  logic en, fine_en, lock, lol, settled, cal_fail, pm_ack, pm_req = 1'b0;
+  logic [4:0] pm_word = 5'd16, word; logic [1:0] wstat;
   logic signed [16:0] phi_e; logic [5:0] fine;
   wire [31:0] ph_q; wire [23:0] per_q;
-  real drift = 0.0;
+  real drift = 0.0, dvdd = DVDD0, dtemp = 0.0;
 
   adpll_ctrl u_ctrl (
     .clk_ref(ref_ck), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .m(m), .qm(qm), .qr(qr), .q(q),
     .band(band), .acq(acq), .trk(trk), .en(en), .fine_en(fine_en), .lock(lock), .lol(lol),
-    .settled(settled), .cal_fail(cal_fail), .phi_e(phi_e), .fine(fine));
+    .settled(settled), .cal_fail(cal_fail), .pm_word(pm_word), .pm_req(pm_req), .pm_ack(pm_ack),
+    .wstat(wstat), .word(word), .phi_e(phi_e), .fine(fine));
 
   // unequal offsets of the TDC, word 2c + parity; the logic's seeds are all TDC_OFF
   function automatic real v_off(int j);
@@ -104,11 +120,12 @@ module logic_case #(
 
   dco_model #(.T0(T0), .WB5(WB5), .WB4(WB4), .WB3(WB3), .WB2(WB2), .WB1(WB1), .WB0(WB0),
     .WACQ(WACQ), .WTRK(WTRK), .FTRIM_PPM(FTRIM_PPM))
-    u_dco (.en(en), .band(band), .acq(acq), .trk(trk), .drift_ppm(drift), .ph_q(ph_q), .per_q(per_q));
+    u_dco (.en(en), .band(band), .acq(acq), .trk(trk), .drift_ppm(drift), .dvdd_mv(dvdd), .dtemp_c(dtemp), .ph_q(ph_q), .per_q(per_q));
 
   // record a line a REF cycle: phase error, codes, flags, the DCO's phase at the REF edge
   real    phis[$], dph[$];
   int     codes[$], locks[$], lols[$], states[$], acqs[$];
+  real    epsf[$];     // fractional part of eps, UI
   real    ph_last = 0.0, ph_unw = 0.0;
   logic [4:0] acq_last = '0;
   bit     acq_was_track = 0;
@@ -132,6 +149,7 @@ module logic_case #(
     #1;
     phis.push_back(p_edge);
     codes.push_back(fine); locks.push_back(lock); lols.push_back(lol);
+    epsf.push_back($itor(u_ctrl.u_pd.eps) / 4096.0 - $floor($itor(u_ctrl.u_pd.eps) / 4096.0));
     states.push_back(u_ctrl.state); acqs.push_back(acq);
     if (lock && lock_at < 0) lock_at = n_ref;
     if (lol && lol_at < 0) lol_at = n_ref;
@@ -160,8 +178,119 @@ module logic_case #(
   function automatic real ferr_ppm();
     real s = 0.0;
     for (int i = dph.size() - 32; i < dph.size(); i++) s += dph[i];
-    return (s / 32.0 / FCW - 1.0) * 1e6;
+    return (s / 32.0 / word - 1.0) * 1e6;
   endfunction
+
+  // band and acquisition code of the period model nearest word nw at tracking 16 (band * 32 + acq)
+  function automatic int best_codes(int nw);
+    real e, be, tp;
+    int  bc;
+    be = 1.0e9; bc = 0;
+    for (int b = 0; b < 64; b++) for (int a = 0; a < 32; a++) begin
+      tp = T0 + WB5 * (1 - b[5]) + WB4 * (1 - b[4]) + WB3 * (1 - b[3]) + WB2 * (1 - b[2])
+         + WB1 * (1 - b[1]) + WB0 * (1 - b[0]) + WACQ * (31 - a) + WTRK * 16;
+      e = tp / (1.0 + 1e-6 * FTRIM_PPM) - T_REF / nw;
+      if (e < 0.0) e = -e;
+      if (e < be) begin be = e; bc = b * 32 + a; end
+    end
+    return bc;
+  endfunction
+
+  // word changes as the power manager makes them: word and toggle 1 ns after a REF fall
+  int n_req = 0, n_ans = 0, worst_took = 0, ans_at = -1;
+  task automatic change(input logic [4:0] w, input int limit);
+    int t0, took, sett_low, first_low, eps_n;
+    logic [4:0] w0; logic [5:0] b0; logic [4:0] a0;
+    bit out_of_range, stayed, ok, was_settled;
+    real fe, em;
+    out_of_range = w < 8 || w > 16;
+    w0 = word; b0 = band; a0 = acq;
+    @(negedge ref_ck); #1000;
+    pm_word = w; pm_req = ~pm_req; n_req++;
+    t0 = n_ref; sett_low = 0; first_low = -1; stayed = 1; was_settled = settled;
+    // bounded: an answer, or the limit
+    while (pm_ack != pm_req && n_ref - t0 < limit) begin
+      @(negedge ref_ck); #1;
+      if (!settled && first_low < 0) first_low = n_ref - t0;
+      if (!settled) sett_low++;
+      if (pm_ack == pm_req) break;
+      if (!out_of_range && (n_ref - t0 >= 3) && wstat != 2'd1 && wstat != 2'd3) stayed = 0;
+    end
+    took = n_ref - t0;
+    if (pm_ack == pm_req) begin n_ans++; ans_at = n_ref; end
+    // a request made during calibration: its time counts from the end of calibration
+    if (KIND == 7 && go_at > t0) took = n_ref - go_at;
+    if (out_of_range) begin
+      // refused: answered within the synchroniser's two edges, nothing changed
+      repeat (2) begin @(negedge ref_ck); #1; if (!settled) sett_low++; end
+      ok = pm_ack == pm_req && took <= 3 && wstat == 2'd2 && word == w0 && band == b0 && acq == a0 &&
+           sett_low == 0 && lock;
+      check($sformatf("refused-%0d", w), ok, $sformatf("ack %b req %b after %0d cycles, status %0d, word %0d, band %0d acq %0d (were %0d %0d), settled low %0d cycles, lock %b",
+            pm_ack, pm_req, took, wstat, word, band, acq, b0, a0, sett_low, lock));
+    end else begin
+      fe = ferr_ppm();
+      em = 0.0; eps_n = 0;
+      for (int i = epsf.size() - 16; i < epsf.size(); i++) begin em += epsf[i]; eps_n++; end
+      em = em / eps_n;
+      if (took > worst_took) worst_took = took;
+      // S2: settled falls when the request reaches the second flop, stays low until the answer
+      ok = pm_ack == pm_req && took <= 250 && lock && settled && !lol && word == w && wstat == 2'd0 &&
+           (was_settled ? first_low == 2 : first_low >= 1) && stayed && fine != 0 && fine != 32 && fe < 500.0 && fe > -500.0;
+      check($sformatf("change-%0d-%0d", w0, w), ok,
+            $sformatf("answer after %0d cycles (limit 250), lock %b settled %b lol %b word %0d status %0d, settled fell at %0d, status held %b, code %0d, %0.1f ppm",
+                      took, lock, settled, lol, word, wstat, first_low, stayed, fine, fe));
+      // S5: the loop pulled in the fraction, so eps sits mid-way between the retimer's wraps
+      check($sformatf("rezero-eps-%0d-%0d", w0, w), em > 0.375 && em < 0.625,
+            $sformatf("mean fraction of eps %0.3f over the last 16 cycles", em));
+      $display("NOTE %s word %0d to %0d: answered after %0d cycles, band %0d acq %0d code %0d, eps %0.3f, %0.1f ppm",
+               NAME, w0, w, took, band, acq, fine, em, fe);
+    end
+  endtask
+
+  task automatic changes();
+    int lim;
+    lim = (KIND == 7) ? N_CYC : 400;
+    if (KIND == 7) begin
+      while (n_ref < REQ_AT) @(negedge ref_ck);
+      check("calibrating", u_ctrl.state != 4'd11 && u_ctrl.state != 4'd0, $sformatf("state %0d at the request", u_ctrl.state));
+      fork
+        change(WORDS[4:0], lim);
+        begin
+          // waiting: status 3 until the calibration ends
+          repeat (4) @(negedge ref_ck); #1;
+          check("waiting", wstat == 2'd3 && pm_ack != pm_req, $sformatf("status %0d, ack %b req %b", wstat, pm_ack, pm_req));
+        end
+      join
+      check("after-calibration", go_at > REQ_AT && ans_at > go_at, $sformatf("tracking from %0d, answer at %0d", go_at, ans_at));
+      return;
+    end
+    wait (lock_at >= 0 || n_ref >= N_CYC);
+    repeat (HOLD) @(negedge ref_ck);
+    if (KIND == 8) begin
+      $display("NOTE %s supply %0.0f to %0.0f mV, temperature %0.0f C, over %0d cycles from cycle %0d",
+               NAME, DVDD0, DVDD1, DTEMP1, DRIFT_CYC, n_ref);
+      for (int i = 1; i <= DRIFT_CYC && n_ref < N_CYC; i++) begin
+        @(negedge ref_ck);
+        dvdd  = DVDD0 + (DVDD1 - DVDD0) * i / DRIFT_CYC;
+        dtemp = DTEMP1 * i / DRIFT_CYC;
+      end
+      repeat (HOLD) @(negedge ref_ck);
+    end
+    for (int i = 0; i < NW && n_ref < N_CYC; i++) begin
+      real i_go;
+      change(WORDS[5 * i +: 5], lim);
+      if (KIND == 8) begin
+        // the entry's miss: integrator now against the one loaded at the change
+        i_go = $itor(u_ctrl.i_go) / 65536.0;
+        check("stale-entry", $itor(u_ctrl.integ) / 65536.0 - i_go < 8.0 && $itor(u_ctrl.integ) / 65536.0 - i_go > -8.0,
+              $sformatf("integrator %0.2f, loaded %0.2f tracking LSBs", $itor(u_ctrl.integ) / 65536.0, i_go));
+        $display("NOTE %s entry of word %0d missed by %0.2f tracking LSBs", NAME, WORDS[5 * i +: 5],
+                 $itor(u_ctrl.integ) / 65536.0 - i_go);
+      end
+      if (KIND == 5) repeat (GAP + i % 4) @(negedge ref_ck);
+      else repeat (HOLD) @(negedge ref_ck);
+    end
+  endtask
 
   int  last_bad;
   real kt, kc, fe, tg, worst, mean_e, kcf_c;
@@ -181,7 +310,12 @@ module logic_case #(
     #1000;
     // firmware: presets, seeds, limits, then CTRL
     wr(6'h01, 32'(FCW));
-    wr(6'h02, {10'b0, 6'(TRK), 3'b0, 5'(ACQ), 2'b0, 6'(BAND)});
+    if (PTABLE) begin
+      for (int w = 8; w <= 16; w++)
+        wr(6'h13 + 6'(w - 8), {10'b0, 6'd16, 3'b0, 5'(best_codes(w) % 32), 2'b0, 6'(best_codes(w) / 32)});
+      wr(6'h02, {10'b0, 6'd16, 3'b0, 5'(best_codes(FCW) % 32), 2'b0, 6'(best_codes(FCW) / 32)});
+    end else
+      wr(6'h02, {10'b0, 6'(TRK), 3'b0, 5'(ACQ), 2'b0, 6'(BAND)});
     wr(6'h06, 32'(rnd(SEED_KCF * T_S / DELTA * 256.0)));
     wr(6'h07, 32'(rnd(268435456.0 / (SEED_TREF * T_REF / DELTA))));
     wr(6'h08, 32'(rnd(250.0e6 / K_DCO_HZ * 256.0)));
@@ -190,7 +324,7 @@ module logic_case #(
     wr(6'h12, 32'(rnd(ACQ_RATIO * 256.0)));
     rd(6'h10);
     check("register-readback", rv == {16'(rnd(K_MAX)), 16'd16}, $sformatf("KLIM reads %h", rv));
-    wr(6'h00, {30'b0, (COLD == 0), 1'b1});
+    wr(6'h00, {25'b0, (FILL != 0), 4'b0, (COLD == 0), 1'b1});
     // the run
     if (KIND == 1) begin
       wait (lock_at >= 0 || n_ref >= N_CYC);
@@ -206,6 +340,11 @@ module logic_case #(
         @(negedge ref_ck);
         drift = -DRIFT_PPM * i / DRIFT_CYC;
       end
+    end
+    if (KIND >= 4) begin
+      changes();
+      check("answers", n_ans == n_req && n_req == NW, $sformatf("%0d requests of %0d made, %0d answered", n_req, NW, n_ans));
+      $display("NOTE %s %0d requests, %0d answered, the slowest after %0d cycles", NAME, n_req, n_ans, worst_took);
     end
     while (n_ref < N_CYC) @(negedge ref_ck);
     #10;
@@ -232,7 +371,7 @@ module logic_case #(
             $sformatf("last 32 cycles: |phi| or rail at %0d; lock %b lol %b", last_bad, lock, lol));
       fe = ferr_ppm();
       check("frequency", fe < 500.0 && fe > -500.0, $sformatf("%0.1f ppm over the last 32 cycles", fe));
-      if (COLD) begin
+      if (COLD && KIND < 4) begin
         kt = k_true();
         kc = $itor(u_ctrl.k_cal) / 256.0;
         check("gain", kc > 0.9 * kt && kc < 1.1 * kt, $sformatf("k %0.1f against the DCO's %0.1f", kc, kt));
@@ -289,7 +428,7 @@ module logic_case #(
         $display("NOTE %s peak |phi_E| %0.4f UI at cycle %0d during the ramp (loss threshold 0.25)",
                  NAME, drift_pk, drift_pk_at);
       $display("NOTE %s band %0d acq %0d trk %0d k %0.1f (DCO %0.1f) ratio %0.2f T_ref/delta %0.2f K_cf %0.3f (TDC %0.3f) lock at %0d, go at %0d, %0d acquisition steps, %0.1f ppm",
-               NAME, band, acq, fine, $itor(u_ctrl.k_act) / 256.0, k_true(),
+               NAME, band, acq, fine, $itor(u_ctrl.k_word) / 256.0, k_true(),
                $itor(u_ctrl.ratio_act) / 256.0, 268435456.0 / $itor(u_ctrl.tref_act),
                $itor(u_ctrl.u_seq.kcf_act) / 256.0, T_S / DELTA, lock_at, go_at, acq_steps, ferr_ppm());
     end

@@ -7,7 +7,8 @@ module tb_reset;
   logic [31:0] bus_wdata = '0, bus_rdata;
   logic [3:0] m; logic [5:1] qm; logic [7:0] qr; logic [4:0] q; logic rrd;
   logic [5:0] band; logic [4:0] acq; logic [31:0] trk;
-  logic en, fine_en, lock, lol, settled, cal_fail;
+  logic en, fine_en, lock, lol, settled, cal_fail, pm_ack, pm_req = 1'b0;
+  logic [4:0] pm_word = 5'd16, word; logic [1:0] wstat;
   logic signed [16:0] phi_e; logic [5:0] fine;
   wire [31:0] ph_q; wire [23:0] per_q;
   real drift = 0.0;
@@ -19,15 +20,21 @@ module tb_reset;
     .clk_ref(ref_ck), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .m(m), .qm(qm), .qr(qr), .q(q),
     .band(band), .acq(acq), .trk(trk), .en(en), .fine_en(fine_en), .lock(lock), .lol(lol),
-    .settled(settled), .cal_fail(cal_fail), .phi_e(phi_e), .fine(fine));
+    .settled(settled), .cal_fail(cal_fail), .pm_word(pm_word), .pm_req(pm_req), .pm_ack(pm_ack),
+    .wstat(wstat), .word(word), .phi_e(phi_e), .fine(fine));
   tdc_behav u_tdc (.ref_ck(ref_ck), .en(en), .fine_en(fine_en), .din_ph(ph_q), .din_per(per_q),
     .m(m), .qm(qm), .qr(qr), .q(q), .rrd(rrd));
-  dco_model u_dco (.en(en), .band(band), .acq(acq), .trk(trk), .drift_ppm(drift), .ph_q(ph_q), .per_q(per_q));
+  dco_model u_dco (.en(en), .band(band), .acq(acq), .trk(trk), .drift_ppm(drift), .dvdd_mv(0.0), .dtemp_c(0.0), .ph_q(ph_q), .per_q(per_q));
 
   // every output, with its name
-  localparam int NB = 6 + 5 + 32 + 6 + 32 + 17 + 6;
-  wire [NB-1:0] outs = {band, acq, trk, en, fine_en, lock, lol, settled, cal_fail, bus_rdata, phi_e, fine};
+  localparam int NB = 6 + 5 + 32 + 6 + 32 + 17 + 6 + 8;
+  wire [NB-1:0] outs = {band, acq, trk, en, fine_en, lock, lol, settled, cal_fail, bus_rdata, phi_e, fine,
+                        pm_ack, wstat, word};
   function automatic string bit_name(int i);
+    if (i == 7) return "pm_ack";
+    if (i >= 5 && i < 7) return $sformatf("wstat[%0d]", i - 5);
+    if (i < 5) return $sformatf("word[%0d]", i);
+    i = i - 8;
     if (i >= NB - 6)  return $sformatf("band[%0d]", i - (NB - 6));
     if (i >= NB - 11) return $sformatf("acq[%0d]", i - (NB - 11));
     if (i >= NB - 43) return $sformatf("trk[%0d]", i - (NB - 43));
@@ -73,6 +80,10 @@ module tb_reset;
     wr(6'h00, 32'h1);
     wait (u_ctrl.state == 4'd11); #200000 pulse(900);      // in tracking
     wr(6'h00, 32'h3);                           // preset start
+    repeat (20) @(negedge ref_ck);
+    #1000 pm_word = 5'd8; pm_req = ~pm_req;     // a word change
+    wait (u_ctrl.state == 4'd10); #2300 pulse(1100);       // in its re-zero
+    wr(6'h00, 32'h3);
     repeat (100) @(negedge ref_ck);
     n = 0;
     for (int i = 0; i < NB; i++) if (bad[i]) begin n++; $display("unknown: %s", bit_name(i)); end

@@ -38,7 +38,23 @@ module adpll_cosim #(
   parameter real K_MAX       = 4000.0,
   parameter real REACH_UI    = 0.5,       // cold start: frequency error (UI a REF cycle) beyond reach at a bank end
   parameter LOG              = "",        // when set: a line a REF cycle: n t/ps phi_E fine gear lock q D
-  parameter CAL_LOG          = ""         // when set: the cold start's results, and each first-rotation code
+  parameter CAL_LOG          = "",        // when set: the cold start's results, and each first-rotation code
+  // per-word table: searched at start-up (FILL 1), else these entries (the start word's: BAND ACQ TRK)
+  parameter int  FILL        = 0,
+  parameter int  TBL_BAND_8 = 32, TBL_BAND_9 = 32, TBL_BAND_10 = 32, TBL_BAND_11 = 32, TBL_BAND_12 = 32,
+  parameter int  TBL_BAND_13 = 32, TBL_BAND_14 = 32, TBL_BAND_15 = 32, TBL_BAND_16 = 32,
+  parameter int  TBL_ACQ_8 = 16, TBL_ACQ_9 = 16, TBL_ACQ_10 = 16, TBL_ACQ_11 = 16, TBL_ACQ_12 = 16,
+  parameter int  TBL_ACQ_13 = 16, TBL_ACQ_14 = 16, TBL_ACQ_15 = 16, TBL_ACQ_16 = 16,
+  parameter int  TBL_TRK_8 = 16, TBL_TRK_9 = 16, TBL_TRK_10 = 16, TBL_TRK_11 = 16, TBL_TRK_12 = 16,
+  parameter int  TBL_TRK_13 = 16, TBL_TRK_14 = 16, TBL_TRK_15 = 16, TBL_TRK_16 = 16,
+  // power manager's requests: REQ_N of them, request i at log cycle REQ_CYC_i (REQ_REL 1: that
+  // many cycles after the previous request's word settled) and once the previous one is answered
+  parameter int  REQ_N       = 0,
+  parameter int  REQ_REL     = 0,
+  parameter int  REQ_CYC_0 = 0, REQ_CYC_1 = 0, REQ_CYC_2 = 0, REQ_CYC_3 = 0,
+  parameter int  REQ_CYC_4 = 0, REQ_CYC_5 = 0, REQ_CYC_6 = 0, REQ_CYC_7 = 0,
+  parameter int  REQ_WORD_0 = 16, REQ_WORD_1 = 16, REQ_WORD_2 = 16, REQ_WORD_3 = 16,
+  parameter int  REQ_WORD_4 = 16, REQ_WORD_5 = 16, REQ_WORD_6 = 16, REQ_WORD_7 = 16
 ) (
   input  wire [23:0] din,
   // ivlng keeps a port in one 32-bit word: the 47-bit output is two ports
@@ -96,6 +112,53 @@ module adpll_cosim #(
   if (REACH_Q < 1 || REACH_Q > 65535) begin : g_reach $error("REACH_UI does not fit Q4.12"); end
   if (KMIN_Q < 1 || KMAX_Q > 65535 || KMIN_Q > KMAX_Q) begin : g_klim $error("K_MIN, K_MAX out of range"); end
   if (!OFF_FIT) begin : g_off $error("an offset OFF_* does not fit Q4.6 (-8 .. 8 fine steps)"); end
+  function automatic int tb_b(input int i);
+    case (i)
+      0: return TBL_BAND_8;  1: return TBL_BAND_9;  2: return TBL_BAND_10; 3: return TBL_BAND_11;
+      4: return TBL_BAND_12; 5: return TBL_BAND_13; 6: return TBL_BAND_14; 7: return TBL_BAND_15;
+      default: return TBL_BAND_16;
+    endcase
+  endfunction
+  function automatic int tb_a(input int i);
+    case (i)
+      0: return TBL_ACQ_8;  1: return TBL_ACQ_9;  2: return TBL_ACQ_10; 3: return TBL_ACQ_11;
+      4: return TBL_ACQ_12; 5: return TBL_ACQ_13; 6: return TBL_ACQ_14; 7: return TBL_ACQ_15;
+      default: return TBL_ACQ_16;
+    endcase
+  endfunction
+  function automatic int tb_t(input int i);
+    case (i)
+      0: return TBL_TRK_8;  1: return TBL_TRK_9;  2: return TBL_TRK_10; 3: return TBL_TRK_11;
+      4: return TBL_TRK_12; 5: return TBL_TRK_13; 6: return TBL_TRK_14; 7: return TBL_TRK_15;
+      default: return TBL_TRK_16;
+    endcase
+  endfunction
+  function automatic int rq_c(input int i);
+    case (i)
+      0: return REQ_CYC_0; 1: return REQ_CYC_1; 2: return REQ_CYC_2; 3: return REQ_CYC_3;
+      4: return REQ_CYC_4; 5: return REQ_CYC_5; 6: return REQ_CYC_6; default: return REQ_CYC_7;
+    endcase
+  endfunction
+  function automatic int rq_w(input int i);
+    case (i)
+      0: return REQ_WORD_0; 1: return REQ_WORD_1; 2: return REQ_WORD_2; 3: return REQ_WORD_3;
+      4: return REQ_WORD_4; 5: return REQ_WORD_5; 6: return REQ_WORD_6; default: return REQ_WORD_7;
+    endcase
+  endfunction
+  function automatic bit tbl_fits();
+    for (int i = 0; i < 9; i++)
+      if (tb_b(i) < 0 || tb_b(i) > 63 || tb_a(i) < 0 || tb_a(i) > 31 || tb_t(i) < 0 || tb_t(i) > 32) return 0;
+    return 1;
+  endfunction
+  function automatic bit req_fits();
+    for (int i = 0; i < 8; i++) if (rq_c(i) < 0 || rq_w(i) < 0 || rq_w(i) > 31) return 0;
+    return 1;
+  endfunction
+  if (FILL != 0 && FILL != 1) begin : g_fill $error("FILL must be 0 or 1"); end
+  if (!tbl_fits()) begin : g_tbl $error("a TBL_* entry does not fit its register (band 0..63, acq 0..31, trk 0..32)"); end
+  if (REQ_N < 0 || REQ_N > 8 || (REQ_REL != 0 && REQ_REL != 1) || !req_fits()) begin : g_req
+    $error("REQ_N (0..8), REQ_REL (0, 1), REQ_CYC_i (>= 0) or REQ_WORD_i (0..31) does not fit");
+  end
 
   wire        clk_ref = din[23];
   // Reset: the input, or the start of the simulation (a port that ngspice has not yet
@@ -112,7 +175,10 @@ module adpll_cosim #(
   logic [5:0]  band;
   logic [4:0]  acq;
   logic [31:0] trk;
-  logic en, fine_en, lock, lol, settled, cal_fail;
+  logic en, fine_en, lock, lol, settled, cal_fail, pm_ack;
+  logic [4:0] pm_word = 5'(FCW), word;
+  logic       pm_req = 1'b0;
+  logic [1:0] wstat;
   logic signed [16:0] phi_e;
   logic [5:0] fine;
   logic        bus_clk = 1'b0, bus_we = 1'b0;
@@ -124,7 +190,8 @@ module adpll_cosim #(
     .clk_ref(clk_ref), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .m(m), .qm(qm), .qr(qr), .q(qcnt),
     .band(band), .acq(acq), .trk(trk), .en(en), .fine_en(fine_en), .lock(lock), .lol(lol),
-    .settled(settled), .cal_fail(cal_fail), .phi_e(phi_e), .fine(fine));
+    .settled(settled), .cal_fail(cal_fail), .pm_word(pm_word), .pm_req(pm_req), .pm_ack(pm_ack),
+    .wstat(wstat), .word(word), .phi_e(phi_e), .fine(fine));
 
   assign {dout_hi, dout_lo} = {en, fine_en, band, acq, trk, lock, lol};
 
@@ -150,30 +217,51 @@ module adpll_cosim #(
     wr(6'h10, {16'(KMAX_Q), 16'(KMIN_Q)});
     wr(6'h11, 32'(REACH_Q));
     wr(6'h12, 32'(RATIO_Q));
-    // CTRL last: start, preset, gear off, coarse override
-    wr(6'h00, {26'b0, 1'b0, (FINE_EN == 0), 1'b0, (GEAR_OFF != 0), (MODE == 1), 1'b1});
+    for (int i = 0; i < 9; i++) wr(6'h13 + 6'(i), {10'b0, 6'(tb_t(i)), 3'b0, 5'(tb_a(i)), 2'b0, 6'(tb_b(i))});
+    // CTRL last: start, preset, gear off, coarse override, table search
+    wr(6'h00, {25'b0, (FILL == 1), 1'b0, (FINE_EN == 0), 1'b0, (GEAR_OFF != 0), (MODE == 1), 1'b1});
+  end
+`endif
+
+  // REF cycles from reset release, as the log counts them
+`ifndef SYNTHESIS
+  integer ncyc = 0;
+  // a REF input that starts unknown falls at t = 0: count only after its first rise
+  logic ref_rose = 1'b0;
+  always @(posedge clk_ref) ref_rose <= 1'b1;
+  always @(negedge clk_ref) if (rst_n && ref_rose) #2 ncyc = ncyc + 1;
+
+  // the power manager (simulation only): request i once its cycle has come and the previous
+  // request is answered; word and toggle 1 ns after the REF fall, held until the next request
+  integer req_i = 0, base = -1;
+  always @(negedge clk_ref) if (rst_n && ref_rose && req_i < REQ_N) begin
+    #1;
+    if (base < 0 && settled && pm_ack == pm_req) base = ncyc;
+    if (pm_ack == pm_req && (REQ_REL == 0 ? ncyc >= rq_c(req_i) : (base >= 0 && ncyc >= base + rq_c(req_i)))) begin
+      req_i = req_i + 1;
+      base  = -1;
+      #999;
+      pm_word = 5'(rq_w(req_i - 1));
+      pm_req  = ~pm_req;
+    end
   end
 `endif
 
   // Observation log for the model and transistor loops (simulation only, not part of the logic).
 `ifndef SYNTHESIS
-  integer fd = 0, ncyc = 0;
+  integer fd = 0;
   real    phi_now;
   integer d_now, q_now;
-  // a REF input that starts unknown falls at t = 0: log only after its first rise
-  logic ref_rose = 1'b0;
-  always @(posedge clk_ref) ref_rose <= 1'b1;
   initial if (LOG != "") fd = $fopen(LOG, "w");
   always @(negedge clk_ref) if (fd != 0 && rst_n && ref_rose) begin
     // the values this edge acts on: the codes captured at the previous fall
     phi_now = $itor(u_ctrl.phi_c) / 4096.0;
     d_now   = u_ctrl.d;
     q_now   = u_ctrl.q_r;
-    #1;                                // the codes it sets
-    $fdisplay(fd, "%0d %0.3f %0.6f %0d %0d %0d %0d %0d", ncyc, $realtime, phi_now, fine,
-              u_ctrl.gear, lock, q_now, d_now);
+    #1;                                // the codes it sets, and the word change's state
+    $fdisplay(fd, "%0d %0.3f %0.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ncyc, $realtime, phi_now,
+              fine, u_ctrl.gear, lock, q_now, d_now, word, pm_req, pm_ack, settled, wstat);
     $fflush(fd);
-    ncyc = ncyc + 1;
   end
 
   // calibration log: a line "cal cycle n fail b cause c k x ratio x t_ref_delta x k_cf x off_r0 x

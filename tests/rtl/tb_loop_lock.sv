@@ -32,7 +32,7 @@ module loop_case #(parameter real ERR = 0.25, parameter string NAME = "late", pa
     .OFF_C4P1(0.95), .LOG(""))
     dut (.din_ph(ph_q), .din_per(per_q), .dout_hi(hi), .dout_lo(lo));
   dco_model #(.T0(T0), .PH0(PH0), .T_PH0(5000.0))
-    u_dco (.en(hi[11]), .band(hi[10:5]), .acq(hi[4:0]), .trk(lo), .drift_ppm(drift), .ph_q(ph_q), .per_q(per_q));
+    u_dco (.en(hi[11]), .band(hi[10:5]), .acq(hi[4:0]), .trk(lo), .drift_ppm(drift), .dvdd_mv(0.0), .dtemp_c(0.0), .ph_q(ph_q), .per_q(per_q));
 
   real phis[$];
   // the phase error each edge acts on (the code captured at the fall before)

@@ -6,7 +6,9 @@ module tb_regs;
   logic bus_clk = 0, rst_n = 1, bus_we = 0;
   logic [5:0] bus_addr = 0;
   logic [31:0] bus_wdata = 0, bus_rdata;
-  logic cfg_start, cfg_preset, cfg_gear_off, cfg_hold, cfg_coarse, cfg_acq_off;
+  logic cfg_start, cfg_preset, cfg_gear_off, cfg_hold, cfg_coarse, cfg_acq_off, cfg_fill;
+  logic [8:0][5:0] cfg_tbl_band, cfg_tbl_trk; logic [8:0][4:0] cfg_tbl_acq;
+  logic st_settled = 0, st_req = 0, st_ack = 0; logic [4:0] st_word = 5'd11; logic [1:0] st_wstat = 2'd0;
   logic [4:0] cfg_fcw, cfg_acq; logic [5:0] cfg_band, cfg_trk;
   logic [11:0] cfg_alpha, cfg_rho; logic [7:0] cfg_gear_cyc, cfg_bias_cyc, cfg_start_cyc, cfg_settle_cyc;
   logic [3:0] cfg_gear_ps, cfg_gear_is;
@@ -22,18 +24,23 @@ module tb_regs;
 
   adpll_regs dut(.*);
 
-  localparam int NREG = 19;
-  // address, reset value, writable mask
+  localparam int NREG = 28;
+  // address, reset value, writable mask; 0x13..0x1b the table entries of words 8..16
   logic [5:0]  addr [NREG] = '{6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06, 6'h07, 6'h08,
-                               6'h09, 6'h0a, 6'h0b, 6'h0c, 6'h0d, 6'h0e, 6'h0f, 6'h10, 6'h11, 6'h12};
+                               6'h09, 6'h0a, 6'h0b, 6'h0c, 6'h0d, 6'h0e, 6'h0f, 6'h10, 6'h11, 6'h12,
+                               6'h13, 6'h14, 6'h15, 6'h16, 6'h17, 6'h18, 6'h19, 6'h1a, 6'h1b};
   logic [31:0] rval [NREG] = '{32'h0, 32'd16, 32'h00101020, 32'h00090170, 32'h3118, 32'h04000100,
                                32'd1116, 32'd369099, 32'd45714, 32'h00400040, 32'h00400040,
                                32'h00400040, 32'h00400040, 32'h00400040, 32'h0, 32'h00020208,
-                               32'h0fa00010, 32'd2048, 32'd4389};
-  logic [31:0] mask [NREG] = '{32'h3f, 32'h1f, 32'h003f1f3f, 32'h0fff0fff, 32'hffff, 32'hffffffff,
+                               32'h0fa00010, 32'd2048, 32'd4389, 32'h00101020, 32'h00101020, 32'h00101020,
+                               32'h00101020, 32'h00101020, 32'h00101020, 32'h00101020, 32'h00101020,
+                               32'h00101020};
+  logic [31:0] mask [NREG] = '{32'h7f, 32'h1f, 32'h003f1f3f, 32'h0fff0fff, 32'hffff, 32'hffffffff,
                                32'h7ff, 32'h0fffffff, 32'hfffff, 32'h03ff03ff, 32'h03ff03ff,
                                32'h03ff03ff, 32'h03ff03ff, 32'h03ff03ff, 32'h3ff, 32'hffffff,
-                               32'hffffffff, 32'hffff, 32'hffff};
+                               32'hffffffff, 32'hffff, 32'hffff, 32'h003f1f3f, 32'h003f1f3f, 32'h003f1f3f,
+                               32'h003f1f3f, 32'h003f1f3f, 32'h003f1f3f, 32'h003f1f3f, 32'h003f1f3f,
+                               32'h003f1f3f};
 
   task automatic check(string name, bit ok, string msg);
     checks++;
@@ -71,19 +78,23 @@ module tb_regs;
     // fields land where the map says
     wr(6'h02, {10'b0, 6'd33, 3'b0, 5'd7, 2'b0, 6'd51});
     wr(6'h0b, {6'b0, 10'h2aa, 6'b0, 10'h155});
-    wr(6'h00, 32'b100101);
+    wr(6'h00, 32'b1100101);
+    wr(6'h15, {10'b0, 6'd29, 3'b0, 5'd3, 2'b0, 6'd60});
     check("fields", cfg_band == 51 && cfg_acq == 7 && cfg_trk == 33 && cfg_off[4] == 10'h155 &&
-          cfg_off[5] == 10'h2aa && cfg_start && !cfg_preset && cfg_gear_off && !cfg_hold && cfg_acq_off,
+          cfg_off[5] == 10'h2aa && cfg_start && !cfg_preset && cfg_gear_off && !cfg_hold && cfg_acq_off &&
+          cfg_fill && cfg_tbl_band[2] == 60 && cfg_tbl_acq[2] == 3 && cfg_tbl_trk[2] == 29,
           "a field is misplaced");
-    rd(6'h13); check("unused-13", rv == 0, "address 13 reads non-zero");
+    rd(6'h1c); check("unused-1c", rv == 0, "address 1c reads non-zero");
     rd(6'h3f); check("unused-3f", rv == 0, "address 3f reads non-zero");
     // status: the bits pass two bus-clock flops
-    st_lock = 1; st_cal_done = 1; st_gear = 1;
+    st_lock = 1; st_cal_done = 1; st_gear = 1; st_settled = 1; st_wstat = 2'd2; st_ack = 1;
     tick();
-    rd(6'h20); check("status-sync", (rv & 32'h1f) == 0, "status bits crossed in one flop");
+    rd(6'h20); check("status-sync", (rv & 32'h3f) == 0, "status bits crossed in one flop");
+    rd(6'h27); check("wstat-sync", rv == 32'd11, $sformatf("word status crossed in one flop: %h", rv));
     tick();
     rd(6'h20);
-    check("status", rv == {3'b0, 5'd9, 2'b0, 6'd45, 4'd3, 4'd11, 3'b0, 5'b11001}, $sformatf("status reads %h", rv));
+    check("status", rv == {3'b0, 5'd9, 2'b0, 6'd45, 4'd3, 4'd11, 2'b0, 6'b111001}, $sformatf("status reads %h", rv));
+    rd(6'h27); check("wstat", rv == {18'b0, 2'b10, 2'b0, 2'b10, 3'b0, 5'd11}, $sformatf("word status reads %h", rv));
     rd(6'h21); check("code", rv == 17, $sformatf("tracking code reads %0d", rv));
     rd(6'h22); check("cal-k", rv == 93649, $sformatf("k reads %0d", rv));
     rd(6'h23); check("cal-ratio", rv == 4400, $sformatf("ratio reads %0d", rv));

@@ -21,7 +21,7 @@ module ratio_case #(parameter string NAME = "w16", parameter int FCW = 16,
     .OFF_C2P1(0.95), .OFF_C3P0(0.95), .OFF_C3P1(0.95), .OFF_C4P0(0.95), .OFF_C4P1(0.95), .LOG(""))
     dut (.din_ph(ph_q), .din_per(per_q), .dout_hi(hi), .dout_lo(lo));
   dco_model #(.WACQ(WACQ), .WTRK(WTRK))
-    u_dco (.en(hi[11]), .band(hi[10:5]), .acq(hi[4:0]), .trk(lo), .drift_ppm(drift), .ph_q(ph_q), .per_q(per_q));
+    u_dco (.en(hi[11]), .band(hi[10:5]), .acq(hi[4:0]), .trk(lo), .drift_ppm(drift), .dvdd_mv(0.0), .dtemp_c(0.0), .ph_q(ph_q), .per_q(per_q));
 
   real r, want;
   int  n = 0;

@@ -1,0 +1,22 @@
+# synthesis settings of the stock flow (asap7 LVT); ADPLL_ROOT is the project's root
+export DESIGN_NAME        = adpll_ctrl
+export DESIGN_NICKNAME    = adpll_ctrl
+export PLATFORM           = asap7
+export ASAP7_USE_VT       = LVT
+
+export VERILOG_FILES      = $(sort $(wildcard $(ADPLL_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+
+# sums of products as carry-save trees with one adder each; no generic ABC pass before the
+# mapping one (on this logic it ran over 13 minutes and was stopped)
+export SYNTH_ARGS = -arith_tree -noabc
+
+# the platform's area script maps this logic in about a minute; the layout's repair sizes the
+# paths that need it
+export ABC_AREA = 1
+
+# gates sized at the slow corner
+export CORNER = WC
+# ABC's target (ps) set here, not read from the SDC: the 4 ns cycle less uncertainty, setup
+# and clock-to-output, over the 5% derate
+export ABC_CLOCK_PERIOD_IN_PS = 3700

@@ -13,7 +13,7 @@ most 4 workers), `tdc` (one conversion a deck, four workers) and `loop`, whose t
 settling run and the ten transistor cycles) go side by side after the block measurements. The
 plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 cores; CI aims at
 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
-time); the CI run's own figures stand in the README's generated results table.
+time); the CI run's own figures stand in the datasheet's generated results table.
 
 The CI run of commit 8d12e9b (`.ci/run` on a clean clone, idle machine) took 59.1 minutes
 (3547 s): 52.6 for the benches, 5.5 for the three faults, the rest build and tests; 389.4

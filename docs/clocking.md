@@ -1,7 +1,7 @@
 # Retimer, integer counter and output with duty-cycle corrector
 
 Circuits as built (schematic, ASAP7 LVT, hand-written SPICE under `spice/`) and the benches that
-judge them. Measured figures stand once, in `README.md`'s results table, with the run that made
+judge them. Measured figures stand once, in the datasheet's results table (`docs/datasheet.md`), with the run that made
 them; this page gives the circuits and the methods.
 
 | block (files) | ports | does |

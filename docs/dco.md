@@ -2,7 +2,7 @@
 
 The tile's oscillator: a 5-stage lightly starved inverter ring with a 6-bit binary band bank (a
 local driver per bit), a 5-bit binary acquisition bank and a 32-unit unary tracking bank, biased
-by `bias`, with buffered taps `ck`/`ckb`. Measured figures are in the README's results table
+by `bias`, with buffered taps `ck`/`ckb`. Measured figures are in the datasheet's results table
 (rows `dco_low`, `dco_high`, `dco_band_overlap` and the plan's DCO figures), from the DCO bench
 (`bench/dco.tcl`, bench `dco`) on the schematic (pre-layout, `cw` = 0.15 fF on every local net).
 This document gives the design and the methods.

@@ -2,7 +2,7 @@
 
 The blocks, their ports, signal senses and timing, as the decks, the logic and the benches use
 them. Targets are at tt (ss / ff) unless a figure names its run; measured figures belong in
-`README.md`'s table with the run that made them.
+the datasheet's results table (`docs/datasheet.md`) with the run that made them.
 
 ## Conventions (every netlist)
 - One block a file under `spice/`, a hand-written `.subckt` whose name is the file's name. Leaf
@@ -97,16 +97,14 @@ edge: 1.5 REF cycles from the sampling edge (`docs/logic.md`, pipeline). Each ga
 is folded into one sum of products of the decoded P, c and f, so that one multiply stands between
 a code and the filter. Type-II PI in positional form: `I += k·rho·phi_E; fine = I + k·alpha·phi_E`,
 `k = fref / K_DCO`, alpha = 2⁻⁴+2⁻⁶+2⁻⁷+2⁻⁸, rho = 2⁻⁹+2⁻¹²; acquisition gear alpha ×2, rho ×8
-(×4/×16 is unstable at this latency); I clamped at rails.
+(×4/×16 is unstable at this latency); the integrator is clamped at the rails.
 
-## Rules for parts not built yet
-These bind the sequencer, the per-word table and the power-manager crossing when they are built
-(each case stands in `signoff/pending` until a test shows it).
-- Per-word table (R9, R10): the drift measured at the current word (tracking code's mean against
-  its centre, converted through `K_DCO`) is applied to every entry of the table, not only to the
-  current word's. During a word change, when the tracking code comes within 25% of a rail, the
-  acquisition code (or the band) steps and the tracking code moves by the measured step. A model
-  case starts up at 0.665 V, runs at word 16 while supply and temperature drift, then commands word 8.
+## Rules the later parts follow
+Each stands with the test that shows it (`docs/review.md`).
+- Per-word table (R9, R10): the drift measured at the current word is applied to every entry of
+  the table, not only to the current word's (`docs/logic.md`, "Per-word table and word change";
+  logic bench case stale-table). During a word change the acquisition code steps when the
+  integrator nears a rail; the band does not (band hand-off is not built: `signoff/pending`).
 - Power-manager handshake: the tile returns an `ack` toggle that equals `req` only after the new
   word has passed the 32-cycle lock test; `settled` falls on the cycle the new request is seen. The
   manager holds the word and sends no new request until `ack` matches `req`.
@@ -115,7 +113,7 @@ These bind the sequencer, the per-word table and the power-manager crossing when
 - TDC input range: RRD is the retimer's second flop, one DCO period after the first DCO edge that
   follows REF. At word 8 the REF-to-RRD interval reaches 1000 ps plus the retimer's delay, so the
   TDC's range, linearity and finish time are budgeted for that, and its sweep is extended beyond
-  the 550 ps of the rows, which stay.
+  the 550 ps of the rows, which stay; the loop's ten transistor cycles at ss run at word 8.
 - Re-zeroing: the phase is re-zeroed by whole cycles only (`R_R` := the integer that brings
   `phi_E` within ±1/2); the acquisition gear pulls in the fraction. After each word change the
   logic bench checks that `eps` settles near 1/2.

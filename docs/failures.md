@@ -688,6 +688,54 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   steps placed at fixed cycles (800, then 1000) started before lock.
 - Fix: steps placed relative to the logic's lock flag; the run stops by `stop when v(done)`.
 
+### The per-word table went stale during a slow drift
+- Seen: logic bench case stale-table (5% drift over 3000 cycles at word 16): the phase error sat
+  near 0.1 UI through the ramp, above the 1/16 UI lock threshold, so no refresh ran; the first
+  refresh after it carried the whole drift, saturated the entries and stepped each acquisition
+  code once: word 8 loaded band 32, code 0, and had no answer in 400 cycles.
+- Cause: refresh gated by the lock flag, one acquisition step an entry a pass, 24-bit entries.
+- Fix: refresh while tracking after the first lock (no gear, no loss of lock, no request open);
+  passes repeat while any entry stepped; 28-bit entries. Word 8's entry then lands within 1.05
+  tracking steps of where the loop settles.
+
+### One register of k for every word moved a preset start
+- Seen: logic bench case preset-acq ended one tracking code lower (15, -35.6 ppm against 16,
+  -24.3 ppm) after k became a registered product per word; no other case moved.
+- Cause: the extra register let the filter's first steps use the k from before the CTRL write
+  (3% off the preset) one cycle longer.
+- Fix: the start word's k passes straight; only other words take the registered product.
+
+### The change mode's acquisition stepping cost the one-cycle path
+- Seen: `make sta`, ss with the 5% derate: capture registers to bank codes +548.0 ps against
+  +659.9 ps before the word change.
+- Cause: the step test read the integrator or the code through a 32-bit choice and 32-bit
+  compares, on the path through the filter's adjust to the sums.
+- Fix: the integrator's tests registered (a cycle old), one bit chosen after them: +630.8 ps.
+
+### A supply ramp loses lock in the model
+- Seen: bench model, supply run at 4 GHz: a 33 mV ramp over 3 us (11 mV/us) drops the lock flag
+  at every corner (phase error saturated, about 47000 ppm); 1 mV/us in scratch runs loses it too.
+- Cause: the DCO's pushing (about 2000 ppm/mV, review L7) against the integral path, whose phase
+  lag on a frequency ramp reaches 1/16 UI near 1 mV/us; 35 mV also needs more acquisition steps
+  than the code's range around the 4 GHz preset.
+- Fix: none in the loop (its bandwidth is a row): the datasheet states the slew that holds,
+  0.5 mV/us (project row `model_supply_lock`); the ring needs less pushing or a regulated supply
+  (open, `dco_pushing`).
+
+### Preset runs of the model were under-gained
+- Seen: scratch model run, preset at 4 GHz, 1 mV/us ramp at tt: phase error 0.17 UI and -170 ppm
+  for 100 cycles.
+- Cause: the logic was given the transistor DCO's K_DCO (1.041 MHz a unit) while the model's DCO
+  is the fitted period model, 0.403 MHz a unit at those codes: loop gain 0.39.
+- Fix: preset runs of bench model give the logic the period model's own gain and step ratio
+  (`modelrun::dco_gains`), as a cold start would measure them on that DCO.
+
+### The word-8 pre-run fitted two ring edges
+- Seen: `signoff sim ... loop --corner ss` with the ten cycles at word 8: "loop::edge_fit: 2 DCO
+  edges in the 1 ns before 9 ns, fewer than 3".
+- Cause: the pre-run's settling check halves a 2 ns fit span sized for 4 GHz.
+- Fix: the span covers as many ring periods at every word (2 ns at 4 GHz, 4 ns at 2 GHz).
+
 ## Transistor loop deck and bench numerics
 
 ### The ff ten-cycle run stopped on a counter flop's floating node
@@ -711,6 +759,11 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   sign (cycles 6 to 11 the same as the looser tolerance's within 0.015 UI).
 - Fix: the loop's transistor decks solve with the sparse solver (`.option sparse`), keeping the
   shunt and the tolerance. The accuracy (tolerance, ceiling) is unchanged.
+- Seen again: the ff ten-cycle run on the logic with the frequency-change sequence (CI run of
+  0cba55f) stopped at 11.60 ns, and the same run on 8d12e9b with the wire load doubled at
+  11.37 ns, each just after the first REF edge, "cause unrecorded", under the sparse solver.
+  Open: a robust setting for the ff transistor decks (scratch decks with a 2 ps ceiling, gear
+  order 1, a looser relative tolerance and a tighter truncation tolerance, cut at 16 ns).
 
 ### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still
@@ -940,3 +993,35 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Cause: synthesis only: no buffering.
 - Fix: rst_n an ideal net in the synthesis constraints, as the clock is; its buffer tree belongs
   to placement and routing (the stock flow). Recovery and removal then positive at ss.
+
+### Port budgets against the built tree stopped the clock-tree stage
+- Seen: the stock flow's clock-tree stage: "at_mean_arrival: clk_ref reaches every register
+  inverted".
+- Cause: the registers on REF's fall are rising-edge flops behind a clock inverter, so no register
+  sees REF upright.
+- Fix: flow/constraints.sdc takes the mean clock arrival as a number, the later corner's for
+  late bounds and the earlier's for early ones (two corners share one session).
+
+### The pin plan failed on a variable of another stage
+- Seen: flow/pins.tcl, sourced by the floorplan, failed on `$::env(IO_PLACER_H)`.
+- Cause: the flow erases other stages' variables before the floorplan runs.
+- Fix: the platform's pin layers (M4, M5) named in the file.
+
+### The repair after the tree stalled on output hold
+- Seen: 988 endpoints, worst -27.8 ps at `cal_fail`, 580 buffers inserted without progress.
+- Cause: with both corners in one session, the output delays' early bound counted from the slow
+  corner's mean arrival, which the fast corner's launch never reaches.
+- Fix: each check counts from the mean of the corner where it binds (setup slow, hold fast).
+
+### Sourcing the SDC after the tree took 2.5 minutes
+- Seen: eight mean clock arrival calls, each walking all 3,090 register clock pins.
+- Fix: one call a clock and corner (four).
+
+### The stock flow does not fit beside the benches
+- Seen: `tclsh bench/flow.tcl build/layout` on the logic of 18:10: synthesis 5.6, floorplan 1.6,
+  placement 6.1, clock tree and repair 13.2 minutes (62 CPU-minutes at 2 threads), then global
+  routing's pin access still running 14 minutes later (stopped).
+- Cause: the logic is 96k cells (3,094 flops, about 11,000 full adders, 6,400 half adders): the
+  folded-gain multipliers and the dividers.
+- Fix: not made yet: the arithmetic needs to shrink (serial multipliers) before the flow can run
+  in CI (open, `flow`).

@@ -5,7 +5,7 @@ corner (rows `jitter` and `jitter_stretch`). ngspice has no periodic noise analy
 devices are silent in transient, so this figure is an estimate: the DCO's noise from its
 simulated impulse sensitivity and its devices' noise at frozen points of its cycle, the TDC's
 and the tracking step's quantisation from their steps, each carried to the output by the
-linear loop model. No noiseless run is read as jitter. The row's figure is in the README's
+linear loop model. No noiseless run is read as jitter. The row's figure is in the datasheet's
 results table (bench `jitter`), each source's part in the bench's output; this document gives
 the method.
 

@@ -10,16 +10,20 @@ that edge, feeds the sequencer and the lock detector. A
 register block on the tile's bus clock holds the word, presets, gains, thresholds, overrides and
 the calibration results. A cold start calibrates band, acquisition code, the TDC's period scale,
 K_cf and (c, parity) offsets, and the DCO gain by itself; a preset start takes codes and constants
-from the registers.
+from the registers. A table holds band, acquisition code and integrator for each word 8..16; the
+tile's power manager changes the word by a request toggle, and the logic answers with an
+acknowledge toggle once the new word has passed the lock test (design review R9, S1, S2, S5).
 
 | block | file | what |
 |---|---|---|
-| top | `adpll_ctrl.sv` | the blocks below and the code capture |
+| top | `adpll_ctrl.sv` | the blocks below, the code capture, k at the word in use |
+| word crossing | `word_xing.sv` | the manager's word and request toggle into the REF domain, refusal, acknowledge toggle |
+| per-word table | `word_table.sv` | band, acquisition code and integrator of words 8..16; refresh while locked, the drift applied to every entry |
 | folded gains' constants | `fold_gains.sv` | `kp = k alpha`, `ki = k rho`, `delta/T_DCO = N delta/T_ref`, their geared values and products, registered; one multiply between registers |
 | carry-save tree | `csa_tree.sv` | N words to two by 3:2 compressors, for `fold_gains.sv` |
 | registers | `adpll_regs.sv` | bus-clock registers (below); status bits into the bus domain through two flops |
 | synchroniser | `sync2.sv` | `CTRL.start` into the REF domain |
-| sequencer | `adpll_seq.sv` | start-up, band and acquisition search, DCO gain and TDC period normalisation, gear, acquisition stepping |
+| sequencer | `adpll_seq.sv` | start-up, band and acquisition search (at every word for the table), DCO gain and TDC period normalisation, word change, gear, acquisition stepping |
 | code density | `tdc_cal.sv` | K_cf from the share of each coarse bin's samples in its whole Vernier codes, then the ten (c, parity) offsets from the mean Vernier count of each bin |
 | frequency error | `freq_meas.sv` | sum of the phase error's change over a window: `W (N - f/f_REF)` UI |
 | divider | `div_serial.sv` | restoring division, one bit a cycle, for k, the step ratio and `delta/T_ref` |
@@ -61,7 +65,11 @@ within 2 UI of `phi_E`'s ±16 UI wrap. The filter resolves `I + k rho phi_E + k 
 | `m`, `qm`, `qr`, `q` | in | 4, 5, 8, 5 | held TDC code (Gray rotation count, coarse arbiters, Vernier arbiters) and DCO count |
 | `band`, `acq`, `trk` | out | 6, 5, 32 | DCO banks in logic sense (larger = faster); tracking as a thermometer |
 | `en`, `fine_en` | out | 1, 1 | bias and DCO on; TDC fine mode |
-| `lock`, `lol`, `settled`, `cal_fail` | out | 1 each | status (below); `settled` equals `lock` until the word-change sequence exists |
+| `lock`, `lol`, `settled`, `cal_fail` | out | 1 each | status (below); `settled`: locked at the word asked for, no request open |
+| `pm_word`, `pm_req` | in | 5, 1 | the power manager's word and request toggle (any clock; the word held until `pm_ack` equals `pm_req`) |
+| `pm_ack` | out | 1 | acknowledge toggle: equals `pm_req` once the word has passed the lock test, or at once for a refused word |
+| `wstat` | out | 2 | 0 none, 1 change in progress, 2 last word refused, 3 request waiting for calibration |
+| `word` | out | 5 | word in use |
 | `phi_e`, `fine` | out | 17, 6 | observation: phase error (Q5.12 UI), tracking code |
 
 Each bank output drives a kit inverter whose output is the analog bank line (high connects a
@@ -75,7 +83,7 @@ as quasi-static levels, and only `CTRL.start` crosses through a synchroniser.
 
 | addr | name | fields (bits) | reset value |
 |---|---|---|---|
-| 0x00 | CTRL | start (0), preset (1), gear_off (2), hold (3), coarse (4), acq_off (5) | 0 |
+| 0x00 | CTRL | start (0), preset (1), gear_off (2), hold (3), coarse (4), acq_off (5), fill (6): search every word at start-up | 0 |
 | 0x01 | WORD | N (4:0) | 16 |
 | 0x02 | CODES | band (5:0), acq (12:8), trk (21:16): preset codes | 32, 16, 16 |
 | 0x03 | GAINS | alpha (11:0), rho (27:16), Q0.12 | 368 (2⁻⁴+2⁻⁶+2⁻⁷+2⁻⁸), 9 (2⁻⁹+2⁻¹²) |
@@ -90,26 +98,30 @@ as quasi-static levels, and only `CTRL.start` crosses through a synchroniser.
 | 0x10 | KLIM | k_min (15:0), k_max (31:16), integer | 16, 4000 |
 | 0x11 | REACH | error beyond reach at a bank end (15:0), Q4.12 UI a REF cycle | 2048 (1/2) |
 | 0x12 | RATIO | acquisition LSB in tracking LSBs (15:0), Q8.8: preset and fallback | 4389 (17.14) |
-| 0x20 | STATUS (read) | lock (0), lol (1), cal_fail (2), cal_done (3), gear (4), state (11:8), fail cause (15:12), band (21:16), acq (28:24) | |
+| 0x13-0x1b | TABLE8..TABLE16 | band (5:0), acq (12:8), trk (21:16): table entries of words 8..16 without `fill` (the start word's from CODES) | 32, 16, 16 |
+| 0x20 | STATUS (read) | lock (0), lol (1), cal_fail (2), cal_done (3), gear (4), settled (5), state (11:8), fail cause (15:12), band (21:16), acq (28:24) | |
 | 0x21 | CODE (read) | tracking code (5:0) | |
 | 0x22 | CAL_K (read) | k in use (19:0), Q12.8 | |
 | 0x23 | CAL_RATIO (read) | acquisition step ratio in use (15:0), Q8.8 | |
 | 0x24 | PHI (read) | phase error (16:0), Q5.12 | |
 | 0x25 | CAL_TREF (read) | delta/T_ref in use (27:0), Q0.28 | |
 | 0x26 | CAL_KCF (read) | K_cf in use (10:0), Q3.8 | |
+| 0x27 | WSTAT (read) | word in use (4:0), `wstat` (9:8), req (12) and ack (13) as the REF domain has them | |
 
 Overrides: `gear_off` holds the acquisition gear off (the bandwidth step of the model, design
 review V3); `hold` freezes the filter and the codes (open loop); `coarse` keeps the TDC in coarse
 mode; `acq_off` stops acquisition stepping. Fail causes: 1 band out of reach, 2 DCO gain not
 positive, 3 k outside [k_min, k_max], 4 delta/T_ref outside half to twice its seed, 5 no four
 slips within 2047 cycles, 6 the code density saw no four sweeps within 24575 cycles, 7 K_cf outside
-half to twice its seed (or 8 and above), or no sample in a whole Vernier code.
+half to twice its seed (or 8 and above), or no sample in a whole Vernier code, 8 a word 8..16
+beyond reach in the table's search. CAL_K reads k of the start word; the logic runs each word at
+k (FCW/N)^2 (below).
 
 ## Sequence
 
 | state | code | what | leaves |
 |---|---|---|---|
-| idle | 0 | outputs at the registers (`en` = `CTRL.preset & CTRL.start`) | `start` seen: preset, at REF cycle `SEQ.start` or later, straight to the re-zero; cold, to bias |
+| idle | 0 | outputs at the registers (`en` = `CTRL.preset & CTRL.start`); the table takes the TABLE registers | `start` seen: preset, at REF cycle `SEQ.start` or later, straight to the re-zero (with `fill`: to bias and the table's search); cold, to bias |
 | bias | 1 | `en` high, band 32, acquisition 16, tracking 16, coarse mode | after `SEQ.bias` cycles |
 | band search | 2 | binary over 6 bits, each trial measured (below) | after bit 0 |
 | band check | 3 | bands b-1, b, b+1 measured; the least error wins (design review L5) | to fail (cause 1) at band 0 or 63 beyond reach, else on |
@@ -119,8 +131,9 @@ half to twice its seed (or 8 and above), or no sample in a whole Vernier code.
 | step ratio | 9 | acquisition step in tracking LSBs | |
 | code density | 15 | the DCO 1/256 UI a cycle fast; a sweep for each bin's extreme codes, three more for K_cf; K_cf, then the offsets | to fail (causes 6, 7) |
 | TDC period | 13, 14 | again, with K_cf and the offsets found | to fail (causes 4, 5) |
-| re-zero | 10 | tracking 16, fine mode, `SEQ.settle` cycles; then `R_R` re-zeroed, the integrator and the code loaded with the preset code (no step on that edge), the filter steps from the next edge with the gear | tracking |
-| tracking | 11 | filter every cycle; gear for `GEAR.cycles` from the re-zero and again after a loss of lock; acquisition stepping; lock detection | `start` low: idle |
+| table search | 2..5 | with `fill`: the band and acquisition searches at each word 8..16 in turn, coarse mode; each word's entry from its least error (below) | to fail (cause 8), else to the re-zero with the start word's entry |
+| re-zero | 10 | tracking 16 (or the entry's code), fine mode, `SEQ.settle` cycles (at least two); then `R_R` re-zeroed, the integrator and the code loaded with the preset code or the entry's integrator (no step on that edge), the filter steps from the next edge with the gear | tracking |
+| tracking | 11 | filter every cycle; gear for `GEAR.cycles` from the re-zero and again after a loss of lock; acquisition stepping; lock detection; table refresh; a request taken | `start` low: idle; a new word: re-zero |
 | fail | 12 | `cal_fail` high, the DCO held at the band and acquisition code found, tracking 16 | `start` low: idle |
 
 Each measurement sets its codes, waits `SEQ.settle` cycles, then sums the phase error's change
@@ -133,6 +146,42 @@ both ends: with a seed far off, k would be off too.
 The gain's and the step ratio's windows run 80 cycles and read each end as the mean of 16
 running sums, 64 cycles apart: the same `facc` for `W = 64`, with each end's TDC error averaged
 over the phase the DCO sweeps in 16 cycles 8 tracking LSBs off (0.7 UI at 4 GHz, 0.2 at 2 GHz).
+
+## Per-word table and word change
+
+| step | when | what |
+|---|---|---|
+| request | manager | holds `pm_word`, toggles `pm_req`; sends no new request until `pm_ack` equals `pm_req` |
+| seen | second REF fall after the toggle | the word taken from `pm_word` (it has stood a cycle since the first flop saw the toggle); `settled` falls; a word outside 8..16 is refused there: `pm_ack` follows at once, `wstat` 2, nothing else changes |
+| wait | calibration, re-zero, idle, fail | `wstat` 3; the request is taken in tracking |
+| take | tracking, no refresh pass with a drift in progress (at most 9 cycles) | the new word in use, the gear on, to the re-zero state; the same word again: nothing reloaded |
+| load | next edge | band, acquisition code and tracking code of the entry to the DCO; k for the new word and `N delta/T_ref` follow within two edges |
+| re-zero | two or more edges later (`SEQ.settle`) | `R_R` re-zeroed by whole cycles only, the integrator loaded from the entry (clamped to 0..32), the filter steps with the gear from the next edge; the lock detector starts again |
+| gear | from the take | `GEAR.cycles`, then ends on the first cycle with phi_E within the lock threshold (no kick from the gear's end), at most 255 cycles |
+| answer | the new word's lock (32 cycles within 1/16 UI) | `pm_ack` toggles to equal `pm_req`, `settled` rises, `wstat` 0 |
+
+During a change (take to answer) the rail rule of the loss of lock is suspended, and the phase
+rule waits for the new word's lock, as after the start. Acquisition stepping works in the gear
+then, on the integrator rather than the code (the geared proportional term swings the code),
+with the integrator's tests a cycle old (registered: they stay off the filter's adjust path).
+Re-zeroing by whole cycles leaves the fraction to the gear, so the loop settles with `eps` mid-way
+between the retimer's wraps (design review S5; every change in the logic bench checks it).
+
+The gain: a tracking unit adds a fixed delay, so `K_DCO = dT/T^2` grows as `f^2` and
+`k(N) = k(FCW) (FCW/N)^2`, from the cold start's k (or the preset) at the start word, by a
+registered product with `2^20/N^2`; `delta/T_ref` serves every word (design review R8).
+
+The table: an entry is band, acquisition code and integrator (Q12.16 tracking LSBs). Filled by
+the search at every word (`fill`; the integrator `16 + k(N) facc/16` from the chosen codes'
+16-cycle window), else from the TABLE registers and, for the start word, CODES. While tracking
+after a lock, out of the gear, with no loss of lock and no request open, every 64 cycles the
+current word's entry takes the loop's codes and integrator, and the drift since the last refresh,
+`d = dI + ratio dA` (tracking LSBs), moves every other entry by `d N_c/N`, `N_c` the word in use
+(the same relative frequency at word N, `K_DCO ~ f^2`; design review S1, R10); an entry beyond 24 (under 8) steps its
+acquisition code up (down) by the measured ratio, with the loop's hysteresis, one step an entry a
+pass, passes repeating while any entry stepped. The first refresh after a load only records (the
+loaded entry's own error is not drift). The pass with a drift takes 9 cycles and holds a take
+back; the passes after it are cut short by a take.
 
 ## Calibrations
 
@@ -185,7 +234,9 @@ the overshoot took `phi_E` past 1/4 UI for 10 cycles.
 
 `lock`: |phi_E| < 1/16 UI for 32 cycles in a row. `lol`: armed by the first lock; |phi_E| > 1/4 UI
 for 8 cycles in a row, or the tracking code at 0 or 32 for 64 cycles in a row; it clears `lock`,
-restarts the gear, and clears itself at the next lock.
+restarts the gear, and clears itself at the next lock. A re-zero (start or word change) starts
+the lock test again and disarms `lol` until the next lock; the rail rule stays off from a word
+change's take to its answer. `settled` = `lock` with `pm_ack` equal to the synchronised `pm_req`.
 
 ## Fixed-point formats
 
@@ -208,6 +259,8 @@ every corner and word 8..16 (design review L9): k reaches 366 at ss at 4 GHz and
 | `k alpha phi_E`, `k rho phi_E` (sums) | signed Q.28 in 56 bits | tracking LSB |
 | `I`, `I + k alpha phi_E` | signed Q.16 in 32 bits | tracking LSB |
 | `facc` | signed Q11.12 | ±1024 UI |
+| table integrator | signed Q12.16 in 28 bits | ±2048 tracking LSB |
+| `k(N)` | unsigned Q12.8 | `k (FCW/N)^2`, `2^20/N^2` rounded |
 | thresholds, reach | unsigned Q4.12 | UI |
 
 ## The d_cosim wrapper
@@ -230,8 +283,11 @@ elaboration; `make test-rtl` builds it from every preset file (`model/params.txt
 | `START_CYC`, `FINE_EN` | 2, 1 | preset re-zero cycle; 0 holds the TDC in coarse mode |
 | `BIAS_CYC`, `SETTLE_CYC`, `ACQ_RATIO`, `K_MIN`, `K_MAX`, `REACH_UI` | 8, 2, 17.14, 16, 4000, 0.5 | cold start |
 | `GEAR_THR_UI` | 0 | accepted from older preset files, not used (the gear ends by count) |
-| `LOG` | "" | observation log, a line a REF cycle: `n t_ps phi_E fine gear lock q D` |
+| `LOG` | "" | observation log, a line a REF cycle: `n t_ps phi_E fine gear lock q D word req ack settled status` (word in use, the manager's request toggle as driven at that fall, `pm_ack`, `settled`, `wstat`) |
 | `CAL_LOG` | "" | calibration log: `cal cycle n fail b cause c k x ratio x t_ref_delta x k_cf x off_r0 x off_c0p0 x` .. `off_c4p1 x` when the cold start ends, and `first_rotation cycle n` for each code with P = 0 in a fine-mode state (`modelrun::read_cal`) |
+| `FILL` | 0 | 1: the table searched at every word 8..16 at start-up (`CTRL.fill`) |
+| `TBL_BAND_8` .. `TBL_BAND_16`, `TBL_ACQ_*`, `TBL_TRK_*` | 32, 16, 16 | table entries without `FILL` (the start word's: `BAND`, `ACQ`, `TRK`) |
+| `REQ_N`, `REQ_CYC_0` .. `REQ_CYC_7`, `REQ_WORD_0` .. `REQ_WORD_7`, `REQ_REL` | 0, 0, 16, 0 | the power manager: request i of `REQ_N` at log cycle `REQ_CYC_i` (`REQ_REL` 1: that many cycles after the previous word settled, or the start) and once `pm_ack` equals `pm_req`; word and toggle 1 ns after the REF fall (simulation only) |
 
 One input vector and one output vector; the first element of a bracket list is the MSB:
 
@@ -264,9 +320,12 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | `tests/rtl/tb_div_serial.sv` | 45 quotients against exact division, 40 cycles each, restart while busy |
 | `tests/rtl/tb_tdc_cal.sv` | K_cf within 2% and offsets of a synthetic sweep within 0.12 fine steps, the wrap's bin keeps its seed, time-out without slips |
 | `tests/rtl/tb_kcf_cal.sv` | K_cf against known t_s/delta (4.36 at 4 and 2 GHz, the latter with the code's dither stepping back; 6.0 from the seed 4.36; 3.39) within 2%, and cal fails for 8.7 and for a seed under half |
+| `tests/rtl/tb_word_xing.sv` | a toggle seen on the second fall and not the first, with its word; take, answer, ack only after the answer; 7, 17, 0 and 31 refused at once, 8 and 16 taken; two toggles inside one cycle cancel (why the manager waits for ack) |
+| `tests/rtl/tb_word_table.sv` | entries from the registers, a write; the first refresh after a load only records; a drift at word 16 moves word 8 twice and word 12 4/3 as much, both signs, to the rounding; an acquisition step with no drift moves nothing; steps up and (five) down by the ratio; busy only in the pass with the drift; a load cuts the rest short; 64 cycles in a row |
+| `tests/rtl/tb_cosim_req.sv` | the wrapper's `REQ_*` schedule and its 13-column log around the bench's DCO: 16 to 8 at cycle 150, back to 16 at once after the answer, then 20 refused; settled falls on the line after the request shows, answers within 250 cycles at the word asked for |
 | `tests/rtl/tb_loop_lock.sv` | the wrapper in the model's digital part (`model/loop_behav_cosim.sv`) around the bench's DCO, with the logic's alpha and rho: preset start 0.25 UI late and early (within 1/16 UI from cycle 24, lock by 60), and a cold start (MODE 0) |
-| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); and four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); prints `failures` and `cal_fail_cases` |
-| `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement and tracking; every output bit sampled on every clock edge; prints `unknown_outputs` |
+| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); and the word changes, each answered within 250 REF cycles (1 µs) at the word asked for with the lock, `settled` falling on the second fall after the toggle and the status held, the code off its rails, 500 ppm over the last 32 cycles and `eps`'s fraction within 1/2 ± 1/8 (S5): from a cold start with the table searched every word 8..16 in turn and both 2-4 GHz steps (`words`; `words-slow` on the slow-like plant, the same words; `words-fast` on the fast-like plant from word 8, words 16 down to 8), a request 2 to 5 cycles after each answer, the same word twice among them (`rapid`), words 7, 17, 0 and 31 refused with nothing changed after a preset start with the table searched (`outside`), a request during calibration waiting (`cal-request`), and calibrated at -35 mV then 15 mV up and 20 °C colder at word 16 over 3000 cycles (about 5%) before word 8 and back, the entry within 8 tracking LSBs of the integrator found (`stale-table`, S1); prints `failures` and `cal_fail_cases` |
+| `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement, tracking and a word change; every output bit sampled on every clock edge; prints `unknown_outputs` |
 | fault `logic_gain_window` | the gain divided with the 16-cycle window instead of 64 (k a quarter): the logic bench fails |
 
 Synthesis and timing: `make sta` (`flow/sta.tcl`: Yosys onto the kit's LVT cells with
@@ -276,19 +335,20 @@ the 5% derate, and at the fast one; synthesis only, no wires; `rst_n` ideal, as 
 The paths that set the latency: codes into the capture registers (half a cycle), and the capture
 registers through decode, folded gains and filter to the bank codes (one cycle).
 
-| run `make sta STA_OUT=build/flow_final` (rtl of this document, synthesis) | ss, 5% derate | ff |
+| run `make sta STA_OUT=build/seq_sta_final2` (rtl of this document, synthesis) | ss, 5% derate | ff |
 |---|---|---|
 | codes into the capture registers, setup slack | +359.0 ps | +371.2 ps |
-| capture registers to bank codes (one cycle), setup slack | +659.9 ps | +2218.4 ps |
+| capture registers to bank codes (one cycle), setup slack | +630.8 ps | +2189.0 ps |
 | worst hold slack | +24.8 ps (sync2) | +3.1 ps (sync2) |
-| cells, area | 77510, 9296.7 µm² | |
-| CPU of the script | 19.2 CPU-min | |
+| cells, area | 91500, 11032.2 µm² | |
+| CPU of the script | 21.3 CPU-min | |
+
+The word change, the table and the crossing added 13990 cells (1735 µm²) and no stage to the
+one-cycle path (the run before them: 77510 cells, +659.9 ps on that path).
 
 ## Not built yet
 
-The per-word table, the frequency-change sequence and the power
-manager's word crossing (R9); band hand-off and the refresh of k and delta/T_ref while locked
-(R10) and a step ratio for each acquisition code (the DCO's acquisition steps differ by up to
-1.8 times across a carry: one ratio leaves up to about 0.5 UI after a step there); the rail
-rule's suspension during a word change; timing with wires (placement and routing), and a
-buffered reset.
+Band hand-off (an entry, or the loop, at the end of its acquisition range keeps its band) and the
+refresh of k and delta/T_ref while locked (R10); a step ratio for each acquisition code (the
+DCO's acquisition steps differ by up to 1.8 times across a carry: one ratio leaves up to about
+0.5 UI after a step there); timing with wires (placement and routing), and a buffered reset.

@@ -89,7 +89,7 @@ from the ngspice model at every corner (below), which this does not replace.
 Bench `model` (`bench/model.tcl`, run by `signoff` at tt, ss and ff) measures the DCO and the TDC
 on transistors at its own corner (`dcochar::measure`, `tdcchar::measure`; no result is shared
 between benches), builds the loop model from those figures (`tcl/modelrun.tcl`) and runs it.
-Its figures stand in the README's results table (rows `loop_bandwidth`, `loop_peaking`, run
+Its figures stand in the datasheet's results table (rows `loop_bandwidth`, `loop_peaking`, run
 `model`); this section gives the method.
 
 | part | file | what it is |

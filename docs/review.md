@@ -4,7 +4,7 @@ Each finding of the plan's design review (R1–R11), of its second review (S1–
 the first loop (L1–L17) and of the review of the revised plan (V1–V5), with the test or run in this
 project that shows it, and its status. "Built" means the test or run exists and was run; "fixed"
 that the fault it found is gone in that run; "measured" that the run prints the figure and the
-fault stays; the figures are in `README.md`'s table with the run that made them. "Open" rows
+fault stays; the figures are in the datasheet's results table (`docs/datasheet.md`) with the run that made them. "Open" rows
 stand in `signoff/pending` under the key named.
 
 ## Design review of the plan (R1–R11)
@@ -18,9 +18,9 @@ stand in `signoff/pending` under the key named.
 | R5 | launch decode given too little time | bench `tdc`: every conversion checked against its input and each fine bit against its stage's lead (`wrong_codes`, a project row), a conversion on every coarse boundary and counter edge; the coarse arbiters frozen before the select decodes them (`hold_ps`, `select_margin_ps`) | met at every corner: no wrong code, the select's margin positive (`tdc_arbiter_budget` closed) |
 | R6 | Vernier window has no room below zero; parity skew | bench `tdc` rows `tdc_inl_nominal`, figures `window_low_ps`, `window_high_ps`; bench `tdc_mc` row `tdc_inl` and its seeds' window margins; the launch merge made equal for every tap, the replica's tap capacitors re-set; σ of the launch/replica path by device sensitivity (`docs/tdc.md`) | INL met at every corner and in mismatch; the window's margins stay below 3σ on one side at every corner and two mismatch seeds overrun its top end (open, `tdc_window_margin`) |
 | R7 | binary both-edge rotation count | Gray rotation counter with the parity rule; bench `tdc` bisects the p5 boundaries like the others (no wrong code) | partly shown: the 40-conversion hold on each p5 edge is not run |
-| R8 | `T_DCO/Δ` measured at one word | logic: `delta/T_ref` measured once (slip normalisation) and used at every word as `N·delta/T_ref`; logic bench cases cold16 and cold8 lock with it; model rows `step_up`, `step_down`; logic bench case switching words | logic part built; word change open, `step_up`, `step_down` (frequency-change sequence not built) |
-| R9 | word change runs before the preset acts | model rows `step_up`, `step_down`; logic bench cases | open: per-word table and word-change sequence not built (`sequencer`, `step_up`, `step_down`) |
-| R10 | calibration runs once; drift | logic bench cases `drift` (DCO 3% slower over 1000 cycles while locked: acquisition steps, no loss of lock, peak phi_E printed) and `drift-2000`; `tests/rtl/tb_step_ratio.sv` (the step ratio measured in fine mode) | partly: acquisition stepping by the measured ratio built; band hand-off, a ratio for each acquisition code, and refresh of K_DCO and `T_ref/Δ` while locked not built (`sequencer`) |
+| R8 | `T_DCO/Δ` measured at one word | logic: `delta/T_ref` measured once (slip normalisation) and used at every word as `N·delta/T_ref`; logic bench cases cold16 and cold8 lock with it; model rows `step_up`, `step_down`; logic bench case switching words | built: `delta/T_ref` serves every word, `k(N) = k(FCW)(FCW/N)^2`; logic bench cases words, words-slow, words-fast (every change 8..16) and model rows `step_up`, `step_down` (bench model, word-change run, every corner) |
+| R9 | word change runs before the preset acts | model rows `step_up`, `step_down`; logic bench cases | built: per-word table filled at start-up (`CTRL.fill`), loaded before the re-zero (`docs/logic.md`, "Per-word table and word change"); logic bench cases words, rapid, cal-request, stale-table; model rows `step_up`, `step_down` |
+| R10 | calibration runs once; drift | logic bench cases `drift` (DCO 3% slower over 1000 cycles while locked: acquisition steps, no loss of lock, peak phi_E printed) and `drift-2000`; `tests/rtl/tb_step_ratio.sv` (the step ratio measured in fine mode) | partly: acquisition stepping by the measured ratio, the table refreshed while locked with the drift applied to every entry (logic bench case stale-table); band hand-off, a ratio for each acquisition code, and refresh of K_DCO and `T_ref/Δ` while locked not built (`sequencer`) |
 | R11 | CI time did not add up | each bench prints `cpu_min`; `tcl/cputime.tcl` and `tcl/results.tcl` table them from the run's command logs (`tests/results.test`); `docs/budget.md` from measured costs | tools built; waits for a whole CI run; over budget: open, `cpu_budget` |
 
 ## Second review of the plan (S1–S5)
@@ -30,11 +30,11 @@ status says what this project does with it.
 
 | id | case (in short) | held for the plan? | what the project does | status |
 |---|---|---|---|---|
-| S1 | A stale per-word table entry puts a word change on the tracking rail: 5% ring drift at 2 GHz needs ~200 tracking codes of a 32-unit bank, and rail loss-of-lock is suspended until `settled` | yes: the tracking step in ppm halves at 2 GHz, and the plan refreshes only the current word's entry | rule in `docs/design.md` ("Rules for parts not built yet"): apply the drift measured at the current word to every entry; step acquisition or band when tracking nears a rail during a word change; a model case with supply and temperature drift before the step | pending: `case_stale_table` |
-| S2 | The power manager can read the old `settled` as the answer to its new request; two toggles inside the synchroniser cancel | yes: the plan has no acknowledge and does not say when `settled` falls | rule in `docs/design.md`: an `ack` toggle that matches `req` only after that word passed the 32-cycle lock test; the manager holds the word and sends no new request until it matches | pending: `case_settled_handshake` |
+| S1 | A stale per-word table entry puts a word change on the tracking rail: 5% ring drift at 2 GHz needs ~200 tracking codes of a 32-unit bank, and rail loss-of-lock is suspended until `settled` | yes: the tracking step in ppm halves at 2 GHz, and the plan refreshes only the current word's entry | logic bench case stale-table: calibrated 35 mV low, then 15 mV up and 20 C colder at word 16 over 3000 cycles (about 5%), then word 8 and back; the table refreshed while tracking, the drift applied to every entry | built: word 8's entry within 1.05 tracking steps of where the loop settles (logic bench); the band does not step (band hand-off not built, `sequencer`) |
+| S2 | The power manager can read the old `settled` as the answer to its new request; two toggles inside the synchroniser cancel | yes: the plan has no acknowledge and does not say when `settled` falls | `tests/rtl/tb_word_xing.sv`, `tests/rtl/tb_cosim_req.sv`; logic bench cases words, rapid (a request every few cycles), outside (refused words); model figures `settled_early_up`, `settled_early_down` (project rows) | built: `settled` falls on the second REF fall after the toggle, `pm_ack` only after the lock test; no request lost in the rapid case |
 | S3 | The duty bench has no stated frequency: ±30 ps of edge adjustment passes at 4 GHz and misses at 2 GHz | yes | bench `dcc` runs at 2.0 and 4.0 GHz and reports the least and greatest duty over both, and the edge adjuster's settled control (`vc_min_v`, `vc_max_v`, inside its range at every corner) | built; mismatch run `dcc_mc` pending, with the same two frequencies in its description |
 | S4 | RRD comes from the retimer's second flop, so at word 8 the TDC input reaches ~1000 ps plus the retimer delay, beyond the 550 ps range | yes: `docs/design.md` defines RRD as one DCO period after the first DCO edge | the TDC's range, linearity and finish time are to be budgeted for 1000 ps plus retimer delay and the sweep extended, keeping the 550 ps rows (review L4) | built: bench `tdc` converts and calibrates to 1064.4 ps at every corner and budgets the finish (rows `tdc_range_long`, `tdc_inl_long`, `tdc_finish_margin`); past 550 ps only some steps are converted: open, `case_tdc_long_input` |
-| S5 | Re-zeroing the phase with a fraction on a word change can leave the loop locked at the retimer's wrap | yes for the plan's `R_R := R_V − eps + 1/2` | the logic re-zeroes by whole cycles only (start of the run); for the word change the rule is in `docs/design.md`, and a check of `eps` near 1/2 after each word change | start: built; word change: pending `case_rezero_wrap` |
+| S5 | Re-zeroing the phase with a fraction on a word change can leave the loop locked at the retimer's wrap | yes for the plan's `R_R := R_V − eps + 1/2` | logic bench: `eps`'s fraction after every word change (rezero-eps checks, 0.375 to 0.625) | built: whole-cycle re-zero at the start and at every word change; fractions 0.454 to 0.532 in the logic bench |
 
 ## Review of the first loop (L1–L17)
 
@@ -43,10 +43,10 @@ status says what this project does with it.
 | L1 | a late coarse arbiter at ss launches the slow line from the wrong tap | bench `tdc` at tt, ss, ff: a conversion placed on every coarse boundary (within 0.8 ps) and every counter edge, each from rest, every conversion and fine bit checked (`wrong_codes`, `tdc_wrong_codes`); coarse arbiters frozen from the replica's stage 3 | fixed: no wrong code; the counter edges placed within 1.2 to 2 ps, not 1 (open, `tdc_counter_place`) |
 | L2 | fine step taken from the two end codes | bench `tdc`: `fine_step_ps` from the least-squares slope of located code transitions (`tdcmeas::fine_locate`), `fine_loc_lsb` | located to within 0.25 LSB at every corner; the step keeps 15% from its limits at ff, and at ss only just or not (open, `tdc_fine_step_margin`) |
 | L3 | the TDC deck rings under trap at ff and stops | `method=gear maxord=2` in every TDC deck (`tcl/tdcchar.tcl`) and loop deck (`loop::options`); bench `tdc` at ff; bench `loop` development runs at tt | fixed: gear order 2 in every TDC and loop deck; the loop's settling run at a fifth of the ring stage delay (bench loop at tt, ss and ff, commit 1b5818b) |
-| L4 | at word 8 the TDC input reaches about 1.05 ns, beyond the 550 ps swept | bench `tdc`: pre-run at 1064.4 ps (2 T at 2 GHz plus the slowest retimer delay), project rows `tdc_range_long`, `tdc_inl_long`, `tdc_finish_margin` (the last output change against REF's fall less the logic's setup) | built, met at every corner; past 550 ps only some coarse steps are converted (open, `case_tdc_long_input`) |
+| L4 | at word 8 the TDC input reaches about 1.05 ns, beyond the 550 ps swept | bench `tdc`: pre-run at 1064.4 ps (2 T at 2 GHz plus the slowest retimer delay), project rows `tdc_range_long`, `tdc_inl_long`, `tdc_finish_margin` (the last output change against REF's fall less the logic's setup) | built, met at every corner; past 550 ps only some coarse steps are converted (open, `case_tdc_long_input`); the loop's ten transistor cycles at ss run at word 8 with the REF step early (project rows `loop_word8`, `loop_word8_tdc_input`, `loop_tr_count`, `loop_tr_correction`) |
 | L5 | DCO band codes run backwards at the bit-4/5 carries | bench `dco` at tt, ss, ff: `band_step_min_pct` over every carry; local driver per band bit; the logic's band search ends with a ±1 neighbour check (logic bench cases cold16, cold8) | fixed: every carry steps up at every corner |
 | L6 | DCO bench measures before the ring has settled; codes remember their history | bench `dco`: 10 ns before the first window, first window discarded, `settle_drift_ppm`; `memory_ppm` (4 GHz codes read again after tracking 20); plate clamps in the band and acquisition banks | fixed: memory under one tracking step at every corner; about a quarter step at ss, cause not isolated (open, `dco_memory_ss`) |
-| L7 | DCO supply pushing of about 2000 ppm/mV, unmeasured | bench `dco` prints `kvdd_ppm_mv` at each corner; its split by study decks in `docs/dco.md`, "Supply pushing"; logic steps acquisition near a rail (logic bench cases preset-acq, drift) | measured, not reduced: even a supply-independent bias leaves about 60% (open, `dco_pushing`) |
+| L7 | DCO supply pushing of about 2000 ppm/mV, unmeasured | bench `dco` prints `kvdd_ppm_mv` at each corner; its split by study decks in `docs/dco.md`, "Supply pushing"; logic steps acquisition near a rail (logic bench cases preset-acq, drift) | measured, not reduced: even a supply-independent bias leaves about 60% (open, `dco_pushing`); in the model lock holds through a slow supply ramp (0.5 mV/us, project row `model_supply_lock`) and is lost at 11 mV/us |
 | L8 | no device carries junction area or perimeter | every device of every block carries `asej/adej/psej/pdej` by the `docs/design.md` formula; bench `dco` rerun at tt, ss, ff after the junctions | fixed; the DCO's range restored (fixed load 26 to 4 fF) |
 | L9 | k = fref/K_DCO overflows Q8.8 at ss | k is Q12.8; every wrapper conversion range-checked at elaboration; `tests/rtl/tb_convert.sv` (the transistor loop's tt, ss, ff presets); `make test-rtl` checks that out-of-range values stop the build; logic bench cases slow16, slow8, fast16, fast8 | fixed |
 | L10 | typed ss/ff presets; the logic cannot move band or acquisition | logic bench cases cold16, cold8 (band and acquisition search), preset-acq, drift (acquisition stepping); bench `loop` takes presets from the same run's block characterisation (`loop::presets`, `loop::dco_local`; `tests/loop.test` presets-*, dcolocal-*) | fixed: bench loop starts from its own run's characterisation and locks at tt, ss and ff (commit 1b5818b) |

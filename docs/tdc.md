@@ -5,7 +5,7 @@ strobes the ring's taps and captures its Gray rotation counter; the last stage s
 r, is launched into an eight-stage Vernier line. Ideas from "Design of a phase-scaled Vernier TDC"
 (sections 3.2 to 3.5, 5.2, 5.5) and "A Wide-Range, High-Resolution, Compact, CMOS Time to Digital
 Converter" (sections 3.1, 4). The code definition is in `docs/design.md` ("TDC: code
-definition", frozen); the measured figures are in the README's results table (bench `tdc`,
+definition", frozen); the measured figures are in the datasheet's results table (bench `tdc`,
 `signoff sim signoff/adpll.toml tdc --corner <c>`) and the figures below it.
 
 ## Circuit (spice/)

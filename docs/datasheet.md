@@ -1,0 +1,154 @@
+# badger-tile: all-digital PLL for one accelerator tile
+
+badger-tile clocks one tile of a many-tile accelerator. From a 250 MHz reference it makes 2.0 to
+4.0 GHz in 250 MHz steps (integer word N = 8..16), and moves between those frequencies when the
+tile's power manager asks, saying when it has settled. The loop is all-digital: a five-stage
+starved ring (DCO) with band, acquisition and tracking banks; a phase-scaled Vernier
+time-to-digital converter (TDC) as phase detector, which cuts the REF-to-DCO interval into whole
+rotations and stage steps of a five-stage phase-regulator ring and resolves only the last stage
+step with an eight-stage Vernier; an integer counter and a retimer; an output path with a duty
+corrector driving the tile's 50 fF spine; and SystemVerilog logic on the REF clock that calibrates
+the loop by itself at start-up, filters the phase error (type-II PI with a gear), keeps a table of
+codes for every word, and runs the frequency-change handshake.
+
+It is a pre-layout design on the ASAP7 predictive kit (low-threshold FinFETs): hand-written
+SPICE with junction areas and estimated wire loads, simulated in ngspice; the logic in Icarus and
+through the kit's stock OpenROAD flow; the loop's long runs in a model (Verilog-A DCO, the logic
+itself through d_cosim) built at each corner from the transistor blocks' own figures. Every
+figure below names its run and says whether it comes from the schematic, the model or a layout.
+
+## Block diagram
+
+```
+            +------------------------ logic (SystemVerilog, REF clock) ------------------------+
+ pm_word -->| word crossing · per-word table · TDC decode · phase accumulators · PI filter    |--> lock, lol,
+ pm_req  -->| gear · calibration sequencer · lock detector · bank encoders · registers        |    settled, pm_ack
+ bus ------>+---^ tdc code (held) ------^ count (held) ---------| band, acq, trk, en, fine_en |--+
+                |                       |                                     v (kit inverters)
+ ref_in --[inbuf]--+--> START --> [phase-regulator ring, 5 st.] --taps--> [5 coarse arbiters]
+                   |                   |--> [Gray rotation counter, both edges] --> m<3:0>
+                   |                   '--> [tap c+2 select, parity + 7-stage replica] --> [Vernier 8 st. + 8 SA arbiters]
+                   '--> [retimer: REF sampled by DCO] --> rrd (strobes arbiters, counter capture)
+                                                    ^
+ bias --> vbp,vbn       [DCO: 5-stage ring; band, acquisition and tracking banks]
+                                 |--> [TSPC integer counter] --> q<4:0>
+                                 '--> [edge-adjust inv] -> [buffers] --> clk_out (50 fF spine)
+                                          ^                    |
+                                          '-- [integrating amp] <-- [RC duty detector]
+```
+
+Block contracts, signal senses and the TDC's code definition: `docs/design.md`; per block
+`docs/dco.md`, `docs/tdc.md`, `docs/clocking.md`, `docs/logic.md`, `docs/loopgain.md`.
+
+## Ports
+
+| port | direction | what |
+|---|---|---|
+| `ref_in` | in | 250 MHz reference (a crystal oscillator's sine or a clock, through the tile's wiring) |
+| `clk_out` | out | 2.0 to 4.0 GHz, drives the 50 fF tile spine |
+| `rst_n` | in | asynchronous reset, active low: outputs at the register defaults, DCO off |
+| `bus_clk`, `bus_we`, `bus_addr[5:0]`, `bus_wdata[31:0]`, `bus_rdata[31:0]` | in/out | register bus (below) |
+| `pm_word[4:0]`, `pm_req` | in | the power manager's word and request toggle; the word held until `pm_ack` equals `pm_req` |
+| `pm_ack` | out | acknowledge toggle: equals `pm_req` once the new word has passed the lock test, or at once for a refused word |
+| `settled` | out | locked at the word asked for, no request open; falls on the cycle a new request is seen |
+| `wstat[1:0]` | out | 0 none, 1 change in progress, 2 last word refused (outside 8..16), 3 request waiting for calibration |
+| `lock` | out | phase error within 1/16 UI for 32 REF cycles |
+| `lol` | out | after a lock: phase error beyond 1/4 UI for 8 cycles, or the tracking code at a rail for 64 cycles (suspended during a word change); clears at the next lock |
+| `cal_fail` | out | a calibration out of range; the DCO is held at the nearest band |
+| `vdd`, `vss` | supply | 0.7 V ±5% |
+
+## Registers
+
+Word addresses on the bus, 32-bit data; fields, formats and reset values in `docs/logic.md`,
+"Registers".
+
+| addr | name | what |
+|---|---|---|
+| 0x00 | CTRL | start, preset start, gear off, hold, coarse mode, acquisition stepping off, fill the per-word table at start-up |
+| 0x01 | WORD | start word N |
+| 0x02 | CODES | preset band, acquisition and tracking codes |
+| 0x03, 0x04 | GAINS, GEAR | loop gains alpha and rho; gear length and shifts |
+| 0x05 | LOCK | lock and loss-of-lock thresholds |
+| 0x06 to 0x0e | KCF, TREF, K, OFF0..OFF4, OFF_R0 | TDC and DCO constants: presets, and the cold start's seeds |
+| 0x0f to 0x12 | SEQ, KLIM, REACH, RATIO | sequencer timing and calibration bounds |
+| 0x13 to 0x1b | TABLE8..TABLE16 | per-word table entries when not filled by the start-up search |
+| 0x20 to 0x27 | STATUS, CODE, CAL_K, CAL_RATIO, PHI, CAL_TREF, CAL_KCF, WSTAT | read back: state, codes, calibration results, phase error, word handshake |
+
+## Operating conditions
+
+| condition | min | typ | max |
+|---|---|---|---|
+| supply `vdd` | 0.665 V | 0.70 V | 0.735 V |
+| junction temperature | −40 °C | 25 °C | 125 °C |
+| reference | | 250 MHz | |
+| word N | 8 (2.0 GHz) | | 16 (4.0 GHz) |
+| output load | | 50 fF spine | |
+
+The corners judged: tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, resistors +20%, capacitors +10%),
+ff (0.735 V, −40 °C, resistors −20%, capacitors −10%), every local net with a 0.15 fF wire load.
+How the margins move with that load doubled: `docs/wireload.md`.
+
+## Start-up
+
+With `CTRL.start` and no preset, the logic runs the bias, searches the band and acquisition codes
+(binary, then a ±1 neighbour check), measures the TDC's period in fine mode, the DCO gain and the
+acquisition step, calibrates the TDC's code density (`K_cf` and ten offsets), measures the TDC's
+period again, and re-zeroes the phase by whole cycles; with `CTRL.fill` it searches the codes of
+every word 8..16 for the table first. It then tracks with the gear on, and `lock` and `settled`
+rise after 32 cycles within 1/16 UI. A preset start takes codes and constants from the registers
+and goes straight to the re-zero. The states and their exits: `docs/logic.md`, "Sequence".
+
+## Frequency change
+
+| step | when | what |
+|---|---|---|
+| request | the power manager | writes `pm_word`, toggles `pm_req`; no new request until `pm_ack` equals `pm_req` |
+| seen | second REF fall after the toggle (two-flop synchroniser) | `settled` falls; a word outside 8..16 is refused: `pm_ack` follows at once, `wstat` 2, nothing else changes |
+| wait | during calibration or the start's re-zero | `wstat` 3 until tracking |
+| load | next REF fall | the word's table entry: band, acquisition and tracking codes; the gain for the new word within two edges |
+| re-zero | `SEQ.settle` edges later | by whole cycles only; the integrator from the entry; the gear on |
+| answer | the new word's lock, 32 REF cycles within 1/16 UI | `pm_ack` equals `pm_req`, `settled` rises, `wstat` 0 |
+
+During a change the rail rule of the loss of lock is suspended. The time from the request to the
+last REF cycle outside 500 ppm, 2.0 to 4.0 GHz and back, is the rows `step_up` and `step_down`
+(model) in the results below. The table is refreshed while locked: the current word's entry
+takes the loop's codes every 64 cycles and the drift measured there moves every other entry, so
+that a change after a supply or temperature drift starts near its codes. The supply may move
+within its ±5% while locked at the slew stated in the results (model, supply run).
+
+## Results
+
+Generated by `tcl/results.tcl` from the CI run named in its caption; every unmet row stands in
+`signoff/pending` with its reason. Jitter is an estimate from simulated sensitivities and device
+noise (bench `jitter`, `docs/jitter.md`).
+
+<!-- results begin -->
+<!-- results end -->
+
+## Power by block
+
+Generated by `tcl/results.tcl` from the same run's bench logs, at tt; the whole, locked at
+4 GHz with the spine driver, is the row `power` above.
+
+<!-- power begin -->
+<!-- power end -->
+
+## Plots
+
+DCO tuning at each corner (bench `dco`, schematic):
+
+![DCO tuning curves](dco_tuning.png)
+
+Lock transient of the settling run at tt (bench `loop`, schematic with the behavioural DCO):
+
+![lock transient at tt](lock_tt.png)
+
+Phase noise by source at ss, 4 GHz (bench `jitter`, an estimate):
+
+![phase noise by source](phase_noise_ss.png)
+
+## Not met, and not built yet
+
+Everything open is in `signoff/pending`, which CI prints: the rows not met with their best
+figures, and the parts of the specification not built. Review findings and the test or run that
+answers each: `docs/review.md`. Design failures met, with cause and fix: `docs/failures.md`.

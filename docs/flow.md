@@ -1,0 +1,62 @@
+# Logic layout
+
+The loop logic (`rtl/`, top `adpll_ctrl`) goes through the kit's stock OpenROAD flow (ORFS,
+platform asap7, LVT cells) to a routed layout by one script, `bench/flow.tcl` (`make flow`, and
+later the signoff command bench `flow`, once the logic is small enough to route beside the other
+benches: `signoff/pending`). The script drives the flow's own stages with the project's
+settings (`flow/synth.mk`, `flow/config.mk`), then times the routed layout afresh
+(`flow/report.tcl`): wires extracted from the routed shapes, the committed SDC
+(`flow/constraints.sdc`) read after the tree, the slow and the fast corner in one session. Its
+figures (router violations, the derate read back from the timer, worst setup and hold slack at
+both corners, the logic's power at both corners, CPU and wall time) will stand in the datasheet's
+results table; no run has reached a routed layout yet (`docs/failures.md`, "The stock flow does
+not fit beside the benches"). `make flow-image` draws the routed layout into `docs/logic_layout.png` (OpenROAD's own
+view, 800 px, eight colours).
+
+## Stages
+
+| stage | the flow's steps | what it leaves |
+|---|---|---|
+| derate check | Yosys reads the RTL and keeps the top's ports alone; OpenSTA reads the SDC on them and writes back the derates it holds | the derate, in seconds; below the specification's 5% the bench prints it and stops |
+| synthesis | Yosys (read_slang, carry-save trees), ABC onto the slow corner's cells | canonical RTLIL, netlist |
+| layout | netlist database, floorplan with the pin plan, placement, clock tree, repair after the tree, global routing with repair, detailed routing, fill | routed database and its SDC |
+| report | `flow/report.tcl` in the flow's environment: extraction, the SDC, worst slack and power at each corner | the report the bench reads |
+
+Every run starts from an empty work folder (`build/layout`): benches share no results. The
+intermediate databases are deleted as each stage ends (50 MB each on this logic).
+
+## Settings
+
+| setting | value | why |
+|---|---|---|
+| cells | `ASAP7_USE_VT = LVT` | the IP's cells |
+| synthesis corner | `CORNER = WC` (SS, 0.63 V, 100 °C) | the flow's default is the fast corner |
+| synthesis | `SYNTH_ARGS = -arith_tree -noabc` | sums of products as carry-save trees with one adder each; no generic ABC pass ahead of the mapping one |
+| mapping | `ABC_AREA = 1`, `ABC_CLOCK_PERIOD_IN_PS = 3700` | the area script, the layout's repair sizing what needs it; the target in the settings, so that an SDC change keeps the netlist |
+| corners | `CORNERS = slow fast`, `SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)` | repair and timing at both corners |
+| floorplan | utilisation 50%, aspect 1, 2 µm margin, placement density 0.60 | routes on M2 to M7 without congestion repair |
+| pins | `IO_CONSTRAINTS = flow/pins.tcl` | TDC code and DCO count on the left, bank codes on the right, bus at the bottom, the rest on top; placed with the floorplan, so placement runs once |
+| placement | `GPL_TIMING_DRIVEN = 0` | wirelength-driven; the repairs after the tree and after global routing time the placed wires |
+| repair margins | `SETUP_SLACK_MARGIN = 20`, `HOLD_SLACK_MARGIN = 20` (ps) | repaired on estimated wires, so that the extracted wires keep both above zero |
+| repair after the tree | `SKIP_CTS_REPAIR_TIMING = 1`, `POST_CTS_TCL = flow/post_cts.tcl` | the SDC is read again once the tree is built, so that the port budgets count from the registers' clock arrival before the repair |
+| reports | `SKIP_REPORT_METRICS = 1` | the layout is timed once, routed and extracted |
+| threads | 2 (`NUM_CORES`) | the bench runs beside the others |
+
+## Constraints
+
+`flow/constraints.sdc` serves synthesis-level timing (`flow/sta.tcl`, `make sta`) and the layout
+alike. REF is a 4 ns clock with 20 ps uncertainty and transition; the bus clock is asynchronous to
+it. Derates are 5% early and late on every delay. The port budgets (TDC and DCO codes held 1.6 ns
+after REF's rise; the rest from REF-domain registers on the fall; bus ports at 400 ps of the bus
+clock) count from the registers' mean clock arrival once the tree is built, and from the ideal
+clock before. The registers take REF's fall as the rise of an inverted clock, so the arrival is a
+number (signoff's `mean_clock_arrival`), not a reference register: each check counts from the
+mean of the corner where it binds, setup from the slow corner's and hold from the fast corner's.
+The power manager's request toggle and word are asynchronous to REF and enter a two-flop
+synchroniser: they have no hold check.
+
+## Fault
+
+`tests/faults/flow_derate_typed.patch` types the late derate as 1.005. The derate check reads it
+back from the timer as 0.5%, prints `derate_pct` and stops before synthesis, so `flow_derate`
+fails on its figure within seconds.
