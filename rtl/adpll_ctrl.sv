@@ -62,15 +62,9 @@ module adpll_ctrl (
   logic [9:0][9:0] off_act;
   logic [5:0]  trk_code;
   logic [27:0] inv_tdco;      // delta / T_DCO = N * delta / T_ref, Q0.28
-  logic [31:0] kp, ki;        // k*alpha, k*rho, Q16.16
-  logic [31:0] kp_a, ki_a;    // geared, with their products below
-  logic [47:0] kp_c, ki_c;    // times K_cf delta/T_DCO, Q.28 LSB per coarse step
-  logic [47:0] kp_c5, ki_c5;  // five times that (a rotation)
-  logic [37:0] kp_f, ki_f;    // times delta/T_DCO, Q.28 LSB per 1/64 fine step
-  logic [31:0] ks_a;          // kp + ki, geared, and its products
-  logic [47:0] ks_c, ks_c5;
-  logic [37:0] ks_f;
-  logic signed [55:0] base28, sx, sy, syh;   // the filter's sums, Q.28
+  logic [17:0] kp;            // k(N) alpha, geared, Q10.8
+  logic [19:0] ki;            // k(N) rho, geared, Q7.13
+  logic        gains_ok, inv_ok;
   logic [3:0]  m_r;           // codes captured at REF's fall
   logic [5:1]  qm_r;
   logic [7:0]  qr_r;
@@ -91,13 +85,13 @@ module adpll_ctrl (
   logic [6:0]  cc_dec;
   logic [3:0]  f_dec;
   // word change and table
-  logic        req_s, pend, refused, take, answer, chg, tbl_wr, tbl_busy, tbl_init, rf_ok;
+  logic        req_s, pend, refused, take, answer, chg, tbl_busy, tbl_init, rf_ok;
   logic [4:0]  w_req, n_cur;
-  logic [19:0] k_word;
-  logic [3:0]  tbl_w, tbl_wr_w;
-  logic [5:0]  tbl_band, tbl_wr_band;
-  logic [4:0]  tbl_acq, tbl_wr_acq;
-  logic signed [27:0] tbl_int, tbl_wr_int;
+  logic [5:0]  tbl_band, fill_band;
+  logic [4:0]  tbl_acq, fill_acq;
+  logic signed [31:0] tbl_int, z_code;
+  logic signed [23:0] fill_facc, f_lo_seq;
+  logic        load_req, load_done, fill_req, fill_done, z_req, z_done;
   logic signed [31:0] i_go;
   logic [8:0][5:0] ini_band, ini_trk;
   logic [8:0][4:0] ini_acq;
@@ -117,7 +111,7 @@ module adpll_ctrl (
     .cfg_tbl_band(cfg_tbl_band), .cfg_tbl_acq(cfg_tbl_acq), .cfg_tbl_trk(cfg_tbl_trk),
     .st_settled(settled), .st_word(n_cur), .st_wstat(wstat), .st_req(req_s), .st_ack(pm_ack),
     .st_state(state), .st_lock(lock), .st_lol(lol), .st_cal_fail(cal_fail),
-    .st_cal_done(cal_done), .st_gear(gear), .st_fail_cause(fail_cause), .st_band(band),
+    .st_cal_done(cal_done), .st_gear(gear), .st_gains(gains_ok), .st_fail_cause(fail_cause), .st_band(band),
     .st_acq(acq), .st_fine(fine), .st_k(k_act), .st_acq_ratio(ratio_act), .st_tref(tref_act),
     .st_kcf(kcf_act),
     .st_phi(phi_e));
@@ -128,24 +122,6 @@ module adpll_ctrl (
     .clk(clk_ref), .rst_n(rst_n), .pm_word(pm_word), .pm_req(pm_req), .take(take),
     .answer(answer), .req_s(req_s), .pend(pend), .w_req(w_req), .ack(pm_ack), .refused(refused));
 
-  // k at the word in use, registered: a tracking unit adds a fixed delay, so K_DCO ~ f^2 and
-  // k(N) = k(FCW) (FCW/N)^2; 2^20/N^2 below
-  function automatic logic [14:0] rsq(input logic [4:0] n);
-    case (n)
-      5'd8: return 15'd16384;  5'd9: return 15'd12946;  5'd10: return 15'd10486;
-      5'd11: return 15'd8666;  5'd12: return 15'd7282;  5'd13: return 15'd6205;
-      5'd14: return 15'd5350;  5'd15: return 15'd4660;  default: return 15'd4096;
-    endcase
-  endfunction
-  logic [45:0] k_prod;
-  logic [19:0] k_other;
-  assign k_prod = 46'(k_act) * 46'(cfg_fcw * cfg_fcw) * 46'(rsq(n_cur)) + 46'd524288;
-  always_ff @(negedge clk_ref or negedge rst_n) begin
-    if (!rst_n) k_other <= 20'd45714;
-    else k_other <= (k_prod[45:20] > 26'hfffff) ? 20'hfffff : k_prod[39:20];
-  end
-  assign k_word = (n_cur == cfg_fcw || n_cur < 5'd8 || n_cur > 5'd16) ? k_act : k_other;
-
   // per-word table: the registers' entries while idle (the start word's from CODES)
   always_comb begin
     for (int i = 0; i < 9; i++) begin
@@ -155,7 +131,6 @@ module adpll_ctrl (
     end
   end
   assign tbl_init = state == 4'd0;
-  assign tbl_w    = 4'(n_cur - 5'd8);
   // refreshed while tracking at a word 8..16 after its lock (a drift may hold phi_E beyond the
   // lock threshold), out of the gear, no loss of lock, no request open
   logic rf_arm;
@@ -166,20 +141,17 @@ module adpll_ctrl (
   end
   assign rf_ok = state == 4'd11 && rf_arm && !gear && !lol && !chg && !pend && n_cur >= 5'd8 && n_cur <= 5'd16;
 
+  // the table and the gains at n_cur, by one serial unit
   word_table u_tbl (
-    .clk(clk_ref), .rst_n(rst_n), .init(tbl_init), .ini_band(ini_band), .ini_acq(ini_acq),
-    .ini_trk(ini_trk), .wr(tbl_wr), .wr_w(tbl_wr_w), .wr_band(tbl_wr_band), .wr_acq(tbl_wr_acq),
-    .wr_int(tbl_wr_int), .rd_w(tbl_w), .rd_band(tbl_band), .rd_acq(tbl_acq), .rd_int(tbl_int),
-    .rf_ok(rf_ok), .rf_base(take), .n_cur(n_cur), .cur_band(band), .cur_acq(acq),
-    .cur_int(integ), .ratio(ratio_act), .busy(tbl_busy));
-
-  // derived constants, registered: one multiply between registers
-  fold_gains u_gains (
-    .clk(clk_ref), .rst_n(rst_n), .tref(tref_act), .fcw(n_cur), .kcf(kcf_act), .k(k_word),
+    .clk(clk_ref), .rst_n(rst_n), .n_cur(n_cur), .fcw(cfg_fcw), .k(k_act), .tref(tref_act),
     .alpha(cfg_alpha), .rho(cfg_rho), .gear(gear), .gear_ps(cfg_gear_ps), .gear_is(cfg_gear_is),
-    .inv_tdco(inv_tdco), .kp(kp), .ki(ki), .kp_a(kp_a), .ki_a(ki_a), .ks_a(ks_a), .kp_c(kp_c),
-    .ki_c(ki_c), .ks_c(ks_c), .kp_c5(kp_c5), .ki_c5(ki_c5), .ks_c5(ks_c5), .kp_f(kp_f),
-    .ki_f(ki_f), .ks_f(ks_f));
+    .inv_tdco(inv_tdco), .kp(kp), .ki(ki), .gains_ok(gains_ok), .inv_ok(inv_ok),
+    .init(tbl_init), .ini_band(ini_band), .ini_acq(ini_acq), .ini_trk(ini_trk),
+    .fill_req(fill_req), .fill_facc(fill_facc), .fill_band(fill_band), .fill_acq(fill_acq),
+    .fill_done(fill_done), .z_req(z_req), .z_facc(f_lo_seq), .z_k(k_cal), .z_done(z_done),
+    .z_code(z_code), .load_req(load_req), .load_done(load_done), .rd_band(tbl_band),
+    .rd_acq(tbl_acq), .rd_int(tbl_int), .rf_ok(rf_ok), .rf_base(take), .cur_band(band),
+    .cur_acq(acq), .cur_int(integ), .ratio(ratio_act), .busy(tbl_busy));
 
   // codes captured at REF's fall; phi_E and the decoded code registered a cycle later
   always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -212,10 +184,11 @@ module adpll_ctrl (
     .off_act(off_act), .cal_fail(cal_fail),
     .cal_done(cal_done), .fail_cause(fail_cause), .k_cal(k_cal), .ratio_cal(ratio_cal),
     .tref_cal(tref_cal), .cfg_fill(cfg_fill), .cfg_lock_thr(cfg_lock_thr), .lock(lock),
-    .pend(pend), .w_req(w_req), .k_word(k_word), .tbl_band(tbl_band), .tbl_acq(tbl_acq),
-    .tbl_int(tbl_int), .tbl_busy(tbl_busy), .n_cur(n_cur), .take(take), .answer(answer),
-    .chg(chg), .tbl_wr(tbl_wr), .tbl_wr_w(tbl_wr_w), .tbl_wr_band(tbl_wr_band),
-    .tbl_wr_acq(tbl_wr_acq), .tbl_wr_int(tbl_wr_int), .i_go(i_go));
+    .pend(pend), .w_req(w_req), .gains_ok(gains_ok), .inv_ok(inv_ok), .tbl_band(tbl_band), .tbl_acq(tbl_acq),
+    .tbl_int(tbl_int), .tbl_busy(tbl_busy), .load_req(load_req), .load_done(load_done),
+    .fill_req(fill_req), .fill_band(fill_band), .fill_acq(fill_acq), .fill_facc(fill_facc),
+    .fill_done(fill_done), .z_req(z_req), .z_done(z_done), .z_code(z_code), .f_lo_o(f_lo_seq),
+    .n_cur(n_cur), .take(take), .answer(answer), .chg(chg), .i_go(i_go));
 
   tdc_decode u_dec (
     .fine_en(fine_en_r), .m(m_r), .qm(qm_r), .qr(qr_r), .kcf(kcf_act), .off(off_act),
@@ -225,26 +198,9 @@ module adpll_ctrl (
     .clk(clk_ref), .rst_n(rst_n), .run(pd_run), .rezero(pd_rezero), .n(n_cur), .q(q_r), .d(d),
     .inv_tdco(inv_tdco), .phi(phi_c), .eps(eps), .r_r(rr));
 
-  // the filter's three sums, each one carry-save tree with the integrator and rounding in it:
-  // I + ki*phi + 1/2 (Q.16); I + (kp + ki)*phi + 1/2 + 1/2 (Q.16); I + kp*phi + 1/2
-  phase_fold u_fold_x (
-    .fine_en(fine_en_r), .a(rr - q_r), .p(p_dec), .c(c_dec), .f(f_dec), .off(off_act),
-    .off_r0(cfg_off_r0), .ka(ki_a), .kc(ki_c), .kc5(ki_c5), .kf(ki_f),
-    .b(base28 + 56'sd2048), .s(sx));
-
-  phase_fold u_fold_y (
-    .fine_en(fine_en_r), .a(rr - q_r), .p(p_dec), .c(c_dec), .f(f_dec), .off(off_act),
-    .off_r0(cfg_off_r0), .ka(ks_a), .kc(ks_c), .kc5(ks_c5), .kf(ks_f),
-    .b(base28 + 56'sd134219776), .s(sy));
-
-  phase_fold u_fold_h (
-    .fine_en(fine_en_r), .a(rr - q_r), .p(p_dec), .c(c_dec), .f(f_dec), .off(off_act),
-    .off_r0(cfg_off_r0), .ka(kp_a), .kc(kp_c), .kc5(kp_c5), .kf(kp_f),
-    .b(base28 + 56'sd134217728), .s(syh));
-
   pi_filter #(.FINE_MAX(32)) u_pi (
     .clk(clk_ref), .rst_n(rst_n), .load(f_load), .i_load(i_go), .run(f_run),
-    .adj_en(f_adj_en), .adj(f_adj), .base28(base28), .x(sx), .y(sy), .yh(syh), .fine(fine),
+    .adj_en(f_adj_en), .adj(f_adj), .phi(phi_c), .kp(kp), .ki(ki), .fine(fine),
     .integ(integ), .at_rail(at_rail));
 
   lock_det u_lock (

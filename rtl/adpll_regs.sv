@@ -48,6 +48,7 @@ module adpll_regs (
   // status from the REF domain
   input  logic [3:0]  st_state,
   input  logic        st_lock, st_lol, st_cal_fail, st_cal_done, st_gear,
+  input  logic        st_gains,        // the gains follow the registers: a preset start may go
   input  logic [3:0]  st_fail_cause,
   input  logic [5:0]  st_band,
   input  logic [4:0]  st_acq,
@@ -64,12 +65,13 @@ module adpll_regs (
     A_RATIO = 6'h12, A_STATUS = 6'h20, A_CODE_RD = 6'h21, A_CAL_K = 6'h22, A_CAL_RATIO = 6'h23,
     A_PHI = 6'h24, A_CAL_TREF = 6'h25, A_CAL_KCF = 6'h26, A_TBL = 6'h13, A_WSTAT = 6'h27;
 
-  logic [9:0] st_sync1, st_sync2;   // ack req wstat settled, lock lol cal_fail cal_done gear
+  logic [10:0] st_sync1, st_sync2;  // gains ack req wstat settled, lock lol cal_fail cal_done gear
   logic [3:0] ti;                   // table entry of a TABLE address
   logic [5:0] st_flags;
+  logic       st_g;
   logic [1:0] st_ws, st_ra;
   assign ti = 4'(bus_addr - A_TBL);
-  assign {st_ra, st_ws, st_flags} = st_sync2;
+  assign {st_g, st_ra, st_ws, st_flags} = st_sync2;
 
   always_ff @(posedge bus_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -135,7 +137,7 @@ module adpll_regs (
       st_sync1 <= '0;
       st_sync2 <= '0;
     end else begin
-      st_sync1 <= {st_ack, st_req, st_wstat, st_settled, st_gear, st_cal_done, st_cal_fail, st_lol, st_lock};
+      st_sync1 <= {st_gains, st_ack, st_req, st_wstat, st_settled, st_gear, st_cal_done, st_cal_fail, st_lol, st_lock};
       st_sync2 <= st_sync1;
     end
   end
@@ -167,6 +169,7 @@ module adpll_regs (
       end
       A_STATUS: begin
         bus_rdata[5:0]   = st_flags;             // lock lol cal_fail cal_done gear settled
+        bus_rdata[6]     = st_g;                 // gains
         bus_rdata[11:8]  = st_state;
         bus_rdata[15:12] = st_fail_cause;
         bus_rdata[21:16] = st_band;

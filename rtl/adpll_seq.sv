@@ -67,20 +67,27 @@ module adpll_seq (
   input  logic               lock,
   input  logic               pend,          // a request seen, word 8..16
   input  logic [4:0]         w_req,
-  input  logic [19:0]        k_word,        // k at n_cur, Q12.8
-  input  logic [5:0]         tbl_band,      // entry of n_cur
+  input  logic               gains_ok,      // k(N), N delta/T_ref and the gains follow the inputs
+  input  logic               inv_ok,        // N delta/T_ref does
+  input  logic [5:0]         tbl_band,      // entry of n_cur, once load_done
   input  logic [4:0]         tbl_acq,
-  input  logic signed [27:0] tbl_int,       // Q12.16
+  input  logic signed [31:0] tbl_int,       // Q.16
   input  logic               tbl_busy,
+  output logic               load_req,      // the entry of n_cur wanted (re-zero state)
+  input  logic               load_done,
+  output logic               fill_req,      // the search's entry of n_cur to the table
+  output logic [5:0]         fill_band,
+  output logic [4:0]         fill_acq,
+  output logic signed [23:0] fill_facc,
+  input  logic               fill_done,
+  output logic               z_req,         // the code density's zero-error code
+  input  logic               z_done,
+  input  logic signed [31:0] z_code,        // Q.8
+  output logic signed [23:0] f_lo_o,        // the gain window's error at tracking 8
   output logic [4:0]         n_cur,         // word in use
   output logic               take,
   output logic               answer,
   output logic               chg,           // from a request taken to its word's lock
-  output logic               tbl_wr,
-  output logic [3:0]         tbl_wr_w,
-  output logic [5:0]         tbl_wr_band,
-  output logic [4:0]         tbl_wr_acq,
-  output logic signed [27:0] tbl_wr_int,
   output logic signed [31:0] i_go           // integrator at the re-zero, Q.16
 );
   localparam logic [3:0] S_IDLE = 4'd0, S_BIAS = 4'd1, S_BSAR = 4'd2, S_BNB = 4'd3,
@@ -117,8 +124,7 @@ module adpll_seq (
   logic        cd_start, cd_run, cd_busy, cd_done, cd_fail, cd_fail_kcf, cd_used;
   logic [9:0][9:0] off_cal;
   logic [10:0] kcf_cal;
-  logic signed [47:0] zprod;
-  logic signed [31:0] trk0_q8, cd_code;
+  logic signed [31:0] cd_code;
   logic [5:0]  cd_base;
   logic [7:0]  cd_frac, sd_acc;
   logic [8:0]  sd_sum;
@@ -188,29 +194,20 @@ module adpll_seq (
   assign nb_skip = (state == S_BNB && ((nb == 2'd0 && base_b == 6'd0) || (nb == 2'd2 && base_b == 6'd63))) ||
                    (state == S_ANB && ((nb == 2'd0 && base_a == 5'd0) || (nb == 2'd2 && base_a == 5'd31)));
 
-  // table fill: I = 16 + k facc / 16 from the chosen codes' window, one edge after the search
-  logic        filling, fill_ok, fill_wr, ld_pend;
+  // table fill: the word's entry from the chosen codes' window (word_table: I = 16 + k facc / 16
+  // at this word's k), before the next word's search
+  logic        filling, fill_ok, fill_wait, ld_pend, z_have, r_have;
   logic [4:0]  fw;
-  logic [5:0]  e_band;
-  logic [4:0]  e_acq;
-  logic [3:0]  e_w;
-  logic signed [23:0] e_facc;
-  logic signed [31:0] e_int;
-  assign zprod   = fill_wr ? 48'(e_facc) * 48'(signed'({1'b0, k_word}))
-                           : 48'(f_lo) * 48'(signed'({1'b0, k_cal}));        // Q.20
-  assign e_int   = 32'sd1048576 + 32'(zprod >>> 8);
-  assign fill_ok = cfg_fill && cfg_fcw >= 5'd8 && cfg_fcw <= 5'd16;
-  assign tbl_wr      = fill_wr;
-  assign tbl_wr_w    = e_w;
-  assign tbl_wr_band = e_band;
-  assign tbl_wr_acq  = e_acq;
-  assign tbl_wr_int  = (e_int > 32'sd134217727) ? 28'sh7ffffff : (e_int < -32'sd134217728) ? -28'sh8000000 : 28'(e_int);
-  // the zero-error tracking code 8 + k facc(8) / 64 (Q.8), and the code density's code
-  assign trk0_q8 = 32'sd2048 + 32'(zprod >>> 18);
+  assign fill_ok   = cfg_fill && cfg_fcw >= 5'd8 && cfg_fcw <= 5'd16;
+  assign fill_req  = fill_wait;
+  assign load_req  = state == S_GO && ld_pend;
+  assign z_req     = state == S_RDIV && !z_have;
+  assign f_lo_o    = f_lo;
+  // the zero-error tracking code 8 + k facc(8) / 64 (Q.8, word_table), and the code density's:
   // k/256 tracking LSB above it: the DCO 1/256 UI a REF cycle fast, so that the TDC's input
   // sweeps its DCO period in 256 cycles, 1/256 of T_DCO a step (0.09 to 0.5 delta over the
   // corners and words 8..16); the fraction by a first-order sigma-delta on the code
-  assign cd_code = trk0_q8 + 32'(k_cal >> 8);
+  assign cd_code = z_code + 32'(k_cal >> 8);
   assign cd_base = (cd_code >= 32'sd8192) ? 6'd32 : (cd_code < 32'sd0) ? 6'd0 : 6'(cd_code >>> 8);
   assign cd_frac = (cd_code >= 32'sd8192 || cd_code < 32'sd0) ? 8'd0 : cd_code[7:0];
   assign sd_sum  = 9'(sd_acc) + 9'(cd_frac);
@@ -256,8 +253,8 @@ module adpll_seq (
   assign step_dn   = near_lo && adw >= 5'd15 && acq_q != 5'd0  && (chg ? dn_i : dn_f);
 
   // S_GO after a table load: two edges for the gains of the new word (k, delta/T_DCO, gear)
-  assign go = (state == S_IDLE && start && cfg_preset && !fill_ok && cyc >= cfg_start_cyc) ||
-              (state == S_GO && !ld_pend && mc >= cfg_settle_cyc && mc >= 8'd2);
+  assign go = gains_ok && ((state == S_IDLE && start && cfg_preset && !fill_ok && cyc >= cfg_start_cyc) ||
+                           (state == S_GO && !ld_pend && mc >= cfg_settle_cyc && mc >= 8'd2));
   assign take   = state == S_TRACK && pend && !tbl_busy;
   assign answer = state == S_TRACK && chg && lock;
 
@@ -274,22 +271,24 @@ module adpll_seq (
       tref_cal <= 28'd369099; cd_used <= 1'b0; sd_acc <= '0;
       cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
       k_cal <= 20'd45714; ratio_cal <= 16'd4389;
-      filling <= 1'b0; fill_wr <= 1'b0; ld_pend <= 1'b0; fw <= 5'd8; n_cur <= 5'd16; chg <= 1'b0;
-      e_band <= '0; e_acq <= '0; e_w <= '0; e_facc <= '0; i_go <= 32'sd16 <<< 16;
+      filling <= 1'b0; fill_wait <= 1'b0; ld_pend <= 1'b0; fw <= 5'd8; n_cur <= 5'd16; chg <= 1'b0;
+      fill_band <= '0; fill_acq <= '0; fill_facc <= '0; i_go <= 32'sd16 <<< 16;
+      z_have <= 1'b0; r_have <= 1'b0;
     end else begin
       dv_start <= 1'b0;
-      fill_wr <= 1'b0;
       d_prev <= d;
       q_prev <= q;
       if (cyc != 8'hff) cyc <= cyc + 8'd1;
-      if (mc != 8'hff) mc <= mc + 8'd1;
+      // a measurement's count waits for its word's N delta/T_ref (a window's ends read eps)
+      if (mc != 8'hff && (inv_ok || !meas_state)) mc <= mc + 8'd1;
       if (!start && state != S_IDLE) begin
         state <= S_IDLE; gear_q <= 1'b1; gcnt <= '0; cal_fail <= 1'b0; cal_done <= 1'b0;
-        fail_cause <= '0; chg <= 1'b0; filling <= 1'b0; ld_pend <= 1'b0;
+        fail_cause <= '0; chg <= 1'b0; filling <= 1'b0; ld_pend <= 1'b0; fill_wait <= 1'b0;
       end else case (state)
         S_IDLE: begin
           gear_q <= 1'b1; gcnt <= '0; mc <= '0;
           n_cur <= cfg_fcw; i_go <= 32'(cfg_trk) <<< 16; chg <= 1'b0; filling <= 1'b0; ld_pend <= 1'b0;
+          fill_wait <= 1'b0;
           if (start && cfg_preset && fill_ok) begin
             // the table's search first, from the bias state
             state <= S_BIAS; filling <= 1'b1; fw <= 5'd8; n_cur <= 5'd8;
@@ -358,20 +357,24 @@ module adpll_seq (
             acq_q <= ((facc > 0) ? acq_q : found_a) | (5'd1 << (bit_i - 3'd1));
           end
         end
-        S_ANB: if (m_end || nb_skip) begin
-          mc <= '0;
-          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; best_facc <= facc; end
-          if (nb == 2'd2 && filling) begin
-            // the word's entry, written on the next edge (k of this word); then the next word
-            e_band <= band_q; e_w <= 4'(fw - 5'd8); fill_wr <= 1'b1;
-            e_acq  <= (m_end && facc_abs < best_abs) ? acq_q : best_a;
-            e_facc <= (m_end && facc_abs < best_abs) ? facc : best_facc;
+        S_ANB: if (fill_wait) begin
+          // the word's entry written at this word's k; then the next word
+          if (fill_done) begin
+            fill_wait <= 1'b0; mc <= '0;
             if (fw == 5'd16) begin
               filling <= 1'b0; n_cur <= cfg_fcw; state <= S_GO; ld_pend <= 1'b1; fine_en_q <= 1'b1;
             end else begin
               fw <= fw + 5'd1; n_cur <= fw + 5'd1; state <= S_BSAR; bit_i <= 3'd5; found_b <= '0;
               band_q <= 6'd32; acq_q <= 5'd16;
             end
+          end
+        end else if (m_end || nb_skip) begin
+          mc <= '0;
+          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; best_facc <= facc; end
+          if (nb == 2'd2 && filling) begin
+            fill_band <= band_q; fill_wait <= 1'b1;
+            fill_acq  <= (m_end && facc_abs < best_abs) ? acq_q : best_a;
+            fill_facc <= (m_end && facc_abs < best_abs) ? facc : best_facc;
           end else if (nb == 2'd2) begin
             // first the TDC's period, with the seeds: the gain windows read eps
             state <= S_TCAL; t2 <= 1'b0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
@@ -408,20 +411,19 @@ module adpll_seq (
             if (dv_q[39:8] < 32'(cfg_k_min) || dv_q[39:8] > 32'(cfg_k_max)) begin
               state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_GAIN_RANGE;
             end else begin
-              k_cal <= dv_q[19:0]; state <= S_RDIV; mc <= '0;
+              k_cal <= dv_q[19:0]; state <= S_RDIV; mc <= '0; z_have <= 1'b0; r_have <= 1'b0;
             end
           end
         end
         S_RDIV: begin
+          // the ratio by the divider beside the zero-error code by the serial unit
+          if (z_done) z_have <= 1'b1;
           if (mc == 8'd0) begin
-            if (da <= 0) begin
-              ratio_cal <= cfg_acq_ratio;
-              state <= S_CD; mc <= '0; trk_q <= cd_base; sd_acc <= '0; fine_en_q <= 1'b1;
-            end else begin
-              dv_start <= 1'b1; dv_n <= 40'(da) << 12; dv_d <= 24'(gx);
-            end
+            if (da <= 0) begin ratio_cal <= cfg_acq_ratio; r_have <= 1'b1; end
+            else begin dv_start <= 1'b1; dv_n <= 40'(da) << 12; dv_d <= 24'(gx); end
           end else if (dv_done) begin
-            ratio_cal <= (dv_q[39:16] != 0) ? cfg_acq_ratio : dv_q[15:0];
+            ratio_cal <= (dv_q[39:16] != 0) ? cfg_acq_ratio : dv_q[15:0]; r_have <= 1'b1;
+          end else if (r_have && z_have) begin
             state <= S_CD; mc <= '0; trk_q <= cd_base; sd_acc <= '0; fine_en_q <= 1'b1;
           end
         end
@@ -474,11 +476,11 @@ module adpll_seq (
             end
           end
         end
-        S_GO: if (ld_pend && !fill_wr) begin
+        S_GO: if (ld_pend && load_done) begin
           // the entry of n_cur: codes to the DCO now, the integrator at the re-zero
           ld_pend <= 1'b0; mc <= '0; band_q <= tbl_band; acq_q <= tbl_acq;
-          i_go  <= (tbl_int < 28'sd0) ? 32'sd0 : (tbl_int > (28'sd32 <<< 16)) ? (32'sd32 <<< 16) : 32'(tbl_int);
-          trk_q <= (tbl_int < 28'sd0) ? 6'd0 : (tbl_int >= (28'sd32 <<< 16)) ? 6'd32 : 6'((tbl_int + 28'sd32768) >>> 16);
+          i_go  <= (tbl_int < 32'sd0) ? 32'sd0 : (tbl_int > (32'sd32 <<< 16)) ? (32'sd32 <<< 16) : tbl_int;
+          trk_q <= (tbl_int < 32'sd0) ? 6'd0 : (tbl_int >= (32'sd32 <<< 16)) ? 6'd32 : 6'((tbl_int + 32'sd32768) >>> 16);
         end else if (go) begin
           state <= S_TRACK;
           if (!cfg_preset) cal_done <= 1'b1;

@@ -17,13 +17,14 @@ module phase_det (
 
   logic [4:0]  rr;          // R_R modulo 32
   logic [4:0]  rr_eff;      // R_R used this cycle
-  logic signed [44:0] prod;
+  logic signed [36:0] prod;
   logic [16:0] x;           // eps - 1/2 - q, modulo 32 UI
   logic [16:0] xr;          // x + 1/2
 
-  // Q10.6 * Q0.28 = Q.34; round to Q.12 (22 bits dropped).
-  assign prod   = 45'(d) * 45'(signed'({1'b0, inv_tdco}));
-  assign eps    = 17'((prod + 45'sd2097152) >>> 22);
+  // Q10.6 * Q0.22 = Q.28, rounded to Q.12; delta/T_DCO < 1/4 (T_DCO above 4 fine steps), and
+  // its bits under 2^-22 move eps by under 2^-13 UI over the TDC's 512 fine steps
+  assign prod   = 37'(d) * 37'(signed'({1'b0, inv_tdco[25:6]}));
+  assign eps    = 17'((prod + 37'sd32768) >>> 16);
   assign x      = 17'(eps) - HALF - {q, 12'b0};
   assign xr     = x + HALF;
   // rezero: R_R = -floor(x + 1/2), so that phi = R_R + x lies in [-1/2, 1/2).

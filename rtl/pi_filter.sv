@@ -1,4 +1,4 @@
-// pi_filter: type-II PI filter in positional form
+// pi_filter: type-II PI filter in positional form, kp phi and ki phi from the phase error
 // clamping I to 0..FINE_MAX changes no code: I's step and the code share phi's sign
 module pi_filter #(
   parameter int FINE_MAX = 32
@@ -6,52 +6,53 @@ module pi_filter #(
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,
   input  logic               load,
-  input  logic signed [31:0] i_load,
+  input  logic signed [31:0] i_load,     // Q.16
   input  logic               run,
   input  logic               adj_en,
-  input  logic signed [31:0] adj,
-  output logic signed [55:0] base28,     // I (after adj) in Q.28, into the sums
-  input  logic signed [55:0] x,
-  input  logic signed [55:0] y,
-  input  logic signed [55:0] yh,
+  input  logic signed [31:0] adj,        // Q.16
+  input  logic signed [16:0] phi,        // Q5.12 UI
+  input  logic [17:0]        kp,         // Q10.8 tracking LSB per UI
+  input  logic [19:0]        ki,         // Q7.13
   output logic [5:0]         fine,
-  output logic signed [31:0] integ,
+  output logic signed [31:0] integ,      // Q.16
   output logic               at_rail
 );
   localparam logic signed [31:0] TOP = 32'(FINE_MAX) <<< 16;
 
-  logic signed [31:0] base;
-  logic signed [43:0] xi, xs;
-  logic inc_pos, inc_neg, hi, lo, hold;
-  logic signed [27:0] code_y, code_h, code_i;
-  logic signed [43:0] sum;    // the code before rounding, Q.16 (observation)
+  logic signed [15:0] ph;        // phi held within +-8 UI, Q4.12
+  logic signed [34:0] pp;        // kp phi, Q.20
+  logic signed [36:0] pi;        // ki phi, Q.25
+  logic signed [31:0] p16, i16;  // the two terms, Q.16
+  logic signed [31:0] base, x, y, yh, xi;
+  logic               hi, lo, hold;
 
-  assign base    = adj_en ? integ + adj : integ;
-  assign base28  = 56'(base) <<< 12;
-  assign xs      = 44'(x >>> 12);                     // I + inc, inc rounded to Q.16
-  assign inc_pos = xs > 44'(base);
-  assign inc_neg = xs < 44'(base);
-  assign hi      = fine >= 6'(FINE_MAX);
-  assign lo      = fine == 6'd0;
-  assign hold    = (hi && inc_pos) || (lo && inc_neg);
-  assign sum     = 44'(((hold ? yh : y) - 56'sd134217728) >>> 12);
+  // beyond 8 UI either term rails the code; the integrator's step is held there
+  assign ph   = (phi > 17'sd32767) ? 16'sh7fff : (phi < -17'sd32768) ? -16'sh8000 : 16'(phi);
+  assign pp   = 35'(ph) * 35'(signed'({1'b0, kp}));
+  assign pi   = 37'(ph) * 37'(signed'({1'b0, ki}));
+  assign p16  = 32'((pp + 35'sd8) >>> 4);
+  assign i16  = 32'((pi + 37'sd256) >>> 9);
+  assign base = adj_en ? integ + adj : integ;
+  assign x    = base + i16;
+  assign y    = x + p16;
+  assign yh   = base + p16;
+  assign hi   = fine >= 6'(FINE_MAX);
+  assign lo   = fine == 6'd0;
+  assign hold = (hi && i16 > 0) || (lo && i16 < 0);
 
-  // both codes bounded, then the hold picks one
-  function automatic logic signed [27:0] bound(input logic signed [55:0] v);
-    logic signed [27:0] c;
-    c = 28'(v >>> 28);
-    if (c > 28'(FINE_MAX)) c = 28'(FINE_MAX);
+  // the code: round, then bound
+  function automatic logic [5:0] code(input logic signed [31:0] v);
+    logic signed [31:0] c;
+    c = (v + 32'sd32768) >>> 16;
+    if (c > 32'(FINE_MAX)) c = 32'(FINE_MAX);
     if (c < 0)             c = '0;
-    return c;
+    return 6'(c);
   endfunction
 
   always_comb begin
-    xi = hold ? 44'(base) : xs;
-    if (xi > 44'(TOP)) xi = 44'(TOP);
-    if (xi < 0)        xi = '0;
-    code_y = bound(y);
-    code_h = bound(yh);
-    code_i = hold ? code_h : code_y;
+    xi = hold ? base : x;
+    if (xi > TOP) xi = TOP;
+    if (xi < 0)   xi = '0;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -62,8 +63,8 @@ module pi_filter #(
       integ <= i_load;
       fine  <= 6'(i_load >>> 16);
     end else if (run) begin
-      integ <= 32'(xi);
-      fine  <= 6'(code_i);
+      integ <= xi;
+      fine  <= code(hold ? yh : y);
     end
   end
 

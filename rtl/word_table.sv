@@ -1,53 +1,72 @@
-// word_table: band, acquisition code and integrator of each word 8..16
-// refreshed while tracking; the drift seen at the current word moves every other entry
+// word_table: band, acquisition code and integrator of each word 8..16, and the loop's gains at
+// the word in use, every product by one shared shift-add unit (mul_serial)
+// an entry's integrator is held as s = I N (Q16.12): a drift of d tracking LSB at word N_c moves
+// every entry's s by d N_c (K_DCO ~ f^2), and a load reads I = s / N
 module word_table (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,
+  // the gains' inputs
+  input  logic [4:0]         n_cur,      // word in use
+  input  logic [4:0]         fcw,        // the word k belongs to
+  input  logic [19:0]        k,          // f_REF/K_DCO at fcw, Q12.8
+  input  logic [27:0]        tref,       // delta/T_ref, Q0.28
+  input  logic [11:0]        alpha,      // Q0.12
+  input  logic [11:0]        rho,
+  input  logic               gear,
+  input  logic [3:0]         gear_ps,
+  input  logic [3:0]         gear_is,
+  output logic [27:0]        inv_tdco,   // N delta/T_ref, Q0.28
+  output logic [17:0]        kp,         // k(N) alpha, geared, Q10.8
+  output logic [19:0]        ki,         // k(N) rho, geared, Q7.13
+  output logic               gains_ok,   // the gains belong to the inputs as they stand
+  output logic               inv_ok,     // N delta/T_ref does (the first product of a pass)
   // every entry from the registers (idle)
   input  logic               init,
   input  logic [8:0][5:0]    ini_band,
   input  logic [8:0][4:0]    ini_acq,
   input  logic [8:0][5:0]    ini_trk,
-  // one entry, from the start-up search
-  input  logic               wr,
-  input  logic [3:0]         wr_w,       // word - 8
-  input  logic [5:0]         wr_band,
-  input  logic [4:0]         wr_acq,
-  input  logic signed [27:0] wr_int,     // Q12.16 tracking LSB
-  // read
-  input  logic [3:0]         rd_w,
+  // the start-up search's entry of n_cur: I = 16 + k(N) facc / 16
+  input  logic               fill_req,
+  input  logic signed [23:0] fill_facc,  // Q11.12 UI over 16 cycles
+  input  logic [5:0]         fill_band,
+  input  logic [4:0]         fill_acq,
+  output logic               fill_done,
+  // the code density's zero-error code: 8 + k facc / 64, Q.8
+  input  logic               z_req,
+  input  logic signed [23:0] z_facc,
+  input  logic [19:0]        z_k,
+  output logic               z_done,
+  output logic signed [31:0] z_code,
+  // the entry of n_cur, its acquisition code stepped until the integrator lies in 8..24
+  input  logic               load_req,
+  output logic               load_done,
   output logic [5:0]         rd_band,
   output logic [4:0]         rd_acq,
-  output logic signed [27:0] rd_int,
-  // refresh: the loop tracking at word n_cur after its lock, its codes and integrator
+  output logic signed [31:0] rd_int,     // Q.16
+  // refresh: the loop tracking at n_cur after its lock
   input  logic               rf_ok,
   input  logic               rf_base,    // an entry was loaded: the next refresh only records
-  input  logic [4:0]         n_cur,
   input  logic [5:0]         cur_band,
   input  logic [4:0]         cur_acq,
   input  logic signed [31:0] cur_int,    // Q.16
   input  logic [15:0]        ratio,      // acquisition LSB in tracking LSBs, Q8.8
-  output logic               busy
+  output logic               busy        // a refresh in progress: a take waits
 );
   localparam logic [5:0] RF_CYC = 6'd63;       // 64 cycles of rf_ok between refreshes
-  localparam logic signed [27:0] IMAX = 28'sh7ffffff, IMIN = -28'sh8000000;
   localparam logic signed [31:0] LO = 32'sd8 <<< 16, HI = 32'sd24 <<< 16;
+  // jobs and their steps
+  localparam logic [3:0] J_IDLE = 4'd0, G_INV = 4'd1, G_SQ = 4'd2, G_RS = 4'd3, G_KP = 4'd4,
+    G_KI = 4'd5, F_I = 4'd6, F_S = 4'd7, Z_P = 4'd8, L_P = 4'd9, L_STEP = 4'd10, R_S = 4'd11,
+    R_N = 4'd12, R_G = 4'd13, R_PASS = 4'd14;
 
-  logic [8:0][5:0]    e_band;
-  logic [8:0][4:0]    e_acq;
-  logic [8:0][27:0]   e_int;
-  logic [5:0]         tmr;
-  logic               run, base, nrm, more;
-  logic [3:0]         j, wc;
-  logic signed [27:0] dlt;
-  logic [4:0]         nc;
-  logic [3:0]         w_now;
-  logic signed [31:0] r16, d_now, moved, stepped;
-  logic signed [51:0] corr;
-  logic [4:0]         acq_j;
-  logic               up, dn;
-
-  // 2^20 / N for N = 8..16
+  // 2^20/N^2 and 2^20/N for N = 8..16
+  function automatic logic [14:0] rsq(input logic [4:0] n);
+    case (n)
+      5'd8: return 15'd16384;  5'd9: return 15'd12946;  5'd10: return 15'd10486;
+      5'd11: return 15'd8666;  5'd12: return 15'd7282;  5'd13: return 15'd6205;
+      5'd14: return 15'd5350;  5'd15: return 15'd4660;  default: return 15'd4096;
+    endcase
+  endfunction
   function automatic logic [17:0] recip(input logic [3:0] i);
     case (i)
       4'd0: return 18'd131072; 4'd1: return 18'd116508; 4'd2: return 18'd104858; 4'd3: return 18'd95325;
@@ -55,71 +74,197 @@ module word_table (
       default: return 18'd65536;
     endcase
   endfunction
-
-  function automatic logic signed [27:0] sat(input logic signed [31:0] v);
-    if (v > 32'(IMAX)) return IMAX;
-    if (v < 32'(IMIN)) return IMIN;
+  function automatic logic signed [27:0] sat28(input logic signed [55:0] v);
+    if (v > 56'sh7ffffff) return 28'sh7ffffff;
+    if (v < -56'sh8000000) return -28'sh8000000;
     return 28'(v);
   endfunction
+  function automatic logic signed [31:0] sat32(input logic signed [55:0] v);
+    if (v > 56'sh7fffffff) return 32'sh7fffffff;
+    if (v < -56'sh80000000) return -32'sh80000000;
+    return 32'(v);
+  endfunction
 
-  assign rd_band = e_band[rd_w];
-  assign rd_acq  = e_acq[rd_w];
-  assign rd_int  = e_int[rd_w];
-  // a pass that only normalises may be cut short: every entry is whole after each edge
-  assign busy    = run && !nrm;
-  assign w_now   = 4'(n_cur - 5'd8);
-  assign r16     = 32'(ratio) <<< 8;
-  // drift at the current word since its last refresh, in tracking LSBs (Q.16): the integrator
-  // and the acquisition steps the loop took, each worth the measured ratio
-  assign d_now   = cur_int - 32'(signed'(e_int[w_now]))
-                 + 32'(signed'({1'b0, cur_acq}) - signed'({1'b0, e_acq[w_now]})) * r16;
-  // the same relative frequency at word N asks N_c/N times the tracking codes (K_DCO ~ f^2)
-  assign corr    = (52'(dlt) * signed'(52'(nc)) * signed'(52'(recip(j)))) >>> 20;
-  assign moved   = 32'(signed'(e_int[j])) + 32'(corr);
-  assign acq_j   = e_acq[j];
-  // an entry near a rail steps its acquisition code, as the loop would (same hysteresis)
-  assign up      = moved >= HI && acq_j != 5'd31 && moved - r16 >= LO;
-  assign dn      = moved <= LO && acq_j != 5'd0 && moved + r16 <= HI;
-  assign stepped = up ? moved - r16 : dn ? moved + r16 : moved;
+  // the shared unit
+  logic               m_start, m_busy, m_done;
+  logic signed [31:0] m_a;
+  logic signed [23:0] m_b;
+  logic [3:0]         m_nd;
+  logic signed [55:0] m_p;
+  mul_serial u_mul (.clk(clk), .rst_n(rst_n), .start(m_start), .a(m_a), .b(m_b), .nd(m_nd),
+    .busy(m_busy), .done(m_done), .p(m_p));
+
+  logic [3:0]  job;
+  // gains: the inputs they were derived from, the unshifted gains
+  logic [4:0]  g_n, g_fcw;
+  logic [19:0] g_k, kw;
+  logic [27:0] g_tref;
+  logic [11:0] g_alpha, g_rho;
+  logic        g_valid, g_ok_r, match, same_word, inv_valid;
+  logic [28:0] g_t;                    // k fcw^2, Q12.8
+  logic [23:0] kp0;                    // Q12.12
+  logic [24:0] ki0;                    // Q12.13
+  // table
+  logic [8:0][5:0]  e_band;
+  logic [8:0][4:0]  e_acq;
+  logic [8:0][27:0] e_s;
+  logic [3:0]  w, j, wc;
+  logic [5:0]  tmr;
+  logic        base;
+  logic signed [31:0] u;               // integrator in hand, Q.16
+  logic signed [27:0] g_d;             // drift of the refresh, Q16.12
+  logic signed [10:0] dan;             // acquisition steps taken times N
+  logic [4:0]  acq_t;
+  logic [5:0]  band_t;
+  logic signed [31:0] r16;             // ratio, Q.16
+  logic signed [55:0] m_kw;            // k(N) before its rounding
+
+  assign r16  = 32'(ratio) <<< 8;
+  assign m_kw = m_p + 56'sd524288;
+
+  assign match = g_n == n_cur && g_fcw == fcw && g_k == k && g_tref == tref &&
+                 g_alpha == alpha && g_rho == rho;
+  assign gains_ok  = g_ok_r && match;
+  assign inv_ok    = inv_valid && g_n == n_cur && g_tref == tref;
+  assign same_word = g_n == g_fcw || g_n < 5'd8 || g_n > 5'd16;
+  assign w         = 4'(n_cur - 5'd8);
+  assign busy      = job == R_S || job == R_N || job == R_G || job == R_PASS;
+
+  // geared gains, registered: a shift of the held ones, saturated
+  logic [35:0] kp_s;
+  logic [40:0] ki_s;
+  assign kp_s = 36'(kp0 >> 4) << (gear ? gear_ps : 4'd0);
+  assign ki_s = 41'(ki0) << (gear ? gear_is : 4'd0);
+
+  // operands of each step
+  always_comb begin
+    m_a = '0; m_b = '0; m_nd = 4'd1;
+    case (job)
+      G_INV:  begin m_a = 32'(g_tref); m_b = 24'(g_n); m_nd = 4'd3; end
+      G_SQ:   begin m_a = 32'(g_k); m_b = 24'(10'(g_fcw) * 10'(g_fcw)); m_nd = 4'd6; end
+      G_RS:   begin m_a = 32'(g_t); m_b = 24'(rsq(g_n)); m_nd = 4'd8; end
+      G_KP:   begin m_a = 32'(kw); m_b = 24'(g_alpha); m_nd = 4'd7; end
+      G_KI:   begin m_a = 32'(kw); m_b = 24'(g_rho); m_nd = 4'd7; end
+      F_I:    begin m_a = 32'(kw); m_b = fill_facc; m_nd = 4'd12; end
+      F_S:    begin m_a = u; m_b = 24'(n_cur); m_nd = 4'd3; end
+      Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_nd = 4'd12; end
+      L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_nd = 4'd10; end
+      R_S:    begin m_a = cur_int; m_b = 24'(n_cur); m_nd = 4'd3; end
+      R_N:    begin m_a = 32'(ratio); m_b = 24'(dan); m_nd = 4'd6; end
+      default: ;
+    endcase
+  end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      e_band <= {9{6'd32}}; e_acq <= {9{5'd16}}; e_int <= {9{28'sd16 <<< 16}};
-      tmr <= '0; run <= 1'b0; base <= 1'b1; j <= '0; wc <= '0; dlt <= '0; nc <= 5'd16;
-      nrm <= 1'b0; more <= 1'b0;
-    end else if (init) begin
-      for (int i = 0; i < 9; i++) begin
-        e_band[i] <= ini_band[i]; e_acq[i] <= ini_acq[i]; e_int[i] <= 28'(ini_trk[i]) <<< 16;
-      end
-      tmr <= '0; run <= 1'b0; base <= 1'b1; nrm <= 1'b0;
+      job <= J_IDLE; m_start <= 1'b0;
+      g_n <= '0; g_fcw <= '0; g_k <= '0; g_tref <= '0; g_alpha <= '0; g_rho <= '0;
+      g_valid <= 1'b0; g_ok_r <= 1'b0; inv_valid <= 1'b0; g_t <= '0; kw <= '0; kp0 <= '0; ki0 <= '0; inv_tdco <= '0;
+      kp <= '0; ki <= '0;
+      e_band <= {9{6'd32}}; e_acq <= {9{5'd16}}; e_s <= '0;
+      tmr <= '0; base <= 1'b1; j <= '0; wc <= '0; u <= '0; g_d <= '0; dan <= '0; acq_t <= '0;
+      band_t <= '0;
+      fill_done <= 1'b0; z_done <= 1'b0; z_code <= '0; load_done <= 1'b0;
+      rd_band <= 6'd32; rd_acq <= 5'd16; rd_int <= 32'sd16 <<< 16;
     end else begin
-      if (rf_base) base <= 1'b1;
-      if (wr) begin
-        e_band[wr_w] <= wr_band; e_acq[wr_w] <= wr_acq; e_int[wr_w] <= wr_int;
-      end
-      if (run) begin
-        if (j != wc) begin
-          e_int[j] <= sat(stepped);
-          e_acq[j] <= up ? acq_j + 5'd1 : dn ? acq_j - 5'd1 : acq_j;
+      m_start <= 1'b0; fill_done <= 1'b0; z_done <= 1'b0; load_done <= 1'b0;
+      g_ok_r <= g_valid && match;
+      kp <= (|kp_s[35:18]) ? 18'h3ffff : kp_s[17:0];
+      ki <= (|ki_s[40:20]) ? 20'hfffff : ki_s[19:0];
+      if (!match) g_valid <= 1'b0;
+      if (g_n != n_cur || g_tref != tref) inv_valid <= 1'b0;
+      if (init) begin
+        for (int i = 0; i < 9; i++) begin
+          e_band[i] <= ini_band[i]; e_acq[i] <= ini_acq[i];
+          e_s[i] <= 28'(10'(ini_trk[i]) * 10'(8 + i)) <<< 12;
         end
-        j <= j + 4'd1;
-        // one step an entry a pass: passes with no drift follow while any entry stepped
-        if (j == 4'd8) begin
-          if (more || (j != wc && (up || dn))) begin j <= '0; dlt <= '0; nrm <= 1'b1; more <= 1'b0; end
-          else run <= 1'b0;
-        end else if (j != wc && (up || dn)) more <= 1'b1;
-        if (rf_base && nrm) run <= 1'b0;
-      end else if (!rf_ok || rf_base) tmr <= '0;
+        tmr <= '0; base <= 1'b1;
+      end
+      // refresh timer
+      if (!rf_ok || rf_base || init) tmr <= '0;
       else if (tmr != RF_CYC) tmr <= tmr + 6'd1;
-      else begin
-        // the current entry takes the loop's codes; the others move by its drift
-        tmr <= '0;
-        e_band[w_now] <= cur_band; e_acq[w_now] <= cur_acq; e_int[w_now] <= sat(cur_int);
-        base <= 1'b0;
-        if (!base) begin
-          run <= 1'b1; j <= '0; wc <= w_now; nc <= n_cur; dlt <= sat(d_now); nrm <= 1'b0; more <= 1'b0;
+      if (rf_base) base <= 1'b1;
+      // inputs that move during the gains' pass: derived again from the top
+      if (job >= G_INV && job <= G_KI && !match) begin
+        job <= G_INV; m_start <= 1'b1;
+        g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho;
+      end else case (job)
+        J_IDLE: begin
+          // one job at a time: gains, then the sequencer's requests, then the refresh
+          if (!match || !g_valid) begin
+            job <= G_INV; m_start <= 1'b1;
+            g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho;
+          end else if (load_req && !load_done && !init) begin
+            job <= L_P; m_start <= 1'b1;
+          end else if (fill_req && !fill_done && !init) begin
+            job <= F_I; m_start <= 1'b1;
+          end else if (z_req && !z_done) begin
+            job <= Z_P; m_start <= 1'b1;
+          end else if (rf_ok && !rf_base && !init && tmr == RF_CYC) begin
+            job <= R_S; m_start <= 1'b1; wc <= w; band_t <= cur_band; acq_t <= cur_acq; tmr <= '0;
+            dan <= (11'(cur_acq) - 11'(e_acq[w])) * 11'(n_cur);
+          end
         end
-      end
+        G_INV: if (m_done) begin
+          inv_tdco <= (|m_p[55:28]) ? 28'hfffffff : m_p[27:0];
+          inv_valid <= g_n == n_cur && g_tref == tref;
+          if (same_word) begin kw <= g_k; job <= G_KP; end
+          else job <= G_SQ;
+          m_start <= 1'b1;
+        end
+        G_SQ: if (m_done) begin g_t <= m_p[28:0]; job <= G_RS; m_start <= 1'b1; end
+        G_RS: if (m_done) begin
+          kw <= (|m_kw[55:40]) ? 20'hfffff : m_kw[39:20];
+          job <= G_KP; m_start <= 1'b1;
+        end
+        G_KP: if (m_done) begin kp0 <= m_p[31:8]; job <= G_KI; m_start <= 1'b1; end
+        G_KI: if (m_done) begin
+          ki0 <= m_p[31:7]; job <= J_IDLE; g_valid <= 1'b1;
+        end
+        F_I: if (m_done) begin
+          u <= sat32((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
+        end
+        F_S: if (m_done) begin
+          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat28(m_p >>> 4);
+          fill_done <= 1'b1; job <= J_IDLE;
+        end
+        Z_P: if (m_done) begin
+          z_code <= sat32((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
+        end
+        L_P: if (m_done) begin
+          u <= sat32(m_p >>> 16); acq_t <= e_acq[w]; job <= L_STEP;
+        end
+        L_STEP: begin
+          // one acquisition step a cycle, with the loop's hysteresis, until inside or at a rail
+          if (u >= HI && acq_t != 5'd31 && u - r16 >= LO) begin
+            u <= u - r16; acq_t <= acq_t + 5'd1;
+          end else if (u <= LO && acq_t != 5'd0 && u + r16 <= HI) begin
+            u <= u + r16; acq_t <= acq_t - 5'd1;
+          end else begin
+            rd_band <= e_band[w]; rd_acq <= acq_t; rd_int <= u; load_done <= 1'b1; job <= J_IDLE;
+          end
+        end
+        R_S: if (m_done) begin u <= 32'(sat28(m_p >>> 4)); job <= R_N; m_start <= 1'b1; end
+        R_N: if (m_done) begin
+          // drift since the last refresh: the integrator, and the acquisition steps at the ratio
+          g_d <= sat28(56'(u) + (m_p <<< 4) - 56'(signed'(e_s[wc])));
+          job <= R_G;
+        end
+        R_G: begin
+          e_band[wc] <= band_t; e_acq[wc] <= acq_t; e_s[wc] <= 28'(u);
+          base <= 1'b0;
+          if (base) job <= J_IDLE;
+          else begin job <= R_PASS; j <= '0; end
+        end
+        R_PASS: begin
+          if (j != wc) e_s[j] <= sat28(56'(signed'(e_s[j])) + 56'(g_d));
+          if (j == 4'd8) job <= J_IDLE;
+          j <= j + 4'd1;
+        end
+        default: job <= J_IDLE;
+      endcase
+      // idle: every table job dropped (the gains go on)
+      if (init && job >= F_I && job != Z_P) job <= J_IDLE;
     end
   end
 endmodule

@@ -308,8 +308,12 @@ module logic_case #(
     done = 0; fails = 0; checks = 0; cal_fail_seen = 0;
     @(posedge rst_n);
     #1000;
-    // firmware: presets, seeds, limits, then CTRL
+    // firmware: the mode, then what the gains are derived from, so that the logic derives them
+    // while the rest is written; presets, seeds, limits, then start
+    wr(6'h00, {25'b0, (FILL != 0), 4'b0, (COLD == 0), 1'b0});
     wr(6'h01, 32'(FCW));
+    wr(6'h07, 32'(rnd(268435456.0 / (SEED_TREF * T_REF / DELTA))));
+    wr(6'h08, 32'(rnd(250.0e6 / K_DCO_HZ * 256.0)));
     if (PTABLE) begin
       for (int w = 8; w <= 16; w++)
         wr(6'h13 + 6'(w - 8), {10'b0, 6'd16, 3'b0, 5'(best_codes(w) % 32), 2'b0, 6'(best_codes(w) / 32)});
@@ -317,13 +321,17 @@ module logic_case #(
     end else
       wr(6'h02, {10'b0, 6'(TRK), 3'b0, 5'(ACQ), 2'b0, 6'(BAND)});
     wr(6'h06, 32'(rnd(SEED_KCF * T_S / DELTA * 256.0)));
-    wr(6'h07, 32'(rnd(268435456.0 / (SEED_TREF * T_REF / DELTA))));
-    wr(6'h08, 32'(rnd(250.0e6 / K_DCO_HZ * 256.0)));
     for (int i = 0; i < 5; i++) wr(6'h09 + 6'(i), {6'b0, 10'(rnd(TDC_OFF * 64.0)), 6'b0, 10'(rnd(TDC_OFF * 64.0))});
     wr(6'h10, {16'(rnd(K_MAX)), 16'd16});
     wr(6'h12, 32'(rnd(ACQ_RATIO * 256.0)));
     rd(6'h10);
     check("register-readback", rv == {16'(rnd(K_MAX)), 16'd16}, $sformatf("KLIM reads %h", rv));
+    // a preset start waits until the gains follow the registers (STATUS.gains)
+    if (COLD == 0) begin
+      rd(6'h20);
+      for (int i = 0; i < 40 && !rv[6]; i++) rd(6'h20);
+      check("gains-ready", rv[6] == 1'b1, "STATUS.gains low 40 bus cycles after the registers");
+    end
     wr(6'h00, {25'b0, (FILL != 0), 4'b0, (COLD == 0), 1'b1});
     // the run
     if (KIND == 1) begin
@@ -428,7 +436,7 @@ module logic_case #(
         $display("NOTE %s peak |phi_E| %0.4f UI at cycle %0d during the ramp (loss threshold 0.25)",
                  NAME, drift_pk, drift_pk_at);
       $display("NOTE %s band %0d acq %0d trk %0d k %0.1f (DCO %0.1f) ratio %0.2f T_ref/delta %0.2f K_cf %0.3f (TDC %0.3f) lock at %0d, go at %0d, %0d acquisition steps, %0.1f ppm",
-               NAME, band, acq, fine, $itor(u_ctrl.k_word) / 256.0, k_true(),
+               NAME, band, acq, fine, $itor(u_ctrl.u_tbl.kw) / 256.0, k_true(),
                $itor(u_ctrl.ratio_act) / 256.0, 268435456.0 / $itor(u_ctrl.tref_act),
                $itor(u_ctrl.u_seq.kcf_act) / 256.0, T_S / DELTA, lock_at, go_at, acq_steps, ferr_ppm());
     end

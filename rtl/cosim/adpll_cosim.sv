@@ -61,6 +61,8 @@ module adpll_cosim #(
   output wire [14:0] dout_hi,
   output wire [31:0] dout_lo
 );
+  // REF edges the firmware gives the idle logic for its gains (the serial unit's longest pass)
+  localparam int FW_EDGES = 64;
   function automatic longint rnd(real x);   // round to nearest
     return (x >= 0.0) ? longint'($rtoi(x + 0.5)) : -longint'($rtoi(-x + 0.5));
   endfunction
@@ -161,6 +163,9 @@ module adpll_cosim #(
   end
 
   wire        clk_ref = din[23];
+  // the firmware's REF edges while it waits for the gains (simulation only, below)
+  logic       fw_clk = 1'b0;
+  wire        clk_logic = fw_clk ? 1'b1 : clk_ref;
   // Reset: the input, or the start of the simulation (a port that ngspice has not yet
   // driven reads x or z; === makes that a reset). The power-on pulse falls 1 fs after t = 0, so
   // that every flop sees a falling reset edge whatever the input does at t = 0.
@@ -187,7 +192,7 @@ module adpll_cosim #(
   wire  [31:0] bus_rdata;
 
   adpll_ctrl u_ctrl (
-    .clk_ref(clk_ref), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
+    .clk_ref(clk_logic), .rst_n(rst_n), .bus_clk(bus_clk), .bus_we(bus_we), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .m(m), .qm(qm), .qr(qr), .q(qcnt),
     .band(band), .acq(acq), .trk(trk), .en(en), .fine_en(fine_en), .lock(lock), .lol(lol),
     .settled(settled), .cal_fail(cal_fail), .pm_word(pm_word), .pm_req(pm_req), .pm_ack(pm_ack),
@@ -218,7 +223,15 @@ module adpll_cosim #(
     wr(6'h11, 32'(REACH_Q));
     wr(6'h12, 32'(RATIO_Q));
     for (int i = 0; i < 9; i++) wr(6'h13 + 6'(i), {10'b0, 6'(tb_t(i)), 3'b0, 5'(tb_a(i)), 2'b0, 6'(tb_b(i))});
-    // CTRL last: start, preset, gear off, coarse override, table search
+    // The idle logic derives its gains from the registers by its serial unit, as it does on the
+    // running REF while firmware waits; the decks hold REF still here, so these edges stand in
+    // for that wait (REF low; no other block sees them)
+    wr(6'h00, {25'b0, (FILL == 1), 1'b0, (FINE_EN == 0), 1'b0, (GEAR_OFF != 0), (MODE == 1), 1'b0});
+    repeat (FW_EDGES) begin #0.01 fw_clk = 1'b1; #0.01 fw_clk = 1'b0; end
+    // the re-zero on REF's fall START_CYC + 1 counted from reset, as the registers' count gives
+    // it: start is seen two falls after its write
+    for (int i = 2; i < START_CYC; i++) @(negedge clk_ref);
+    // then start
     wr(6'h00, {25'b0, (FILL == 1), 1'b0, (FINE_EN == 0), 1'b0, (GEAR_OFF != 0), (MODE == 1), 1'b1});
   end
 `endif

@@ -1,7 +1,8 @@
 // Preset conversions (design review L9): the transistor loop's presets at tt, ss and ff (DCO and
 // TDC bench figures, typed in) and the extremes of word 8..16 (ss at word 8: k = 1470; ff:
 // T_ref/delta = 1230; offsets at -2.5 and +7.9 fine steps) reach the registers and the derived
-// gains exactly.
+// gains exactly: k alpha (Q12.12) and k rho (Q12.13) as the serial unit leaves them, and geared
+// (the idle logic holds the gear on: alpha x2 in Q10.8, rho x8 in Q7.13).
 // The old Q8.8 k would have stored ss's 365.8 as 109.8 and word 8's 1470.6 as 190.6.
 `timescale 1ps/1fs
 module conv_case #(
@@ -11,6 +12,7 @@ module conv_case #(
   parameter longint E_K = 0, E_KP = 0, E_KI = 0, E_KCF = 0, E_TREF = 0, E_INV = 0,
   parameter int E_OFF_A = 0, E_OFF_B = 0, E_OFF_R0 = 0
 ) (input logic ref_ck, input logic check_now, output int fails, output int checks);
+  // E_KP, E_KI: k alpha and k rho in Q16.16
   wire [14:0] hi; wire [31:0] lo;
   adpll_cosim #(.MODE(1), .FCW(FCW), .K_DCO_HZ(K_DCO_HZ), .K_CF(K_CF), .T_REF_DELTA(T_REF_DELTA),
     .OFF_C0P0(OFF_A), .OFF_C0P1(OFF_A), .OFF_C1P0(OFF_A), .OFF_C1P1(OFF_A), .OFF_C2P0(OFF_A),
@@ -23,8 +25,11 @@ module conv_case #(
   endtask
   always @(posedge check_now) begin
     chk("k", dut.u_ctrl.cfg_k, E_K);
-    chk("kp", dut.u_ctrl.kp, E_KP);
-    chk("ki", dut.u_ctrl.ki, E_KI);
+    chk("kp", dut.u_ctrl.u_tbl.kp0, E_KP >> 4);
+    chk("ki", dut.u_ctrl.u_tbl.ki0, E_KI >> 3);
+    chk("kp_geared", dut.u_ctrl.kp, (E_KP >> 8) << 1);
+    chk("ki_geared", dut.u_ctrl.ki, (E_KI >> 3) << 3);
+    chk("gains_ok", dut.u_ctrl.gains_ok, 1);
     chk("kcf", dut.u_ctrl.cfg_kcf, E_KCF);
     chk("tref_inv", dut.u_ctrl.cfg_tref_inv, E_TREF);
     chk("inv_tdco", dut.u_ctrl.inv_tdco, E_INV);

@@ -1,13 +1,13 @@
 // PI filter in positional form (R1): a step in phi gives a step (k*alpha*phi + k*rho*phi) and
 // then a ramp of k*rho*phi a cycle; sign; gains x4 / x16 (as the acquisition gear sets them);
-// integrator held at a rail; load; acquisition adjust. The bench forms the sums x, y, yh from
-// kp*phi and ki*phi (Q.28) as phase_fold gives them to the filter.
+// integrator held at a rail; load; acquisition adjust. The gains come as word_table leaves them
+// (kp Q10.8, ki Q7.13, the gear a shift of both).
 `timescale 1ps/1fs
 module tb_pi_filter;
   logic clk = 1, rst_n = 1, load = 0, run = 0, gear = 0;
   logic signed [16:0] phi = 0;
-  logic [31:0] kp, ki;
-  logic signed [55:0] sp, si, base28, x, y, yh;
+  logic [17:0] kp, kp0;
+  logic [19:0] ki, ki0;
   logic signed [31:0] i_load = 32'sd16 <<< 16, adj = 0, integ;
   logic adj_en = 0;
   logic [5:0] fine;
@@ -17,13 +17,9 @@ module tb_pi_filter;
 
   pi_filter #(.FINE_MAX(32)) dut(.*);
 
-  // Q5.12 UI * Q16.16 LSB/UI = Q.28 LSB; gear: x4 and x16
-  assign sp = (56'(phi) * 56'(signed'({1'b0, kp}))) <<< (gear ? 2 : 0);
-  assign si = (56'(phi) * 56'(signed'({1'b0, ki}))) <<< (gear ? 4 : 0);
-  // the sums phase_fold forms with the filter's base28
-  assign x  = base28 + si + 56'sd2048;
-  assign y  = base28 + si + sp + 56'sd134219776;
-  assign yh = base28 + sp + 56'sd134217728;
+  // gear: x4 and x16
+  assign kp = gear ? kp0 << 2 : kp0;
+  assign ki = gear ? ki0 << 4 : ki0;
 
   task automatic check(string name, bit ok, string msg);
     checks++;
@@ -31,13 +27,13 @@ module tb_pi_filter;
   endtask
   task automatic edge_(); #1 clk = 0; #1 clk = 1; endtask
   function automatic real i_now(); return $itor(dut.integ) / 65536.0; endfunction
-  function automatic real sum(); return $itor(dut.sum) / 65536.0; endfunction
+  function automatic real sum(); return $itor(dut.y) / 65536.0; endfunction
 
   initial begin
     // k = fref/K_DCO = 250 MHz / 1.4 MHz = 178.57; alpha = 400/4096, rho = 10/4096.
-    kp = 32'($rtoi(178.57 * 400.0 / 4096.0 * 65536.0));
-    ki = 32'($rtoi(178.57 * 10.0 / 4096.0 * 65536.0));
-    kpr = $itor(kp) / 65536.0; kir = $itor(ki) / 65536.0;
+    kp0 = 18'($rtoi(178.57 * 400.0 / 4096.0 * 256.0));
+    ki0 = 20'($rtoi(178.57 * 10.0 / 4096.0 * 8192.0));
+    kpr = $itor(kp0) / 256.0; kir = $itor(ki0) / 8192.0;
     #1 rst_n = 0;   // an edge: the asynchronous reset acts
     #1 rst_n = 1; run = 1;
     check("preset", fine == 16 && i_now() == 16.0, $sformatf("fine=%0d I=%f after reset", fine, i_now()));

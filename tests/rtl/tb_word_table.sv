@@ -1,23 +1,34 @@
-// Per-word table: entries from the registers, one entry written; the first refresh after a load
-// records the current word only; the drift at word 16 moves word N's integrator by 16/N times
-// (8: twice, 12: 4/3), exactly to the Q.16 rounding, in both signs; acquisition steps with no
-// net drift move nothing; an entry past 24 steps its acquisition code up by the ratio, one past
-// 8 down, repeatedly until inside; busy only in the pass with a drift, a load cuts the others
-// short; the refresh waits 64 cycles of rf_ok in a row.
+// Per-word table and the serial unit's gains: N delta/T_ref, k(N) = k (FCW/N)^2, k alpha and
+// k rho at words 16 and 8 against the products taken here; entries from the registers read back
+// by a load; a fill at word 11 with that word's k; the code density's zero-error code; the first
+// refresh after a load records the current word only; the drift at word 16 moves word N's
+// integrator by 16/N times (8: twice, 12: 4/3), in both signs; an acquisition step with no net
+// drift moves nothing; a load steps an entry past 24 up by the ratio, one under 8 down until
+// inside; busy through the refresh only; the refresh waits 64 cycles of rf_ok in a row.
 `timescale 1ps/1fs
 module tb_word_table;
-  logic clk = 1, rst_n = 1, init = 0, wr = 0, rf_ok = 0, rf_base = 0;
+  logic clk = 1, rst_n = 1, init = 0, rf_ok = 0, rf_base = 0, gear = 1'b0;
   logic [8:0][5:0] ini_band, ini_trk;
   logic [8:0][4:0] ini_acq;
-  logic [3:0] wr_w = 0, rd_w = 0;
-  logic [5:0] wr_band = 0, rd_band, cur_band = 6'd56;
-  logic [4:0] wr_acq = 0, rd_acq, cur_acq = 5'd14, n_cur = 5'd16;
-  logic signed [27:0] wr_int = 0, rd_int;
-  logic signed [31:0] cur_int = 32'sd16 <<< 16;
-  logic [15:0] ratio = 16'd4267;      // 16.67
+  logic [4:0] n_cur = 5'd16, fcw = 5'd16;
+  logic [19:0] k = 20'd45714;             // 178.57
+  logic [27:0] tref = 28'd369099;         // 1/727.27
+  logic [11:0] alpha = 12'd368, rho = 12'd9;
+  logic [3:0] gear_ps = 4'd1, gear_is = 4'd3;
+  logic [27:0] inv_tdco;
+  logic [17:0] kp;
+  logic [19:0] ki;
+  logic gains_ok;
+  logic fill_req = 0, fill_done, z_req = 0, z_done, load_req = 0, load_done;
+  logic signed [23:0] fill_facc = 0, z_facc = 0;
+  logic [5:0] fill_band = 0, rd_band, cur_band = 6'd56;
+  logic [4:0] fill_acq = 0, rd_acq, cur_acq = 5'd14;
+  logic [19:0] z_k = 20'd45714;
+  logic signed [31:0] z_code, rd_int, cur_int = 32'sd16 <<< 16;
+  logic [15:0] ratio = 16'd4267;          // 16.67
   logic busy;
   int fails = 0, checks = 0;
-  real r;
+  real r, kr, e;
 
   word_table dut(.*);
 
@@ -26,35 +37,67 @@ module tb_word_table;
     if (!ok) begin fails++; $display("FAIL %s: %s", name, msg); end
   endtask
   task automatic fall(); #1 clk = 0; #1 clk = 1; endtask
-  function automatic real lsb(input logic signed [27:0] v); return $itor(v) / 65536.0; endfunction
-  function automatic real ent(int w);
-    return $itor(signed'(dut.e_int[w - 8])) / 65536.0;
-  endfunction
+  function automatic bit near(real a, real b, real tol); return a > b - tol && a < b + tol; endfunction
+  // an entry's integrator as stored: s / N
+  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 4096.0 / w; endfunction
   function automatic int eacq(int w); return dut.e_acq[w - 8]; endfunction
-  // a refresh: rf_ok for 64 falls, then the pass
+  task automatic wait_gains(); repeat (200) begin if (gains_ok) break; fall(); end endtask
+  // the entry of word w through a load, then back at word 16
+  task automatic load(int w);
+    n_cur = 5'(w); fall(); wait_gains();
+    load_req = 1; repeat (100) begin fall(); if (load_done) break; end load_req = 0;
+  endtask
+  // a refresh: rf_ok for 64 falls, then until the job ends
   task automatic refresh();
     rf_ok = 1; repeat (64) fall(); rf_ok = 0;
-    repeat (400) begin if (!dut.run) break; fall(); end
+    repeat (100) begin if (!busy) break; fall(); end
   endtask
 
   initial begin
-    r = $itor(ratio) / 256.0;
+    r = $itor(ratio) / 256.0; kr = $itor(k) / 256.0;
     for (int i = 0; i < 9; i++) begin ini_band[i] = 6'(20 + 4 * i); ini_acq[i] = 5'(10 + i); ini_trk[i] = 6'(12 + i); end
     #1 rst_n = 0; #1 rst_n = 1;
+    wait_gains();
+    // gains at word 16: N delta/T_ref, k alpha (Q12.12), k rho (Q12.13), geared x2 and x8
+    check("inv-16", dut.inv_tdco == 28'(369099 * 16), $sformatf("inv %0d", dut.inv_tdco));
+    check("kp-16", dut.kp0 == 24'((45714 * 368) >> 8) && dut.ki0 == 25'((45714 * 9) >> 7),
+          $sformatf("kp0 %0d ki0 %0d", dut.kp0, dut.ki0));
+    fall();
+    check("geared-off", kp == 18'(dut.kp0 >> 4) && ki == 20'(dut.ki0), $sformatf("kp %0d ki %0d", kp, ki));
+    gear = 1; fall(); gear = 0;
+    check("geared", kp == 18'((dut.kp0 >> 4) << 1) && ki == 20'(dut.ki0 << 3), $sformatf("kp %0d ki %0d", kp, ki));
+    // word 8: k four times, by (FCW/N)^2
+    n_cur = 5'd8; fall();
+    check("stale", !gains_ok, "gains_ok on the edge the word moved");
+    wait_gains();
+    check("k-8", dut.kw == 20'(4 * 45714) && dut.inv_tdco == 28'(369099 * 8), $sformatf("k(8) %0d inv %0d", dut.kw, dut.inv_tdco));
+    n_cur = 5'd11; fall(); wait_gains();
+    e = kr * 256.0 / 121.0;
+    check("k-11", near($itor(dut.kw) / 256.0, e, 0.004), $sformatf("k(11) %f, expected %f", $itor(dut.kw) / 256.0, e));
+    // entries from the registers (idle), read back through loads
     init = 1; fall(); init = 0;
     begin
-      bit ok;
-      ok = 1;
-      for (int i = 0; i < 9; i++) begin
-        rd_w = 4'(i); #0.1;
-        if (rd_band != 20 + 4 * i || rd_acq != 10 + i || rd_int != (28'(12 + i) <<< 16)) ok = 0;
+      bit ok; ok = 1;
+      for (int w = 8; w <= 16; w++) begin
+        load(w);
+        // I = s 2^20/N rounded: within 1e-4 tracking LSB
+        if (rd_band != 20 + 4 * (w - 8) || rd_acq != 10 + w - 8 || !near($itor(rd_int) / 65536.0, 12.0 + w - 8, 1e-4)) ok = 0;
       end
       check("init", ok, "an entry differs from the registers");
     end
-    wr = 1; wr_w = 4'd3; wr_band = 6'd45; wr_acq = 5'd21; wr_int = 28'sd1000000; fall(); wr = 0;
-    rd_w = 4'd3; #0.1;
-    check("write", rd_band == 45 && rd_acq == 21 && rd_int == 1000000, $sformatf("entry 11 reads %0d %0d %0d", rd_band, rd_acq, rd_int));
+    // fill at word 11: I = 16 + k(11) facc / 16, facc = -0.75 UI
+    n_cur = 5'd11; fall(); wait_gains();
+    fill_facc = -24'sd3072; fill_band = 6'd45; fill_acq = 5'd21; fill_req = 1;
+    repeat (100) begin fall(); if (fill_done) break; end fill_req = 0;
+    e = 16.0 + (kr * 256.0 / 121.0) * -0.75 / 16.0;
+    check("fill", near(ent(11), e, 2e-3) && eacq(11) == 21 && dut.e_band[3] == 45,
+          $sformatf("entry 11: %0d %0d %f, expected %f", dut.e_band[3], eacq(11), ent(11), e));
+    // zero-error code: 8 + k facc / 64, facc = +0.5 UI
+    z_facc = 24'sd2048; z_req = 1;
+    repeat (100) begin fall(); if (z_done) break; end z_req = 0;
+    check("z-code", near($itor(z_code) / 256.0, 8.0 + kr * 0.5 / 64.0, 0.01), $sformatf("z %f", $itor(z_code) / 256.0));
     // the first refresh after a load records word 16 only
+    n_cur = 5'd16; fall(); wait_gains();
     rf_base = 1; fall(); rf_base = 0;
     cur_int = 32'sd20 <<< 16;
     refresh();
@@ -63,43 +106,42 @@ module tb_word_table;
     // 2 tracking LSBs down at word 16: word 8 twice that, word 12 4/3 of it
     cur_int = 32'sd18 <<< 16;
     refresh();
-    check("drift-8", ent(8) > 12.0 - 4.0 - 1e-4 && ent(8) < 12.0 - 4.0 + 1e-4, $sformatf("word 8 at %0.5f", ent(8)));
-    check("drift-12", ent(12) > 16.0 - 8.0 / 3.0 - 1e-4 && ent(12) < 16.0 - 8.0 / 3.0 + 1e-4, $sformatf("word 12 at %0.5f", ent(12)));
+    check("drift-8", near(ent(8), 12.0 - 4.0, 1e-3), $sformatf("word 8 at %0.5f", ent(8)));
+    check("drift-12", near(ent(12), 16.0 - 8.0 / 3.0, 1e-3), $sformatf("word 12 at %0.5f", ent(12)));
     check("drift-16", ent(16) == 18.0 && eacq(16) == 14, $sformatf("word 16 at %0.5f", ent(16)));
     check("drift-acq", eacq(8) == 10 && eacq(12) == 14, $sformatf("acquisition codes %0d %0d", eacq(8), eacq(12)));
     // 1.5 up: the other sign
     cur_int = 32'sd19 <<< 16 | 32'sd32768;
     refresh();
-    check("drift-up", ent(8) > 11.0 - 1e-4 && ent(8) < 11.0 + 1e-4, $sformatf("word 8 at %0.5f", ent(8)));
+    check("drift-up", near(ent(8), 11.0, 1e-3), $sformatf("word 8 at %0.5f", ent(8)));
     // an acquisition step and the integrator the other way: no drift
     cur_acq = 5'd15; cur_int = (32'sd19 <<< 16 | 32'sd32768) - (32'(ratio) <<< 8);
     refresh();
-    check("acq-step", ent(8) > 11.0 - 1e-4 && ent(8) < 11.0 + 1e-4 && eacq(16) == 15, $sformatf("word 8 at %0.5f", ent(8)));
-    // word 8's entry past 24: one step up, by the ratio
+    check("acq-step", near(ent(8), 11.0, 1e-3) && eacq(16) == 15, $sformatf("word 8 at %0.5f", ent(8)));
+    // word 8 past 24 by a drift: its load steps one up, by the ratio
     cur_int = cur_int + (32'sd7 <<< 16);
     refresh();
-    check("step-up", eacq(8) == 11 && ent(8) > 25.0 - r - 1e-3 && ent(8) < 25.0 - r + 1e-3,
-          $sformatf("word 8: acq %0d at %0.4f", eacq(8), ent(8)));
-    // 40 LSBs down at 16: word 8 80 down, five steps down over the passes that follow
+    check("drifted", near(ent(8), 25.0, 1e-3) && eacq(8) == 10, $sformatf("word 8: acq %0d at %0.4f", eacq(8), ent(8)));
+    load(8);
+    check("step-up", rd_acq == 11 && near($itor(rd_int) / 65536.0, 25.0 - r, 1e-3),
+          $sformatf("word 8 loads acq %0d at %0.4f", rd_acq, $itor(rd_int) / 65536.0));
+    // 40 LSBs down at 16: word 8 (stored at acquisition 10, 25.0) 80 down, its load steps four down into 8..24
+    n_cur = 5'd16; fall(); wait_gains();
     cur_int = cur_int - (32'sd40 <<< 16);
     rf_ok = 1; repeat (64) fall(); rf_ok = 0;
     fall();
-    check("busy", busy, "not busy in the drift's pass");
-    repeat (12) fall();
-    check("not-busy", !busy && dut.run, $sformatf("busy %b run %b in the passes after", busy, dut.run));
-    repeat (400) begin if (!dut.run) break; fall(); end
-    check("steps-down", eacq(8) == 6 && ent(8) > 25.0 - r - 80.0 + 5.0 * r - 1e-3 && ent(8) < 25.0 - r - 80.0 + 5.0 * r + 1e-3 &&
-          ent(8) >= 8.0 && ent(8) <= 24.0, $sformatf("word 8: acq %0d at %0.4f", eacq(8), ent(8)));
-    // a load cuts the passes without drift short
-    cur_int = cur_int + (32'sd40 <<< 16);
-    rf_ok = 1; repeat (64) fall(); rf_ok = 0;
-    repeat (12) fall();
-    rf_base = 1; fall(); rf_base = 0;
-    check("cut-short", !dut.run, "passes went on after a load");
+    check("busy", busy, "not busy in the refresh");
+    repeat (30) fall();
+    check("not-busy", !busy, "busy after the refresh");
+    load(8);
+    check("steps-down", rd_acq == 6 && near($itor(rd_int) / 65536.0, 25.0 - 80.0 + 4.0 * r, 1e-3),
+          $sformatf("word 8 loads acq %0d at %0.4f", rd_acq, $itor(rd_int) / 65536.0));
     // 63 cycles, a break, 63 more: no refresh
+    n_cur = 5'd16; fall(); wait_gains();
+    e = ent(16);
     cur_int = 32'sd10 <<< 16;
     rf_ok = 1; repeat (63) fall(); rf_ok = 0; fall(); rf_ok = 1; repeat (63) fall(); rf_ok = 0; fall();
-    check("timer", ent(16) != 10.0 && !dut.run, $sformatf("refreshed: word 16 at %0.3f", ent(16)));
+    check("timer", ent(16) == e && !busy, $sformatf("refreshed: word 16 at %0.3f", ent(16)));
     $display("%s tb_word_table (%0d checks)", fails ? "FAIL" : "PASS", checks);
     $display("DONE");
     $finish;
