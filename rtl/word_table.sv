@@ -1,7 +1,8 @@
 // word_table: band, acquisition code and integrator of each word 8..16, and the loop's gains at
 // the word in use, every product by one shared shift-add unit (mul_serial)
-// an entry's integrator is held as s = I N (Q16.12): a drift of d tracking LSB at word N_c moves
-// every entry's s by d N_c (K_DCO ~ f^2), and a load reads I = s / N
+// an entry's integrator is held as s = I N (Q16.8): a drift of d tracking LSB at word N_c moves
+// every entry's s by d N_c (K_DCO ~ f^2); a load reads I = s / N and steps the acquisition code
+// until I lies in 8..24
 module word_table (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,
@@ -36,10 +37,10 @@ module word_table (
   input  logic signed [23:0] z_facc,
   input  logic [19:0]        z_k,
   output logic               z_done,
-  output logic signed [31:0] z_code,
+  output logic signed [31:0] z_code,     // held until the next job
   // the entry of n_cur, its acquisition code stepped until the integrator lies in 8..24
   input  logic               load_req,
-  output logic               load_done,
+  output logic               load_done,     // rd_* valid with it
   output logic [5:0]         rd_band,
   output logic [4:0]         rd_acq,
   output logic signed [31:0] rd_int,     // Q.16
@@ -56,8 +57,8 @@ module word_table (
   localparam logic signed [31:0] LO = 32'sd8 <<< 16, HI = 32'sd24 <<< 16;
   // jobs and their steps
   localparam logic [3:0] J_IDLE = 4'd0, G_INV = 4'd1, G_SQ = 4'd2, G_RS = 4'd3, G_KP = 4'd4,
-    G_KI = 4'd5, F_I = 4'd6, F_S = 4'd7, Z_P = 4'd8, L_P = 4'd9, L_STEP = 4'd10, R_S = 4'd11,
-    R_N = 4'd12, R_G = 4'd13, R_PASS = 4'd14;
+    G_KI = 4'd5, F_I = 4'd6, F_S = 4'd7, Z_P = 4'd8, L_P = 4'd9, L_STEP = 4'd10, R_A = 4'd11,
+    R_S = 4'd12, R_G = 4'd13, R_PASS = 4'd14;
 
   // 2^20/N^2 and 2^20/N for N = 8..16
   function automatic logic [14:0] rsq(input logic [4:0] n);
@@ -74,15 +75,14 @@ module word_table (
       default: return 18'd65536;
     endcase
   endfunction
-  function automatic logic signed [27:0] sat28(input logic signed [55:0] v);
-    if (v > 56'sh7ffffff) return 28'sh7ffffff;
-    if (v < -56'sh8000000) return -28'sh8000000;
-    return 28'(v);
+  // saturation by the bits above the word: all equal, or the rail of the sign
+  function automatic logic signed [23:0] sat24(input logic signed [55:0] v);
+    if (&v[55:23] || !(|v[55:23])) return v[23:0];
+    return v[55] ? 24'sh800000 : 24'sh7fffff;
   endfunction
   function automatic logic signed [31:0] sat32(input logic signed [55:0] v);
-    if (v > 56'sh7fffffff) return 32'sh7fffffff;
-    if (v < -56'sh80000000) return -32'sh80000000;
-    return 32'(v);
+    if (&v[55:31] || !(|v[55:31])) return v[31:0];
+    return v[55] ? 32'sh80000000 : 32'sh7fffffff;
   endfunction
 
   // the shared unit
@@ -95,46 +95,44 @@ module word_table (
     .busy(m_busy), .done(m_done), .p(m_p));
 
   logic [3:0]  job;
-  // gains: the inputs they were derived from, the unshifted gains
+  // gains: the inputs they were derived from (a pass starts again when one moves), the gains
   logic [4:0]  g_n, g_fcw;
-  logic [19:0] g_k, kw;
+  logic [19:0] g_k, kw;                // k(N), Q12.8
   logic [27:0] g_tref;
   logic [11:0] g_alpha, g_rho;
-  logic        g_valid, g_ok_r, match, same_word, inv_valid;
-  logic [28:0] g_t;                    // k fcw^2, Q12.8
-  logic [23:0] kp0;                    // Q12.12
-  logic [24:0] ki0;                    // Q12.13
+  logic        g_valid, g_ok_r, match, same_word, inv_valid, fresh;
+  logic [19:0] kp0;                    // k(N) alpha, Q12.8
+  logic [24:0] ki0;                    // k(N) rho, Q12.13
+  logic [3:0]  kc, ic;                 // the gear's shifts taken
   // table
   logic [8:0][5:0]  e_band;
   logic [8:0][4:0]  e_acq;
-  logic [8:0][27:0] e_s;
-  logic [3:0]  w, j, wc;
+  logic [8:0][23:0] e_s;               // I N, Q16.8
+  logic [3:0]  w, j;
   logic [5:0]  tmr;
   logic        base;
-  logic signed [31:0] u;               // integrator in hand, Q.16
-  logic signed [27:0] g_d;             // drift of the refresh, Q16.12
-  logic signed [10:0] dan;             // acquisition steps taken times N
+  logic signed [31:0] u;               // in hand: an integrator (Q.16), or the zero-error code
+  logic signed [28:0] t;               // in hand: k fcw^2 (Q12.8), or a refresh's drift (Q.8)
+  logic signed [5:0]  da;              // acquisition steps the loop took since the entry
   logic [4:0]  acq_t;
-  logic [5:0]  band_t;
   logic signed [31:0] r16;             // ratio, Q.16
   logic signed [55:0] m_kw;            // k(N) before its rounding
 
   assign r16  = 32'(ratio) <<< 8;
   assign m_kw = m_p + 56'sd524288;
-
   assign match = g_n == n_cur && g_fcw == fcw && g_k == k && g_tref == tref &&
                  g_alpha == alpha && g_rho == rho;
-  assign gains_ok  = g_ok_r && match;
+  // the geared gains take a shift a cycle after a pass or a gear change
+  assign gains_ok  = g_ok_r && match && kc == (gear ? gear_ps : 4'd0) && ic == (gear ? gear_is : 4'd0);
+  assign fresh     = g_valid && !g_ok_r;      // the first cycle of a pass's gains
   assign inv_ok    = inv_valid && g_n == n_cur && g_tref == tref;
   assign same_word = g_n == g_fcw || g_n < 5'd8 || g_n > 5'd16;
   assign w         = 4'(n_cur - 5'd8);
-  assign busy      = job == R_S || job == R_N || job == R_G || job == R_PASS;
-
-  // geared gains, registered: a shift of the held ones, saturated
-  logic [35:0] kp_s;
-  logic [40:0] ki_s;
-  assign kp_s = 36'(kp0 >> 4) << (gear ? gear_ps : 4'd0);
-  assign ki_s = 41'(ki0) << (gear ? gear_is : 4'd0);
+  assign busy      = job == R_A || job == R_S || job == R_G || job == R_PASS;
+  assign rd_band   = e_band[w];
+  assign rd_acq    = acq_t;
+  assign rd_int    = u;
+  assign z_code    = u;
 
   // operands of each step
   always_comb begin
@@ -142,15 +140,15 @@ module word_table (
     case (job)
       G_INV:  begin m_a = 32'(g_tref); m_b = 24'(g_n); m_nd = 4'd3; end
       G_SQ:   begin m_a = 32'(g_k); m_b = 24'(10'(g_fcw) * 10'(g_fcw)); m_nd = 4'd6; end
-      G_RS:   begin m_a = 32'(g_t); m_b = 24'(rsq(g_n)); m_nd = 4'd8; end
+      G_RS:   begin m_a = 32'(t); m_b = 24'(rsq(g_n)); m_nd = 4'd8; end
       G_KP:   begin m_a = 32'(kw); m_b = 24'(g_alpha); m_nd = 4'd7; end
       G_KI:   begin m_a = 32'(kw); m_b = 24'(g_rho); m_nd = 4'd7; end
       F_I:    begin m_a = 32'(kw); m_b = fill_facc; m_nd = 4'd12; end
       F_S:    begin m_a = u; m_b = 24'(n_cur); m_nd = 4'd3; end
       Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_nd = 4'd12; end
       L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_nd = 4'd10; end
-      R_S:    begin m_a = cur_int; m_b = 24'(n_cur); m_nd = 4'd3; end
-      R_N:    begin m_a = 32'(ratio); m_b = 24'(dan); m_nd = 4'd6; end
+      R_A:    begin m_a = 32'(ratio); m_b = 24'(da); m_nd = 4'd3; end
+      R_S:    begin m_a = u; m_b = 24'(n_cur); m_nd = 4'd3; end
       default: ;
     endcase
   end
@@ -159,26 +157,27 @@ module word_table (
     if (!rst_n) begin
       job <= J_IDLE; m_start <= 1'b0;
       g_n <= '0; g_fcw <= '0; g_k <= '0; g_tref <= '0; g_alpha <= '0; g_rho <= '0;
-      g_valid <= 1'b0; g_ok_r <= 1'b0; inv_valid <= 1'b0; g_t <= '0; kw <= '0; kp0 <= '0; ki0 <= '0; inv_tdco <= '0;
-      kp <= '0; ki <= '0;
+      g_valid <= 1'b0; g_ok_r <= 1'b0; inv_valid <= 1'b0; kw <= '0; kp0 <= '0; ki0 <= '0;
+      inv_tdco <= '0; kp <= '0; ki <= '0; kc <= '0; ic <= '0;
       e_band <= {9{6'd32}}; e_acq <= {9{5'd16}}; e_s <= '0;
-      tmr <= '0; base <= 1'b1; j <= '0; wc <= '0; u <= '0; g_d <= '0; dan <= '0; acq_t <= '0;
-      band_t <= '0;
-      fill_done <= 1'b0; z_done <= 1'b0; z_code <= '0; load_done <= 1'b0;
-      rd_band <= 6'd32; rd_acq <= 5'd16; rd_int <= 32'sd16 <<< 16;
+      tmr <= '0; base <= 1'b1; j <= '0; u <= '0; t <= '0; da <= '0; acq_t <= '0;
+      fill_done <= 1'b0; z_done <= 1'b0; load_done <= 1'b0;
     end else begin
       m_start <= 1'b0; fill_done <= 1'b0; z_done <= 1'b0; load_done <= 1'b0;
       g_ok_r <= g_valid && match;
-      kp <= (|kp_s[35:18]) ? 18'h3ffff : kp_s[17:0];
-      ki <= (|ki_s[40:20]) ? 20'hfffff : ki_s[19:0];
       if (!match) g_valid <= 1'b0;
       if (g_n != n_cur || g_tref != tref) inv_valid <= 1'b0;
+      // gear: a saturating doubling a cycle up to the shift; the held gains at once without it
+      if (!gear || fresh) begin kp <= (|kp0[19:18]) ? 18'h3ffff : kp0[17:0]; kc <= '0; end
+      else if (kc != gear_ps) begin kp <= kp[17] ? 18'h3ffff : {kp[16:0], 1'b0}; kc <= kc + 4'd1; end
+      if (!gear || fresh) begin ki <= (|ki0[24:20]) ? 20'hfffff : ki0[19:0]; ic <= '0; end
+      else if (ic != gear_is) begin ki <= ki[19] ? 20'hfffff : {ki[18:0], 1'b0}; ic <= ic + 4'd1; end
       if (init) begin
         for (int i = 0; i < 9; i++) begin
           e_band[i] <= ini_band[i]; e_acq[i] <= ini_acq[i];
-          e_s[i] <= 28'(10'(ini_trk[i]) * 10'(8 + i)) <<< 12;
+          e_s[i] <= 24'(10'(ini_trk[i]) * 10'(8 + i)) <<< 8;
         end
-        tmr <= '0; base <= 1'b1;
+        base <= 1'b1;
       end
       // refresh timer
       if (!rf_ok || rf_base || init) tmr <= '0;
@@ -201,38 +200,36 @@ module word_table (
           end else if (z_req && !z_done) begin
             job <= Z_P; m_start <= 1'b1;
           end else if (rf_ok && !rf_base && !init && tmr == RF_CYC) begin
-            job <= R_S; m_start <= 1'b1; wc <= w; band_t <= cur_band; acq_t <= cur_acq; tmr <= '0;
-            dan <= (11'(cur_acq) - 11'(e_acq[w])) * 11'(n_cur);
+            job <= R_A; m_start <= 1'b1; tmr <= '0;
+            da <= 6'(cur_acq) - 6'(e_acq[w]);
           end
         end
         G_INV: if (m_done) begin
           inv_tdco <= (|m_p[55:28]) ? 28'hfffffff : m_p[27:0];
-          inv_valid <= g_n == n_cur && g_tref == tref;
+          inv_valid <= 1'b1;
           if (same_word) begin kw <= g_k; job <= G_KP; end
           else job <= G_SQ;
           m_start <= 1'b1;
         end
-        G_SQ: if (m_done) begin g_t <= m_p[28:0]; job <= G_RS; m_start <= 1'b1; end
+        G_SQ: if (m_done) begin t <= 29'(m_p); job <= G_RS; m_start <= 1'b1; end
         G_RS: if (m_done) begin
           kw <= (|m_kw[55:40]) ? 20'hfffff : m_kw[39:20];
           job <= G_KP; m_start <= 1'b1;
         end
-        G_KP: if (m_done) begin kp0 <= m_p[31:8]; job <= G_KI; m_start <= 1'b1; end
-        G_KI: if (m_done) begin
-          ki0 <= m_p[31:7]; job <= J_IDLE; g_valid <= 1'b1;
-        end
+        G_KP: if (m_done) begin kp0 <= m_p[31:12]; job <= G_KI; m_start <= 1'b1; end
+        G_KI: if (m_done) begin ki0 <= m_p[31:7]; job <= J_IDLE; g_valid <= 1'b1; end
         F_I: if (m_done) begin
           u <= sat32((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
         end
         F_S: if (m_done) begin
-          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat28(m_p >>> 4);
+          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat24(m_p >>> 8);
           fill_done <= 1'b1; job <= J_IDLE;
         end
         Z_P: if (m_done) begin
-          z_code <= sat32((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
+          u <= sat32((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
         end
         L_P: if (m_done) begin
-          u <= sat32(m_p >>> 16); acq_t <= e_acq[w]; job <= L_STEP;
+          u <= sat32(m_p >>> 12); acq_t <= e_acq[w]; job <= L_STEP;
         end
         L_STEP: begin
           // one acquisition step a cycle, with the loop's hysteresis, until inside or at a rail
@@ -241,23 +238,27 @@ module word_table (
           end else if (u <= LO && acq_t != 5'd0 && u + r16 <= HI) begin
             u <= u + r16; acq_t <= acq_t - 5'd1;
           end else begin
-            rd_band <= e_band[w]; rd_acq <= acq_t; rd_int <= u; load_done <= 1'b1; job <= J_IDLE;
+            load_done <= 1'b1; job <= J_IDLE;
           end
         end
-        R_S: if (m_done) begin u <= 32'(sat28(m_p >>> 4)); job <= R_N; m_start <= 1'b1; end
-        R_N: if (m_done) begin
-          // drift since the last refresh: the integrator, and the acquisition steps at the ratio
-          g_d <= sat28(56'(u) + (m_p <<< 4) - 56'(signed'(e_s[wc])));
-          job <= R_G;
+        // the integrator the entry's acquisition code asks for the loop's frequency: the loop's,
+        // and the ratio for each acquisition step it took since
+        R_A: if (m_done) begin
+          u <= sat32(56'(cur_int) + (m_p <<< 8)); job <= R_S; m_start <= 1'b1;
+        end
+        R_S: if (m_done) begin
+          u <= 32'(sat24(m_p >>> 8)); job <= R_G;
         end
         R_G: begin
-          e_band[wc] <= band_t; e_acq[wc] <= acq_t; e_s[wc] <= 28'(u);
+          // drift since the last refresh: the other entries move by it
+          t <= 29'(u) - 29'(signed'(e_s[w]));
+          e_s[w] <= 24'(u);
           base <= 1'b0;
           if (base) job <= J_IDLE;
           else begin job <= R_PASS; j <= '0; end
         end
         R_PASS: begin
-          if (j != wc) e_s[j] <= sat28(56'(signed'(e_s[j])) + 56'(g_d));
+          if (j != w) e_s[j] <= sat24(56'(signed'(e_s[j])) + 56'(t));
           if (j == 4'd8) job <= J_IDLE;
           j <= j + 4'd1;
         end

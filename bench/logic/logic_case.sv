@@ -309,7 +309,8 @@ module logic_case #(
     @(posedge rst_n);
     #1000;
     // firmware: the mode, then what the gains are derived from, so that the logic derives them
-    // while the rest is written; presets, seeds, limits, then start
+    // while the rest is written (a start waits for them all the same); presets, seeds, limits,
+    // then start
     wr(6'h00, {25'b0, (FILL != 0), 4'b0, (COLD == 0), 1'b0});
     wr(6'h01, 32'(FCW));
     wr(6'h07, 32'(rnd(268435456.0 / (SEED_TREF * T_REF / DELTA))));
@@ -326,12 +327,6 @@ module logic_case #(
     wr(6'h12, 32'(rnd(ACQ_RATIO * 256.0)));
     rd(6'h10);
     check("register-readback", rv == {16'(rnd(K_MAX)), 16'd16}, $sformatf("KLIM reads %h", rv));
-    // a preset start waits until the gains follow the registers (STATUS.gains)
-    if (COLD == 0) begin
-      rd(6'h20);
-      for (int i = 0; i < 40 && !rv[6]; i++) rd(6'h20);
-      check("gains-ready", rv[6] == 1'b1, "STATUS.gains low 40 bus cycles after the registers");
-    end
     wr(6'h00, {25'b0, (FILL != 0), 4'b0, (COLD == 0), 1'b1});
     // the run
     if (KIND == 1) begin
@@ -423,7 +418,7 @@ module logic_case #(
       check("first-rotation", p0_codes == 0 && fine_cycles > 0,
             $sformatf("%0d codes with P = 0 in %0d fine-mode cycles", p0_codes, fine_cycles));
       rd(6'h20);
-      check("register-status", rv[0] == 1'b1 && rv[11:8] == 4'd11 && rv[3] == COLD[0],
+      check("register-status", rv[0] == 1'b1 && rv[6] == 1'b1 && rv[11:8] == 4'd11 && rv[3] == COLD[0],
             $sformatf("STATUS reads %h", rv));
       if (KIND == 1)
         check("loss-and-recovery", lol_at > 0 && relock_at > lol_at && relock_at < N_CYC - 32,

@@ -1,7 +1,7 @@
 // Preset conversions (design review L9): the transistor loop's presets at tt, ss and ff (DCO and
 // TDC bench figures, typed in) and the extremes of word 8..16 (ss at word 8: k = 1470; ff:
 // T_ref/delta = 1230; offsets at -2.5 and +7.9 fine steps) reach the registers and the derived
-// gains exactly: k alpha (Q12.12) and k rho (Q12.13) as the serial unit leaves them, and geared
+// gains exactly: k alpha (Q12.8) and k rho (Q12.13) as the serial unit leaves them, and geared
 // (the idle logic holds the gear on: alpha x2 in Q10.8, rho x8 in Q7.13).
 // The old Q8.8 k would have stored ss's 365.8 as 109.8 and word 8's 1470.6 as 190.6.
 `timescale 1ps/1fs
@@ -25,7 +25,7 @@ module conv_case #(
   endtask
   always @(posedge check_now) begin
     chk("k", dut.u_ctrl.cfg_k, E_K);
-    chk("kp", dut.u_ctrl.u_tbl.kp0, E_KP >> 4);
+    chk("kp", dut.u_ctrl.u_tbl.kp0, E_KP >> 8);
     chk("ki", dut.u_ctrl.u_tbl.ki0, E_KI >> 3);
     chk("kp_geared", dut.u_ctrl.kp, (E_KP >> 8) << 1);
     chk("ki_geared", dut.u_ctrl.ki, (E_KI >> 3) << 3);

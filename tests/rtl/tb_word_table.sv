@@ -3,7 +3,7 @@
 // by a load; a fill at word 11 with that word's k; the code density's zero-error code; the first
 // refresh after a load records the current word only; the drift at word 16 moves word N's
 // integrator by 16/N times (8: twice, 12: 4/3), in both signs; an acquisition step with no net
-// drift moves nothing; a load steps an entry past 24 up by the ratio, one under 8 down until
+// drift moves nothing (the entry keeps its acquisition code, the integrator it asks for there); a load steps an entry past 24 up by the ratio, one under 8 down until
 // inside; busy through the refresh only; the refresh waits 64 cycles of rf_ok in a row.
 `timescale 1ps/1fs
 module tb_word_table;
@@ -18,11 +18,11 @@ module tb_word_table;
   logic [27:0] inv_tdco;
   logic [17:0] kp;
   logic [19:0] ki;
-  logic gains_ok;
+  logic gains_ok, inv_ok;
   logic fill_req = 0, fill_done, z_req = 0, z_done, load_req = 0, load_done;
   logic signed [23:0] fill_facc = 0, z_facc = 0;
   logic [5:0] fill_band = 0, rd_band, cur_band = 6'd56;
-  logic [4:0] fill_acq = 0, rd_acq, cur_acq = 5'd14;
+  logic [4:0] fill_acq = 0, rd_acq, cur_acq = 5'd18;   // word 16's entry
   logic [19:0] z_k = 20'd45714;
   logic signed [31:0] z_code, rd_int, cur_int = 32'sd16 <<< 16;
   logic [15:0] ratio = 16'd4267;          // 16.67
@@ -39,7 +39,7 @@ module tb_word_table;
   task automatic fall(); #1 clk = 0; #1 clk = 1; endtask
   function automatic bit near(real a, real b, real tol); return a > b - tol && a < b + tol; endfunction
   // an entry's integrator as stored: s / N
-  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 4096.0 / w; endfunction
+  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 256.0 / w; endfunction
   function automatic int eacq(int w); return dut.e_acq[w - 8]; endfunction
   task automatic wait_gains(); repeat (200) begin if (gains_ok) break; fall(); end endtask
   // the entry of word w through a load, then back at word 16
@@ -58,14 +58,18 @@ module tb_word_table;
     for (int i = 0; i < 9; i++) begin ini_band[i] = 6'(20 + 4 * i); ini_acq[i] = 5'(10 + i); ini_trk[i] = 6'(12 + i); end
     #1 rst_n = 0; #1 rst_n = 1;
     wait_gains();
-    // gains at word 16: N delta/T_ref, k alpha (Q12.12), k rho (Q12.13), geared x2 and x8
+    // gains at word 16: N delta/T_ref, k alpha (Q12.8), k rho (Q12.13), geared x2 and x8
     check("inv-16", dut.inv_tdco == 28'(369099 * 16), $sformatf("inv %0d", dut.inv_tdco));
-    check("kp-16", dut.kp0 == 24'((45714 * 368) >> 8) && dut.ki0 == 25'((45714 * 9) >> 7),
+    check("kp-16", dut.kp0 == 20'((45714 * 368) >> 12) && dut.ki0 == 25'((45714 * 9) >> 7),
           $sformatf("kp0 %0d ki0 %0d", dut.kp0, dut.ki0));
     fall();
-    check("geared-off", kp == 18'(dut.kp0 >> 4) && ki == 20'(dut.ki0), $sformatf("kp %0d ki %0d", kp, ki));
-    gear = 1; fall(); gear = 0;
-    check("geared", kp == 18'((dut.kp0 >> 4) << 1) && ki == 20'(dut.ki0 << 3), $sformatf("kp %0d ki %0d", kp, ki));
+    check("geared-off", kp == 18'(dut.kp0) && ki == 20'(dut.ki0), $sformatf("kp %0d ki %0d", kp, ki));
+    gear = 1; repeat (2) fall();
+    check("gearing", !gains_ok, "gains_ok before the integral gear's third shift");
+    fall();
+    check("geared", gains_ok && kp == 18'(dut.kp0 << 1) && ki == 20'(dut.ki0 << 3), $sformatf("kp %0d ki %0d", kp, ki));
+    gear = 0; fall();
+    check("gear-off", gains_ok && kp == 18'(dut.kp0) && ki == 20'(dut.ki0), $sformatf("kp %0d ki %0d", kp, ki));
     // word 8: k four times, by (FCW/N)^2
     n_cur = 5'd8; fall();
     check("stale", !gains_ok, "gains_ok on the edge the word moved");
@@ -101,23 +105,24 @@ module tb_word_table;
     rf_base = 1; fall(); rf_base = 0;
     cur_int = 32'sd20 <<< 16;
     refresh();
-    check("base", eacq(16) == 14 && ent(16) == 20.0 && dut.e_band[8] == 56 && ent(8) == 12.0 && ent(12) == 16.0,
+    check("base", eacq(16) == 18 && ent(16) == 20.0 && ent(8) == 12.0 && ent(12) == 16.0,
           $sformatf("16: %0d %0.3f, 8: %0.3f, 12: %0.3f", eacq(16), ent(16), ent(8), ent(12)));
     // 2 tracking LSBs down at word 16: word 8 twice that, word 12 4/3 of it
     cur_int = 32'sd18 <<< 16;
     refresh();
     check("drift-8", near(ent(8), 12.0 - 4.0, 1e-3), $sformatf("word 8 at %0.5f", ent(8)));
     check("drift-12", near(ent(12), 16.0 - 8.0 / 3.0, 1e-3), $sformatf("word 12 at %0.5f", ent(12)));
-    check("drift-16", ent(16) == 18.0 && eacq(16) == 14, $sformatf("word 16 at %0.5f", ent(16)));
+    check("drift-16", ent(16) == 18.0 && eacq(16) == 18, $sformatf("word 16 at %0.5f", ent(16)));
     check("drift-acq", eacq(8) == 10 && eacq(12) == 14, $sformatf("acquisition codes %0d %0d", eacq(8), eacq(12)));
     // 1.5 up: the other sign
     cur_int = 32'sd19 <<< 16 | 32'sd32768;
     refresh();
     check("drift-up", near(ent(8), 11.0, 1e-3), $sformatf("word 8 at %0.5f", ent(8)));
     // an acquisition step and the integrator the other way: no drift
-    cur_acq = 5'd15; cur_int = (32'sd19 <<< 16 | 32'sd32768) - (32'(ratio) <<< 8);
+    cur_acq = 5'd19; cur_int = (32'sd19 <<< 16 | 32'sd32768) - (32'(ratio) <<< 8);
     refresh();
-    check("acq-step", near(ent(8), 11.0, 1e-3) && eacq(16) == 15, $sformatf("word 8 at %0.5f", ent(8)));
+    check("acq-step", near(ent(8), 11.0, 1e-3) && eacq(16) == 18 && near(ent(16), 19.5, 1e-3),
+          $sformatf("word 8 at %0.5f, word 16 at %0.5f", ent(8), ent(16)));
     // word 8 past 24 by a drift: its load steps one up, by the ratio
     cur_int = cur_int + (32'sd7 <<< 16);
     refresh();
