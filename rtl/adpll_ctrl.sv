@@ -62,6 +62,8 @@ module adpll_ctrl (
   logic [9:0][9:0] off_act;
   logic [5:0]  trk_code;
   logic [27:0] inv_tdco;      // delta / T_DCO = N * delta / T_ref, Q0.28
+  logic [25:0] kci;           // K_cf delta / T_DCO, Q0.26
+  logic signed [11:0] fr;     // the code's fine part, Q.6
   logic [17:0] kp;            // k(N) alpha, geared, Q10.8
   logic [19:0] ki;            // k(N) rho, geared, Q7.13
   logic        gains_ok, inv_ok;
@@ -143,9 +145,9 @@ module adpll_ctrl (
 
   // the table and the gains at n_cur, by one serial unit
   word_table u_tbl (
-    .clk(clk_ref), .rst_n(rst_n), .n_cur(n_cur), .fcw(cfg_fcw), .k(k_act), .tref(tref_act),
+    .clk(clk_ref), .rst_n(rst_n), .n_cur(n_cur), .fcw(cfg_fcw), .k(k_act), .tref(tref_act), .kcf(kcf_act),
     .alpha(cfg_alpha), .rho(cfg_rho), .gear(gear), .gear_ps(cfg_gear_ps), .gear_is(cfg_gear_is),
-    .inv_tdco(inv_tdco), .kp(kp), .ki(ki), .gains_ok(gains_ok), .inv_ok(inv_ok),
+    .inv_tdco(inv_tdco), .kci(kci), .kp(kp), .ki(ki), .gains_ok(gains_ok), .inv_ok(inv_ok),
     .init(tbl_init), .ini_band(ini_band), .ini_acq(ini_acq), .ini_trk(ini_trk),
     .fill_req(fill_req), .fill_facc(fill_facc), .fill_band(fill_band), .fill_acq(fill_acq),
     .fill_done(fill_done), .z_req(z_req), .z_facc(f_lo_seq), .z_k(k_cal), .z_done(z_done),
@@ -192,11 +194,11 @@ module adpll_ctrl (
 
   tdc_decode u_dec (
     .fine_en(fine_en_r), .m(m_r), .qm(qm_r), .qr(qr_r), .kcf(kcf_act), .off(off_act),
-    .off_r0(cfg_off_r0), .p(p_dec), .c(c_dec), .cc(cc_dec), .f(f_dec), .d(d));
+    .off_r0(cfg_off_r0), .p(p_dec), .c(c_dec), .cc(cc_dec), .f(f_dec), .d(d), .fr(fr));
 
   phase_det u_pd (
-    .clk(clk_ref), .rst_n(rst_n), .run(pd_run), .rezero(pd_rezero), .n(n_cur), .q(q_r), .d(d),
-    .inv_tdco(inv_tdco), .phi(phi_c), .eps(eps), .r_r(rr));
+    .clk(clk_ref), .rst_n(rst_n), .run(pd_run), .rezero(pd_rezero), .n(n_cur), .q(q_r),
+    .fine_en(fine_en_r), .cc(cc_dec), .fr(fr), .inv_tdco(inv_tdco), .kci(kci), .phi(phi_c), .eps(eps), .r_r(rr));
 
   pi_filter #(.FINE_MAX(32)) u_pi (
     .clk(clk_ref), .rst_n(rst_n), .load(f_load), .i_load(i_go), .run(f_run),

@@ -7,29 +7,30 @@ module phase_det (
   input  logic               rezero,     // start cycle: re-zero R_R by whole cycles
   input  logic [4:0]         n,          // frequency command word
   input  logic [4:0]         q,          // held DCO count, modulo 32
-  input  logic signed [15:0] d,          // TDC code, Q10.6
+  input  logic               fine_en,    // the code's TDC mode
+  input  logic [6:0]         cc,         // coarse code C
+  input  logic signed [11:0] fr,         // fine part 64 f - off, Q.6
   input  logic [27:0]        inv_tdco,   // delta / T_DCO, Q0.28
+  input  logic [25:0]        kci,        // K_cf delta / T_DCO, Q0.26
   output logic signed [16:0] phi,        // phase error, Q5.12
   output logic signed [16:0] eps,        // fractional phase, Q5.12 (for observation)
   output logic [4:0]         r_r         // R_R modulo 32 of this cycle (not re-zeroed)
 );
-  localparam logic [16:0] HALF = 17'd2048;   // 1/2 UI in Q5.12
-
   logic [4:0]  rr;          // R_R modulo 32
   logic [4:0]  rr_eff;      // R_R used this cycle
-  logic signed [36:0] prod;
-  logic [16:0] x;           // eps - 1/2 - q, modulo 32 UI
-  logic [16:0] xr;          // x + 1/2
+  logic signed [35:0] e28;  // eps, Q.28
+  logic signed [16:0] em;   // eps - 1/2, Q5.12
 
-  // Q10.6 * Q0.22 = Q.28, rounded to Q.12; delta/T_DCO < 1/4 (T_DCO above 4 fine steps), and
-  // its bits under 2^-22 move eps by under 2^-13 UI over the TDC's 512 fine steps
-  assign prod   = 37'(d) * 37'(signed'({1'b0, inv_tdco[25:6]}));
-  assign eps    = 17'((prod + 37'sd32768) >>> 16);
-  assign x      = 17'(eps) - HALF - {q, 12'b0};
-  assign xr     = x + HALF;
-  // rezero: R_R = -floor(x + 1/2), so that phi = R_R + x lies in [-1/2, 1/2).
-  assign rr_eff = rezero ? 5'(-xr[16:12]) : rr;
-  assign phi    = signed'({rr_eff, 12'b0} + x);
+  // eps = D delta/T_DCO with D = C K_cf + fine part, both products from the code's parts, so that
+  // no product of the code waits for another; coarse mode: D = (C + 1/8) K_cf. Q0.22 of
+  // delta/T_DCO (T_DCO above 4 fine steps) moves eps by under 2^-13 UI over 512 fine steps.
+  assign e28 = 36'(cc) * 36'(kci) * 36'sd4
+             + (fine_en ? 36'(fr) * 36'(signed'({1'b0, inv_tdco[25:6]})) : 36'(kci) >>> 1);
+  assign eps    = 17'((e28 + 36'sd32768) >>> 16);
+  assign em     = 17'((e28 + 36'sd32768 - 36'sd134217728) >>> 16);
+  // rezero: R_R = q - floor(eps), so that phi lies in [-1/2, 1/2)
+  assign rr_eff = rezero ? q - 5'(eps[16:12]) : rr;
+  assign phi    = signed'({5'(rr_eff - q), 12'b0}) + em;
   assign r_r    = rr;
 
   always_ff @(negedge clk or negedge rst_n) begin

@@ -23,27 +23,28 @@ module pi_filter #(
   logic signed [34:0] pp;        // kp phi, Q.20
   logic signed [36:0] pi;        // ki phi, Q.25
   logic signed [31:0] p16, i16;  // the two terms, Q.16
-  logic signed [31:0] base, x, y, yh, xi;
+  logic signed [31:0] base, x, yr, yhr, xi;
   logic               hi, lo, hold;
 
   // beyond 8 UI either term rails the code; the integrator's step is held there
-  assign ph   = (phi > 17'sd32767) ? 16'sh7fff : (phi < -17'sd32768) ? -16'sh8000 : 16'(phi);
+  assign ph   = (phi[16] == phi[15]) ? 16'(phi) : phi[16] ? -16'sh8000 : 16'sh7fff;
   assign pp   = 35'(ph) * 35'(signed'({1'b0, kp}));
   assign pi   = 37'(ph) * 37'(signed'({1'b0, ki}));
-  assign p16  = 32'((pp + 35'sd8) >>> 4);
+  assign p16  = 32'(pp >>> 4);
   assign i16  = 32'((pi + 37'sd256) >>> 9);
   assign base = adj_en ? integ + adj : integ;
   assign x    = base + i16;
-  assign y    = x + p16;
-  assign yh   = base + p16;
+  // the codes with their rounding half, each one sum
+  assign yr   = base + i16 + p16 + 32'sd32768;
+  assign yhr  = base + p16 + 32'sd32768;
   assign hi   = fine >= 6'(FINE_MAX);
   assign lo   = fine == 6'd0;
   assign hold = (hi && i16 > 0) || (lo && i16 < 0);
 
-  // the code: round, then bound
+  // the code: bound the rounded sum
   function automatic logic [5:0] code(input logic signed [31:0] v);
     logic signed [31:0] c;
-    c = (v + 32'sd32768) >>> 16;
+    c = v >>> 16;
     if (c > 32'(FINE_MAX)) c = 32'(FINE_MAX);
     if (c < 0)             c = '0;
     return 6'(c);
@@ -64,7 +65,7 @@ module pi_filter #(
       fine  <= 6'(i_load >>> 16);
     end else if (run) begin
       integ <= xi;
-      fine  <= code(hold ? yh : y);
+      fine  <= code(hold ? yhr : yr);
     end
   end
 

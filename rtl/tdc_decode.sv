@@ -12,7 +12,8 @@ module tdc_decode (
   output logic [2:0]        c,        // stage count in the current pass, 0..4
   output logic [6:0]        cc,       // coarse code C = 5P + c
   output logic [3:0]        f,        // Vernier count, 0..8
-  output logic signed [15:0] d        // code in fine steps, Q10.6
+  output logic signed [15:0] d,       // code in fine steps, Q10.6
+  output logic signed [11:0] fr       // its fine part 64 f - off (fine mode), Q.6
 );
   localparam logic [4:1] REST = 4'b0101;   // rest_4..rest_1 = 0 1 0 1 (p1 = 1, p2 = 0, p3 = 1, p4 = 0)
 
@@ -37,6 +38,7 @@ module tdc_decode (
   // C (7 bits) * K_cf (Q3.8) = Q10.8; two bits dropped with rounding to Q10.6.
   assign coarse_q6 = 18'((({11'b0, cc} * {7'b0, kcf}) + 18'd2) >> 2);
   assign off_sel   = 11'(signed'(off[{c, p[0]}])) + ((p == 5'd0) ? 11'(signed'(off_r0)) : 11'sd0);
+  assign fr = fine_en ? 12'({f, 6'b0}) - 12'(off_sel) : 12'sd0;
   assign d = fine_en ? 16'(coarse_q6 + 18'({f, 6'b0}) - 18'(off_sel))
                      : 16'(coarse_q6 + 18'(kcf >> 3));
 endmodule

@@ -11,16 +11,18 @@ module word_table (
   input  logic [4:0]         fcw,        // the word k belongs to
   input  logic [19:0]        k,          // f_REF/K_DCO at fcw, Q12.8
   input  logic [27:0]        tref,       // delta/T_ref, Q0.28
+  input  logic [10:0]        kcf,        // K_cf, Q3.8
   input  logic [11:0]        alpha,      // Q0.12
   input  logic [11:0]        rho,
   input  logic               gear,
   input  logic [3:0]         gear_ps,
   input  logic [3:0]         gear_is,
   output logic [27:0]        inv_tdco,   // N delta/T_ref, Q0.28
+  output logic [25:0]        kci,        // K_cf N delta/T_ref, Q0.26
   output logic [17:0]        kp,         // k(N) alpha, geared, Q10.8
   output logic [19:0]        ki,         // k(N) rho, geared, Q7.13
   output logic               gains_ok,   // the gains belong to the inputs as they stand
-  output logic               inv_ok,     // N delta/T_ref does (the first product of a pass)
+  output logic               inv_ok,     // N delta/T_ref and K_cf with it do (a pass's first two)
   // every entry from the registers (idle)
   input  logic               init,
   input  logic [8:0][5:0]    ini_band,
@@ -57,7 +59,7 @@ module word_table (
   localparam logic signed [31:0] LO = 32'sd8 <<< 16, HI = 32'sd24 <<< 16;
   // jobs and their steps
   localparam logic [3:0] J_IDLE = 4'd0, G_INV = 4'd1, G_SQ = 4'd2, G_RS = 4'd3, G_KP = 4'd4,
-    G_KI = 4'd5, F_I = 4'd6, F_S = 4'd7, Z_P = 4'd8, L_P = 4'd9, L_STEP = 4'd10, R_A = 4'd11,
+    G_KI = 4'd5, G_KCF = 4'd15, F_I = 4'd6, F_S = 4'd7, Z_P = 4'd8, L_P = 4'd9, L_STEP = 4'd10, R_A = 4'd11,
     R_S = 4'd12, R_G = 4'd13, R_PASS = 4'd14;
 
   // 2^20/N^2 and 2^20/N for N = 8..16
@@ -89,16 +91,18 @@ module word_table (
   logic               m_start, m_busy, m_done;
   logic signed [31:0] m_a;
   logic signed [23:0] m_b;
-  logic [3:0]         m_nd;
-  logic signed [55:0] m_p;
-  mul_serial u_mul (.clk(clk), .rst_n(rst_n), .start(m_start), .a(m_a), .b(m_b), .nd(m_nd),
-    .busy(m_busy), .done(m_done), .p(m_p));
+  logic [2:0]         m_np;
+  logic signed [55:0] m_p, m_pr;
+  // each step's product is taken on the edge its last pair is added, and the next starts there
+  mul_serial u_mul (.clk(clk), .rst_n(rst_n), .start(m_start), .a(m_a), .b(m_b), .np(m_np),
+    .busy(m_busy), .last(m_done), .p_next(m_p), .p(m_pr));
 
   logic [3:0]  job;
   // gains: the inputs they were derived from (a pass starts again when one moves), the gains
   logic [4:0]  g_n, g_fcw;
   logic [19:0] g_k, kw;                // k(N), Q12.8
   logic [27:0] g_tref;
+  logic [10:0] g_kcf;
   logic [11:0] g_alpha, g_rho;
   logic        g_valid, g_ok_r, match, same_word, inv_valid, fresh;
   logic [19:0] kp0;                    // k(N) alpha, Q12.8
@@ -120,12 +124,12 @@ module word_table (
 
   assign r16  = 32'(ratio) <<< 8;
   assign m_kw = m_p + 56'sd524288;
-  assign match = g_n == n_cur && g_fcw == fcw && g_k == k && g_tref == tref &&
+  assign match = g_n == n_cur && g_fcw == fcw && g_k == k && g_tref == tref && g_kcf == kcf &&
                  g_alpha == alpha && g_rho == rho;
   // the geared gains take a shift a cycle after a pass or a gear change
   assign gains_ok  = g_ok_r && match && kc == (gear ? gear_ps : 4'd0) && ic == (gear ? gear_is : 4'd0);
   assign fresh     = g_valid && !g_ok_r;      // the first cycle of a pass's gains
-  assign inv_ok    = inv_valid && g_n == n_cur && g_tref == tref;
+  assign inv_ok    = inv_valid && g_n == n_cur && g_tref == tref && g_kcf == kcf;
   assign same_word = g_n == g_fcw || g_n < 5'd8 || g_n > 5'd16;
   assign w         = 4'(n_cur - 5'd8);
   assign busy      = job == R_A || job == R_S || job == R_G || job == R_PASS;
@@ -136,19 +140,20 @@ module word_table (
 
   // operands of each step
   always_comb begin
-    m_a = '0; m_b = '0; m_nd = 4'd1;
+    m_a = '0; m_b = '0; m_np = 3'd1;
     case (job)
-      G_INV:  begin m_a = 32'(g_tref); m_b = 24'(g_n); m_nd = 4'd3; end
-      G_SQ:   begin m_a = 32'(g_k); m_b = 24'(10'(g_fcw) * 10'(g_fcw)); m_nd = 4'd6; end
-      G_RS:   begin m_a = 32'(t); m_b = 24'(rsq(g_n)); m_nd = 4'd8; end
-      G_KP:   begin m_a = 32'(kw); m_b = 24'(g_alpha); m_nd = 4'd7; end
-      G_KI:   begin m_a = 32'(kw); m_b = 24'(g_rho); m_nd = 4'd7; end
-      F_I:    begin m_a = 32'(kw); m_b = fill_facc; m_nd = 4'd12; end
-      F_S:    begin m_a = u; m_b = 24'(n_cur); m_nd = 4'd3; end
-      Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_nd = 4'd12; end
-      L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_nd = 4'd10; end
-      R_A:    begin m_a = 32'(ratio); m_b = 24'(da); m_nd = 4'd3; end
-      R_S:    begin m_a = u; m_b = 24'(n_cur); m_nd = 4'd3; end
+      G_INV:  begin m_a = 32'(g_tref); m_b = 24'(g_n); m_np = 3'd2; end
+      G_KCF:  begin m_a = 32'(inv_tdco); m_b = 24'(g_kcf); m_np = 3'd3; end
+      G_SQ:   begin m_a = 32'(g_k); m_b = 24'(10'(g_fcw) * 10'(g_fcw)); m_np = 3'd3; end
+      G_RS:   begin m_a = 32'(t); m_b = 24'(rsq(g_n)); m_np = 3'd4; end
+      G_KP:   begin m_a = 32'(kw); m_b = 24'(g_alpha); m_np = 3'd4; end
+      G_KI:   begin m_a = 32'(kw); m_b = 24'(g_rho); m_np = 3'd4; end
+      F_I:    begin m_a = 32'(kw); m_b = fill_facc; m_np = 3'd6; end
+      F_S:    begin m_a = u; m_b = 24'(n_cur); m_np = 3'd2; end
+      Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_np = 3'd6; end
+      L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_np = 3'd5; end
+      R_A:    begin m_a = 32'(ratio); m_b = 24'(da); m_np = 3'd2; end
+      R_S:    begin m_a = u; m_b = 24'(n_cur); m_np = 3'd2; end
       default: ;
     endcase
   end
@@ -156,7 +161,7 @@ module word_table (
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       job <= J_IDLE; m_start <= 1'b0;
-      g_n <= '0; g_fcw <= '0; g_k <= '0; g_tref <= '0; g_alpha <= '0; g_rho <= '0;
+      g_n <= '0; g_fcw <= '0; g_k <= '0; g_tref <= '0; g_alpha <= '0; g_rho <= '0; g_kcf <= '0; kci <= '0;
       g_valid <= 1'b0; g_ok_r <= 1'b0; inv_valid <= 1'b0; kw <= '0; kp0 <= '0; ki0 <= '0;
       inv_tdco <= '0; kp <= '0; ki <= '0; kc <= '0; ic <= '0;
       e_band <= {9{6'd32}}; e_acq <= {9{5'd16}}; e_s <= '0;
@@ -166,7 +171,7 @@ module word_table (
       m_start <= 1'b0; fill_done <= 1'b0; z_done <= 1'b0; load_done <= 1'b0;
       g_ok_r <= g_valid && match;
       if (!match) g_valid <= 1'b0;
-      if (g_n != n_cur || g_tref != tref) inv_valid <= 1'b0;
+      if (g_n != n_cur || g_tref != tref || g_kcf != kcf) inv_valid <= 1'b0;
       // gear: a saturating doubling a cycle up to the shift; the held gains at once without it
       if (!gear || fresh) begin kp <= (|kp0[19:18]) ? 18'h3ffff : kp0[17:0]; kc <= '0; end
       else if (kc != gear_ps) begin kp <= kp[17] ? 18'h3ffff : {kp[16:0], 1'b0}; kc <= kc + 4'd1; end
@@ -184,17 +189,18 @@ module word_table (
       else if (tmr != RF_CYC) tmr <= tmr + 6'd1;
       if (rf_base) base <= 1'b1;
       // inputs that move during the gains' pass: derived again from the top
-      if (job >= G_INV && job <= G_KI && !match) begin
+      if ((job >= G_INV && job <= G_KI || job == G_KCF) && !match) begin
         job <= G_INV; m_start <= 1'b1;
-        g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho;
+        g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho; g_kcf <= kcf;
       end else case (job)
         J_IDLE: begin
-          // one job at a time: gains, then the sequencer's requests, then the refresh
-          if (!match || !g_valid) begin
-            job <= G_INV; m_start <= 1'b1;
-            g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho;
-          end else if (load_req && !load_done && !init) begin
+          // one job at a time: a word's entry (the DCO takes it while the gains follow), the
+          // gains, then the sequencer's other requests, then the refresh
+          if (load_req && !load_done && !init) begin
             job <= L_P; m_start <= 1'b1;
+          end else if (!match || !g_valid) begin
+            job <= G_INV; m_start <= 1'b1;
+            g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho; g_kcf <= kcf;
           end else if (fill_req && !fill_done && !init) begin
             job <= F_I; m_start <= 1'b1;
           end else if (z_req && !z_done) begin
@@ -206,6 +212,11 @@ module word_table (
         end
         G_INV: if (m_done) begin
           inv_tdco <= (|m_p[55:28]) ? 28'hfffffff : m_p[27:0];
+          job <= G_KCF; m_start <= 1'b1;
+        end
+        G_KCF: if (m_done) begin
+          // Q0.28 x Q3.8 = Q3.36
+          kci <= (|m_p[55:36]) ? 26'h3ffffff : m_p[35:10];
           inv_valid <= 1'b1;
           if (same_word) begin kw <= g_k; job <= G_KP; end
           else job <= G_SQ;
@@ -265,7 +276,7 @@ module word_table (
         default: job <= J_IDLE;
       endcase
       // idle: every table job dropped (the gains go on)
-      if (init && job >= F_I && job != Z_P) job <= J_IDLE;
+      if (init && job >= F_I && job <= R_PASS && job != Z_P) job <= J_IDLE;
     end
   end
 endmodule

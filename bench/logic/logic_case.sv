@@ -315,13 +315,13 @@ module logic_case #(
     wr(6'h01, 32'(FCW));
     wr(6'h07, 32'(rnd(268435456.0 / (SEED_TREF * T_REF / DELTA))));
     wr(6'h08, 32'(rnd(250.0e6 / K_DCO_HZ * 256.0)));
+    wr(6'h06, 32'(rnd(SEED_KCF * T_S / DELTA * 256.0)));
     if (PTABLE) begin
       for (int w = 8; w <= 16; w++)
         wr(6'h13 + 6'(w - 8), {10'b0, 6'd16, 3'b0, 5'(best_codes(w) % 32), 2'b0, 6'(best_codes(w) / 32)});
       wr(6'h02, {10'b0, 6'd16, 3'b0, 5'(best_codes(FCW) % 32), 2'b0, 6'(best_codes(FCW) / 32)});
     end else
       wr(6'h02, {10'b0, 6'(TRK), 3'b0, 5'(ACQ), 2'b0, 6'(BAND)});
-    wr(6'h06, 32'(rnd(SEED_KCF * T_S / DELTA * 256.0)));
     for (int i = 0; i < 5; i++) wr(6'h09 + 6'(i), {6'b0, 10'(rnd(TDC_OFF * 64.0)), 6'b0, 10'(rnd(TDC_OFF * 64.0))});
     wr(6'h10, {16'(rnd(K_MAX)), 16'd16});
     wr(6'h12, 32'(rnd(ACQ_RATIO * 256.0)));

@@ -1,11 +1,15 @@
-// Phase accumulators and error: eps scale (R8), re-zero by whole cycles, R_R += N, the 5-bit
-// count modulo 32 and the +-16 UI wrap.
+// Phase accumulators and error: eps scale (R8) from the code's coarse and fine parts, coarse
+// mode, re-zero by whole cycles, R_R += N, the 5-bit count modulo 32 and the +-16 UI wrap.
 `timescale 1ps/1fs
 module tb_phase_det;
   logic clk = 1, rst_n = 1, run = 0, rezero = 0;
   logic [4:0] n = 5'd16, q = 5'd0;
-  logic signed [15:0] d = 0;
+  logic fine_en = 1;
+  logic [6:0] cc = 0;
+  logic signed [11:0] fr = 0;
   logic [27:0] inv_tdco;
+  logic [25:0] kci;
+  real kcf = 4.36;
   logic signed [16:0] phi, eps;
   logic [4:0] r_r;
   int fails = 0, checks = 0;
@@ -20,27 +24,35 @@ module tb_phase_det;
   task automatic edge_(); #1 clk = 0; #1 clk = 1; endtask   // one REF falling edge
 
   real tdco;   // T_DCO / delta
+  // the code D (fine steps) as C K_cf and a fine part under K_cf
+  task automatic setd(real dfine);
+    cc = 7'($rtoi($floor(dfine / kcf)));
+    fr = 12'($rtoi((dfine - $itor(cc) * kcf) * 64.0 + 0.5));
+  endtask
+  function automatic logic [25:0] kci_of(logic [27:0] inv);
+    return 26'((64'(inv) * 64'($rtoi(kcf * 256.0))) >> 10);
+  endfunction
   initial begin
     // T_ref/delta = 727.27, N = 16: T_DCO/delta = 45.45; inv_tdco = N * delta/T_ref in Q0.28.
-    inv_tdco = 28'($rtoi(16.0 / 727.27 * 268435456.0 + 0.5));
+    inv_tdco = 28'($rtoi(16.0 / 727.27 * 268435456.0 + 0.5)); kci = kci_of(inv_tdco);
     tdco = 727.27 / 16.0;
     #1 rst_n = 0;   // an edge: the asynchronous reset acts
     #1 rst_n = 1;
     // eps of one DCO period and of half a period.
-    d = 16'($rtoi(tdco * 64.0 + 0.5)); #1;
+    setd(tdco); #1;
     check("eps-one", ui(eps) > 0.999 && ui(eps) < 1.001, $sformatf("eps=%f for D = T_DCO", ui(eps)));
-    d = 16'($rtoi(tdco * 32.0 + 0.5)); #1;
+    setd(tdco / 2.0); #1;
     check("eps-half", ui(eps) > 0.499 && ui(eps) < 0.501, $sformatf("eps=%f for D = T_DCO/2", ui(eps)));
     // Re-zero: q = 21, eps = 0.8 -> phi = R_R - 21 + 0.8 - 0.5 with R_R the integer that puts
     // it in [-1/2, 1/2): R_R = 21, phi = +0.3.
-    q = 5'd21; d = 16'($rtoi(0.8 * tdco * 64.0 + 0.5)); rezero = 1; #1;
+    q = 5'd21; setd(0.8 * tdco); rezero = 1; #1;
     check("rezero", ui(phi) > 0.299 && ui(phi) < 0.301, $sformatf("phi=%f, expected 0.3", ui(phi)));
     edge_(); rezero = 0; run = 1;
     // Next cycle: the DCO advanced exactly N = 16 counts (21 + 16 = 37 = 5 mod 32), same eps.
     q = 5'd5; #1;
     check("track", ui(phi) > 0.299 && ui(phi) < 0.301, $sformatf("phi=%f after R_R += N, q mod 32", ui(phi)));
     // eps = 0.1 instead: the error falls by 0.7 UI: sign of eps.
-    d = 16'($rtoi(0.1 * tdco * 64.0 + 0.5)); #1;
+    setd(0.1 * tdco); #1;
     check("eps-sign", ui(phi) > -0.401 && ui(phi) < -0.399, $sformatf("phi=%f, expected -0.4", ui(phi)));
     // One DCO count more than expected: phi falls by one UI (DCO ahead = negative).
     q = 5'd6; #1;
@@ -50,12 +62,16 @@ module tb_phase_det;
     check("no-wrap", ui(phi) > 14.599 && ui(phi) < 14.601, $sformatf("phi=%f, expected 14.6", ui(phi)));
     edge_(); #1;               // R_R = 37 = 5, q = 6: 31 - ... -> -1 + 0.1 - 0.5 = -1.4 (wrapped +30.6)
     check("wrap", ui(phi) > -1.401 && ui(phi) < -1.399, $sformatf("phi=%f, expected -1.4 (wrapped)", ui(phi)));
-    d = 16'($rtoi(0.9 * tdco * 64.0 + 0.5)); q = 5'd22; #1;  // R_R - q = -17 -> +15: 15.4
+    setd(0.9 * tdco); q = 5'd22; #1;  // R_R - q = -17 -> +15: 15.4
     check("wrap-neg", ui(phi) > 15.399 && ui(phi) < 15.401, $sformatf("phi=%f, expected 15.4 (wrapped from -16.6)", ui(phi)));
     // Re-zero at another N: N = 8 doubles T_DCO/delta, D for one period doubles (R8).
-    n = 5'd8; inv_tdco = 28'($rtoi(8.0 / 727.27 * 268435456.0 + 0.5));
-    d = 16'($rtoi(2.0 * tdco * 64.0 * 0.25 + 0.5)); #1;
+    n = 5'd8; inv_tdco = 28'($rtoi(8.0 / 727.27 * 268435456.0 + 0.5)); kci = kci_of(inv_tdco);
+    setd(2.0 * tdco * 0.25); #1;
     check("eps-word", ui(eps) > 0.249 && ui(eps) < 0.251, $sformatf("eps=%f at N = 8", ui(eps)));
+    // coarse mode: eps = (C + 1/8) K_cf delta/T_DCO, the fine part ignored
+    fine_en = 0; cc = 7'd20; fr = 12'sd500; #1;
+    check("eps-coarse", ui(eps) > 20.125 * kcf / 90.9 - 0.001 && ui(eps) < 20.125 * kcf / 90.9 + 0.001,
+          $sformatf("eps=%f in coarse mode, C = 20", ui(eps)));
     $display("%s tb_phase_det (%0d checks)", fails ? "FAIL" : "PASS", checks);
     $display("DONE");
     $finish;

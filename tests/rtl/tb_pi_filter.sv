@@ -27,7 +27,7 @@ module tb_pi_filter;
   endtask
   task automatic edge_(); #1 clk = 0; #1 clk = 1; endtask
   function automatic real i_now(); return $itor(dut.integ) / 65536.0; endfunction
-  function automatic real sum(); return $itor(dut.y) / 65536.0; endfunction
+  function automatic real sum(); return $itor(dut.yr - 32'sd32768) / 65536.0; endfunction
 
   initial begin
     // k = fref/K_DCO = 250 MHz / 1.4 MHz = 178.57; alpha = 400/4096, rho = 10/4096.

@@ -6,7 +6,7 @@ module tb_tdc_decode;
   logic [10:0] kcf = 11'd1116;                 // K_cf = 4.36 (Q3.8)
   logic [9:0][9:0] off;
   logic [9:0] off_r0 = 10'd32;                 // 0.5 fine steps
-  logic [4:0] p; logic [2:0] c; logic [6:0] cc; logic [3:0] f; logic signed [15:0] d;
+  logic [4:0] p; logic [2:0] c; logic [6:0] cc; logic [3:0] f; logic signed [15:0] d; logic signed [11:0] fr;
   int fails = 0, checks = 0;
 
   tdc_decode dut(.*);

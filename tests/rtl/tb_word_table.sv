@@ -1,4 +1,4 @@
-// Per-word table and the serial unit's gains: N delta/T_ref, k(N) = k (FCW/N)^2, k alpha and
+// Per-word table and the serial unit's gains: N delta/T_ref, K_cf times it, k(N) = k (FCW/N)^2, k alpha and
 // k rho at words 16 and 8 against the products taken here; entries from the registers read back
 // by a load; a fill at word 11 with that word's k; the code density's zero-error code; the first
 // refresh after a load records the current word only; the drift at word 16 moves word N's
@@ -13,6 +13,8 @@ module tb_word_table;
   logic [4:0] n_cur = 5'd16, fcw = 5'd16;
   logic [19:0] k = 20'd45714;             // 178.57
   logic [27:0] tref = 28'd369099;         // 1/727.27
+  logic [10:0] kcf = 11'd1116;            // 4.36
+  logic [25:0] kci;
   logic [11:0] alpha = 12'd368, rho = 12'd9;
   logic [3:0] gear_ps = 4'd1, gear_is = 4'd3;
   logic [27:0] inv_tdco;
@@ -60,6 +62,7 @@ module tb_word_table;
     wait_gains();
     // gains at word 16: N delta/T_ref, k alpha (Q12.8), k rho (Q12.13), geared x2 and x8
     check("inv-16", dut.inv_tdco == 28'(369099 * 16), $sformatf("inv %0d", dut.inv_tdco));
+    check("kci-16", kci == 26'((64'(369099 * 16) * 1116) >> 10), $sformatf("kci %0d", kci));
     check("kp-16", dut.kp0 == 20'((45714 * 368) >> 12) && dut.ki0 == 25'((45714 * 9) >> 7),
           $sformatf("kp0 %0d ki0 %0d", dut.kp0, dut.ki0));
     fall();

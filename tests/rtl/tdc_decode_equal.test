@@ -76,7 +76,7 @@ proc rtl_codes {convs cal fine_en} {
 module tdc_decode_equal_tb;
   logic fine_en; logic [3:0] m; logic [5:1] qm; logic [7:0] qr;
   logic [10:0] kcf; logic [9:0][9:0] off; logic [9:0] off_r0;
-  logic [4:0] p; logic [2:0] c; logic [6:0] cc; logic [3:0] f; logic signed [15:0] d;
+  logic [4:0] p; logic [2:0] c; logic [6:0] cc; logic [3:0] f; logic signed [15:0] d; logic signed [11:0] fr;
   integer fd, n, i, j, v, b[0:17];
   tdc_decode dut(.*);
   initial begin
