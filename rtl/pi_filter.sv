@@ -35,11 +35,12 @@ module pi_filter #(
   assign base = adj_en ? integ + adj : integ;
   assign x    = base + i16;
   // the codes with their rounding half, each one sum
-  assign yr   = base + i16 + p16 + 32'sd32768;
+  assign yr   = base + 32'(pi >>> 9) + 32'(pi[8]) + p16 + 32'sd32768;
   assign yhr  = base + p16 + 32'sd32768;
   assign hi   = fine >= 6'(FINE_MAX);
   assign lo   = fine == 6'd0;
-  assign hold = (hi && i16 > 0) || (lo && i16 < 0);
+  // i16 > 0 and i16 < 0 read on the product, ahead of its rounding
+  assign hold = (hi && pi > 37'sd255) || (lo && pi < -37'sd256);
 
   // the code: bound the rounded sum
   function automatic logic [5:0] code(input logic signed [31:0] v);
