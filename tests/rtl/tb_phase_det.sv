@@ -1,5 +1,6 @@
 // Phase accumulators and error: eps scale (R8) from the code's coarse and fine parts, coarse
-// mode, re-zero by whole cycles, R_R += N, the 5-bit count modulo 32 and the +-16 UI wrap.
+// mode, re-zero by whole cycles, R_R += N, the 5-bit count modulo 32 and the +-16 UI wrap; eps
+// of 400 random codes, words and K_cf against D delta/T_DCO.
 `timescale 1ps/1fs
 module tb_phase_det;
   logic clk = 1, rst_n = 1, run = 0, rezero = 0;
@@ -72,6 +73,26 @@ module tb_phase_det;
     fine_en = 0; cc = 7'd20; fr = 12'sd500; #1;
     check("eps-coarse", ui(eps) > 20.125 * kcf / 90.9 - 0.001 && ui(eps) < 20.125 * kcf / 90.9 + 0.001,
           $sformatf("eps=%f in coarse mode, C = 20", ui(eps)));
+    // eps against D delta/T_DCO from the code definition: 400 random codes, words and K_cf
+    begin
+      int seed, worst_i; real worst, e, want, kr;
+      seed = 11; worst = 0.0;
+      fine_en = 1;
+      for (int i = 0; i < 400; i++) begin
+        n = 5'(8 + $urandom(seed) % 9);
+        kcf = 3.4 + 0.001 * ($urandom(seed) % 1000);
+        inv_tdco = 28'($rtoi($itor(n) / (500.0 + 0.5 * ($urandom(seed) % 1000)) * 268435456.0 + 0.5));
+        kci = kci_of(inv_tdco);
+        cc = 7'($urandom(seed) % 100); fr = 12'(($urandom(seed) % 1100) - 550);
+        #1;
+        kr = $itor($rtoi(kcf * 256.0)) / 256.0;
+        want = ($itor(cc) * kr + $itor(fr) / 64.0) * $itor(inv_tdco) / 268435456.0;
+        e = ui(eps) - want;
+        if (e < 0.0) e = -e;
+        if (e > worst) begin worst = e; worst_i = i; end
+      end
+      check("eps-random", worst < 1.5 / 4096.0, $sformatf("eps off by %g UI at code %0d", worst, worst_i));
+    end
     $display("%s tb_phase_det (%0d checks)", fails ? "FAIL" : "PASS", checks);
     $display("DONE");
     $finish;

@@ -2,35 +2,36 @@
 
 The loop logic (`rtl/`, top `adpll_ctrl`) runs in the REF domain at 250 MHz, every register on
 REF's falling edge. Each falling edge it captures the TDC code and the DCO count that the analog
-blocks hold from their conversion until the next `rrd`; in the next cycle it decodes the TDC and
-runs the filter from gains folded with the TDC's constants (one multiply between a code and the
-filter), and registers new bank codes at the following fall: the loop has 1.5 REF cycles of
-latency from the sampling edge (design review L13, V5). The phase error itself, registered on
-that edge, feeds the sequencer and the lock detector. A
-register block on the tile's bus clock holds the word, presets, gains, thresholds, overrides and
-the calibration results. A cold start calibrates band, acquisition code, the TDC's period scale,
-K_cf and (c, parity) offsets, and the DCO gain by itself; a preset start takes codes and constants
-from the registers. A table holds band, acquisition code and integrator for each word 8..16; the
-tile's power manager changes the word by a request toggle, and the logic answers with an
-acknowledge toggle once the new word has passed the lock test (design review R9, S1, S2, S5).
+blocks hold from their conversion until the next `rrd`; in the next cycle it decodes the TDC, forms
+`eps` and the phase error, multiplies the phase error by the two gains and registers new bank
+codes at the following fall: the loop has 1.5 REF cycles of latency from the sampling edge (design
+review L13, V5). The phase error itself, registered on that edge, feeds the sequencer and the lock
+detector. Every constant that changes only at calibration, at a start or on a word change
+(`N delta/T_ref`, `K_cf N delta/T_ref`, `k(N)`, `k(N) alpha`, `k(N) rho`, the table's products) comes
+from one shared shift-add unit, never from a per-cycle multiplier (design review W1); a start or
+a word change waits until the gains of its word stand (W2). A register block on the tile's bus
+clock holds the word, presets, gains, thresholds, overrides and the calibration results. A cold
+start calibrates band, acquisition code, the TDC's period scale, K_cf and (c, parity) offsets, and
+the DCO gain by itself; a preset start takes codes and constants from the registers. A table holds
+band, acquisition code and integrator for each word 8..16; the tile's power manager changes the
+word by a request toggle, and the logic answers with an acknowledge toggle once the new word has
+passed the lock test (design review R9, S1, S2, S5).
 
 | block | file | what |
 |---|---|---|
-| top | `adpll_ctrl.sv` | the blocks below, the code capture, k at the word in use |
+| top | `adpll_ctrl.sv` | the blocks below and the code capture |
 | word crossing | `word_xing.sv` | the manager's word and request toggle into the REF domain, refusal, acknowledge toggle |
-| per-word table | `word_table.sv` | band, acquisition code and integrator of words 8..16; refresh while locked, the drift applied to every entry |
-| folded gains' constants | `fold_gains.sv` | `kp = k alpha`, `ki = k rho`, `delta/T_DCO = N delta/T_ref`, their geared values and products, registered; one multiply between registers |
-| carry-save tree | `csa_tree.sv` | N words to two by 3:2 compressors, for `fold_gains.sv` |
+| table and gains | `word_table.sv` | band, acquisition code and integrator of words 8..16 (filled, loaded, refreshed while locked, the drift added to every entry); the gains of the word in use; the jobs of the serial unit |
+| serial unit | `mul_serial.sv` | signed product, radix-4 Booth, two digits a cycle, the product taken on its last edge |
 | registers | `adpll_regs.sv` | bus-clock registers (below); status bits into the bus domain through two flops |
 | synchroniser | `sync2.sv` | `CTRL.start` into the REF domain |
 | sequencer | `adpll_seq.sv` | start-up, band and acquisition search (at every word for the table), DCO gain and TDC period normalisation, word change, gear, acquisition stepping |
 | code density | `tdc_cal.sv` | K_cf from the share of each coarse bin's samples in its whole Vernier codes, then the ten (c, parity) offsets from the mean Vernier count of each bin |
 | frequency error | `freq_meas.sv` | sum of the phase error's change over a window: `W (N - f/f_REF)` UI |
 | divider | `div_serial.sv` | restoring division, one bit a cycle, for k, the step ratio and `delta/T_ref` |
-| TDC decode | `tdc_decode.sv` | `docs/design.md`, "TDC: code definition" |
-| phase error | `phase_det.sv` | `eps = D N delta/T_ref`, `phi_E = R_R - R_V + eps - 1/2`, wrap +-16 UI, re-zero by whole cycles |
-| folded gains | `phase_fold.sv` | `k alpha phi_E` and `k rho phi_E` as one sum of products of the decoded code |
-| filter | `pi_filter.sv` | positional type-II PI (design review R1), integrator load and acquisition-step adjust |
+| TDC decode | `tdc_decode.sv` | `docs/design.md`, "TDC: code definition"; the code `D` and its fine part |
+| phase error | `phase_det.sv` | `eps = C K_cf delta/T_DCO + (64 f - off) delta/T_DCO`, `phi_E = R_R - R_V + eps - 1/2`, wrap +-16 UI, re-zero by whole cycles |
+| filter | `pi_filter.sv` | `k alpha phi_E`, `k rho phi_E`; positional type-II PI (design review R1), integrator load and acquisition-step adjust |
 | lock | `lock_det.sv` | lock and loss of lock |
 | encoder | `bank_enc.sv` | tracking thermometer, `trk[i] = 1` for `i < code` |
 
@@ -41,17 +42,43 @@ REF rises at 0 (the TDC and the counter sample), falls at 2 ns; cycle 4 ns.
 | edge | time from the sample | registers |
 |---|---|---|
 | REF's fall | 0.5 cycle | codes `m qm qr q` and the TDC mode captured (they settle by 1.6 ns at ss, word 8) |
-| next fall | 1.5 cycles | bank codes (`fine`, integrator) from decode and folded gains; `phi_E`, `D`, `q`, `C` registered |
+| next fall | 1.5 cycles | bank codes (`fine`, integrator) from decode, `eps`, `phi_E` and the two gain products; `phi_E`, `D`, `q`, `C` registered |
 | the fall after | 2.5 cycles | sequencer and lock detector act on that `phi_E` (their windows wait `SEQ.settle` + 2) |
 
-The filter's terms (`phase_fold.sv`), with `a = R_R - q` and `kx` = `k alpha` or `k rho`:
-`kx phi_E = kx (a - 1/2) + kc5 P + kc c + kf (64 f - off(c, parity) - off_r0)`, where
-`kf = kx delta/T_DCO` (per 1/64 fine step), `kc = kf K_cf` (per coarse step), `kc5 = 5 kc`;
-in coarse mode the fine terms give way to `kc/2`. The products of constants are registers, one
-multiply between registers each, and follow a register write or the gear within three cycles
-(the gear is a shift of `kx`). The filter's phase wraps with its integer part (`a` in −17..14),
-within 2 UI of `phi_E`'s ±16 UI wrap. The filter resolves `I + k rho phi_E + k alpha phi_E` and
-`I + k alpha phi_E` (held integrator) once each and picks one.
+The one-cycle path: decode (`C = 5P + c`, `f`, the offset) feeds two products side by side,
+`C (K_cf delta/T_DCO)` and `(64 f - off) delta/T_DCO`, whose sum is `eps` (no product of the code
+waits for another; coarse mode: `(C + 1/8) K_cf delta/T_DCO`); `phi_E` is one more sum; `phi_E`,
+held within ±8 UI, feeds `k alpha phi_E` and `k rho phi_E` side by side; the tracking code is one
+sum `I + k rho phi_E + k alpha phi_E + 1/2` (or `I + k alpha phi_E + 1/2` with the integrator
+held at a rail), bounded to 0..32. Beyond 8 UI either term already rails the code; only the
+integrator's step is held there.
+
+## The serial unit and its jobs
+
+One signed multiplier (`mul_serial.sv`) takes two radix-4 Booth digits of its second operand a
+REF cycle from the top; a product of `2 np` digits is ready on its `np`-th edge, where the job
+takes it and starts the next. `word_table.sv` runs one job at a time, in this order of priority.
+
+| job | when | products (digit pairs) | cycles |
+|---|---|---|---|
+| entry load | a word change's re-zero state | `I = s 2^20/N` (5), then one acquisition step a cycle while `I` lies outside 8..24 (the loop's hysteresis) | 6 + steps |
+| gains | any input moved: word in use, start word, k, `delta/T_ref`, K_cf, alpha, rho | `N delta/T_ref` (2), `K_cf N delta/T_ref` (3), `k FCW^2` (3) and `k(N) = k FCW^2 2^20/N^2 / 2^20` (4) at a word other than the start word, `k(N) alpha` (4), `k(N) rho` (4) | 17, or 25 at another word |
+| fill | the start-up search's end at a word | `I = 16 + k(N) facc/16` (6), `s = I N` (2) | 8 |
+| zero-error code | before the code density | `8 + k facc/64` (6) | 6 |
+| refresh | 64 cycles of `rf_ok` | `ratio dA` (2), `s = (I + ratio dA) N` (2); the drift `s - s_entry` added to each other entry, one a cycle | 5, and 9 |
+
+A pass of the gains starts again from its first product when an input moves during it. The
+geared gains follow the held ones by a saturating doubling a cycle (the gear's shift, one bit a
+cycle), or at once when the gear is off. `gains_ok` (STATUS.gains) is high when the last pass
+belongs to the inputs as they stand and the gear's shifts are taken; `inv_ok`, after the first two
+products, lets the sequencer's frequency windows run (a window's ends read `eps`). Every wait that
+depends on the gains reads `gains_ok`: the preset start's re-zero, the re-zero after a word change,
+and the entry fill, which takes `k(N)` of its own word (design review W2, W3).
+
+In the loop's transistor and model decks REF stands still until the analog blocks have settled;
+the d_cosim wrapper gives the idle logic 64 REF edges after its register writes, as REF would give
+while firmware waits, and then writes `CTRL.start`, so that the re-zero lands on REF's fall
+`START_CYC + 1` counted from reset as before.
 
 ## Ports
 
@@ -99,7 +126,7 @@ as quasi-static levels, and only `CTRL.start` crosses through a synchroniser.
 | 0x11 | REACH | error beyond reach at a bank end (15:0), Q4.12 UI a REF cycle | 2048 (1/2) |
 | 0x12 | RATIO | acquisition LSB in tracking LSBs (15:0), Q8.8: preset and fallback | 4389 (17.14) |
 | 0x13-0x1b | TABLE8..TABLE16 | band (5:0), acq (12:8), trk (21:16): table entries of words 8..16 without `fill` (the start word's from CODES) | 32, 16, 16 |
-| 0x20 | STATUS (read) | lock (0), lol (1), cal_fail (2), cal_done (3), gear (4), settled (5), state (11:8), fail cause (15:12), band (21:16), acq (28:24) | |
+| 0x20 | STATUS (read) | lock (0), lol (1), cal_fail (2), cal_done (3), gear (4), settled (5), gains (6): the gains follow the registers, state (11:8), fail cause (15:12), band (21:16), acq (28:24) | |
 | 0x21 | CODE (read) | tracking code (5:0) | |
 | 0x22 | CAL_K (read) | k in use (19:0), Q12.8 | |
 | 0x23 | CAL_RATIO (read) | acquisition step ratio in use (15:0), Q8.8 | |
@@ -154,9 +181,10 @@ over the phase the DCO sweeps in 16 cycles 8 tracking LSBs off (0.7 UI at 4 GHz,
 | request | manager | holds `pm_word`, toggles `pm_req`; sends no new request until `pm_ack` equals `pm_req` |
 | seen | second REF fall after the toggle | the word taken from `pm_word` (it has stood a cycle since the first flop saw the toggle); `settled` falls; a word outside 8..16 is refused there: `pm_ack` follows at once, `wstat` 2, nothing else changes |
 | wait | calibration, re-zero, idle, fail | `wstat` 3; the request is taken in tracking |
-| take | tracking, no refresh pass with a drift in progress (at most 9 cycles) | the new word in use, the gear on, to the re-zero state; the same word again: nothing reloaded |
-| load | next edge | band, acquisition code and tracking code of the entry to the DCO; k for the new word and `N delta/T_ref` follow within two edges |
-| re-zero | two or more edges later (`SEQ.settle`) | `R_R` re-zeroed by whole cycles only, the integrator loaded from the entry (clamped to 0..32), the filter steps with the gear from the next edge; the lock detector starts again |
+| take | tracking, no refresh in progress (at most 14 cycles) | the new word in use, the gear on, to the re-zero state; the same word again: nothing reloaded |
+| load | the serial unit's entry load (6 cycles and a cycle an acquisition step) | band, acquisition code and tracking code of the entry to the DCO |
+| gains | the serial unit's pass at the new word (25 cycles) | `N delta/T_ref`, `K_cf N delta/T_ref`, `k(N)`, `k(N) alpha`, `k(N) rho`, then the gear's shifts |
+| re-zero | with the gains, and `SEQ.settle` edges after the load | `R_R` re-zeroed by whole cycles only, the integrator loaded from the entry (clamped to 0..32), the filter steps with the gear from the next edge; the lock detector starts again |
 | gear | from the take | `GEAR.cycles`, then ends on the first cycle with phi_E within the lock threshold (no kick from the gear's end), at most 255 cycles |
 | answer | the new word's lock (32 cycles within 1/16 UI) | `pm_ack` toggles to equal `pm_req`, `settled` rises, `wstat` 0 |
 
@@ -167,21 +195,24 @@ with the integrator's tests a cycle old (registered: they stay off the filter's 
 Re-zeroing by whole cycles leaves the fraction to the gear, so the loop settles with `eps` mid-way
 between the retimer's wraps (design review S5; every change in the logic bench checks it).
 
-The gain: a tracking unit adds a fixed delay, so `K_DCO = dT/T^2` grows as `f^2` and
-`k(N) = k(FCW) (FCW/N)^2`, from the cold start's k (or the preset) at the start word, by a
-registered product with `2^20/N^2`; `delta/T_ref` serves every word (design review R8).
+The gain: the rule as built takes a tracking unit to add a fixed delay, so `K_DCO = dT/T^2`
+grows as `f^2` and `k(N) = k(FCW) (FCW/N)^2`, from the cold start's k (or the preset) at the start
+word, with `2^20/N^2` rounded; `delta/T_ref` serves every word (design review R8). The ring adds
+nearly fixed frequency instead (design review W5): the open list holds the gain measured at each
+word.
 
-The table: an entry is band, acquisition code and integrator (Q12.16 tracking LSBs). Filled by
-the search at every word (`fill`; the integrator `16 + k(N) facc/16` from the chosen codes'
-16-cycle window), else from the TABLE registers and, for the start word, CODES. While tracking
+The table: an entry is band, acquisition code and `s = I N`, the integrator times the word
+(Q16.8 in 24 bits), so that one drift moves every entry by the same amount. Filled by the search
+at every word (`fill`; `I = 16 + k(N) facc/16` from the chosen codes' 16-cycle window, at the
+word's own `k(N)`), else from the TABLE registers and, for the start word, CODES. While tracking
 after a lock, out of the gear, with no loss of lock and no request open, every 64 cycles the
-current word's entry takes the loop's codes and integrator, and the drift since the last refresh,
-`d = dI + ratio dA` (tracking LSBs), moves every other entry by `d N_c/N`, `N_c` the word in use
-(the same relative frequency at word N, `K_DCO ~ f^2`; design review S1, R10); an entry beyond 24 (under 8) steps its
-acquisition code up (down) by the measured ratio, with the loop's hysteresis, one step an entry a
-pass, passes repeating while any entry stepped. The first refresh after a load only records (the
-loaded entry's own error is not drift). The pass with a drift takes 9 cycles and holds a take
-back; the passes after it are cut short by a take.
+current word's entry takes `(I + ratio dA) N_c`, the integrator the entry's acquisition code asks
+for the loop's frequency (`dA` the acquisition steps the loop took since), and its change since the
+last refresh, `d N_c` (`d = dI + ratio dA` tracking LSBs at `N_c`, the word in use), is added to
+every other entry: word N moves by `d N_c/N` (the same relative frequency, `K_DCO ~ f^2`; design
+review S1, R10). A load reads `I = s/N` and steps the acquisition code up (down) by the measured
+ratio while `I` lies beyond 24 (under 8), with the loop's hysteresis. The first refresh after a
+load only records (the loaded entry's own error is not drift).
 
 ## Calibrations
 
@@ -249,17 +280,19 @@ every corner and word 8..16 (design review L9): k reaches 366 at ss at 4 GHz and
 | `K_cf` | unsigned Q3.8 | 0..8, 1/256 |
 | `off(c, parity)`, `off_r0` | signed Q4.6 | ±8 fine steps, 1/64 |
 | `D` | signed Q10.6 | ±512 fine steps |
-| `delta/T_ref` | unsigned Q0.28 | `N delta/T_ref` kept in Q0.28 |
+| `delta/T_ref` | unsigned Q0.28 | `N delta/T_ref` kept in Q0.28; `eps` takes its Q0.22 (`T_DCO` over 4 fine steps): under 2^-13 UI over 512 fine steps |
+| `K_cf N delta/T_ref` | unsigned Q0.26 | per coarse step, under 2^-19 UI over 127 coarse steps |
 | `eps`, `phi_E` | signed Q5.12, 17 bits | [-16, 16) UI, 1/4096 UI |
 | `R_R`, `q` | unsigned 5 bits | modulo 32 |
 | `k` | unsigned Q12.8 | < 4096, 1/256 |
 | `alpha`, `rho` | unsigned Q0.12 | |
-| `k alpha`, `k rho` | unsigned Q16.16 | |
-| `kf`, `kc`, `kc5` | unsigned Q.28 | tracking LSB per 1/64 fine step, per coarse step |
-| `k alpha phi_E`, `k rho phi_E` (sums) | signed Q.28 in 56 bits | tracking LSB |
-| `I`, `I + k alpha phi_E` | signed Q.16 in 32 bits | tracking LSB |
+| `k alpha` | unsigned Q12.8, geared Q10.8 (18 bits) | geared below 1024 tracking LSB/UI (k_max 4000 x alpha 0.09 x 2: 720); 1/256 of 10 is 0.04% |
+| `k rho` | unsigned Q12.13, geared Q7.13 (20 bits) | geared below 128 (4000 x 0.0022 x 8: 70); 1/8192 of k_min rho (0.035) is 0.35% |
+| `phi_E` into the products | signed Q4.12, 16 bits | held within ±8 UI |
+| `k alpha phi_E`, `k rho phi_E` | signed Q.16 | tracking LSB; `k rho phi_E` rounded, `k alpha phi_E` cut (1/65536 LSB) |
+| `I`, `I + k rho phi_E` | signed Q.16 in 32 bits | tracking LSB |
 | `facc` | signed Q11.12 | ±1024 UI |
-| table integrator | signed Q12.16 in 28 bits | ±2048 tracking LSB |
+| table entry `s = I N` | signed Q16.8 in 24 bits | ±2048 tracking LSB at word 16; 1/4096 LSB at word 16 |
 | `k(N)` | unsigned Q12.8 | `k (FCW/N)^2`, `2^20/N^2` rounded |
 | thresholds, reach | unsigned Q4.12 | UI |
 
@@ -307,11 +340,10 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | test | what it shows |
 |---|---|
 | `tests/rtl/tb_tdc_decode.sv` | the decode of every coarse code, parity fix, bubbles |
-| `tests/rtl/tb_phase_det.sv` | eps scale at two words, re-zero, wrap, signs |
-| `tests/rtl/tb_phase_fold.sv` | the folded gain against `kx((a − 1/2) + D delta/T_DCO)` from the code definition: 400 random codes, gains, words and offsets, fine and coarse mode, first rotation; a swapped parity index |
+| `tests/rtl/tb_phase_det.sv` | eps scale at two words, coarse mode, re-zero, wrap, signs; eps of 400 random codes, words and K_cf within 1.5/4096 UI of `D delta/T_DCO` |
 | `tests/rtl/tb_pi_filter.sv` | step plus ramp, sign, gains ×4/×16, rails, load, acquisition adjust |
 | `tests/rtl/tb_filter_codes.sv` | 26 exact tracking codes from a phase step through the wrapper (preset, gear off), the step one cycle after its code; kp or ki doubled changes them (design review L12) |
-| `tests/rtl/tb_convert.sv` | each corner's presets and the extremes of words 8..16 in the registers and derived gains, exactly (L9) |
+| `tests/rtl/tb_convert.sv` | each corner's presets and the extremes of words 8..16 in the registers and the serial unit's gains, held and geared, exactly (L9) |
 | `tests/rtl/tb_regs.sv` | reset values, every field written and read, status synchroniser, reset mid-run |
 | `tests/rtl/tb_lock_det.sv` | lock at 32 cycles, loss at 8 (either sign) and at 64 on a rail, armed by lock |
 | `tests/rtl/tb_bank_enc.sv` | tracking thermometer |
@@ -321,7 +353,7 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | `tests/rtl/tb_tdc_cal.sv` | K_cf within 2% and offsets of a synthetic sweep within 0.12 fine steps, the wrap's bin keeps its seed, time-out without slips |
 | `tests/rtl/tb_kcf_cal.sv` | K_cf against known t_s/delta (4.36 at 4 and 2 GHz, the latter with the code's dither stepping back; 6.0 from the seed 4.36; 3.39) within 2%, and cal fails for 8.7 and for a seed under half |
 | `tests/rtl/tb_word_xing.sv` | a toggle seen on the second fall and not the first, with its word; take, answer, ack only after the answer; 7, 17, 0 and 31 refused at once, 8 and 16 taken; two toggles inside one cycle cancel (why the manager waits for ack) |
-| `tests/rtl/tb_word_table.sv` | entries from the registers, a write; the first refresh after a load only records; a drift at word 16 moves word 8 twice and word 12 4/3 as much, both signs, to the rounding; an acquisition step with no drift moves nothing; steps up and (five) down by the ratio; busy only in the pass with the drift; a load cuts the rest short; 64 cycles in a row |
+| `tests/rtl/tb_word_table.sv` | the gains at words 16, 8 and 11 against the products taken in the bench, geared and not, `gains_ok` low while a word's gains are derived; entries from the registers read back by loads; a fill at word 11 with that word's k; the zero-error code; the first refresh after a load only records; a drift at word 16 moves word 8 twice and word 12 4/3 as much, both signs; an acquisition step with no drift moves nothing; a load steps an entry past 24 up and one 55 under 8 four down by the ratio; busy through the refresh only; 64 cycles in a row |
 | `tests/rtl/tb_cosim_req.sv` | the wrapper's `REQ_*` schedule and its 13-column log around the bench's DCO: 16 to 8 at cycle 150, back to 16 at once after the answer, then 20 refused; settled falls on the line after the request shows, answers within 250 cycles at the word asked for |
 | `tests/rtl/tb_loop_lock.sv` | the wrapper in the model's digital part (`model/loop_behav_cosim.sv`) around the bench's DCO, with the logic's alpha and rho: preset start 0.25 UI late and early (within 1/16 UI from cycle 24, lock by 60), and a cold start (MODE 0) |
 | `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); and the word changes, each answered within 250 REF cycles (1 µs) at the word asked for with the lock, `settled` falling on the second fall after the toggle and the status held, the code off its rails, 500 ppm over the last 32 cycles and `eps`'s fraction within 1/2 ± 1/8 (S5): from a cold start with the table searched every word 8..16 in turn and both 2-4 GHz steps (`words`; `words-slow` on the slow-like plant, the same words; `words-fast` on the fast-like plant from word 8, words 16 down to 8), a request 2 to 5 cycles after each answer, the same word twice among them (`rapid`), words 7, 17, 0 and 31 refused with nothing changed after a preset start with the table searched (`outside`), a request during calibration waiting (`cal-request`), and calibrated at -35 mV then 15 mV up and 20 °C colder at word 16 over 3000 cycles (about 5%) before word 8 and back, the entry within 8 tracking LSBs of the integrator found (`stale-table`, S1); prints `failures` and `cal_fail_cases` |
