@@ -76,7 +76,7 @@ module adpll_seq (
   output logic               load_req,      // the entry of n_cur wanted (re-zero state)
   input  logic               load_done,
   output logic               fill_req,      // the search's entry of n_cur to the table
-  output logic [5:0]         fill_band,
+  output logic [5:0]         fill_band,     // held while fill_req
   output logic [4:0]         fill_acq,
   output logic signed [23:0] fill_facc,
   input  logic               fill_done,
@@ -108,7 +108,8 @@ module adpll_seq (
   logic [4:0]  acq_q, found_a, base_a, best_a;
   logic [5:0]  trk_q;
   logic        fine_en_q, gear_q, go;
-  logic [23:0] best_abs;
+  logic [23:0] best_abs;         // |best_facc|, or all ones before a trial
+  logic        best_none;
   logic signed [23:0] best_facc, f_lo, f_hi, f_ac;
   logic        g2, ac_up;
   logic [4:0]  adw;
@@ -173,6 +174,10 @@ module adpll_seq (
   logic signed [23:0] gx, da;
   assign gx = f_lo - f_hi;
   assign da = ac_up ? (f_lo - f_ac) : (f_ac - f_lo);
+  // the operands by state: the divider takes them on the edge after its start
+  assign dv_n = (state == S_KDIV) ? 40'(16 * W_GAIN) << 20 : (state == S_RDIV) ? 40'(da) << 12 : 40'd1 << 36;
+  assign dv_d = (state == S_TDIV) ? 24'(jsum * cfg_fcw) : 24'(gx);
+
   assign dq = q - q_prev;
   assign dd = 17'(d) - 17'(d_prev);
   assign slip_up = state == S_TCAL && mc > settle + 8'd2 && dq == cfg_fcw + 5'd1;
@@ -200,6 +205,10 @@ module adpll_seq (
   logic [4:0]  fw;
   assign fill_ok   = cfg_fill && cfg_fcw >= 5'd8 && cfg_fcw <= 5'd16;
   assign fill_req  = fill_wait;
+  assign fill_band = band_q;
+  assign fill_acq  = best_a;
+  assign fill_facc = best_facc;
+  assign best_abs  = best_none ? '1 : best_facc[23] ? 24'(-best_facc) : 24'(best_facc);
   assign load_req  = state == S_GO && ld_pend;
   assign z_req     = state == S_RDIV && !z_have;
   assign f_lo_o    = f_lo;
@@ -265,14 +274,14 @@ module adpll_seq (
       band_q <= 6'd32; found_b <= '0; base_b <= '0; best_b <= '0;
       acq_q <= 5'd16; found_a <= '0; base_a <= '0; best_a <= '0;
       trk_q <= TRK_MID; fine_en_q <= 1'b1;
-      best_abs <= '1; best_facc <= '0; f_lo <= '0; f_hi <= '0; f_ac <= '0; g2 <= 1'b0; ac_up <= 1'b1;
-      dv_start <= 1'b0; dv_n <= '0; dv_d <= '0;
+      best_none <= 1'b1; best_facc <= '0; f_lo <= '0; f_hi <= '0; f_ac <= '0; g2 <= 1'b0; ac_up <= 1'b1;
+      dv_start <= 1'b0;
       tc <= '0; slips <= '0; jsum <= '0; dd_prev <= '0; d_prev <= '0; q_prev <= '0; t2 <= 1'b0;
       tref_cal <= 28'd369099; cd_used <= 1'b0; sd_acc <= '0;
       cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
       k_cal <= 20'd45714; ratio_cal <= 16'd4389;
       filling <= 1'b0; fill_wait <= 1'b0; ld_pend <= 1'b0; fw <= 5'd8; n_cur <= 5'd16; chg <= 1'b0;
-      fill_band <= '0; fill_acq <= '0; fill_facc <= '0; i_go <= 32'sd16 <<< 16;
+      i_go <= 32'sd16 <<< 16;
       z_have <= 1'b0; r_have <= 1'b0;
     end else begin
       dv_start <= 1'b0;
@@ -310,7 +319,7 @@ module adpll_seq (
           if (facc > 0) found_b <= band_q;
           mc <= '0;
           if (bit_i == 3'd0) begin
-            state <= S_BNB; nb <= '0; best_abs <= '1;
+            state <= S_BNB; nb <= '0; best_none <= 1'b1;
             base_b <= (facc > 0) ? band_q : found_b;
             band_q <= ((facc > 0) ? band_q : found_b) - (((facc > 0) ? band_q : found_b) != 6'd0 ? 6'd1 : 6'd0);
           end else begin
@@ -320,7 +329,7 @@ module adpll_seq (
         end
         S_BNB: if (m_end || nb_skip) begin
           mc <= '0;
-          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_b <= band_q; best_facc <= facc; end
+          if (m_end && facc_abs < best_abs) begin best_none <= 1'b0; best_b <= band_q; best_facc <= facc; end
           if (nb == 2'd2) begin
             // the nearest band, then the reach test at the bank's ends
             if (m_end && facc_abs < best_abs) begin
@@ -349,7 +358,7 @@ module adpll_seq (
           if (facc > 0) found_a <= acq_q;
           mc <= '0;
           if (bit_i == 3'd0) begin
-            state <= S_ANB; nb <= '0; best_abs <= '1;
+            state <= S_ANB; nb <= '0; best_none <= 1'b1;
             base_a <= (facc > 0) ? acq_q : found_a;
             acq_q  <= ((facc > 0) ? acq_q : found_a) - (((facc > 0) ? acq_q : found_a) != 5'd0 ? 5'd1 : 5'd0);
           end else begin
@@ -370,11 +379,10 @@ module adpll_seq (
           end
         end else if (m_end || nb_skip) begin
           mc <= '0;
-          if (m_end && facc_abs < best_abs) begin best_abs <= facc_abs; best_a <= acq_q; best_facc <= facc; end
+          if (m_end && facc_abs < best_abs) begin best_none <= 1'b0; best_a <= acq_q; best_facc <= facc; end
           if (nb == 2'd2 && filling) begin
-            fill_band <= band_q; fill_wait <= 1'b1;
-            fill_acq  <= (m_end && facc_abs < best_abs) ? acq_q : best_a;
-            fill_facc <= (m_end && facc_abs < best_abs) ? facc : best_facc;
+            // the winner stands in best_a, best_facc from this edge
+            fill_wait <= 1'b1;
           end else if (nb == 2'd2) begin
             // first the TDC's period, with the seeds: the gain windows read eps
             state <= S_TCAL; t2 <= 1'b0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
@@ -405,7 +413,7 @@ module adpll_seq (
               state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_GAIN_SIGN;
             end else begin
               // k (Q12.8) = 16 W / x with x in Q.12: 16 W 2^20 / x
-              dv_start <= 1'b1; dv_n <= 40'(16 * W_GAIN) << 20; dv_d <= 24'(gx);
+              dv_start <= 1'b1;
             end
           end else if (dv_done) begin
             if (dv_q[39:8] < 32'(cfg_k_min) || dv_q[39:8] > 32'(cfg_k_max)) begin
@@ -420,7 +428,7 @@ module adpll_seq (
           if (z_done) z_have <= 1'b1;
           if (mc == 8'd0) begin
             if (da <= 0) begin ratio_cal <= cfg_acq_ratio; r_have <= 1'b1; end
-            else begin dv_start <= 1'b1; dv_n <= 40'(da) << 12; dv_d <= 24'(gx); end
+            else dv_start <= 1'b1;
           end else if (dv_done) begin
             ratio_cal <= (dv_q[39:16] != 0) ? cfg_acq_ratio : dv_q[15:0]; r_have <= 1'b1;
           end else if (r_have && z_have) begin
@@ -460,7 +468,7 @@ module adpll_seq (
               state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_TDC_RANGE;
             end else begin
               // delta/T_ref (Q0.28) = 4 / (N * jsum / 64)
-              dv_start <= 1'b1; dv_n <= 40'd1 << 36; dv_d <= 24'(jsum * cfg_fcw);
+              dv_start <= 1'b1;
             end
           end else if (dv_done) begin
             if (dv_q[39:28] != 0 || dv_q[27:0] < (cfg_tref_inv >> 1) || dv_q[27:0] > (cfg_tref_inv << 1)) begin

@@ -38,8 +38,10 @@ module tdc_cal (
   logic [6:0]  c_prev, c_lo, c_hi;
   logic [1:0]  sweeps;
   logic [3:0]  j;
-  logic [11:0] n [10];
-  logic [14:0] s [10];
+  // a bin takes at most 256 samples a sweep over all bins, and about a fifth of them at most
+  // (more than 255 in four sweeps would need one coarse step over a fifth of T_DCO)
+  logic [7:0]  n [10];
+  logic [10:0] s [10];
   logic [3:0]  fmin [10];
   logic [3:0]  fmax [10];
   logic [15:0] acc_a, acc_h;
@@ -57,13 +59,16 @@ module tdc_cal (
   // a bin the first sweep never saw has fmin 15, fmax 0: no interior code
   assign nint     = (5'(fmax[jb]) > 5'(fmin[jb]) + 5'd1) ? fmax[jb] - fmin[jb] - 4'd1 : 4'd0;
   assign interior = f > fmin[jb] && f < fmax[jb];
+  // the divider's operands by state: it takes them on the edge after its start
+  assign dv_n = (st == T_KDIV) ? 40'(acc_a) << 8 : 40'(s[j]) << 6;
+  assign dv_d = (st == T_KDIV) ? 24'(acc_h) : 24'(n[j]);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st <= T_IDLE; tcnt <= '0; q_prev <= '0; c_prev <= '0; c_lo <= '0; c_hi <= '0;
       sweeps <= '0; j <= '0; back <= 1'b0; acc_a <= '0; acc_h <= '0;
       for (int i = 0; i < 10; i++) begin n[i] <= '0; s[i] <= '0; fmin[i] <= 4'hf; fmax[i] <= '0; end
-      dv_start <= 1'b0; dv_n <= '0; dv_d <= '0;
+      dv_start <= 1'b0;
       busy <= 1'b0; done <= 1'b0; fail <= 1'b0; fail_kcf <= 1'b0;
       kcf <= 11'd1116; off <= {10{10'd64}};
     end else begin
@@ -89,9 +94,9 @@ module tdc_cal (
         end
         T_EXT, T_ACC: begin
           if (run && in_bins && !slip) begin
-            if (n[jb] != 12'hfff) begin
-              n[jb] <= n[jb] + 12'd1;
-              s[jb] <= s[jb] + 15'(f);
+            if (n[jb] != 8'hff) begin
+              n[jb] <= n[jb] + 8'd1;
+              s[jb] <= s[jb] + 11'(f);
             end
             if (st == T_EXT) begin
               if (f < fmin[jb]) fmin[jb] <= f;
@@ -117,7 +122,7 @@ module tdc_cal (
             if (acc_h == 16'd0) begin
               st <= T_IDLE; busy <= 1'b0; fail_kcf <= 1'b1;
             end else begin
-              dv_start <= 1'b1; dv_n <= 40'(acc_a) << 8; dv_d <= 24'(acc_h);
+              dv_start <= 1'b1;
             end
           end else if (dv_done) begin
             if (dv_q[39:11] != 0 || dv_q[10:0] < (kcf_seed >> 1) || 12'(dv_q[10:0]) > (12'(kcf_seed) << 1)) begin
@@ -133,7 +138,7 @@ module tdc_cal (
               if (j == 4'd9) begin st <= T_IDLE; busy <= 1'b0; done <= 1'b1; end
               else j <= j + 4'd1;
             end else begin
-              dv_start <= 1'b1; dv_n <= 40'(s[j]) << 6; dv_d <= 24'(n[j]);
+              dv_start <= 1'b1;
             end
           end else if (dv_done) begin
             off[j] <= dv_q[9:0] - 10'(kcf >> 3);
