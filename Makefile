@@ -10,6 +10,7 @@ all: osdi rtl model
 -include mk/sta.mk
 -include mk/flow.mk
 -include mk/wireload.mk
+-include mk/crossings.mk
 
 # Packages the scripts use (Debian; run as root). The flow's tools are the machine's own.
 setup:

@@ -50,7 +50,7 @@ set jobs [lmap r [lsort -real -index 0 $runs] {
     lassign $r fghz din name rdir
     list $name [list [info nameofexecutable] [file join $here dcc.tcl] run $rdir $name]
 }]
-set err [catch {duty::pool $jobs 4} msg]
+set err [catch {duty::pool $jobs [spice::jobs 4]} msg]
 foreach r $runs {
     lassign $r fghz din name rdir
     set f [file join $rdir $name.cpu]

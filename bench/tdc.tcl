@@ -28,6 +28,8 @@ set tdcchar::tref0 100e-12
 set t0 $tdcchar::tref0
 set SPAN 550e-12
 set WORKERS 4
+# ngspice runs at once; a batch stays WORKERS conversions
+set LIVE [spice::jobs $WORKERS]
 # longest REF-to-RRD interval of word 8: 2 T at 2 GHz plus the retimer's clock-to-rrd of the
 # corner (bench clocking); the sweep runs to the slowest corner's, plus 5 ps, at every corner
 set tcq [dict create tt 41.8 ss 59.4 ff 30.2]
@@ -60,11 +62,11 @@ proc job_read {ch d} {
         set ::job_done $d
     }
 }
-# run the decks of `dirs` on up to WORKERS ngspice processes, one thread each
+# run the decks of `dirs` on up to LIVE ngspice processes, one thread each
 proc run_all {dirs} {
     set queue $dirs; set live 0; set ::jfail {}
     while {[llength $queue] || $live} {
-        while {$live < $::WORKERS && [llength $queue]} {
+        while {$live < $::LIVE && [llength $queue]} {
             set d [lindex $queue 0]; set queue [lrange $queue 1 end]
             set ::jout($d) ""
             set ch [open "|[list [info nameofexecutable] [file join $::here tdc.tcl] job $d] 2>@1" r]

@@ -10,9 +10,9 @@ WL_BASE   ?= $(BUILD)/signoff/adpll
 WL_OUT    ?= $(BUILD)/wireload
 # twice the corners' cw; tcl/wireload.tcl checks every run's values against twice its corner's
 WL_CW     := 0.3e-15
-# a run older than any of these is made again
+# a run older than any of these is made again (the report scripts make no run)
 WL_DEPS   := $(WL_CONFIG) $(WL_LIMITS) $(wildcard spice/*.sp bench/*.tcl bench/logic/*.sv model/* \
-  rtl/*.sv rtl/cosim/*.sv) $(filter-out tcl/wireload.tcl,$(wildcard tcl/*.tcl))
+  rtl/*.sv rtl/cosim/*.sv) $(filter-out tcl/wireload.tcl tcl/crossings.tcl,$(wildcard tcl/*.tcl))
 
 # The runs come from the rows (tcl/wireload.tcl plan), which fails on a row whose bench the
 # configuration lacks; the whole run is checked first, so that hours of runs do not end unread.
@@ -25,13 +25,18 @@ wireload: all
 
 wireload-runs: $(patsubst %,$(WL_OUT)/%.log,$(WL_RUNS))
 
-# one run: BENCH_CORNER, niced to yield to any other work, one simulation at a time; signoff's
-# printout and its exit code go to BENCH_CORNER.log (a missed row exits 1 and is a result too)
-$(WL_OUT)/%.log: $(WL_DEPS)
+# One `signoff sim` run into the target's log: $(1) the command before its folder, $(2) the
+# folder; signoff's printout and its exit code go to the log (a missed row exits 1 and is a
+# result too), written whole or not at all.
+define SIM_LOG
 	@mkdir -p $(@D)
-	nice -n 19 signoff sim $(WL_CONFIG) $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
-	  --corner $(lastword $(subst _, ,$*)) --at cw=$(WL_CW) -j 1 --out $(WL_OUT)/$* > $@.part 2>&1; \
-	  echo "exit $$?" >> $@.part; mv $@.part $@
+	$(1) -j 1 --out $(2) > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
+endef
+
+# one run: BENCH_CORNER, niced to yield to any other work, one simulation at a time
+$(WL_OUT)/%.log: $(WL_DEPS)
+	$(call SIM_LOG,nice -n 19 signoff sim $(WL_CONFIG) $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
+	  --corner $(lastword $(subst _, ,$*)) --at cw=$(WL_CW),$(WL_OUT)/$*)
 
 # the generated table into docs/wireload.md, between its results markers
 wireload-doc: $(WL_OUT)/report.md

@@ -29,6 +29,17 @@ proc spice::corner {} {
     return $d
 }
 
+# Most ngspice runs a bench keeps at once: `n`, or fewer where BENCH_JOBS says so (a run beside
+# other work). Only the concurrency changes; the decks and their order stay the same.
+proc spice::jobs {n} {
+    if {![info exists ::env(BENCH_JOBS)] || $::env(BENCH_JOBS) eq ""} { return $n }
+    set j $::env(BENCH_JOBS)
+    if {![string is integer -strict $j] || $j < 1} {
+        error "spice::jobs: BENCH_JOBS = '$j' is not a count of 1 or more"
+    }
+    return [expr {min($n, $j)}]
+}
+
 # Path of the compiled BSIM-CMG model (built from the kit's Verilog-A by `make osdi`).
 proc spice::osdi {} {
     set f [file join [spice::root] build osdi bsimcmg.osdi]

@@ -176,21 +176,22 @@ proc wireload::read_base {dir corners} {
     return $rep
 }
 
-# One run at the doubled wire load (RUNS/NAME.log and RUNS/NAME/spec/values.csv) as a dict:
+# One run of `signoff sim ... --corner CORNER --at ...` (RUNS/NAME.log and
+# RUNS/NAME/spec/values.csv) as a dict:
 #   exit     signoff's exit code
-#   values   row -> list of {corner value netlist}, every value taken at `corner` and cw = `cw`
+#   values   row -> list of {corner value netlist}, every value taken at `corner` with the
+#            conditions of `at` (a dict: name -> value; vdd, temp or a parameter)
 #   rows     row -> "status: text" as the printout gives it
 #   summary  the printout's line for the bench's run ("" if none)
 #   last     the last line before the exit line
 #   cpu      CPU-minutes the bench printed ("" if none)
 # Errors on a missing printout (the run was not made), a printout without its exit line, a value
-# taken elsewhere or at another cw, and everything results::read_values rejects. A run without
-# values.csv (signoff stopped before writing it) has no values.
-proc wireload::read_run {runs bench corner cw} {
-    set name ${bench}_$corner
+# taken elsewhere or under other conditions, and everything results::read_values rejects. A run
+# without values.csv (signoff stopped before writing it) has no values.
+proc wireload::read_run {runs name bench corner at what} {
     set log [file join $runs $name.log]
     if {![file exists $log]} {
-        error "wireload: $log is missing: the run of $bench at $corner with doubled cw was not made"
+        error "wireload: $log is missing: the run of $bench at $corner $what was not made"
     }
     set lines [lmap l [split [string trim [results::slurp $log printout]] \n] {string trimright $l}]
     if {![regexp {^exit (\d+)$} [lindex $lines end] -> code]} {
@@ -214,9 +215,8 @@ proc wireload::read_run {runs bench corner cw} {
         foreach l [lrange [split [string trim [results::slurp $csv "values file"]] \n] 1 end] {
             incr ln
             set where [lindex [split $l ,] 1]
-            if {![regexp {^(\S+) cw=(\S+)$} $where -> c v] || $c ne $corner || ![results::isnum $v]
-                    || abs($v - $cw) > 1e-6 * $cw} {
-                error "wireload: $csv:$ln: '$where' is not $corner at cw=$cw"
+            if {![wireload::taken_at $where $corner $at]} {
+                error "wireload: $csv:$ln: '$where' is not $corner at [wireload::at_text $at]"
             }
         }
     }
@@ -227,6 +227,25 @@ proc wireload::read_run {runs bench corner cw} {
         }
     }
     return $out
+}
+
+proc wireload::at_text {at} {
+    join [lmap {k v} $at {string cat $k = $v}]
+}
+
+# True when a values.csv `where` ("ss temp=-40.0 vdd=0.665") names `corner` and exactly the
+# conditions of `at`, in any order, each equal within 1e-6 of its size.
+proc wireload::taken_at {where corner at} {
+    set w [split [string trim $where] " "]
+    if {[lindex $w 0] ne $corner || [llength $w] != [dict size $at] + 1} { return 0 }
+    set seen {}
+    foreach kv [lrange $w 1 end] {
+        if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $kv -> k v] || ![dict exists $at $k] || $k in $seen} { return 0 }
+        lappend seen $k
+        set want [dict get $at $k]
+        if {![results::isnum $v] || abs($v - $want) > 1e-6 * max(abs($want), 1e-30)} { return 0 }
+    }
+    return 1
 }
 
 # Why a row has no figure in a run at the doubled cw: the printout's row line (less its
@@ -439,7 +458,7 @@ proc wireload::read_runs {cfg dir} {
     set runs [dict create]
     foreach x [wireload::plan $cfg] {
         lassign $x b c
-        set run [wireload::read_run $dir $b $c [expr {2.0 * [dict get $cfg cw $c]}]]
+        set run [wireload::read_run $dir ${b}_$c $b $c [dict create cw [expr {2.0 * [dict get $cfg cw $c]}]] "with doubled cw"]
         dict set run time [file mtime [file join $dir ${b}_$c.log]]
         dict set runs $x $run
     }

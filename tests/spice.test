@@ -95,4 +95,22 @@ test run-missing-output {a data file the deck does not write fails the run} -set
     spice::run $d ok "* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n" {out.dat}
 } -cleanup { removeDirectory run-out } -returnCodes error -match glob -result {*wrote no out.dat*}
 
+proc with_jobs {v script} {
+    set had [info exists ::env(BENCH_JOBS)]
+    if {$had} { set old $::env(BENCH_JOBS) }
+    if {$v eq "unset"} { unset -nocomplain ::env(BENCH_JOBS) } else { set ::env(BENCH_JOBS) $v }
+    set code [catch {uplevel 1 $script} r]
+    if {$had} { set ::env(BENCH_JOBS) $old } else { unset -nocomplain ::env(BENCH_JOBS) }
+    return -code $code $r
+}
+test jobs-default {without BENCH_JOBS a bench keeps its own count} -body {
+    with_jobs unset { spice::jobs 4 }
+} -result 4
+test jobs-fewer {BENCH_JOBS lowers the count, never raises it} -body {
+    list [with_jobs 1 { spice::jobs 4 }] [with_jobs 2 { spice::jobs 4 }] [with_jobs 8 { spice::jobs 4 }]
+} -result {1 2 4}
+test jobs-garbled {a BENCH_JOBS that is not a count of 1 or more fails} -body {
+    list [catch {with_jobs 0 { spice::jobs 4 }}] [catch {with_jobs two { spice::jobs 4 }} m] $m
+} -result {1 1 {spice::jobs: BENCH_JOBS = 'two' is not a count of 1 or more}}
+
 cleanupTests
