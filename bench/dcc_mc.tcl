@@ -12,7 +12,7 @@ set avt1 [dict get $c avt1]
 set nseed [dict get $c mc_samples]
 if {![string is entier -strict $nseed] || $nseed < 1} { error "dcc_mc: mc_samples '$nseed' is not a count" }
 set dir [file join [spice::env dir] dcc_mc]
-set workers 4
+set workers [spice::jobs 4]
 set t_en 2.55e-9
 set t0 0.1e-9
 set win 2e-9

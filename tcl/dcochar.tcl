@@ -9,6 +9,9 @@ namespace eval dcochar {
     variable est [dict create t0 0.160e-9 wb 9.8e-12 wacq 0.9e-12 wtrk 0.06e-12]
     variable fac [dict create tt {1.0 1.0} ss {1.42 1.64} ff {0.78 0.70}]
     variable settle 10e-9
+    # the estimate's scale at this corner: raised once by a run whose windows came out short
+    # (a temperature and supply that the process's factor does not cover)
+    variable scale 1.0
 }
 
 # Logic code bits, MSB first.
@@ -44,7 +47,7 @@ proc dcochar::period {m band acq trk} {
 # Window placement estimate of the period at a corner (s): generous at the slow end of each
 # corner's spread, so that a window holds at least its cycles.
 proc dcochar::t_est {process band acq trk} {
-    variable est; variable fac
+    variable est; variable fac; variable scale
     if {![dict exists $fac $process]} { error "dcochar::t_est: no corner '$process'" }
     set m [dict create t0_s [dict get $est t0] wacq_s [dict get $est wacq] wtrk_s [dict get $est wtrk] \
                wband_s [lmap k {5 4 3 2 1 0} {expr {(1 << $k) * [dict get $est wb]}}]]
@@ -54,7 +57,28 @@ proc dcochar::t_est {process band acq trk} {
     set Tf [dict get $est t0]
     set Ts [dcochar::period $m 0 0 0]
     set x [expr {($T - $Tf) / ($Ts - $Tf)}]
-    expr {$T * ($kf + ($ks - $kf) * $x)}
+    expr {$T * ($kf + ($ks - $kf) * $x) * $scale}
+}
+
+# The estimate's scale that a run's windows need: 1.0 when every window but the first (each
+# {t0 t1}, with its period estimate in `ests`) holds nset settling and ncyc whole cycles of the
+# rising edges `rises`; else 1.1 times the largest ratio of a window's mean edge spacing to its
+# estimate, over the windows but the first with three edges or more. Errors when a short run
+# has no such window.
+proc dcochar::window_scale {rises windows ests nset ncyc} {
+    if {[llength $windows] != [llength $ests]} { error "dcochar::window_scale: [llength $windows] windows, [llength $ests] estimates" }
+    set short 0; set k ""
+    foreach w [lrange $windows 1 end] T [lrange $ests 1 end] {
+        lassign $w a b
+        set c [lmap x $rises { expr {$x >= $a && $x <= $b ? $x : [continue]} }]
+        if {[llength $c] - $nset - 1 < $ncyc} { set short 1 }
+        if {[llength $c] < 3} continue
+        set r [expr {([lindex $c end] - [lindex $c 0]) / ([llength $c] - 1) / $T}]
+        if {$k eq "" || $r > $k} { set k $r }
+    }
+    if {!$short} { return 1.0 }
+    if {$k eq ""} { error "dcochar::window_scale: windows short of their cycles, none with three edges" }
+    return [expr {1.1 * max($k, 1.0)}]
 }
 
 # Least-squares fit of the period model to points {band acq trk f_hz}, in relative error.
@@ -244,6 +268,7 @@ proc dcochar::deck {dir name points opts} {
     for {set k 31} {$k >= 0} {incr k -1} { lappend dnames d_trk$k; lappend lnames trk$k }
     set rows {}
     set windows {}
+    set ests {}
     set tmin 1.0
     set pwl [list 0 0.0]
     set first 1
@@ -252,6 +277,7 @@ proc dcochar::deck {dir name points opts} {
         if {$dv eq ""} { set dv 0.0 }
         set v [concat [dcochar::bits $b 6] [dcochar::bits $a 5] [dcochar::therm $t 32]]
         set T [dcochar::t_est $proc $b $a $t]
+        lappend ests $T
         set tmin [expr {min($tmin, $T)}]
         if {$first} {
             # the discarded window: its code has been held since en rose
@@ -321,17 +347,19 @@ proc dcochar::deck {dir name points opts} {
     set parents [expr {$count ? {dco.sp dco_count.sp} : {dco.sp}}]
     set deck [spice::deck "DCO characterisation, run $name, corner [dict get $c corner]" \
                   $parents [join $body \n] $ctl "method=trap"]
-    return [list $deck $windows $tmax]
+    return [list $deck $windows $tmax $ests]
 }
 
 # Run one transient of code points in dir; returns one dict a point after the discarded first:
 # f (Hz), drift_ppm (second half of the measured cycles against the first), p_dco, p_bias (W);
-# with count, the last element is instead {count_errors captures}.
+# with count, the last element is instead {count_errors captures}. A run whose windows come out
+# short of their cycles is made once more with the estimate scaled (dcochar::window_scale).
 proc dcochar::run {dir name points opts} {
+    variable scale
     file mkdir $dir
     set vdd [dict get [spice::corner] vdd]
     set half [expr {$vdd / 2.0}]
-    lassign [dcochar::deck $dir $name $points $opts] deck windows
+    lassign [dcochar::deck $dir $name $points $opts] deck windows - ests
     spice::run $dir $name $deck $name.dat
     set d [spice::read_wrdata [file join $dir $name.dat]]
     # periods from the ring's tap node n1, whose edges span more time steps than ck's, so
@@ -339,6 +367,15 @@ proc dcochar::run {dir name points opts} {
     set t [dict get $d time]; set v [dict get $d v(xd.n1)]
     set idco [dict get $d i(vdco)]; set ibs [dict get $d i(vbs)]
     set nset [dict get $opts nset]; set ncyc [dict get $opts ncyc]
+    set k [dcochar::window_scale [spice::crossings $t $v $half rise] $windows $ests $nset $ncyc]
+    if {$k > 1.0} {
+        if {[dict exists $opts rerun]} {
+            error "dcochar::run: $name: windows short of their cycles again at estimate scale $scale"
+        }
+        set scale [expr {$scale * $k}]
+        puts [format "# %s: windows short of their cycles (the ring is slower than the corner's estimate): estimate scale %.3f, run again" $name $scale]
+        return [dcochar::run $dir $name $points [dict merge $opts {rerun 1}]]
+    }
     set out {}
     foreach w [lrange $windows 1 end] p [lrange $points 1 end] {
         lassign $w a b

@@ -115,6 +115,37 @@ test est-corner {a corner the kit lacks fails} -body {
     dcochar::t_est nokit 40 15 16
 } -returnCodes error -match glob -result {*no corner*}
 
+# rising edges every 1 ns from 0 to 20 ns; windows {0 2} (discarded), then the measured ones
+set R {}
+for {set i 0} {$i <= 20} {incr i} { lappend R [expr {$i * 1e-9}] }
+test scale-enough {every measured window holds its cycles: no change} -body {
+    dcochar::window_scale $R {{0 2e-9} {2e-9 9e-9} {9e-9 16e-9}} {1e-9 1e-9 1e-9} 2 3
+} -result 1.0
+test scale-short {a 4.5 ns window of a 0.5 ns estimate holds 2 of 3 cycles: the ring runs 2.0 times the estimate, scaled 1.1 more} -body {
+    format %.3f [dcochar::window_scale $R {{0 2e-9} {2e-9 9e-9} {9.5e-9 14e-9}} {1e-9 1e-9 0.5e-9} 2 3]
+} -result 2.200
+test scale-worst {the largest ratio of any measured window sets the scale, in either order} -body {
+    set w {{0 2e-9} {2e-9 6.5e-9} {9.5e-9 14e-9}}
+    list [format %.3f [dcochar::window_scale $R $w {1e-9 0.8e-9 0.5e-9} 2 3]] \
+        [format %.3f [dcochar::window_scale $R $w {1e-9 0.5e-9 0.8e-9} 2 3]]
+} -result {2.200 2.200}
+test scale-first-left-out {the discarded first window is neither checked nor read} -body {
+    dcochar::window_scale $R {{0 1.5e-9} {2e-9 9e-9}} {0.1e-9 1e-9} 2 3
+} -result 1.0
+test scale-no-edges {short windows with fewer than three edges each fail} -body {
+    dcochar::window_scale $R {{0 2e-9} {2.5e-9 4.5e-9}} {1e-9 0.2e-9} 2 3
+} -returnCodes error -match glob -result {*none with three edges*}
+test scale-garbled {a window without its estimate fails} -body {
+    dcochar::window_scale $R {{0 2e-9} {2e-9 9e-9}} {1e-9} 2 3
+} -returnCodes error -match glob -result {*2 windows, 1 estimates*}
+test est-scale {the estimate follows the corner's scale} -body {
+    set a [dcochar::t_est ff 0 0 0]
+    set dcochar::scale 1.5
+    set b [dcochar::t_est ff 0 0 0]
+    set dcochar::scale 1.0
+    format %.3f [expr {$b / $a}]
+} -result 1.500
+
 # the deck of a run, at a made-up corner environment (no ngspice run; spice::deck needs the built
 # device model, `make osdi`)
 set SAVE {set saved [array get ::env SIGNOFF_*]}
