@@ -1,5 +1,5 @@
 * edge_adjust: duty-adjusting inverter, both edges starved by vc
-* about 110 ps of edge skew per 0.1 V of vc at tt (2 GHz)
+* about 70 ps of edge skew per 0.1 V of vc at tt (2 GHz)
 .subckt edge_adjust vdd vss in vc en out
 * starving pair at 4 fins: at 2, ss at -40 C held both near threshold at the 50% point, a 4 GHz
 * edge took 100 ps to reach mid-supply, and the corrector limit-cycled, swallowing pulses

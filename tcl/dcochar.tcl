@@ -12,6 +12,9 @@ namespace eval dcochar {
     # the estimate's scale at this corner: raised once by a run whose windows came out short
     # (a temperature and supply that the process's factor does not cover)
     variable scale 1.0
+    # the step ceiling's ratio of true to estimated period at a run's fastest point: lowered once
+    # by a run that took fewer than 50 steps a cycle there (an estimate too long)
+    variable tscale 1.0
 }
 
 # Logic code bits, MSB first.
@@ -79,6 +82,23 @@ proc dcochar::window_scale {rises windows ests nset ncyc} {
     if {!$short} { return 1.0 }
     if {$k eq ""} { error "dcochar::window_scale: windows short of their cycles, none with three edges" }
     return [expr {1.1 * max($k, 1.0)}]
+}
+
+# The ratio of true to estimated period at a run's fastest point when the run's largest step
+# `tmax` gave fewer than 50 steps a cycle there, else "": the fastest point is the window but
+# the first, with three edges or more, of the least mean edge spacing.
+proc dcochar::step_ratio {rises windows ests tmax} {
+    if {[llength $windows] != [llength $ests]} { error "dcochar::step_ratio: [llength $windows] windows, [llength $ests] estimates" }
+    set best ""
+    foreach w [lrange $windows 1 end] T [lrange $ests 1 end] {
+        lassign $w a b
+        set c [lmap x $rises { expr {$x >= $a && $x <= $b ? $x : [continue]} }]
+        if {[llength $c] < 3} continue
+        set p [expr {([lindex $c end] - [lindex $c 0]) / ([llength $c] - 1)}]
+        if {$best eq "" || $p < [lindex $best 0]} { set best [list $p $T] }
+    }
+    if {$best eq "" || [lindex $best 0] >= 50.0 * $tmax} { return "" }
+    return [expr {[lindex $best 0] / [lindex $best 1]}]
 }
 
 # Least-squares fit of the period model to points {band acq trk f_hz}, in relative error.
@@ -339,7 +359,8 @@ proc dcochar::deck {dir name points opts} {
     # largest step: T/50 of the run's fastest point, never above 8 ps (4 ps at ff), where longer
     # steps failed to converge at the ring's first edge (design failures, bias and DCO)
     # (the estimate runs up to 10% long near 4 GHz: the step is taken from 12% less)
-    set tmax [expr {min($tmin / 1.12 / 50.0, $proc eq "ff" ? 4e-12 : 8e-12)}]
+    variable tscale
+    set tmax [expr {min($tmin * $tscale / 1.12 / 50.0, $proc eq "ff" ? 4e-12 : 8e-12)}]
     set vecs "v(ck) v(xd.n1) i(vdco) i(vbs)"
     if {$count} { append vecs " v(rrd) v(q4) v(q3) v(q2) v(q1) v(q0)" }
     set ctl [list "tran 0.2p [format %.9e $tstop] 0 [format %.3e $tmax] uic" \
@@ -353,13 +374,14 @@ proc dcochar::deck {dir name points opts} {
 # Run one transient of code points in dir; returns one dict a point after the discarded first:
 # f (Hz), drift_ppm (second half of the measured cycles against the first), p_dco, p_bias (W);
 # with count, the last element is instead {count_errors captures}. A run whose windows come out
-# short of their cycles is made once more with the estimate scaled (dcochar::window_scale).
+# short of their cycles (dcochar::window_scale), or whose fastest point took fewer than 50 steps
+# a cycle (dcochar::step_ratio), is made once more with the estimate or the step corrected.
 proc dcochar::run {dir name points opts} {
-    variable scale
+    variable scale; variable tscale
     file mkdir $dir
     set vdd [dict get [spice::corner] vdd]
     set half [expr {$vdd / 2.0}]
-    lassign [dcochar::deck $dir $name $points $opts] deck windows - ests
+    lassign [dcochar::deck $dir $name $points $opts] deck windows tmax ests
     spice::run $dir $name $deck $name.dat
     set d [spice::read_wrdata [file join $dir $name.dat]]
     # periods from the ring's tap node n1, whose edges span more time steps than ck's, so
@@ -367,13 +389,18 @@ proc dcochar::run {dir name points opts} {
     set t [dict get $d time]; set v [dict get $d v(xd.n1)]
     set idco [dict get $d i(vdco)]; set ibs [dict get $d i(vbs)]
     set nset [dict get $opts nset]; set ncyc [dict get $opts ncyc]
-    set k [dcochar::window_scale [spice::crossings $t $v $half rise] $windows $ests $nset $ncyc]
-    if {$k > 1.0} {
+    set rises [spice::crossings $t $v $half rise]
+    set k [dcochar::window_scale $rises $windows $ests $nset $ncyc]
+    set r [dcochar::step_ratio $rises $windows $ests $tmax]
+    if {$k > 1.0 || $r ne ""} {
         if {[dict exists $opts rerun]} {
-            error "dcochar::run: $name: windows short of their cycles again at estimate scale $scale"
+            error "dcochar::run: $name: after a second run, windows short ([format %.3f $k]) or steps coarse ($r) at estimate scale $scale, step ratio $tscale"
         }
         set scale [expr {$scale * $k}]
-        puts [format "# %s: windows short of their cycles (the ring is slower than the corner's estimate): estimate scale %.3f, run again" $name $scale]
+        if {$r ne ""} { set tscale [expr {$r / $k}] }
+        puts [format "# %s: %s: estimate scale %.3f, step ratio %.3f, run again" $name \
+            [expr {$k > 1.0 ? "windows short of their cycles (the ring slower than the estimate)" \
+                 : "fewer than 50 steps a cycle at the fastest point (the ring faster than the estimate)"}] $scale $tscale]
         return [dcochar::run $dir $name $points [dict merge $opts {rerun 1}]]
     }
     set out {}

@@ -138,6 +138,24 @@ test scale-no-edges {short windows with fewer than three edges each fail} -body 
 test scale-garbled {a window without its estimate fails} -body {
     dcochar::window_scale $R {{0 2e-9} {2e-9 9e-9}} {1e-9} 2 3
 } -returnCodes error -match glob -result {*2 windows, 1 estimates*}
+# edges every 1 ns to 10 ns, then every 0.5 ns to 15 ns
+set R2 {}
+for {set i 0} {$i <= 10} {incr i} { lappend R2 [expr {$i * 1e-9}] }
+for {set i 1} {$i <= 10} {incr i} { lappend R2 [expr {10e-9 + $i * 0.5e-9}] }
+test step-fine {50 steps a cycle or more at the fastest point: no change} -body {
+    list [dcochar::step_ratio $R2 {{0 2e-9} {2e-9 9e-9} {10e-9 15e-9}} {1e-9 1e-9 0.6e-9} 10e-12] \
+        [dcochar::step_ratio $R2 {{0 2e-9} {2e-9 9e-9} {10e-9 15e-9}} {1e-9 1e-9 0.6e-9} 0.6e-12]
+} -result {{} {}}
+test step-coarse {a 12 ps step is 42 steps of the fastest point's 0.5 ns: its ratio to the 0.6 ns estimate, 0.833, in either order} -body {
+    list [format %.3f [dcochar::step_ratio $R2 {{0 2e-9} {2e-9 9e-9} {10e-9 15e-9}} {1e-9 1e-9 0.6e-9} 12e-12]] \
+        [format %.3f [dcochar::step_ratio $R2 {{0 2e-9} {10e-9 15e-9} {2e-9 9e-9}} {1e-9 0.6e-9 1e-9} 12e-12]]
+} -result {0.833 0.833}
+test step-first-left-out {the discarded first window is not the fastest point} -body {
+    dcochar::step_ratio $R2 {{10e-9 15e-9} {0 9e-9}} {0.6e-9 1e-9} 12e-12
+} -result {}
+test step-garbled {a window without its estimate fails} -body {
+    dcochar::step_ratio $R2 {{0 2e-9} {2e-9 9e-9}} {1e-9} 12e-12
+} -returnCodes error -match glob -result {*2 windows, 1 estimates*}
 test est-scale {the estimate follows the corner's scale} -body {
     set a [dcochar::t_est ff 0 0 0]
     set dcochar::scale 1.5

@@ -60,9 +60,15 @@ This document gives the design and the methods.
   cycle at 4 GHz, tt, 5 ps steps); `ck` has the same period.
 - Windows are placed from a period estimate (`dcochar::t_est`: a period model near this DCO's at
   tt, times a corner factor that spans the fast and the slow bands' spread); a window may run 18%
-  short before it loses a cycle, and a window with too few cycles fails the run.
+  short before it loses a cycle. A run with a window short of its cycles is made once more with
+  the estimate scaled by 1.1 times the largest ratio of a window's measured to estimated period
+  (`dcochar::window_scale`), and the scale holds for the bench's later runs; short again, the
+  run fails.
 - Transient: trap, largest step T/50 of the fastest point of a run (from the estimate less 12%),
-  never above 8 ps (4 ps at ff) (`docs/failures.md`).
+  never above 8 ps (4 ps at ff) (`docs/failures.md`). A run whose fastest measured point took
+  fewer than 50 steps a cycle is made once more with the step taken from that point's measured
+  period (`dcochar::step_ratio`), which also holds for the later runs; coarse again, it fails.
+  Neither second run occurs at tt, ss or ff; the crossings need both (`docs/crossings.md`).
 - Runs: `bands` (band 0 and bands 31/32 at both ends of their own range, acquisition 0 / tracking
   0 and acquisition 31 / tracking 32; the carries 7/8, 15/16, 23/24, 39/40 at acquisition 15,
   tracking 16); `count` (below); `char1` and `char2` (`dcochar::measure`, below, with bands 62/63
