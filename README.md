@@ -12,7 +12,8 @@ The datasheet, `docs/datasheet.md`, gives the block diagram, ports, registers, o
 conditions, the start-up and the frequency change, and the results table generated from the CI
 run, with the power by block. Per block: `docs/dco.md`, `docs/tdc.md`, `docs/clocking.md`,
 `docs/logic.md`, `docs/loopgain.md`, `docs/flow.md`; the jitter budget: `docs/jitter.md`; how
-every margin moves when wire loads double: `docs/wireload.md`. Design failures met, with cause
+every margin moves when wire loads double: `docs/wireload.md`; each block at the crossings of the
+corners' ranges: `docs/crossings.md`. Design failures met, with cause
 and fix: `docs/failures.md`. Review findings and the test or run that shows each:
 `docs/review.md`. What is not met or not built yet: `signoff/pending`.
 
@@ -36,6 +37,7 @@ OpenVAF, Icarus 13, Yosys, tclsh 8.6, the ASAP7 kit at `$PDK_ROOT/asap7`, and `s
     make loop               # the 40-cycle run with every block on transistors, at tt (about an hour)
     make sta                # synthesis of the logic and static timing at the slow and fast corners
     make -j8 wireload       # every bench again with the wire loads doubled, after a whole run (docs/wireload.md)
+    make -j2 crossings      # each block's shortest bench at the corners' crossings (docs/crossings.md)
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`; `.ci/run` does all of it
 from a clean clone with an empty HOME.

@@ -59,9 +59,9 @@ changes; the decks and the TDC's batches of placement stay the same), so `-j2` i
 at once. The script reads every log and values file, refuses a missing or cut log, and writes the
 tables; a run that stopped has no figure and names its cause.
 
-No crossing is a CI row: CI's whole run stands at 59.1 of its 60 minutes and 389 of its 300
-planned CPU-minutes (`docs/budget.md`), and the crossings add the CPU-minutes in the caption
-below.
+No crossing is kept as a CI row or goal: CI's whole run is already at its wall-time bound and
+over its planned CPU-minutes (`docs/budget.md`), and the crossings would add the CPU-minutes in
+the caption below.
 
 ## Results
 

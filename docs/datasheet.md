@@ -86,7 +86,9 @@ Word addresses on the bus, 32-bit data; fields, formats and reset values in `doc
 
 The corners judged: tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, resistors +20%, capacitors +10%),
 ff (0.735 V, −40 °C, resistors −20%, capacitors −10%), every local net with a 0.15 fF wire load.
-How the margins move with that load doubled: `docs/wireload.md`.
+How the margins move with that load doubled: `docs/wireload.md`; the blocks at the crossings of
+the corners' ranges (slow and cold, fast and hot at low supply, passives against transistors):
+`docs/crossings.md`.
 
 ## Start-up
 

@@ -200,6 +200,31 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Fix: none; kept for the faults' phase (jitter at ss about 5 minutes, dcc about 2:40, from each
   deck's CPU time).
 
+### The DCO bench's windows came out short at ff, 125 °C, 0.665 V
+- Seen: bench dco at the crossing `ff-hot` (`make crossings`): run `bands` stopped, "2 whole
+  cycles after 2 settling in 10.85 .. 14.89 ns, need 3"; band 0 ran at 0.827 ns a cycle against
+  an estimate of 0.565 ns.
+- Cause: the window estimate's corner factor is the process's (ff: 0.70 to 0.78 of tt's
+  period); the fast process at 125 °C and the low supply runs at about tt's speed. A bench fault:
+  no circuit was wrong.
+- Fix: a run whose windows come out short is made once more with the estimate scaled by 1.1
+  times the largest ratio of measured to estimated period (`dcochar::window_scale`), kept for the
+  bench's later runs. No second run at tt, ss or ff (bench dco, `docs/crossings.md`).
+
+### Coarse steps at ss, −40 °C read a memory and a small tracking step
+- Seen: bench dco at the crossing `ss-cold`: the 4 GHz codes read 1022 ppm apart after another
+  history (13.8 tracking steps), a 74 ppm tracking step, an acquisition step of 2.39 tracking
+  ranges, the preset at the tracking rail, and single-cycle periods in several 4 GHz windows
+  scattered by ±0.3 ps.
+- Cause: the step ceiling comes from the same estimate, which runs 26% long at the top band
+  there (the slow process is faster at −40 °C than at 125 °C): 6.0 ps, 42 steps a 4 GHz cycle
+  under trap. The same `char2` deck at a 2 ps ceiling (study deck): periods 0.58% shorter, the
+  same codes 20 ppm apart after the other history, a 221 ppm tracking step, an acquisition step
+  of 0.77 tracking ranges, no scatter. The acquisition plates swung alike in both decks.
+- Fix: a run whose fastest measured point took fewer than 50 steps a cycle is made once more
+  with the step taken from that point's measured period (`dcochar::step_ratio`); the crossing's
+  figures since: `docs/crossings.md`.
+
 ## Phase-scaled Vernier TDC
 
 ### Ring stage rise and fall unequal by 13% (stacked pull-up of one fin)
@@ -407,6 +432,19 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   review's deck, but at ff (about 60 ps of hold delay) three top-stage bits were frozen before they
   resolved (bench tdc, three wrong codes). Open (`tdc_late_read`).
 
+### Vernier fine bits against their leads at two crossings (open)
+- Seen: bench tdc at the crossing `ss-cold`: conversions at 395.9 and 699.6 ps whose stage 1
+  decided 0 at leads 0.6 and 0.9 ps above the pooled Vernier balance (−11.95 ps, a bracket of
+  0.44 ps, so 0.5 ps either way reads either way); at `ff-hot` one at 122.9 ps whose stage 6
+  decided 0 at 1.06 ps above the pooled balance (−11.53 ps, tolerance 1.05 ps). Each code lies
+  within 0.7 LSB of the calibrated line and the INL rows hold; `tdc_wrong_codes` counts them.
+- Cause, as far as found: the eight arbiters do not share one balance there. At `ss-cold` stage 1
+  decided 0 up to −11.03 ps of lead while stage 2 decided 1 down to −11.77 ps; at `ff-hot` stage
+  6 decided 0 at −10.47 ps and stage 8 decided 1 at −10.99 ps. Stage 1 compares the first
+  stage's outputs, whose inputs are the launch's edges rather than a Vernier stage's; the spread
+  grows at these crossings beyond the bracket of the pooled balance. Not isolated by a study deck.
+- Open: `tdc_crossing_fine_flips`.
+
 ## Retimer, integer counter, output and duty corrector
 
 ### Duty corrector ran 3.4% high at ss (single-stage amplifier)
@@ -510,6 +548,19 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   output, the input-gated one at the rail, so a stack never fights the opposite edge). A first
   form, one device from the starved stack's inner node to the rail, shared that node's charge with
   the output at each edge and ran the control to the rail.
+
+### The corrector limit-cycled at 4 GHz at ss, −40 °C
+- Seen: bench dcc at the crossing `ss-cold`: the 4 GHz runs never settled ("still moving and not
+  a decay: windows 38.881 43.476 51.570 %"); the spine's duty swept from 3% to 97% within about
+  ten cycles, again and again, and edges were swallowed (126 rising spine edges in 80 ns at
+  4 GHz); the 2 GHz runs settled at 50.1%.
+- Cause: the edge adjuster's 2-fin starving pair sat near threshold at the 50% point (vc about
+  0.32 V; the threshold is highest at −40 °C on the slow process): a starved edge took about
+  100 ps of the 125 ps half period to reach mid-supply, so a few mV of vc moved the duty by tens
+  of percent and the corrector's loop gain ran far above its design.
+- Fix: the starving pair at 4 fins (its skew gain at tt falls from about 110 to about 70 ps a
+  0.1 V at 2 GHz): the crossing settles (`docs/crossings.md`); bench dcc at tt, ss and ff and
+  dcc_mc at tt rerun on it.
 
 ## Loop logic, cosim wrapper and loop model
 
