@@ -69,3 +69,40 @@ the caption below.
 <!-- results end -->
 
 ## Misses and stops, and their causes
+
+The first `make crossings` (commit 590fa9c, before any mend) stopped twice and read one block
+wrongly; the tables above are the runs made after the mends, at the commit their caption names.
+Each failure has a note in `docs/failures.md` with what was seen:
+
+| run | first run | cause | now |
+|---|---|---|---|
+| `dco_ff-hot` | stopped in run `bands`: a window with 2 of its 3 cycles | the DCO bench's window estimate is the process's (ff: 0.70 to 0.78 of tt's period); the fast process at 125 °C and 0.665 V runs at about tt's speed. A bench fault | mended: such a run is made again with the estimate scaled from the measured periods (`dcochar::window_scale`) |
+| `dco_ss-cold` | rows met, but a 13.8-step memory, a tracking step a third of the true one and the 4 GHz preset at the tracking rail | the step ceiling comes from the same estimate, 26% long there: 42 steps a 4 GHz cycle under trap (a study deck at a 2 ps ceiling read none of it). A bench fault | mended: a run with fewer than 50 steps a cycle at its fastest point is made again with the step from that point's measured period (`dcochar::step_ratio`) |
+| `dcc_ss-cold` | stopped: the 4 GHz runs never settled, edges swallowed | the edge adjuster's 2-fin starving pair sat near threshold at the 50% point at −40 °C on the slow process; a starved edge took most of the half period and the corrector limit-cycled | mended: the starving pair at 4 fins (`spice/edge_adjust.sp`) |
+| `tdc_ss-cold`, `tdc_ff-hot` | stretch row `tdc_wrong_codes` missed (fine bits against their stages' leads) | the Vernier arbiters do not share one balance at these crossings (stage 1 at ss −40 °C, stage 6 at ff 125 °C lie about 1 ps from the others); each code within 0.7 LSB of the line. Not isolated | open: `tdc_crossing_fine_flips` in `signoff/pending` |
+
+The DCO bench's two second runs act only where a run's windows or steps miss the bench's own
+rule, so its figures at tt, ss and ff do not move: after the mends, `signoff sim
+signoff/adpll.toml dco --corner C` (C = tt, ss, ff; commit 9a2b977, schematic) made no second
+run and met every row. The edge adjuster's change moves the duty corrector at every corner:
+`signoff sim ... dcc --corner C` at tt, ss and ff (commit 10e6195, schematic) and `dcc_mc
+--corner tt` (the mismatch rows `duty_low`, `duty_high`; commit 9a2b977, schematic) met every
+row. Not rerun on the wider starving pair: benches `loop` and `loop_full`, which carry the output
+path (the power row at tt), and the fault `dcc_divider_value`.
+
+What the crossings show besides the rows (the runs in the tables above, bench printouts):
+- `dco_ss-cold`: an acquisition step of 0.77 tracking ranges (`acq_lsb_of_trk_range`), over the
+  acquisition bank's aim of 0.7 and under 1, so every frequency stays reachable with the
+  tracking code; the DCO is faster there than at ss (`dco_high` in the table).
+- `dco_ff-hot`: its band overlap is the thinnest margin of the DCO rows in the table.
+- `clocking_ss-cold` runs the counter at 1.15 times ss's top band, 5.2 GHz, below the DCO's top
+  band at that crossing: the bench keys its top band on the process. The DCO bench's own count
+  run from the real ring at its top band at the same crossing (`dco_count_errors`) covers the
+  counter there. At `ff-hot` the clocking bench's 9.5 GHz lies far above that crossing's top band.
+- `tdc_ff-hot`: its finish margin is the least of the four in the table (conversions first left
+  unresolved at the bench's early sample resolve late), and the counter's falling edges' balance
+  stays unbracketed (`counter_place_ps` 99), as at ss (`tdc_counter_place` on the open list).
+- `tdc_ff-slowrc`: its fine step is the nearest to the 3 ps limit of any run in the table.
+
+Not run at the crossings: the mismatch benches (`tdc_mc`, `dcc_mc`), the jitter budget, the model
+and the loop; the crossings take each block's shortest bench only.
