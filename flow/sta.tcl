@@ -59,8 +59,8 @@ proc sta::unpack_libs {dir {corner ss}} {
     return $out
 }
 
-# Yosys script: read with slang, generic synthesis (sums of products as carry-save trees with
-# one adder each), flops then gates onto the kit's cells.
+# Yosys script: read with slang, generic synthesis (products as radix-4 Booth trees, adders as
+# Han-Carlson prefix trees), flops then gates onto the kit's cells.
 proc sta::yosys_script {sources libs netlist constr} {
     variable dont_use; variable abc_delay_ps
     set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
@@ -70,7 +70,9 @@ proc sta::yosys_script {sources libs netlist constr} {
         {*}[lmap l $libs {string cat "read_liberty -lib -ignore_miss_dir -setattr blackbox " $l}] \
         "read_slang --top adpll_ctrl [join $sources]" \
         "hierarchy -check -top adpll_ctrl" \
-        "synth -top adpll_ctrl -flatten -arith_tree" \
+        "synth -top adpll_ctrl -flatten -booth -run :fine" \
+        "techmap -map +/techmap.v -map +/choices/han-carlson.v" \
+        "synth -top adpll_ctrl -run fine:" \
         "dfflibmap -liberty $seq $du" \
         "opt" \
         "abc -D $abc_delay_ps -constr $constr $libargs $du" \
@@ -80,6 +82,43 @@ proc sta::yosys_script {sources libs netlist constr} {
         "check -assert" \
         "stat $libargs" \
         "write_verilog -noattr -noexpr -nohex -nodec $netlist"] \n]\n
+}
+
+# Yosys script for the cells of each module: the same synthesis with the hierarchy kept and
+# ABC mapping for area, one stat a module.
+proc sta::module_script {sources libs} {
+    variable dont_use
+    set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
+    set seq [lsearch -inline -glob $libs *SEQ*]
+    set libargs [join [lmap l $libs {string cat "-liberty " $l}]]
+    return [join [list \
+        {*}[lmap l $libs {string cat "read_liberty -lib -ignore_miss_dir -setattr blackbox " $l}] \
+        "read_slang --top adpll_ctrl [join $sources]" \
+        "hierarchy -check -top adpll_ctrl" \
+        "synth -top adpll_ctrl -booth -run :fine" \
+        "techmap -map +/techmap.v -map +/choices/han-carlson.v" \
+        "synth -top adpll_ctrl -run fine:" \
+        "dfflibmap -liberty $seq $du" \
+        "opt" \
+        "abc $libargs $du" \
+        "opt_clean" \
+        "stat $libargs"] \n]\n
+}
+
+# Cells of each module from a Yosys log's per-module stats (the module's own cells, its
+# instances of other modules counted once each): a dict module -> cells. Errors when there is none.
+proc sta::parse_modules {text} {
+    set out [dict create]
+    set mod ""
+    foreach line [split $text \n] {
+        if {[regexp {^=== \\?(\S+) ===$} [string trim $line] -> m]} { set mod $m; continue }
+        if {$mod ne "" && [regexp {^\s*(\d+)\s+[-+\d.eE]+\s+cells\s*$} $line -> n]} {
+            dict set out $mod $n
+            set mod ""
+        }
+    }
+    if {![dict size $out]} { error "sta: no module's cell count in the synthesis log" }
+    return $out
 }
 
 # Run `cmd` (a list) in dir with its output to log, adding its CPU time to spice::cpu.
@@ -140,6 +179,11 @@ proc sta::main {dir} {
     set fh [open [file join $dir synth.log]]; set st [sta::parse_stat [read $fh]]; close $fh
     puts "cells = [dict get $st cells]"
     puts "area_um2 = [dict get $st area_um2]"
+    set ysm [file join $dir modules.ys]
+    set fh [open $ysm w]; puts -nonewline $fh [sta::module_script $sources $libs]; close $fh
+    sta::run $dir yosys_modules [list yosys -q -l [file join $dir modules.log] -s $ysm]
+    set fh [open [file join $dir modules.log]]; set mods [sta::parse_modules [read $fh]]; close $fh
+    dict for {m n} $mods { puts "cells_$m = $n" }
     foreach corner {ss ff} prefix {"" ff_} {
         set run [file join $dir timing_$corner.tcl]
         set fh [open $run w]

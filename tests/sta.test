@@ -42,11 +42,18 @@ test stat-missing {a log without stat fails} -body {
 test script-libs {synthesis maps flops on the SS sequential library, gates on all five, avoiding the platform's cells} -body {
     set s [sta::yosys_script {rtl/a.sv rtl/b.sv} {/l/AO_SS.lib /l/SEQ_SS.lib} /o/n.v /o/abc.constr]
     list [regexp -line {^read_slang --top adpll_ctrl rtl/a.sv rtl/b.sv$} $s] \
-        [regexp -line {^synth -top adpll_ctrl -flatten -arith_tree$} $s] \
+        [regexp -line {^synth -top adpll_ctrl -flatten -booth -run :fine$} $s] \
         [regexp -line {^dfflibmap -liberty /l/SEQ_SS.lib -dont_use \*x1p\*_ASAP7\* } $s] \
         [regexp -line {^abc -D 3700 -constr /o/abc.constr -liberty /l/AO_SS.lib -liberty /l/SEQ_SS.lib -dont_use} $s] \
         [regexp -line {^write_verilog .* /o/n.v$} $s] [regexp -- {-m slang} $s]
 } -result {1 1 1 1 1 0}
+test modules-known {each module's own cells from a hierarchical stat} -body {
+    sta::parse_modules "=== pi_filter ===\n\n   Number of cells: 5\n     3548 4.1E+02 cells\n\n=== \\adpll_ctrl ===\n     812 90.1 cells\n"
+} -result {pi_filter 3548 adpll_ctrl 812}
+test modules-missing {a log without a module's count fails} -body {
+    sta::parse_modules "=== pi_filter ===\n   no statistics\n"
+} -returnCodes error -match glob -result {*no module's cell count*}
+
 test script-constr {ABC's load model: the platform's driver cell and load, one line each} -body {
     split [string trim $sta::abc_constr] \n
 } -result {{set_driving_cell BUFx2_ASAP7_75t_L} {set_load 3.898}}
