@@ -82,3 +82,21 @@ the series NAND5) with short decks of the whole TDC and of one arbiter at ss, tt
 | T4 | fine_en changing while RRD is high arms the replica at any ring phase | argued from the ss deck's timings; not run | open: the logic's fine_en timing against RRD is not checked (`tdc_fine_en_timing`) |
 | T5 | the plan's words on the arm and hold times differ from the circuit (3.6 to 3.8 t_s, not 4) | the review's decks at ss and ff | fixed in `docs/tdc.md` |
 
+
+## Review of the calibrated loop (W1–W13)
+
+| id | finding (in short) | test or run that shows it | status |
+|---|---|---|---|
+| W1 | constants that change only at calibration or on a word change rebuilt every REF cycle by parallel multipliers: 80k to 97k cells, too large for the stock flow | `make sta` (cells in all and of each module, setup and hold at ss with the 5% derate and at ff; figures in `docs/logic.md`, "Synthesis and timing"); `tests/rtl/tb_word_table.sv` (the serial unit's gains against products taken in the bench), `tests/rtl/tb_convert.sv`, `tests/rtl/tb_phase_det.sv` (eps of 400 random codes), `tests/rtl/tb_filter_codes.sv` (exact codes); logic bench; bench `model` | built: one serial unit for every constant, the per-cycle path two products for eps and two for the gains, 1.5 REF cycles kept and met in synthesis and STA; the logic is still above the plan's 10,000 cells (open, `logic_cells`) |
+| W2 | a start, restart or word change ran its first filter step on gains still in the pipeline | the re-zero waits for `gains_ok` (STATUS.gains) at every start and word change; `tests/rtl/tb_word_table.sv` (`gains_ok` low on the edge the word moves, until the gear's shifts); logic bench preset and word-change cases | built; the bench case starting at each word 8..16 with the start one REF cycle after the word is not built (open, `logic_start_word8`) |
+| W3 | the table fill wrote some entries with another word's gain | the fill takes `k(N)` of the word whose search ended, before the next word moves the gains; `tests/rtl/tb_word_table.sv` (a fill at word 11 with k(11)) | built; every entry after a fill and after a drift checked against a reference outside the logic, and the DCO trimmed ±2500 ppm, not built (open, `logic_table_check`) |
+| W4 | the model's DCO takes one period weight per fine unit | — | open (`model_period_fit`) |
+| W5 | the word-change gain rule assumes fixed period per unit; the ring adds nearly fixed frequency | — | open (`logic_gain_per_word`) |
+| W6 | the ten transistor cycles do not start in lock; nothing gates their count and correction | rows `loop_tr_count`, `loop_tr_correction` (project's own, bench `loop`) | count and correction gated; the start offset and phase are not gated (open, `loop_tr_start`) |
+| W7 | the settling run ends before the IP's own lock flag can rise | — | open (`loop_lock_flag`) |
+| W8 | the DCO characterisation that feeds the loop and the model is too coarse | — | open (`dco_char_accuracy`) |
+| W9 | `model_agreement` is mostly the start offset and cannot see a wrong loop gain | — | open (`model_agreement_gain`) |
+| W10 | a Vernier arbiter's decided 0 can reverse late | — | open (`tdc_late_read`) |
+| W11 | the Vernier window is too narrow for its mismatch; the replica not loaded as a tap | — | open (`tdc_window_margin`) |
+| W12 | about 2100 ppm/mV of supply pushing | bench `dco` prints the pushing at each corner; bench `model`, supply runs at 0.5 and 11 mV/µs | measured, not reduced (open, `dco_pushing`) |
+| W13 | after loss of lock the logic never re-acquires | logic bench case jump (a 3 UI phase jump: lost and regained) | recovery by acquisition search, band ±1 and the table not built (open, `logic_recovery`) |
