@@ -93,7 +93,7 @@ proc sta::module_script {sources libs} {
     set libargs [join [lmap l $libs {string cat "-liberty " $l}]]
     return [join [list \
         {*}[lmap l $libs {string cat "read_liberty -lib -ignore_miss_dir -setattr blackbox " $l}] \
-        "read_slang --top adpll_ctrl [join $sources]" \
+        "read_slang --keep-hierarchy --top adpll_ctrl [join $sources]" \
         "hierarchy -check -top adpll_ctrl" \
         "synth -top adpll_ctrl -booth -run :fine" \
         "techmap -map +/techmap.v -map +/choices/han-carlson.v" \
@@ -111,7 +111,7 @@ proc sta::parse_modules {text} {
     set out [dict create]
     set mod ""
     foreach line [split $text \n] {
-        if {[regexp {^=== \\?(\S+) ===$} [string trim $line] -> m]} { set mod $m; continue }
+        if {[regexp {^=== \\?([^$ ]+)\S* ===$} [string trim $line] -> m]} { set mod $m; continue }
         if {$mod ne "" && [regexp {^\s*(\d+)\s+[-+\d.eE]+\s+cells\s*$} $line -> n]} {
             dict set out $mod $n
             set mod ""

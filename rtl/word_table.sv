@@ -1,6 +1,6 @@
 // word_table: band, acquisition code and integrator of each word 8..16, and the loop's gains at
 // the word in use, every product by one shared shift-add unit (mul_serial)
-// an entry's integrator is held as s = I N (Q16.8): a drift of d tracking LSB at word N_c moves
+// an entry's integrator is held as s = I N (Q16.4): a drift of d tracking LSB at word N_c moves
 // every entry's s by d N_c (K_DCO ~ f^2); a load reads I = s / N and steps the acquisition code
 // until I lies in 8..24
 module word_table (
@@ -78,13 +78,13 @@ module word_table (
     endcase
   endfunction
   // saturation by the bits above the word: all equal, or the rail of the sign
+  function automatic logic signed [19:0] sat20(input logic signed [55:0] v);
+    if (&v[55:19] || !(|v[55:19])) return v[19:0];
+    return v[55] ? 20'sh80000 : 20'sh7ffff;
+  endfunction
   function automatic logic signed [23:0] sat24(input logic signed [55:0] v);
     if (&v[55:23] || !(|v[55:23])) return v[23:0];
     return v[55] ? 24'sh800000 : 24'sh7fffff;
-  endfunction
-  function automatic logic signed [31:0] sat32(input logic signed [55:0] v);
-    if (&v[55:31] || !(|v[55:31])) return v[31:0];
-    return v[55] ? 32'sh80000000 : 32'sh7fffffff;
   endfunction
 
   // the shared unit
@@ -111,18 +111,19 @@ module word_table (
   // table
   logic [8:0][5:0]  e_band;
   logic [8:0][4:0]  e_acq;
-  logic [8:0][23:0] e_s;               // I N, Q16.8
+  logic [8:0][19:0] e_s;               // I N, Q16.4: I to 1/128 LSB at word 8
   logic [3:0]  w, j;
   logic [5:0]  tmr;
   logic        base;
-  logic signed [31:0] u;               // in hand: an integrator (Q.16), or the zero-error code
-  logic signed [28:0] t;               // in hand: k fcw^2 (Q12.8), or a refresh's drift (Q.8)
+  logic signed [23:0] u;               // in hand: an integrator (Q8.16), or the zero-error code (Q.8)
+  logic signed [28:0] t;               // in hand: k fcw^2 (Q12.8), or a refresh's drift (Q.4)
   logic signed [5:0]  da;              // acquisition steps the loop took since the entry
   logic [4:0]  acq_t;
-  logic signed [31:0] r16;             // ratio, Q.16
+  logic signed [31:0] r16, u32;        // ratio, Q.16; u
   logic signed [55:0] m_kw;            // k(N) before its rounding
 
   assign r16  = 32'(ratio) <<< 8;
+  assign u32  = 32'(u);
   assign m_kw = m_p + 56'sd524288;
   assign match = g_n == n_cur && g_fcw == fcw && g_k == k && g_tref == tref && g_kcf == kcf &&
                  g_alpha == alpha && g_rho == rho;
@@ -135,8 +136,8 @@ module word_table (
   assign busy      = job == R_A || job == R_S || job == R_G || job == R_PASS;
   assign rd_band   = e_band[w];
   assign rd_acq    = acq_t;
-  assign rd_int    = u;
-  assign z_code    = u;
+  assign rd_int    = 32'(u);
+  assign z_code    = 32'(u);
 
   // operands of each step
   always_comb begin
@@ -149,11 +150,11 @@ module word_table (
       G_KP:   begin m_a = 32'(kw); m_b = 24'(g_alpha); m_np = 3'd4; end
       G_KI:   begin m_a = 32'(kw); m_b = 24'(g_rho); m_np = 3'd4; end
       F_I:    begin m_a = 32'(kw); m_b = fill_facc; m_np = 3'd6; end
-      F_S:    begin m_a = u; m_b = 24'(n_cur); m_np = 3'd2; end
+      F_S:    begin m_a = 32'(u); m_b = 24'(n_cur); m_np = 3'd2; end
       Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_np = 3'd6; end
       L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_np = 3'd5; end
       R_A:    begin m_a = 32'(ratio); m_b = 24'(da); m_np = 3'd2; end
-      R_S:    begin m_a = u; m_b = 24'(n_cur); m_np = 3'd2; end
+      R_S:    begin m_a = 32'(u); m_b = 24'(n_cur); m_np = 3'd2; end
       default: ;
     endcase
   end
@@ -180,7 +181,7 @@ module word_table (
       if (init) begin
         for (int i = 0; i < 9; i++) begin
           e_band[i] <= ini_band[i]; e_acq[i] <= ini_acq[i];
-          e_s[i] <= 24'(10'(ini_trk[i]) * 10'(8 + i)) <<< 8;
+          e_s[i] <= 20'(10'(ini_trk[i]) * 10'(8 + i)) <<< 4;
         end
         base <= 1'b1;
       end
@@ -230,24 +231,24 @@ module word_table (
         G_KP: if (m_done) begin kp0 <= m_p[31:12]; job <= G_KI; m_start <= 1'b1; end
         G_KI: if (m_done) begin ki0 <= m_p[31:7]; job <= J_IDLE; g_valid <= 1'b1; end
         F_I: if (m_done) begin
-          u <= sat32((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
+          u <= sat24((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
         end
         F_S: if (m_done) begin
-          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat24(m_p >>> 8);
+          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat20(m_p >>> 12);
           fill_done <= 1'b1; job <= J_IDLE;
         end
         Z_P: if (m_done) begin
-          u <= sat32((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
+          u <= sat24((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
         end
         L_P: if (m_done) begin
-          u <= sat32(m_p >>> 12); acq_t <= e_acq[w]; job <= L_STEP;
+          u <= sat24(m_p >>> 8); acq_t <= e_acq[w]; job <= L_STEP;
         end
         L_STEP: begin
           // one acquisition step a cycle, with the loop's hysteresis, until inside or at a rail
-          if (u >= HI && acq_t != 5'd31 && u - r16 >= LO) begin
-            u <= u - r16; acq_t <= acq_t + 5'd1;
-          end else if (u <= LO && acq_t != 5'd0 && u + r16 <= HI) begin
-            u <= u + r16; acq_t <= acq_t - 5'd1;
+          if (u32 >= HI && acq_t != 5'd31 && u32 - r16 >= LO) begin
+            u <= 24'(u32 - r16); acq_t <= acq_t + 5'd1;
+          end else if (u32 <= LO && acq_t != 5'd0 && u32 + r16 <= HI) begin
+            u <= 24'(u32 + r16); acq_t <= acq_t - 5'd1;
           end else begin
             load_done <= 1'b1; job <= J_IDLE;
           end
@@ -255,21 +256,21 @@ module word_table (
         // the integrator the entry's acquisition code asks for the loop's frequency: the loop's,
         // and the ratio for each acquisition step it took since
         R_A: if (m_done) begin
-          u <= sat32(56'(cur_int) + (m_p <<< 8)); job <= R_S; m_start <= 1'b1;
+          u <= sat24(56'(cur_int) + (m_p <<< 8)); job <= R_S; m_start <= 1'b1;
         end
         R_S: if (m_done) begin
-          u <= 32'(sat24(m_p >>> 8)); job <= R_G;
+          u <= 24'(sat20(m_p >>> 12)); job <= R_G;
         end
         R_G: begin
           // drift since the last refresh: the other entries move by it
           t <= 29'(u) - 29'(signed'(e_s[w]));
-          e_s[w] <= 24'(u);
+          e_s[w] <= 20'(u);
           base <= 1'b0;
           if (base) job <= J_IDLE;
           else begin job <= R_PASS; j <= '0; end
         end
         R_PASS: begin
-          if (j != w) e_s[j] <= sat24(56'(signed'(e_s[j])) + 56'(t));
+          if (j != w) e_s[j] <= sat20(56'(signed'(e_s[j])) + 56'(t));
           if (j == 4'd8) job <= J_IDLE;
           j <= j + 4'd1;
         end

@@ -48,7 +48,7 @@ test script-libs {synthesis maps flops on the SS sequential library, gates on al
         [regexp -line {^write_verilog .* /o/n.v$} $s] [regexp -- {-m slang} $s]
 } -result {1 1 1 1 1 0}
 test modules-known {each module's own cells from a hierarchical stat} -body {
-    sta::parse_modules "=== pi_filter ===\n\n   Number of cells: 5\n     3548 4.1E+02 cells\n\n=== \\adpll_ctrl ===\n     812 90.1 cells\n"
+    sta::parse_modules "=== pi_filter\$adpll_ctrl.u_pi ===\n\n   Number of cells: 5\n     3548 4.1E+02 cells\n\n=== \\adpll_ctrl ===\n     812 90.1 cells\n"
 } -result {pi_filter 3548 adpll_ctrl 812}
 test modules-missing {a log without a module's count fails} -body {
     sta::parse_modules "=== pi_filter ===\n   no statistics\n"

@@ -41,7 +41,7 @@ module tb_word_table;
   task automatic fall(); #1 clk = 0; #1 clk = 1; endtask
   function automatic bit near(real a, real b, real tol); return a > b - tol && a < b + tol; endfunction
   // an entry's integrator as stored: s / N
-  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 256.0 / w; endfunction
+  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 16.0 / w; endfunction
   function automatic int eacq(int w); return dut.e_acq[w - 8]; endfunction
   task automatic wait_gains(); repeat (200) begin if (gains_ok) break; fall(); end endtask
   // the entry of word w through a load, then back at word 16
