@@ -1,6 +1,6 @@
 // word_table: band, acquisition code and integrator of each word 8..16, and the loop's gains at
 // the word in use, every product by one shared shift-add unit (mul_serial)
-// an entry's integrator is held as s = I N (Q16.4): a drift of d tracking LSB at word N_c moves
+// an entry's integrator is held as s = I N (Q16.8): a drift of d tracking LSB at word N_c moves
 // every entry's s by d N_c (K_DCO ~ f^2); a load reads I = s / N and steps the acquisition code
 // until I lies in 8..24
 module word_table (
@@ -58,9 +58,9 @@ module word_table (
   localparam logic [5:0] RF_CYC = 6'd63;       // 64 cycles of rf_ok between refreshes
   localparam logic signed [31:0] LO = 32'sd8 <<< 16, HI = 32'sd24 <<< 16;
   // jobs and their steps
-  localparam logic [3:0] J_IDLE = 4'd0, G_INV = 4'd1, G_SQ = 4'd2, G_RS = 4'd3, G_KP = 4'd4,
-    G_KI = 4'd5, G_KCF = 4'd15, F_I = 4'd6, F_S = 4'd7, Z_P = 4'd8, L_P = 4'd9, L_STEP = 4'd10, R_A = 4'd11,
-    R_S = 4'd12, R_G = 4'd13, R_PASS = 4'd14;
+  localparam logic [4:0] J_IDLE = 5'd0, G_INV = 5'd1, G_KCF = 5'd2, G_SQ = 5'd3, G_RS = 5'd4,
+    G_KP = 5'd5, G_KI = 5'd6, F_I = 5'd7, F_S = 5'd8, Z_P = 5'd9, L_P = 5'd10, L_STEP = 5'd11,
+    R_A = 5'd12, R_N = 5'd13, R_S = 5'd14, R_G = 5'd15, R_PASS = 5'd16;
 
   // 2^20/N^2 and 2^20/N for N = 8..16
   function automatic logic [14:0] rsq(input logic [4:0] n);
@@ -78,13 +78,13 @@ module word_table (
     endcase
   endfunction
   // saturation by the bits above the word: all equal, or the rail of the sign
-  function automatic logic signed [19:0] sat20(input logic signed [55:0] v);
-    if (&v[55:19] || !(|v[55:19])) return v[19:0];
-    return v[55] ? 20'sh80000 : 20'sh7ffff;
-  endfunction
   function automatic logic signed [23:0] sat24(input logic signed [55:0] v);
     if (&v[55:23] || !(|v[55:23])) return v[23:0];
     return v[55] ? 24'sh800000 : 24'sh7fffff;
+  endfunction
+  function automatic logic signed [27:0] sat28(input logic signed [55:0] v);
+    if (&v[55:27] || !(|v[55:27])) return v[27:0];
+    return v[55] ? 28'sh8000000 : 28'sh7ffffff;
   endfunction
 
   // the shared unit
@@ -97,7 +97,7 @@ module word_table (
   mul_serial u_mul (.clk(clk), .rst_n(rst_n), .start(m_start), .a(m_a), .b(m_b), .np(m_np),
     .busy(m_busy), .last(m_done), .p_next(m_p), .p(m_pr));
 
-  logic [3:0]  job;
+  logic [4:0]  job;
   // gains: the inputs they were derived from (a pass starts again when one moves), the gains
   logic [4:0]  g_n, g_fcw;
   logic [19:0] g_k, kw;                // k(N), Q12.8
@@ -111,12 +111,13 @@ module word_table (
   // table
   logic [8:0][5:0]  e_band;
   logic [8:0][4:0]  e_acq;
-  logic [8:0][19:0] e_s;               // I N, Q16.4: I to 1/128 LSB at word 8
+  logic [8:0][23:0] e_s;               // I N, Q16.8
   logic [3:0]  w, j;
   logic [5:0]  tmr;
   logic        base;
-  logic signed [23:0] u;               // in hand: an integrator (Q8.16), or the zero-error code (Q.8)
-  logic signed [28:0] t;               // in hand: k fcw^2 (Q12.8), or a refresh's drift (Q.4)
+  logic signed [27:0] u;               // in hand: an integrator (Q12.16; 31 acquisition steps beyond
+                                       // a rail before a load's steps), or the zero-error code (Q.8)
+  logic signed [28:0] t;               // in hand: k fcw^2 (Q12.8), or a refresh's ratio dA N and drift (Q.8)
   logic signed [5:0]  da;              // acquisition steps the loop took since the entry
   logic [4:0]  acq_t;
   logic signed [31:0] r16, u32;        // ratio, Q.16; u
@@ -133,7 +134,7 @@ module word_table (
   assign inv_ok    = inv_valid && g_n == n_cur && g_tref == tref && g_kcf == kcf;
   assign same_word = g_n == g_fcw || g_n < 5'd8 || g_n > 5'd16;
   assign w         = 4'(n_cur - 5'd8);
-  assign busy      = job == R_A || job == R_S || job == R_G || job == R_PASS;
+  assign busy      = job >= R_A;
   assign rd_band   = e_band[w];
   assign rd_acq    = acq_t;
   assign rd_int    = 32'(u);
@@ -154,7 +155,8 @@ module word_table (
       Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_np = 3'd6; end
       L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_np = 3'd5; end
       R_A:    begin m_a = 32'(ratio); m_b = 24'(da); m_np = 3'd2; end
-      R_S:    begin m_a = 32'(u); m_b = 24'(n_cur); m_np = 3'd2; end
+      R_N:    begin m_a = 32'(t); m_b = 24'(n_cur); m_np = 3'd2; end
+      R_S:    begin m_a = cur_int; m_b = 24'(n_cur); m_np = 3'd2; end
       default: ;
     endcase
   end
@@ -181,7 +183,7 @@ module word_table (
       if (init) begin
         for (int i = 0; i < 9; i++) begin
           e_band[i] <= ini_band[i]; e_acq[i] <= ini_acq[i];
-          e_s[i] <= 20'(10'(ini_trk[i]) * 10'(8 + i)) <<< 4;
+          e_s[i] <= 24'(10'(ini_trk[i]) * 10'(8 + i)) <<< 8;
         end
         base <= 1'b1;
       end
@@ -190,7 +192,7 @@ module word_table (
       else if (tmr != RF_CYC) tmr <= tmr + 6'd1;
       if (rf_base) base <= 1'b1;
       // inputs that move during the gains' pass: derived again from the top
-      if ((job >= G_INV && job <= G_KI || job == G_KCF) && !match) begin
+      if (job >= G_INV && job <= G_KI && !match) begin
         job <= G_INV; m_start <= 1'b1;
         g_n <= n_cur; g_fcw <= fcw; g_k <= k; g_tref <= tref; g_alpha <= alpha; g_rho <= rho; g_kcf <= kcf;
       end else case (job)
@@ -207,7 +209,7 @@ module word_table (
           end else if (z_req && !z_done) begin
             job <= Z_P; m_start <= 1'b1;
           end else if (rf_ok && !rf_base && !init && tmr == RF_CYC) begin
-            job <= R_A; m_start <= 1'b1; tmr <= '0;
+            job <= R_A; m_start <= 1'b1; tmr <= '0; acq_t <= cur_acq;
             da <= 6'(cur_acq) - 6'(e_acq[w]);
           end
         end
@@ -231,53 +233,49 @@ module word_table (
         G_KP: if (m_done) begin kp0 <= m_p[31:12]; job <= G_KI; m_start <= 1'b1; end
         G_KI: if (m_done) begin ki0 <= m_p[31:7]; job <= J_IDLE; g_valid <= 1'b1; end
         F_I: if (m_done) begin
-          u <= sat24((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
+          u <= sat28((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
         end
         F_S: if (m_done) begin
-          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat20(m_p >>> 12);
+          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat24(m_p >>> 8);
           fill_done <= 1'b1; job <= J_IDLE;
         end
         Z_P: if (m_done) begin
-          u <= sat24((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
+          u <= sat28((m_p >>> 18) + 56'sd2048); z_done <= 1'b1; job <= J_IDLE;
         end
         L_P: if (m_done) begin
-          u <= sat24(m_p >>> 8); acq_t <= e_acq[w]; job <= L_STEP;
+          u <= sat28(m_p >>> 12); acq_t <= e_acq[w]; job <= L_STEP;
         end
         L_STEP: begin
           // one acquisition step a cycle, with the loop's hysteresis, until inside or at a rail
           if (u32 >= HI && acq_t != 5'd31 && u32 - r16 >= LO) begin
-            u <= 24'(u32 - r16); acq_t <= acq_t + 5'd1;
+            u <= 28'(u32 - r16); acq_t <= acq_t + 5'd1;
           end else if (u32 <= LO && acq_t != 5'd0 && u32 + r16 <= HI) begin
-            u <= 24'(u32 + r16); acq_t <= acq_t - 5'd1;
+            u <= 28'(u32 + r16); acq_t <= acq_t - 5'd1;
           end else begin
             load_done <= 1'b1; job <= J_IDLE;
           end
         end
-        // the integrator the entry's acquisition code asks for the loop's frequency: the loop's,
-        // and the ratio for each acquisition step it took since
-        R_A: if (m_done) begin
-          u <= sat24(56'(cur_int) + (m_p <<< 8)); job <= R_S; m_start <= 1'b1;
-        end
-        R_S: if (m_done) begin
-          u <= 24'(sat20(m_p >>> 12)); job <= R_G;
-        end
+        // the drift since the last refresh: the integrator's change and the ratio for each
+        // acquisition step the loop took, times the word; the entry takes the loop's codes
+        R_A: if (m_done) begin t <= 29'(m_p); job <= R_N; m_start <= 1'b1; end
+        R_N: if (m_done) begin t <= 29'(m_p); job <= R_S; m_start <= 1'b1; end
+        R_S: if (m_done) begin u <= 28'(sat24(m_p >>> 8)); job <= R_G; end
         R_G: begin
-          // drift since the last refresh: the other entries move by it
-          t <= 29'(u) - 29'(signed'(e_s[w]));
-          e_s[w] <= 20'(u);
+          t <= 29'(u) + t - 29'(signed'(e_s[w]));
+          e_acq[w] <= acq_t; e_s[w] <= 24'(u);
           base <= 1'b0;
           if (base) job <= J_IDLE;
           else begin job <= R_PASS; j <= '0; end
         end
         R_PASS: begin
-          if (j != w) e_s[j] <= sat20(56'(signed'(e_s[j])) + 56'(t));
+          if (j != w) e_s[j] <= sat24(56'(signed'(e_s[j])) + 56'(t));
           if (j == 4'd8) job <= J_IDLE;
           j <= j + 4'd1;
         end
         default: job <= J_IDLE;
       endcase
       // idle: every table job dropped (the gains go on)
-      if (init && job >= F_I && job <= R_PASS && job != Z_P) job <= J_IDLE;
+      if (init && job >= F_I && job != Z_P) job <= J_IDLE;
     end
   end
 endmodule

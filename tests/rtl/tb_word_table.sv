@@ -3,7 +3,7 @@
 // by a load; a fill at word 11 with that word's k; the code density's zero-error code; the first
 // refresh after a load records the current word only; the drift at word 16 moves word N's
 // integrator by 16/N times (8: twice, 12: 4/3), in both signs; an acquisition step with no net
-// drift moves nothing (the entry keeps its acquisition code, the integrator it asks for there); a load steps an entry past 24 up by the ratio, one under 8 down until
+// drift moves nothing (the entry takes the loop's codes); a load steps an entry past 24 up by the ratio, one under 8 down until
 // inside; busy through the refresh only; the refresh waits 64 cycles of rf_ok in a row.
 `timescale 1ps/1fs
 module tb_word_table;
@@ -41,7 +41,7 @@ module tb_word_table;
   task automatic fall(); #1 clk = 0; #1 clk = 1; endtask
   function automatic bit near(real a, real b, real tol); return a > b - tol && a < b + tol; endfunction
   // an entry's integrator as stored: s / N
-  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 16.0 / w; endfunction
+  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 256.0 / w; endfunction
   function automatic int eacq(int w); return dut.e_acq[w - 8]; endfunction
   task automatic wait_gains(); repeat (200) begin if (gains_ok) break; fall(); end endtask
   // the entry of word w through a load, then back at word 16
@@ -124,7 +124,7 @@ module tb_word_table;
     // an acquisition step and the integrator the other way: no drift
     cur_acq = 5'd19; cur_int = (32'sd19 <<< 16 | 32'sd32768) - (32'(ratio) <<< 8);
     refresh();
-    check("acq-step", near(ent(8), 11.0, 1e-3) && eacq(16) == 18 && near(ent(16), 19.5, 1e-3),
+    check("acq-step", near(ent(8), 11.0, 1e-3) && eacq(16) == 19 && near(ent(16), 19.5 - r, 1e-3),
           $sformatf("word 8 at %0.5f, word 16 at %0.5f", ent(8), ent(16)));
     // word 8 past 24 by a drift: its load steps one up, by the ratio
     cur_int = cur_int + (32'sd7 <<< 16);
