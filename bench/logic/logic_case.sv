@@ -3,7 +3,7 @@
 module logic_case #(
   parameter string NAME   = "cold16",
   parameter int  KIND     = 0,       // 0 lock, 1 jump and recovery, 2 calibration fails, 3 drift,
-                                     // 4..8 word changes (below)
+                                     // 4..8 word changes (below), 9 starts at every word
   parameter int  COLD     = 1,       // 1 cold start, 0 preset start
   parameter int  FCW      = 16,
   parameter int  BAND     = 32, ACQ = 16, TRK = 16,   // presets (and the cold start's seeds)
@@ -304,10 +304,80 @@ module logic_case #(
       8: return u_ctrl.u_seq.u_cd.n[8]; default: return u_ctrl.u_seq.u_cd.n[9];
     endcase
   endfunction
+  // KIND 9 (design review W2): preset starts at each word 8..16, from reset and then again after
+  // the logic has tracked at the word before, WORD written one REF cycle before CTRL.start. On the
+  // re-zero's edge the gains must be those of the new word, computed here from the registers; the
+  // first three tracking codes must stay within the geared filter's step from the phase error
+  // and the phase error must not jump (a stale delta/T_DCO would scale eps).
+  function automatic real k_word(int w);      // f_REF / K_DCO of the period model at word w
+    real t;
+    t = T_REF / w;
+    return 250.0e6 * t * t / (1.0e12 * WTRK);
+  endfunction
+  task automatic start_at(int w, bit restart);
+    int n0, c[3];
+    string tag, how;
+    real ph[3], kg, bound, dph_max;
+    longint kq, kp_e, ki_e;
+    kq = rnd(k_word(w) * 256.0);
+    if (restart) begin tag = "-restart"; how = "after a word change"; end
+    else begin tag = ""; how = "from reset"; end
+    if (!restart) begin
+      rst_n = 1'b0; #100 rst_n = 1'b1; #1000;
+      wr(6'h00, {25'b0, 5'b0, 1'b1, 1'b0});
+      wr(6'h07, 32'(rnd(268435456.0 / (T_REF / DELTA))));
+      wr(6'h06, 32'(rnd(T_S / DELTA * 256.0)));
+      for (int i = 0; i < 5; i++) wr(6'h09 + 6'(i), {6'b0, 10'(rnd(TDC_OFF * 64.0)), 6'b0, 10'(rnd(TDC_OFF * 64.0))});
+      wr(6'h12, 32'(rnd(ACQ_RATIO * 256.0)));
+    end else
+      wr(6'h00, {25'b0, 5'b0, 1'b1, 1'b0});
+    wr(6'h08, 32'(kq));
+    wr(6'h02, {10'b0, 6'd16, 3'b0, 5'(best_codes(w) % 32), 2'b0, 6'(best_codes(w) / 32)});
+    wr(6'h01, 32'(w));
+    @(negedge ref_ck); #1;
+    wr(6'h00, {25'b0, 5'b0, 1'b1, 1'b1});
+    n0 = n_ref;
+    while (u_ctrl.state != 4'd11 && n_ref - n0 < 200) begin @(negedge ref_ck); #1; end
+    // the gains on the re-zero's edge: alpha x2 and rho x8 (the gear), from k of this word
+    kp_e = ((kq * 368) >> 12) << 1; if (kp_e > 262143) kp_e = 262143;
+    ki_e = ((kq * 9) >> 7) << 3;    if (ki_e > 1048575) ki_e = 1048575;
+    check($sformatf("gains-%0d%s", w, tag),
+          u_ctrl.state == 4'd11 && u_ctrl.inv_tdco == 28'(w * rnd(268435456.0 / (T_REF / DELTA))) &&
+          u_ctrl.kp == 18'(kp_e) && u_ctrl.ki == 20'(ki_e),
+          $sformatf("state %0d, N delta/T_ref %0d, kp %0d (%0d), ki %0d (%0d) on the re-zero's edge",
+                    u_ctrl.state, u_ctrl.inv_tdco, u_ctrl.kp, kp_e, u_ctrl.ki, ki_e));
+    for (int i = 0; i < 3; i++) begin
+      ph[i] = $itor(u_ctrl.phi_c) / 4096.0;
+      @(negedge ref_ck); #1;
+      c[i] = fine;
+    end
+    kg = $itor(kp_e) / 256.0 + $itor(ki_e) / 8192.0;
+    bound = 0.0; dph_max = 0.0;
+    for (int i = 0; i < 3; i++) begin
+      if (kg * (ph[i] < 0.0 ? -ph[i] : ph[i]) > bound) bound = kg * (ph[i] < 0.0 ? -ph[i] : ph[i]);
+      if (i > 0 && (ph[i] - ph[i - 1] > dph_max || ph[i - 1] - ph[i] > dph_max))
+        dph_max = (ph[i] > ph[i - 1]) ? ph[i] - ph[i - 1] : ph[i - 1] - ph[i];
+    end
+    bound = bound + 2.0;
+    check($sformatf("first-codes-%0d%s", w, tag),
+          (c[0] - 16 <= bound && 16 - c[0] <= bound) && (c[1] - 16 <= bound && 16 - c[1] <= bound) &&
+          (c[2] - 16 <= bound && 16 - c[2] <= bound) && dph_max < 0.1,
+          $sformatf("codes %0d %0d %0d against 16 +- %0.1f, phase error steps up to %0.3f UI", c[0], c[1], c[2], bound, dph_max));
+    $display("NOTE %s word %0d %s: re-zero %0d cycles after start, phase error %0.3f %0.3f %0.3f UI, tracking codes %0d %0d %0d",
+             NAME, w, how, n_ref - n0 - 3, ph[0], ph[1], ph[2], c[0], c[1], c[2]);
+    repeat (40) @(negedge ref_ck);
+  endtask
+
   initial begin
     done = 0; fails = 0; checks = 0; cal_fail_seen = 0;
     @(posedge rst_n);
     #1000;
+    if (KIND == 9) begin
+      for (int w = 8; w <= 16; w++) start_at(w, 1'b0);
+      for (int w = 8; w <= 16; w++) start_at(w == 16 ? 8 : w + 1, 1'b1);
+      $display("CASE %s fails=%0d cal_fail=%0d", NAME, fails, cal_fail_seen);
+      done = 1;
+    end else begin
     // firmware: the mode, then what the gains are derived from, so that the logic derives them
     // while the rest is written (a start waits for them all the same); presets, seeds, limits,
     // then start
@@ -437,5 +507,6 @@ module logic_case #(
     end
     $display("CASE %s fails=%0d cal_fail=%0d", NAME, fails, cal_fail_seen);
     done = 1;
+    end
   end
 endmodule

@@ -2,7 +2,7 @@
 // tt period model: 1.29 to 6.25 GHz; TDC t_s 24 ps, delta 5.5 ps
 `timescale 1ps/1fs
 module tb_logic;
-  localparam int NC = 24;
+  localparam int NC = 25;
   bit [NC-1:0] d; int f[NC], c[NC]; bit cf[NC];
   // cold start to lock at 4 GHz and at 2 GHz
   logic_case #(.NAME("cold16"), .FCW(16), .N_CYC(3200), .LOCK_BY(3000))
@@ -100,6 +100,8 @@ module tb_logic;
     .T0(112.0), .WB5(201.6), .WB4(100.8), .WB3(50.4), .WB2(25.2), .WB1(12.6), .WB0(6.3),
     .WACQ(1.05), .WTRK(0.063), .T_S(17.0), .DELTA(3.9), .N_CYC(9500), .LOCK_BY(7500))
     u23 (d[23], f[23], c[23], cf[23]);
+  // preset starts at every word, from reset and after tracking at another word (design review W2)
+  logic_case #(.NAME("starts"), .KIND(9), .COLD(0), .N_CYC(2400)) u24 (d[24], f[24], c[24], cf[24]);
 
   int nf, ncf;
   initial begin

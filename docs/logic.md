@@ -356,7 +356,7 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | `tests/rtl/tb_word_table.sv` | the gains at words 16, 8 and 11 against the products taken in the bench, geared and not, `gains_ok` low while a word's gains are derived; entries from the registers read back by loads; a fill at word 11 with that word's k; the zero-error code; the first refresh after a load only records; a drift at word 16 moves word 8 twice and word 12 4/3 as much, both signs; an acquisition step with no drift moves nothing; a load steps an entry past 24 up and one 55 under 8 four down by the ratio; busy through the refresh only; 64 cycles in a row |
 | `tests/rtl/tb_cosim_req.sv` | the wrapper's `REQ_*` schedule and its 13-column log around the bench's DCO: 16 to 8 at cycle 150, back to 16 at once after the answer, then 20 refused; settled falls on the line after the request shows, answers within 250 cycles at the word asked for |
 | `tests/rtl/tb_loop_lock.sv` | the wrapper in the model's digital part (`model/loop_behav_cosim.sv`) around the bench's DCO, with the logic's alpha and rho: preset start 0.25 UI late and early (within 1/16 UI from cycle 24, lock by 60), and a cold start (MODE 0) |
-| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); and the word changes, each answered within 250 REF cycles (1 µs) at the word asked for with the lock, `settled` falling on the second fall after the toggle and the status held, the code off its rails, 500 ppm over the last 32 cycles and `eps`'s fraction within 1/2 ± 1/8 (S5): from a cold start with the table searched every word 8..16 in turn and both 2-4 GHz steps (`words`; `words-slow` on the slow-like plant, the same words; `words-fast` on the fast-like plant from word 8, words 16 down to 8), a request 2 to 5 cycles after each answer, the same word twice among them (`rapid`), words 7, 17, 0 and 31 refused with nothing changed after a preset start with the table searched (`outside`), a request during calibration waiting (`cal-request`), and calibrated at -35 mV then 15 mV up and 20 °C colder at word 16 over 3000 cycles (about 5%) before word 8 and back, the entry within 8 tracking LSBs of the integrator found (`stale-table`, S1); prints `failures` and `cal_fail_cases` |
+| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); and the word changes, each answered within 250 REF cycles (1 µs) at the word asked for with the lock, `settled` falling on the second fall after the toggle and the status held, the code off its rails, 500 ppm over the last 32 cycles and `eps`'s fraction within 1/2 ± 1/8 (S5): from a cold start with the table searched every word 8..16 in turn and both 2-4 GHz steps (`words`; `words-slow` on the slow-like plant, the same words; `words-fast` on the fast-like plant from word 8, words 16 down to 8), a request 2 to 5 cycles after each answer, the same word twice among them (`rapid`), words 7, 17, 0 and 31 refused with nothing changed after a preset start with the table searched (`outside`), a request during calibration waiting (`cal-request`), and calibrated at -35 mV then 15 mV up and 20 °C colder at word 16 over 3000 cycles (about 5%) before word 8 and back, the entry within 8 tracking LSBs of the integrator found (`stale-table`, S1); preset starts at each word 8..16 from reset and again after tracking at the word before, `WORD` written one REF cycle before `CTRL.start`, the gains on the re-zero's edge equal to those of the new word computed in the bench and the first three tracking codes within the geared step of the phase error (`starts`, W2; with the re-zero's wait for the gains removed, 20 of its checks fail); prints `failures` and `cal_fail_cases` |
 | `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement, tracking and a word change; every output bit sampled on every clock edge; prints `unknown_outputs` |
 | fault `logic_gain_window` | the gain divided with the 16-cycle window instead of 64 (k a quarter): the logic bench fails |
 
