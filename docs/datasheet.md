@@ -98,7 +98,8 @@ acquisition step, calibrates the TDC's code density (`K_cf` and ten offsets), me
 period again, and re-zeroes the phase by whole cycles; with `CTRL.fill` it searches the codes of
 every word 8..16 for the table first. It then tracks with the gear on, and `lock` and `settled`
 rise after 32 cycles within 1/16 UI. A preset start takes codes and constants from the registers
-and goes straight to the re-zero. The states and their exits: `docs/logic.md`, "Sequence".
+and goes to the re-zero once the loop gains derived from them stand (STATUS.gains; 17 to 25 REF
+cycles after the last register they come from). The states and their exits: `docs/logic.md`, "Sequence".
 
 ## Frequency change
 
@@ -107,8 +108,9 @@ and goes straight to the re-zero. The states and their exits: `docs/logic.md`, "
 | request | the power manager | writes `pm_word`, toggles `pm_req`; no new request until `pm_ack` equals `pm_req` |
 | seen | second REF fall after the toggle (two-flop synchroniser) | `settled` falls; a word outside 8..16 is refused: `pm_ack` follows at once, `wstat` 2, nothing else changes |
 | wait | during calibration or the start's re-zero | `wstat` 3 until tracking |
-| load | next REF fall | the word's table entry: band, acquisition and tracking codes; the gain for the new word within two edges |
-| re-zero | `SEQ.settle` edges later | by whole cycles only; the integrator from the entry; the gear on |
+| load | 6 REF cycles and one a needed acquisition step (the serial unit) | the word's table entry: band, acquisition and tracking codes to the DCO |
+| gains | 25 REF cycles more (the serial unit), and the gear's shifts | `N delta/T_ref`, `K_cf N delta/T_ref`, the gain `k(N)` and the loop gains of the new word |
+| re-zero | once the gains stand | by whole cycles only; the integrator from the entry; the gear on |
 | answer | the new word's lock, 32 REF cycles within 1/16 UI | `pm_ack` equals `pm_req`, `settled` rises, `wstat` 0 |
 
 During a change the rail rule of the loss of lock is suspended. The time from the request to the
