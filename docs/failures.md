@@ -1076,3 +1076,46 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   folded-gain multipliers and the dividers.
 - Fix: not made yet: the arithmetic needs to shrink (serial multipliers) before the flow can run
   in CI (open, `flow`).
+
+### The serial unit's gains: preset start and word changes late
+- Seen: logic bench with the first serial unit (one radix-4 digit a cycle, a cycle between
+  products): preset16 locked at cycle 118 against the case's 100 (go at 62, was 39), words-fast made
+  10 of its 11 requests within its run, and the word changes answered after 110 to 184 cycles
+  (were 38 to 117).
+- Cause: a pass of the gains took 49 cycles after the last register it reads, restarted only at
+  its end when an input moved, and a word change loaded its entry after the gains.
+- Fix: two Booth digits a cycle, each product taken on the edge of its last digits and the next
+  started there; a pass restarts at once when an input moves; the entry load first, so that the
+  DCO takes the entry while the gains follow; the logic bench's firmware writes the gains'
+  registers first. Preset start at cycle 42 (lock 97), changes answered after 76 to 157 cycles
+  (logic bench, run of this rtl).
+
+### A load's acquisition steps capped at four
+- Seen: logic bench, stale-table: the loaded integrator of word 8 read 0.00 (clamped) and the
+  change from 16 to 8 did not answer in 400 cycles at 14,900 ppm.
+- Cause: the table's load stepped the acquisition code at most four times; a 5% drift at word 16
+  moves word 8's entry by about 20 acquisition steps.
+- Fix: the load steps until the integrator lies in 8..24 or the code reaches a rail; the value in
+  hand kept in Q12.16 so that the unstepped integrator is not clamped first.
+
+### The chained products missed setup by 1.2 ns
+- Seen: `make sta` on the first serial-unit rtl (eps = D delta/T_DCO, then kp phi and ki phi):
+  reg-to-reg slack -1225 ps at ss with the 5% derate, 26,581 cells.
+- Cause: two products in series after the decode's C K_cf, with ripple final adders (eleven
+  MAJ cells in series) from the generic adder mapping.
+- Fix: products as radix-4 Booth trees and adders as Han-Carlson trees in the script
+  (-297 ps); eps from its coarse and fine parts by two products side by side with
+  `K_cf N delta/T_ref` from the serial unit (-29 ps); the integral term's rounding as a carry
+  into the code's one sum and the hold read on the product (+7.2 ps; a rerun of the same script
+  after later edits gave -30 ps: ABC's mapping moves by tens of ps between runs).
+
+### The stock flow's synthesis made the one-cycle path a ripple chain
+- Seen: the stock flow on this logic with the flow's first settings (`-arith_tree`, the
+  platform's full-adder map, ABC's area script): after the tree the repair worked at -837 ps on
+  `u_pi.fine` and made no headway.
+- Cause: the platform's adder map (`ADDER_MAP_FILE`) extracts full adders and maps every adder
+  onto a chain of FA cells.
+- Fix: the flow's synthesis with `-booth` and without the adder map (the flow's Kogge-Stone carry
+  unit), ABC's area script kept: +517.6 ps at ss and +2122.7 ps at ff on the synthesised
+  netlist with the project's constraints (32,550 cells; an ad hoc run of the flow's synthesis and
+  OpenSTA, no wires).
