@@ -1,7 +1,8 @@
 # flow: the loop logic through the kit's stock OpenROAD flow to a routed layout, timed with
 # extracted wires at the slow and fast corners; a derate below the specification's stops it
 # before the layout
-# usage: tclsh bench/flow.tcl ?work folder? (default build/layout)
+# usage: tclsh bench/flow.tcl ?work folder? ?source ...? (default signoff's run folder, else
+# build/layout; rtl/*.sv)
 package require Tcl 8.6
 if {[info commands ::spice::add_cpu] eq ""} {
     source [file join [file dirname [file normalize [info script]]] .. tcl spice.tcl]
@@ -23,7 +24,24 @@ namespace eval flow {
     }
     # the specification's least derate (%)
     variable derate_min 5
+    # timed corners; the typical one (the kit's TT at 0.7 V, 25 C) for the power table alone
     variable corners {slow fast}
+    variable typical typical
+    # the logic's sources (flow::use_sources)
+    variable sources {}
+}
+
+# The logic's sources, normalised: those given, or the project's rtl/*.sv. Errors on a file that
+# is missing or on none at all.
+proc flow::use_sources {given} {
+    variable root; variable sources
+    set files [expr {[llength $given] ? $given : [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]}]
+    if {![llength $files]} { error "flow: no sources of the logic" }
+    foreach f $files {
+        if {![file isfile $f]} { error "flow: source $f is missing" }
+    }
+    set sources [lmap f $files { file normalize $f }]
+    return $sources
 }
 
 # The flow's folders under work: results, logs, reports, objects.
@@ -38,11 +56,11 @@ proc flow::dirs {work} {
 # Run the stock flow's make on targets with the project's configuration; output to log, CPU
 # time to spice::cpu. Errors when make fails.
 proc flow::make {work log targets {vars {}}} {
-    variable root; variable threads
+    variable root; variable threads; variable sources
     set cpu $log.cpu
     set cmd [list make -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow config.mk] ADPLL_ROOT=$root WORK_HOME=$work \
-        NUM_CORES=$threads {*}$vars {*}$targets]
+        ADPLL_RTL=[join $sources] NUM_CORES=$threads {*}$vars {*}$targets]
     set q [join [lmap a $cmd {string cat ' [string map {' '\\''} $a] '}]]
     set rc [catch {exec sh -c "cd '$work' && $q > '$log' 2>&1; r=\$?; times > '$cpu'; exit \$r"} msg]
     spice::add_cpu $cpu
@@ -92,11 +110,11 @@ proc flow::build {work} {
 # (a netlist of ports, no cells): a few seconds, before any stage of the flow. Returns the timer's
 # set_timing_derate lines.
 proc flow::readback {work} {
-    variable root
+    variable root; variable sources
     set dir [file join $work settings]
     file mkdir $dir
     set ports [file join $dir ports.v]
-    set sources [lsort [glob -directory [file join $root rtl] *.sv]]
+    if {![llength $sources]} { error "flow: no sources of the logic" }
     set ys "read_slang --top adpll_ctrl [join $sources]\nhierarchy -top adpll_ctrl\nproc\ndelete t:*\nopt_clean -purge\nwrite_verilog -noattr $ports\n"
     set fh [open [file join $dir ports.ys] w]; puts -nonewline $fh $ys; close $fh
     flow::run $dir yosys [list yosys -q -s [file join $dir ports.ys]]
@@ -155,9 +173,10 @@ proc flow::derate_pct {lines} {
 # Figures of the report that flow/report.tcl writes: derate_pct from the derates as the
 # timer wrote them back (the least margin, early or late, over cell and net delays), worst setup
 # and hold slack (ns) at each corner, and the logic's power (mW) at each corner. Errors on a
-# missing corner, slack or power, a number that does not parse, or a delay kind left underated.
+# missing corner, slack or power (the typical corner's power too), a number that does not
+# parse, or a delay kind left underated.
 proc flow::parse_report {text} {
-    variable corners
+    variable corners; variable typical
     set d [dict create]
     set derates {}
     foreach line [split $text \n] {
@@ -181,10 +200,10 @@ proc flow::parse_report {text} {
         error "flow: report line '$line' does not parse"
     }
     dict set d derate_pct [flow::derate_pct $derates]
-    foreach c $corners {
-        foreach k [list setup_slack_${c}_ns hold_slack_${c}_ns logic_power_${c}_mw] {
-            if {![dict exists $d $k]} { error "flow: no $k in the report" }
-        }
+    set need [list logic_power_${typical}_mw]
+    foreach c $corners { lappend need setup_slack_${c}_ns hold_slack_${c}_ns logic_power_${c}_mw }
+    foreach k $need {
+        if {![dict exists $d $k]} { error "flow: no $k in the report" }
     }
     return $d
 }
@@ -195,9 +214,10 @@ proc flow::slurp {f} {
     return $t
 }
 
-proc flow::main {work} {
-    variable root; variable corners; variable derate_min
+proc flow::main {work {given {}}} {
+    variable root; variable corners; variable typical; variable derate_min
     if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} { error "flow: FLOW_HOME is not set" }
+    flow::use_sources $given
     file mkdir $work
     set work [file normalize $work]
     set t0 [clock milliseconds]
@@ -217,7 +237,8 @@ proc flow::main {work} {
     set rpt [file join [dict get $dirs reports] flow_report.txt]
     file delete -force $rpt
     flow::make $work [file join $work report.log] run \
-        [list RUN_SCRIPT=[file join $root flow report.tcl] RUN_LOG_NAME_STEM=flow_report FLOW_REPORT=$rpt]
+        [list RUN_SCRIPT=[file join $root flow report.tcl] RUN_LOG_NAME_STEM=flow_report FLOW_REPORT=$rpt \
+            "CORNERS=[join [concat $corners $typical]]"]
     set f [flow::parse_report [flow::slurp $rpt]]
     set viol [flow::parse_route [flow::slurp [file join [dict get $dirs logs] 5_2_route.log]]]
     puts "stages run: [join $ran]"
@@ -226,14 +247,22 @@ proc flow::main {work} {
     foreach c $corners {
         foreach k {setup hold} { spice::figure ${k}_slack_${c}_ns [dict get $f ${k}_slack_${c}_ns] }
     }
+    spice::figure logic_power_mw [dict get $f logic_power_${typical}_mw]
     foreach c $corners { spice::figure logic_power_${c}_mw [dict get $f logic_power_${c}_mw] }
     spice::report_cpu
     spice::figure wall_min [format %.2f [expr {([clock milliseconds] - $t0) / 60000.0}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set work [expr {[llength $::argv] ? [lindex $::argv 0] : [file join $flow::root build layout]}]
-    if {[catch {flow::main $work} msg]} {
+    # the work folder: the one given, signoff's run folder, or build/layout
+    if {[llength $::argv]} {
+        set work [lindex $::argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set work $::env(SIGNOFF_DIR)
+    } else {
+        set work [file join $flow::root build layout]
+    }
+    if {[catch {flow::main $work [lrange $::argv 1 end]} msg]} {
         puts stderr [expr {[string match flow:* $msg] ? $msg : "flow: $msg"}]
         exit 1
     }

@@ -9,11 +9,17 @@ export ADPLL_SDC = $(ADPLL_ROOT)/flow/constraints.sdc
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# the typical corner, added for the report's power alone (bench/flow.tcl)
+export TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)
 
 export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
+# a site of space each side of every cell: without it the router's pin access on the first
+# metal, run once in global and once in detailed routing, took minutes each
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # pins placed with the floorplan, so placement runs once, with them
 export IO_CONSTRAINTS    = $(ADPLL_ROOT)/flow/pins.tcl
 # wirelength-driven placement: timing-driven placement repeated the resizer's buffering in

@@ -1,11 +1,12 @@
 # report: the routed layout timed afresh at each corner, for bench/flow.tcl
-# run by the stock flow's `make run`; writes FLOW_REPORT: the derates as the timer holds them,
-# worst setup and hold slack (ns) and the logic's power (W) at each corner
+# run by the stock flow's `make run` with the corners of CORNERS; writes FLOW_REPORT: the
+# derates as the timer holds them, worst setup and hold slack (ns) and the logic's power (W) at
+# each corner
 source $::env(SCRIPTS_DIR)/util.tcl
 source $::env(SCRIPTS_DIR)/read_liberty.tcl
 read_db $::env(RESULTS_DIR)/5_route.odb
 
-# wires from the routed shapes (the platform's one rule set serves both corners)
+# wires from the routed shapes (the platform's one rule set serves every corner)
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 set spef [file join $::env(RESULTS_DIR) 5_route_flow.spef]

@@ -4,7 +4,8 @@ export DESIGN_NICKNAME    = adpll_ctrl
 export PLATFORM           = asap7
 export ASAP7_USE_VT       = LVT
 
-export VERILOG_FILES      = $(sort $(wildcard $(ADPLL_ROOT)/rtl/*.sv))
+# the bench names the sources (ADPLL_RTL); the project's logic by default
+export VERILOG_FILES      = $(if $(ADPLL_RTL),$(ADPLL_RTL),$(sort $(wildcard $(ADPLL_ROOT)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 
 # sums of products as carry-save trees with one adder each; no generic ABC pass before the

@@ -27,6 +27,7 @@ proc flow::make {work log targets {vars {}}} {
     if {[info exists ::fail_make]} { error "flow: make [join $targets] failed; see $log" }
     if {$targets eq "run"} {
         # the report step: the known report into FLOW_REPORT
+        set ::report_corners [lsearch -inline -glob $vars CORNERS=*]
         set rpt [lindex [lsearch -inline -glob $vars FLOW_REPORT=*] 0]
         set fh [open [string range $rpt 12 end] w]; puts -nonewline $fh [case flow_report.txt]; close $fh
         return
@@ -41,7 +42,7 @@ proc flow::make {work log targets {vars {}}} {
     # an intermediate step's database
     set fh [open [file join $res [expr {$stage eq "synth" ? "1_synth.odb" : "4_cts.odb"}]] w]; close $fh
 }
-proc restore {} { set flow::root $flow::saved_root; unset -nocomplain ::fail_make }
+proc restore {} { set flow::root $flow::saved_root; set flow::sources {}; unset -nocomplain ::fail_make }
 
 test build-fresh {every run builds both stages afresh, whatever an earlier run left} -setup {
     set d [makeDirectory buildproj]; stub_project $d
@@ -67,7 +68,7 @@ test build-prune {a finished stage leaves only the stages' products among the da
     lsort [lmap f [glob -directory [dict get [flow::dirs $w] results] *.odb] { file tail $f }]
 } -cleanup { restore; removeDirectory buildproj } -result 5_route.odb
 
-test main-figures {the bench prints every row's figure by the locked names, then its costs} -setup {
+test main-figures {the bench prints every row's figure by the locked names, the power at tt and both corners, then its costs; the report step gets the three corners} -setup {
     set d [makeDirectory mainproj]; stub_project $d
 } -body {
     set out [makeFile {} main.out]
@@ -82,8 +83,9 @@ test main-figures {the bench prints every row's figure by the locked names, then
     close $fh
     set fh [open $out]; set t [read $fh]; close $fh
     list $err [lmap l [split [string trim $t] \n] { expr {[regexp {^(\S+) = } $l -> k] ? $k : [continue]} }] \
-        [regexp -line {^derate_pct = 5.00$} $t] [regexp -line {^hold_slack_fast_ns = 0.0123$} $t]
-} -cleanup { restore; removeDirectory mainproj } -result {{} {router_violations derate_pct setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns logic_power_slow_mw logic_power_fast_mw cpu_min wall_min} 1 1}
+        [regexp -line {^derate_pct = 5.00$} $t] [regexp -line {^hold_slack_fast_ns = 0.0123$} $t] \
+        [regexp -line {^logic_power_mw = 2.100$} $t] $::report_corners
+} -cleanup { restore; removeDirectory mainproj } -result {{} {router_violations derate_pct setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns logic_power_mw logic_power_slow_mw logic_power_fast_mw cpu_min wall_min} 1 1 1 {CORNERS=slow fast typical}}
 test main-no-report {a report step that wrote nothing fails the bench} -setup {
     set d [makeDirectory mainproj]; stub_project $d
     rename flow::make flow::make_stub
@@ -119,6 +121,7 @@ test readback-committed {the committed SDC, read by the timer on the top's ports
     set d [makeDirectory rbwork]
 } -body {
     set flow::root $flow::saved_root
+    flow::use_sources {}
     flow::derate_pct [flow::readback_real $d]
 } -cleanup { restore; removeDirectory rbwork } -result 5.00
 test readback-fault {the layout fault's patch reads back as 0.5%, before any stage of the flow} -setup {
@@ -129,8 +132,75 @@ test readback-fault {the layout fault's patch reads back as 0.5%, before any sta
     exec patch -s -d $d -p1 < [file join $flow::saved_root tests faults flow_derate_typed.patch]
 } -body {
     set flow::root $d
+    flow::use_sources {}
     flow::derate_pct [flow::readback_real [file join $d work]]
 } -cleanup { restore; removeDirectory rbproj } -result 0.50
+
+test sources-default {no sources given: the project's rtl/*.sv, sorted, as full paths} -setup {
+    set d [makeDirectory srcproj]
+    file mkdir [file join $d rtl]
+    foreach f {b.sv a.sv c.v} { set fh [open [file join $d rtl $f] w]; close $fh }
+} -body {
+    set flow::root $d
+    lmap f [flow::use_sources {}] { string range $f [string length $d] end }
+} -cleanup { restore; removeDirectory srcproj } -result {/rtl/a.sv /rtl/b.sv}
+test sources-given {sources given replace the project's, in their order} -setup {
+    set d [makeDirectory srcproj]
+    file mkdir [file join $d rtl] [file join $d other]
+    foreach f {rtl/a.sv other/z.sv other/y.sv} { set fh [open [file join $d $f] w]; close $fh }
+} -body {
+    set flow::root $d
+    flow::use_sources [list [file join $d other z.sv] [file join $d other y.sv]]
+    lmap f $flow::sources { file tail $f }
+} -cleanup { restore; removeDirectory srcproj } -result {z.sv y.sv}
+test sources-missing {a source given that is not there fails} -setup {
+    set d [makeDirectory srcproj]
+} -body {
+    flow::use_sources [list [file join $d none.sv]]
+} -cleanup { restore; removeDirectory srcproj } -returnCodes error -match glob -result {*none.sv is missing*}
+test sources-none {a project without rtl sources fails} -setup {
+    set d [makeDirectory srcproj]
+} -body {
+    set flow::root $d
+    flow::use_sources {}
+} -cleanup { restore; removeDirectory srcproj } -returnCodes error -result {flow: no sources of the logic}
+test sources-readback-unset {the derate read-back with no sources chosen fails} -setup {
+    set d [makeDirectory srcproj]
+} -body {
+    flow::readback_real $d
+} -cleanup { restore; removeDirectory srcproj } -returnCodes error -result {flow: no sources of the logic}
+test sources-to-flow {the stock flow's make gets the sources, and the settings make them its VERILOG_FILES} -setup {
+    set d [makeDirectory srcproj]
+    file mkdir [file join $d rtl] [file join $d flowhome] [file join $d work]
+    foreach f {rtl/a.sv rtl/b.sv stand.sv} { set fh [open [file join $d $f] w]; close $fh }
+    # a stock flow that prints what the settings make of the sources
+    set fh [open [file join $d flowhome Makefile] w]
+    puts $fh "include \$(DESIGN_CONFIG)\nshow:\n\t@echo \"files \$(VERILOG_FILES)\""
+    close $fh
+    set saved_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : ""}]
+    set ::env(FLOW_HOME) [file join $d flowhome]
+    rename flow::make flow::make_stub
+    rename flow::make_real flow::make
+} -body {
+    # the project's settings; a project's sources or a stand-in
+    set out {}
+    foreach given [list {} [list [file join $d stand.sv]]] {
+        set flow::root $d
+        flow::use_sources $given
+        set flow::root $flow::saved_root
+        set log [file join $d work show.log]
+        flow::make [file join $d work] $log show
+        # make run from make adds its directory lines
+        set fh [open $log]; regexp -line {^files (.*)$} [read $fh] -> t; close $fh
+        lappend out [lmap f $t { string range $f [string length $d] end }]
+    }
+    set out
+} -cleanup {
+    rename flow::make flow::make_real
+    rename flow::make_stub flow::make
+    set ::env(FLOW_HOME) $saved_home
+    restore; removeDirectory srcproj
+} -result {{/rtl/a.sv /rtl/b.sv} /stand.sv}
 
 test route-known {the router's last count, after it finished} -body {
     flow::parse_route [case flow_route.log]
@@ -148,8 +218,11 @@ test route-missing {a log without a count fails} -body {
 test report-known {derate, slack at each corner and power in mW, as the report gives them} -body {
     set d [flow::parse_report [case flow_report.txt]]
     lmap k {derate_pct setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns
-        logic_power_slow_mw logic_power_fast_mw} { dict get $d $k }
-} -result {5.00 0.1234 0.0311 1.2345 0.0123 1.230 3.450}
+        logic_power_slow_mw logic_power_fast_mw logic_power_typical_mw} { dict get $d $k }
+} -result {5.00 0.1234 0.0311 1.2345 0.0123 1.230 3.450 2.100}
+test report-typical-missing {a report without the typical corner's power fails} -body {
+    flow::parse_report [join [lsearch -all -inline -not [split [case flow_report.txt] \n] {power typical *}] \n]
+} -returnCodes error -match glob -result {*no logic_power_typical_mw*}
 test report-derate-late {a late derate typed as 1.005 gives 0.5%, whatever the early one} -body {
     dict get [flow::parse_report [string map {"-late 1.0500" "-late 1.0050"} [case flow_report.txt]]] derate_pct
 } -result 0.50

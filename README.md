@@ -35,6 +35,8 @@ OpenVAF, Icarus 13, Yosys, tclsh 8.6, the ASAP7 kit at `$PDK_ROOT/asap7`, and `s
     make test               # tcltest (measurement, budget and run scripts) and the logic's Icarus tests
     make loop               # the 40-cycle run with every block on transistors, at tt (about an hour)
     make sta                # synthesis of the logic and static timing at the slow and fast corners
+    make flow               # the logic through the stock OpenROAD flow to a routed layout (bench flow)
+    make flow-image         # its picture, docs/logic_layout.png, after make flow
     make -j8 wireload       # every bench again with the wire loads doubled, after a whole run (docs/wireload.md)
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`; `.ci/run` does all of it
@@ -51,6 +53,6 @@ list, `signoff/pending`, which CI prints; SIGNOFF FAIL means that something not 
 ## Layout of the repository
 `spice/` one block a file · `rtl/` logic · `model/` Verilog-A DCO and the loop model's behaviour ·
 `bench/` bench scripts (Tcl, each writing plain ngspice decks) · `tcl/` measurement, budget and
-run library · `flow/` synthesis and timing script · `signoff/` configuration, locked limits copy, open list · `tests/`
+run library · `flow/` synthesis, timing and layout settings and scripts · `signoff/` configuration, locked limits copy, open list · `tests/`
 tcltest, `tests/rtl/` Icarus tests, `cases/`, `faults/` · `docs/` design notes, failure notes, review table,
 plots · `mk/` Makefile fragments · `.ci/run`.

@@ -56,6 +56,7 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | `logic_reset` | none | 0.06 | reset test in Icarus | < 1 |
 | fault `logic_gain_window` | none | 0.44 | reruns `logic` on the patched copy | faults 40 |
 | `flow` (synthesis and timing only) | slow and fast | 6.3 | `make sta`: Yosys 6.2 (16,632 cells), OpenSTA 0.1 | flow 15 |
+| `flow` (the stock flow to a routed layout, on a stand-in of 8,661 cells) | slow and fast | 18.46 | `make flow FLOW_RTL=...` outside the repository, 2 threads, 10.3 minutes of wall time: synthesis 0.2, floorplan to the repaired tree 1.4, global routing 0.7, detailed routing 15.5, report 0.4 | 15 |
 | `clocking` | tt / ss / ff | 2.74 / 2.67 / 3.16 | `signoff sim ... clocking`, final bench; now gated by the project's stretch rows, so signoff runs it | none |
 | `tdc` (one conversion a deck, four workers) | tt / ss / ff | 7.60 / 8.15 / 10.04 | `signoff sim ... tdc` on the equal launch merge, load average 7 to 12 | 8 a corner |
 | `tdc_mc` | tt | 50.05 | `signoff sim ... tdc_mc`, ten seeds, four workers, 20 minutes of wall time | 80 |
@@ -65,7 +66,8 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | fault `dcc_divider_value` | tt | 4.61 | bench `dcc` on the patched copy | faults 40 |
 | fault `dco_trk_fins` | ss | 9.27 | bench `jitter` on the patched copy | faults 40 |
 
-Not built yet, so not measured: the stock OpenROAD flow.
+Not measured yet: the stock flow on the logic of `rtl/` (96k cells today; it has not reached a
+routed layout).
 
 ## Budget
 
@@ -85,7 +87,7 @@ for it where that is the reason it runs over.
 | `loop` | 3, 2 workers | 90 | 228 (76 a corner) | 148.5 | 7.5 block measurements + 27 settling run + 15 ten cycles a corner: see below |
 | `logic`, `logic_reset` | 2 | 1 | 0.5 | 0.6 | as measured |
 | `clocking` | 3 | none | 8.6 | 8.6 | as measured |
-| `flow` | 1 | 15 | 6.3 (synthesis and timing only) | 15 | the plan's, for the stock flow |
+| `flow` | 1 | 15 | 18.5 (a stand-in of 8,661 cells) | 15 | the plan's; the stand-in is over it by the detailed router's passes (open, `flow`) |
 | faults | 3 (no layout is drawn) | 40 | 0.44 (one built) | 39.5 | `logic` 0.5, `dcc` at three corners 15, `model` at three corners 24 |
 | **total** | | **337** | **718** (the plan's figures for `jitter` and the stock flow) | **417** | |
 

@@ -1023,5 +1023,27 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   routing's pin access still running 14 minutes later (stopped).
 - Cause: the logic is 96k cells (3,094 flops, about 11,000 full adders, 6,400 half adders): the
   folded-gain multipliers and the dividers.
-- Fix: not made yet: the arithmetic needs to shrink (serial multipliers) before the flow can run
-  in CI (open, `flow`).
+- Fix: open (`adpll:spec:flow_routed`): the logic is being rewritten to at most 10,000 cells.
+- Stand-in: the flow was shaken out meanwhile on a throw-away logic outside the repository (`make
+  flow FLOW_RTL=...`): the same top and ports, 8,661 cells after synthesis (693 flops, two 17x24
+  multipliers, a 12-word register file). Its first run routed with no violation and every slack
+  positive, in 21.3 CPU-minutes and 11.6 of wall time at 2 threads: the detailed router 16.7
+  CPU-minutes, of which its pin access 2.4, and global routing 2.7, nearly all its pin access.
+- Settings: a site of space each side of every cell (`CELL_PAD_IN_SITES_*_PLACEMENT = 1`) cut each
+  pin access from 2.3 CPU-minutes to 10 seconds, every row still met (the bench's cost by stage:
+  `docs/budget.md`). Tried on the same netlist, with every violation routed away, and not kept: 65%
+  utilisation (a smaller die; the router's passes cost the same, 9% more in all), M5 as the top
+  routing layer (more violations, 1.4 CPU-minutes more), rail vias on M1-M2 at a 0.54 µm pitch in
+  place of the full arrays (3% less), a global routing layer adjustment of 0.5 for 0.25 (no
+  change), two sites of space (3.4 CPU-minutes more), full adders left to ABC (12.0k cells for
+  8.7k, not routed). What remains is the detailed router's first two passes over every net, 4.8 and 5.8
+  CPU-minutes, more than half of each in setting up its windows (shapes and markers) rather than
+  searching; they did not shrink with the die.
+
+### The power table read a figure the flow bench did not print
+- Seen: the datasheet's power table (`tcl/results.tcl`) reads `flow.logic_power_mw` at tt, and
+  bench `flow` printed only `logic_power_slow_mw` and `logic_power_fast_mw`, so the first run
+  with the bench in the configuration would have stopped the table's generation.
+- Cause: the flow times the slow and the fast corner only; nothing gave a power at tt.
+- Fix: the report step loads the kit's typical views (TT, 0.70 V, 25 °C) as a third corner for
+  power alone, and the bench prints that as `logic_power_mw`.

@@ -1,17 +1,22 @@
 # Logic layout
 
 The loop logic (`rtl/`, top `adpll_ctrl`) goes through the kit's stock OpenROAD flow (ORFS,
-platform asap7, LVT cells) to a routed layout by one script, `bench/flow.tcl` (`make flow`, and
-later the signoff command bench `flow`, once the logic is small enough to route beside the other
-benches: `signoff/pending`). The script drives the flow's own stages with the project's
-settings (`flow/synth.mk`, `flow/config.mk`), then times the routed layout afresh
-(`flow/report.tcl`): wires extracted from the routed shapes, the committed SDC
-(`flow/constraints.sdc`) read after the tree, the slow and the fast corner in one session. Its
-figures (router violations, the derate read back from the timer, worst setup and hold slack at
-both corners, the logic's power at both corners, CPU and wall time) will stand in the datasheet's
-results table; no run has reached a routed layout yet (`docs/failures.md`, "The stock flow does
-not fit beside the benches"). `make flow-image` draws the routed layout into `docs/logic_layout.png` (OpenROAD's own
-view, 800 px, eight colours).
+platform asap7, LVT cells) to a routed layout by one script, `bench/flow.tcl`: the signoff
+command bench `flow` (no corners; its rows at one corner), and `make flow` while designing. The
+script drives the flow's own stages with the project's settings (`flow/synth.mk`,
+`flow/config.mk`), then times the routed layout afresh (`flow/report.tcl`): wires extracted from
+the routed shapes, the committed SDC (`flow/constraints.sdc`) read after the tree, the slow and
+the fast corner in one session, with the typical corner added for power. Its figures (router
+violations, the derate read back from the timer, worst setup and hold slack at both corners, the
+logic's power at the typical corner and at both timed corners, CPU and wall time) stand in the
+datasheet's results and power tables. `make flow-image` draws the routed layout into
+`docs/logic_layout.png` (OpenROAD's own view, 800 px, eight colours).
+
+The sources are `rtl/*.sv` unless named: `make flow FLOW_RTL="a.sv b.sv"` (or
+`tclsh bench/flow.tcl WORK a.sv b.sv`) puts other sources with the same top and ports through
+the same script, settings and report. The flow has so far routed only such a stand-in, outside
+the repository; the logic of `rtl/` has not reached a routed layout (`docs/failures.md`, "The
+stock flow does not fit beside the benches"), so the flow's rows stay in `signoff/pending`.
 
 ## Stages
 
@@ -20,10 +25,13 @@ view, 800 px, eight colours).
 | derate check | Yosys reads the RTL and keeps the top's ports alone; OpenSTA reads the SDC on them and writes back the derates it holds | the derate, in seconds; below the specification's 5% the bench prints it and stops |
 | synthesis | Yosys (read_slang, carry-save trees), ABC onto the slow corner's cells | canonical RTLIL, netlist |
 | layout | netlist database, floorplan with the pin plan, placement, clock tree, repair after the tree, global routing with repair, detailed routing, fill | routed database and its SDC |
-| report | `flow/report.tcl` in the flow's environment: extraction, the SDC, worst slack and power at each corner | the report the bench reads |
+| report | `flow/report.tcl` in the flow's environment: extraction, the SDC, worst slack and power at each corner (slow, fast, and typical for power) | the report the bench reads |
 
-Every run starts from an empty work folder (`build/layout`): benches share no results. The
-intermediate databases are deleted as each stage ends (50 MB each on this logic).
+Every run starts from an empty work folder (signoff's run folder, or `build/layout` from make):
+benches share no results. The intermediate databases are deleted as each stage ends (50 MB each
+on the 96k-cell logic). The detailed router sets the bench's cost: its first two passes reroute
+every net, and no setting tried made them cheaper (`docs/failures.md`, "The stock flow does not
+fit beside the benches"); its cost is in `docs/budget.md`.
 
 ## Settings
 
@@ -33,8 +41,11 @@ intermediate databases are deleted as each stage ends (50 MB each on this logic)
 | synthesis corner | `CORNER = WC` (SS, 0.63 V, 100 °C) | the flow's default is the fast corner |
 | synthesis | `SYNTH_ARGS = -arith_tree -noabc` | sums of products as carry-save trees with one adder each; no generic ABC pass ahead of the mapping one |
 | mapping | `ABC_AREA = 1`, `ABC_CLOCK_PERIOD_IN_PS = 3700` | the area script, the layout's repair sizing what needs it; the target in the settings, so that an SDC change keeps the netlist |
+| sources | `VERILOG_FILES = $(ADPLL_RTL)`, which the bench sets (`rtl/*.sv` unless named) | a stand-in goes through the same settings |
 | corners | `CORNERS = slow fast`, `SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)` | repair and timing at both corners |
+| power corner | `TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)`, added to `CORNERS` in the report step alone | the power table is at tt (the kit's TT views: 0.70 V, 25 °C) |
 | floorplan | utilisation 50%, aspect 1, 2 µm margin, placement density 0.60 | routes on M2 to M7 without congestion repair |
+| cell spacing | `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1` | the routers' pin access on M1, run in global and again in detailed routing, is cheap when no two cells' pins abut |
 | pins | `IO_CONSTRAINTS = flow/pins.tcl` | TDC code and DCO count on the left, bank codes on the right, bus at the bottom, the rest on top; placed with the floorplan, so placement runs once |
 | placement | `GPL_TIMING_DRIVEN = 0` | wirelength-driven; the repairs after the tree and after global routing time the placed wires |
 | repair margins | `SETUP_SLACK_MARGIN = 20`, `HOLD_SLACK_MARGIN = 20` (ps) | repaired on estimated wires, so that the extracted wires keep both above zero |
@@ -55,8 +66,17 @@ mean of the corner where it binds, setup from the slow corner's and hold from th
 The power manager's request toggle and word are asynchronous to REF and enter a two-flop
 synchroniser: they have no hold check.
 
+## Power
+
+The power is OpenSTA's vectorless estimate on the extracted wires at 250 MHz: primary inputs
+toggle 0.1 times a cycle, register outputs once, and the rates are propagated through the gates
+without glitch filtering. Through the XOR trees of a multiplier the propagated rates grow far
+past what the logic does: on the stand-in the mean gate output came to about 12 toggles a cycle.
+The figure is an upper bound, not a workload's power (open, `flow_power_activity`).
+
 ## Fault
 
-`tests/faults/flow_derate_typed.patch` types the late derate as 1.005. The derate check reads it
-back from the timer as 0.5%, prints `derate_pct` and stops before synthesis, so `flow_derate`
-fails on its figure within seconds.
+`tests/faults/flow_derate_typed.patch` (the configuration's [[fault]] `flow_derate_typed`) types
+the late derate as 1.005. The derate check reads it back from the timer as 0.5%, prints
+`derate_pct` and stops before synthesis, so `flow_derate` fails on its figure within seconds. The
+fault counts once `flow_derate` passes on the logic without it (`signoff/pending`).
