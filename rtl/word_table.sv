@@ -112,7 +112,7 @@ module word_table (
   logic [8:0][5:0]  e_band;
   logic [8:0][4:0]  e_acq;
   logic [8:0][23:0] e_s;               // I N, Q16.8
-  logic [3:0]  w, j;
+  logic [3:0]  w, j, ji;              // the word in use, the pass's entry, the idle copy's entry
   logic [5:0]  tmr;
   logic        base;
   logic signed [27:0] u;               // in hand: an integrator (Q12.16; 31 acquisition steps beyond
@@ -122,6 +122,30 @@ module word_table (
   logic [4:0]  acq_t;
   logic signed [31:0] r16, u32;        // ratio, Q.16; u
   logic signed [55:0] m_kw;            // k(N) before its rounding
+
+  // one write port and one read port: the idle copy (an entry a cycle), a fill, a refresh, a pass
+  logic        we_s, we_b, we_a;
+  logic [3:0]  wi, ri;
+  logic [23:0] ws;
+  logic [5:0]  wb;
+  logic [4:0]  wa;
+  logic signed [23:0] rs, s_fill, s_pass;
+  assign ri = (job == R_PASS) ? j : w;
+  assign s_fill = sat24(m_p >>> 8);
+  assign s_pass = sat24(56'(rs) + 56'(t));
+  assign rs = signed'(e_s[ri]);
+  always_comb begin
+    we_s = 1'b0; we_b = 1'b0; we_a = 1'b0; wi = w; ws = '0; wb = fill_band; wa = fill_acq;
+    if (init) begin
+      we_s = 1'b1; we_b = 1'b1; we_a = 1'b1; wi = ji; wb = ini_band[ji]; wa = ini_acq[ji];
+      ws = 24'(10'(ini_trk[ji]) * 10'(5'd8 + 5'(ji))) <<< 8;
+    end else case (job)
+      F_S:    if (m_done) begin we_s = 1'b1; we_b = 1'b1; we_a = 1'b1; ws = s_fill; end
+      R_G:    begin we_s = 1'b1; we_a = 1'b1; wa = acq_t; ws = 24'(u); end
+      R_PASS: if (j != w) begin we_s = 1'b1; wi = j; ws = s_pass; end
+      default: ;
+    endcase
+  end
 
   assign r16  = 32'(ratio) <<< 8;
   assign u32  = 32'(u);
@@ -153,7 +177,7 @@ module word_table (
       F_I:    begin m_a = 32'(kw); m_b = fill_facc; m_np = 3'd6; end
       F_S:    begin m_a = 32'(u); m_b = 24'(n_cur); m_np = 3'd2; end
       Z_P:    begin m_a = 32'(z_k); m_b = z_facc; m_np = 3'd6; end
-      L_P:    begin m_a = 32'(signed'(e_s[w])); m_b = 24'(recip(w)); m_np = 3'd5; end
+      L_P:    begin m_a = 32'(rs); m_b = 24'(recip(w)); m_np = 3'd5; end
       R_A:    begin m_a = 32'(ratio); m_b = 24'(da); m_np = 3'd2; end
       R_N:    begin m_a = 32'(t); m_b = 24'(n_cur); m_np = 3'd2; end
       R_S:    begin m_a = cur_int; m_b = 24'(n_cur); m_np = 3'd2; end
@@ -167,8 +191,7 @@ module word_table (
       g_n <= '0; g_fcw <= '0; g_k <= '0; g_tref <= '0; g_alpha <= '0; g_rho <= '0; g_kcf <= '0; kci <= '0;
       g_valid <= 1'b0; g_ok_r <= 1'b0; inv_valid <= 1'b0; kw <= '0; kp0 <= '0; ki0 <= '0;
       inv_tdco <= '0; kp <= '0; ki <= '0; kc <= '0; ic <= '0;
-      e_band <= {9{6'd32}}; e_acq <= {9{5'd16}}; e_s <= '0;
-      tmr <= '0; base <= 1'b1; j <= '0; u <= '0; t <= '0; da <= '0; acq_t <= '0;
+      tmr <= '0; base <= 1'b1; j <= '0; ji <= '0; u <= '0; t <= '0; da <= '0; acq_t <= '0;
       fill_done <= 1'b0; z_done <= 1'b0; load_done <= 1'b0;
     end else begin
       m_start <= 1'b0; fill_done <= 1'b0; z_done <= 1'b0; load_done <= 1'b0;
@@ -181,10 +204,7 @@ module word_table (
       if (!gear || fresh) begin ki <= (|ki0[24:20]) ? 20'hfffff : ki0[19:0]; ic <= '0; end
       else if (ic != gear_is) begin ki <= ki[19] ? 20'hfffff : {ki[18:0], 1'b0}; ic <= ic + 4'd1; end
       if (init) begin
-        for (int i = 0; i < 9; i++) begin
-          e_band[i] <= ini_band[i]; e_acq[i] <= ini_acq[i];
-          e_s[i] <= 24'(10'(ini_trk[i]) * 10'(8 + i)) <<< 8;
-        end
+        ji <= (ji == 4'd8) ? 4'd0 : ji + 4'd1;
         base <= 1'b1;
       end
       // refresh timer
@@ -236,7 +256,6 @@ module word_table (
           u <= sat28((m_p >>> 8) + 56'sd1048576); job <= F_S; m_start <= 1'b1;
         end
         F_S: if (m_done) begin
-          e_band[w] <= fill_band; e_acq[w] <= fill_acq; e_s[w] <= sat24(m_p >>> 8);
           fill_done <= 1'b1; job <= J_IDLE;
         end
         Z_P: if (m_done) begin
@@ -261,14 +280,12 @@ module word_table (
         R_N: if (m_done) begin t <= 29'(m_p); job <= R_S; m_start <= 1'b1; end
         R_S: if (m_done) begin u <= 28'(sat24(m_p >>> 8)); job <= R_G; end
         R_G: begin
-          t <= 29'(u) + t - 29'(signed'(e_s[w]));
-          e_acq[w] <= acq_t; e_s[w] <= 24'(u);
+          t <= 29'(u) + t - 29'(rs);
           base <= 1'b0;
           if (base) job <= J_IDLE;
           else begin job <= R_PASS; j <= '0; end
         end
         R_PASS: begin
-          if (j != w) e_s[j] <= sat24(56'(signed'(e_s[j])) + 56'(t));
           if (j == 4'd8) job <= J_IDLE;
           j <= j + 4'd1;
         end
@@ -276,6 +293,16 @@ module word_table (
       endcase
       // idle: every table job dropped (the gains go on)
       if (init && job >= F_I && job != Z_P) job <= J_IDLE;
+    end
+  end
+  // the table: band, acquisition code and s of each word, through the one write port
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e_band <= {9{6'd32}}; e_acq <= {9{5'd16}}; e_s <= '0;
+    end else begin
+      if (we_s) e_s[wi] <= ws;
+      if (we_b) e_band[wi] <= wb;
+      if (we_a) e_acq[wi] <= wa;
     end
   end
 endmodule

@@ -82,7 +82,7 @@ module tb_word_table;
     e = kr * 256.0 / 121.0;
     check("k-11", near($itor(dut.kw) / 256.0, e, 0.004), $sformatf("k(11) %f, expected %f", $itor(dut.kw) / 256.0, e));
     // entries from the registers (idle), read back through loads
-    init = 1; fall(); init = 0;
+    init = 1; repeat (9) fall(); init = 0;
     begin
       bit ok; ok = 1;
       for (int w = 8; w <= 16; w++) begin
