@@ -18,7 +18,11 @@ Xx4 vss vdd c4 t4 d4 XOR2xp5_ASAP7_75t_L
 * capture enable and gated capture clock
 * gck: one low-phase pulse, capture on the first falling edge after rrd
 Xr2 vdd vss ck rrd r2 r2b tspc_dff
-Xen vss vdd rrd r2b enb NAND2xp5_ASAP7_75t_L
+* rrd on the upper device (pin B, next to enb): r2b holds the stack node at ground when rrd
+* rises. On the lower device rrd's ff edge pulled that node, with no junction capacitance in the
+* kit's cell, from 0.63 V within one 3 ps step, and the loop deck's Newton iterates diverged
+* (design failures, "The ff ten-cycle run stopped when rrd hit the capture enable's stack node").
+Xen vss vdd r2b rrd enb NAND2xp5_ASAP7_75t_L
 Xgk vss vdd ck enb gck NOR2xp33_ASAP7_75t_L
 * capture register
 Xq0 vdd vss gck c0 q0 q0b tspc_dff

@@ -50,6 +50,7 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | `loop` (first form, 40 cycles all transistors) | tt / ss / ff | 63.9 / 61.1 / stopped | CI run of the first loop | now `make loop` |
 | `loop` | tt | 67.41 | `signoff sim ... loop --corner tt`: block measurements 8.09, settling run 30.14 (170 ns at 4.81 ps), ten cycles 29.17 (pre-run 13.1 ns and main run 59.4 ns at 3 ps), 35.4 minutes of wall time | 30 a corner |
 | `loop` | ss | 66.07 | the same at ss: 9.47 + 24.21 (settling run at 7.05 ps, a fifth of the TDC's stage delay) + 32.38, machine shared | 30 a corner |
+| `loop` | ff / ss / tt | 33.56 / 25.76 / 32.07 | `signoff sim ... loop`, one corner at a time on a machine shared with other runs (load 2 to 5), after the capture enable's input swap (design failures, "The ff ten-cycle run stopped when rrd hit the capture enable's stack node"): block measurements 2.90 / 3.08 / 3.34, settling run 15.42 / 8.32 / 12.69, ten cycles 15.24 / 13.31 / 16.03, codes at word 8 1.05 (ss); on dd0d212, before it, 20.39 (ff, stopped at 11.60 ns) / 24.36 / 32.81 | 30 a corner |
 | `loop_full` (`make loop`) | tt | 88.52 | 40 cycles on transistors, block measurements 7.65 | none (outside CI) |
 | `model` | ss | 8.25 | DCO characterisation 3.77, TDC characterisation 3.55, model run 0.93 (cold start and four 0.3 UI steps, 2600 REF cycles) | 8 a corner |
 | `logic` | none | 0.44 | 15 cases in Icarus around the model's behaviour | < 1 |

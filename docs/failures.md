@@ -761,9 +761,54 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   shunt and the tolerance. The accuracy (tolerance, ceiling) is unchanged.
 - Seen again: the ff ten-cycle run on the logic with the frequency-change sequence (CI run of
   0cba55f) stopped at 11.60 ns, and the same run on 8d12e9b with the wire load doubled at
-  11.37 ns, each just after the first REF edge, "cause unrecorded", under the sparse solver.
-  Open: a robust setting for the ff transistor decks (scratch decks with a 2 ps ceiling, gear
-  order 1, a looser relative tolerance and a tighter truncation tolerance, cut at 16 ns).
+  11.37 ns, each just after the first REF edge, "cause unrecorded", under the sparse solver. Cause
+  and fix: the next note. The stop at 31.63 ns, 0.28 ns after a REF edge, is where rrd rises and
+  fits that cause; the solver change is kept, and that deck was not rerun.
+
+### The ff ten-cycle run stopped when rrd hit the capture enable's stack node
+- Seen: `signoff sim signoff/adpll.toml loop --corner ff` on dd0d212 (schematic): the ten-cycle
+  main run stopped at 11.6005 ns on "timestep too small ... cause unrecorded", after 3 ps steps
+  all the way from 0.23 ns; the step was then cut eightfold from 3 ps to 3.75e-24 s. At that
+  instant rrd was rising (0.07 to 0.31 V in the last step), 0.36 ns after REF's first edge, with
+  ring tap 4 falling into its coarse arbiter. Under `set ngdebug` ngspice reported the solution
+  as NaN (at ref_in, the first node it tests) in the smaller steps. An iteration limit of 100
+  changed nothing: ngspice 45 takes at least 100 Newton iterations a point whatever itl4 says.
+- Probe: the same deck cut at 11.62 ns, with the BSIM-CMG library behind a wrapper that prints
+  each device's terminal voltages at every Newton iteration. In the failing 3 ps step the first
+  device off the rails was in the counter's capture enable, the kit NAND2xp5 `xcnt.xen`: its stack
+  node (between its two nmos) went from 0.635 V to -0.544 V at the second iteration, then to
+  +2.71 and -10.7 V; enb, gck, the flop r2, rrd and the TDC's RRD buffer followed, to about 1e9 V
+  and NaN, and the smaller steps met the same NaN. In the ff pre-run, which finished, the
+  same node's iterates reached +338 V and -25 V at the second rrd edge (15.36 ns) and came back:
+  the hazard stands at every rrd edge at ff, and whether Newton returns is chance. That is why a
+  2 ps ceiling, gear order 1, a looser reltol, trtol 1 and the sparse solver each ran past one
+  stop and a later deck stopped at another.
+- Cause: rrd drove the NAND's lower device. While the counter waits, r2b is high, the upper
+  device is on and the stack node charges to 0.63 V from enb; the kit's extracted cell has no
+  junction areas, so the node holds only about 0.04 fF of coupling. rrd's ff edge turns the lower
+  device on within one 3 ps step, and the node's 0.6 V fall, linearised with that device in
+  saturation, overshoots below ground and diverges (the compiled BSIM-CMG has no voltage
+  limiting).
+- Fix: rrd on the NAND's upper device (pin B, next to enb), r2b on the lower (`dco_count`). The
+  logic is the same, and the late input now sits next to the output. r2b holds the stack node at
+  ground when rrd rises, so rrd's edge discharges only enb, a loaded node; the stack node now
+  falls when r2b rises after rrd has fallen, from the flop's slower edge, away from the strobe.
+  With the wrapper on the same ff decks: in the pre-run and in the whole ten-cycle main run (11
+  rrd edges, 59.5 ns) every device's iterates stay within 0.6 V of the rails (the kit XOR and AND
+  cells of the next-state logic and the flops; the NAND within 0.38 V), against 338 V; the main
+  run ran whole. The transient's cost is unchanged (ff pre-run: 5734 points either way, 22,534
+  Newton iterations against 22,590).
+- Bench loop run alone at ff, ss and tt on dd0d212 with the swap (`signoff sim`, schematic): every
+  loop row met at the corners it is held at, ff whole again (costs: the CPU budget, "Measured
+  costs"). Against the same bench on dd0d212 at ss and tt, every REF cycle's log line (phase
+  error, tracking code, count, TDC code) is the same, but for tt's first conversion, before the
+  re-zero (one fine code); the retimer's delay moved 0.16 ps (tt) and 0.18 ps (ss), the TDC's
+  input by 0.2 ps, the ten-cycle decks' Newton iterations by under 0.05%, with the same time
+  points. Bench clocking at each corner: no count or retimer error, the retimer's clock-to-q
+  within 0.1 ps of the CI run of 8d12e9b. Not rerun: bench dco's count run from the real DCO, on
+  the same counter. KLU ran the fixed ff pre-run deck with the same iterations and CPU as the
+  sparse solver, which is kept. With the wire load doubled (`--at cw=0.3e-15`), where 8d12e9b had
+  stopped at 11.37 ns, the ff bench ran whole too, every loop row held at ff met.
 
 ### The ten-cycle run's pre-run found the ring still starting at ss
 - Seen: CI run, bench loop at ss: "the ring's period moved 7285 ppm within 2 ns before 6 ns: still

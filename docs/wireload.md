@@ -197,8 +197,11 @@ with the same decks, and comments). The caption's commit is that of the tree tha
 - The loop rows at ff have no 0.3 fF figure: the ten transistor cycles stopped on "timestep too
   small" at 11.37 ns, just after the first REF edge, under the sparse solver (`docs/failures.md`,
   "The ff ten-cycle run stopped on a counter flop's floating node"); the settling run of the same
-  bench locked (20 cycles, 33.0 ppm), but the bench exits on the failed run, so signoff takes
-  none of its figures.
+  bench locked (20 cycles, 33.0 ppm), but the bench exits on the failed run, so signoff takes none
+  of its figures. Cause and fix: design failures, "The ff ten-cycle run stopped when rrd hit the
+  capture enable's stack node". With the fix, bench loop at ff at 0.3 fF (`signoff sim ... loop
+  --corner ff --at cw=0.3e-15` on dd0d212 with the fix, schematic) ran whole with every loop row
+  held at ff met; the table above is not redrawn from that run.
 - The TDC characterisation now places its conversions from a probe of the ring, so the model and
   loop benches run at 0.3 fF (they could not before); the loop's bandwidth, settling and frequency
   rows stay met and move by under a third of their margins, the peaking by up to half of its
