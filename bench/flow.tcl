@@ -10,8 +10,8 @@ if {[info commands ::spice::add_cpu] eq ""} {
 
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # OpenROAD's threads: the bench runs beside the others
-    variable threads 2
+    # OpenROAD's threads: the detailed router sets the bench's time
+    variable threads 4
     # stages: name and the flow's targets
     variable stages {
         synth  @yosys

@@ -8,9 +8,11 @@ export ASAP7_USE_VT       = LVT
 export VERILOG_FILES      = $(if $(ADPLL_RTL),$(ADPLL_RTL),$(sort $(wildcard $(ADPLL_ROOT)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 
-# sums of products as carry-save trees with one adder each; no generic ABC pass before the
-# mapping one (on this logic it ran over 13 minutes and was stopped)
-export SYNTH_ARGS = -arith_tree -noabc
+# products as radix-4 Booth trees; no full-adder map: the platform's maps every adder onto a
+# ripple chain of FA cells (the one-cycle path then missed by 837 ps after the tree), where the
+# flow's own carry unit is a Kogge-Stone tree
+export SYNTH_ARGS = -booth
+export ADDER_MAP_FILE =
 
 # the platform's area script maps this logic in about a minute; the layout's repair sizes the
 # paths that need it

@@ -39,7 +39,7 @@ fit beside the benches"); its cost is in `docs/budget.md`.
 |---|---|---|
 | cells | `ASAP7_USE_VT = LVT` | the IP's cells |
 | synthesis corner | `CORNER = WC` (SS, 0.63 V, 100 °C) | the flow's default is the fast corner |
-| synthesis | `SYNTH_ARGS = -arith_tree -noabc` | sums of products as carry-save trees with one adder each; no generic ABC pass ahead of the mapping one |
+| synthesis | `SYNTH_ARGS = -booth`, `ADDER_MAP_FILE` empty | products as radix-4 Booth trees and adders on the flow's Kogge-Stone carry unit; the platform's full-adder map would make every adder a ripple chain of FA cells (`docs/failures.md`) |
 | mapping | `ABC_AREA = 1`, `ABC_CLOCK_PERIOD_IN_PS = 3700` | the area script, the layout's repair sizing what needs it; the target in the settings, so that an SDC change keeps the netlist |
 | sources | `VERILOG_FILES = $(ADPLL_RTL)`, which the bench sets (`rtl/*.sv` unless named) | a stand-in goes through the same settings |
 | corners | `CORNERS = slow fast`, `SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)`, `FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)` | repair and timing at both corners |
