@@ -60,49 +60,40 @@ proc sta::unpack_libs {dir {corner ss}} {
 }
 
 # Yosys script: read with slang, generic synthesis (products as radix-4 Booth trees, adders as
-# Han-Carlson prefix trees), flops then gates onto the kit's cells.
-proc sta::yosys_script {sources libs netlist constr} {
-    variable dont_use; variable abc_delay_ps
-    set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
-    set seq [lsearch -inline -glob $libs *SEQ*]
-    set libargs [join [lmap l $libs {string cat "-liberty " $l}]]
-    return [join [list \
-        {*}[lmap l $libs {string cat "read_liberty -lib -ignore_miss_dir -setattr blackbox " $l}] \
-        "read_slang --top adpll_ctrl [join $sources]" \
-        "hierarchy -check -top adpll_ctrl" \
-        "synth -top adpll_ctrl -flatten -booth -run :fine" \
-        "techmap -map +/techmap.v -map +/choices/han-carlson.v" \
-        "synth -top adpll_ctrl -run fine:" \
-        "dfflibmap -liberty $seq $du" \
-        "opt" \
-        "abc -D $abc_delay_ps -constr $constr $libargs $du" \
-        "hilomap -singleton -hicell TIEHIx1_ASAP7_75t_L H -locell TIELOx1_ASAP7_75t_L L" \
-        "setundef -zero" \
-        "opt_clean" \
-        "check -assert" \
-        "stat $libargs" \
-        "write_verilog -noattr -noexpr -nohex -nodec $netlist"] \n]\n
-}
-
-# Yosys script for the cells of each module: the same synthesis with the hierarchy kept and
-# ABC mapping for area, one stat a module.
-proc sta::module_script {sources libs} {
+# Han-Carlson prefix trees), flops then gates onto the kit's cells. With `flat` 0 the hierarchy
+# is kept; `map` is the ABC line's own arguments, `tail` the lines after the mapping.
+proc sta::synth_lines {sources libs flat map tail} {
     variable dont_use
     set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
     set seq [lsearch -inline -glob $libs *SEQ*]
     set libargs [join [lmap l $libs {string cat "-liberty " $l}]]
     return [join [list \
         {*}[lmap l $libs {string cat "read_liberty -lib -ignore_miss_dir -setattr blackbox " $l}] \
-        "read_slang --keep-hierarchy --top adpll_ctrl [join $sources]" \
+        "read_slang [expr {$flat ? "" : "--keep-hierarchy "}]--top adpll_ctrl [join $sources]" \
         "hierarchy -check -top adpll_ctrl" \
-        "synth -top adpll_ctrl -booth -run :fine" \
+        "synth -top adpll_ctrl [expr {$flat ? "-flatten " : ""}]-booth -run :fine" \
         "techmap -map +/techmap.v -map +/choices/han-carlson.v" \
         "synth -top adpll_ctrl -run fine:" \
         "dfflibmap -liberty $seq $du" \
         "opt" \
-        "abc $libargs $du" \
-        "opt_clean" \
+        "abc [string trim "$map $libargs $du"]" \
+        {*}$tail \
         "stat $libargs"] \n]\n
+}
+
+# The timing run's script: flat, ABC with the delay target and the load model, the netlist out.
+proc sta::yosys_script {sources libs netlist constr} {
+    variable abc_delay_ps
+    set s [sta::synth_lines $sources $libs 1 "-D $abc_delay_ps -constr $constr" [list \
+        "hilomap -singleton -hicell TIEHIx1_ASAP7_75t_L H -locell TIELOx1_ASAP7_75t_L L" \
+        "setundef -zero" "opt_clean" "check -assert"]]
+    return "${s}write_verilog -noattr -noexpr -nohex -nodec $netlist\n"
+}
+
+# Yosys script for the cells of each module: the same synthesis with the hierarchy kept and
+# ABC mapping for area, one stat a module.
+proc sta::module_script {sources libs} {
+    return [sta::synth_lines $sources $libs 0 "" [list "opt_clean"]]
 }
 
 # Cells of each module from a Yosys log's per-module stats (the module's own cells, its

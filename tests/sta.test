@@ -54,6 +54,13 @@ test modules-missing {a log without a module's count fails} -body {
     sta::parse_modules "=== pi_filter ===\n   no statistics\n"
 } -returnCodes error -match glob -result {*no module's cell count*}
 
+test script-modules {the per-module script keeps the hierarchy and maps for area, with no netlist} -body {
+    set s [sta::module_script {rtl/a.sv} {/l/AO_SS.lib /l/SEQ_SS.lib}]
+    list [regexp -line {^read_slang --keep-hierarchy --top adpll_ctrl rtl/a.sv$} $s] \
+        [regexp -line {^synth -top adpll_ctrl -booth -run :fine$} $s] [regexp -- {-flatten|-D |write_verilog} $s] \
+        [regexp -line {^stat -liberty /l/AO_SS.lib -liberty /l/SEQ_SS.lib$} $s]
+} -result {1 1 0 1}
+
 test script-constr {ABC's load model: the platform's driver cell and load, one line each} -body {
     split [string trim $sta::abc_constr] \n
 } -result {{set_driving_cell BUFx2_ASAP7_75t_L} {set_load 3.898}}
