@@ -10,8 +10,9 @@ if {[info commands ::spice::add_cpu] eq ""} {
 
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # OpenROAD's threads: the detailed router sets the bench's time
-    variable threads 4
+    # OpenROAD's threads: the detailed router sets the bench's time; it takes every core the
+    # benches beside it leave (8 at most)
+    variable threads [expr {min(8, [exec nproc])}]
     # stages: name and the flow's targets
     variable stages {
         synth  @yosys

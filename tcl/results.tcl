@@ -21,7 +21,7 @@ namespace eval results {
         {"retimer and integer counter" "4 GHz" clocking counter_power_mw}
         {"TDC" "one conversion a REF period, fine mode" tdc power_mw}
         {"output path and duty corrector" "4 GHz, 50% input, 50 fF spine" dcc power_mw}
-        {"logic" "250 MHz, the flow's power report" flow logic_power_mw}
+        {"logic" "250 MHz, the flow's vectorless bound (every register output toggling each cycle, propagated): not a workload's power" flow logic_power_mw}
     }
 }
 

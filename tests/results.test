@@ -185,6 +185,6 @@ test power-table-garbled {the power table fails on a garbled figure (a source on
 test power-table-rows {one row a source, an absent bench "not run"} -body {
     set t [split [results::power_table $PW] \n]
     list [llength $t] [lindex $t 2] [lindex $t end]
-} -result [list 8 {| DCO ring and its bias | 4 GHz codes, settled | `dco` (`power_mw`), schematic | 1.1388 |} "| logic | 250 MHz, the flow's power report | `flow`: not run | \u2014 |"]
+} -result [list 8 {| DCO ring and its bias | 4 GHz codes, settled | `dco` (`power_mw`), schematic | 1.1388 |} "| logic | 250 MHz, the flow's vectorless bound (every register output toggling each cycle, propagated): not a workload's power | `flow`: not run | \u2014 |"]
 
 cleanupTests
