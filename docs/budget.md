@@ -15,6 +15,16 @@ plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 co
 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
 time); the CI run's own figures stand in the datasheet's generated results table.
 
+The CI run of commit d68ecae (`.ci/run` on a clean clone, idle machine) took 59.4 minutes
+(3562 s) with the stock flow in it: every transistor and model bench had ended 42 minutes in, and
+the flow's bench (four router threads, niced) ran to 56 minutes: its synthesis, one thread, waited
+25 minutes behind the niced benches and its detailed router took 22; the faults followed (3 min).
+319.4 CPU-minutes in the benches, 106.5 of them the flow's; the transistor and model benches took
+213 where the run of 8d12e9b took 389. Between the two the decks changed (the counter's capture
+enable, the edge adjuster's starving pair, the DCO bench's windows placed from the measured
+period) and the runs shared the machine with different loads; which of these moved the
+CPU-minutes was not measured. The flow's bench now runs unniced on every core the others leave.
+
 The CI run of commit 8d12e9b (`.ci/run` on a clean clone, idle machine) took 59.1 minutes
 (3547 s): 52.6 for the benches, 5.5 for the three faults, the rest build and tests; 389.4
 CPU-minutes in the benches (every bench ran to its end; the ff loop bench alone 77.1). The run of
@@ -67,8 +77,7 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | fault `dcc_divider_value` | tt | 4.61 | bench `dcc` on the patched copy | faults 40 |
 | fault `dco_trk_fins` | ss | 9.27 | bench `jitter` on the patched copy | faults 40 |
 
-Not measured yet: the stock flow on the logic of `rtl/` (96k cells today; it has not reached a
-routed layout).
+| `flow` (the stock flow on the logic of `rtl/`, 29,989 cells after its synthesis) | slow and fast | 106.49 | CI run of d68ecae, four threads, niced, 55.8 minutes of wall time: synthesis 4.1 CPU-min (24.6 minutes of wall time behind the niced benches), placement and tree 5.4, global routing 8.5, detailed routing 79.8 | 15 |
 
 ## Budget
 
@@ -88,7 +97,7 @@ for it where that is the reason it runs over.
 | `loop` | 3, 2 workers | 90 | 228 (76 a corner) | 148.5 | 7.5 block measurements + 27 settling run + 15 ten cycles a corner: see below |
 | `logic`, `logic_reset` | 2 | 1 | 0.5 | 0.6 | as measured |
 | `clocking` | 3 | none | 8.6 | 8.6 | as measured |
-| `flow` | 1 | 15 | 18.5 (a stand-in of 8,661 cells) | 15 | the plan's; the stand-in is over it by the detailed router's passes (open, `flow`) |
+| `flow` | 1 | 15 | 106.5 (the logic of `rtl/`) | 15 | the plan's; over it by the detailed router on a logic three times the plan's cells (open, `logic_cells`, `cpu_budget`) |
 | faults | 3 (no layout is drawn) | 40 | 0.44 (one built) | 39.5 | `logic` 0.5, `dcc` at three corners 15, `model` at three corners 24 |
 | **total** | | **337** | **718** (the plan's figures for `jitter` and the stock flow) | **417** | |
 

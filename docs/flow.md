@@ -14,16 +14,17 @@ datasheet's results and power tables. `make flow-image` draws the routed layout 
 
 The sources are `rtl/*.sv` unless named: `make flow FLOW_RTL="a.sv b.sv"` (or
 `tclsh bench/flow.tcl WORK a.sv b.sv`) puts other sources with the same top and ports through
-the same script, settings and report. The flow has so far routed only such a stand-in, outside
-the repository; the logic of `rtl/` has not reached a routed layout (`docs/failures.md`, "The
-stock flow does not fit beside the benches"), so the flow's rows stay in `signoff/pending`.
+the same script, settings and report. On the logic of `rtl/` (about 30,000 cells after the flow's
+synthesis) the detailed router sets the bench's time: in the CI run that met the flow's rows it
+took 22 of the bench's 56 minutes and 80 of its 106 CPU-minutes at four threads (`docs/budget.md`);
+the bench now takes every core the others leave.
 
 ## Stages
 
 | stage | the flow's steps | what it leaves |
 |---|---|---|
 | derate check | Yosys reads the RTL and keeps the top's ports alone; OpenSTA reads the SDC on them and writes back the derates it holds | the derate, in seconds; below the specification's 5% the bench prints it and stops |
-| synthesis | Yosys (read_slang, carry-save trees), ABC onto the slow corner's cells | canonical RTLIL, netlist |
+| synthesis | Yosys (read_slang, radix-4 Booth products, the flow's Kogge-Stone carry unit), ABC onto the slow corner's cells | canonical RTLIL, netlist |
 | layout | netlist database, floorplan with the pin plan, placement, clock tree, repair after the tree, global routing with repair, detailed routing, fill | routed database and its SDC |
 | report | `flow/report.tcl` in the flow's environment: extraction, the SDC, worst slack and power at each corner (slow, fast, and typical for power) | the report the bench reads |
 
@@ -51,7 +52,7 @@ fit beside the benches"); its cost is in `docs/budget.md`.
 | repair margins | `SETUP_SLACK_MARGIN = 20`, `HOLD_SLACK_MARGIN = 20` (ps) | repaired on estimated wires, so that the extracted wires keep both above zero |
 | repair after the tree | `SKIP_CTS_REPAIR_TIMING = 1`, `POST_CTS_TCL = flow/post_cts.tcl` | the SDC is read again once the tree is built, so that the port budgets count from the registers' clock arrival before the repair |
 | reports | `SKIP_REPORT_METRICS = 1` | the layout is timed once, routed and extracted |
-| threads | 2 (`NUM_CORES`) | the bench runs beside the others |
+| threads | every core, 8 at most (`NUM_CORES`), the bench not niced | its synthesis (one thread) waited 25 minutes behind the niced benches at nice 10 and two threads; the router takes what the other benches leave |
 
 ## Constraints
 

@@ -52,7 +52,7 @@ status says what this project does with it.
 | L10 | typed ss/ff presets; the logic cannot move band or acquisition | logic bench cases cold16, cold8 (band and acquisition search), preset-acq, drift (acquisition stepping); bench `loop` takes presets from the same run's block characterisation (`loop::presets`, `loop::dco_local`; `tests/loop.test` presets-*, dcolocal-*) | fixed: bench loop starts from its own run's characterisation and locks at tt, ss and ff (commit 1b5818b) |
 | L11 | the lock decision passes a loop only near frequency | `lock::verdict` in `tcl/lock.tcl` (phase within 1/16 UI over the last 8 cycles, rails, frequency); `tests/lock.test` verdict-*, log-*, lock-ppm300 (300 ppm free-running: not locked); `tests/rtl/tb_lock_det.sv`; benches `model`, `loop` decide by it | fixed |
 | L12 | the logic's tests cannot see a loop gain off by 2 | `tests/rtl/tb_filter_codes.sv`: exact tracking codes from a phase step, recomputed for the folded gains (kp or ki doubled changes them); fault `logic_gain_window` caught by the logic bench | fixed |
-| L13 | decode, phase error and filter in one half-cycle path; the budget models another latency | `flow/sta.tcl` (`make sta`, slow corner, 5% derate; `tests/sta.test`); latency built 1.5 REF cycles with folded gains (`tests/rtl/tb_phase_fold.sv`); `bench/budget.tcl` at the latency built; bench `model` identifies the latency it sees | met in synthesis and STA: setup and hold positive at ss with the 5% derate and at ff, 1.5 REF cycles (`make sta`, figures in `docs/logic.md`, Synthesis); timing with wires waits for the stock flow |
+| L13 | decode, phase error and filter in one half-cycle path; the budget models another latency | `flow/sta.tcl` (`make sta`, slow corner, 5% derate; `tests/sta.test`); latency built 1.5 REF cycles, the code captured at REF's fall, eps from two products side by side and the gains' two products after it (`tests/rtl/tb_phase_det.sv`, `tests/rtl/tb_filter_codes.sv`); `bench/budget.tcl` at the latency built; bench `model` identifies the latency it sees; bench `flow` (routed, both corners, 5% derate) | met: setup and hold positive at ss with the 5% derate and at ff, in synthesis and STA (`make sta`, `docs/logic.md`) and on the routed layout (bench `flow`, rows in the results table) |
 | L14 | one figure typed into several documents | `tcl/results.tcl` generates the results table from the CI run's report (`tests/results.test`: known table, worst in both orders, missing corners, missing or garbled report) | fixed: the README table is generated from the CI run's report, naming run and commit |
 | L15 | counter never run at ff's top band | bench `clocking` at 1.15 x each corner's top band and 4 GHz (rows `clocking_count_errors` and goals); bench `dco` count run from the real DCO at its top band (goal on `dco_count_errors`) | fixed: no count error at any corner |
 | L16 | duty bench passes runs still moving | bench `dcc`: settled duty = limit of three 2 ns windows 5 ns apart, a run still moving fails (`duty::extrapolate`, `tests/duty.test` extrapolate-*); ss runs 80/88 ns; bench `dcc_mc` reads every plateau the same way and counts a plateau that never settles (`unsettled_cases`) | fixed: no tail at tt, ss, ff; the mismatch run found a corrector that swung on three seeds (`docs/failures.md`) |
@@ -66,7 +66,7 @@ status says what this project does with it.
 | V2 | INL rows judged after offsets fitted to the same sweep | bench `tdc`: row figure `inl_lsb` from one line (K_cf and the first-rotation constant from the pre-run); bench `tdc_mc`: each seed's own pre-run; `inl_cal_lsb` the project's own figure | built; rows met at every corner and in mismatch |
 | V3 | a phase step of 0.1 UI cannot show peaking or agreement | bench `model`: eight 0.3 UI steps with the gear held off (`GEAR_OFF`, register override; `tb_filter_codes` runs with it); bench `loop`: 0.35 UI step at the REF pin, model started at the transistors' measured offset and phase | built; `model_agreement` met at tt, ss and ff (bench loop, commit 1b5818b) |
 | V4 | the TDC's code would change after its decoder is built | code definition frozen in `docs/design.md` (ports of `tdc` and `tdc_decode` unchanged); `tests/rtl/tdc_decode_equal.test` decodes the tt bench conversions in Tcl and Icarus alike | built |
-| V5 | latency fixed before timing is known | `flow/sta.tcl` at the slow and fast corners with the 5% derate, before the latency was chosen; 1.5 REF cycles built (not 2.5), alpha and rho retuned (`bench/budget.tcl`); bench `model` follows the latency of the rtl | latency chosen and met in synthesis and STA at ss (5% derate) and ff (`make sta`); the stock flow's routed timing is open, `flow` |
+| V5 | latency fixed before timing is known | `flow/sta.tcl` at the slow and fast corners with the 5% derate, before the latency was chosen; 1.5 REF cycles built (not 2.5), alpha and rho retuned (`bench/budget.tcl`); bench `model` follows the latency of the rtl; bench `flow` times the routed layout at both corners with the 5% derate | met: 1.5 REF cycles kept through the serial-unit rework; rows `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast` met in CI (results table) |
 
 ## Review of the changed TDC launch (T1–T5)
 
