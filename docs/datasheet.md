@@ -147,9 +147,20 @@ Lock transient of the settling run at tt (bench `loop`, schematic with the behav
 
 ![lock transient at tt](lock_tt.png)
 
+Frequency step at tt, word 16 to 8 and back, the table searched at start-up (bench `model`,
+the model built from the schematic blocks; drawn by `bench/plot_step.tcl` from the CI run named
+in the caption):
+
+![frequency step at tt](step_tt.png)
+
 Phase noise by source at ss, 4 GHz (bench `jitter`, an estimate):
 
 ![phase noise by source](phase_noise_ss.png)
+
+The logic's routed layout (bench `flow`, the stock flow; drawn by `make flow-image` from the same
+CI run's flow folder):
+
+![the logic's layout](logic_layout.png)
 
 ## Not met, and not built yet
 
