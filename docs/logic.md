@@ -360,23 +360,46 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement, tracking and a word change; every output bit sampled on every clock edge; prints `unknown_outputs` |
 | fault `logic_gain_window` | the gain divided with the 16-cycle window instead of 64 (k a quarter): the logic bench fails |
 
-Synthesis and timing: `make sta` (`flow/sta.tcl`: Yosys onto the kit's LVT cells with
-`synth -flatten -arith_tree`, so that each sum of products is one carry-save tree and one adder,
-and ABC with a 3700 ps target and the platform's driver and load; OpenSTA at the slow corner with
-the 5% derate, and at the fast one; synthesis only, no wires; `rst_n` ideal, as the clock is).
-The paths that set the latency: codes into the capture registers (half a cycle), and the capture
-registers through decode, folded gains and filter to the bank codes (one cycle).
+Synthesis and timing: `make sta` (`flow/sta.tcl`: Yosys onto the kit's LVT cells, products as
+radix-4 Booth trees and adders as Han-Carlson trees, ABC with a 3700 ps target and the platform's
+driver and load; OpenSTA at the slow corner with the 5% derate, and at the fast one; synthesis
+only, no wires and no repair by sizing; `rst_n` ideal, as the clock is; then the cells of each
+module from the same synthesis with the hierarchy kept and ABC mapping for area). The paths that
+set the latency: codes into the capture registers (half a cycle), and the capture registers
+through decode, eps, phi_E and the gains' products to the bank codes (one cycle). The routed
+layout's timing, after the stock flow's repair, is bench `flow`'s (rows in the datasheet's
+results table).
 
-| run `make sta STA_OUT=build/seq_sta_final2` (rtl of this document, synthesis) | ss, 5% derate | ff |
+| run `make sta STA_OUT=build/sta_final2` (rtl of commit c456692, synthesis) | ss, 5% derate | ff |
 |---|---|---|
 | codes into the capture registers, setup slack | +359.0 ps | +371.2 ps |
-| capture registers to bank codes (one cycle), setup slack | +630.8 ps | +2189.0 ps |
+| capture registers to bank codes (one cycle), setup slack | −6.0 ps | +1865.4 ps |
 | worst hold slack | +24.8 ps (sync2) | +3.1 ps (sync2) |
-| cells, area | 91500, 11032.2 µm² | |
-| CPU of the script | 21.3 CPU-min | |
+| cells, area | 25,052, 3335.9 µm² | |
+| CPU of the script | 23.4 CPU-min | |
 
-The word change, the table and the crossing added 13990 cells (1735 µm²) and no stage to the
-one-cycle path (the run before them: 77510 cells, +659.9 ps on that path).
+ABC's mapping of the one-cycle path moves by tens of ps between runs of nearly the same rtl
+(+7.2, −30.0 and −6.0 ps at ss in three runs); the flow's repair after placement sizes it.
+
+| module (hierarchy kept, area mapping) | cells |
+|---|---|
+| `adpll_seq` (its own) | 5467 |
+| `word_table` (its own) | 4779 |
+| `pi_filter` | 3537 |
+| `adpll_regs` | 2674 |
+| `tdc_cal` | 2667 |
+| `phase_det` | 2428 |
+| `mul_serial` | 1120 |
+| `tdc_decode` | 837 |
+| `div_serial` | 642 |
+| `adpll_ctrl` (its own: capture, registers of phi_E and the code) | 505 |
+| `freq_meas` | 263 |
+| `lock_det` | 172 |
+| `word_xing`, `bank_enc`, `sync2` | 45, 39, 5 |
+
+The plan's 10,000 cells are not met (open, `logic_cells`): the per-cycle path (decode, eps, the
+filter) is about 6,800 of them and the registers, the sequencer, the code density and the table
+hold about 2,500 flops, each with its enable gates.
 
 ## Not built yet
 
