@@ -11,8 +11,9 @@ if {[info commands ::spice::add_cpu] eq ""} {
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # OpenROAD's threads: the detailed router sets the bench's time; it takes every core the
-    # benches beside it leave (8 at most)
-    variable threads [expr {min(8, [exec nproc])}]
+    # benches beside it leave (8 at most). Plain nproc counts OMP_NUM_THREADS, which signoff sets
+    # to 1 for ngspice (the router then ran on one thread); --all counts the cores
+    variable threads [expr {min(8, [exec nproc --all])}]
     # stages: name and the flow's targets
     variable stages {
         synth  @yosys

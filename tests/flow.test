@@ -44,6 +44,11 @@ proc flow::make {work log targets {vars {}}} {
 }
 proc restore {} { set flow::root $flow::saved_root; set flow::sources {}; unset -nocomplain ::fail_make }
 
+test threads-cores {the router's threads count the cores, not OMP_NUM_THREADS (signoff sets it to 1)} -body {
+    set n [exec env OMP_NUM_THREADS=1 tclsh << "source [list [file join $here .. bench flow.tcl]]; puts \$flow::threads"]
+    expr {$n == min(8, [exec nproc --all]) && $n > [exec env OMP_NUM_THREADS=1 nproc] - 1}
+} -result 1
+
 test build-fresh {every run builds both stages afresh, whatever an earlier run left} -setup {
     set d [makeDirectory buildproj]; stub_project $d
 } -body {

@@ -1185,3 +1185,10 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Cause: the flow times the slow and the fast corner only; nothing gave a power at tt.
 - Fix: the report step loads the kit's typical views (TT, 0.70 V, 25 °C) as a third corner for
   power alone, and the bench prints that as `logic_power_mw`.
+
+### The flow's router ran on one thread under signoff
+- Seen: CI run of db68711's successor (d072f25, stopped by hand at 42 minutes): the detailed router ran
+  with `-threads 1`, its first optimisation pass at 80% after 22 minutes, every other bench done.
+- Cause: the bench took its threads from `nproc`, which counts `OMP_NUM_THREADS`; signoff sets
+  that to 1 for ngspice.
+- Fix: `nproc --all` (the cores), at most 8 (`tests/flow.test`, threads-cores).
