@@ -1187,7 +1187,7 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   power alone, and the bench prints that as `logic_power_mw`.
 
 ### The flow's router ran on one thread under signoff
-- Seen: CI run of db68711's successor (d072f25, stopped by hand at 42 minutes): the detailed router ran
+- Seen: CI run of d072f25, stopped by hand at 42 minutes: the detailed router ran
   with `-threads 1`, its first optimisation pass at 80% after 22 minutes, every other bench done.
 - Cause: the bench took its threads from `nproc`, which counts `OMP_NUM_THREADS`; signoff sets
   that to 1 for ngspice.
