@@ -25,6 +25,13 @@ point at the re-zero, locked (settled in 10 REF cycles, held through the last 8,
 its rails), frequency error 96.7 ppm over the last 8 cycles, supply power 1.347 mW; 88.5
 CPU-minutes.
 
+The release run (`signoff run --release signoff/adpll.toml`, on a clean clone of commit 383a6c1
+after `make all`, 2026-12-22): SIGNOFF PASS in 3073 s, every locked row met, the four faults
+caught; the datasheet's results table is generated from it. signoff judges the locked rows and
+the rows of `signoff/adpll.toml`; the project's own open items in `signoff/pending` (keys with no
+colon: figures of the plan not met and parts not built yet) are outside its verdict and stand
+open there.
+
 The CPU budget, measured bench by bench, and how it packs on 8 cores: `docs/budget.md`.
 
 ## Set up and run

@@ -15,6 +15,14 @@ plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 co
 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
 time); the CI run's own figures stand in the datasheet's generated results table.
 
+The release run of commit 383a6c1 (`signoff run -j 32 --release` on a clean clone after
+`make all`; the machine shared with one synthesis at a time) took 51.2 minutes (3073 s): the
+benches 47.8 minutes, the faults 3.5. 322.1 CPU-minutes in the benches, 109.9 of them the flow's,
+whose router now ran on eight threads: the flow's bench took 44.5 minutes of wall time, its
+detailed router 19.8 of them, and the flow set the run's length. The CI that landed commit
+60498af (the same benches and settings) passed in 2754 s by the record of that landing; its
+output was not read here.
+
 The CI run of commit d68ecae (`.ci/run` on a clean clone, idle machine) took 59.4 minutes
 (3562 s) with the stock flow in it: every transistor and model bench had ended 42 minutes in, and
 the flow's bench (four router threads, niced) ran to 56 minutes: its synthesis, one thread, waited
@@ -77,6 +85,7 @@ designers' runs shared its 8 cores (load 6 to 9), which inflates CPU time somewh
 | fault `dcc_divider_value` | tt | 4.61 | bench `dcc` on the patched copy | faults 40 |
 | fault `dco_trk_fins` | ss | 9.27 | bench `jitter` on the patched copy | faults 40 |
 
+| `flow` (the same logic) | slow and fast | 109.85 | release run of 383a6c1, eight threads, unniced, 44.5 minutes of wall time, detailed routing 19.8 of them |
 | `flow` (the stock flow on the logic of `rtl/`, 29,989 cells after its synthesis) | slow and fast | 106.49 | CI run of d68ecae, four threads, niced, 55.8 minutes of wall time: synthesis 4.1 CPU-min (24.6 minutes of wall time behind the niced benches), placement and tree 5.4, global routing 8.5, detailed routing 79.8 | 15 |
 
 ## Budget
@@ -97,7 +106,7 @@ for it where that is the reason it runs over.
 | `loop` | 3, 2 workers | 90 | 228 (76 a corner) | 148.5 | 7.5 block measurements + 27 settling run + 15 ten cycles a corner: see below |
 | `logic`, `logic_reset` | 2 | 1 | 0.5 | 0.6 | as measured |
 | `clocking` | 3 | none | 8.6 | 8.6 | as measured |
-| `flow` | 1 | 15 | 106.5 (the logic of `rtl/`) | 15 | the plan's; over it by the detailed router on a logic three times the plan's cells (open, `logic_cells`, `cpu_budget`) |
+| `flow` | 1 | 15 | 109.9 (the logic of `rtl/`, release run of 383a6c1) | 15 | the plan's; over it by the detailed router on a logic three times the plan's cells (open, `logic_cells`, `cpu_budget`) |
 | faults | 3 (no layout is drawn) | 40 | 0.44 (one built) | 39.5 | `logic` 0.5, `dcc` at three corners 15, `model` at three corners 24 |
 | **total** | | **337** | **718** (the plan's figures for `jitter` and the stock flow) | **417** | |
 
