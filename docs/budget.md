@@ -13,13 +13,15 @@ most 4 workers), `tdc` (one conversion a deck, four workers) and `loop`, whose t
 settling run and the ten transistor cycles) go side by side after the block measurements. The
 plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 cores; CI aims at
 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
-time); the CI run's own figures stand in the datasheet's generated results table.
+time); the release run's figures stand in the datasheet's generated results table.
 
 The release run of commit 383a6c1 (`signoff run -j 32 --release` on a clean clone after
 `make all`; the machine shared with one synthesis at a time) took 51.2 minutes (3073 s): the
 benches 47.8 minutes, the faults 3.5. 322.1 CPU-minutes in the benches, 109.9 of them the flow's,
 whose router now ran on eight threads: the flow's bench took 44.5 minutes of wall time, its
-detailed router 19.8 of them, and the flow set the run's length. The CI that landed commit
+detailed router 19.8 of them, and the flow set the run's length. The CI run of commit 06aee1f (`.ci/run` on
+a clean clone, one synthesis sharing the machine) took 2943 s (49.1 minutes; signoff 2913 s),
+SIGNOFF PASS, 323.4 CPU-minutes in the benches, the flow's 110.7. The CI that landed commit
 60498af (the same benches and settings) passed in 2754 s by the record of that landing; its
 output was not read here.
 
