@@ -1,8 +1,3 @@
-# flow: the loop logic through the kit's stock OpenROAD flow to a routed layout, timed with
-# extracted wires at the slow and fast corners; a derate below the specification's stops it
-# before the layout
-# usage: tclsh bench/flow.tcl ?work folder? ?source ...? (default signoff's run folder, else
-# build/layout; rtl/*.sv)
 package require Tcl 8.6
 if {[info commands ::spice::add_cpu] eq ""} {
     source [file join [file dirname [file normalize [info script]]] .. tcl spice.tcl]

@@ -1,15 +1,12 @@
-// mul_serial: signed a times signed b, radix-4 Booth, two digits of b a REF cycle from the top
-// b must lie in 4 np bits (unsigned values need a zero sign bit); the product stands at p_next on
-// the cycle that last is high (so that the next product starts on that edge) and at p after it
 module mul_serial (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,
   input  logic               start,
   input  logic signed [31:0] a,
   input  logic signed [23:0] b,
-  input  logic [2:0]         np,         // digit pairs, 1..6
+  input  logic [2:0]         np,         // digit pairs, 1..6; b within 4 np bits
   output logic               busy,
-  output logic               last,       // the last pair is being added
+  output logic               last,       // last pair: product at p_next now, at p after
   output logic signed [55:0] p_next,
   output logic signed [55:0] p
 );

@@ -1,8 +1,3 @@
-// word_table: band, acquisition code and integrator of each word 8..16, and the loop's gains at
-// the word in use, every product by one shared shift-add unit (mul_serial)
-// an entry's integrator is held as s = I N (Q16.8): a drift of d tracking LSB at word N_c moves
-// every entry's s by d N_c (K_DCO ~ f^2); a load reads I = s / N and steps the acquisition code
-// until I lies in 8..24
 module word_table (
   input  logic               clk,        // REF, falling edge
   input  logic               rst_n,
@@ -111,6 +106,7 @@ module word_table (
   // table
   logic [8:0][5:0]  e_band;
   logic [8:0][4:0]  e_acq;
+  // I N, so that a drift d at word N_c moves every entry by d N_c (K_DCO ~ f^2)
   logic [8:0][23:0] e_s;               // I N, Q16.8
   logic [3:0]  w, j, ji;              // the word in use, the pass's entry, the idle copy's entry
   logic [5:0]  tmr;

@@ -1,6 +1,3 @@
-# crossings: each block's shortest bench once at the crossings of the corners' ranges (slow and
-# cold; fast and hot at the lowest supply; each process against the other extreme's passives),
-# its figures against the rows that read the bench
 package require Tcl 8.6
 if {[info commands ::wireload::config] eq ""} {
     source [file join [file dirname [file normalize [info script]]] wireload.tcl]
