@@ -30,6 +30,13 @@ namespace eval model_bench {
     # cycles after that one settled; the run ends req_hold cycles after the last settled. Each
     # settles within settle_ppm and holds settle_hold cycles (the lock test's 32). At most
     # n_words REF cycles.
+    # the loop at word 8, as the tile reaches it: preset start at word 16 with the table searched,
+    # word 8 req_gap cycles after lock, the steps from w8_after REF cycles after it settled (the
+    # gear over); at most n_w8 REF cycles
+    variable w8_after 300
+    variable n_w8 12000
+    # the ring's steps at the 2 GHz codes (dcochar::codes_at)
+    variable f8 2.0e9
     variable req_gap 50
     variable req_hold 50
     variable settle_ppm 500.0
@@ -120,6 +127,7 @@ proc model_bench::supply {dir c dco tdc} {
             if {$t >= $ta && $t <= $tb && $prev ne "" && abs([dict get $r fine] - $prev) > $ratio / 2} { incr acq }
             set prev [dict get $r fine]
         }
+        spice::figure supply_${name}_mv [format %.1f [expr {$dv * 1e3}]]
         spice::figure supply_${name}_mv_us [format %.3f [expr {$dv / $dt * 1e-3}]]
         spice::figure supply_${name}_lock_held [dict get $w lock_held]
         set dev 0.0
@@ -256,6 +264,21 @@ proc model_bench::plot_words {wd png title} {
     exec {*}$cmd
 }
 
+# The ring's steps as the model carries them: tracking step in Hz at the 2 GHz codes over that at
+# the 4 GHz codes (measured), the period model's exponents, and the fit's tracking step against
+# the ring's at 4 GHz.
+proc model_bench::steps_figures {dco c8} {
+    set st [dict get $dco steps]
+    set k4 [dict get $dco kdco_hz]; set k8 [dict get $c8 kdco_hz]
+    spice::figure trk_hz_ratio_8_16 [format %.3f [expr {$k8 / $k4}]]
+    spice::figure kdco8_mhz [format %.4f [expr {$k8 / 1e6}]]
+    spice::figure band8 [dict get $c8 band]
+    spice::figure steps_ptrk [format %.3f [dict get $st ptrk]]
+    spice::figure steps_pacq [format %.3f [dict get $st pacq]]
+    spice::figure fit_trk_of_ring [format %.3f [expr {[dict get $dco wtrk_s] / [dict get $st wtrk_s]}]]
+    spice::figure fit_acq_of_ring [format %.3f [expr {[dict get $dco wacq_s] / [dict get $st wacq_s]}]]
+}
+
 proc model_bench::main {argv} {
     set png ""; set pngw ""
     foreach {k v} $argv {
@@ -279,9 +302,15 @@ proc model_bench::main {argv} {
         set tdc [tdcchar::measure [file join $dir tdc]]
         puts $fh [list tdc $tdc]; close $fh; set fh ""
         spice::figure tdc_delta_ps [format %.3f [dict get $tdc delta_ps]]
+        # the ring's own steps at the 4 GHz and the 2 GHz codes, into the model
+        set c8 [dcochar::codes_at [file join $dir dco8] $dco $model_bench::f8]
+        set dco [modelrun::local_steps $dco [dict get $dco steps] [dict get $c8 steps]]
+        set fh [open [file join $dir blocks.txt] a]; puts $fh [list dco_steps $dco]; close $fh; set fh ""
+        steps_figures $dco $c8
         # each part prints what it can; a failed part fails the bench after the others ran
         set err {}
-        foreach part [list [list loop $dir $c $dco $tdc $png] [list words_run $dir $c $dco $tdc $pngw] [list supply $dir $c $dco $tdc]] {
+        foreach part [list [list loop $dir $c $dco $tdc $png 16] [list loop $dir $c $dco $tdc "" 8] \
+                          [list words_run $dir $c $dco $tdc $pngw] [list supply $dir $c $dco $tdc]] {
             if {[catch {{*}$part} m]} { lappend err $m }
         }
         if {[llength $err]} { error [join $err \n] }
@@ -291,21 +320,30 @@ proc model_bench::main {argv} {
     }
 }
 
-# The loop model from the two blocks' dicts, in dir/loop; prints the model's figures.
-proc model_bench::loop {dir c dco tdc png} {
+# The loop model from the two blocks' dicts at word 16 (dir/loop: cold start, gear held off) or
+# word 8 (dir/loop8: preset start at 16 with the table searched, then word 8); prints the
+# model's figures, bw_mhz and peaking_db at both words, the rest with the word's prefix at 8.
+proc model_bench::loop {dir c dco tdc png word} {
     variable mode; variable fcw; variable step_ui; variable step_after_lock; variable step_every
     variable step_count; variable n_max; variable n_resp; variable n_lock; variable alpha; variable rho
-    variable fit_max; variable kcf_design; variable off_r0_design
+    variable fit_max; variable kcf_design; variable off_r0_design; variable w8_after; variable n_w8
+    variable req_gap
     set fref 250e6
-    set lg [dict create MODE $mode FCW $fcw GEAR_OFF 1]
-    if {$mode == 0} { dict set lg K_CF $kcf_design; dict set lg OFF_R0 $off_r0_design }
-    set opts [dict create dco $dco tdc $tdc n_cycles $n_max vdd [dict get $c vdd] \
-                  phase_step_ui $step_ui step_after_lock $step_after_lock step_every $step_every \
+    if {$word == $fcw} {
+        set m $mode; set p ""; set sub loop; set n $n_max; set after $step_after_lock
+        set lg [dict create MODE $mode FCW $fcw GEAR_OFF 1]
+        if {$mode == 0} { dict set lg K_CF $kcf_design; dict set lg OFF_R0 $off_r0_design }
+    } else {
+        set m 1; set p w${word}_; set sub loop$word; set n $n_w8; set after $w8_after
+        set lg [dict merge [preset_logic $dco] [dict create FILL 1 REQ_N 1 REQ_REL 1 REQ_CYC_0 $req_gap REQ_WORD_0 $word]]
+    }
+    set opts [dict create dco $dco tdc $tdc n_cycles $n vdd [dict get $c vdd] \
+                  phase_step_ui $step_ui step_after_lock $after step_every $step_every \
                   step_count $step_count logic $lg]
-    set log [modelrun::run [file join $dir loop] $opts]
-    if {$mode == 0} {
+    set log [modelrun::run [file join $dir $sub] $opts]
+    if {$m == 0} {
         # the cold start's K_cf against the TDC bench's t_s/delta; codes with P = 0 (off_r0 in use)
-        set cf [modelrun::cal_figures [modelrun::read_cal [file join $dir loop cal.log]] $tdc $fref]
+        set cf [modelrun::cal_figures [modelrun::read_cal [file join $dir $sub cal.log]] $tdc $fref]
         spice::figure kcf_seed $kcf_design
         spice::figure kcf_cal [format %.4f [dict get $cf kcf_cal]]
         spice::figure kcf_tdc [format %.4f [dict get $cf kcf_tdc]]
@@ -314,14 +352,14 @@ proc model_bench::loop {dir c dco tdc png} {
         spice::figure t_ref_delta_err_pct [format %.2f [dict get $cf t_ref_delta_err_pct]]
         spice::figure first_rotation_codes [dict get $cf first_rotation]
     }
-    set ph [modelrun::read_phase [file join $dir loop dco_phase.log]]
-    set st [modelrun::read_steps [file join $dir loop steps.log]]
+    set ph [modelrun::read_phase [file join $dir $sub dco_phase.log]]
+    set st [modelrun::read_steps [file join $dir $sub steps.log]]
     set lock_cycle -1
     foreach r $log { if {[dict get $r lock] == 1} { set lock_cycle [dict get $r n]; break } }
-    spice::figure mode $mode
-    spice::figure lock_cycle $lock_cycle
+    spice::figure ${p}mode $m
+    spice::figure ${p}lock_cycle $lock_cycle
     if {[llength [dict get $st steps]] != $step_count || [dict get $st done] < 0} {
-        error "model: the logic did not lock within $n_max REF cycles (lock flag first at $lock_cycle)"
+        error "model: the logic did not lock at word $word within $n REF cycles (lock flag first at $lock_cycle)"
     }
     set step_cycle [lindex [dict get $st steps] 0]
 
@@ -336,10 +374,10 @@ proc model_bench::loop {dir c dco tdc png} {
     }
     set clk [modelrun::dco_edges $ph $first [expr {$step_cycle - 1}] $fref]
     set cyc [lmap r $log { if {[dict get $r n] >= $first && [dict get $r n] < $step_cycle} { set r } else continue }]
-    set v [lock::verdict $cyc $ref $clk $fcw]
-    spice::figure locked [dict get $v locked]
-    spice::figure freq_err_ppm [format %.1f [dict get $v freq_err_signed_ppm]]
-    spice::figure phi_max_ui [format %.4f [dict get $v phi_max_ui]]
+    set v [lock::verdict $cyc $ref $clk $word]
+    spice::figure ${p}locked [dict get $v locked]
+    spice::figure ${p}freq_err_ppm [format %.1f [dict get $v freq_err_signed_ppm]]
+    spice::figure ${p}phi_max_ui [format %.4f [dict get $v phi_max_ui]]
     if {![dict get $v locked]} {
         error "model: not locked before the first step ([dict get $v freq_err_signed_ppm] ppm, |phi_E| up to [dict get $v phi_max_ui] UI, [dict get $v rail] cycles at a rail)"
     }
@@ -348,8 +386,10 @@ proc model_bench::loop {dir c dco tdc png} {
     set ys {}; set sum {}
     for {set i 0} {$i < $step_count} {incr i} {
         set k [lindex [dict get $st steps] $i]
-        set s [expr {[lindex [dict get $st signs] $i] * $step_ui}]
-        set y [modelrun::step_response $ph $fcw $k $s $n_resp]
+        # the wrapper steps REF by step_ui of T_ref/FCW, the start word (16 in both runs): step_ui
+        # N/16 of the DCO's period at word N
+        set s [expr {[lindex [dict get $st signs] $i] * $step_ui * $word / 16.0}]
+        set y [modelrun::step_response $ph $word $k $s $n_resp]
         lappend ys $y
         set sum [expr {$sum eq "" ? $y : [lmap a $sum b $y {expr {$a + $b}}]}]
     }
@@ -362,16 +402,19 @@ proc model_bench::loop {dir c dco tdc png} {
     foreach r $log {
         if {[dict get $r n] >= $step_cycle && ([dict get $r fine] == 0 || [dict get $r fine] == 32)} { incr rail }
     }
+    # both words under the row's own names (each value judged), and under the word's own
     spice::figure bw_mhz [format %.3f [dict get $id bw_mhz]]
     spice::figure peaking_db [format %.3f [dict get $id peaking_db]]
-    spice::figure latency_cycles [expr {[dict get $id lat] + 0.5}]
-    spice::figure gain_p [format %.4f [dict get $id gp]]
-    spice::figure gain_i [format %.4f [dict get $id gi]]
-    spice::figure fit_rms [format %.4f [dict get $id rms]]
-    spice::figure bw_direct_mhz [format %.3f [dict get $t bw_mhz]]
-    spice::figure peaking_direct_db [format %.3f [dict get $t peaking_db]]
-    spice::figure step_ui $step_ui
-    spice::figure step_rail_cycles $rail
+    spice::figure bw${word}_mhz [format %.3f [dict get $id bw_mhz]]
+    spice::figure peaking${word}_db [format %.3f [dict get $id peaking_db]]
+    spice::figure ${p}latency_cycles [expr {[dict get $id lat] + 0.5}]
+    spice::figure ${p}gain_p [format %.4f [dict get $id gp]]
+    spice::figure ${p}gain_i [format %.4f [dict get $id gi]]
+    spice::figure ${p}fit_rms [format %.4f [dict get $id rms]]
+    spice::figure ${p}bw_direct_mhz [format %.3f [dict get $t bw_mhz]]
+    spice::figure ${p}peaking_direct_db [format %.3f [dict get $t peaking_db]]
+    spice::figure ${p}step_ui $step_ui
+    spice::figure ${p}step_rail_cycles $rail
     if {[dict get $id rms] > $fit_max} {
         error "model: the mean response is [dict get $id rms] rms off the built loop's nearest one (limit $fit_max)"
     }

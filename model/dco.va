@@ -27,6 +27,13 @@ module dco(vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
   parameter real WB0  = 2.5e-12 from [0:inf);
   parameter real WACQ = 1.5e-12 from [0:inf);   // ... by one acquisition LSB connected
   parameter real WTRK = 90e-15 from [0:inf);    // ... by one tracking unit connected
+  // the ring's own steps at mid period TM_REF, as a power of the band's mid period; the fit's
+  // single WACQ and WTRK where they are 0
+  parameter real TM_REF = 250e-12 from (0:inf); // mid period of the steps' reference band, s
+  parameter real WACQ_L = 0.0 from [0:inf);     // acquisition step there, s
+  parameter real WTRK_L = 0.0 from [0:inf);     // tracking step there, s
+  parameter real PACQ = 0.0;                    // exponents against the mid period
+  parameter real PTRK = 0.0;
   parameter real KVDD = 0.0;                    // supply pushing, ppm per mV
   parameter real VNOM = 0.7 from (0:inf);       // supply at which T holds
   parameter real FTRIM_PPM = 0.0;               // frequency trim (a run started at a measured offset)
@@ -34,7 +41,7 @@ module dco(vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
   parameter real T_EDGE = 18e-12 from (0:inf);  // 10-90% edge of ck and ckb, s
 
   integer na, nt;
-  real tp, f, s, vs, vck;
+  real tm, wa, wt, tp, f, s, vs, vck;
 
   analog begin
     vs = V(vdd, vss);
@@ -46,8 +53,12 @@ module dco(vdd, vss, en, b5, b4, b3, b2, b1, b0, a4, a3, a2, a1, a0,
        + `LINE(t13) + `LINE(t12) + `LINE(t11) + `LINE(t10) + `LINE(t9) + `LINE(t8)
        + `LINE(t7) + `LINE(t6) + `LINE(t5) + `LINE(t4) + `LINE(t3) + `LINE(t2)
        + `LINE(t1) + `LINE(t0);
-    tp = T0 + WB5*`LINE(b5) + WB4*`LINE(b4) + WB3*`LINE(b3) + WB2*`LINE(b2) + WB1*`LINE(b1)
-       + WB0*`LINE(b0) + WACQ*na + WTRK*nt;
+    // mid period: acquisition 15, tracking 16
+    tm = T0 + WB5*`LINE(b5) + WB4*`LINE(b4) + WB3*`LINE(b3) + WB2*`LINE(b2) + WB1*`LINE(b1)
+       + WB0*`LINE(b0) + 16.0 * (WACQ + WTRK);
+    wa = (WACQ_L > 0.0) ? WACQ_L * pow(tm / TM_REF, PACQ) : WACQ;
+    wt = (WTRK_L > 0.0) ? WTRK_L * pow(tm / TM_REF, PTRK) : WTRK;
+    tp = tm + wa * (na - 16) + wt * (nt - 16);
     f = (1.0 + 1e-6 * (KVDD * (vs - VNOM) * 1e3 + FTRIM_PPM)) / tp;
     if (`LINE(en) == 0) f = 0.0;
     // tanh(S sin x) crosses 10% and 90% at sin x = -+atanh(0.8)/S: T_EDGE apart when

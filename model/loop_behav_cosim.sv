@@ -75,8 +75,9 @@ module loop_behav_cosim #(
       ref_ck = 1'b1;
       #(T_REF / 2.0) ref_ck = 1'b0;
       n = n + 1;
-      // steps placed after lock: from the first REF fall with the lock flag up
-      if (k0 < 0 && STEP_N > 0 && STEP_AFTER_LOCK > 0 && lo[1] === 1'b1) begin
+      // steps placed after lock: from the first REF fall with the lock flag up, and with word
+      // requests after the last is answered and settled
+      if (k0 < 0 && STEP_N > 0 && STEP_AFTER_LOCK > 0 && lo[1] === 1'b1 && (REQ_N == 0 || held > 0)) begin
         k0 = n + STEP_AFTER_LOCK;
         // one way only: no step drives the code onto a rail
         sgn = (u_logic.fine >= 6'd16) ? 1 : -1;

@@ -92,7 +92,8 @@ module adpll_ctrl (
   logic [5:0]  tbl_band, fill_band;
   logic [4:0]  tbl_acq, fill_acq;
   logic signed [31:0] tbl_int, z_code;
-  logic signed [23:0] fill_facc, f_lo_seq;
+  logic signed [23:0] fill_facc, f_lo_seq, fill_x;
+  logic [19:0] fill_k;
   logic        load_req, load_done, fill_req, fill_done, z_req, z_done;
   logic signed [31:0] i_go;
   logic [8:0][5:0] ini_band, ini_trk;
@@ -149,8 +150,8 @@ module adpll_ctrl (
     .alpha(cfg_alpha), .rho(cfg_rho), .gear(gear), .gear_ps(cfg_gear_ps), .gear_is(cfg_gear_is),
     .inv_tdco(inv_tdco), .kci(kci), .kp(kp), .ki(ki), .gains_ok(gains_ok), .inv_ok(inv_ok),
     .init(tbl_init), .ini_band(ini_band), .ini_acq(ini_acq), .ini_trk(ini_trk),
-    .fill_req(fill_req), .fill_facc(fill_facc), .fill_band(fill_band), .fill_acq(fill_acq),
-    .fill_done(fill_done), .z_req(z_req), .z_facc(f_lo_seq), .z_k(k_cal), .z_done(z_done),
+    .fill_req(fill_req), .fill_facc(fill_facc), .fill_k(fill_k), .fill_x(fill_x),
+    .fill_band(fill_band), .fill_acq(fill_acq), .fill_done(fill_done), .z_req(z_req), .z_facc(f_lo_seq), .z_k(k_cal), .z_done(z_done),
     .z_code(z_code), .load_req(load_req), .load_done(load_done), .rd_band(tbl_band),
     .rd_acq(tbl_acq), .rd_int(tbl_int), .rf_ok(rf_ok), .rf_base(take), .cur_band(band),
     .cur_acq(acq), .cur_int(integ), .ratio(ratio_act), .busy(tbl_busy));
@@ -189,7 +190,7 @@ module adpll_ctrl (
     .pend(pend), .w_req(w_req), .gains_ok(gains_ok), .inv_ok(inv_ok), .tbl_band(tbl_band), .tbl_acq(tbl_acq),
     .tbl_int(tbl_int), .tbl_busy(tbl_busy), .load_req(load_req), .load_done(load_done),
     .fill_req(fill_req), .fill_band(fill_band), .fill_acq(fill_acq), .fill_facc(fill_facc),
-    .fill_done(fill_done), .z_req(z_req), .z_done(z_done), .z_code(z_code), .f_lo_o(f_lo_seq),
+    .fill_k(fill_k), .fill_x(fill_x), .fill_done(fill_done), .z_req(z_req), .z_done(z_done), .z_code(z_code), .f_lo_o(f_lo_seq),
     .n_cur(n_cur), .take(take), .answer(answer), .chg(chg), .i_go(i_go));
 
   tdc_decode u_dec (

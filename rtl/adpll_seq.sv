@@ -79,6 +79,8 @@ module adpll_seq (
   output logic [5:0]         fill_band,     // held while fill_req
   output logic [4:0]         fill_acq,
   output logic signed [23:0] fill_facc,
+  output logic [19:0]        fill_k,        // the word's own k from its gain windows, Q12.8
+  output logic signed [23:0] fill_x,        // their x, Q.12
   input  logic               fill_done,
   output logic               z_req,         // the code density's zero-error code
   input  logic               z_done,
@@ -199,15 +201,18 @@ module adpll_seq (
   assign nb_skip = (state == S_BNB && ((nb == 2'd0 && base_b == 6'd0) || (nb == 2'd2 && base_b == 6'd63))) ||
                    (state == S_ANB && ((nb == 2'd0 && base_a == 5'd0) || (nb == 2'd2 && base_a == 5'd31)));
 
-  // table fill: the word's entry from the chosen codes' window (word_table: I = 16 + k facc / 16
-  // at this word's k), before the next word's search
+  // table fill: the word's gain windows at the chosen codes, then its entry from the codes'
+  // window (word_table: k of those windows, I = 16 + k facc / 16), before the next word's search
   logic        filling, fill_ok, fill_wait, ld_pend, z_have, r_have;
   logic [4:0]  fw;
+  logic [19:0] k_w;
   assign fill_ok   = cfg_fill && cfg_fcw >= 5'd8 && cfg_fcw <= 5'd16;
   assign fill_req  = fill_wait;
   assign fill_band = band_q;
   assign fill_acq  = best_a;
   assign fill_facc = best_facc;
+  assign fill_k    = k_w;
+  assign fill_x    = gx;
   assign best_abs  = best_none ? '1 : best_facc[23] ? 24'(-best_facc) : 24'(best_facc);
   assign load_req  = state == S_GO && ld_pend;
   assign z_req     = state == S_RDIV && !z_have;
@@ -279,7 +284,7 @@ module adpll_seq (
       tc <= '0; slips <= '0; jsum <= '0; dd_prev <= '0; d_prev <= '0; q_prev <= '0; t2 <= 1'b0;
       tref_cal <= 28'd369099; cd_used <= 1'b0; sd_acc <= '0;
       cal_fail <= 1'b0; cal_done <= 1'b0; fail_cause <= '0;
-      k_cal <= 20'd45714; ratio_cal <= 16'd4389;
+      k_cal <= 20'd45714; ratio_cal <= 16'd4389; k_w <= '0;
       filling <= 1'b0; fill_wait <= 1'b0; ld_pend <= 1'b0; fw <= 5'd8; n_cur <= 5'd16; chg <= 1'b0;
       i_go <= 32'sd16 <<< 16;
       z_have <= 1'b0; r_have <= 1'b0;
@@ -381,8 +386,9 @@ module adpll_seq (
           mc <= '0;
           if (m_end && facc_abs < best_abs) begin best_none <= 1'b0; best_a <= acq_q; best_facc <= facc; end
           if (nb == 2'd2 && filling) begin
-            // the winner stands in best_a, best_facc from this edge
-            fill_wait <= 1'b1;
+            // the winner stands in best_a, best_facc from this edge; its gain windows in fine mode
+            state <= S_GLO; trk_q <= TRK_LO; fine_en_q <= 1'b1;
+            acq_q <= (m_end && facc_abs < best_abs) ? acq_q : best_a;
           end else if (nb == 2'd2) begin
             // first the TDC's period, with the seeds: the gain windows read eps
             state <= S_TCAL; t2 <= 1'b0; tc <= '0; slips <= '0; jsum <= '0; trk_q <= 6'd32;
@@ -397,9 +403,12 @@ module adpll_seq (
           f_lo <= fgain; mc <= '0; state <= S_GHI; trk_q <= TRK_HI;
         end
         S_GHI: if (m_end) begin
-          // then tracking 8 again, the acquisition code one up (down at 31), for the step ratio
+          // then tracking 8 again, the acquisition code one up (down at 31), for the step ratio;
+          // a word of the table's search takes k only
           mc <= '0;
-          if (!g2) begin
+          if (filling) begin
+            f_hi <= fgain; state <= S_KDIV; trk_q <= TRK_MID;
+          end else if (!g2) begin
             f_hi <= fgain; g2 <= 1'b1; trk_q <= TRK_LO; ac_up <= acq_q != 5'd31;
             acq_q <= (acq_q != 5'd31) ? acq_q + 5'd1 : acq_q - 5'd1;
           end else begin
@@ -418,6 +427,8 @@ module adpll_seq (
           end else if (dv_done) begin
             if (dv_q[39:8] < 32'(cfg_k_min) || dv_q[39:8] > 32'(cfg_k_max)) begin
               state <= S_FAIL; cal_fail <= 1'b1; fail_cause <= F_GAIN_RANGE;
+            end else if (filling) begin
+              k_w <= dv_q[19:0]; state <= S_ANB; fill_wait <= 1'b1; fine_en_q <= 1'b0;
             end else begin
               k_cal <= dv_q[19:0]; state <= S_RDIV; mc <= '0; z_have <= 1'b0; r_have <= 1'b0;
             end

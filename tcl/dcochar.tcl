@@ -255,11 +255,25 @@ proc dcochar::codes_at {dir m f0} {
             if {abs($f - $f0) < abs($fn - $f0)} { set fn $f; set an $ac }
         }
         set t [dcochar::trk_for $fn 16 $kdco $f0]
-        set res [dict create band $b acq $an trk $t kdco_hz $kdco f_preset_hz [expr {$fn + $kdco * ($t - 16)}] runs $run]
+        set res [dict create band $b acq $an trk $t kdco_hz $kdco f_preset_hz [expr {$fn + $kdco * ($t - 16)}] runs $run \
+                     steps [dcochar::steps $b $a $fm $fp $f12 $f20]]
         if {$t > 0 && $t < 32} { break }
         dict set m t0_s [expr {[dict get $m t0_s] + 1.0 / $fa - [dcochar::period $m $b $a 16]}]
     }
     return [dict merge $res [dict create f_hz $fhz cpu_min [expr {($spice::cpu - $cpu0) / 60.0}]]]
+}
+
+# The ring's own steps at band b, acquisition a: wacq_s from acquisition a - 1 and a + 1, wtrk_s
+# from tracking 12 and 20 (s a step, each the period added by one more connected). Returns a dict
+# band acq wacq_s wtrk_s.
+proc dcochar::steps {b a fm fp f12 f20} {
+    foreach x [list $fm $fp $f12 $f20] {
+        if {![spice::isnum $x] || $x <= 0} { error "dcochar::steps: '$x' is not a positive frequency" }
+    }
+    set wa [expr {(1.0 / $fm - 1.0 / $fp) / 2.0}]
+    set wt [expr {(1.0 / $f12 - 1.0 / $f20) / 8.0}]
+    if {$wa <= 0 || $wt <= 0} { error "dcochar::steps: a faster code ran slower at band $b, acquisition $a" }
+    return [dict create band $b acq $a wacq_s $wa wtrk_s $wt]
 }
 
 # Supply pushing in ppm per mV, from the frequencies at +dv and -dv (mV) about f.
@@ -479,6 +493,7 @@ proc dcochar::measure {dir {codes {}}} {
     foreach p [lrange $pts2 1 6] x [lrange $r2 0 5] { lappend fhz [list {*}[lrange $p 0 2] [dict get $x f]] }
     set m [dcochar::fit $fhz]
     set kdco [expr {($f20 - $f12) / 8.0}]
+    dict set res steps [dcochar::steps $b4 $a4 $fm $fp $f12 $f20]
     # the acquisition code nearest f0 of the three measured, then the tracking code from K_DCO
     set fn $fa
     foreach a [list [expr {$a4 - 1}] [expr {$a4 + 1}]] f [list $fm $fp] {

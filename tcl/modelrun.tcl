@@ -49,14 +49,48 @@ proc modelrun::need {what d keys {lists {}}} {
 }
 
 # Period (s) of the DCO bench's model at logic codes band, acq, trk:
-#   T = t0 + sum_i wband(i) (1 - b_i) + wacq (31 - acq) + wtrk (32 - trk)
+#   tm = t0 + sum_i wband(i) (1 - b_i) + 16 (wacq + wtrk)        (acquisition 15, tracking 16)
+#   T  = tm + wa(tm) (15 - acq) + wt(tm) (16 - trk)
+# wa and wt are the fit's wacq and wtrk, or with `steps` (modelrun::local_steps) the ring's own
+# steps at a reference mid period, as a power of tm.
 proc modelrun::period {dco band acq trk} {
     need "the DCO dict" $dco {t0_s wband_s wacq_s wtrk_s} {wband_s 6}
-    set t [dict get $dco t0_s]
+    set tm [expr {[dict get $dco t0_s] + 16.0 * ([dict get $dco wacq_s] + [dict get $dco wtrk_s])}]
     foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} {
-        set t [expr {$t + $w * (1 - (($band >> $i) & 1))}]
+        set tm [expr {$tm + $w * (1 - (($band >> $i) & 1))}]
     }
-    return [expr {$t + [dict get $dco wacq_s] * (31 - $acq) + [dict get $dco wtrk_s] * (32 - $trk)}]
+    lassign [steps_at $dco $tm] wa wt
+    return [expr {$tm + $wa * (15 - $acq) + $wt * (16 - $trk)}]
+}
+
+# The acquisition and tracking steps (s) at mid period tm: {wa wt}.
+proc modelrun::steps_at {dco tm} {
+    if {![dict exists $dco steps]} { return [list [dict get $dco wacq_s] [dict get $dco wtrk_s]] }
+    set st [dict get $dco steps]
+    need "the DCO dict's steps" $st {tm_ref_s wacq_s wtrk_s pacq ptrk}
+    set x [expr {$tm / [dict get $st tm_ref_s]}]
+    return [list [expr {[dict get $st wacq_s] * $x ** [dict get $st pacq]}] \
+                [expr {[dict get $st wtrk_s] * $x ** [dict get $st ptrk]}]]
+}
+
+# The DCO dict with the ring's own steps measured at two code points (each a dict band acq
+# wacq_s wtrk_s, the steps read from acquisition -1/+1 and tracking 12/20 there): the steps at
+# the first point's mid period, and the exponents that meet the second's. Errors when the two
+# points share a mid period or a step is not above 0.
+proc modelrun::local_steps {dco a b} {
+    need "the DCO dict" $dco {t0_s wband_s wacq_s wtrk_s} {wband_s 6}
+    set fit [dict remove $dco steps]
+    foreach p [list $a $b] {
+        need "a step point" $p {band acq wacq_s wtrk_s}
+        foreach k {wacq_s wtrk_s} { if {[dict get $p $k] <= 0} { error "modelrun::local_steps: $k '[dict get $p $k]' is not above 0" } }
+    }
+    set ta [period $fit [dict get $a band] 15 16]
+    set tb [period $fit [dict get $b band] 15 16]
+    if {abs($tb / $ta - 1.0) < 1e-3} { error "modelrun::local_steps: bands [dict get $a band] and [dict get $b band] share a mid period" }
+    set l [expr {log($tb / $ta)}]
+    return [dict replace $dco steps [dict create tm_ref_s $ta wacq_s [dict get $a wacq_s] wtrk_s [dict get $a wtrk_s] \
+        pacq [expr {log([dict get $b wacq_s] / [dict get $a wacq_s]) / $l}] \
+        ptrk [expr {log([dict get $b wtrk_s] / [dict get $a wtrk_s]) / $l}]]]
 }
 
 # The period model's own gains at codes band, acq, trk: kdco_hz (Hz a tracking unit, one unit
@@ -66,8 +100,8 @@ proc modelrun::period {dco band acq trk} {
 proc modelrun::dco_gains {dco band acq trk} {
     set t0 [period $dco $band $acq $trk]
     set t1 [period $dco $band $acq [expr {$trk + 1}]]
-    return [dict create kdco_hz [expr {1.0 / $t1 - 1.0 / $t0}] \
-                ratio [expr {[dict get $dco wacq_s] / [dict get $dco wtrk_s]}]]
+    set ta [period $dco $band [expr {$acq + 1}] $trk]
+    return [dict create kdco_hz [expr {1.0 / $t1 - 1.0 / $t0}] ratio [expr {($t0 - $ta) / ($t0 - $t1)}]]
 }
 
 # Verilog-A parameters from the DCO bench's dict (names as the deck's .model line writes them).
@@ -78,6 +112,11 @@ proc modelrun::dco_pars {dco} {
     foreach w [dict get $dco wband_s] i {5 4 3 2 1 0} { dict set d WB$i $w }
     dict set d WACQ [dict get $dco wacq_s]
     dict set d WTRK [dict get $dco wtrk_s]
+    if {[dict exists $dco steps]} {
+        set st [dict get $dco steps]
+        need "the DCO dict's steps" $st {tm_ref_s wacq_s wtrk_s pacq ptrk}
+        foreach {k v} {TM_REF tm_ref_s WACQ_L wacq_s WTRK_L wtrk_s PACQ pacq PTRK ptrk} { dict set d $k [dict get $st $v] }
+    }
     dict set d KVDD [dict get $dco kvdd_ppm_mv]
     dict set d T_EDGE $t_edge
     return $d

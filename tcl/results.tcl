@@ -14,6 +14,8 @@ namespace eval results {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pbegin "<!-- power begin -->"
     variable pend "<!-- power end -->"
+    variable sbegin "<!-- supply begin -->"
+    variable send "<!-- supply end -->"
     # block, conditions, bench, figure
     variable power_sources {
         {"DCO ring and its bias" "4 GHz codes, settled" dco power_mw}
@@ -273,6 +275,34 @@ proc results::power_table {dir} {
     return [join $L \n]
 }
 
+# The model bench's supply run at each of `corners`: a markdown table, a column a corner. The
+# slow ramp: size and slew, lock held, largest phase error, largest frequency error, acquisition steps;
+# the fast ramp: size and slew, lock held. Errors on a missing log or figure.
+proc results::supply_table {dir corners} {
+    set yn {0 no 1 yes}
+    set L [list "| supply ramp | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    foreach ramp {slow fast} {
+        set mv [lmap c $corners { results::bench_figure $dir model $c supply_${ramp}_mv_us }]
+        set cells {}
+        foreach c $corners {
+            set held [results::bench_figure $dir model $c supply_${ramp}_lock_held]
+            if {$held ni {0 1}} { error "results: supply_${ramp}_lock_held = '$held' at $c is not 0 or 1" }
+            set t [dict get $yn $held]
+            if {$ramp eq "slow"} {
+                append t [format ", %.3f UI, %.1f ppm, %d" [results::bench_figure $dir model $c supply_slow_phi_max_ui] \
+                              [results::bench_figure $dir model $c supply_slow_ppm_max] \
+                              [results::bench_figure $dir model $c supply_slow_acq_steps]]
+            }
+            lappend cells $t
+        }
+        set amp [lmap c $corners { results::bench_figure $dir model $c supply_${ramp}_mv }]
+        set ramps [lsort -unique [lmap a $amp v $mv { format "%g mV at %g mV/µs" $a $v }]]
+        set what [expr {$ramp eq "slow" ? "lock held, largest phase error, largest frequency error, acquisition steps" : "lock held"}]
+        lappend L "| [join $ramps { / }]: $what | [join $cells { | }] |"
+    }
+    return [join $L \n]
+}
+
 # The commit of the working tree that holds folder root (the run's own project), marked when it
 # has changes not committed.
 proc results::commit {root} {
@@ -297,6 +327,10 @@ proc results::main {dir doc {limits_file ""} {config_file ""}} {
     variable pbegin; variable pend
     if {[string first $pbegin $new] >= 0} {
         set new [results::replace $new [results::power_table $dir] $pbegin $pend]
+    }
+    variable sbegin; variable send
+    if {[string first $sbegin $new] >= 0} {
+        set new [results::replace $new [results::supply_table $dir [dict get $limits corners]] $sbegin $send]
     }
     set fh [open $doc w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $new; close $fh
 }

@@ -96,6 +96,17 @@ test trk-garbled {a K_DCO of zero fails} -body {
     dcochar::trk_for 4.0e9 16 0 4.0e9
 } -returnCodes error -match glob -result {*not a positive number*}
 
+# steps: acquisition -1/+1 at 3.9 and 4.1 GHz, tracking 12/20 at 3.996 and 4.004 GHz
+test steps-known {the ring's steps from its neighbours: (1/3.9 - 1/4.1)/2 GHz and (1/3.996 - 1/4.004)/8 GHz} -body {
+    set d [dcochar::steps 53 14 3.9e9 4.1e9 3.996e9 4.004e9]
+    list [dict get $d band] [format %.4f [expr {[dict get $d wacq_s] * 1e12}]] [format %.5f [expr {[dict get $d wtrk_s] * 1e12}]]
+} -result {53 6.2539 0.06250}
+test steps-swapped {a faster code that ran slower (the neighbours swapped) fails} -body {
+    dcochar::steps 53 14 4.1e9 3.9e9 3.996e9 4.004e9
+} -returnCodes error -match glob -result {*ran slower*}
+test steps-garbled {a frequency that is not a number fails} -body {
+    dcochar::steps 53 14 3.9e9 4.1e9 x 4.004e9
+} -returnCodes error -match glob -result {*'x' is not a positive frequency}
 test push-known {+-10 mV giving +-2% is 2000 ppm/mV} -body {
     format %.1f [dcochar::pushing 4.08e9 3.92e9 4.0e9 10]
 } -result 2000.0

@@ -56,6 +56,47 @@ test dco-gains {the period model's tracking gain and step ratio} -body {
     list [near [dict get $g kdco_hz] [expr {1e12 / 238.4 - 1e12 / 238.5}] 1.0] [format %.2f [dict get $g ratio]] \
         [expr {[dict get $g kdco_hz] > 1.7e6 && [dict get $g kdco_hz] < 1.8e6}]
 } -result {ok 15.00 1}
+# the ring's own steps: band 52 (mid period 100 + 110 + 16 x 1.6 = 235.6 ps) steps 3 and 0.2 ps;
+# band 20 = 010100 (lines 5, 3, 1, 0: 100 + 430 + 25.6 = 555.6 ps) steps 9 and 0.8 ps: exponents
+# ln 3 / ln(555.6/235.6) and ln 4 / ln(555.6/235.6)
+set s52 [dict create band 52 acq 13 wacq_s 3e-12 wtrk_s 0.2e-12]
+set s20 [dict create band 20 acq 10 wacq_s 9e-12 wtrk_s 0.8e-12]
+test steps-exponents {two step points give the reference and both exponents} -body {
+    set st [dict get [modelrun::local_steps $dco $s52 $s20] steps]
+    set l [expr {log(555.6 / 235.6)}]
+    list [near [dict get $st tm_ref_s] 235.6e-12 1e-16] [near [dict get $st pacq] [expr {log(3.0) / $l}] 1e-9] \
+        [near [dict get $st ptrk] [expr {log(4.0) / $l}] 1e-9] [dict get $st wacq_s]
+} -result {ok ok ok 3e-12}
+test steps-order {the points in the other order give the same steps at every band} -body {
+    set a [modelrun::local_steps $dco $s52 $s20]
+    set b [modelrun::local_steps $dco $s20 $s52]
+    list [near [modelrun::period $a 36 7 9] [modelrun::period $b 36 7 9] 1e-18] \
+        [near [modelrun::period $a 20 15 16] [modelrun::period $b 20 15 16] 1e-18]
+} -result {ok ok}
+test steps-period {at each point's band the steps are its own; acquisition 15, tracking 16 keep the fit's period} -body {
+    set d [modelrun::local_steps $dco $s52 $s20]
+    list [near [expr {[modelrun::period $d 52 12 16] - [modelrun::period $d 52 13 16]}] 3e-12 1e-18] \
+        [near [expr {[modelrun::period $d 20 15 15] - [modelrun::period $d 20 15 16]}] 0.8e-12 1e-18] \
+        [near [modelrun::period $d 20 15 16] [modelrun::period $dco 20 15 16] 1e-18] \
+        [near [modelrun::period $dco 52 13 17] 238.5e-12 1e-18]
+} -result {ok ok ok ok}
+test steps-gains {the period model's gains follow the steps: ratio 15 at band 52 (3 / 0.2), 11.25 at 20} -body {
+    set d [modelrun::local_steps $dco $s52 $s20]
+    list [format %.2f [dict get [modelrun::dco_gains $d 52 13 17] ratio]] [format %.2f [dict get [modelrun::dco_gains $d 20 13 17] ratio]]
+} -result {15.00 11.25}
+test steps-pars {the Verilog-A parameters carry the steps; without them none is set} -body {
+    set p [modelrun::dco_pars [modelrun::local_steps $dco $s52 $s20]]
+    list [dict get $p WTRK_L] [dict exists [modelrun::dco_pars $dco] WTRK_L]
+} -result {0.2e-12 0}
+test steps-same-band {two points in one band fail} -body {
+    modelrun::local_steps $dco $s52 [dict replace $s20 band 52]
+} -returnCodes error -match glob -result {*share a mid period}
+test steps-garbled {a step that is not above 0 fails} -body {
+    modelrun::local_steps $dco $s52 [dict replace $s20 wtrk_s 0]
+} -returnCodes error -match glob -result {*wtrk_s '0' is not above 0}
+test steps-missing {a point without its acquisition step fails} -body {
+    modelrun::local_steps $dco $s52 [dict remove $s20 wacq_s]
+} -returnCodes error -match glob -result {*has no wacq_s}
 test dco-pars {Verilog-A parameters: band weights by bit, pushing} -body {
     set p [modelrun::dco_pars $dco]
     list [dict get $p WB5] [dict get $p WB0] [dict get $p KVDD]

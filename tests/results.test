@@ -187,4 +187,31 @@ test power-table-rows {one row a source, an absent bench "not run"} -body {
     list [llength $t] [lindex $t 2] [lindex $t end]
 } -result [list 8 {| DCO ring and its bias | 4 GHz codes, settled | `dco` (`power_mw`), schematic | 1.1388 |} "| logic | 250 MHz, the flow's vectorless bound (every register output toggling each cycle, propagated): not a workload's power | `flow`: not run | \u2014 |"]
 
+# the supply run's table: each corner's figures in its own column (unequal at every corner)
+set SU [file join [file dirname [file normalize [info script]]] cases results_supply]
+test supply-table {a column a corner, the slow ramp's four figures, the fast ramp's lock} -body {
+    split [results::supply_table $SU {tt ss ff}] \n
+} -result [list "| supply ramp | tt | ss | ff |" "|---|---|---|---|" \
+    "| 2 mV at 0.5 mV/µs: lock held, largest phase error, largest frequency error, acquisition steps | yes, 0.050 UI, 152.7 ppm, 2 | yes, 0.062 UI, 278.2 ppm, 4 | no, 0.260 UI, 1265.0 ppm, 3 |" \
+    "| 33 mV at 11 mV/µs: lock held | no | yes | no |"]
+test supply-table-order {the corners in another order move their columns with them} -body {
+    lindex [split [results::supply_table $SU {ff tt}] \n] 3
+} -result "| 33 mV at 11 mV/µs: lock held | no | no |"
+test supply-table-missing {a corner the run did not hold fails} -body {
+    results::supply_table $SU {tt xx}
+} -returnCodes error -match glob -result {*bench log*xx*command.log is missing}
+test supply-table-garbled {a lock flag other than 0 or 1 fails} -body {
+    results::supply_table $SU {tt bad}
+} -returnCodes error -match glob -result {*supply_slow_lock_held = '2' at bad is not 0 or 1}
+test supply-table-short {a log without the fast ramp's lock fails} -setup {
+    file mkdir [file join $SU spec model short]
+    set fh [open [file join $SU spec model short command.log] w]
+    puts $fh "supply_slow_mv = 2.0\nsupply_fast_mv = 33.0\nsupply_slow_mv_us = 0.5\nsupply_slow_lock_held = 1\nsupply_slow_phi_max_ui = 0.05\nsupply_slow_ppm_max = 100\nsupply_slow_acq_steps = 1\nsupply_fast_mv_us = 11"
+    close $fh
+} -cleanup {
+    file delete -force [file join $SU spec model short]
+} -body {
+    results::supply_table $SU {short}
+} -returnCodes error -match glob -result {*no line 'supply_fast_lock_held = number'*}
+
 cleanupTests

@@ -11,6 +11,13 @@ module dco_model #(
   parameter real WB0  = 9.0,
   parameter real WACQ = 1.5,     // ps a connected acquisition LSB
   parameter real WTRK = 0.09,    // ps a connected tracking unit
+  // the ring's own steps at mid period TM_REF (ps) as a power of the band's mid period (model/dco.va);
+  // the single WACQ and WTRK where these are 0
+  parameter real TM_REF = 250.0,
+  parameter real WACQ_L = 0.0,
+  parameter real WTRK_L = 0.0,
+  parameter real PACQ = 0.0,
+  parameter real PTRK = 0.0,
   parameter real FTRIM_PPM = 0.0,
   parameter real KVDD_PPM_MV = 2000.0, // supply pushing, the DCO bench's order (kvdd_ppm_mv)
   parameter real KT_PPM_C = -500.0,    // temperature: assumed, no bench measures it
@@ -34,9 +41,19 @@ module dco_model #(
   assign per_q = per_r;
   real ph = PH0, t_last = 0.0, tp = 0.0, f = 0.0;
 
-  function automatic real period(input [5:0] b, input [4:0] a, input [31:0] t);
+  // mid period (acquisition 15, tracking 16) and the steps there
+  function automatic real mid(input [5:0] b);
     return T0 + WB5 * (1 - b[5]) + WB4 * (1 - b[4]) + WB3 * (1 - b[3]) + WB2 * (1 - b[2])
-         + WB1 * (1 - b[1]) + WB0 * (1 - b[0]) + WACQ * (31 - a) + WTRK * (32 - $countones(t));
+         + WB1 * (1 - b[1]) + WB0 * (1 - b[0]) + 16.0 * (WACQ + WTRK);
+  endfunction
+  function automatic real wacq_at(input [5:0] b);
+    return (WACQ_L > 0.0) ? WACQ_L * (mid(b) / TM_REF) ** PACQ : WACQ;
+  endfunction
+  function automatic real wtrk_at(input [5:0] b);
+    return (WTRK_L > 0.0) ? WTRK_L * (mid(b) / TM_REF) ** PTRK : WTRK;
+  endfunction
+  function automatic real period(input [5:0] b, input [4:0] a, input [31:0] t);
+    return mid(b) + wacq_at(b) * (15 - int'(a)) + wtrk_at(b) * (16 - $countones(t));
   endfunction
 
   task automatic advance();

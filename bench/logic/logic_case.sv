@@ -22,6 +22,8 @@ module logic_case #(
   // DCO (period model, ps)
   parameter real T0 = 160.0, WB5 = 288.0, WB4 = 144.0, WB3 = 72.0, WB2 = 36.0, WB1 = 18.0,
   parameter real WB0 = 9.0, WACQ = 1.5, WTRK = 0.09, FTRIM_PPM = 0.0,
+  // the ring's own steps (dco_model): at mid period TM_REF, a power of the band's mid period
+  parameter real TM_REF = 250.0, WACQ_L = 0.0, WTRK_L = 0.0, PACQ = 0.0, PTRK = 0.0,
   // TDC (ps) and its offsets in fine steps, which the logic's constants match
   parameter real T_S = 24.0, DELTA = 5.5, TDC_OFF = 0.95,
   parameter real TDC_SPREAD = 0.0,   // the TDC's own offsets: TDC_OFF + TDC_SPREAD * v(c, parity)
@@ -119,7 +121,8 @@ module logic_case #(
            .m(m), .qm(qm), .qr(qr), .q(q), .rrd(rrd));
 
   dco_model #(.T0(T0), .WB5(WB5), .WB4(WB4), .WB3(WB3), .WB2(WB2), .WB1(WB1), .WB0(WB0),
-    .WACQ(WACQ), .WTRK(WTRK), .FTRIM_PPM(FTRIM_PPM))
+    .WACQ(WACQ), .WTRK(WTRK), .FTRIM_PPM(FTRIM_PPM), .TM_REF(TM_REF), .WACQ_L(WACQ_L),
+    .WTRK_L(WTRK_L), .PACQ(PACQ), .PTRK(PTRK))
     u_dco (.en(en), .band(band), .acq(acq), .trk(trk), .drift_ppm(drift), .dvdd_mv(dvdd), .dtemp_c(dtemp), .ph_q(ph_q), .per_q(per_q));
 
   // record a line a REF cycle: phase error, codes, flags, the DCO's phase at the REF edge
@@ -167,11 +170,11 @@ module logic_case #(
     acq_last = acq; acq_was_track = (u_ctrl.state == 4'd11);
   end
 
-  // the DCO's gain at the codes it runs: k = fref / K_DCO, K_DCO = WTRK / T^2
+  // the DCO's gain at the codes it runs: k = fref / K_DCO, K_DCO = w_trk / T^2
   function automatic real k_true();
     real t;
     t = 1.0e12 / (1.0e12 / u_dco.tp);
-    return 250.0e6 * t * t / (1.0e12 * WTRK);
+    return 250.0e6 * t * t / (1.0e12 * u_dco.wtrk_at(band));
   endfunction
 
   // frequency error over the last 32 REF cycles, ppm
@@ -187,8 +190,7 @@ module logic_case #(
     int  bc;
     be = 1.0e9; bc = 0;
     for (int b = 0; b < 64; b++) for (int a = 0; a < 32; a++) begin
-      tp = T0 + WB5 * (1 - b[5]) + WB4 * (1 - b[4]) + WB3 * (1 - b[3]) + WB2 * (1 - b[2])
-         + WB1 * (1 - b[1]) + WB0 * (1 - b[0]) + WACQ * (31 - a) + WTRK * 16;
+      tp = u_dco.period(6'(b), 5'(a), 32'h0000ffff);
       e = tp / (1.0 + 1e-6 * FTRIM_PPM) - T_REF / nw;
       if (e < 0.0) e = -e;
       if (e < be) begin be = e; bc = b * 32 + a; end
@@ -202,7 +204,7 @@ module logic_case #(
     int t0, took, sett_low, first_low, eps_n;
     logic [4:0] w0; logic [5:0] b0; logic [4:0] a0;
     bit out_of_range, stayed, ok, was_settled;
-    real fe, em;
+    real fe, em, kt_w, kc_w;
     out_of_range = w < 8 || w > 16;
     w0 = word; b0 = band; a0 = acq;
     @(negedge ref_ck); #1000;
@@ -239,6 +241,12 @@ module logic_case #(
       check($sformatf("change-%0d-%0d", w0, w), ok,
             $sformatf("answer after %0d cycles (limit 250), lock %b settled %b lol %b word %0d status %0d, settled fell at %0d, status held %b, code %0d, %0.1f ppm",
                       took, lock, settled, lol, word, wstat, first_low, stayed, fine, fe));
+      // a searched table: the word's gain from its own windows, against the DCO's at its codes
+      if (FILL) begin
+        kt_w = k_true(); kc_w = $itor(u_ctrl.u_tbl.kw) / 256.0;
+        check($sformatf("gain-%0d-%0d", w0, w), kc_w > 0.9 * kt_w && kc_w < 1.1 * kt_w,
+              $sformatf("k(%0d) %0.1f against the DCO's %0.1f", w, kc_w, kt_w));
+      end
       // S5: the loop pulled in the fraction, so eps sits mid-way between the retimer's wraps
       check($sformatf("rezero-eps-%0d-%0d", w0, w), em > 0.375 && em < 0.625,
             $sformatf("mean fraction of eps %0.3f over the last 16 cycles", em));
@@ -312,7 +320,7 @@ module logic_case #(
   function automatic real k_word(int w);      // f_REF / K_DCO of the period model at word w
     real t;
     t = T_REF / w;
-    return 250.0e6 * t * t / (1.0e12 * WTRK);
+    return 250.0e6 * t * t / (1.0e12 * u_dco.wtrk_at(6'(best_codes(w) / 32)));
   endfunction
   task automatic start_at(int w, bit restart);
     int n0, c[3];

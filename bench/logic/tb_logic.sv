@@ -2,7 +2,7 @@
 // tt period model: 1.29 to 6.25 GHz; TDC t_s 24 ps, delta 5.5 ps
 `timescale 1ps/1fs
 module tb_logic;
-  localparam int NC = 25;
+  localparam int NC = 26;
   bit [NC-1:0] d; int f[NC], c[NC]; bit cf[NC];
   // cold start to lock at 4 GHz and at 2 GHz
   logic_case #(.NAME("cold16"), .FCW(16), .N_CYC(3200), .LOCK_BY(3000))
@@ -70,7 +70,7 @@ module tb_logic;
   // word 8..16 in turn and both 2-4 GHz steps, each answered within 1 us
   logic_case #(.NAME("words"), .KIND(4), .FCW(16), .FILL(1), .NW(11), .HOLD(100),
     .WORDS({5'd16, 5'd8, 5'd16, 5'd15, 5'd14, 5'd13, 5'd12, 5'd11, 5'd10, 5'd9, 5'd8}),
-    .N_CYC(9500), .LOCK_BY(7500)) u17 (d[17], f[17], c[17], cf[17]);
+    .N_CYC(11500), .LOCK_BY(9500)) u17 (d[17], f[17], c[17], cf[17]);
   // a request 2 to 5 cycles after each answer, the same word twice among them (preset table)
   logic_case #(.NAME("rapid"), .KIND(5), .COLD(0), .FCW(16), .PTABLE(1), .NW(12), .GAP(2),
     .WORDS({5'd12, 5'd13, 5'd11, 5'd14, 5'd10, 5'd16, 5'd15, 5'd9, 5'd16, 5'd8, 5'd8, 5'd12}),
@@ -78,28 +78,34 @@ module tb_logic;
   // words outside 8..16 refused with nothing changed, then a word in range; a preset start at
   // word 12 (its gain) with the table searched
   logic_case #(.NAME("outside"), .KIND(6), .COLD(0), .FCW(12), .FILL(1), .K_DCO_HZ(0.81e6), .NW(5),
-    .HOLD(20), .WORDS({5'd10, 5'd31, 5'd0, 5'd17, 5'd7}), .N_CYC(4500), .LOCK_BY(4000))
+    .HOLD(20), .WORDS({5'd10, 5'd31, 5'd0, 5'd17, 5'd7}), .N_CYC(6500), .LOCK_BY(6000))
     u19 (d[19], f[19], c[19], cf[19]);
   // a request during calibration waits for its end
   logic_case #(.NAME("cal-request"), .KIND(7), .FCW(16), .FILL(1), .NW(1), .REQ_AT(600),
-    .WORDS(80'(5'd10)), .N_CYC(7000), .LOCK_BY(6800)) u20 (d[20], f[20], c[20], cf[20]);
+    .WORDS(80'(5'd10)), .N_CYC(9000), .LOCK_BY(8800)) u20 (d[20], f[20], c[20], cf[20]);
   // stale table (S1): calibrated at the low supply, supply up 15 mV and 20 C colder at word 16
   // (about 5% faster), then word 8 and back
   logic_case #(.NAME("stale-table"), .KIND(8), .FCW(16), .FILL(1), .NW(2), .HOLD(200),
     .DVDD0(-35.0), .DVDD1(-20.0), .DTEMP1(-20.0), .DRIFT_CYC(3000), .WORDS(80'({5'd16, 5'd8})),
-    .N_CYC(11500), .LOCK_BY(7000)) u21 (d[21], f[21], c[21], cf[21]);
+    .N_CYC(13500), .LOCK_BY(9000)) u21 (d[21], f[21], c[21], cf[21]);
   // the words in turn on the slow-like plant (8 up to 16), and on the fast-like one from word 8
   // (16 down to 8)
   logic_case #(.NAME("words-slow"), .KIND(4), .FCW(16), .FILL(1), .NW(11), .HOLD(100),
     .WORDS({5'd16, 5'd8, 5'd16, 5'd15, 5'd14, 5'd13, 5'd12, 5'd11, 5'd10, 5'd9, 5'd8}),
     .T0(224.0), .WB5(403.2), .WB4(201.6), .WB3(100.8), .WB2(50.4), .WB1(25.2), .WB0(12.6),
-    .WACQ(2.1), .WTRK(0.126), .T_S(34.0), .DELTA(7.9), .N_CYC(9500), .LOCK_BY(7500))
+    .WACQ(2.1), .WTRK(0.126), .T_S(34.0), .DELTA(7.9), .N_CYC(11500), .LOCK_BY(9500))
     u22 (d[22], f[22], c[22], cf[22]);
   logic_case #(.NAME("words-fast"), .KIND(4), .FCW(8), .FILL(1), .NW(11), .HOLD(100),
     .WORDS({5'd8, 5'd16, 5'd8, 5'd9, 5'd10, 5'd11, 5'd12, 5'd13, 5'd14, 5'd15, 5'd16}),
     .T0(112.0), .WB5(201.6), .WB4(100.8), .WB3(50.4), .WB2(25.2), .WB1(12.6), .WB0(6.3),
-    .WACQ(1.05), .WTRK(0.063), .T_S(17.0), .DELTA(3.9), .N_CYC(9500), .LOCK_BY(7500))
+    .WACQ(1.05), .WTRK(0.063), .T_S(17.0), .DELTA(3.9), .N_CYC(11500), .LOCK_BY(9500))
     u23 (d[23], f[23], c[23], cf[23]);
+  // a ring whose tracking step adds period as the mid period to the power 1.75 (the slow
+  // corner's ring: k(8) = 1.19 k(16), where a fixed period a step gives 4): every word's gain
+  // from its own windows, 16 to 8 and back
+  logic_case #(.NAME("words-ring"), .KIND(4), .FCW(16), .FILL(1), .NW(2), .HOLD(100),
+    .WORDS(80'({5'd16, 5'd8})), .TM_REF(250.0), .WTRK_L(0.09), .PTRK(1.75), .WACQ_L(1.5),
+    .PACQ(1.75), .N_CYC(10500), .LOCK_BY(9500)) u25 (d[25], f[25], c[25], cf[25]);
   // preset starts at every word, from reset and after tracking at another word (design review W2)
   logic_case #(.NAME("starts"), .KIND(9), .COLD(0), .N_CYC(2400)) u24 (d[24], f[24], c[24], cf[24]);
 

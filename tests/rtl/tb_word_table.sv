@@ -1,10 +1,13 @@
-// Per-word table and the serial unit's gains: N delta/T_ref, K_cf times it, k(N) = k (FCW/N)^2, k alpha and
-// k rho at words 16 and 8 against the products taken here; entries from the registers read back
-// by a load; a fill at word 11 with that word's k; the code density's zero-error code; the first
-// refresh after a load records the current word only; the drift at word 16 moves word N's
-// integrator by 16/N times (8: twice, 12: 4/3), in both signs; an acquisition step with no net
-// drift moves nothing (the entry takes the loop's codes); a load steps an entry past 24 up by the ratio, one under 8 down until
-// inside; busy through the refresh only; the refresh waits 64 cycles of rf_ok in a row.
+// Per-word table and the serial unit's gains: N delta/T_ref, K_cf times it, k(N) = k (FCW/N)^2 for
+// entries from the registers, k alpha and k rho at words 16 and 8 against the products taken
+// here; entries from the registers read back by a load; a fill at word 11 with that word's own
+// k; the code density's zero-error code; the first refresh after a load records the current word
+// only; the drift at word 16 moves word N's integrator by 16/N times (8: twice, 12: 4/3), in both
+// signs; an acquisition step with no net drift moves nothing (the entry takes the loop's codes);
+// a load steps an entry past 24 up by the ratio, one under 8 down until inside; busy through the
+// refresh only; the refresh waits 64 cycles of rf_ok in a row. Then a filled table whose gains
+// grow slower than (16/N)^2 (k(8) = 2 k(16), not 4): the gains at word 8 take its own k, a drift
+// at 16 moves word 8 by N k(8) / (16 k(16)) = 1 times, and its load gives back what it stored.
 `timescale 1ps/1fs
 module tb_word_table;
   logic clk = 1, rst_n = 1, init = 0, rf_ok = 0, rf_base = 0, gear = 1'b0;
@@ -22,7 +25,8 @@ module tb_word_table;
   logic [19:0] ki;
   logic gains_ok, inv_ok;
   logic fill_req = 0, fill_done, z_req = 0, z_done, load_req = 0, load_done;
-  logic signed [23:0] fill_facc = 0, z_facc = 0;
+  logic signed [23:0] fill_facc = 0, z_facc = 0, fill_x = 0;
+  logic [19:0] fill_k = 0;
   logic [5:0] fill_band = 0, rd_band, cur_band = 6'd56;
   logic [4:0] fill_acq = 0, rd_acq, cur_acq = 5'd18;   // word 16's entry
   logic [19:0] z_k = 20'd45714;
@@ -31,6 +35,7 @@ module tb_word_table;
   logic busy;
   int fails = 0, checks = 0;
   real r, kr, e;
+  int fw_list[2] = '{16, 8};
 
   word_table dut(.*);
 
@@ -40,8 +45,11 @@ module tb_word_table;
   endtask
   task automatic fall(); #1 clk = 0; #1 clk = 1; endtask
   function automatic bit near(real a, real b, real tol); return a > b - tol && a < b + tol; endfunction
-  // an entry's integrator as stored: s / N
-  function automatic real ent(int w); return $itor(signed'(dut.e_s[w - 8])) / 256.0 / w; endfunction
+  // an entry's integrator as stored: from the registers s / N, filled s N k / 2^16
+  function automatic real ent(int w);
+    if (dut.e_k[w - 8] == 0) return $itor(signed'(dut.e_s[w - 8])) / 256.0 / w;
+    return $itor(signed'(dut.e_s[w - 8])) * w * $itor(dut.e_k[w - 8]) / 65536.0 / 65536.0;
+  endfunction
   function automatic int eacq(int w); return dut.e_acq[w - 8]; endfunction
   task automatic wait_gains(); repeat (200) begin if (gains_ok) break; fall(); end endtask
   // the entry of word w through a load, then back at word 16
@@ -92,13 +100,20 @@ module tb_word_table;
       end
       check("init", ok, "an entry differs from the registers");
     end
-    // fill at word 11: I = 16 + k(11) facc / 16, facc = -0.75 UI
+    // fill at word 11 with its own k (250, x = 2^30 / k): I = 16 + k facc / 16, facc = -0.75 UI
     n_cur = 5'd11; fall(); wait_gains();
-    fill_facc = -24'sd3072; fill_band = 6'd45; fill_acq = 5'd21; fill_req = 1;
+    fill_facc = -24'sd3072; fill_band = 6'd45; fill_acq = 5'd21; fill_k = 20'd64000; fill_x = 24'sd16777;
+    fill_req = 1;
     repeat (100) begin fall(); if (fill_done) break; end fill_req = 0;
-    e = 16.0 + (kr * 256.0 / 121.0) * -0.75 / 16.0;
-    check("fill", near(ent(11), e, 2e-3) && eacq(11) == 21 && dut.e_band[3] == 45,
-          $sformatf("entry 11: %0d %0d %f, expected %f", dut.e_band[3], eacq(11), ent(11), e));
+    e = 16.0 + 250.0 * -0.75 / 16.0;
+    check("fill", near(ent(11), e, 2e-3) && eacq(11) == 21 && dut.e_band[3] == 45 && dut.e_k[3] == 64000,
+          $sformatf("entry 11: %0d %0d %f k %0d, expected %f", dut.e_band[3], eacq(11), ent(11), dut.e_k[3], e));
+    check("fill-gains", gains_ok == 0, "gains_ok on the edge after word 11's k moved");
+    wait_gains();
+    check("k-11-own", dut.kw == 20'd64000, $sformatf("k(11) %0d after the fill", dut.kw));
+    // entries from the registers again for the rule's checks below
+    init = 1; repeat (9) fall(); init = 0;
+    for (int w = 8; w <= 16; w++) load(w);
     // zero-error code: 8 + k facc / 64, facc = +0.5 UI
     z_facc = 24'sd2048; z_req = 1;
     repeat (100) begin fall(); if (z_done) break; end z_req = 0;
@@ -150,6 +165,31 @@ module tb_word_table;
     cur_int = 32'sd10 <<< 16;
     rf_ok = 1; repeat (63) fall(); rf_ok = 0; fall(); rf_ok = 1; repeat (63) fall(); rf_ok = 0; fall();
     check("timer", ent(16) == e && !busy, $sformatf("refreshed: word 16 at %0.3f", ent(16)));
+    // a filled table: k(16) = 178.57 and k(8) = 357.14, twice rather than four times; words 16
+    // and 8 filled at facc 0 (I = 16)
+    fill_facc = 0;
+    foreach (fw_list[i]) begin
+      n_cur = 5'(fw_list[i]); fall(); wait_gains();
+      fill_k = (fw_list[i] == 8) ? 20'd91428 : 20'd45714;
+      fill_x = (fw_list[i] == 8) ? 24'sd11744 : 24'sd23488;
+      fill_band = 6'(fw_list[i] * 2); fill_acq = 5'd15; fill_req = 1;
+      repeat (100) begin fall(); if (fill_done) break; end fill_req = 0;
+    end
+    n_cur = 5'd8; fall(); wait_gains();
+    check("k-8-own", dut.kw == 20'd91428 && dut.kp0 == 20'((91428 * 368) >> 12), $sformatf("k(8) %0d kp0 %0d", dut.kw, dut.kp0));
+    load(8);
+    check("load-own", rd_acq == 15 && rd_band == 16 && near($itor(rd_int) / 65536.0, 16.0, 2e-3),
+          $sformatf("word 8 loads band %0d acq %0d at %0.4f", rd_band, rd_acq, $itor(rd_int) / 65536.0));
+    // locked at 16 (acquisition 15, integrator 16), then 2 tracking LSBs down: the same
+    // fraction of frequency at word 8 is N k(8) / (16 k(16)) = 1 times as many LSBs
+    n_cur = 5'd16; cur_acq = 5'd15; fall(); wait_gains();
+    rf_base = 1; fall(); rf_base = 0;
+    cur_int = 32'sd16 <<< 16; refresh();
+    cur_int = 32'sd14 <<< 16; refresh();
+    check("drift-own", near(ent(8), 14.0, 2e-2) && near(ent(16), 14.0, 2e-3),
+          $sformatf("word 8 at %0.4f, word 16 at %0.4f", ent(8), ent(16)));
+    load(8);
+    check("load-drift", near($itor(rd_int) / 65536.0, 14.0, 2e-2), $sformatf("word 8 loads %0.4f", $itor(rd_int) / 65536.0));
     $display("%s tb_word_table (%0d checks)", fails ? "FAIL" : "PASS", checks);
     $display("DONE");
     $finish;

@@ -96,7 +96,7 @@ With `CTRL.start` and no preset, the logic runs the bias, searches the band and 
 (binary, then a ±1 neighbour check), measures the TDC's period in fine mode, the DCO gain and the
 acquisition step, calibrates the TDC's code density (`K_cf` and ten offsets), measures the TDC's
 period again, and re-zeroes the phase by whole cycles; with `CTRL.fill` it searches the codes of
-every word 8..16 for the table first. It then tracks with the gear on, and `lock` and `settled`
+every word 8..16 and measures each word's DCO gain at its codes for the table first. It then tracks with the gear on, and `lock` and `settled`
 rise after 32 cycles within 1/16 UI. A preset start takes codes and constants from the registers
 and goes to the re-zero once the loop gains derived from them stand (STATUS.gains; 17 to 25 REF
 cycles after the last register they come from). The states and their exits: `docs/logic.md`, "Sequence".
@@ -108,8 +108,8 @@ cycles after the last register they come from). The states and their exits: `doc
 | request | the power manager | writes `pm_word`, toggles `pm_req`; no new request until `pm_ack` equals `pm_req` |
 | seen | second REF fall after the toggle (two-flop synchroniser) | `settled` falls; a word outside 8..16 is refused: `pm_ack` follows at once, `wstat` 2, nothing else changes |
 | wait | during calibration or the start's re-zero | `wstat` 3 until tracking |
-| load | 6 REF cycles and one a needed acquisition step (the serial unit) | the word's table entry: band, acquisition and tracking codes to the DCO |
-| gains | 25 REF cycles more (the serial unit), and the gear's shifts | `N delta/T_ref`, `K_cf N delta/T_ref`, the gain `k(N)` and the loop gains of the new word |
+| load | 9 REF cycles (6 for an entry from the registers) and one a needed acquisition step (the serial unit) | the word's table entry: band, acquisition and tracking codes to the DCO |
+| gains | 17 REF cycles more (25 for an entry from the registers; the serial unit), and the gear's shifts | `N delta/T_ref`, `K_cf N delta/T_ref`, the word's own gain `k(N)` from the table and the loop gains of the new word |
 | re-zero | once the gains stand | by whole cycles only; the integrator from the entry; the gear on |
 | answer | the new word's lock, 32 REF cycles within 1/16 UI | `pm_ack` equals `pm_req`, `settled` rises, `wstat` 0 |
 
@@ -122,10 +122,14 @@ that a change after a supply or temperature drift starts near its codes.
 The supply while locked at 4 GHz (bench `model`, supply run, the DCO's measured pushing; release
 run of 383a6c1, model):
 
+<!-- supply begin -->
+
 | supply ramp | tt | ss | ff |
 |---|---|---|---|
 | 2 mV at 0.5 mV/µs: lock held, largest phase error, largest frequency error, acquisition steps | yes, 0.050 UI, 152.7 ppm, 2 | yes, 0.062 UI, 278.2 ppm, 2 | yes, 0.026 UI, 126.5 ppm, 3 |
 | 33 mV at 11 mV/µs: lock held | no | no | no |
+
+<!-- supply end -->
 
 Lock is not held through a move across the supply's ±5% at that slew: the ring's supply pushing
 (about 2000 ppm/mV at 4 GHz, bench `dco`) outruns the integral path and the acquisition steps.

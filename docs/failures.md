@@ -787,6 +787,27 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Cause: the pre-run's settling check halves a 2 ns fit span sized for 4 GHz.
 - Fix: the span covers as many ring periods at every word (2 ns at 4 GHz, 4 ns at 2 GHz).
 
+### The gain of the other words came from a rule the ring does not follow
+- Seen: bench `model` at word 8 (preset start at 16 with the table searched, word 8, then eight
+  REF phase steps of 75 ps) on the logic of 5775e1f: bandwidth 23.7 / 18.3 / 10.7 MHz at tt / ss /
+  ff against 4.2 to 7.8 (word 16: 5.9 / 5.5 / 5.4), and at ss the 4 to 2 GHz return not settled
+  within its run (runs in a worktree of 5775e1f with the bench's new model, `signoff sim` one
+  corner each). The bench had read the bandwidth at word 16 only, on a DCO model whose steps
+  add the same period at every band, where the rule is exact.
+- Cause: the table took `k(N) = k(FCW) (FCW/N)^2`, a fixed period a tracking unit. The ring's
+  tracking step in Hz at its 2 GHz codes is 0.72 / 0.89 / 0.41 of the step at its 4 GHz codes
+  (tt / ss / ff, bench `model`, `trk_hz_ratio_8_16`), not 0.25: k(8) was 2.9 / 3.5 / 1.6 times too large,
+  and the entry's integrator with it.
+- Fix: the table's search runs the cold start's two gain windows at each word's chosen codes and
+  keeps that word's k with its entry; the entry's integrator is kept as a frequency
+  (`s = I g / 2^18`, `g = 16 x / N`), so that a drift moves every word alike. The model's DCO now
+  carries the ring's own acquisition and tracking steps at the 4 and the 2 GHz codes (`dcochar`
+  runs at both), a power of the band's mid period between them. The same bench (`signoff sim`,
+  one corner each): word 8 at 5.20 / 5.96 / 5.83 MHz and 1.55 / 1.34 / 1.56 dB, word 16 unmoved,
+  the return in 0.197 / 0.197 / 0.185 us. The table's search takes about 1,300 REF cycles more
+  (logic bench: the cases with the search lock by cycle 8,100 to 8,900, their bounds raised by
+  2,000 cycles).
+
 ## Transistor loop deck and bench numerics
 
 ### The ff ten-cycle run stopped on a counter flop's floating node

@@ -61,11 +61,11 @@ takes it and starts the next. `word_table.sv` runs one job at a time, in this or
 
 | job | when | products (digit pairs) | cycles |
 |---|---|---|---|
-| entry load | a word change's re-zero state | `I = s 2^20/N` (5), then one acquisition step a cycle while `I` lies outside 8..24 (the loop's hysteresis) | 6 + steps |
-| gains | any input moved: word in use, start word, k, `delta/T_ref`, K_cf, alpha, rho | `N delta/T_ref` (2), `K_cf N delta/T_ref` (3), `k FCW^2` (3) and `k(N) = k FCW^2 2^20/N^2 / 2^20` (4) at a word other than the start word, `k(N) alpha` (4), `k(N) rho` (4) | 17, or 25 at another word |
-| fill | the start-up search's end at a word | `I = 16 + k(N) facc/16` (6), `s = I N` (2) | 8 |
+| entry load | a word change's re-zero state | a searched entry `s k_N` (6), `I = s k_N N / 2^16` (2); an entry from the registers `I = s 2^20/N` (5); then one acquisition step a cycle while `I` lies outside 8..24 (the loop's hysteresis) | 9 or 6, + steps |
+| gains | any input moved: word in use, start word, k, the entry's k, `delta/T_ref`, K_cf, alpha, rho | `N delta/T_ref` (2), `K_cf N delta/T_ref` (3), then `k(N)`: the entry's own, or for an entry from the registers at a word other than the start word `k FCW^2` (3) and `k FCW^2 2^20/N^2 / 2^20` (4); `k(N) alpha` (4), `k(N) rho` (4) | 17, or 25 |
+| fill | the start-up search's end at a word, after its gain windows | `g = x 2^20/N / 2^16` (5), `I = 16 + k_N facc/16` (6), `s = I g / 2^18` (6) | 17 |
 | zero-error code | before the code density | `8 + k facc/64` (6) | 6 |
-| refresh | 64 cycles of `rf_ok` | `ratio dA` (2), `s = (I + ratio dA) N` (2); the drift `s - s_entry` added to each other entry, one a cycle | 5, and 9 |
+| refresh | 64 cycles of `rf_ok` | `ratio dA` (2), its `g` part (6), `s = I g / 2^18` (6); the drift `s + (ratio dA) g - s_entry` added to each other entry, one a cycle | 15, and 9 |
 
 A pass of the gains starts again from its first product when an input moves during it. The
 geared gains follow the held ones by a saturating doubling a cycle (the gear's shift, one bit a
@@ -141,8 +141,9 @@ mode; `acq_off` stops acquisition stepping. Fail causes: 1 band out of reach, 2 
 positive, 3 k outside [k_min, k_max], 4 delta/T_ref outside half to twice its seed, 5 no four
 slips within 2047 cycles, 6 the code density saw no four sweeps within 24575 cycles, 7 K_cf outside
 half to twice its seed (or 8 and above), or no sample in a whole Vernier code, 8 a word 8..16
-beyond reach in the table's search. CAL_K reads k of the start word; the logic runs each word at
-k (FCW/N)^2 (below).
+beyond reach in the table's search (causes 2 and 3 also stand for a word's gain windows there).
+CAL_K reads k of the cold start's windows at the start word; with the table searched each word runs
+at its own k (below).
 
 ## Sequence
 
@@ -158,7 +159,7 @@ k (FCW/N)^2 (below).
 | step ratio | 9 | acquisition step in tracking LSBs | |
 | code density | 15 | the DCO 1/256 UI a cycle fast; a sweep for each bin's extreme codes, three more for K_cf; K_cf, then the offsets | to fail (causes 6, 7) |
 | TDC period | 13, 14 | again, with K_cf and the offsets found | to fail (causes 4, 5) |
-| table search | 2..5 | with `fill`: the band and acquisition searches at each word 8..16 in turn, coarse mode; each word's entry from its least error (below) | to fail (cause 8), else to the re-zero with the start word's entry |
+| table search | 2..8 | with `fill`: the band and acquisition searches at each word 8..16 in turn, coarse mode, then at the chosen codes the DCO gain's two windows in fine mode and k; each word's entry from its least error and its own k (below) | to fail (causes 8, 2, 3), else to the re-zero with the start word's entry |
 | re-zero | 10 | tracking 16 (or the entry's code), fine mode, `SEQ.settle` cycles (at least two); then `R_R` re-zeroed, the integrator and the code loaded with the preset code or the entry's integrator (no step on that edge), the filter steps from the next edge with the gear | tracking |
 | tracking | 11 | filter every cycle; gear for `GEAR.cycles` from the re-zero and again after a loss of lock; acquisition stepping; lock detection; table refresh; a request taken | `start` low: idle; a new word: re-zero |
 | fail | 12 | `cal_fail` high, the DCO held at the band and acquisition code found, tracking 16 | `start` low: idle |
@@ -181,9 +182,9 @@ over the phase the DCO sweeps in 16 cycles 8 tracking LSBs off (0.7 UI at 4 GHz,
 | request | manager | holds `pm_word`, toggles `pm_req`; sends no new request until `pm_ack` equals `pm_req` |
 | seen | second REF fall after the toggle | the word taken from `pm_word` (it has stood a cycle since the first flop saw the toggle); `settled` falls; a word outside 8..16 is refused there: `pm_ack` follows at once, `wstat` 2, nothing else changes |
 | wait | calibration, re-zero, idle, fail | `wstat` 3; the request is taken in tracking |
-| take | tracking, no refresh in progress (at most 14 cycles) | the new word in use, the gear on, to the re-zero state; the same word again: nothing reloaded |
-| load | the serial unit's entry load (6 cycles and a cycle an acquisition step) | band, acquisition code and tracking code of the entry to the DCO |
-| gains | the serial unit's pass at the new word (25 cycles) | `N delta/T_ref`, `K_cf N delta/T_ref`, `k(N)`, `k(N) alpha`, `k(N) rho`, then the gear's shifts |
+| take | tracking, no refresh in progress (at most 24 cycles) | the new word in use, the gear on, to the re-zero state; the same word again: nothing reloaded |
+| load | the serial unit's entry load (9 cycles, 6 from the registers, and a cycle an acquisition step) | band, acquisition code and tracking code of the entry to the DCO |
+| gains | the serial unit's pass at the new word (17 cycles; 25 for an entry from the registers) | `N delta/T_ref`, `K_cf N delta/T_ref`, `k(N)`, `k(N) alpha`, `k(N) rho`, then the gear's shifts |
 | re-zero | with the gains, and `SEQ.settle` edges after the load | `R_R` re-zeroed by whole cycles only, the integrator loaded from the entry (clamped to 0..32), the filter steps with the gear from the next edge; the lock detector starts again |
 | gear | from the take | `GEAR.cycles`, then ends on the first cycle with phi_E within the lock threshold (no kick from the gear's end), at most 255 cycles |
 | answer | the new word's lock (32 cycles within 1/16 UI) | `pm_ack` toggles to equal `pm_req`, `settled` rises, `wstat` 0 |
@@ -195,24 +196,28 @@ with the integrator's tests a cycle old (registered: they stay off the filter's 
 Re-zeroing by whole cycles leaves the fraction to the gear, so the loop settles with `eps` mid-way
 between the retimer's wraps (design review S5; every change in the logic bench checks it).
 
-The gain: the rule as built takes a tracking unit to add a fixed delay, so `K_DCO = dT/T^2`
-grows as `f^2` and `k(N) = k(FCW) (FCW/N)^2`, from the cold start's k (or the preset) at the start
-word, with `2^20/N^2` rounded; `delta/T_ref` serves every word (design review R8). The ring adds
-nearly fixed frequency instead (design review W5): the open list holds the gain measured at each
-word.
+The gain: each word runs at its own `k(N) = f_REF/K_DCO`, measured by the table's search with
+the cold start's gain windows at the codes chosen for that word (`k = 2^30/x`, `x` the error
+difference between tracking 8 and 24 over 64 cycles, Q.12 UI) and kept with the entry. The ring's
+tracking step does not add a fixed period: between its 2 and 4 GHz codes it loses far less than
+the factor 4 in Hz that a fixed period would give (bench `model`, `trk_hz_ratio_8_16`), so no rule
+from one word's k serves the others (design review W5). An entry from the registers (no search)
+carries no k; a word change onto it takes `k(FCW) (FCW/N)^2` from the start word's k, with
+`2^20/N^2` rounded. `delta/T_ref` serves every word (design review R8).
 
-The table: an entry is band, acquisition code and `s = I N`, the integrator times the word
-(Q16.8 in 24 bits), so that one drift moves every entry by the same amount. Filled by the search
-at every word (`fill`; `I = 16 + k(N) facc/16` from the chosen codes' 16-cycle window, at the
-word's own `k(N)`), else from the TABLE registers and, for the start word, CODES. While tracking
+The table: an entry is band, acquisition code, `k_N`, `g = 2^26/(N k_N)` (as `16 x/N`, 20 bits)
+and `s = I g / 2^18` (28 bits), the integrator as a frequency, so that one drift
+moves every entry's `s` by the same amount whatever its word's gain. Filled by the search at every
+word (`fill`; `I = 16 + k_N facc/16` from the chosen codes' 16-cycle window), else from the TABLE
+registers and, for the start word, CODES (`k_N = 0`, `g = 1024 N`, `s = I N / 2^8`). While tracking
 after a lock, out of the gear, with no loss of lock and no request open, every 64 cycles the
-current word's entry takes `(I + ratio dA) N_c`, the integrator the entry's acquisition code asks
-for the loop's frequency (`dA` the acquisition steps the loop took since), and its change since the
-last refresh, `d N_c` (`d = dI + ratio dA` tracking LSBs at `N_c`, the word in use), is added to
-every other entry: word N moves by `d N_c/N` (the same relative frequency, `K_DCO ~ f^2`; design
-review S1, R10). A load reads `I = s/N` and steps the acquisition code up (down) by the measured
-ratio while `I` lies beyond 24 (under 8), with the loop's hysteresis. The first refresh after a
-load only records (the loaded entry's own error is not drift).
+current word's entry takes `s = I g_c / 2^18` at the loop's codes, and the change of
+`(I + ratio dA) g_c / 2^18` since the last refresh (`dA` the acquisition steps the loop took
+since) is added to every other entry: word N moves by `d N k_N / (N_c k_c)` tracking LSBs for `d`
+at the word in use (the same relative frequency; design review S1, R10). A load reads
+`I = s k_N N / 2^16` (from the registers `s 2^20/N / 2^12`) and steps the acquisition code up
+(down) by the measured ratio while `I` lies beyond 24 (under 8), with the loop's hysteresis. The
+first refresh after a load only records (the loaded entry's own error is not drift).
 
 ## Calibrations
 
@@ -292,8 +297,9 @@ every corner and word 8..16 (design review L9): k reaches 366 at ss at 4 GHz and
 | `k alpha phi_E`, `k rho phi_E` | signed Q.16 | tracking LSB; `k rho phi_E` rounded, `k alpha phi_E` cut (1/65536 LSB) |
 | `I`, `I + k rho phi_E` | signed Q.16 in 32 bits | tracking LSB |
 | `facc` | signed Q11.12 | ±1024 UI |
-| table entry `s = I N` | signed Q16.8 in 24 bits | ±2048 tracking LSB at word 16; 1/4096 LSB at word 16 |
-| `k(N)` | unsigned Q12.8 | `k (FCW/N)^2`, `2^20/N^2` rounded |
+| table entry `s = I g / 2^18` | signed, 28 bits | ±1024 tracking LSB where `g` is largest (k_min at word 8); 1/256 LSB where it is least (k_max at word 16) |
+| table entry `g = 16 x / N` | unsigned, 20 bits | `x` of k_min (2^18) at word 8 |
+| `k(N)` | unsigned Q12.8 | the entry's own; from the registers `k (FCW/N)^2`, `2^20/N^2` rounded |
 | thresholds, reach | unsigned Q4.12 | UI |
 
 ## The d_cosim wrapper
@@ -356,7 +362,7 @@ the outputs are the register defaults with `en` low; the preset codes appear 2 p
 | `tests/rtl/tb_word_table.sv` | the gains at words 16, 8 and 11 against the products taken in the bench, geared and not, `gains_ok` low while a word's gains are derived; entries from the registers read back by loads; a fill at word 11 with that word's k; the zero-error code; the first refresh after a load only records; a drift at word 16 moves word 8 twice and word 12 4/3 as much, both signs; an acquisition step with no drift moves nothing; a load steps an entry past 24 up and one 55 under 8 four down by the ratio; busy through the refresh only; 64 cycles in a row |
 | `tests/rtl/tb_cosim_req.sv` | the wrapper's `REQ_*` schedule and its 13-column log around the bench's DCO: 16 to 8 at cycle 150, back to 16 at once after the answer, then 20 refused; settled falls on the line after the request shows, answers within 250 cycles at the word asked for |
 | `tests/rtl/tb_loop_lock.sv` | the wrapper in the model's digital part (`model/loop_behav_cosim.sv`) around the bench's DCO, with the logic's alpha and rho: preset start 0.25 UI late and early (within 1/16 UI from cycle 24, lock by 60), and a cold start (MODE 0) |
-| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); and the word changes, each answered within 250 REF cycles (1 µs) at the word asked for with the lock, `settled` falling on the second fall after the toggle and the status held, the code off its rails, 500 ppm over the last 32 cycles and `eps`'s fraction within 1/2 ± 1/8 (S5): from a cold start with the table searched every word 8..16 in turn and both 2-4 GHz steps (`words`; `words-slow` on the slow-like plant, the same words; `words-fast` on the fast-like plant from word 8, words 16 down to 8), a request 2 to 5 cycles after each answer, the same word twice among them (`rapid`), words 7, 17, 0 and 31 refused with nothing changed after a preset start with the table searched (`outside`), a request during calibration waiting (`cal-request`), and calibrated at -35 mV then 15 mV up and 20 °C colder at word 16 over 3000 cycles (about 5%) before word 8 and back, the entry within 8 tracking LSBs of the integrator found (`stale-table`, S1); preset starts at each word 8..16 from reset and again after tracking at the word before, `WORD` written one REF cycle before `CTRL.start`, the gains on the re-zero's edge equal to those of the new word computed in the bench and the first three tracking codes within the geared step of the phase error (`starts`, W2; with the re-zero's wait for the gains removed, 20 of its checks fail); prints `failures` and `cal_fail_cases` |
+| `bench/logic.tcl` (bench `logic`) | self-checking bench around the model's retimer, TDC and counter (`model/tdc_behav.sv`) and a DCO with the period model of `model/dco.va` (`bench/logic/dco_model.sv`, tt-like: 1.29 to 6.25 GHz): cold start to lock at words 16 and 8, at both again on slow-like and fast-like plants (every DCO period ×1.4 with the TDC at 34 and 7.9 ps, and ×0.7 with 17 and 3.9 ps), and at word 9 with band 32 slower than band 31; a 3 UI REF phase jump with loss of lock and recovery; register reads and writes; seeds 25% (T_ref/delta) and 10% (K_cf) off with the TDC's offsets spread ±0.5 fine steps (offsets found within 0.25, TDC gain within 3%); K_cf found within 2% of t_s/delta and no code with P = 0 in every cold start; acquisition stepping from a preset and under a 3% drift over 1000 and over 2000 cycles (peak `phi_E` printed); four cases in which calibration cannot succeed (word 4 below the slowest band, k above k_max, delta/T_ref seed a third of the TDC's, a Vernier step of 2.5 ps against the design's seeds: K_cf 9.6); and the word changes, each answered within 250 REF cycles (1 µs) at the word asked for with the lock, `settled` falling on the second fall after the toggle and the status held, the code off its rails, 500 ppm over the last 32 cycles and `eps`'s fraction within 1/2 ± 1/8 (S5): from a cold start with the table searched every word 8..16 in turn and both 2-4 GHz steps (`words`; `words-slow` on the slow-like plant, the same words; `words-fast` on the fast-like plant from word 8, words 16 down to 8; `words-ring` on a DCO whose steps add period as the mid period to the power 1.75, as the slow corner's ring, 16 to 8 and back), with the table searched each word's k within 10% of the DCO's at its codes, a request 2 to 5 cycles after each answer, the same word twice among them (`rapid`), words 7, 17, 0 and 31 refused with nothing changed after a preset start with the table searched (`outside`), a request during calibration waiting (`cal-request`), and calibrated at -35 mV then 15 mV up and 20 °C colder at word 16 over 3000 cycles (about 5%) before word 8 and back, the entry within 8 tracking LSBs of the integrator found (`stale-table`, S1); preset starts at each word 8..16 from reset and again after tracking at the word before, `WORD` written one REF cycle before `CTRL.start`, the gains on the re-zero's edge equal to those of the new word computed in the bench and the first three tracking codes within the geared step of the phase error (`starts`, W2; with the re-zero's wait for the gains removed, 20 of its checks fail); prints `failures` and `cal_fail_cases` |
 | `bench/logic_reset.tcl` (bench `logic_reset`) | reset at power-up and in band search, gain measurement, tracking and a word change; every output bit sampled on every clock edge; prints `unknown_outputs` |
 | fault `logic_gain_window` | the gain divided with the 16-cycle window instead of 64 (k a quarter): the logic bench fails |
 
@@ -370,24 +376,24 @@ through decode, eps, phi_E and the gains' products to the bank codes (one cycle)
 layout's timing, after the stock flow's repair, is bench `flow`'s (rows in the datasheet's
 results table).
 
-| run `make sta STA_OUT=build/sta_final2` (rtl of commit c456692, synthesis) | ss, 5% derate | ff |
+| run `make sta` (rtl with each word's own gain in the table, synthesis) | ss, 5% derate | ff |
 |---|---|---|
 | codes into the capture registers, setup slack | +359.0 ps | +371.2 ps |
-| capture registers to bank codes (one cycle), setup slack | −6.0 ps | +1865.4 ps |
+| capture registers to bank codes (one cycle), setup slack | −9.9 ps | +1862.9 ps |
 | worst hold slack | +24.8 ps (sync2) | +3.1 ps (sync2) |
-| cells, area | 25,052, 3335.9 µm² | |
-| CPU of the script | 23.4 CPU-min | |
+| cells, area | 27,399, 3687.6 µm² | |
+| CPU of the script | 10.8 CPU-min | |
 
 ABC's mapping of the one-cycle path moves by tens of ps between runs of nearly the same rtl
-(+7.2, −30.0 and −6.0 ps at ss in three runs); the flow's repair after placement sizes it.
+(+7.2, −30.0, −6.0 and −9.9 ps at ss in four runs); the flow's repair after placement sizes it.
 
 | module (hierarchy kept, area mapping) | cells |
 |---|---|
-| `adpll_seq` (its own) | 5467 |
-| `word_table` (its own) | 4779 |
+| `word_table` (its own) | 6819 |
+| `adpll_seq` (its own) | 5486 |
 | `pi_filter` | 3537 |
-| `adpll_regs` | 2674 |
-| `tdc_cal` | 2667 |
+| `adpll_regs` | 2651 |
+| `tdc_cal` | 2591 |
 | `phase_det` | 2428 |
 | `mul_serial` | 1120 |
 | `tdc_decode` | 837 |
@@ -399,7 +405,7 @@ ABC's mapping of the one-cycle path moves by tens of ps between runs of nearly t
 
 The plan's 10,000 cells are not met (open, `logic_cells`): the per-cycle path (decode, eps, the
 filter) is about 6,800 of them and the registers, the sequencer, the code density and the table
-hold about 2,500 flops, each with its enable gates.
+(now with each word's k and g) hold about 2,900 flops, each with its enable gates.
 
 ## Not built yet
 

@@ -94,7 +94,7 @@ Its figures stand in the datasheet's results table (rows `loop_bandwidth`, `loop
 
 | part | file | what it is |
 |---|---|---|
-| DCO | `model/dco.va` (OpenVAF) | `T = t0 + Σ wband_i·[line i connected] + wacq·(31 − acq) + wtrk·(32 − trk)`, the DCO bench's fit at the corner; `f = (1 + 10⁻⁶(kvdd·ΔV_mV + trim))/T`; phase `ph = ∫f dt` as a state; `ck`, `ckb` = `vdd/2·(1 ± tanh(S sin 2π·ph))` with 18 ps edges; `ph` and `per` as outputs |
+| DCO | `model/dco.va` (OpenVAF) | mid period `tm = t0 + Σ wband_i·[line i connected] + 16·(wacq + wtrk)` (acquisition 15, tracking 16), the DCO bench's fit at the corner; `T = tm + wa(tm)·(15 − acq) + wt(tm)·(16 − trk)`, the steps `wa`, `wt` the ring's own, measured at the 4 GHz and the 2 GHz codes (acquisition ±1, tracking 12 and 20) and a power of `tm` between and beyond them (`modelrun::local_steps`); `f = (1 + 10⁻⁶(kvdd·ΔV_mV + trim))/T`; phase `ph = ∫f dt` as a state; `ck`, `ckb` = `vdd/2·(1 ± tanh(S sin 2π·ph))` with 18 ps edges; `ph` and `per` as outputs |
 | phase reader | B sources and adc_bridges in the deck | `ph` (cycles modulo 256, Q8.24) and `per` (ns, Q2.22) as 56 bits at every analog time point |
 | retimer, TDC, counter | `model/tdc_behav.sv` | at REF's rising edge `t_r`: `ph(t_r)` from the latest sample advanced at `1/per`; first DCO edge `e1` after `t_r`, `rrd = e1 + T + t_RT`; `t = rrd − t_r − t_start` cut into `C = ⌊t/t_s⌋` and the Vernier `f = ⌊(r + m)/Δ⌋` (0..8) with `m = m_fast + (off(c, P mod 2) − mean off + [P = 0]·off_r0)·Δ`, the TDC bench's measured margin and offsets; count of DCO edges up to the falling edge after `rrd` |
 | logic | `rtl/`, wrapper `adpll_cosim` | the same SystemVerilog as in the transistor loop, through d_cosim (Icarus), with the codes and constants of the two benches as its parameters; its latency is the built one (codes registered on REF's falling edge) |
@@ -109,7 +109,10 @@ After the cold start (MODE 0: reset, band search, normalisation, lock) the logic
 off by its register override (GEAR_OFF), and REF is stepped eight times by `s` = 0.3 DCO unit
 intervals (75 ps at 4 GHz), 200 REF cycles apart, the first 100 REF cycles after the logic's
 lock flag rises (the cold start's length differs by corner); the run stops 200 cycles after the
-last step (design review V3: the overshoot spans several TDC steps). Every step goes the way
+last step (design review V3: the overshoot spans several TDC steps). Word 8 is reached as the tile
+reaches it: a preset start at word 16 with the table searched (each word's own gain), word 8
+50 cycles after lock, and the same eight steps of 75 ps (0.15 UI at 2 GHz) from 300 cycles after
+it settled, the gear over by then. Every step goes the way
 that moves the tracking code towards its middle (REF later when the locked code is 16 or above,
 earlier below it): a step the other way from a code near 10 drove it onto its rail for ten
 cycles and the response out of the linear loop. With `x(n) = ph(t_r(n)) − N·n` the DCO's exact phase at
@@ -141,7 +144,9 @@ fails on a garbled or short response or a gain outside its range.
 
 Lock before the steps is `lock::verdict` (`tcl/lock.tcl`) over the 40 REF cycles before the
 first step, with the logic's log and the REF and DCO edges of the phase log. The bench prints
-`model.bw_mhz` and `model.peaking_db` (identified), the latency found (`model.latency_cycles`),
+`model.bw_mhz` and `model.peaking_db` (identified) at both words (each value judged by the rows),
+again as `bw16_mhz`, `bw8_mhz`, `peaking16_db`, `peaking8_db`, the word-8 run's other figures
+with the prefix `w8_`, the latency found (`model.latency_cycles`),
 the gains `model.gain_p`, `model.gain_i` (1 = the plan's filter at the loop gain the
 normalisation aims at), the fit's rms gap, the direct reading, the cycles
 at a tracking rail during the responses, the lock figures and `cpu_min` (its ngspice runs,
