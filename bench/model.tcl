@@ -304,7 +304,7 @@ proc model_bench::main {argv} {
         spice::figure tdc_delta_ps [format %.3f [dict get $tdc delta_ps]]
         # the ring's own steps at the 4 GHz and the 2 GHz codes, into the model
         set c8 [dcochar::codes_at [file join $dir dco8] $dco $model_bench::f8]
-        set dco [modelrun::local_steps $dco [dict get $dco steps] [dict get $c8 steps]]
+        set dco [modelrun::local_steps $dco [dict get $dco step_point] [dict get $c8 step_point]]
         set fh [open [file join $dir blocks.txt] a]; puts $fh [list dco_steps $dco]; close $fh; set fh ""
         steps_figures $dco $c8
         # each part prints what it can; a failed part fails the bench after the others ran

@@ -31,8 +31,9 @@ export GPL_TIMING_DRIVEN = 0
 # reports took minutes each
 export SKIP_REPORT_METRICS = 1
 
-# hold repaired to 20 ps on estimated wires, so that the routed wires keep it above zero
-export HOLD_SLACK_MARGIN      = 20
+# hold repaired to 40 ps on estimated wires, so that the routed wires keep it above zero: the
+# reset's removal checks lost 21 ps from estimated to routed wires at 20 (docs/failures.md)
+export HOLD_SLACK_MARGIN      = 40
 # setup repaired to 20 ps likewise
 export SETUP_SLACK_MARGIN     = 20
 # ports budgeted against the built tree before the repair: the repair runs after the tree

@@ -256,7 +256,7 @@ proc dcochar::codes_at {dir m f0} {
         }
         set t [dcochar::trk_for $fn 16 $kdco $f0]
         set res [dict create band $b acq $an trk $t kdco_hz $kdco f_preset_hz [expr {$fn + $kdco * ($t - 16)}] runs $run \
-                     steps [dcochar::steps $b $a $fm $fp $f12 $f20]]
+                     step_point [dcochar::steps $b $a $fm $fp $f12 $f20]]
         if {$t > 0 && $t < 32} { break }
         dict set m t0_s [expr {[dict get $m t0_s] + 1.0 / $fa - [dcochar::period $m $b $a 16]}]
     }
@@ -493,7 +493,8 @@ proc dcochar::measure {dir {codes {}}} {
     foreach p [lrange $pts2 1 6] x [lrange $r2 0 5] { lappend fhz [list {*}[lrange $p 0 2] [dict get $x f]] }
     set m [dcochar::fit $fhz]
     set kdco [expr {($f20 - $f12) / 8.0}]
-    dict set res steps [dcochar::steps $b4 $a4 $fm $fp $f12 $f20]
+    # named apart from the model's `steps` (modelrun::local_steps), which this point feeds
+    dict set res step_point [dcochar::steps $b4 $a4 $fm $fp $f12 $f20]
     # the acquisition code nearest f0 of the three measured, then the tracking code from K_DCO
     set fn $fa
     foreach a [list [expr {$a4 - 1}] [expr {$a4 + 1}]] f [list $fm $fp] {

@@ -88,6 +88,9 @@ test steps-pars {the Verilog-A parameters carry the steps; without them none is 
     set p [modelrun::dco_pars [modelrun::local_steps $dco $s52 $s20]]
     list [dict get $p WTRK_L] [dict exists [modelrun::dco_pars $dco] WTRK_L]
 } -result {0.2e-12 0}
+test steps-point-apart {a characterisation's own step point leaves the fit's model as it is} -body {
+    near [modelrun::period [dict replace $dco step_point $s52] 52 13 17] 238.5e-12 1e-18
+} -result ok
 test steps-same-band {two points in one band fail} -body {
     modelrun::local_steps $dco $s52 [dict replace $s20 band 52]
 } -returnCodes error -match glob -result {*share a mid period}

@@ -808,6 +808,14 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
   (logic bench: the cases with the search lock by cycle 8,100 to 8,900, their bounds raised by
   2,000 cycles).
 
+### The loop bench read the characterisation's step point as the model's step law
+- Seen: CI run of b85d24b: bench `loop` failed at every corner, "modelrun: the DCO dict's steps
+  has no tm_ref_s", so every row it measures went unmeasured.
+- Cause: `dcochar::measure` returned the ring's step point at the 4 GHz codes under the key
+  `steps`, the key by which `modelrun` takes the model's step law; bench `model` replaced it,
+  bench `loop` passed the dict on as it came.
+- Fix: the point is `step_point`; `tests/modelrun.test` (steps-point-apart).
+
 ## Transistor loop deck and bench numerics
 
 ### The ff ten-cycle run stopped on a counter flop's floating node
@@ -1206,6 +1214,14 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Cause: the flow times the slow and the fast corner only; nothing gave a power at tt.
 - Fix: the report step loads the kit's typical views (TT, 0.70 V, 25 °C) as a third corner for
   power alone, and the bench prints that as `logic_power_mw`.
+
+### The reset's removal checks after routing
+- Seen: CI run of b85d24b: `flow_hold_slow` -0.0013 ns (row met before at +0.0045 ns), the
+  routed layout's removal checks of `rst_n` on the lock detector's counters at the slow corner,
+  after the table grew by each word's k and g (about 400 flops more on the reset tree).
+- Cause: the repair holds 20 ps on estimated wires; from estimated to routed wires the reset's
+  paths lost 21 ps.
+- Fix: `HOLD_SLACK_MARGIN` 40 ps (`flow/config.mk`).
 
 ### The flow's router ran on one thread under signoff
 - Seen: CI run of d072f25, stopped by hand at 42 minutes: the detailed router ran

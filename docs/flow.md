@@ -49,7 +49,7 @@ fit beside the benches"); its cost is in `docs/budget.md`.
 | cell spacing | `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1` | the routers' pin access on M1, run in global and again in detailed routing, is cheap when no two cells' pins abut |
 | pins | `IO_CONSTRAINTS = flow/pins.tcl` | TDC code and DCO count on the left, bank codes on the right, bus at the bottom, the rest on top; placed with the floorplan, so placement runs once |
 | placement | `GPL_TIMING_DRIVEN = 0` | wirelength-driven; the repairs after the tree and after global routing time the placed wires |
-| repair margins | `SETUP_SLACK_MARGIN = 20`, `HOLD_SLACK_MARGIN = 20` (ps) | repaired on estimated wires, so that the extracted wires keep both above zero |
+| repair margins | `SETUP_SLACK_MARGIN = 20`, `HOLD_SLACK_MARGIN = 40` (ps) | repaired on estimated wires, so that the extracted wires keep both above zero (hold: the reset's removal checks lost 21 ps from estimated to routed wires at 20) |
 | repair after the tree | `SKIP_CTS_REPAIR_TIMING = 1`, `POST_CTS_TCL = flow/post_cts.tcl` | the SDC is read again once the tree is built, so that the port budgets count from the registers' clock arrival before the repair |
 | reports | `SKIP_REPORT_METRICS = 1` | the layout is timed once, routed and extracted |
 | threads | every core, 8 at most (`NUM_CORES`), the bench not niced | its synthesis (one thread) waited 25 minutes behind the niced benches at nice 10 and two threads; the router takes what the other benches leave |
