@@ -27,7 +27,8 @@ CPU-minutes.
 
 The release run (`signoff run --release signoff/adpll.toml`, on a clean clone of commit 383a6c1
 after `make all`, 2026-12-22): SIGNOFF PASS in 3073 s, every locked row met, the four faults
-caught; the datasheet's results table is generated from it. signoff judges the locked rows and
+caught. The datasheet's results table is generated from the later CI run of commit 170783a
+(SIGNOFF PASS, the loop at word 8 in it; `docs/budget.md`). signoff judges the locked rows and
 the rows of `signoff/adpll.toml`; the project's own open items in `signoff/pending` (keys with no
 colon: figures of the plan not met and parts not built yet) are outside its verdict and stand
 open there.

@@ -15,6 +15,13 @@ plan bounds the whole run at 300 CPU-minutes and 60 minutes of wall time on 8 co
 30 minutes. Each bench prints its CPU-minutes as `cpu_min` (its ngspice runs' user and system
 time); the release run's figures stand in the datasheet's generated results table.
 
+The CI run of commit 170783a (`.ci/run` on a clean clone, idle machine) took 2899 s (48.3
+minutes; signoff 2872 s), SIGNOFF PASS, 342.5 CPU-minutes in the benches: the flow's 131.5 (its
+repair now holds hold to 40 ps and the table carries each word's gain: 110 before), the model's
+7.9 / 8.0 / 9.4 (the ring's steps at the 2 GHz codes and the loop at word 8 added: about 6
+before). The CI run of b85d24b before it failed in 2737 s (the loop bench and the flow's hold;
+docs/failures.md).
+
 The release run of commit 383a6c1 (`signoff run -j 32 --release` on a clean clone after
 `make all`; the machine shared with one synthesis at a time) took 51.2 minutes (3073 s): the
 benches 47.8 minutes, the faults 3.5. 322.1 CPU-minutes in the benches, 109.9 of them the flow's,
