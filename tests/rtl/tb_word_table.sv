@@ -1,13 +1,4 @@
-// Per-word table and the serial unit's gains: N delta/T_ref, K_cf times it, k(N) = k (FCW/N)^2 for
-// entries from the registers, k alpha and k rho at words 16 and 8 against the products taken
-// here; entries from the registers read back by a load; a fill at word 11 with that word's own
-// k; the code density's zero-error code; the first refresh after a load records the current word
-// only; the drift at word 16 moves word N's integrator by 16/N times (8: twice, 12: 4/3), in both
-// signs; an acquisition step with no net drift moves nothing (the entry takes the loop's codes);
-// a load steps an entry past 24 up by the ratio, one under 8 down until inside; busy through the
-// refresh only; the refresh waits 64 cycles of rf_ok in a row. Then a filled table whose gains
-// grow slower than (16/N)^2 (k(8) = 2 k(16), not 4): the gains at word 8 take its own k, a drift
-// at 16 moves word 8 by N k(8) / (16 k(16)) = 1 times, and its load gives back what it stored.
+// per-word table and gains, against products taken here
 `timescale 1ps/1fs
 module tb_word_table;
   logic clk = 1, rst_n = 1, init = 0, rf_ok = 0, rf_base = 0, gear = 1'b0;

@@ -376,7 +376,7 @@ through decode, eps, phi_E and the gains' products to the bank codes (one cycle)
 layout's timing, after the stock flow's repair, is bench `flow`'s (rows in the datasheet's
 results table).
 
-| run `make sta` (rtl with each word's own gain in the table, synthesis) | ss, 5% derate | ff |
+| run `make sta STA_OUT=/work/runs/sta_fix` (rtl of commit b85d24b, synthesis) | ss, 5% derate | ff |
 |---|---|---|
 | codes into the capture registers, setup slack | +359.0 ps | +371.2 ps |
 | capture registers to bank codes (one cycle), setup slack | −9.9 ps | +1862.9 ps |
