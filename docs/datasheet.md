@@ -71,7 +71,7 @@ Word addresses on the bus, 32-bit data; fields, formats and reset values in `doc
 | 0x05 | LOCK | lock and loss-of-lock thresholds |
 | 0x06 to 0x0e | KCF, TREF, K, OFF0..OFF4, OFF_R0 | TDC and DCO constants: presets, and the cold start's seeds |
 | 0x0f to 0x12 | SEQ, KLIM, REACH, RATIO | sequencer timing and calibration bounds |
-| 0x13 to 0x1b | TABLE8..TABLE16 | per-word table entries when not filled by the start-up search |
+| 0x13 to 0x1b | TABLE8..TABLE16 | per-word table entries when not filled by the start-up search (the start word's entry is CODES) |
 | 0x20 to 0x27 | STATUS, CODE, CAL_K, CAL_RATIO, PHI, CAL_TREF, CAL_KCF, WSTAT | read back: state, codes, calibration results, phase error, word handshake |
 
 ## Operating conditions
@@ -109,9 +109,14 @@ cycles after the last register they come from). The states and their exits: `doc
 | seen | second REF fall after the toggle (two-flop synchroniser) | `settled` falls; a word outside 8..16 is refused: `pm_ack` follows at once, `wstat` 2, nothing else changes |
 | wait | during calibration or the start's re-zero | `wstat` 3 until tracking |
 | load | 9 REF cycles (6 for an entry from the registers) and one a needed acquisition step (the serial unit) | the word's table entry: band, acquisition and tracking codes to the DCO |
-| gains | 17 REF cycles more (25 for an entry from the registers; the serial unit), and the gear's shifts | `N delta/T_ref`, `K_cf N delta/T_ref`, the word's own gain `k(N)` from the table and the loop gains of the new word |
+| gains | 17 REF cycles more (25 for an entry from the registers; the serial unit), and the gear's shifts | `N delta/T_ref`, `K_cf N delta/T_ref`, the word's own gain `k(N)` from the table's search (`k(FCW) (FCW/N)^2` for an entry from the registers) and the loop gains of the new word |
 | re-zero | once the gains stand | by whole cycles only; the integrator from the entry; the gear on |
 | answer | the new word's lock, 32 REF cycles within 1/16 UI | `pm_ack` equals `pm_req`, `settled` rises, `wstat` 0 |
+
+Word changes meet `step_up`, `step_down` and the bandwidth and peaking rows with `CTRL.fill`.
+Without it, each entry is its TABLE register and the start word's is CODES (not the cold start's
+codes). Every other word runs on `k(FCW) (FCW/N)^2`, which misses `loop_bandwidth` at word 8, and
+a return to the start word fails to lock while CODES hold their reset values.
 
 During a change the rail rule of the loss of lock is suspended. The time from the request to the
 last REF cycle outside 500 ppm, 2.0 to 4.0 GHz and back, is the rows `step_up` and `step_down`

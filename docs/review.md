@@ -91,7 +91,7 @@ the series NAND5) with short decks of the whole TDC and of one arbiter at ss, tt
 | W2 | a start, restart or word change ran its first filter step on gains still in the pipeline | the re-zero waits for `gains_ok` (STATUS.gains) at every start and word change; `tests/rtl/tb_word_table.sv` (`gains_ok` low on the edge the word moves, until the gear's shifts); logic bench case starts (each word 8..16 from reset and after another word, the start one REF cycle after the word: the gains on the re-zero's edge, the first three codes) | fixed: the logic bench case passes (it fails 20 checks with the wait removed, a one-off edit, not a CI fault); the loop bench's ten transistor cycles at ss, word 8 (`signoff sim` at commit af6eaa9) show tracking codes 21, 20, 20, 19 before the phase step, where the old logic gave a code of 32 in cycle 3 |
 | W3 | the table fill wrote some entries with another word's gain | the fill takes `k(N)` of the word whose search ended, before the next word moves the gains; `tests/rtl/tb_word_table.sv` (a fill at word 11 with k(11)) | built; every entry after a fill and after a drift checked against a reference outside the logic, and the DCO trimmed ±2500 ppm, not built (open, `logic_table_check`) |
 | W4 | the model's DCO takes one period weight per fine unit | bench `model` (`dcochar` at the 4 and 2 GHz codes; `tests/modelrun.test`, steps) | built: the ring's own steps at both, a power of the band's mid period between |
-| W5 | the word-change gain rule assumes fixed period per unit; the ring adds nearly fixed frequency | bench `model` at words 8 and 16 (`loop_bandwidth`, `loop_peaking`, every corner); logic bench `words-ring`; `tests/rtl/tb_word_table.sv` | fixed: each word's k from its own gain windows at the table's search, entries kept as frequencies |
+| W5 | the word-change gain rule assumes fixed period per unit; the ring adds nearly fixed frequency | bench `model` at words 8 and 16 (`loop_bandwidth`, `loop_peaking`, every corner); logic bench `words-ring`; `tests/rtl/tb_word_table.sv` | fixed with `CTRL.fill`: each word's k from its own gain windows at the table's search, entries kept as frequencies; without it the registers' rule stands (datasheet, "Frequency change") |
 | W6 | the ten transistor cycles do not start in lock; nothing gates their count and correction | rows `loop_tr_count`, `loop_tr_correction` (project's own, bench `loop`) | count and correction gated; the start offset and phase are not gated (open, `loop_tr_start`) |
 | W7 | the settling run ends before the IP's own lock flag can rise | — | open (`loop_lock_flag`) |
 | W8 | the DCO characterisation that feeds the loop and the model is too coarse | — | open (`dco_char_accuracy`) |
