@@ -115,8 +115,11 @@ cycles after the last register they come from). The states and their exits: `doc
 
 Word changes meet `step_up`, `step_down` and the bandwidth and peaking rows with `CTRL.fill`.
 Without it, each entry is its TABLE register and the start word's is CODES (not the cold start's
-codes). Every other word runs on `k(FCW) (FCW/N)^2`, which misses `loop_bandwidth` at word 8, and
-a return to the start word fails to lock while CODES hold their reset values.
+codes), and a change onto an entry still at its reset value fails to lock. Every other word runs
+on `k(FCW) (FCW/N)^2`, which misses `loop_bandwidth` at word 8. The refresh while locked writes
+the loop's acquisition code into the start word's entry but keeps CODES' band, so after a cold
+start a return to the start word fails to lock unless CODES hold the band the cold start found
+(`docs/failures.md`, "The start word's entry after a cold start without the search").
 
 During a change the rail rule of the loss of lock is suspended. The time from the request to the
 last REF cycle outside 500 ppm, 2.0 to 4.0 GHz and back, is the rows `step_up` and `step_down`

@@ -1229,3 +1229,17 @@ or the timing script. "Open" marks a fault not yet fixed; where it has a row in
 - Cause: the bench took its threads from `nproc`, which counts `OMP_NUM_THREADS`; signoff sets
   that to 1 for ngspice.
 - Fix: `nproc --all` (the cores), at most 8 (`tests/flow.test`, threads-cores).
+
+### The start word's entry after a cold start without the search
+- Seen: logic bench cases run by hand from a scratch copy of `bench/logic/logic_case.sv` (logic of
+  54ab7cf, tt period model, `KIND 4`, `FCW 16`, `FILL 0`, words 8 then 16, 100 cycles apart): the
+  change to 8 answered in 88 cycles; the return to 16 was not answered in 400 cycles and the loop
+  ended 116,000 ppm off with TABLE and CODES at the period model's codes, 467,000 ppm off with
+  TABLE at them and CODES at reset. The same return after a preset start answered in 71 cycles.
+  With the ring's steps (`PTRK`/`PACQ` 1.75, as case `words-ring`) the returns failed alike.
+- Cause: the refresh writes the loop's acquisition code and integrator into the entry in use but
+  not its band (`word_table`, step `R_G`). After a cold start the loop sits at the band it found
+  (56), the entry at CODES' band (54, or 32 at reset), so the return loads a band with another
+  band's acquisition code and integrator and the acquisition steps run to the rail.
+- Fix: not made (open, `logic_start_entry`): the refresh writes the loop's band with its
+  acquisition code. The datasheet's "Frequency change" states the condition meanwhile.
