@@ -211,13 +211,14 @@ moves every entry's `s` by the same amount whatever its word's gain. Filled by t
 word (`fill`; `I = 16 + k_N facc/16` from the chosen codes' 16-cycle window), else from the TABLE
 registers and, for the start word, CODES (`k_N = 0`, `g = 1024 N`, `s = I N / 2^8`). While tracking
 after a lock, out of the gear, with no loss of lock and no request open, every 64 cycles the
-current word's entry takes `s = I g_c / 2^18` at the loop's codes, and the change of
-`(I + ratio dA) g_c / 2^18` since the last refresh (`dA` the acquisition steps the loop took
-since) is added to every other entry: word N moves by `d N k_N / (N_c k_c)` tracking LSBs for `d`
-at the word in use (the same relative frequency; design review S1, R10). A load reads
-`I = s k_N N / 2^16` (from the registers `s 2^20/N / 2^12`) and steps the acquisition code up
-(down) by the measured ratio while `I` lies beyond 24 (under 8), with the loop's hysteresis. The
-first refresh after a load only records (the loaded entry's own error is not drift).
+current word's entry takes the loop's acquisition code (not its band) and `s = I g_c / 2^18`
+at the loop's codes, and the change of `(I + ratio dA) g_c / 2^18` since the last refresh (`dA`
+the acquisition steps the loop took since) is added to every other entry: word N moves by
+`d N k_N / (N_c k_c)` tracking LSBs for `d` at the word in use (the same relative frequency;
+design review S1, R10). A load reads `I = s k_N N / 2^16` (from the registers `s 2^20/N / 2^12`)
+and steps the acquisition code up (down) by the measured ratio while `I` lies beyond 24 (under 8),
+with the loop's hysteresis. The first refresh after a load only records (the loaded entry's own
+error is not drift).
 
 ## Calibrations
 
